@@ -1,0 +1,55 @@
+"""Renders the SPICE deck templates under decks/ with a run's parameters.
+
+A template holds @NAME@ placeholders and, inside its .control block, one point block between the lines
+`*@begin point` and `*@end point`, which is written once per grid point. Python only fills numbers and names in:
+stimulus, measurement and simulation stay in the deck (architecture, Style).
+"""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import WardError
+
+DECKS = Path(__file__).resolve().parents[2] / "decks"
+PLACEHOLDER = re.compile(r"@([A-Z0-9_]+)@")
+
+
+def template(name: str) -> str:
+    path = DECKS / name
+    if not path.is_file():
+        raise WardError(f"deck template {path} is missing")
+    return path.read_text()
+
+
+def fill(text: str, values: dict, where: str) -> str:
+    def one(match):
+        key = match.group(1)
+        if key not in values:
+            raise WardError(f"{where}: the template's placeholder @{key}@ has no value")
+        return str(values[key])
+    return PLACEHOLDER.sub(one, text)
+
+
+def render(name: str, values: dict, points: list[dict]) -> str:
+    """The whole deck: the template filled with values, its point block repeated for each point's values."""
+    text = template(name)
+    match = re.search(r"^\*@begin point\n(.*?)^\*@end point\n", text, re.S | re.M)
+    if not match:
+        raise WardError(f"deck template {name} has no *@begin point ... *@end point block")
+    block = "".join(fill(match.group(1), values | point, f"{name} point {point.get('P')}") for point in points)
+    return fill(text[:match.start()], values, name) + block + fill(text[match.end():], values, name)
+
+
+def number(value: float) -> str:
+    return f"{value:.6e}"
+
+
+@dataclass
+class Deck:
+    """One ngspice session: its text, the measurements it must print, and its planned time steps (sum of stop/step)."""
+    name: str
+    text: str
+    expected: list = field(default_factory=list)
+    steps: int = 0
+    part: str = ""

@@ -1,0 +1,223 @@
+"""Kit paths: the process kit under $PDK_ROOT, its cell library's SPICE, Liberty and LEF, and the device models.
+
+Only the kit on this machine is known: sky130A with sky130_fd_sc_hd. Any other name is an error that names what was
+looked for, so that a wrong kit never falls back to a default.
+"""
+
+import copy
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import WardError
+
+KITS = {"sky130A": ("sky130_fd_sc_hd",)}
+CORNERS = {"tt": {"models": "tt", "liberty": "tt_025C_1v80", "vdd": 1.8, "temp": 25.0}}
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str = "sky130A"
+    library: str = "sky130_fd_sc_hd"
+
+    def __post_init__(self):
+        if self.name not in KITS:
+            raise WardError(f"unknown kit {self.name!r}: this machine has {', '.join(sorted(KITS))}")
+        if self.library not in KITS[self.name]:
+            raise WardError(f"kit {self.name} has no cell library {self.library!r}: it has {', '.join(KITS[self.name])}")
+
+    @property
+    def root(self) -> Path:
+        base = os.environ.get("PDK_ROOT", "/opt/pdk")
+        path = Path(base) / self.name
+        if not path.is_dir():
+            raise WardError(f"kit folder {path} is missing (PDK_ROOT={base})")
+        return path
+
+    def _file(self, *parts) -> Path:
+        path = self.root.joinpath(*parts)
+        if not path.is_file():
+            raise WardError(f"kit file {path} is missing")
+        return path
+
+    @property
+    def spice(self) -> Path:
+        return self._file("libs.ref", self.library, "spice", f"{self.library}.spice")
+
+    def liberty(self, corner: str = "tt") -> Path:
+        return self._file("libs.ref", self.library, "lib", f"{self.library}__{corner_of(corner)['liberty']}.lib")
+
+    @property
+    def lef(self) -> Path:
+        return self._file("libs.ref", self.library, "lef", f"{self.library}.lef")
+
+    def header(self, corner: str = "tt") -> dict:
+        """The corner Liberty's header (read_header), read once per file and cached; each call returns a copy."""
+        path = str(self.liberty(corner))
+        if path not in _HEADERS:
+            _HEADERS[path] = read_header(path)
+        return copy.deepcopy(_HEADERS[path])
+
+    @property
+    def models(self) -> Path:
+        """The combined model library that signoff also simulates with."""
+        return self._file("libs.tech", "combined", "sky130.lib.spice")
+
+
+def corner_of(name: str) -> dict:
+    if name not in CORNERS:
+        raise WardError(f"unknown corner {name!r}: built corners are {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+# ---- the kit Liberty's header and the LEF's cell sizes ----
+
+UNIT_BASES = {"time_unit": "s", "voltage_unit": "V", "current_unit": "A", "leakage_power_unit": "W",
+              "pulling_resistance_unit": "ohm"}
+HEADER_NUMBERS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                  "output_threshold_pct_rise", "output_threshold_pct_fall",
+                  "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                  "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                  "slew_derate_from_library", "default_max_transition",
+                  "nom_process", "nom_voltage", "nom_temperature")
+CONDITION_ATTRIBUTES = ("voltage", "process", "temperature", "tree_type")
+_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+_CELL_START = re.compile(r"^\s*cell\s*\(")
+_HEADERS: dict[str, dict] = {}
+
+
+def header_text(path) -> str:
+    """The text of a Liberty file before its first `cell (` group, with the library group closed by `}`.
+
+    A file with no cell group is returned whole."""
+    path = Path(path)
+    if not path.is_file():
+        raise WardError(f"Liberty file {path} is missing")
+    lines = []
+    with path.open() as handle:
+        for line in handle:
+            if _CELL_START.match(line):
+                lines.append("}\n")
+                break
+            lines.append(line)
+    return "".join(lines)
+
+
+def _unit_scale(path, name, text, base) -> float:
+    """SI factor of a Liberty unit string such as "1ns", "1V", "1nW", "1kohm" (multiplier 1, 10 or 100)."""
+    match = re.fullmatch(r"(1|10|100)([fpnumk]?)([A-Za-z]+)", text)
+    if not match or match[3].lower() != base.lower():
+        raise WardError(f"{path}: {name} {text!r} is not a unit of {base} (e.g. \"1n{base}\")")
+    return int(match[1]) * _PREFIXES[match[2]]
+
+
+def read_header(path) -> dict:
+    """Read a Liberty header with liberty-parser (the text before the first cell only).
+
+    Returns library, delay_model, the unit strings (time_unit, voltage_unit, current_unit, leakage_power_unit,
+    pulling_resistance_unit), capacitive_load_unit as (value, unit), the thresholds, slew_derate_from_library,
+    default_max_transition and nom_* as floats, default_operating_conditions, operating_conditions
+    {name: {voltage, process, temperature, tree_type}}, voltage_map {name: volts} in file order, path, and
+    si: seconds per time unit, farads per capacitive unit, volts per voltage unit, amperes per current unit,
+    ohms per pulling resistance unit, watts per leakage_power unit, and joules per energy unit (farads per cap unit
+    times volts per voltage unit squared, the unit of internal_power tables). A missing, repeated or unreadable
+    attribute is a WardError naming the file and the attribute."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    try:
+        library = parse_liberty(header_text(path))
+    except WardError:
+        raise
+    except Exception as error:  # liberty-parser raises several kinds; each means the header cannot be read
+        raise WardError(f"{path}: liberty-parser cannot read the header: {error}") from None
+    if library.group_name != "library" or not library.args:
+        raise WardError(f"{path}: the header is not a library (\"name\") group")
+
+    def one(group, name, where="library"):
+        values = group.get_attributes(name)
+        if len(values) != 1:
+            raise WardError(f"{path}: {where} has {len(values)} {name} attributes, needs exactly one")
+        value = values[0]
+        return getattr(value, "value", value)
+
+    def number(group, name, where="library"):
+        value = one(group, name, where)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise WardError(f"{path}: {where} {name} {value!r} is not a number")
+        return float(value)
+
+    def text(group, name, where="library"):
+        value = one(group, name, where)
+        if not isinstance(value, str) or not value:
+            raise WardError(f"{path}: {where} {name} {value!r} is not a string")
+        return value
+
+    header = {"path": str(path), "library": getattr(library.args[0], "value", library.args[0]),
+              "delay_model": text(library, "delay_model")}
+    si = {}
+    for name, base in UNIT_BASES.items():
+        header[name] = text(library, name)
+        si[name] = _unit_scale(path, name, header[name], base)
+    cap = one(library, "capacitive_load_unit")
+    if not (isinstance(cap, list) and len(cap) == 2 and isinstance(cap[0], (int, float)) and cap[0] > 0):
+        raise WardError(f"{path}: capacitive_load_unit {cap!r} is not (value, \"ff\" or \"pf\")")
+    cap_unit = getattr(cap[1], "value", cap[1])
+    if not isinstance(cap_unit, str) or cap_unit.lower() not in ("ff", "pf"):
+        raise WardError(f"{path}: capacitive_load_unit unit {cap_unit!r} is not \"ff\" or \"pf\"")
+    header["capacitive_load_unit"] = (float(cap[0]), cap_unit)
+    for name in HEADER_NUMBERS:
+        header[name] = number(library, name)
+    header["default_operating_conditions"] = text(library, "default_operating_conditions")
+    conditions = {}
+    for group in library.get_groups("operating_conditions"):
+        name = getattr(group.args[0], "value", group.args[0]) if group.args else ""
+        where = f"operating_conditions ({name!r})"
+        conditions[name] = {key: number(group, key, where) for key in CONDITION_ATTRIBUTES[:3]}
+        conditions[name]["tree_type"] = text(group, "tree_type", where)
+    if header["default_operating_conditions"] not in conditions:
+        raise WardError(f"{path}: default_operating_conditions {header['default_operating_conditions']!r} "
+                        f"names no operating_conditions group (has {sorted(conditions)})")
+    header["operating_conditions"] = conditions
+    voltage_map = {}
+    for entry in library.get_attributes("voltage_map"):
+        if not (isinstance(entry, list) and len(entry) == 2 and isinstance(entry[1], (int, float))):
+            raise WardError(f"{path}: voltage_map {entry!r} is not (name, volts)")
+        voltage_map[getattr(entry[0], "value", entry[0])] = float(entry[1])
+    if not voltage_map:
+        raise WardError(f"{path}: library has no voltage_map attributes")
+    header["voltage_map"] = voltage_map
+    header["si"] = {"time": si["time_unit"], "capacitance": header["capacitive_load_unit"][0] *
+                    _PREFIXES[cap_unit.lower()[0]], "voltage": si["voltage_unit"], "current": si["current_unit"],
+                    "resistance": si["pulling_resistance_unit"], "leakage_power": si["leakage_power_unit"]}
+    header["si"]["energy"] = header["si"]["capacitance"] * header["si"]["voltage"] ** 2
+    return header
+
+
+def lef_area(lef_path, cell: str) -> tuple[float, float, float]:
+    """(width_um, height_um, area_um2) from the SIZE line of MACRO `cell` in a LEF file."""
+    lef_path = Path(lef_path)
+    if not lef_path.is_file():
+        raise WardError(f"LEF file {lef_path} is missing")
+    inside = False
+    with lef_path.open() as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == ["MACRO", cell]:
+                inside = True
+            elif inside and words[:2] == ["END", cell]:
+                break
+            elif inside and words[:1] == ["SIZE"]:
+                if len(words) < 4 or words[2] != "BY":
+                    raise WardError(f"{lef_path}: MACRO {cell} has a SIZE line that is not 'SIZE w BY h ;': {line.strip()}")
+                try:
+                    width, height = float(words[1]), float(words[3])
+                except ValueError:
+                    raise WardError(f"{lef_path}: MACRO {cell} SIZE {line.strip()!r} holds no numbers") from None
+                if width <= 0 or height <= 0:
+                    raise WardError(f"{lef_path}: MACRO {cell} SIZE {width} BY {height} is not positive")
+                return width, height, width * height
+    if not inside:
+        raise WardError(f"{lef_path}: no MACRO {cell}")
+    raise WardError(f"{lef_path}: MACRO {cell} has no SIZE line")

@@ -1,0 +1,619 @@
+"""`ward-stack sweep`: the SIS sweep in ngspice (architecture, parts 3 to 5).
+
+Per cell: the maximum load (the load at which the weakest arc's output transition reaches the header's
+default_max_transition, searched in ngspice), the leakage of every input state (one DC deck), and per conditional
+arc one SIS deck over the slew x load grid, in which the related pin rises and falls in one transient so that both
+output edges come from one run. Mid-points of the grid are then simulated, and where one misses bilinear
+interpolation by more than the set's bound, its slew and load join the grid (bounded rounds). Input capacitance and
+switching energy come from the same transients. Results: build/sweep/SET/CELL.json, SI units.
+"""
+
+import itertools
+import json
+import math
+import os
+import queue
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from tqdm import tqdm
+
+from .decks import Deck, number, render
+from .errors import WardError
+from .kit import Kit, corner_of
+from .netlist import read_subckt
+from .spice import ngspice_version, run_deck
+from .table import bilinear
+
+PARTS = ("max_load", "leakage", "sis", "capacitance", "refinement", "mis_aligned", "unseen", "skew")
+NOT_BUILT = {"mis_aligned": "MIS groups and the MIS sweep are not built yet (signoff/pending)",
+             "unseen": "the R fit and its unseen points are not built yet (signoff/pending)",
+             "skew": "the skew experiment is not built yet (signoff/pending)",
+             "capacitance": "taken from the SIS transients: no deck of its own"}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SETS = Path(__file__).resolve().parents[2] / "sets"
+
+
+# ---------------------------------------------------------------- the set file
+
+def load_set(name: str) -> dict:
+    path = Path(name) if name.endswith(".toml") else SETS / f"{name}.toml"
+    if not path.is_file():
+        raise WardError(f"sweep set {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise WardError(f"sweep set {path} is not TOML: {error}") from None
+    need = {"deck": ("reltol", "trtol", "steps", "t1", "settle_fixed", "settle_transitions"),
+            "sis": ("slew_points", "slew_min", "load_points", "load_min"),
+            "max_load": ("slew", "probe_loads", "probe_settle", "tolerance", "rounds"),
+            "refine": ("rel", "abs", "rounds", "new_per_axis")}
+    for table, keys in need.items():
+        for key in keys:
+            if key not in data.get(table, {}):
+                raise WardError(f"sweep set {path}: [{table}] {key} is missing")
+    for part in PARTS:
+        limits = data.get("limits", {}).get(part)
+        if not limits or not all(isinstance(limits.get(key), int) and not isinstance(limits.get(key), bool) and limits[key] >= 0 for key in ("decks", "steps")):
+            raise WardError(f"sweep set {path}: [limits.{part}] needs whole numbers decks and steps")
+    data["name"] = path.stem
+    return data
+
+
+# ---------------------------------------------------------------- one cell
+
+@dataclass
+class Cell:
+    name: str
+    discovery: dict
+    netlist_text: str
+    ports: list
+    header: dict
+    kit: Kit
+    setting: dict
+    arcs: list = field(default_factory=list)
+
+    @property
+    def vdd(self):
+        return corner_of("tt")["vdd"]
+
+    def common(self) -> dict:
+        d = self.discovery
+        bodies = {kind: port for port, kind in d["bodies"].items()}
+        if set(bodies) != {"nwell", "pwell"}:
+            raise WardError(f"{self.name}: discovery found bodies {d['bodies']}, not one nwell and one pwell port")
+        return {"CELL": self.name, "MODELS": self.kit.models, "SECTION": corner_of("tt")["models"],
+                "TEMP": corner_of("tt")["temp"], "RELTOL": self.setting["deck"]["reltol"], "TRTOL": self.setting["deck"]["trtol"], "NETLIST": self.netlist_text.strip(),
+                "VDD": self.vdd, "NODES": " ".join(self.ports), "SUPPLY": d["supply"], "GROUND": d["ground"],
+                "NWELL": bodies["nwell"], "PWELL": bodies["pwell"]}
+
+    # Thresholds and ramps from the kit header (architecture, part 3).
+    def pct(self, name, edge):
+        return float(self.header[f"{name}_threshold_pct_{edge}"]) / 100
+
+    def ramp(self, slew):
+        """A Liberty slew as the full-swing ramp: t * slew_derate / ((upper - lower) / 100)."""
+        spans = {edge: self.pct("slew_upper", edge) - self.pct("slew_lower", edge) for edge in ("rise", "fall")}
+        if abs(spans["rise"] - spans["fall"]) > 1e-12:
+            raise WardError(f"the header's slew thresholds differ between rise and fall: {spans}; one ramp serves both edges here")
+        return slew * float(self.header["slew_derate_from_library"]) / spans["rise"]
+
+    @property
+    def max_transition(self):
+        return float(self.header["default_max_transition"]) * self.header["si"]["time"]
+
+    def edge_levels(self, out_edge):
+        """(trigger level, target level) of the output slew measure, in volts, in the order the edge crosses them."""
+        low, high = self.pct("slew_lower", out_edge) * self.vdd, self.pct("slew_upper", out_edge) * self.vdd
+        return (low, high) if out_edge == "rise" else (high, low)
+
+    def window(self, slew, expected_transition):
+        s = self.setting["deck"]
+        return self.ramp(slew) + s["settle_fixed"] + s["settle_transitions"] * expected_transition
+
+    def times(self, slew, load, expected_transition):
+        s = self.setting["deck"]
+        width = self.window(slew, expected_transition)
+        t1 = s["t1"]
+        t2, tend = t1 + width, t1 + 2 * width
+        return {"RAMP": number(self.ramp(slew)), "CL": number(load), "T1": number(t1), "T2": number(t2),
+                "TEND": number(tend), "TSTEP": number(tend / s["steps"]),
+                "TENDM": number(tend * (1 - 0.5 / s["steps"])), "_t1": t1, "_t2": t2, "_tend": tend}
+
+
+def out_edges(arc):
+    """(output edge while the related pin rises, output edge while it falls)."""
+    if arc["timing_sense"] == "negative_unate":
+        return "fall", "rise"
+    if arc["timing_sense"] == "positive_unate":
+        return "rise", "fall"
+    raise WardError(f"arc {arc_name(arc)} has timing_sense {arc['timing_sense']!r}; a conditional arc is negative or positive unate")
+
+
+def arc_name(arc):
+    return f"{arc['pin']}<-{arc['related_pin']}" + (f" when {arc['when']}" if arc["when"] else "")
+
+
+def arc_tag(arc):
+    return f"{arc['pin']}_{arc['related_pin']}_" + ("".join(f"{pin}{level}" for pin, level in sorted(arc["side"].items())) or "x")
+
+
+def load_cell(name, build: Path, setting, kit: Kit, header) -> Cell:
+    found = build / "discover" / f"{name}.json"
+    if not found.is_file():
+        raise WardError(f"{found} is missing: run `ward-stack discover {name} --json` first")
+    discovery = json.loads(found.read_text())
+    path = build / "netlists" / "tt" / f"{name}.spice"
+    if not path.is_file():
+        raise WardError(f"{path} is missing: run `ward-stack netlists --cells {name}` first")
+    subckt = read_subckt(path, name)
+    if len(discovery["outputs"]) != 1:
+        raise WardError(f"{name} has outputs {discovery['outputs']}: cells with more than one output are not built yet")
+    cell = Cell(name, discovery, path.read_text(), list(subckt.ports), header, kit, setting)
+    cell.arcs = list(discovery["arcs"])[: setting["sis"].get("arcs", len(discovery["arcs"]))]
+    if not cell.arcs:
+        raise WardError(f"{name}: discovery found no timing arc")
+    return cell
+
+
+# ---------------------------------------------------------------- decks
+
+def sis_deck(cell: Cell, arc, points, max_load, label, part="sis") -> Deck:
+    """One deck for one conditional arc over the given (slew, load) points."""
+    edge1, edge2 = out_edges(arc)
+    values = cell.common() | {
+        "OUTPUT": arc["pin"], "RELATED": arc["related_pin"], "WHEN": arc["when"], "SENSE": arc["timing_sense"],
+        "SIDES": "\n".join(f"vside_{pin} {pin} 0 {cell.vdd * level:g}" for pin, level in arc["side"].items()) or "* no side input",
+        "VIN1": cell.pct("input", "rise") * cell.vdd, "VIN2": cell.pct("input", "fall") * cell.vdd,
+        "VOUT1": cell.pct("output", edge1) * cell.vdd, "VOUT2": cell.pct("output", edge2) * cell.vdd,
+        "EDGE1": edge1, "EDGE2": edge2}
+    (values["VSA1"], values["VSB1"]), (values["VSA2"], values["VSB2"]) = cell.edge_levels(edge1), cell.edge_levels(edge2)
+    blocks, expected = [], []
+    for p, (slew, load) in enumerate(points):
+        times = cell.times(slew, load, cell.max_transition * load / max_load)
+        blocks.append({"P": p} | {key: value for key, value in times.items() if not key.startswith("_")})
+        expected += [f"p{p}_{name}" for name in SIS_MEASURES]
+    text = render("sis.sp", values, blocks)
+    return Deck(f"{label}/{cell.name}/{arc_tag(arc)}", text, expected, len(points) * cell.setting["deck"]["steps"], part)
+
+
+SIS_MEASURES = ("d1", "s1", "v1", "qin1", "d2", "s2", "v2", "qin2", "qs1", "qs2", "qn1", "qn2", "is0", "is1", "is2")
+
+
+def read_sis(cell: Cell, arc, points, max_load, deck: Deck, values) -> list[dict]:
+    """Per point: cell_rise, cell_fall, rise/fall_transition, rise/fall_energy, and the related pin's rise/fall
+    capacitance; each point's output must end both windows within 10% of the rail it was driven to."""
+    edge1, edge2 = out_edges(arc)
+    vdd, derate = cell.vdd, float(cell.header["slew_derate_from_library"])
+    found = []
+    for p, (slew, load) in enumerate(points):
+        v = {name: values[f"p{p}_{name}"] for name in SIS_MEASURES}
+        times = cell.times(slew, load, cell.max_transition * load / max_load)
+        for window, edge in (("v1", edge1), ("v2", edge2)):
+            rail = vdd if edge == "rise" else 0.0
+            if abs(v[window] - rail) > 0.1 * vdd:
+                raise WardError(f"deck {deck.name} point {p} (slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF): "
+                                f"{arc['pin']} ended at {v[window]:.3f} V, not within 10% of the {rail:g} V rail that the "
+                                f"{arc['timing_sense']} arc drives it to")
+        half_cv2 = 0.5 * load * vdd ** 2
+        leak1 = -0.5 * (v["is0"] + v["is1"]) * vdd * (times["_t2"] - times["_t1"])
+        leak2 = -0.5 * (v["is1"] + v["is2"]) * vdd * (times["_tend"] - times["_t2"])
+        energy1 = -vdd * (v["qs1"] + v["qn1"]) - leak1 - half_cv2
+        energy2 = -vdd * (v["qs2"] + v["qn2"]) - leak2 - half_cv2
+        one = {f"cell_{edge1}": v["d1"], f"{edge1}_transition": v["s1"] / derate, f"{edge1}_energy": energy1,
+               f"cell_{edge2}": v["d2"], f"{edge2}_transition": v["s2"] / derate, f"{edge2}_energy": energy2,
+               "rise_capacitance": abs(v["qin1"]) / vdd, "fall_capacitance": abs(v["qin2"]) / vdd}
+        for name in TABLES:
+            if not math.isfinite(one[name]) or (name.endswith("transition") and one[name] <= 0):
+                raise WardError(f"deck {deck.name} point {p}: {name} = {one[name]} is no delay")
+        found.append(one)
+    return found
+
+
+def maxload_deck(cell: Cell, points, label) -> Deck:
+    """points: (arc, load, expected transition). One session for every arc of the cell."""
+    inputs = cell.discovery["inputs"]
+    out = cell.arcs[0]["pin"]
+    values = cell.common() | {
+        "OUTPUT": out, "LEVELS": " ".join(f"{pin}_0=0 {pin}_1=0" for pin in inputs),
+        "INPUTS": "\n".join(f"vin_{pin} {pin} 0 pwl(0 {{{pin}_0}} {{t1}} {{{pin}_0}} {{t1+ramp}} {{{pin}_1}} "
+                            f"{{t2}} {{{pin}_1}} {{t2+ramp}} {{{pin}_0}})" for pin in inputs)}
+    blocks, expected = [], []
+    slew = cell.setting["max_load"]["slew"]
+    for p, (arc, load, expected_tr) in enumerate(points):
+        edge1, edge2 = out_edges(arc)
+        levels = {pin: (0.0, cell.vdd) if pin == arc["related_pin"] else (cell.vdd * arc["side"][pin],) * 2 for pin in inputs}
+        alter = "\n".join(f"alterparam {pin}_{k}={level:g}" for pin, pair in levels.items() for k, level in enumerate(pair))
+        (sa1, sb1), (sa2, sb2) = cell.edge_levels(edge1), cell.edge_levels(edge2)
+        times = cell.times(slew, load, expected_tr)
+        blocks.append({"P": p, "ALTER": alter, "EDGE1": edge1, "EDGE2": edge2, "VSA1": sa1, "VSB1": sb1, "VSA2": sa2, "VSB2": sb2}
+                      | {key: value for key, value in times.items() if not key.startswith("_")})
+        expected += [f"p{p}_{name}" for name in ("s1", "v1", "s2", "v2")]
+    text = render("maxload.sp", values, blocks)
+    return Deck(f"{label}/{cell.name}", text, expected, len(points) * cell.setting["deck"]["steps"], "max_load")
+
+
+def leakage_deck(cell: Cell) -> tuple[Deck, list]:
+    inputs = cell.discovery["inputs"]
+    states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    values = cell.common() | {
+        "LEVELS": " ".join(f"{pin}_l=0" for pin in inputs),
+        "INPUTS": "\n".join(f"vin_{pin} {pin} 0 {{{pin}_l}}" for pin in inputs)}
+    sources = ["vsupply", "vnwell"] + [f"vin_{pin}" for pin in inputs]
+    blocks, expected = [], []
+    for p, state in enumerate(states):
+        alter = "\n".join(f"alterparam {pin}_l={cell.vdd * level:g}" for pin, level in state.items())
+        currents = "\n".join(f"let p{p}_i{k} = i({source})\nprint p{p}_i{k}" for k, source in enumerate(sources))
+        blocks.append({"P": p, "ALTER": alter, "CURRENTS": currents})
+        expected += [f"p{p}_i{k}" for k in range(len(sources))]
+    text = render("leakage.sp", values, blocks)
+    return Deck(f"leakage/{cell.name}", text, expected, 0, "leakage"), states
+
+
+def read_leakage(cell: Cell, states, values) -> list[dict]:
+    """Power delivered by every source that holds a voltage: supply and nwell at vdd, inputs at their levels."""
+    inputs = cell.discovery["inputs"]
+    found = []
+    for p, state in enumerate(states):
+        volts = [cell.vdd, cell.vdd] + [cell.vdd * state[pin] for pin in inputs]
+        power = sum(-v * values[f"p{p}_i{k}"] for k, v in enumerate(volts))
+        when = "&".join(("" if state[pin] else "!") + pin for pin in inputs)
+        if not math.isfinite(power) or power <= 0:
+            raise WardError(f"deck leakage/{cell.name} state {when}: the sources deliver {power:g} W, which is no leakage")
+        found.append({"when": when, "state": state, "power": power})
+    return found
+
+
+# ---------------------------------------------------------------- grid, refinement
+
+def geometric(low, high, count):
+    if count < 2 or not 0 < low < high:
+        raise WardError(f"a geometric axis needs two or more points from a positive low to a higher high, not {low:g}..{high:g} x{count}")
+    return [float(x) for x in np.geomspace(low, high, count)]
+
+
+def misses(slews, loads, tables, mids, setting):
+    """[(slew, load, table, simulated, interpolated)] of mid-points where bilinear interpolation misses by more than
+    the set's bound (rel of the simulated value or abs, the larger)."""
+    rel, tol = setting["refine"]["rel"], setting["refine"]["abs"]
+    found = []
+    for (slew, load), simulated in mids.items():
+        for name in TABLES:
+            guess = bilinear(slews, loads, tables[name], slew, load)
+            if abs(guess - simulated[name]) > max(rel * abs(simulated[name]), tol):
+                found.append((slew, load, name, simulated[name], guess))
+    return found
+
+
+def middles(slews, loads):
+    """The mid-points of every grid cell, arithmetic in both axes (where signoff's arcs check looks between points)."""
+    return [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+            for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+
+
+def curvature_error(index, rows, k):
+    """The error that linear interpolation makes in the middle of interval k of `index`, estimated for each row of
+    values from the parabola through three neighbouring grid points (interval k and the next one, or the one before
+    at the end): |f[x0, x1, x2]| * h^2 / 4. An axis of two points gives no estimate (infinity)."""
+    if len(index) < 3:
+        return math.inf
+    a = k if k + 2 < len(index) else k - 1
+    x0, x1, x2 = index[a:a + 3]
+    h = index[k + 1] - index[k]
+    worst = 0.0
+    for row in rows:
+        f0, f1, f2 = row[a:a + 3]
+        second = ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
+        worst = max(worst, abs(second) * h * h / 4)
+    return worst
+
+
+def refinement_axes(slews, loads, tables, found, setting):
+    """([slews to add], [loads to add]) for the missed mid-points, most missed first, at most new_per_axis each.
+    A miss adds the axis whose curvature explains the larger part of it; the other axis too where its own estimate
+    exceeds half the bound (mid-points of a cell only show the sum of both axes' errors)."""
+    add_s, add_l = [], []
+    for slew, load, name, simulated, _ in found:
+        i = max(k for k in range(len(slews) - 1) if slews[k] < slew)
+        j = max(k for k in range(len(loads) - 1) if loads[k] < load)
+        table = tables[name]
+        along_slew = curvature_error(slews, [[table[a][j + b] for a in range(len(slews))] for b in (0, 1)], i)
+        along_load = curvature_error(loads, [[table[i + b][c] for c in range(len(loads))] for b in (0, 1)], j)
+        half = 0.5 * max(setting["refine"]["rel"] * abs(simulated), setting["refine"]["abs"])
+        if along_slew >= along_load or along_slew > half:
+            add_s.append(slew)
+        if along_load >= along_slew or along_load > half:
+            add_l.append(load)
+    count = setting["refine"]["new_per_axis"]
+    return chosen(add_s, count), chosen(add_l, count)
+
+
+def chosen(values, count):
+    """The first `count` distinct values, in order of the size of their miss (the list is already so ordered)."""
+    picked = []
+    for value in values:
+        if value not in picked:
+            picked.append(value)
+    return picked[:count]
+
+
+# ---------------------------------------------------------------- the pool
+
+class Pool:
+    """--jobs workers, each with its own run folder build/runs/wK; a tqdm progress bar over decks."""
+
+    def __init__(self, build: Path, jobs: int, limits=None):
+        self.build, self.jobs, self.limits = build, jobs or os.cpu_count() or 1, limits or {}
+        self.parts = {}
+        self.folders = queue.Queue()
+        for k in range(self.jobs):
+            self.folders.put(build / "runs" / f"w{k}")
+        self.decks = self.steps = 0
+        self.started = time.time()
+
+    def run(self, decks: list[Deck], title: str) -> list[dict]:
+        """Runs the decks; before that, holds every part's running totals to the set's limits (never trims)."""
+        for part in {deck.part for deck in decks}:
+            done = self.parts.get(part, (0, 0))
+            count = done[0] + sum(1 for deck in decks if deck.part == part)
+            steps = done[1] + sum(deck.steps for deck in decks if deck.part == part)
+            limit = self.limits.get(part)
+            if limit is not None and (count > limit["decks"] or steps > limit["steps"]):
+                raise WardError(f"part {part} would run {count} decks and {steps} time steps, over the set's limits of "
+                                f"{limit['decks']} and {limit['steps']}")
+            self.parts[part] = (count, steps)
+
+        def one(deck):
+            folder = self.folders.get()
+            try:
+                return run_deck(deck, folder, self.build)
+            finally:
+                self.folders.put(folder)
+        results = []
+        with ThreadPoolExecutor(self.jobs) as pool, tqdm(total=len(decks), desc=title, unit="deck", mininterval=2) as bar:
+            futures = [pool.submit(one, deck) for deck in decks]
+            for future in futures:
+                results.append(future.result())
+                bar.update(1)
+        self.decks += len(decks)
+        self.steps += sum(deck.steps for deck in decks)
+        return results
+
+
+# ---------------------------------------------------------------- plan
+
+def plan(cells: list[Cell], setting) -> dict:
+    """{part: (decks, steps)}: exact for the fixed parts, the bound for the adaptive ones."""
+    s, steps = setting, setting["deck"]["steps"]
+    arcs = sum(len(cell.arcs) for cell in cells)
+    ns, nl = s["sis"]["slew_points"], s["sis"]["load_points"]
+    probe = len(s["max_load"]["probe_loads"])
+    rounds, add = s["refine"]["rounds"], s["refine"]["new_per_axis"]
+    totals = {part: (0, 0) for part in PARTS}
+    totals["max_load"] = ((1 + s["max_load"]["rounds"]) * len(cells),
+                          sum(len(c.arcs) * (probe + s["max_load"]["rounds"]) for c in cells) * steps)
+    totals["leakage"] = (len(cells), 0)
+    totals["sis"] = (arcs, arcs * (ns * nl + (ns - 1) * (nl - 1)) * steps)
+    points, a, b = 0, ns, nl
+    for _ in range(rounds):
+        a2, b2 = a + min(add, a - 1), b + min(add, b - 1)
+        points += (a2 * b2 - a * b) + ((a2 - 1) * (b2 - 1) - (a - 1) * (b - 1))   # new grid points, new mid-points
+        a, b = a2, b2
+    totals["refinement"] = (rounds * arcs, arcs * points * steps)
+    return totals
+
+
+def check_plan(totals, setting):
+    for part, (decks, steps) in totals.items():
+        limit = setting["limits"][part]
+        if decks > limit["decks"] or steps > limit["steps"]:
+            raise WardError(f"the plan of part {part} is over the set's limits: {decks} decks and {steps} time steps "
+                            f"against {limit['decks']} and {limit['steps']} (sets/{setting['name']}.toml [limits.{part}])")
+
+
+def print_plan(totals, setting):
+    print(f"plan of set {setting['name']}: decks and time steps (sum of stop/step) per part; limits in brackets")
+    for part, (decks, steps) in totals.items():
+        limit = setting["limits"][part]
+        bound = " at most" if part in ("max_load", "refinement") else ""
+        note = f"  ({NOT_BUILT[part]})" if part in NOT_BUILT else ""
+        print(f"  {part:12s}{bound:8s} {decks:6d} decks [{limit['decks']}]  {steps:9d} steps [{limit['steps']}]{note}")
+
+
+# ---------------------------------------------------------------- the sweep
+
+def next_max_load(series, target, name="the cell"):
+    """The least load, over the arc edges, at which the line through each edge's last two (load, transition) points
+    reaches the target transition: the weakest edge sets the cell's maximum load."""
+    predictions = []
+    for pairs in series:
+        if len(pairs) < 2:
+            raise WardError(f"{name}: the max-load search needs two loads per arc edge, and has {len(pairs)}")
+        (l0, t0), (l1, t1) = sorted(pairs[-2:])
+        if not t1 > t0:
+            raise WardError(f"{name}: the output transition does not grow with load between {l0:g} F and {l1:g} F")
+        predictions.append(l1 + (target - t1) * (l1 - l0) / (t1 - t0))
+    least = min(predictions)
+    if not least > 0:
+        raise WardError(f"{name}: the max-load search predicts {least:g} F")
+    return least
+
+
+def search_max_load(cells, setting, pool: Pool) -> dict:
+    """{cell: max load}: the load where the weakest arc edge's output transition reaches default_max_transition."""
+    ml = setting["max_load"]
+    seen = {cell.name: {(k, e): [] for k in range(len(cell.arcs)) for e in (0, 1)} for cell in cells}
+    found, guess = {}, {}
+    probe = [(cell, [(arc, load, ml["probe_settle"] / setting["deck"]["settle_transitions"])
+                     for arc in cell.arcs for load in ml["probe_loads"]]) for cell in cells]
+    for round_ in range(ml["rounds"] + 1):
+        work = probe if round_ == 0 else [(cell, [(arc, guess[cell.name], cell.max_transition) for arc in cell.arcs])
+                                          for cell in cells if cell.name not in found]
+        if not work:
+            break
+        decks = [maxload_deck(cell, points, f"maxload-r{round_}") for cell, points in work]
+        for (cell, points), deck, values in zip(work, decks, pool.run(decks, f"max load, round {round_}")):
+            for p, (arc, load, _) in enumerate(points):
+                k = cell.arcs.index(arc)
+                for e, window in ((0, "1"), (1, "2")):
+                    edge = out_edges(arc)[e]
+                    rail = cell.vdd if edge == "rise" else 0.0
+                    if abs(values[f"p{p}_v{window}"] - rail) > 0.1 * cell.vdd:
+                        raise WardError(f"deck {deck.name} point {p}: {arc['pin']} did not settle within 10% of {rail:g} V "
+                                        f"at {load * 1e15:.4g} fF")
+                    seen[cell.name][k, e].append((load, values[f"p{p}_s{window}"] / float(cell.header["slew_derate_from_library"])))
+            target = cell.max_transition
+            if round_ > 0:
+                worst = max(pairs[-1][1] for pairs in seen[cell.name].values())
+                if abs(worst / target - 1) <= ml["tolerance"]:
+                    found[cell.name] = guess[cell.name]
+                    continue
+            guess[cell.name] = next_max_load(seen[cell.name].values(), target, cell.name)
+    if missing := [cell.name for cell in cells if cell.name not in found]:
+        raise WardError(f"the max-load search did not reach default_max_transition within {ml['tolerance']:.0%} in "
+                        f"{ml['rounds']} rounds for {', '.join(missing)}")
+    return found
+
+
+def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=None):
+    out = build / "sweep" / setting["name"]
+    out.mkdir(parents=True, exist_ok=True)
+    previous = {}
+    if only_pins:
+        for cell in cells:
+            path = out / f"{cell.name}.json"
+            if not path.is_file():
+                raise WardError(f"--arcs re-runs arcs of an existing sweep, and {path} is missing")
+            previous[cell.name] = json.loads(path.read_text())
+        max_load = {cell.name: previous[cell.name]["max_load"][cell.arcs[0]["pin"]] for cell in cells}
+        leakage = {cell.name: previous[cell.name]["leakage"] for cell in cells}
+    else:
+        decks_states = [leakage_deck(cell) for cell in cells]
+        results = pool.run([deck for deck, _ in decks_states], "leakage")
+        leakage = {cell.name: read_leakage(cell, states, values) for cell, (_, states), values in zip(cells, decks_states, results)}
+        max_load = search_max_load(cells, setting, pool)
+
+    # The arcs and their grids.
+    work = []
+    for cell in cells:
+        for arc in cell.arcs:
+            if only_pins and arc["related_pin"] not in only_pins:
+                continue
+            if only_pins:
+                old = [a for a in previous[cell.name]["arcs"] if (a["pin"], a["related_pin"], a["when"]) == (arc["pin"], arc["related_pin"], arc["when"])]
+                if len(old) != 1:
+                    raise WardError(f"{cell.name}: the existing sweep has no arc {arc_name(arc)}")
+                slews, loads = old[0]["slews"], old[0]["loads"]
+            else:
+                slews = geometric(setting["sis"]["slew_min"], cell.max_transition, setting["sis"]["slew_points"])
+                loads = geometric(setting["sis"]["load_min"], max_load[cell.name], setting["sis"]["load_points"])
+            work.append({"cell": cell, "arc": arc, "slews": slews, "loads": loads, "points": {}, "decks": [], "checked": set()})
+    if only_pins and not work:
+        raise WardError(f"no arc has its related_pin in {sorted(only_pins)}")
+
+    def simulate(items, label, part, wanted):
+        decks, asked = [], {}
+        for item in items:
+            asked[id(item)] = wanted(item)
+            if asked[id(item)]:
+                decks.append(sis_deck(item["cell"], item["arc"], asked[id(item)], max_load[item["cell"].name], label, part))
+        results = iter(pool.run(decks, label))
+        for item in items:
+            if points := asked[id(item)]:
+                deck, values = decks.pop(0), next(results)
+                for point, one in zip(points, read_sis(item["cell"], item["arc"], points, max_load[item["cell"].name], deck, values)):
+                    item["points"][point] = one
+                item["decks"].append(deck.name)
+        return asked
+
+    def unsimulated(item):
+        return [point for point in itertools.product(item["slews"], item["loads"]) if point not in item["points"]]
+
+    def unchecked(item):
+        s, l = item["slews"], item["loads"]
+        return [point for point in middles(s, l) if point not in item["checked"]]
+
+    # Each round is one deck per arc: the grid points not simulated yet and the mid-points not checked yet. A
+    # mid-point that misses bilinear interpolation adds its slew, its load or both to the grid (refinement_axes).
+    rounds = 0 if only_pins else setting["refine"]["rounds"]
+    active, left = list(work), {}
+    for round_ in range(rounds + 1):
+        label, part = ("sis", "sis") if round_ == 0 else (f"refine-r{round_}", "refinement")
+        asked = simulate(active, label, part, lambda item: unsimulated(item) + ([] if only_pins else unchecked(item)))
+        grow = []
+        for item in active:
+            mids = [point for point in asked[id(item)] if point in middles(item["slews"], item["loads"])]
+            if not mids:
+                continue
+            tables = {name: [[item["points"][s, l][name] for l in item["loads"]] for s in item["slews"]] for name in TABLES}
+            found = misses(item["slews"], item["loads"], tables, {point: item["points"][point] for point in mids}, setting)
+            item["checked"].update(mids)
+            found.sort(key=lambda miss: -abs(miss[3] - miss[4]) / max(abs(miss[3]), 1e-15))
+            left[id(item)] = found
+            if found and round_ < rounds:
+                new_slews, new_loads = refinement_axes(item["slews"], item["loads"], tables, found, setting)
+                item["slews"] = sorted(set(item["slews"]) | set(new_slews))
+                item["loads"] = sorted(set(item["loads"]) | set(new_loads))
+                grow.append(item)
+        active = grow
+        if not active:
+            break
+    # Mid-points of the final grid that were never checked, or that still miss, are reported in the result.
+    results = []
+    for cell in cells:
+        arcs_out = []
+        for item in (item for item in work if item["cell"] is cell):
+            arc, s, l = item["arc"], item["slews"], item["loads"]
+            entry = {key: arc[key] for key in ("pin", "related_pin", "when", "timing_sense")} | {"slews": s, "loads": l}
+            for name in TABLES + ("rise_energy", "fall_energy"):
+                entry[name] = [[item["points"][a, b][name] for b in l] for a in s]
+            first = item["points"][s[0], l[0]]
+            entry["rise_capacitance"], entry["fall_capacitance"] = first["rise_capacitance"], first["fall_capacitance"]
+            entry["decks"] = item["decks"]
+            entry["refine_misses"] = [{"slew": m[0], "load": m[1], "table": m[2], "ngspice": m[3], "bilinear": m[4]}
+                                      for m in left.get(id(item), []) if m[0] not in s or m[1] not in l]
+            entry["refine_unchecked"] = [{"slew": a, "load": b} for a, b in middles(s, l) if (a, b) not in item["checked"]]
+            arcs_out.append(entry)
+        if only_pins:
+            keep = [a for a in previous[cell.name]["arcs"] if a["related_pin"] not in only_pins]
+            arcs_out = sorted(keep + arcs_out, key=lambda a: [(x["pin"], x["related_pin"], x["when"]) for x in cell.arcs].index((a["pin"], a["related_pin"], a["when"])))
+        result = {"cell": cell.name, "set": setting["name"], "ngspice": ngspice_version(),
+                  "netlist": f"netlists/tt/{cell.name}.spice", "max_load": {cell.arcs[0]["pin"]: max_load[cell.name]},
+                  "arcs": arcs_out, "leakage": leakage[cell.name]}
+        path = out / f"{cell.name}.json"
+        temporary = path.with_suffix(".tmp")
+        temporary.write_text(json.dumps(result, indent=1))
+        os.replace(temporary, path)
+        results.append(result)
+    return results
+
+
+def cli_sweep(args):
+    build, setting = Path(args.build), load_set(args.set_name)
+    kit = Kit(args.kit)
+    header = kit.header("tt")
+    cells = [load_cell(name, build, setting, kit, header) for name in args.cells]
+    totals = plan(cells, setting)
+    if args.plan:
+        print_plan(totals, setting)
+        check_plan(totals, setting)
+        return 0
+    check_plan(totals, setting)
+    pool = Pool(build, args.jobs, setting["limits"])
+    only = {pin.strip() for pin in args.arcs.split(",") if pin.strip()} or None
+    results = sweep_cells(cells, setting, pool, build, only)
+    wall = time.time() - pool.started
+    for result in results:
+        misses_left = sum(len(arc["refine_misses"]) for arc in result["arcs"])
+        grids = ", ".join(f"{len(arc['slews'])}x{len(arc['loads'])}" for arc in result["arcs"])
+        print(f"{result['cell']}: {len(result['arcs'])} arcs, max load {list(result['max_load'].values())[0] * 1e15:.4g} fF, "
+              f"grids {grids}"
+              + (f"; {misses_left} mid-points still miss bilinear interpolation" if misses_left else ""))
+    for part, (decks, steps) in sorted(pool.parts.items()):
+        print(f"  part {part}: {decks} decks, {steps} time steps")
+    print(f"sweep {setting['name']}: {pool.decks} decks, {pool.steps} time steps, wall time {wall:.0f} s, {pool.jobs} workers, {ngspice_version()}")
+    return 0
