@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 WS := PYTHONPATH=src $(PY) -m ward_stack
 CELL_NAMES = $(shell grep -v '^\s*\#' $(CELLS))
 
-.PHONY: install flow check netlists discover sweep lib plan clean
+.PHONY: install flow check netlists discover sweep lib plan clean extraction-study
 
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -39,3 +39,16 @@ check: install
 
 clean:
 	rm -rf build
+
+# The extraction study (architecture part 1; reports/extraction.md): the same flow on plain and "c" netlists into
+# build/study/plain and build/study/c; the "rc" kind is the main build, copied after `make flow`.
+extraction-study: flow
+	for kind in plain c; do \
+	  $(WS) --build build/study/$$kind netlists --cells $(CELLS) --parasitics $$kind || exit 1; \
+	  for cell in $(CELL_NAMES); do $(WS) --build build/study/$$kind discover $$cell --json || exit 1; done; \
+	  $(WS) --build build/study/$$kind sweep --set $(SET) --cells $(CELLS) --jobs $(JOBS) || exit 1; \
+	  $(WS) --build build/study/$$kind lib --set $(SET) --cells $(CELLS) || exit 1; \
+	done
+	rm -rf build/study/rc && mkdir -p build/study/rc
+	cp -r build/netlists build/discover build/sweep build/lib build/study/rc/
+	$(WS) report extraction --set $(SET) --cells $(CELLS)

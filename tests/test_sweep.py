@@ -796,7 +796,8 @@ def test_max_load_search_on_the_ideal_cell(tmp_path):
     header = HEADER | {"slew_derate_from_library": 1.0}
     cell = ideal_cell(setting, header=header)
     pool = sweep.Pool(tmp_path / "build", 1)
-    found = sweep.search_max_load([cell], setting, pool)
+    found, beside = sweep.search_max_load([cell], setting, pool)
+    assert beside == []
     # 5 kohm x ln 4 x C = 1.5 ns at C = 216.4 fF; the search stops within 1% of the transition.
     assert found[IDEAL] == near(1.5e-9 / (IDEAL_R * math.log(4)), rel=0.015)
     assert pool.decks <= sweep.plan([cell], setting)["max_load"][0]

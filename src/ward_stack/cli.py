@@ -40,6 +40,10 @@ def build_parser():
     p = sub.add_parser("lib", help="write build/lib/tt/CELL.lib from the sweep")
     p.add_argument("--set", required=True, dest="set_name")
     p.add_argument("--cells", required=True, type=_cells)
+    p = sub.add_parser("report", help="write a short report under reports/")
+    p.add_argument("kind", help="extraction: the kit median per netlist kind, from build/study/KIND")
+    p.add_argument("--set", required=True, dest="set_name")
+    p.add_argument("--cells", required=True, type=_cells)
     return parser
 
 
@@ -54,6 +58,8 @@ def main(argv=None):
             from .sweep import cli_sweep as run
         elif args.command == "lib":
             from .liberty import cli_lib as run
+        elif args.command == "report":
+            from .report import cli_report as run
         return run(args) or 0
     except WardError as error:
         print(f"ward-stack {args.command}: error: {error}", file=sys.stderr)

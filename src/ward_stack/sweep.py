@@ -443,8 +443,9 @@ def next_max_load(series, target, name="the cell"):
     return least
 
 
-def search_max_load(cells, setting, pool: Pool) -> dict:
-    """{cell: max load}: the load where the weakest arc edge's output transition reaches default_max_transition."""
+def search_max_load(cells, setting, pool: Pool, beside=()) -> tuple[dict, list]:
+    """({cell: max load}, [values of the `beside` decks]): the load where the weakest arc edge's output transition
+    reaches default_max_transition. The `beside` decks (the leakage decks) run in the pool with the first round."""
     ml = setting["max_load"]
     seen = {cell.name: {(k, e): [] for k in range(len(cell.arcs)) for e in (0, 1)} for cell in cells}
     found, guess = {}, {}
@@ -456,7 +457,10 @@ def search_max_load(cells, setting, pool: Pool) -> dict:
         if not work:
             break
         decks = [maxload_deck(cell, points, f"maxload-r{round_}") for cell, points in work]
-        for (cell, points), deck, values in zip(work, decks, pool.run(decks, f"max load, round {round_}")):
+        results = pool.run(decks + (list(beside) if round_ == 0 else []), f"max load, round {round_}")
+        if round_ == 0:
+            results, beside_values = results[:len(decks)], results[len(decks):]
+        for (cell, points), deck, values in zip(work, decks, results):
             for p, (arc, load, _) in enumerate(points):
                 k = cell.arcs.index(arc)
                 for e, window in ((0, "1"), (1, "2")):
@@ -476,7 +480,7 @@ def search_max_load(cells, setting, pool: Pool) -> dict:
     if missing := [cell.name for cell in cells if cell.name not in found]:
         raise WardError(f"the max-load search did not reach default_max_transition within {ml['tolerance']:.0%} in "
                         f"{ml['rounds']} rounds for {', '.join(missing)}")
-    return found
+    return found, beside_values
 
 
 def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=None):
@@ -493,9 +497,8 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
         leakage = {cell.name: previous[cell.name]["leakage"] for cell in cells}
     else:
         decks_states = [leakage_deck(cell) for cell in cells]
-        results = pool.run([deck for deck, _ in decks_states], "leakage")
+        max_load, results = search_max_load(cells, setting, pool, [deck for deck, _ in decks_states])
         leakage = {cell.name: read_leakage(cell, states, values) for cell, (_, states), values in zip(cells, decks_states, results)}
-        max_load = search_max_load(cells, setting, pool)
 
     # The arcs and their grids.
     work = []
