@@ -7,6 +7,7 @@ alone. Each copy is read back with the project's netlist reader before it is kep
 """
 
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -26,13 +27,15 @@ def configured_parasitics(config: Path, cell: str) -> str:
         data = tomllib.loads(config.read_text())
     except tomllib.TOMLDecodeError as error:
         raise WardError(f"{config} is not TOML: {error}") from None
-    value = data.get("library", {}).get("parasitics", "")
+    value = data.get("library", {}).get("parasitics")
     for entry in data.get("cell", []):
         if entry.get("name") == cell and "parasitics" in entry:
             value = entry["parasitics"]
-    if value not in ("", "c", "rc"):
+    if value is None:
+        return "plain"
+    if value not in ("c", "rc"):
         raise WardError(f"{config}: parasitics {value!r} for {cell} is none of c, rc")
-    return value or "plain"
+    return value
 
 
 def subckt_text(path: Path, cell: str) -> str:
@@ -58,7 +61,7 @@ def study_config(config: Path, parasitics: str, folder: Path) -> Path:
     out, placed = [], False
     for line in lines:
         out.append(line)
-        if line.strip() == "[library]" and parasitics != "plain":
+        if re.fullmatch(r"\[library\]\s*(#.*)?", line.strip()) and parasitics != "plain":
             out.append(f'parasitics = "{parasitics}"')
             placed = True
     if parasitics != "plain" and not placed:
@@ -95,7 +98,11 @@ def write_netlist(cell: str, parasitics: str, *, kit: Kit, config: Path, build: 
     target.parent.mkdir(parents=True, exist_ok=True)
     temporary = target.with_suffix(".tmp")
     temporary.write_text(text)
-    read_subckt(temporary, cell)  # a garbled copy is an error here, before it replaces a good one
+    try:
+        read_subckt(temporary, cell)  # a garbled copy is an error here, before it replaces a good one
+    except WardError:
+        temporary.unlink()
+        raise
     os.replace(temporary, target)
     return target
 

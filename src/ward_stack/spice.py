@@ -62,19 +62,23 @@ def read_cache(path: Path, key: str, deck: Deck) -> dict | None:
     try:
         entry = json.loads(path.read_text())
         values = entry["values"]
-        assert entry["key"] == key and isinstance(values, dict)
-    except (ValueError, KeyError, AssertionError, TypeError):
+        if entry["key"] != key or not isinstance(values, dict):
+            raise ValueError("wrong key or values")
+    except (ValueError, KeyError, TypeError):
         raise WardError(f"cache entry {path} for deck {deck.name} is garbled or truncated; remove it to simulate again") from None
     if missing := [name for name in deck.expected if name not in values]:
         raise WardError(f"cache entry {path} for deck {deck.name} lacks {', '.join(missing[:5])}; remove it to simulate again")
     return values
 
 
-def run_deck(deck: Deck, folder: Path, build: Path) -> dict:
-    """{measurement: value} for every expected measurement, from the cache or from one ngspice run."""
+def run_deck(deck: Deck, folder: Path, build: Path, from_cache: list | None = None) -> dict:
+    """{measurement: value} for every expected measurement, from the cache or from one ngspice run. A deck answered
+    from the cache has its name appended to `from_cache`, when given."""
     key = deck_key(deck.text)
     cached = build / "cache" / f"{key}.json"
     if (values := read_cache(cached, key, deck)) is not None:
+        if from_cache is not None:
+            from_cache.append(deck.name)
         return values
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)

@@ -8,6 +8,7 @@ interpolation by more than the set's bound, its slew and load join the grid (bou
 switching energy come from the same transients. Results: build/sweep/SET/CELL.json, SI units.
 """
 
+import datetime
 import itertools
 import json
 import math
@@ -26,6 +27,7 @@ from .decks import Deck, number, render
 from .errors import WardError
 from .kit import Kit, corner_of
 from .netlist import read_subckt
+from .report import source_state
 from .spice import ngspice_version, run_deck
 from .table import bilinear
 
@@ -317,6 +319,7 @@ def refinement_axes(slews, loads, tables, found, setting):
     A miss adds the axis whose curvature explains the larger part of it; the other axis too where its own estimate
     exceeds half the bound (mid-points of a cell only show the sum of both axes' errors)."""
     add_s, add_l = [], []
+    found = sorted(found, key=lambda miss: -abs(miss[3] - miss[4]) / max(abs(miss[3]), 1e-15))
     for slew, load, name, simulated, _ in found:
         i = max(k for k in range(len(slews) - 1) if slews[k] < slew)
         j = max(k for k in range(len(loads) - 1) if loads[k] < load)
@@ -353,24 +356,29 @@ class Pool:
         for k in range(self.jobs):
             self.folders.put(build / "runs" / f"w{k}")
         self.decks = self.steps = 0
+        self.cached = []                 # names of decks answered from the cache
         self.started = time.time()
 
     def run(self, decks: list[Deck], title: str) -> list[dict]:
         """Runs the decks; before that, holds every part's running totals to the set's limits (never trims)."""
-        for part in {deck.part for deck in decks}:
+        totals = {}
+        for part in sorted({deck.part for deck in decks}):
             done = self.parts.get(part, (0, 0))
             count = done[0] + sum(1 for deck in decks if deck.part == part)
             steps = done[1] + sum(deck.steps for deck in decks if deck.part == part)
+            if self.limits and part not in self.limits:
+                raise WardError(f"part {part} has no count limits in the set")
             limit = self.limits.get(part)
             if limit is not None and (count > limit["decks"] or steps > limit["steps"]):
                 raise WardError(f"part {part} would run {count} decks and {steps} time steps, over the set's limits of "
                                 f"{limit['decks']} and {limit['steps']}")
-            self.parts[part] = (count, steps)
+            totals[part] = (count, steps)
+        self.parts.update(totals)
 
         def one(deck):
             folder = self.folders.get()
             try:
-                return run_deck(deck, folder, self.build)
+                return run_deck(deck, folder, self.build, self.cached)
             finally:
                 self.folders.put(folder)
         results = []
@@ -492,7 +500,12 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
             path = out / f"{cell.name}.json"
             if not path.is_file():
                 raise WardError(f"--arcs re-runs arcs of an existing sweep, and {path} is missing")
-            previous[cell.name] = json.loads(path.read_text())
+            try:
+                previous[cell.name] = json.loads(path.read_text())
+            except ValueError:
+                raise WardError(f"--arcs re-runs arcs of an existing sweep, and {path} is garbled or truncated") from None
+            if strangers := sorted(set(only_pins) - {arc["related_pin"] for arc in cell.arcs}):
+                raise WardError(f"--arcs names {', '.join(strangers)}, the related_pin of no arc of {cell.name}")
         max_load = {cell.name: previous[cell.name]["max_load"][cell.arcs[0]["pin"]] for cell in cells}
         leakage = {cell.name: previous[cell.name]["leakage"] for cell in cells}
     else:
@@ -584,7 +597,8 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
         if only_pins:
             keep = [a for a in previous[cell.name]["arcs"] if a["related_pin"] not in only_pins]
             arcs_out = sorted(keep + arcs_out, key=lambda a: [(x["pin"], x["related_pin"], x["when"]) for x in cell.arcs].index((a["pin"], a["related_pin"], a["when"])))
-        result = {"cell": cell.name, "set": setting["name"], "ngspice": ngspice_version(),
+        result = {"cell": cell.name, "set": setting["name"], "ngspice": ngspice_version(), "commit": source_state(),
+                  "date": datetime.date.today().isoformat(),
                   "netlist": f"netlists/tt/{cell.name}.spice", "max_load": {cell.arcs[0]["pin"]: max_load[cell.name]},
                   "arcs": arcs_out, "leakage": leakage[cell.name]}
         path = out / f"{cell.name}.json"
@@ -618,5 +632,6 @@ def cli_sweep(args):
               + (f"; {misses_left} mid-points still miss bilinear interpolation" if misses_left else ""))
     for part, (decks, steps) in sorted(pool.parts.items()):
         print(f"  part {part}: {decks} decks, {steps} time steps")
-    print(f"sweep {setting['name']}: {pool.decks} decks, {pool.steps} time steps, wall time {wall:.0f} s, {pool.jobs} workers, {ngspice_version()}")
+    print(f"sweep {setting['name']}: {pool.decks} decks ({len(pool.cached)} of them from the cache), {pool.steps} time steps, "
+          f"wall time {wall:.0f} s, {pool.jobs} workers, {ngspice_version()}")
     return 0

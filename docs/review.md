@@ -17,3 +17,30 @@ Below it, the cases of the second review of the plan (filed as issue 5), each wi
 | B3 | a cap on transients can't hold CI's time; refinement is unbounded | sets/hold-signoff.toml: limits per part on decks and time steps, rounds per table; `ward-stack sweep --plan` in `make flow`; tests/test_sweep.py holds the CI set's plan under its limits and fails a plan one past a limit, naming the part; the sweep holds each part's running totals to the limits |
 | B4 | the PMOS fault's build re-ran all of nand2_8 | tests/faults/double_pmos_length.py re-runs only the A arcs (`ward-stack sweep --arcs A`) and `lib` |
 | B5 | `make check` was both the test command and all of CI | Makefile: `make check` is pytest with sets/smoke.toml; .ci/run runs it, then `make flow`, then `signoff run` |
+
+## Second review of the plan (issue 5)
+
+The cases were found by reading the plan; each was taken with the method spine (issue 2). What was run for each:
+
+**Case 1: R's domain still holds the pole, so R and Rwc go strongly negative** (parts 6 and 7). Run: the deck
+tests/cases/review2_case1_r_pole.sp (a22oi_2, Y falling from 0000, victim B1 with its reference arc
+`B1 when !A1&!A2&B2`, Liberty slew 1.5 ns, loads 0.5 to 20 fF; SIS: B1 alone, MIS: all four inputs aligned), on
+2026-12-19 with ngspice-45 at tt. On the kit's plain netlist d_SIS is -30.8 ps at 0.5 fF and +6.8 ps at 2 fF, and
+d_MIS +24.7 ps and +57.0 ps: d_SIS passes 10 ps near 2.2 fF, where R is about +6 and falls by about 0.6 per ps of
+d_SIS (R = 1.93 at 4 fF, 1.30 at 10 fF). On the "c" extraction that the project characterises a22oi_2 on,
+d_SIS is 19.8 ps at 0.5 fF (R = 3.46) and R falls to 1.02 at 20 fF; on the "rc" extraction d_SIS is 33.9 ps at
+0.5 fF (R = 2.29). The negative d_MIS of the case (-73 ps) was not reproduced: here this mixed group is a slowdown
+at slow slews, and R stays positive. What held: just inside d_SIS >= 10 ps, R is large and steep, so a fit gate of
+0.03 there asks for delays good to a few hundredths of a picosecond. Outcome: not built yet. The rule for the fit
+(R's domain also needs d_SIS of at least a set share of the input slew; outside it the early table takes direct
+aligned MIS at every table point, and R > 1 of a mixed group never slows an early table) stands in the pending
+row `plan:fit:r`.
+
+**Case 2: no check covers the fast `when` tables that set hold arrivals** (Who checks what, parts 6 and 7). For
+the SIS library the case does not hold: each sensitising side state is its own timing group with a full `when`,
+and signoff `arcs` simulates every timing group at its own state (one grid point, one point between, and any sharp
+bend). The `[[fault]]` "when_tables_swapped" in signoff/ward-stack.toml (build tests/faults/swap_when_tables.py)
+swaps the cell_rise tables of a22oi_2's A1 between its fastest and slowest `when` states and must fail `arcs`; it
+runs in every `signoff run`. For the early library the case holds: signoff does not read that library, so its
+unscaled `when` tables need the project's own bench against direct SIS ngspice at unseen points (5% or 2 ps).
+Outcome: not built yet; the rule stands in the pending row `plan:early-library`.
