@@ -40,15 +40,14 @@ check: install
 clean:
 	rm -rf build
 
-# The extraction study (architecture part 1; reports/extraction.md): the same flow on plain and "c" netlists into
-# build/study/plain and build/study/c; the "rc" kind is the main build, copied after `make flow`.
-extraction-study: flow
-	for kind in plain c; do \
+# The extraction study (architecture part 1; reports/extraction.md): the whole flow on each netlist kind (plain,
+# "c", "rc") into build/study/KIND. The deck cache is shared with the main build (its keys are the decks' contents),
+# so a kind that the main build already simulated costs no ngspice run.
+extraction-study: install
+	for kind in plain c rc; do \
 	  $(WS) --build build/study/$$kind netlists --cells $(CELLS) --parasitics $$kind || exit 1; \
 	  for cell in $(CELL_NAMES); do $(WS) --build build/study/$$kind discover $$cell --json || exit 1; done; \
-	  $(WS) --build build/study/$$kind sweep --set $(SET) --cells $(CELLS) --jobs $(JOBS) || exit 1; \
+	  $(WS) --build build/study/$$kind sweep --set $(SET) --cells $(CELLS) --jobs $(JOBS) --cache build/cache || exit 1; \
 	  $(WS) --build build/study/$$kind lib --set $(SET) --cells $(CELLS) || exit 1; \
 	done
-	rm -rf build/study/rc && mkdir -p build/study/rc
-	cp -r build/netlists build/discover build/sweep build/lib build/study/rc/
 	$(WS) report extraction --set $(SET) --cells $(CELLS)

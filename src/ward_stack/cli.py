@@ -35,6 +35,7 @@ def build_parser():
     p.add_argument("--cells", required=True, type=_cells)
     p.add_argument("--jobs", type=int, default=0, help="workers (default: the machine's core count)")
     p.add_argument("--plan", action="store_true", help="print decks and time steps per part, check the set's limits, run nothing")
+    p.add_argument("--cache", default="", help="the deck cache folder (default: BUILD/cache); keys are deck contents, so builds may share one")
     p.add_argument("--arcs", default="", help="only the arcs whose related_pin is in this comma-separated list (rebuild of one pin)")
 
     p = sub.add_parser("lib", help="write build/lib/tt/CELL.lib from the sweep")

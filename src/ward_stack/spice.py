@@ -71,11 +71,11 @@ def read_cache(path: Path, key: str, deck: Deck) -> dict | None:
     return values
 
 
-def run_deck(deck: Deck, folder: Path, build: Path, from_cache: list | None = None) -> dict:
-    """{measurement: value} for every expected measurement, from the cache or from one ngspice run. A deck answered
-    from the cache has its name appended to `from_cache`, when given."""
+def run_deck(deck: Deck, folder: Path, build: Path, from_cache: list | None = None, cache: Path | None = None) -> dict:
+    """{measurement: value} for every expected measurement, from the cache (default build/cache) or from one ngspice
+    run. A deck answered from the cache has its name appended to `from_cache`, when given."""
     key = deck_key(deck.text)
-    cached = build / "cache" / f"{key}.json"
+    cached = (cache or build / "cache") / f"{key}.json"
     if (values := read_cache(cached, key, deck)) is not None:
         if from_cache is not None:
             from_cache.append(deck.name)

@@ -349,8 +349,8 @@ def chosen(values, count):
 class Pool:
     """--jobs workers, each with its own run folder build/runs/wK; a tqdm progress bar over decks."""
 
-    def __init__(self, build: Path, jobs: int, limits=None):
-        self.build, self.jobs, self.limits = build, jobs or os.cpu_count() or 1, limits or {}
+    def __init__(self, build: Path, jobs: int, limits=None, cache: Path | None = None):
+        self.build, self.jobs, self.limits, self.cache = build, jobs or os.cpu_count() or 1, limits or {}, cache
         self.parts = {}
         self.folders = queue.Queue()
         for k in range(self.jobs):
@@ -378,7 +378,7 @@ class Pool:
         def one(deck):
             folder = self.folders.get()
             try:
-                return run_deck(deck, folder, self.build, self.cached)
+                return run_deck(deck, folder, self.build, self.cached, self.cache)
             finally:
                 self.folders.put(folder)
         results = []
@@ -620,7 +620,7 @@ def cli_sweep(args):
         check_plan(totals, setting)
         return 0
     check_plan(totals, setting)
-    pool = Pool(build, args.jobs, setting["limits"])
+    pool = Pool(build, args.jobs, setting["limits"], Path(args.cache) if args.cache else None)
     only = {pin.strip() for pin in args.arcs.split(",") if pin.strip()} or None
     results = sweep_cells(cells, setting, pool, build, only)
     wall = time.time() - pool.started

@@ -5,18 +5,19 @@ configurations, one per netlist kind and cell; each library was built by the who
 sweep, lib) from that kind's netlist. The figure is signoff's `reference` median error of the cell's SIS tables
 against the kit's tt tables; its limit is 25% for plain netlists and 10% for extracted ones (the locked limits).
 
-Run: set hold-signoff, cells sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__a22oi_2, commit f9bfb82 with uncommitted changes, ngspice-45 : Circuit level simulation program, 2026-12-19; `make extraction-study`.
+Run: set hold-signoff, cells sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__a22oi_2; sweeps at commit 78df1ac with uncommitted changes, 2026-12-19, ngspice-45 : Circuit level simulation program; signoff reference runs at commit 78df1ac with uncommitted changes, 2026-12-19; `make extraction-study`.
 
 | netlist | cell | kit median error | limit | signoff verdict |
 |---|---|---|---|---|
-| plain | sky130_fd_sc_hd__nand2_8 | 18.11% | 25% | SIGNOFF PARTIAL study-plain-sky130_fd_sc_hd__nand2_8 (not signed off): 1 passed; not run: lock, logic, liberty, arcs, spec, rebuilt, goals, faults |
-| plain | sky130_fd_sc_hd__a22oi_2 | 15.40% | 25% | SIGNOFF PARTIAL study-plain-sky130_fd_sc_hd__a22oi_2 (not signed off): 1 passed; not run: lock, logic, liberty, arcs, spec, rebuilt, goals, faults |
-| c | sky130_fd_sc_hd__nand2_8 | 10.85% | 10% | SIGNOFF FAIL study-c-sky130_fd_sc_hd__nand2_8 (not signed off): 0 passed; failed: reference; not run: lock, logic, liberty, arcs, spec, rebuilt, goals, faults |
-| c | sky130_fd_sc_hd__a22oi_2 | 5.77% | 10% | SIGNOFF PARTIAL study-c-sky130_fd_sc_hd__a22oi_2 (not signed off): 1 passed; not run: lock, logic, liberty, arcs, spec, rebuilt, goals, faults |
-| rc | sky130_fd_sc_hd__nand2_8 | 4.03% | 10% | SIGNOFF PARTIAL study-rc-sky130_fd_sc_hd__nand2_8 (not signed off): 1 passed; not run: lock, logic, liberty, arcs, spec, rebuilt, goals, faults |
-| rc | sky130_fd_sc_hd__a22oi_2 | 11.19% | 10% | SIGNOFF FAIL study-rc-sky130_fd_sc_hd__a22oi_2 (not signed off): 0 passed; failed: reference; not run: lock, logic, liberty, arcs, spec, rebuilt, goals, faults |
+| plain | sky130_fd_sc_hd__nand2_8 | 18.11% | 25% | SIGNOFF PARTIAL |
+| plain | sky130_fd_sc_hd__a22oi_2 | 15.40% | 25% | SIGNOFF PARTIAL |
+| c | sky130_fd_sc_hd__nand2_8 | 10.85% | 10% | SIGNOFF FAIL |
+| c | sky130_fd_sc_hd__a22oi_2 | 5.77% | 10% | SIGNOFF PARTIAL |
+| rc | sky130_fd_sc_hd__nand2_8 | 4.03% | 10% | SIGNOFF PARTIAL |
+| rc | sky130_fd_sc_hd__a22oi_2 | 11.19% | 10% | SIGNOFF FAIL |
 
-Choice: see the paragraph below the table, which says which kind signoff/ward-stack.toml names and why.
+The paragraphs below the table are written, not generated: they say which kind signoff/ward-stack.toml
+names for each cell, and why.
 <!-- choice -->
 **Choice.** For each cell, signoff/ward-stack.toml names the extracted netlist (not the plain one, which has no
 parasitics and whose limit is 25%) with the smaller kit median error: nand2_8 on "rc" (4.03%; its "c" figure,
