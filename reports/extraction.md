@@ -5,16 +5,16 @@ configurations, one per netlist kind and cell; each library was built by the who
 sweep, lib) from that kind's netlist. The figure is signoff's `reference` median error of the cell's SIS tables
 against the kit's tt tables; its limit is 25% for plain netlists and 10% for extracted ones (the locked limits).
 
-Run: set hold-signoff, cells sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__a22oi_2; sweeps at commit 78df1ac with uncommitted changes, 2026-12-19, ngspice-45 : Circuit level simulation program; signoff reference runs at commit 78df1ac with uncommitted changes, 2026-12-19; `make extraction-study`.
+Run: set hold-signoff, cells sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__a22oi_2; sweeps at commit c2ba2e8, 2026-12-19, ngspice-45 : Circuit level simulation program (a deck's numbers come from the cache where one of the same text and ngspice version was run before); signoff reference runs at commit c2ba2e8, 2026-12-19; `make extraction-study`.
 
-| netlist | cell | kit median error | limit | signoff verdict |
+| netlist | cell | kit median error | limit | signoff `reference` |
 |---|---|---|---|---|
-| plain | sky130_fd_sc_hd__nand2_8 | 18.11% | 25% | SIGNOFF PARTIAL |
-| plain | sky130_fd_sc_hd__a22oi_2 | 15.40% | 25% | SIGNOFF PARTIAL |
-| c | sky130_fd_sc_hd__nand2_8 | 10.85% | 10% | SIGNOFF FAIL |
-| c | sky130_fd_sc_hd__a22oi_2 | 5.77% | 10% | SIGNOFF PARTIAL |
-| rc | sky130_fd_sc_hd__nand2_8 | 4.03% | 10% | SIGNOFF PARTIAL |
-| rc | sky130_fd_sc_hd__a22oi_2 | 11.19% | 10% | SIGNOFF FAIL |
+| plain | sky130_fd_sc_hd__nand2_8 | 18.11% | 25% | pass |
+| plain | sky130_fd_sc_hd__a22oi_2 | 15.40% | 25% | pass |
+| c | sky130_fd_sc_hd__nand2_8 | 10.85% | 10% | fail |
+| c | sky130_fd_sc_hd__a22oi_2 | 5.77% | 10% | pass |
+| rc | sky130_fd_sc_hd__nand2_8 | 4.03% | 10% | pass |
+| rc | sky130_fd_sc_hd__a22oi_2 | 11.19% | 10% | fail |
 
 The paragraphs below the table are written, not generated: they say which kind signoff/ward-stack.toml
 names for each cell, and why.
