@@ -198,10 +198,11 @@ def test_loop_is_an_error():
 
 # ---- kit cells: plain (kit) and extracted netlists give the same discovery ----
 
+@pytest.mark.parametrize("kind", ["rc", "c"])
 @pytest.mark.parametrize("cell", [NAND2_8, A22OI_2])
-def test_plain_and_extracted_discovery_are_identical(cell):
+def test_plain_and_extracted_discovery_are_identical(cell, kind):
     plain = discover(read_subckt(Kit().spice, cell))
-    extracted = discover(read_subckt(EXTRACTED / f"{cell}.spice", cell))
+    extracted = discover(read_subckt((EXTRACTED if kind == "rc" else EXTRACTED / "c") / f"{cell}.spice", cell))
     assert {k: plain[k] for k in SAME} == {k: extracted[k] for k in SAME}
     assert (plain["supply"], plain["ground"], plain["bodies"]) == ("VPWR", "VGND", {"VNB": "pwell", "VPB": "nwell"})
 

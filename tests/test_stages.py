@@ -340,7 +340,7 @@ def test_curved_along_load_adds_the_load_only(slew, load):
 
 
 # Two misses of curved_in_both, each curved beyond half the bound along both axes (3.6 ps and 57.6 ps against half
-# of max(2.5%, 1 ps)). By hand: the small one at (100 ps, 10 fF) is 70 ps in ngspice and misses by 7.2 ps (10%); the
+# of max(2.5%, 1 ps)). Hand calculation: the small one at (100 ps, 10 fF) is 70 ps in ngspice and misses by 7.2 ps (10%); the
 # large one at (400 ps, 40 fF) is 370 ps and misses by 115.2 ps (31%): larger both in absolute and relative terms.
 SMALL = miss_at(curved_in_both, 100e-12, 10e-15)
 LARGE = miss_at(curved_in_both, 400e-12, 40e-15)

@@ -196,7 +196,7 @@ def test_chosen_keeps_distinct_values_in_order_and_at_most_count():
 # ---------------------------------------------------------------- 4. sweep.next_max_load
 
 TARGET = 1.5e-9
-# By hand: the line through (10 fF, 0.2 ns) and (40 fF, 0.5 ns) rises 0.3 ns per 30 fF and reaches 1.5 ns 1.0 ns past
+# Hand calculation: the line through (10 fF, 0.2 ns) and (40 fF, 0.5 ns) rises 0.3 ns per 30 fF and reaches 1.5 ns 1.0 ns past
 # 0.5 ns, 100 fF past 40 fF: 140 fF. The other edge, (10 fF, 0.1 ns) and (40 fF, 0.4 ns), reaches it at 150 fF.
 WEAK = [(10e-15, 0.2e-9), (40e-15, 0.5e-9)]
 STRONG = [(10e-15, 0.1e-9), (40e-15, 0.4e-9)]
@@ -259,7 +259,7 @@ def test_spine_cells_have_2_and_12_arcs():
 def test_plan_of_the_ci_set_is_within_its_limits():
     setting = sweep.load_set("hold-signoff")
     totals = sweep.plan(fake_cells(2, 12), setting)
-    # By hand, 14 arcs, 200 steps per transient, 7 x 7 grid:
+    # Hand calculation, 14 arcs, 200 steps per transient, 7 x 7 grid:
     # max_load: (1 + 6 rounds) x 2 cells decks; 14 arcs x (2 probe loads + 6 rounds) points x 200 steps.
     # sis: one deck per arc with the 7x7 grid and its 6x6 mid-points: 14 x 85 x 200.
     # refinement: 3 rounds of one deck per arc; each adds at most 3 values per axis, with their grid points and
@@ -361,7 +361,7 @@ def test_load_set_rejects_a_limit_that_is_not_a_whole_number(tmp_path, value):
 # ---------------------------------------------------------------- 6. sweep.read_sis
 
 SLEW, LOAD, MAX_LOAD = 60e-12, 10e-15, 100e-15
-# By hand, with HEADER and DECK_SETTING: the ramp is 60 ps x 0.5 / 0.6 = 50 ps; the expected transition is
+# Hand calculation, with HEADER and DECK_SETTING: the ramp is 60 ps x 0.5 / 0.6 = 50 ps; the expected transition is
 # 1.5 ns x 10 fF / 100 fF = 150 ps; each window is 50 + 300 + 5 x 150 = 1100 ps; t1 = 0.1 ns, t2 = 1.2 ns, tend = 2.3 ns.
 WINDOW = 1.1e-9
 

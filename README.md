@@ -17,14 +17,16 @@ On a fresh machine (Debian, with the tools below on PATH and the kit under `$PDK
 cells built so far, sky130_fd_sc_hd__nand2_8 and sky130_fd_sc_hd__a22oi_2. `.ci/run` is the whole CI: it installs
 what it uses, runs `make check`, `make flow`, `signoff run signoff/ward-stack.toml`, and prints signoff/pending.
 A whole CI run takes tens of minutes: run `make flow` in the background with its progress bar in a log.
+`make extraction-study` rebuilds reports/extraction.md (the same flow on each netlist kind under build/study/).
 
 ## Tools the project needs
 
 - **ngspice** (45): every number in the libraries comes from the project's own ngspice runs, with the kit's
   combined models (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section tt).
 - **OpenSTA** and **Yosys**: signoff's `liberty` check reads each written library with both.
-- **Magic** (through `signoff extract`): nand2_8 and a22oi_2 are characterised on the kit layout's RC extraction,
-  the very netlist that signoff simulates (reports/extraction.md gives the figures that chose it).
+- **Magic** (through `signoff extract`): nand2_8 is characterised on the kit layout's "rc" extraction and a22oi_2 on
+  its "c" extraction, the very netlists that signoff simulates (reports/extraction.md gives the six figures that
+  chose them: the kit median error of each cell on plain, "c" and "rc" netlists).
 - **signoff**: the project's sign-off. `signoff run signoff/ward-stack.toml` re-simulates the libraries and judges
   them; its last line decides, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
   failed stands on signoff/pending.
@@ -39,6 +41,8 @@ A whole CI run takes tens of minutes: run `make flow` in the background with its
                                               SIS decks in ngspice; build/sweep/SET/CELL.json
     ward-stack lib --set hold-signoff --cells LIST
                                               build/lib/tt/CELL.lib
+    ward-stack report extraction --set hold-signoff --cells LIST
+                                              reports/extraction.md from build/study/{plain,c,rc}
 
 Each stage reads only what the stage before it wrote under build/. A bad input (a missing cell or kit file, a
 garbled netlist, a deck whose `meas` fails, a truncated cache entry) is a clear error, exit status 2, and nothing
