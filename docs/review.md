@@ -11,11 +11,11 @@ Below it, the cases of the second review of the plan (filed as issue 5), each wi
 | O3 / L2 | one worst-R selector; the least-speedup fault must reach the default early library | not built yet: pending rows `plan:fit:rwc` and `plan:fault:least_speedup` |
 | O4 / L3 | one doubled PMOS finger moves nand2_8's A->Y rise by about the arcs bound | the `[[fault]]` "pmos_length_doubled" in signoff/ward-stack.toml (build tests/faults/double_pmos_length.py, fails `rebuilt` against libs/samples), run by `signoff run` in CI |
 | O5 | the early library must be held to 5% or 2 ps against direct runs on unseen points | not built yet: pending row `plan:early-library` |
-| O6 / L4 | discovery must not read terminal order, must merge R-joined pieces and ignore C | tests/test_discover.py: the both-orders netlist, the extracted-style inverter, and plain against extracted discovery of nand2_8 and a22oi_2 |
+| O6 / L4 | discovery must not read terminal order, must merge R-joined pieces and ignore C | tests/test_discover.py: `test_nand3_both_orders_equals_plain`, `test_extracted_style_inverter_equals_plain`, and `test_plain_and_extracted_discovery_are_identical` (the kit's plain netlists against the "rc" and "c" extractions of nand2_8 and a22oi_2) |
 | B1 | the skew experiment over every group and victim costs 43 CPU-minutes | not built yet: pending row `plan:mis:sweep` (one victim per group, speedup groups only) |
-| B2 | one deck per edge and separate capacitance and energy decks cost as many model loads as all SIS transients | decks/sis.sp: one deck per conditional arc with both edges in one transient; capacitance and energy from the same transients; the plan's part `capacitance` has no deck (tests/test_sweep.py) |
-| B3 | a cap on transients can't hold CI's time; refinement is unbounded | sets/hold-signoff.toml: limits per part on decks and time steps, rounds per table; `ward-stack sweep --plan` in `make flow`; tests/test_sweep.py holds the CI set's plan under its limits and fails a plan one past a limit, naming the part; the sweep holds each part's running totals to the limits |
-| B4 | the PMOS fault's build re-ran all of nand2_8 | tests/faults/double_pmos_length.py re-runs only the A arcs (`ward-stack sweep --arcs A`) and `lib` |
+| B2 | one deck per edge and separate capacitance and energy decks cost as many model loads as all SIS transients | decks/sis.sp: one deck per conditional arc with both edges in one transient, capacitance and energy from the same transients (tests/test_sweep.py `test_sis_deck_measures_every_expected_name_once_per_point`, `test_read_sis_negative_unate_edges_energy_and_capacitance`); the plan's part `capacitance` has no deck (`test_plan_of_the_ci_set_is_within_its_limits`); the mid-points of each round ride in the same deck as its grid points |
+| B3 | a cap on transients can't hold CI's time; refinement is unbounded | sets/hold-signoff.toml: limits per part on decks and time steps, rounds per table and values added per round; `ward-stack sweep --plan` in `make flow`; tests/test_sweep.py `test_plan_of_the_ci_set_is_within_its_limits` and `test_a_limit_one_below_the_plan_fails_naming_the_part`; the sweep holds each part's running totals to the limits (tests/test_stages.py `test_pool_fails_just_past_a_limit_and_runs_nothing`) |
+| B4 | the PMOS fault's build re-ran all of nand2_8 | tests/faults/double_pmos_length.py re-runs only the A arcs (`ward-stack sweep --arcs A`, one deck on the existing grid) and `lib`; tests/test_stages.py `test_arcs_mode_rebuilds_only_the_listed_pin` |
 | B5 | `make check` was both the test command and all of CI | Makefile: `make check` is pytest with sets/smoke.toml; .ci/run runs it, then `make flow`, then `signoff run` |
 
 ## Second review of the plan (issue 5)
