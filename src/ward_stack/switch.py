@@ -44,9 +44,9 @@ class SwitchGraph:
     stages: list       # in evaluation (topological) order
 
 
-def merge_nets(sub: Subckt) -> dict:
-    """Net piece -> merged net name, over resistors (union-find). A merged net that holds a port takes the port's
-    name; otherwise it takes the shortest piece name (ties: alphabetical). Two ports joined by resistors are an error."""
+def _joined(pairs, singles=()):
+    """{representative: [members]}: the groups that the pairs join (union-find); each single stands alone unless a
+    pair joins it to others."""
     parent = {}
 
     def find(x):
@@ -56,11 +56,20 @@ def merge_nets(sub: Subckt) -> dict:
             x = parent[x]
         return x
 
-    for r in sub.resistors:
-        parent[find(r.a)] = find(r.b)
+    for x in singles:
+        find(x)
+    for a, b in pairs:
+        parent[find(a)] = find(b)
     groups = {}
-    for piece in list(parent):
-        groups.setdefault(find(piece), []).append(piece)
+    for x in list(parent):
+        groups.setdefault(find(x), []).append(x)
+    return groups
+
+
+def merge_nets(sub: Subckt) -> dict:
+    """Net piece -> merged net name, over resistors (union-find). A merged net that holds a port takes the port's
+    name; otherwise it takes the shortest piece name (ties: alphabetical). Two ports joined by resistors are an error."""
+    groups = _joined([(r.a, r.b) for r in sub.resistors])
     names = {}
     ports = set(sub.ports)
     for pieces in groups.values():
@@ -129,25 +138,9 @@ def build(sub: Subckt) -> SwitchGraph:
 def _stages(switches, supply, ground, outputs):
     """Channel-connected components, not joined through supply or ground."""
     rails = {supply, ground}
-    parent = {}
-
-    def find(x):
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
-
-    for s in switches:
-        ends = [n for n in (s.a, s.b) if n not in rails]
-        for n in ends:
-            find(n)
-        if len(ends) == 2:
-            parent[find(ends[0])] = find(ends[1])
+    ends = [[n for n in (s.a, s.b) if n not in rails] for s in switches]
+    groups = _joined([tuple(pair) for pair in ends if len(pair) == 2], [n for pair in ends for n in pair])
     gates = {s.gate for s in switches}
-    groups = {}
-    for n in parent:
-        groups.setdefault(find(n), []).append(n)
     stages = []
     for nodes in sorted(groups.values(), key=lambda ns: sorted(ns)):
         members = set(nodes)
