@@ -291,6 +291,11 @@ def misses(slews, loads, tables, mids, setting):
     return found
 
 
+def miss_size(miss):
+    """The relative size of a miss (slew, load, table, ngspice, bilinear): the key by which the greatest comes first."""
+    return abs(miss[3] - miss[4]) / max(abs(miss[3]), 1e-15)
+
+
 def middles(slews, loads):
     """The mid-points of every grid cell, arithmetic in both axes (where signoff's arcs check looks between points)."""
     return [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
@@ -319,8 +324,7 @@ def refinement_axes(slews, loads, tables, found, setting):
     A miss adds the axis whose curvature explains the larger part of it; the other axis too where its own estimate
     exceeds half the bound (mid-points of a cell only show the sum of both axes' errors)."""
     add_s, add_l = [], []
-    found = sorted(found, key=lambda miss: -abs(miss[3] - miss[4]) / max(abs(miss[3]), 1e-15))
-    for slew, load, name, simulated, _ in found:
+    for slew, load, name, simulated, _ in sorted(found, key=miss_size, reverse=True):
         i = max(k for k in range(len(slews) - 1) if slews[k] < slew)
         j = max(k for k in range(len(loads) - 1) if loads[k] < load)
         table = tables[name]
@@ -568,8 +572,7 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
             tables = {name: [[item["points"][s, l][name] for l in item["loads"]] for s in item["slews"]] for name in TABLES}
             found = misses(item["slews"], item["loads"], tables, {point: item["points"][point] for point in mids}, setting)
             item["checked"].update(mids)
-            found.sort(key=lambda miss: -abs(miss[3] - miss[4]) / max(abs(miss[3]), 1e-15))
-            left[id(item)] = found
+            left[id(item)] = sorted(found, key=miss_size, reverse=True)
             if found and round_ < rounds:
                 new_slews, new_loads = refinement_axes(item["slews"], item["loads"], tables, found, setting)
                 item["slews"] = sorted(set(item["slews"]) | set(new_slews))
@@ -625,11 +628,12 @@ def cli_sweep(args):
     results = sweep_cells(cells, setting, pool, build, only)
     wall = time.time() - pool.started
     for result in results:
-        misses_left = sum(len(arc["refine_misses"]) for arc in result["arcs"])
+        misses_left = sum(len(arc["refine_misses"]) + len(arc["refine_unchecked"]) for arc in result["arcs"])
         grids = ", ".join(f"{len(arc['slews'])}x{len(arc['loads'])}" for arc in result["arcs"])
         print(f"{result['cell']}: {len(result['arcs'])} arcs, max load {list(result['max_load'].values())[0] * 1e15:.4g} fF, "
               f"grids {grids}"
-              + (f"; {misses_left} mid-points still miss bilinear interpolation" if misses_left else ""))
+              + (f"; {misses_left} mid-points still miss bilinear interpolation or were not checked (see the sweep's "
+                 "refine_misses and refine_unchecked)" if misses_left else ""))
     for part, (decks, steps) in sorted(pool.parts.items()):
         print(f"  part {part}: {decks} decks, {steps} time steps")
     print(f"sweep {setting['name']}: {pool.decks} decks ({len(pool.cached)} of them from the cache), {pool.steps} time steps, "
