@@ -183,6 +183,16 @@ def sis_deck(cell: Cell, arc, points, max_load, label, part="sis") -> Deck:
     return Deck(f"{label}/{cell.name}/{arc_tag(arc)}", text, expected, len(points) * cell.setting["deck"]["steps"], part)
 
 
+def check_rail(cell: Cell, arc, edge, volts, deck: Deck, p, slew, load):
+    """The ngspice confirmation of an arc's sense: at the end of its window the output lies within 10% of the rail
+    that the edge drives it to."""
+    rail = cell.vdd if edge == "rise" else 0.0
+    if abs(volts - rail) > 0.1 * cell.vdd:
+        raise WardError(f"deck {deck.name} point {p} (slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF): "
+                        f"{arc['pin']} ended at {volts:.3f} V, not within 10% of the {rail:g} V rail that the "
+                        f"{arc['timing_sense']} arc drives it to")
+
+
 SIS_MEASURES = ("d1", "s1", "v1", "qin1", "d2", "s2", "v2", "qin2", "qs1", "qs2", "qn1", "qn2", "is0", "is1", "is2")
 
 
@@ -196,11 +206,7 @@ def read_sis(cell: Cell, arc, points, max_load, deck: Deck, values) -> list[dict
         v = {name: values[f"p{p}_{name}"] for name in SIS_MEASURES}
         times = cell.times(slew, load, cell.max_transition * load / max_load)
         for window, edge in (("v1", edge1), ("v2", edge2)):
-            rail = vdd if edge == "rise" else 0.0
-            if abs(v[window] - rail) > 0.1 * vdd:
-                raise WardError(f"deck {deck.name} point {p} (slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF): "
-                                f"{arc['pin']} ended at {v[window]:.3f} V, not within 10% of the {rail:g} V rail that the "
-                                f"{arc['timing_sense']} arc drives it to")
+            check_rail(cell, arc, edge, v[window], deck, p, slew, load)
         half_cv2 = 0.5 * load * vdd ** 2
         leak1 = -0.5 * (v["is0"] + v["is1"]) * vdd * (times["_t2"] - times["_t1"])
         leak2 = -0.5 * (v["is1"] + v["is2"]) * vdd * (times["_tend"] - times["_t2"])
@@ -359,9 +365,16 @@ class Pool:
         self.folders = queue.Queue()
         for k in range(self.jobs):
             self.folders.put(build / "runs" / f"w{k}")
-        self.decks = self.steps = 0
         self.cached = []                 # names of decks answered from the cache
         self.started = time.time()
+
+    @property
+    def decks(self):
+        return sum(count for count, _ in self.parts.values())
+
+    @property
+    def steps(self):
+        return sum(steps for _, steps in self.parts.values())
 
     def run(self, decks: list[Deck], title: str) -> list[dict]:
         """Runs the decks; before that, holds every part's running totals to the set's limits (never trims)."""
@@ -391,8 +404,6 @@ class Pool:
             for future in futures:
                 results.append(future.result())
                 bar.update(1)
-        self.decks += len(decks)
-        self.steps += sum(deck.steps for deck in decks)
         return results
 
 
@@ -476,11 +487,7 @@ def search_max_load(cells, setting, pool: Pool, beside=()) -> tuple[dict, list]:
             for p, (arc, load, _) in enumerate(points):
                 k = cell.arcs.index(arc)
                 for e, window in ((0, "1"), (1, "2")):
-                    edge = out_edges(arc)[e]
-                    rail = cell.vdd if edge == "rise" else 0.0
-                    if abs(values[f"p{p}_v{window}"] - rail) > 0.1 * cell.vdd:
-                        raise WardError(f"deck {deck.name} point {p}: {arc['pin']} did not settle within 10% of {rail:g} V "
-                                        f"at {load * 1e15:.4g} fF")
+                    check_rail(cell, arc, out_edges(arc)[e], values[f"p{p}_v{window}"], deck, p, ml["slew"], load)
                     seen[cell.name][k, e].append((load, values[f"p{p}_s{window}"] / float(cell.header["slew_derate_from_library"])))
             target = cell.max_transition
             if round_ > 0:
