@@ -1,5 +1,4 @@
-"""Discovery from the netlist alone (architecture part 2; design review finding O6): netlist reading, the switch graph,
-functions compared by truth table, conditional arcs with when/timing_sense, and plain vs extracted netlists."""
+"""Tests of discovery and the shipped-Liberty reader."""
 
 import itertools
 import json
@@ -13,11 +12,14 @@ from ward_stack.discover import cli_discover, discover, sum_of_products, truth_t
 from ward_stack.errors import WardError
 from ward_stack.kit import Kit
 from ward_stack.netlist import read_subckt, spice_number
+from ward_stack.reference import read_cell
+from ward_stack.switch import build
 
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
 NAND2_8 = "sky130_fd_sc_hd__nand2_8"
 A22OI_2 = "sky130_fd_sc_hd__a22oi_2"
+XOR3 = [f"sky130_fd_sc_hd__{name}_{size}" for name in ("xor3", "xnor3") for size in (1, 2, 4)]
 SAME = ("cell", "inputs", "outputs", "supply", "ground", "bodies", "functions", "truth", "arcs", "senses", "groups")
 
 
@@ -26,7 +28,7 @@ def case(name, cell):
 
 
 def arcs(result):
-    return [(a["pin"], a["related_pin"], a["when"], a["timing_sense"]) for a in result["arcs"]]
+    return [(arc["pin"], arc["related_pin"], arc["when"], arc["timing_sense"]) for arc in result["arcs"]]
 
 
 def same_function(result, output, expr):
@@ -47,10 +49,10 @@ def test_spice_numbers():
 
 
 def test_kit_subckt_keeps_ports_devices_and_lines():
-    sub = read_subckt(Kit().spice, NAND2_8)
-    assert sub.ports == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    assert len(sub.mosfets) == 32 and not sub.resistors and not sub.capacitors
-    x0 = sub.mosfets[0]
+    subckt = read_subckt(Kit().spice, NAND2_8)
+    assert subckt.ports == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert len(subckt.mosfets) == 32 and not subckt.resistors and not subckt.capacitors
+    x0 = subckt.mosfets[0]
     assert (x0.name, x0.drain, x0.gate, x0.source, x0.bulk, x0.polarity) == ("X0", "Y", "A", "VPWR", "VPB", "pfet")
     assert (x0.w, x0.l, x0.l_value) == ("1e+06u", "150000u", pytest.approx(0.15))
     lines = Kit().spice.read_text().splitlines()
@@ -58,18 +60,19 @@ def test_kit_subckt_keeps_ports_devices_and_lines():
 
 
 def test_extracted_subckt_reads_resistors_and_capacitors():
-    sub = read_subckt(EXTRACTED / f"{NAND2_8}.spice", NAND2_8)
-    assert len(sub.mosfets) == 32 and len(sub.resistors) == 307 and len(sub.capacitors) == 111
-    assert {m.l for m in sub.mosfets} == {"0.15"} and all(m.l_value == pytest.approx(0.15) for m in sub.mosfets)
+    subckt = read_subckt(EXTRACTED / f"{NAND2_8}.spice", NAND2_8)
+    assert len(subckt.mosfets) == 32 and len(subckt.resistors) == 307 and len(subckt.capacitors) == 111
+    assert {mosfet.l for mosfet in subckt.mosfets} == {"0.15"}
+    assert all(mosfet.l_value == pytest.approx(0.15) for mosfet in subckt.mosfets)
 
 
 def test_continuation_comments_and_keyword_case():
-    sub = read_subckt(CASES / "discover_nand3_both_orders.spice", "ws_nand3")
-    assert sub.ports == ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    x2 = sub.mosfets[2]
+    subckt = read_subckt(CASES / "discover_nand3_both_orders.spice", "ws_nand3")
+    assert subckt.ports == ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    x2 = subckt.mosfets[2]
     assert (x2.name, x2.drain, x2.gate, x2.source, x2.w, x2.l) == ("X2", "VGND", "C", "a_n2", "650000u", "150000u")
     assert x2.line == 12   # the first of its two lines
-    assert sub.mosfets[0].source == "Y"   # the '$ swapped' comment is dropped
+    assert subckt.mosfets[0].source == "Y"   # the '$ swapped' comment is dropped
 
 
 @pytest.mark.parametrize("cell, words", [
@@ -100,25 +103,25 @@ def test_unknown_cell_and_missing_file_are_errors():
 # ---- Liberty expressions and minimal sums of products ----
 
 def test_truth_table_operators():
-    ins = ["A", "B", "C"]
+    inputs = ["A", "B", "C"]
     assert truth_table("A&B", ["A", "B"]) == "0001"
     assert truth_table("(!A) | (!B)", ["A", "B"]) == "1110"
     assert truth_table("A'+B'", ["A", "B"]) == "1110"
     assert truth_table("A B", ["A", "B"]) == truth_table("A*B", ["A", "B"]) == "0001"
-    assert truth_table("A^B&C", ins) == truth_table("(A^B)&C", ins)      # ^ binds before &
-    assert truth_table("A|B&C", ins) == truth_table("A|(B&C)", ins)      # & binds before |
-    assert truth_table("0", ins) == "0" * 8 and truth_table("1", ins) == "1" * 8
+    assert truth_table("A^B&C", inputs) == truth_table("(A^B)&C", inputs)      # ^ binds before &
+    assert truth_table("A|B&C", inputs) == truth_table("A|(B&C)", inputs)      # & binds before |
+    assert truth_table("0", inputs) == "0" * 8 and truth_table("1", inputs) == "1" * 8
     for bad in ("A&", "A&D", "(A|B", "A)"):
         with pytest.raises(WardError):
-            truth_table(bad, ins)
+            truth_table(bad, inputs)
 
 
 def test_sum_of_products_round_trips_and_is_minimal():
-    for n in (1, 2, 3):
-        ins = ["A", "B", "C"][:n]
-        for bits in itertools.product((0, 1), repeat=2 ** n):
-            expr = sum_of_products(list(bits), ins)
-            assert truth_table(expr, ins) == "".join(map(str, bits)), expr
+    for count in (1, 2, 3):
+        inputs = ["A", "B", "C"][:count]
+        for bits in itertools.product((0, 1), repeat=2 ** count):
+            expr = sum_of_products(list(bits), inputs)
+            assert truth_table(expr, inputs) == "".join(map(str, bits)), expr
     assert sum_of_products([0, 1, 1, 0], ["A", "B"]) in ("(!A&B) | (A&!B)", "(A&!B) | (!A&B)")
     assert sum_of_products([1, 1, 1, 0], ["A", "B"]) == "(!A) | (!B)"
     assert sum_of_products([0, 0, 0, 1], ["A", "B"]) == "A&B"
@@ -130,70 +133,83 @@ def test_sum_of_products_round_trips_and_is_minimal():
 # ---- small netlists ----
 
 def test_inverter():
-    r = case("inv", "ws_inv")
-    assert (r["inputs"], r["outputs"], r["supply"], r["ground"]) == (["A"], ["Y"], "VPWR", "VGND")
-    assert r["bodies"] == {"VNB": "pwell", "VPB": "nwell"}
-    assert same_function(r, "Y", "!A")
-    assert arcs(r) == [("Y", "A", "", "negative_unate")]
-    assert r["senses"] == {"Y": {"A": "negative_unate"}} and r["groups"] == []
+    result = case("inv", "ws_inv")
+    assert (result["inputs"], result["outputs"], result["supply"], result["ground"]) == (["A"], ["Y"], "VPWR", "VGND")
+    assert result["bodies"] == {"VNB": "pwell", "VPB": "nwell"}
+    assert same_function(result, "Y", "!A")
+    assert arcs(result) == [("Y", "A", "", "negative_unate")]
+    assert result["senses"] == {"Y": {"A": "negative_unate"}} and result["groups"] == []
 
 
 def test_extracted_style_inverter_equals_plain():
     plain, extracted = case("inv", "ws_inv"), case("inv_extracted", "ws_inv")
-    assert {k: plain[k] for k in SAME} == {k: extracted[k] for k in SAME}
+    assert {key: plain[key] for key in SAME} == {key: extracted[key] for key in SAME}
 
 
 def test_nand3():
-    r = case("nand3", "ws_nand3")
-    assert same_function(r, "Y", "!(A&B&C)")
-    assert r["functions"]["Y"] == "(!A) | (!B) | (!C)"
-    assert arcs(r) == [("Y", "A", "B&C", "negative_unate"), ("Y", "B", "A&C", "negative_unate"),
+    result = case("nand3", "ws_nand3")
+    assert same_function(result, "Y", "!(A&B&C)")
+    assert result["functions"]["Y"] == "(!A) | (!B) | (!C)"
+    assert arcs(result) == [("Y", "A", "B&C", "negative_unate"), ("Y", "B", "A&C", "negative_unate"),
                        ("Y", "C", "A&B", "negative_unate")]
-    assert r["arcs"][0]["sdf_cond"] == "B&C" and r["arcs"][0]["side"] == {"B": 1, "C": 1}
-    assert r["senses"] == {"Y": {"A": "negative_unate", "B": "negative_unate", "C": "negative_unate"}}
+    assert result["arcs"][0]["sdf_cond"] == "B&C" and result["arcs"][0]["side"] == {"B": 1, "C": 1}
+    assert result["senses"] == {"Y": {"A": "negative_unate", "B": "negative_unate", "C": "negative_unate"}}
 
 
 def test_nand3_both_orders_equals_plain():
     plain, swapped = case("nand3", "ws_nand3"), case("nand3_both_orders", "ws_nand3")
-    assert {k: plain[k] for k in SAME} == {k: swapped[k] for k in SAME}
+    assert {key: plain[key] for key in SAME} == {key: swapped[key] for key in SAME}
 
 
 def test_aoi21():
-    r = case("aoi21", "ws_aoi21")
-    assert same_function(r, "Y", "!((A1&A2)|B1)")
-    assert arcs(r) == [
+    result = case("aoi21", "ws_aoi21")
+    assert same_function(result, "Y", "!((A1&A2)|B1)")
+    assert arcs(result) == [
         ("Y", "A1", "A2&!B1", "negative_unate"),
         ("Y", "A2", "A1&!B1", "negative_unate"),
         ("Y", "B1", "!A1&!A2", "negative_unate"),
         ("Y", "B1", "!A1&A2", "negative_unate"),
         ("Y", "B1", "A1&!A2", "negative_unate"),
     ]
-    assert r["senses"] == {"Y": {"A1": "negative_unate", "A2": "negative_unate", "B1": "negative_unate"}}
+    assert result["senses"] == {"Y": {"A1": "negative_unate", "A2": "negative_unate", "B1": "negative_unate"}}
 
 
 def test_two_stages_in_graph_order():
-    r = case("and2", "ws_and2")
-    assert r["outputs"] == ["X"] and same_function(r, "X", "A&B")
-    assert arcs(r) == [("X", "A", "B", "positive_unate"), ("X", "B", "A", "positive_unate")]
+    result = case("and2", "ws_and2")
+    assert result["outputs"] == ["X"] and same_function(result, "X", "A&B")
+    assert arcs(result) == [("X", "A", "B", "positive_unate"), ("X", "B", "A", "positive_unate")]
 
 
 def test_non_unate_is_the_union_of_arc_senses():
     from ward_stack.discover import arcs_of
     found, senses = arcs_of(["A", "B"], ["Y"], {"Y": [0, 1, 1, 0]})
-    assert [(a["related_pin"], a["when"], a["timing_sense"]) for a in found] == [
+    assert [(arc["related_pin"], arc["when"], arc["timing_sense"]) for arc in found] == [
         ("A", "!B", "positive_unate"), ("A", "B", "negative_unate"),
         ("B", "!A", "positive_unate"), ("B", "A", "negative_unate")]
     assert senses == {"Y": {"A": "non_unate", "B": "non_unate"}}
 
 
 def test_floating_node_is_an_error_naming_node_and_vector():
-    with pytest.raises(WardError, match=r"node Y is not 0 or 1 at A=1 B=0: neither pull-up nor pull-down"):
+    with pytest.raises(WardError, match=r"node n1 is not 0 or 1 at A=1 B=0: neither pull-up nor pull-down conducts"):
+        case("floating", "ws_floating_inner")
+
+
+def test_floating_output_is_refused_as_three_state():
+    with pytest.raises(WardError, match=r"output Y floats at A=1 B=0 .*three-state outputs are not built yet"):
         case("floating", "ws_floating")
 
 
 def test_loop_is_an_error():
-    with pytest.raises(WardError, match=r"loop .*combinational"):
+    with pytest.raises(WardError, match=r"a loop through stages \{Q\} -> \{qn\} -> \{Q\} .*combinational"):
         case("loop", "ws_loop")
+
+
+def test_stage_holding_state_is_an_error():
+    assert [stage.feedback for stage in build(read_subckt(CASES / "discover_keeper.spice", "ws_keeper")).stages
+            if stage.feedback] == [["q", "qn"]]
+    with pytest.raises(WardError, match=r"node q does not settle at EQ=0: it holds state or oscillates .*"
+                                        r"combinational"):
+        case("keeper", "ws_keeper")
 
 
 # ---- kit cells: plain (kit) and extracted netlists give the same discovery ----
@@ -203,32 +219,33 @@ def test_loop_is_an_error():
 def test_plain_and_extracted_discovery_are_identical(cell, kind):
     plain = discover(read_subckt(Kit().spice, cell))
     extracted = discover(read_subckt((EXTRACTED if kind == "rc" else EXTRACTED / "c") / f"{cell}.spice", cell))
-    assert {k: plain[k] for k in SAME} == {k: extracted[k] for k in SAME}
+    assert {key: plain[key] for key in SAME} == {key: extracted[key] for key in SAME}
     assert (plain["supply"], plain["ground"], plain["bodies"]) == ("VPWR", "VGND", {"VNB": "pwell", "VPB": "nwell"})
 
 
 def test_nand2_8():
-    r = discover(read_subckt(Kit().spice, NAND2_8))
-    assert r["inputs"] == ["A", "B"] and r["outputs"] == ["Y"]
-    assert same_function(r, "Y", "!(A&B)")
-    assert arcs(r) == [("Y", "A", "B", "negative_unate"), ("Y", "B", "A", "negative_unate")]
+    result = discover(read_subckt(Kit().spice, NAND2_8))
+    assert result["inputs"] == ["A", "B"] and result["outputs"] == ["Y"]
+    assert same_function(result, "Y", "!(A&B)")
+    assert arcs(result) == [("Y", "A", "B", "negative_unate"), ("Y", "B", "A", "negative_unate")]
     # the layout that other stages read (tests/cases/nand2_discover.json) is a subset of discovery's
     shared = json.loads((CASES / "nand2_discover.json").read_text())
-    assert {k: r[k] for k in shared} == shared
+    assert {key: result[key] for key in shared} == shared
 
 
 def test_a22oi_2():
-    r = discover(read_subckt(Kit().spice, A22OI_2))
-    assert r["inputs"] == ["A1", "A2", "B1", "B2"] and r["outputs"] == ["Y"]
-    assert same_function(r, "Y", "!((A1&A2)|(B1&B2))")
-    assert r["functions"]["Y"] == "(!A1&!B1) | (!A1&!B2) | (!A2&!B1) | (!A2&!B2)"
-    assert len(r["arcs"]) == 12
-    assert {a["timing_sense"] for a in r["arcs"]} == {"negative_unate"}
-    for pin in r["inputs"]:
-        assert sum(a["related_pin"] == pin for a in r["arcs"]) == 3
-    assert [a["when"] for a in r["arcs"] if a["related_pin"] == "A1"] == ["A2&!B1&!B2", "A2&!B1&B2", "A2&B1&!B2"]
-    assert all(a["when"] == a["sdf_cond"] for a in r["arcs"])
-    assert r["senses"] == {"Y": {p: "negative_unate" for p in r["inputs"]}}
+    result = discover(read_subckt(Kit().spice, A22OI_2))
+    assert result["inputs"] == ["A1", "A2", "B1", "B2"] and result["outputs"] == ["Y"]
+    assert same_function(result, "Y", "!((A1&A2)|(B1&B2))")
+    assert result["functions"]["Y"] == "(!A1&!B1) | (!A1&!B2) | (!A2&!B1) | (!A2&!B2)"
+    assert len(result["arcs"]) == 12
+    assert {arc["timing_sense"] for arc in result["arcs"]} == {"negative_unate"}
+    for pin in result["inputs"]:
+        assert sum(arc["related_pin"] == pin for arc in result["arcs"]) == 3
+    assert [arc["when"] for arc in result["arcs"] if arc["related_pin"] == "A1"] == [
+        "A2&!B1&!B2", "A2&!B1&B2", "A2&B1&!B2"]
+    assert all(arc["when"] == arc["sdf_cond"] for arc in result["arcs"])
+    assert result["senses"] == {"Y": {pin: "negative_unate" for pin in result["inputs"]}}
 
 
 # ---- command line ----
@@ -243,7 +260,7 @@ def test_cli_discover_prints_and_writes_json(tmp_path, capsys):
     assert "related_pin B1" in out and "when !A1&A2" in out and "negative_unate" in out
     written = json.loads((tmp_path / "discover" / "ws_aoi21.json").read_text())
     assert written == case("aoi21", "ws_aoi21") | {"netlist": str(netlists / "ws_aoi21.spice")}
-    assert [p.name for p in (tmp_path / "discover").iterdir()] == ["ws_aoi21.json"]
+    assert [file.name for file in (tmp_path / "discover").iterdir()] == ["ws_aoi21.json"]
 
 
 def test_cli_discover_errors(tmp_path):
@@ -257,8 +274,77 @@ def test_cli_discover_errors(tmp_path):
 
 
 def test_kit_and3_4_inner_stage_is_evaluated_first():
-    r = discover(read_subckt(Kit().spice, "sky130_fd_sc_hd__and3_4"))
-    assert r["inputs"] == ["A", "B", "C"] and r["outputs"] == ["X"]
-    assert same_function(r, "X", "A&B&C")
-    assert arcs(r) == [("X", "A", "B&C", "positive_unate"), ("X", "B", "A&C", "positive_unate"),
+    result = discover(read_subckt(Kit().spice, "sky130_fd_sc_hd__and3_4"))
+    assert result["inputs"] == ["A", "B", "C"] and result["outputs"] == ["X"]
+    assert same_function(result, "X", "A&B&C")
+    assert arcs(result) == [("X", "A", "B&C", "positive_unate"), ("X", "B", "A&C", "positive_unate"),
                        ("X", "C", "A&B", "positive_unate")]
+
+
+# ---- kit cells with pass gates, three-state outputs and state ----
+
+def agrees_with_liberty(result):
+    shipped = read_cell(result["cell"])
+    assert sorted(shipped) == sorted(result["outputs"])
+    for output, reference in shipped.items():
+        assert truth_table(reference["function"], result["inputs"]) == result["truth"][output]
+        assert reference["related_pins"] == sorted(result["senses"][output])
+        assert reference["senses"] == dict(sorted(result["senses"][output].items()))
+
+
+@pytest.mark.parametrize("cell", XOR3)
+def test_xor3_and_xnor3_agree_with_shipped_liberty(cell):
+    subckt = read_subckt(Kit().spice, cell)
+    assert any(stage.feedback for stage in build(subckt).stages)
+    result = discover(subckt)
+    assert result["inputs"] == ["A", "B", "C"] and result["outputs"] == ["X"]
+    assert same_function(result, "X", "A^B^C" if "__xor3" in cell else "!(A^B^C)")
+    assert len(result["arcs"]) == 12
+    assert result["senses"] == {"X": {"A": "non_unate", "B": "non_unate", "C": "non_unate"}}
+    agrees_with_liberty(result)
+
+
+def test_kit_three_state_output_is_refused():
+    with pytest.raises(WardError, match=r"cell sky130_fd_sc_hd__ebufn_1: output Z floats at A=0 TE_B=1 "
+                                        r".*three-state outputs are not built yet"):
+        discover(read_subckt(Kit().spice, "sky130_fd_sc_hd__ebufn_1"))
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dfxtp_1"])
+def test_kit_latch_and_flop_are_refused(cell):
+    with pytest.raises(WardError, match=r"a loop through stages .*combinational cells only"):
+        discover(read_subckt(Kit().spice, cell))
+
+
+# ---- the shipped Liberty ----
+
+LIBERTY = CASES / "discover_reference.lib"
+
+
+def test_reference_reads_kit_nand2_1():
+    assert read_cell("sky130_fd_sc_hd__nand2_1") == {
+        "Y": {"function": "(!A) | (!B)", "related_pins": ["A", "B"],
+              "senses": {"A": "negative_unate", "B": "negative_unate"}}}
+
+
+def test_reference_senses_are_the_union_over_timing_groups():
+    assert read_cell("ws_nand2", LIBERTY) == {
+        "Y": {"function": "(!A) | (!B)", "related_pins": ["A", "B"],
+              "senses": {"A": "negative_unate", "B": "negative_unate"}}}
+    # A is positive then negative, B negative then positive
+    assert read_cell("ws_xor2", LIBERTY)["X"]["senses"] == {"A": "non_unate", "B": "non_unate"}
+
+
+@pytest.mark.parametrize("cell, path, words", [
+    ("sky130_fd_sc_hd__foo", None, ['no cell ("sky130_fd_sc_hd__foo") group', "sky130_fd_sc_hd__tt_025C_1v80.lib"]),
+    ("ws_nand2", CASES / "discover_nothing_here.lib", ["discover_nothing_here.lib is missing"]),
+    ("ws_no_colon", LIBERTY, ["cell ws_no_colon", "liberty-parser cannot read the cell group (from line 59)"]),
+    ("ws_cut_short", LIBERTY, ["discover_reference.lib:80", "not closed before the end of the file"]),
+    ("ws_bad_sense", LIBERTY, ["timing_sense 'sideways_unate'"]),
+    ("ws_no_output", LIBERTY, ["cell ws_no_output: no output pin"]),
+])
+def test_reference_errors(cell, path, words):
+    with pytest.raises(WardError) as error:
+        read_cell(cell, path)
+    for word in words:
+        assert word in str(error.value)

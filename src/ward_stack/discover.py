@@ -1,12 +1,4 @@
-"""Discovery from the netlist alone (architecture part 2): each output's function as a minimal sum of products in
-Liberty syntax, and the conditional arcs (related_pin, when, sdf_cond, timing_sense) with each pin's overall
-timing_sense per output.
-
-For input p and output o, every side vector s of the other inputs with o(p=0,s) != o(p=1,s) is a sensitising state and
-one conditional arc; its timing_sense is negative_unate when o falls as p rises at s, else positive_unate; a pin's
-overall timing_sense per output is the union of its arcs' senses (non_unate when both occur). Functions are compared
-only by truth table (`truth_table`), never as text.
-"""
+"""Function and arcs of a cell from its netlist."""
 
 import json
 import os
@@ -20,44 +12,50 @@ from .netlist import Subckt, read_subckt
 from .switch import build, truth_tables
 
 
-# ---- minimal sum of products (Quine-McCluskey prime implicants, exact minimum cover) ----
+# minimal sum of products
 
-def _primes(ones, n):
-    """Prime implicants of the on-set `ones` over n inputs, as (value, mask) with mask bits the free inputs."""
-    current = {(m, 0) for m in ones}
+def _primes(ones, count):
+    """Prime implicants of the on-set over count inputs (Quine-McCluskey), as (value, mask) with mask bits the free
+    inputs."""
+    current = {(minterm, 0) for minterm in ones}
     primes = set()
     while current:
         merged, used = set(), set()
         items = sorted(current)
-        for i, (v1, m1) in enumerate(items):
-            for v2, m2 in items[i + 1:]:
-                diff = v1 ^ v2
-                if m1 == m2 and diff and diff & (diff - 1) == 0:
-                    merged.add((v1 & ~diff, m1 | diff))
-                    used.update({(v1, m1), (v2, m2)})
+        for i, (value1, mask1) in enumerate(items):
+            for value2, mask2 in items[i + 1:]:
+                diff = value1 ^ value2
+                if mask1 == mask2 and diff and diff & (diff - 1) == 0:
+                    merged.add((value1 & ~diff, mask1 | diff))
+                    used.update({(value1, mask1), (value2, mask2)})
         primes |= current - used
         current = merged
     return primes
 
 
-def _covers(prime, m):
+def _covers(prime, minterm):
     value, mask = prime
-    return (m & ~mask) == value
+    return (minterm & ~mask) == value
 
 
-def minimal_cover(ones, n):
-    """A minimum set of prime implicants covering `ones`: fewest products, then fewest literals."""
-    primes = sorted(_primes(ones, n))
+def minimal_cover(ones, count):
+    """A minimum set of prime implicants covering the on-set: fewest products, then fewest literals."""
+    primes = sorted(_primes(ones, count))
+
+    # take the essential primes
     chosen = set()
-    for m in ones:   # essential primes
-        holding = [p for p in primes if _covers(p, m)]
+    for minterm in ones:
+        holding = [prime for prime in primes if _covers(prime, minterm)]
         if len(holding) == 1:
             chosen.add(holding[0])
-    left = [m for m in ones if not any(_covers(p, m) for p in chosen)]
-    rest = [p for p in primes if p not in chosen and any(_covers(p, m) for m in left)]
-    literals = lambda group: sum(n - bin(mask).count("1") for _, mask in group)
+
+    # cover the rest exactly
+    left = [minterm for minterm in ones if not any(_covers(prime, minterm) for prime in chosen)]
+    rest = [prime for prime in primes if prime not in chosen and any(_covers(prime, minterm) for minterm in left)]
+    literals = lambda group: sum(count - bin(mask).count("1") for _, mask in group)
     for size in range(len(rest) + 1):
-        fits = [c for c in combinations(rest, size) if all(any(_covers(p, m) for p in c) for m in left)]
+        fits = [group for group in combinations(rest, size)
+                if all(any(_covers(prime, minterm) for prime in group) for minterm in left)]
         if fits:
             return sorted(chosen | set(min(fits, key=literals)))
     raise AssertionError("the primes always cover the on-set")
@@ -65,27 +63,30 @@ def minimal_cover(ones, n):
 
 def _product(prime, inputs):
     value, mask = prime
-    n = len(inputs)
-    return "&".join(("" if value >> (n - 1 - k) & 1 else "!") + p
-                    for k, p in enumerate(inputs) if not mask >> (n - 1 - k) & 1)
+    count = len(inputs)
+    return "&".join(("" if value >> (count - 1 - k) & 1 else "!") + pin
+                    for k, pin in enumerate(inputs) if not mask >> (count - 1 - k) & 1)
 
 
 def sum_of_products(bits, inputs) -> str:
     """A minimal sum of products in Liberty syntax for a truth table (list of 0/1, first input the most significant
-    bit): products joined with ' | ', each in parentheses when there is more than one; '0'/'1' when constant."""
-    ones = [i for i, b in enumerate(bits) if b]
+    bit). Products are joined with ' | ', each in parentheses when there is more than one; '0' or '1' when
+    constant."""
+    ones = [i for i, bit in enumerate(bits) if bit]
     if not ones:
         return "0"
     if len(ones) == len(bits):
         return "1"
-    n = len(inputs)
-    cover = minimal_cover(ones, n)
-    key = lambda p: ([p[1] >> (n - 1 - k) & 1 for k in range(n)], p[0])   # literals present in input order first
-    products = [_product(p, inputs) for p in sorted(cover, key=key)]
-    return products[0] if len(products) == 1 else " | ".join(f"({p})" for p in products)
+    count = len(inputs)
+    cover = minimal_cover(ones, count)
+
+    # list products with literals in input order first
+    key = lambda prime: ([prime[1] >> (count - 1 - k) & 1 for k in range(count)], prime[0])
+    products = [_product(prime, inputs) for prime in sorted(cover, key=key)]
+    return products[0] if len(products) == 1 else " | ".join(f"({product})" for product in products)
 
 
-# ---- Liberty expressions, evaluated to truth tables ----
+# Liberty expressions
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([01])|([!'^&*|+()]))")
 
@@ -95,16 +96,18 @@ def truth_table(expr: str, inputs) -> str:
     binary number, the first of `inputs` the most significant bit. Operators as in the Liberty Reference Manual's
     function attribute: ! and ' (postfix) invert, then ^, then & (also * and a space), then | (also +)."""
     inputs = list(inputs)
-    n, size = len(inputs), 2 ** len(inputs)
+    count, size = len(inputs), 2 ** len(inputs)
     full = (1 << size) - 1
-    masks = {p: sum(1 << i for i in range(size) if i >> (n - 1 - k) & 1) for k, p in enumerate(inputs)}
-    tokens, pos, text = [], 0, expr.rstrip()
-    while pos < len(text):
-        match = _TOKEN.match(text, pos)
+    masks = {pin: sum(1 << i for i in range(size) if i >> (count - 1 - k) & 1) for k, pin in enumerate(inputs)}
+
+    # split into tokens
+    tokens, position, text = [], 0, expr.rstrip()
+    while position < len(text):
+        match = _TOKEN.match(text, position)
         if not match:
-            raise WardError(f"Liberty expression {expr!r}: cannot read it at {text[pos:].strip()!r}")
+            raise WardError(f"Liberty expression {expr!r}: cannot read it at {text[position:].strip()!r}")
         tokens.append(match.group(1) or match.group(2) or match.group(3))
-        pos = match.end()
+        position = match.end()
     if not tokens:
         raise WardError(f"Liberty expression {expr!r} is empty")
     at = [0]
@@ -167,56 +170,62 @@ def truth_table(expr: str, inputs) -> str:
             raise WardError(f"Liberty expression {expr!r} names {token!r}, which is not an input ({' '.join(inputs)})")
         raise WardError(f"Liberty expression {expr!r}: unexpected {token!r}")
 
+    # parse by precedence
     value = parse_or()
     if peek() is not None:
         raise WardError(f"Liberty expression {expr!r}: unexpected {peek()!r}")
     return "".join(str(value >> i & 1) for i in range(size))
 
 
-# ---- arcs ----
+# arcs
 
 def _literals(side: dict) -> str:
-    return "&".join(("" if v else "!") + p for p, v in side.items())
+    return "&".join(("" if level else "!") + pin for pin, level in side.items())
 
 
 def arcs_of(inputs, outputs, tables):
-    """Conditional arcs and per-pin senses from truth tables {output: [0/1, ...]}."""
-    n = len(inputs)
+    """Conditional arcs and per-pin senses from truth tables {output: [0/1, ...]}.
+
+    Every side vector of the other inputs at which the output differs between pin=0 and pin=1 is one arc, with
+    negative_unate when the output falls as the pin rises. A pin's overall sense per output is the union of its arcs'
+    senses, so non_unate when both occur."""
+    count = len(inputs)
     arcs, senses = [], {}
-    for o in outputs:
-        senses[o] = {}
-        for k, p in enumerate(inputs):
-            others = [q for q in inputs if q != p]
-            for s in range(2 ** (n - 1)):
-                side = {q: s >> (n - 2 - j) & 1 for j, q in enumerate(others)}
-                index = lambda v: sum((v if q == p else side[q]) << (n - 1 - j) for j, q in enumerate(inputs))
-                low, high = tables[o][index(0)], tables[o][index(1)]
+    for output in outputs:
+        senses[output] = {}
+        for pin in inputs:
+            others = [other for other in inputs if other != pin]
+            for state in range(2 ** (count - 1)):
+                side = {other: state >> (count - 2 - j) & 1 for j, other in enumerate(others)}
+                index = lambda level: sum((level if name == pin else side[name]) << (count - 1 - j)
+                                          for j, name in enumerate(inputs))
+                low, high = tables[output][index(0)], tables[output][index(1)]
                 if low == high:
                     continue
                 sense = "negative_unate" if low == 1 else "positive_unate"
                 when = _literals(side)
-                arcs.append({"pin": o, "related_pin": p, "when": when, "sdf_cond": when, "side": side,
+                arcs.append({"pin": output, "related_pin": pin, "when": when, "sdf_cond": when, "side": side,
                              "timing_sense": sense})
-                old = senses[o].get(p)
-                senses[o][p] = sense if old in (None, sense) else "non_unate"
+                old = senses[output].get(pin)
+                senses[output][pin] = sense if old in (None, sense) else "non_unate"
     return arcs, senses
 
 
-def discover(sub: Subckt) -> dict:
-    """The discovery of a parsed .subckt as a JSON-able dict (layout in the module's cli_discover and the report)."""
-    graph = build(sub)
+def discover(subckt: Subckt) -> dict:
+    """Discovery of a parsed .subckt as a JSON-able dict, the layout that cli_discover writes."""
+    graph = build(subckt)
     tables = truth_tables(graph)
     arcs, senses = arcs_of(graph.inputs, graph.outputs, tables)
     return {
-        "cell": sub.name,
-        "netlist": str(sub.path),
+        "cell": subckt.name,
+        "netlist": str(subckt.path),
         "inputs": list(graph.inputs),
         "outputs": list(graph.outputs),
         "supply": graph.supply,
         "ground": graph.ground,
         "bodies": dict(graph.bodies),
-        "functions": {o: sum_of_products(tables[o], graph.inputs) for o in graph.outputs},
-        "truth": {o: "".join(map(str, tables[o])) for o in graph.outputs},
+        "functions": {output: sum_of_products(tables[output], graph.inputs) for output in graph.outputs},
+        "truth": {output: "".join(map(str, tables[output])) for output in graph.outputs},
         "arcs": arcs,
         "senses": senses,
         "groups": [],
@@ -224,7 +233,7 @@ def discover(sub: Subckt) -> dict:
 
 
 def cli_discover(args):
-    """`ward-stack discover CELL [--netlist PATH] [--json]`: prints function, arcs and senses; --json also writes
+    """`ward-stack discover CELL [--netlist PATH] [--json]` prints function, arcs and senses; --json also writes
     {build}/discover/CELL.json."""
     cell = args.cell
     if args.netlist:
@@ -236,32 +245,36 @@ def cli_discover(args):
         if not path.is_file():
             raise WardError(f"netlist {path} is missing: run `ward-stack netlists --cells {cell}` first")
     result = discover(read_subckt(path, cell))
+
+    # print the result
     print(f"cell {cell}  netlist {path}")
     print(f"inputs {' '.join(result['inputs']) or '-'}  outputs {' '.join(result['outputs'])}  "
           f"supply {result['supply']}  ground {result['ground']}  "
           + "  ".join(f"{kind} {port}" for port, kind in result["bodies"].items()))
-    for o in result["outputs"]:
-        print(f"function {o} = {result['functions'][o]}")
-    for o in result["outputs"]:
-        print(f"arcs of {o}:")
-        for arc in (a for a in result["arcs"] if a["pin"] == o):
+    for output in result["outputs"]:
+        print(f"function {output} = {result['functions'][output]}")
+    for output in result["outputs"]:
+        print(f"arcs of {output}:")
+        for arc in (arc for arc in result["arcs"] if arc["pin"] == output):
             when = f"  when {arc['when']}" if arc["when"] else ""
             print(f"  related_pin {arc['related_pin']:<6} timing_sense {arc['timing_sense']:<15}{when}".rstrip())
-        print(f"timing_sense of {o}:")
-        for p, sense in result["senses"][o].items():
-            print(f"  {p:<6} {sense}")
+        print(f"timing_sense of {output}:")
+        for pin, sense in result["senses"][output].items():
+            print(f"  {pin:<6} {sense}")
+
+    # write the JSON whole or not at all
     if args.json:
-        out = Path(args.build) / "discover"
-        out.mkdir(parents=True, exist_ok=True)
-        fd, tmp = tempfile.mkstemp(dir=out, prefix=f".{cell}.", suffix=".json")
+        folder = Path(args.build) / "discover"
+        folder.mkdir(parents=True, exist_ok=True)
+        fd, partial = tempfile.mkstemp(dir=folder, prefix=f".{cell}.", suffix=".json")
         try:
-            with os.fdopen(fd, "w") as f:
-                json.dump(result, f, indent=1)
-                f.write("\n")
-            os.replace(tmp, out / f"{cell}.json")
+            with os.fdopen(fd, "w") as handle:
+                json.dump(result, handle, indent=1)
+                handle.write("\n")
+            os.replace(partial, folder / f"{cell}.json")
         except BaseException:
-            if os.path.exists(tmp):
-                os.unlink(tmp)
+            if os.path.exists(partial):
+                os.unlink(partial)
             raise
-        print(f"wrote {out / f'{cell}.json'}")
+        print(f"wrote {folder / f'{cell}.json'}")
     return 0

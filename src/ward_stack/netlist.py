@@ -1,11 +1,4 @@
-"""Reads one `.subckt` from a SPICE file: the kit's sky130_fd_sc_hd.spice (hundreds of cells) or an extracted netlist
-(one cell, with `Rw...` resistors between net pieces and `Cw...` capacitors).
-
-Lines starting with `*` are comments, `$` starts a comment inside a line, a line starting with `+` continues the line
-before it, and keywords (`.subckt`, `.ends`) are read in any case. MOSFETs are X lines (or M lines) whose model name
-holds `nfet` or `pfet`; R lines are resistors and C lines capacitors. Any other device or control line inside the
-`.subckt` is an error that names the file and the line: nothing is skipped silently.
-"""
+"""SPICE subcircuit reader."""
 
 import re
 from dataclasses import dataclass, field
@@ -35,9 +28,9 @@ class Mosfet:
     bulk: str
     model: str
     w: str            # as written, e.g. "650000u" (kit) or "0.65" (extracted)
-    l: str            # as written
+    l: str
     polarity: str     # "nfet" or "pfet", from the model name
-    line: int         # line number (1-based) of the device line in the file; the first line if continued with '+'
+    line: int         # first line of the device, 1-based
 
     @property
     def w_value(self) -> float:
@@ -88,7 +81,11 @@ def _logical_lines(path: Path):
 
 
 def read_subckt(path, cell: str) -> Subckt:
-    """The `.subckt CELL` of the SPICE file at path, with its ports in order, MOSFETs, resistors and capacitors."""
+    """The `.subckt CELL` of the SPICE file at path, with its ports in order, MOSFETs, resistors and capacitors.
+
+    Lines starting with `*` are comments, `$` starts a comment inside a line, `+` continues the line before, and
+    keywords are read in any case. A MOSFET is an X or M line whose model name holds `nfet` or `pfet`. Any other
+    device or control line inside the `.subckt` is an error naming the file and line, so nothing is skipped."""
     path = Path(path)
     if not path.is_file():
         raise WardError(f"netlist {path} is missing")
@@ -106,9 +103,10 @@ def read_subckt(path, cell: str) -> Subckt:
             ports = fields[2:]
             if not ports:
                 raise WardError(f"{path}:{number}: .subckt {cell} has no ports")
-            bad = [p for p in ports if "=" in p or p.lower() == "params:"]
+            bad = [port for port in ports if "=" in port or port.lower() == "params:"]
             if bad:
-                raise WardError(f"{path}:{number}: .subckt {cell} has parameters ({' '.join(bad)}); only ports are read")
+                raise WardError(f"{path}:{number}: .subckt {cell} has parameters ({' '.join(bad)}); only ports "
+                                f"are read")
             if len(set(ports)) != len(ports):
                 raise WardError(f"{path}:{number}: .subckt {cell} names a port twice: {' '.join(ports)}")
             found, inside = Subckt(cell, str(path), ports, number), True
@@ -127,22 +125,23 @@ def read_subckt(path, cell: str) -> Subckt:
     return found
 
 
-def _device(path, number, fields, sub):
+def _device(path, number, fields, subckt):
     where = f"{path}:{number}"
     kind = fields[0][0].upper()
     if kind in "XM":
-        nodes = [f for f in fields if "=" not in f]
-        params = dict(f.split("=", 1) for f in fields if "=" in f)
+        nodes = [word for word in fields if "=" not in word]
+        params = dict(word.split("=", 1) for word in fields if "=" in word)
         if len(nodes) < 3:
             raise WardError(f"{where}: device line {fields[0]} has too few fields: {' '.join(fields)}")
         model = nodes[-1]
-        kinds = [k for k in ("nfet", "pfet") if k in model.lower()]
+        kinds = [polarity for polarity in ("nfet", "pfet") if polarity in model.lower()]
         if len(kinds) != 1:
             raise WardError(f"{where}: {fields[0]} uses {model!r}, which is not a MOSFET of known polarity: its name "
                             f"holds {'both' if kinds else 'neither'} of nfet, pfet (ward-stack reads flat netlists of "
                             f"MOSFETs, R and C)")
         if len(nodes) != 6:
-            raise WardError(f"{where}: MOSFET {fields[0]} has {len(nodes) - 2} terminals, not 4 (drain gate source bulk)")
+            raise WardError(f"{where}: MOSFET {fields[0]} has {len(nodes) - 2} terminals, not 4 "
+                            f"(drain gate source bulk)")
         for key in ("w", "l"):
             value = params.get(key, params.get(key.upper()))
             if value is None:
@@ -151,17 +150,17 @@ def _device(path, number, fields, sub):
                 spice_number(value)
             except ValueError:
                 raise WardError(f"{where}: MOSFET {fields[0]} has {key}={value}, which is not a number") from None
-        sub.mosfets.append(Mosfet(fields[0], nodes[1], nodes[2], nodes[3], nodes[4], model,
-                                  params.get("w", params.get("W")), params.get("l", params.get("L")),
-                                  kinds[0], number))
+        subckt.mosfets.append(Mosfet(fields[0], nodes[1], nodes[2], nodes[3], nodes[4], model,
+                                     params.get("w", params.get("W")), params.get("l", params.get("L")),
+                                     kinds[0], number))
     elif kind in "RC":
         if len(fields) < 4:
             raise WardError(f"{where}: device line {fields[0]} has too few fields (two nets and a value): "
                             f"{' '.join(fields)}")
         part = TwoTerminal(fields[0], fields[1], fields[2], fields[3], number)
-        (sub.resistors if kind == "R" else sub.capacitors).append(part)
+        (subckt.resistors if kind == "R" else subckt.capacitors).append(part)
     elif kind == ".":
-        raise WardError(f"{where}: {fields[0]} inside .subckt {sub.name} is not read by ward-stack")
+        raise WardError(f"{where}: {fields[0]} inside .subckt {subckt.name} is not read by ward-stack")
     else:
         raise WardError(f"{where}: device line {fields[0]} is not a MOSFET, resistor or capacitor "
                         f"(ward-stack reads only X/M MOSFETs, R and C lines)")
