@@ -1,13 +1,4 @@
-"""The stages around the sweep (architecture parts 1, 4 and 5): `ward-stack netlists` (kit copies and signoff
-extractions, the signoff configuration's parasitics, the extraction study's configuration), the refinement's choice of
-new index values (sweep.curvature_error, sweep.refinement_axes, sweep.middles), the sweep's `--arcs` mode (the
-rebuild of one related pin that the PMOS fault uses: architecture Faults, review B4), the per-part limits that
-sweep.Pool holds at run time, and the command line's exit status on a WardError.
-
-No test here loads the kit's device models in ngspice. One test runs `signoff extract` once (nand2_8, about 4 s);
-the sweep's flow runs against the stand-in pool of tests/test_sweep.py.
-"""
-
+"""Stages around the sweep."""
 import copy
 import json
 import math
@@ -283,7 +274,7 @@ def test_curvature_error_by_hand(k, expected):
 
 
 def test_curvature_error_takes_the_worst_row_in_either_order():
-    other = [-2 * v for v in CUBE]       # |f[]| twice as large
+    other = [-2 * value for value in CUBE]       # |f[]| twice as large
     for rows in ([CUBE, other], [other, CUBE]):
         assert sweep.curvature_error(CUBE_INDEX, rows, 1) == near(28.0, rel=1e-12)
         assert sweep.curvature_error(CUBE_INDEX, rows, 3) == near(896.0, rel=1e-12)
@@ -295,20 +286,20 @@ def test_curvature_error_of_a_line_is_zero_and_of_two_points_infinite():
 
 
 SETTING = sweep.load_set("hold-signoff")
-SL = [10e-12, 40e-12, 160e-12, 640e-12]
-LD = [1e-15, 4e-15, 16e-15, 64e-15]
+SLEWS4 = [10e-12, 40e-12, 160e-12, 640e-12]
+LOADS4 = [1e-15, 4e-15, 16e-15, 64e-15]
 
 
-def table_of(f, slews=SL, loads=LD):
+def table_of(f, slews=SLEWS4, loads=LOADS4):
     return [[f(s, l) for l in loads] for s in slews]
 
 
-def miss_at(f, slew, load, slews=SL, loads=LD, name="cell_rise"):
+def miss_at(f, slew, load, slews=SLEWS4, loads=LOADS4, name="cell_rise"):
     """A `found` entry (slew, load, table, simulated, interpolated) of the closed form f at a mid-point."""
     return (slew, load, name, f(slew, load), bilinear(slews, loads, table_of(f, slews, loads), slew, load))
 
 
-def axes(f, found, slews=SL, loads=LD, setting=SETTING):
+def axes(f, found, slews=SLEWS4, loads=LOADS4, setting=SETTING):
     tables = {name: table_of(f, slews, loads) for name in sweep.TABLES}
     return sweep.refinement_axes(slews, loads, tables, found, setting)
 
@@ -362,10 +353,10 @@ def test_the_larger_miss_comes_first_in_either_order(found):
 # Six points per axis and 50 ps + s^2 / 1e-10 + l^2 1e18: the mid-points of the diagonal intervals 1 to 4 miss by
 # 2, 8, 32 and 128 ps (3%, 7%, 9% and 11% of 68, 122, 338 and 1202 ps), each curved beyond half the bound along both
 # axes (in interval 1: 1 ps each against half of max(2.5% of 68 ps, 1 ps)).
-SL6 = [10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12]
-LD6 = [1e-15, 2e-15, 4e-15, 8e-15, 16e-15, 32e-15]
-MIDS_S = [(SL6[i] + SL6[i + 1]) / 2 for i in range(5)]
-MIDS_L = [(LD6[i] + LD6[i + 1]) / 2 for i in range(5)]
+SLEWS6 = [10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12]
+LOADS6 = [1e-15, 2e-15, 4e-15, 8e-15, 16e-15, 32e-15]
+MID_SLEWS = [(SLEWS6[i] + SLEWS6[i + 1]) / 2 for i in range(5)]
+MID_LOADS = [(LOADS6[i] + LOADS6[i + 1]) / 2 for i in range(5)]
 
 
 def steep(s, l):
@@ -376,27 +367,27 @@ def steep(s, l):
 def test_at_most_new_per_axis_values_per_axis(count):
     setting = copy.deepcopy(SETTING)
     setting["refine"]["new_per_axis"] = count
-    found = [miss_at(steep, MIDS_S[i], MIDS_L[i], SL6, LD6) for i in (4, 3, 2, 1)]
-    found.insert(1, miss_at(steep, MIDS_S[4], MIDS_L[4], SL6, LD6, "cell_fall"))       # the same point, another table
+    found = [miss_at(steep, MID_SLEWS[i], MID_LOADS[i], SLEWS6, LOADS6) for i in (4, 3, 2, 1)]
+    found.insert(1, miss_at(steep, MID_SLEWS[4], MID_LOADS[4], SLEWS6, LOADS6, "cell_fall"))       # the same point, another table
     sizes = [abs(m[3] - m[4]) / abs(m[3]) for m in found]
     assert sizes == sorted(sizes, reverse=True) and len(set(sizes[1:])) == 4          # most missed first, as the sweep sorts
-    add_s, add_l = axes(steep, found, SL6, LD6, setting)
-    assert add_s == [MIDS_S[i] for i in (4, 3, 2)][:count]
-    assert add_l == [MIDS_L[i] for i in (4, 3, 2)][:count]
+    new_slews, new_loads = axes(steep, found, SLEWS6, LOADS6, setting)
+    assert new_slews == [MID_SLEWS[i] for i in (4, 3, 2)][:count]
+    assert new_loads == [MID_LOADS[i] for i in (4, 3, 2)][:count]
 
 
 @pytest.mark.parametrize("two", ["slew", "load", "both"])
 def test_an_axis_of_two_points_is_added(two):
-    slews = [10e-12, 640e-12] if two in ("slew", "both") else SL
-    loads = [1e-15, 64e-15] if two in ("load", "both") else LD
+    slews = [10e-12, 640e-12] if two in ("slew", "both") else SLEWS4
+    loads = [1e-15, 64e-15] if two in ("load", "both") else LOADS4
 
     def flat(s, l):
         return 50e-12 + 0.3 * s + 2e3 * l        # bilinear: only an axis with no estimate is added
     slew, load = (slews[0] + slews[1]) / 2, (loads[1] + loads[2]) / 2 if len(loads) > 2 else (loads[0] + loads[1]) / 2
     found = [(slew, load, "cell_fall", 1.1 * flat(slew, load), flat(slew, load))]
-    add_s, add_l = axes(flat, found, slews, loads)
-    assert add_s == ([slew] if two in ("slew", "both") else [])
-    assert add_l == ([load] if two in ("load", "both") else [])
+    new_slews, new_loads = axes(flat, found, slews, loads)
+    assert new_slews == ([slew] if two in ("slew", "both") else [])
+    assert new_loads == ([load] if two in ("load", "both") else [])
 
 
 # ---------------------------------------------------------------- 3. sweep.middles

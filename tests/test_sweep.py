@@ -1,18 +1,10 @@
-"""The SIS sweep's parts (architecture parts 3, 4 and 5; design review finding B3): bilinear interpolation, the
-refinement bound and its choice of new index values, the max-load search, the plan against the set's count limits, the
-set file, the reading of an SIS deck (rail check, Liberty edges, energy, capacitance), the ngspice runner and its
-cache, deck rendering, and cell lists.
-
-No test here loads the kit's device models (about 9 s per ngspice session): every deck that runs is made of ideal R, C
-and sources (tests/cases/sweep_*), and the sweep's own flow runs once against a stand-in pool that answers decks from
-closed forms.
-"""
-
+"""Parts of the SIS sweep."""
 import copy
 import hashlib
 import json
 import math
 import re
+import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -74,7 +66,7 @@ VALUES = [[0.0, 7.0, 28.0, 63.0],
 
 def test_bilinear_table_is_the_formula_and_all_different():
     assert VALUES == [[100 * i + 7 * j ** 2 + 3 * i * j for j in range(4)] for i in range(3)]
-    flat = [v for row in VALUES for v in row]
+    flat = [value for row in VALUES for value in row]
     assert len(set(flat)) == len(flat)
 
 
@@ -243,14 +235,14 @@ def test_next_max_load_rejects_a_prediction_at_or_below_zero():
         sweep.next_max_load([[(3.0, 0.5), (4.0, 1.0)], line], -0.5)   # one edge at 3.0, the other at -1.0: the least
 
 
-# ---------------------------------------------------------------- 5. the plan against the set's limits (B3)
+# ---------------------------------------------------------------- 5. decks and time steps against the set's limits
 
 def fake_cells(*arc_counts):
     return [SimpleNamespace(name=f"fake{k}", arcs=[{}] * n) for k, n in enumerate(arc_counts)]
 
 
 def test_spine_cells_have_2_and_12_arcs():
-    """The arc counts that the plan tests below stand for: discovery on the kit netlists (no models loaded)."""
+    """The arc counts that the tests of sweep.plan below stand for: discovery on the kit netlists (no models loaded)."""
     names = read_cells(str(ROOT / "lists" / "spine.txt"))
     assert names == ["sky130_fd_sc_hd__nand2_8", "sky130_fd_sc_hd__a22oi_2"]
     assert [len(discover(read_subckt(Kit().spice, name))["arcs"]) for name in names] == [2, 12]
@@ -366,13 +358,13 @@ SLEW, LOAD, MAX_LOAD = 60e-12, 10e-15, 100e-15
 WINDOW = 1.1e-9
 
 
-def sis_values(p=0, **changes):
+def sis_values(index=0, **changes):
     """The measurements of one point of a negative_unate arc: the output falls in window 1 and rises in window 2."""
-    v = {"d1": 31e-12, "s1": 20e-12, "v1": 0.01, "qin1": 3.6e-15,
+    measured = {"d1": 31e-12, "s1": 20e-12, "v1": 0.01, "qin1": 3.6e-15,
          "d2": 47e-12, "s2": 35e-12, "v2": 1.79, "qin2": -5.4e-15,
          "qs1": -3e-15, "qn1": -0.5e-15, "qs2": -20e-15, "qn2": -1e-15,
          "is0": -1e-9, "is1": -2e-9, "is2": -4e-9} | changes
-    return {f"p{p}_{name}": value for name, value in v.items()}
+    return {f"p{index}_{name}": value for name, value in measured.items()}
 
 
 def read_one(arc, **changes):
@@ -477,6 +469,17 @@ def test_ngspice_missing_from_path_is_an_error(monkeypatch, tmp_path):
         spice.ngspice_version.cache_clear()
 
 
+def test_setpriv_missing_from_path_is_an_error(monkeypatch, tmp_path):
+    (tmp_path / "ngspice").symlink_to(shutil.which("ngspice"))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    spice.ngspice_version.cache_clear()
+    try:
+        with pytest.raises(WardError, match="setpriv .* is not on PATH"):
+            spice.ngspice_version()
+    finally:
+        spice.ngspice_version.cache_clear()
+
+
 def test_run_deck_parses_and_caches(tmp_path, monkeypatch):
     build, deck = tmp_path / "build", rc_deck()
     values = spice.run_deck(deck, tmp_path / "runs" / "w0", build)
@@ -488,7 +491,7 @@ def test_run_deck_parses_and_caches(tmp_path, monkeypatch):
     key = hashlib.sha256((deck.text + "\n" + spice.ngspice_version()).encode()).hexdigest()
     assert spice.deck_key(deck.text) == key
     entry = build / "cache" / f"{key}.json"
-    assert sorted(p.name for p in (build / "cache").iterdir()) == [f"{key}.json"]
+    assert sorted(path.name for path in (build / "cache").iterdir()) == [f"{key}.json"]
     stored = json.loads(entry.read_text())
     assert stored["key"] == key and stored["values"] == values and stored["deck"] == deck.name
     assert not (build / "failed").exists()
@@ -677,11 +680,11 @@ def test_sis_deck_measures_every_expected_name_once_per_point():
     assert deck.name == f"sis/{IDEAL}/Y_A_B1"
     blocks = rendered_points(deck.text)
     assert len(blocks) == 4
-    for p, ((slew, load), block) in enumerate(zip(points, blocks)):
+    for index, ((slew, load), block) in enumerate(zip(points, blocks)):
         assert float(block["ramp"]) == near(cell.ramp(slew), rel=1e-6)
         assert float(block["cl"]) == near(load, rel=1e-6)
         names = [line.split()[2] for line in block["meas"]]
-        assert names == [f"p{p}_{name}" for name in ("d1", "s1", "v1", "qin1", "d2", "s2", "v2", "qin2",
+        assert names == [f"p{index}_{name}" for name in ("d1", "s1", "v1", "qin1", "d2", "s2", "v2", "qin2",
                                                      "qs1", "qs2", "qn1", "qn2", "is0", "is1", "is2")]
     assert deck.expected == [line.split()[2] for block in blocks for line in block["meas"]]
 
@@ -807,7 +810,7 @@ def test_max_load_search_on_the_ideal_cell(tmp_path):
 
 class ClosedFormPool:
     """Stands in for sweep.Pool without ngspice: each rendered deck is answered from closed forms of (slew, load) read
-    back from the deck's own alterparam and meas lines, and the decks and time steps are counted per part of the plan."""
+    back from the deck's own alterparam and meas lines, and the decks and time steps are counted per part of the sweep."""
 
     PARTS = (("leakage", "leakage"), ("max load", "max_load"), ("sis", "sis"), ("refine", "refinement"))
     STRENGTH = {"A": 4e3, "B": 6e3}      # seconds per farad of output transition, per related pin
@@ -842,14 +845,14 @@ class ClosedFormPool:
                 values = {name: -1e-9 for name in deck.expected}
             else:
                 values = {}
-                for p, block in enumerate(rendered_points(deck.text)):
-                    values |= self.answer(deck, p, block, seen)
+                for index, block in enumerate(rendered_points(deck.text)):
+                    values |= self.answer(deck, index, block, seen)
             assert sorted(values) == sorted(deck.expected), deck.name
             answers.append(values)
         self.points.append((title, seen))
         return answers
 
-    def answer(self, deck, p, block, seen):
+    def answer(self, deck, index, block, seen):
         derate = float(self.cell.header["slew_derate_from_library"])
         slew, load = self.slew_of(block), float(block["cl"])
         if deck.part in ("sis", "refinement"):
@@ -859,18 +862,18 @@ class ClosedFormPool:
         seen.append((slew, load))
         edges = {}
         for line in block["meas"]:
-            if match := re.match(rf"meas tran p{p}_s([12]) .*? td=\S+ (rise|fall)=1 targ", line):
+            if match := re.match(rf"meas tran p{index}_s([12]) .*? td=\S+ (rise|fall)=1 targ", line):
                 edges[match.group(1)] = match.group(2)
         values = {}
         for window, edge in edges.items():
-            values |= {f"p{p}_s{window}": derate * self.transition(pin, slew, load),
-                       f"p{p}_v{window}": VDD if edge == "rise" else 0.0}
+            values |= {f"p{index}_s{window}": derate * self.transition(pin, slew, load),
+                       f"p{index}_v{window}": VDD if edge == "rise" else 0.0}
             if deck.part in ("sis", "refinement"):
-                values |= {f"p{p}_d{window}": self.delay(pin, edge, slew, load),
-                           f"p{p}_qin{window}": 3.6e-15 if window == "1" else -3.6e-15,
-                           f"p{p}_qs{window}": -2e-15, f"p{p}_qn{window}": -0.1e-15}
+                values |= {f"p{index}_d{window}": self.delay(pin, edge, slew, load),
+                           f"p{index}_qin{window}": 3.6e-15 if window == "1" else -3.6e-15,
+                           f"p{index}_qs{window}": -2e-15, f"p{index}_qn{window}": -0.1e-15}
         if deck.part in ("sis", "refinement"):
-            values |= {f"p{p}_is{k}": -1e-9 for k in range(3)}
+            values |= {f"p{index}_is{k}": -1e-9 for k in range(3)}
         return values
 
 
@@ -937,11 +940,11 @@ def test_flow_adds_the_index_values_of_the_largest_misses(tmp_path):
         for i in range(6):
             for j in range(6):
                 s, l = (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2
-                sim = measured(s, l)
+                simulated = measured(s, l)
                 for name in sweep.TABLES:
-                    miss = abs(sim[name] - bilinear(slews, loads, tables[name], s, l))
-                    if miss > max(0.025 * abs(sim[name]), 1e-12):
-                        size = miss / abs(sim[name])
+                    miss = abs(simulated[name] - bilinear(slews, loads, tables[name], s, l))
+                    if miss > max(0.025 * abs(simulated[name]), 1e-12):
+                        size = miss / abs(simulated[name])
                         worst_slew[s] = max(worst_slew.get(s, 0.0), size)
                         worst_load[l] = max(worst_load.get(l, 0.0), size)
         for worst, index, added in ((worst_slew, slews, arc["slews"]), (worst_load, loads, arc["loads"])):

@@ -1,3 +1,5 @@
+"""Entry point of python -m ward_stack."""
+
 import sys
 
 from .cli import main

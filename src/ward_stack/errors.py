@@ -1,5 +1,5 @@
-"""The one error kind that ward-stack reports as a clear message (no traceback) and exit status 2."""
+"""Error of a bad input."""
 
 
 class WardError(Exception):
-    """A bad input, a missing file or a failed run, named so that the user can act on it."""
+    """A bad input, a missing file or a failed run, which the command line reports in one line with exit status 2."""

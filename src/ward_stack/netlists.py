@@ -1,12 +1,5 @@
-"""`ward-stack netlists`: build/netlists/tt/CELL.spice, the only netlists the project reads.
+"""Netlists of the build."""
 
-A plain cell takes its .subckt from the kit's SPICE; a cell that the signoff configuration gives `parasitics` takes
-the netlist that `signoff extract` writes from the kit layout, so that characterisation and sign-off simulate the very
-same netlist (architecture, part 1). The file is copied, not linked, so that a fault can damage the project's copy
-alone. Each copy is read back with the project's netlist reader before it is kept.
-"""
-
-import os
 import re
 import shutil
 import subprocess
@@ -17,6 +10,7 @@ from pathlib import Path
 from .errors import WardError
 from .kit import Kit
 from .netlist import read_subckt
+from .spice import write_whole
 
 
 def configured_parasitics(config: Path, cell: str) -> str:
@@ -40,17 +34,20 @@ def configured_parasitics(config: Path, cell: str) -> str:
 
 def subckt_text(path: Path, cell: str) -> str:
     """The lines of one .subckt, .subckt to .ends, as written in the file."""
-    lines, inside = [], False
-    for line in path.read_text().splitlines():
+    lines, start = [], None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if not inside and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            inside = True
-        if inside:
+        keyword = words[0].lower() if words else ""
+        if start is None and keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            start = number
+        elif start is not None and keyword == ".subckt":
+            raise WardError(f"{path}:{number}: .subckt inside .subckt {cell} (opened at line {start}) before its .ends")
+        if start is not None:
             lines.append(line)
-            if words and words[0].lower() == ".ends":
+            if keyword == ".ends":
                 return "\n".join(lines) + "\n"
-    if inside:
-        raise WardError(f"{path}: .subckt {cell} has no .ends")
+    if start is not None:
+        raise WardError(f"{path}:{start}: .subckt {cell} has no .ends")
     raise WardError(f"{path} has no .subckt {cell}")
 
 
@@ -68,7 +65,7 @@ def study_config(config: Path, parasitics: str, folder: Path) -> Path:
         raise WardError(f"{config} has no [library] table to give parasitics = {parasitics!r}")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"ward-stack-{parasitics}.toml"
-    path.write_text("\n".join(out) + "\n")
+    write_whole(path, "\n".join(out) + "\n")
     return path
 
 
@@ -86,24 +83,28 @@ def extract(config: Path, cell: str, folder: Path) -> Path:
 
 
 def write_netlist(cell: str, parasitics: str, *, kit: Kit, config: Path, build: Path) -> Path:
+    """Copies the cell's .subckt into the build, after reading it where it was written, so that an error names
+    that file and its own line."""
     target = build / "netlists" / "tt" / f"{cell}.spice"
     if parasitics == "plain":
         text = f"* {cell}: copied by ward-stack netlists from {kit.spice}\n" + subckt_text(kit.spice, cell)
+        read_subckt(kit.spice, cell)
     else:
         if not (kit.root / "libs.ref" / kit.library / "mag" / f"{cell}.mag").is_file():
             raise WardError(f"{cell} has no layout in the kit, so it has no {parasitics} extraction")
         use = config if configured_parasitics(config, cell) == parasitics else study_config(config, parasitics, build / "extract" / "config")
-        with tempfile.TemporaryDirectory(dir=build) as scratch:
-            text = extract(use, cell, Path(scratch)).read_text()
+        scratch = Path(tempfile.mkdtemp(dir=build, prefix=f"extract-{cell}-"))
+        try:
+            extracted = extract(use, cell, scratch)
+        except BaseException:
+            shutil.rmtree(scratch, ignore_errors=True)
+            raise
+        # A garbled extraction keeps its folder, since the error names the file in it.
+        read_subckt(extracted, cell)
+        text = extracted.read_text()
+        shutil.rmtree(scratch)
     target.parent.mkdir(parents=True, exist_ok=True)
-    temporary = target.with_suffix(".tmp")
-    temporary.write_text(text)
-    try:
-        read_subckt(temporary, cell)  # a garbled copy is an error here, before it replaces a good one
-    except WardError:
-        temporary.unlink()
-        raise
-    os.replace(temporary, target)
+    write_whole(target, text)
     return target
 
 

@@ -1,20 +1,14 @@
-"""Runs ngspice decks in a worker's own run folder, reads the `name = value` lines, and keeps a cache.
-
-One thread per ngspice run (OMP_NUM_THREADS=1 and `set num_threads=1`), one run folder per worker
-(build/runs/wK). The cache key is the SHA-256 of the fully expanded deck text (netlist, model path and corner
-included) and the ngspice version line; an entry is written atomically and only after every expected measurement
-parsed. A deck that fails writes no entry: its deck and log go to build/failed/ and the error names the deck and
-the measurements that failed (architecture, part 4).
-"""
+"""ngspice runner and deck cache."""
 
 import functools
 import hashlib
+import itertools
 import json
+import math
 import os
 import re
 import shutil
 import subprocess
-import threading
 from pathlib import Path
 
 from .decks import Deck
@@ -23,13 +17,39 @@ from .errors import WardError
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 FAILED = re.compile(r"^\s*meas\s+\S+\s+(\S+)\s.*failed!", re.I)
+WRITES = itertools.count()
+
+
+# Start ngspice under setpriv, which asks the kernel to SIGKILL it when its parent dies, so that no ngspice outlives
+# a killed sweep. The signal follows the thread that started the child: that thread waits for ngspice in
+# subprocess.run, and the pool's worker threads live until the pool ends. A preexec_fn would do the same without
+# setpriv, but Python code between fork and exec can deadlock in a process with threads.
+def under_watch(command: list[str]) -> list[str]:
+    if shutil.which("setpriv") is None:
+        raise WardError("setpriv (util-linux) is not on PATH: it ends ngspice when the sweep that started it dies")
+    return ["setpriv", "--pdeathsig", "KILL", *command]
+
+
+def write_whole(path: Path, text: str):
+    """Writes under a name of this process and write, then renames it into place, so that no reader ever sees
+    part of a file and no two processes share a temporary name."""
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.{next(WRITES)}.tmp")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    except OSError as error:
+        temporary.unlink(missing_ok=True)
+        raise WardError(f"cannot write {path}: {error.strerror or error}") from None
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
 
 
 @functools.cache
 def ngspice_version() -> str:
     if shutil.which("ngspice") is None:
         raise WardError("ngspice is not on PATH")
-    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    done = subprocess.run(under_watch(["ngspice", "-v"]), capture_output=True, text=True)
     lines = [line.strip("* ").strip() for line in done.stdout.splitlines() if "ngspice-" in line]
     if not lines:
         raise WardError(f"`ngspice -v` printed no version line:\n{done.stdout}{done.stderr}")
@@ -56,6 +76,16 @@ def point_of(name: str) -> str:
     return f"point {match.group(1)}" if match else "the deck"
 
 
+def finite(value) -> bool:
+    """Whether a value read from the cache or a log is a finite number (bool is not a number)."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
+
+
 def read_cache(path: Path, key: str, deck: Deck) -> dict | None:
     if not path.exists():
         return None
@@ -68,42 +98,54 @@ def read_cache(path: Path, key: str, deck: Deck) -> dict | None:
         raise WardError(f"cache entry {path} for deck {deck.name} is garbled or truncated; remove it to simulate again") from None
     if missing := [name for name in deck.expected if name not in values]:
         raise WardError(f"cache entry {path} for deck {deck.name} lacks {', '.join(missing[:5])}; remove it to simulate again")
+    for name in deck.expected:
+        if not finite(values[name]):
+            raise WardError(f"cache entry {path} for deck {deck.name}: {name} is {json.dumps(values[name])}, "
+                            "not a finite number; remove it to simulate again")
     return values
 
 
 def run_deck(deck: Deck, folder: Path, build: Path, from_cache: list | None = None, cache: Path | None = None) -> dict:
-    """{measurement: value} for every expected measurement, from the cache (default build/cache) or from one ngspice
-    run. A deck answered from the cache has its name appended to `from_cache`, when given."""
+    """{measurement: value} of every expected measurement, from the cache (default BUILD/cache) or from one ngspice
+    run in the folder. A deck answered from the cache has its name appended to `from_cache`, when given."""
     key = deck_key(deck.text)
     cached = (cache or build / "cache") / f"{key}.json"
     if (values := read_cache(cached, key, deck)) is not None:
         if from_cache is not None:
             from_cache.append(deck.name)
         return values
+
+    # write the deck
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_whole(folder / ".spiceinit", SPICEINIT)
     stem = re.sub(r"[^\w.-]+", "_", deck.name)
-    (folder / f"{stem}.sp").write_text(deck.text)
+    write_whole(folder / f"{stem}.sp", deck.text)
+
+    # run ngspice on one thread
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
-    done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    done = subprocess.run(under_watch(["ngspice", "-b", f"{stem}.sp"]), cwd=folder, capture_output=True, text=True,
+                          env=env)
     log = done.stdout + done.stderr
-    (folder / f"{stem}.log").write_text(log)
+    write_whole(folder / f"{stem}.log", log)
+
+    # check the measurements
     values, failed = parse(done.stdout)
     missing = [name for name in deck.expected if name not in values]
+    infinite = [name for name in deck.expected if name in values and not finite(values[name])]
     errors = [line.strip() for line in log.splitlines() if re.match(r"\s*(Error|Fatal)", line) and "measure" not in line]
-    if done.returncode != 0 or missing or failed or errors:
+    if done.returncode != 0 or missing or failed or infinite or errors:
         keep = build / "failed"
         keep.mkdir(parents=True, exist_ok=True)
-        shutil.copy(folder / f"{stem}.sp", keep / f"{stem}.sp")
-        (keep / f"{stem}.log").write_text(log)
-        names = failed or missing
+        write_whole(keep / f"{stem}.sp", deck.text)
+        write_whole(keep / f"{stem}.log", log)
+        names, reason = (failed or missing, "") if failed or missing else (infinite, " (not a finite number)")
         where = sorted({point_of(name) for name in names})
         raise WardError(f"deck {deck.name} failed (ngspice exit {done.returncode}): "
-                        + (f"measurements {', '.join(names[:6])}{' ...' if len(names) > 6 else ''} at {', '.join(where[:6])}" if names else "")
+                        + (f"measurements {', '.join(names[:6])}{' ...' if len(names) > 6 else ''} at {', '.join(where[:6])}{reason}" if names else "")
                         + (f"; {errors[0]}" if errors else "") + f"; deck and log kept in {keep}/{stem}.sp/.log")
+
+    # keep the entry
     values = {name: values[name] for name in deck.expected}
     cached.parent.mkdir(parents=True, exist_ok=True)
-    temporary = cached.with_suffix(f".tmp{os.getpid()}.{threading.get_ident()}")
-    temporary.write_text(json.dumps({"key": key, "deck": deck.name, "ngspice": ngspice_version(), "values": values}))
-    os.replace(temporary, cached)
+    write_whole(cached, json.dumps({"key": key, "deck": deck.name, "ngspice": ngspice_version(), "values": values}))
     return values

@@ -1,19 +1,14 @@
-"""`ward-stack sweep`: the SIS sweep in ngspice (architecture, parts 3 to 5).
+"""SIS sweep in ngspice."""
 
-Per cell: the maximum load (the load at which the weakest arc's output transition reaches the header's
-default_max_transition, searched in ngspice), the leakage of every input state (one DC deck), and per conditional
-arc one SIS deck over the slew x load grid, in which the related pin rises and falls in one transient so that both
-output edges come from one run. Mid-points of the grid are then simulated, and where one misses bilinear
-interpolation by more than the set's bound, its slew and load join the grid (bounded rounds). Input capacitance and
-switching energy come from the same transients. Results: build/sweep/SET/CELL.json, SI units.
-"""
-
+import contextlib
 import datetime
+import fcntl
 import itertools
 import json
 import math
 import os
 import queue
+import tempfile
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -28,7 +23,7 @@ from .errors import WardError
 from .kit import Kit, corner_of
 from .netlist import read_subckt
 from .report import source_state
-from .spice import ngspice_version, run_deck
+from .spice import ngspice_version, run_deck, write_whole
 from .table import bilinear
 
 PARTS = ("max_load", "leakage", "sis", "capacitance", "refinement", "mis_aligned", "unseen", "skew")
@@ -40,33 +35,95 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SETS = Path(__file__).resolve().parents[2] / "sets"
 
 
-# ---------------------------------------------------------------- the set file
+# ---------------------------------------------------------------- set file
+
+def whole(least):
+    def check(value):
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            return f"a whole number of at least {least}"
+    return check
+
+
+def positive(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        return "a positive finite number"
+
+
+def fraction(value):
+    if positive(value) or value >= 1:
+        return "a number between 0 and 1, both excluded"
+
+
+def rising_loads(value):
+    if (not isinstance(value, list) or len(value) < 2 or any(positive(load) for load in value)
+            or any(high <= low for low, high in zip(value, value[1:]))):
+        return "a list of two or more positive loads in rising order"
+
+
+SCHEMA = {
+    "deck": {"reltol": positive, "trtol": positive, "steps": whole(1), "t1": positive, "settle_fixed": positive,
+             "settle_transitions": whole(1)},
+    "sis": {"slew_points": whole(2), "slew_min": positive, "load_points": whole(2), "load_min": positive,
+            "arcs": whole(1)},
+    "max_load": {"slew": positive, "probe_loads": rising_loads, "probe_settle": positive, "tolerance": fraction,
+                 "rounds": whole(1)},
+    "refine": {"rel": positive, "abs": positive, "rounds": whole(0), "new_per_axis": whole(1)},
+}
+OPTIONAL = {("sis", "arcs")}
+LIMIT = {"decks": whole(0), "steps": whole(0)}
+
+
+def check_table(shown, title, table, schema):
+    """Every key of a set table known, present where required, and of its own type and range."""
+    if not isinstance(table, dict):
+        raise WardError(f"sweep set {shown}: [{title}] is not a table")
+    for key in schema:
+        if key not in table and (title, key) not in OPTIONAL:
+            raise WardError(f"sweep set {shown}: [{title}] {key} is missing")
+    for key, value in table.items():
+        if key not in schema:
+            raise WardError(f"sweep set {shown}: [{title}] {key} is not a key of the table (keys: {', '.join(schema)})")
+        if need := schema[key](value):
+            raise WardError(f"sweep set {shown}: [{title}] {key} = {json.dumps(value, default=str)} must be {need}")
+
 
 def load_set(name: str) -> dict:
+    """The set under sets/ of that name, or the set file at that path, with every key checked."""
     path = Path(name) if name.endswith(".toml") else SETS / f"{name}.toml"
+    shown = name if name.endswith(".toml") else str(path)
     if not path.is_file():
-        raise WardError(f"sweep set {path} is missing")
+        raise WardError(f"sweep set {shown} is missing")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise WardError(f"sweep set {path} is not TOML: {error}") from None
-    need = {"deck": ("reltol", "trtol", "steps", "t1", "settle_fixed", "settle_transitions"),
-            "sis": ("slew_points", "slew_min", "load_points", "load_min"),
-            "max_load": ("slew", "probe_loads", "probe_settle", "tolerance", "rounds"),
-            "refine": ("rel", "abs", "rounds", "new_per_axis")}
-    for table, keys in need.items():
-        for key in keys:
-            if key not in data.get(table, {}):
-                raise WardError(f"sweep set {path}: [{table}] {key} is missing")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise WardError(f"sweep set {shown} is not TOML: {error}") from None
+
+    # check the tables
+    for title, table in data.items():
+        if title not in SCHEMA and title != "limits":
+            shape = f"[{title}]" if isinstance(table, dict) else title
+            raise WardError(f"sweep set {shown}: {shape} is not a table of a sweep set (tables: "
+                            f"{', '.join(f'[{known}]' for known in SCHEMA)}, [limits.PART])")
+    for title, schema in SCHEMA.items():
+        check_table(shown, title, data.get(title, {}), schema)
+
+    # check the limits of every part
+    limits = data.get("limits", {})
+    if not isinstance(limits, dict):
+        raise WardError(f"sweep set {shown}: limits is not a table")
+    for part in limits:
+        if part not in PARTS:
+            raise WardError(f"sweep set {shown}: [limits.{part}] is not a part of the sweep (parts: {', '.join(PARTS)})")
     for part in PARTS:
-        limits = data.get("limits", {}).get(part)
-        if not limits or not all(isinstance(limits.get(key), int) and not isinstance(limits.get(key), bool) and limits[key] >= 0 for key in ("decks", "steps")):
-            raise WardError(f"sweep set {path}: [limits.{part}] needs whole numbers decks and steps")
-    data["name"] = path.stem
+        if part not in limits:
+            raise WardError(f"sweep set {shown}: [limits.{part}] is missing")
+        check_table(shown, f"limits.{part}", limits[part], LIMIT)
+
+    data["name"], data["file"] = path.stem, shown
     return data
 
 
-# ---------------------------------------------------------------- one cell
+# ---------------------------------------------------------------- cell
 
 @dataclass
 class Cell:
@@ -84,16 +141,17 @@ class Cell:
         return corner_of("tt")["vdd"]
 
     def common(self) -> dict:
-        d = self.discovery
-        bodies = {kind: port for port, kind in d["bodies"].items()}
+        discovery = self.discovery
+        bodies = {kind: port for port, kind in discovery["bodies"].items()}
         if set(bodies) != {"nwell", "pwell"}:
-            raise WardError(f"{self.name}: discovery found bodies {d['bodies']}, not one nwell and one pwell port")
+            raise WardError(f"{self.name}: discovery found bodies {discovery['bodies']}, not one nwell and one pwell port")
         return {"CELL": self.name, "MODELS": self.kit.models, "SECTION": corner_of("tt")["models"],
-                "TEMP": corner_of("tt")["temp"], "RELTOL": self.setting["deck"]["reltol"], "TRTOL": self.setting["deck"]["trtol"], "NETLIST": self.netlist_text.strip(),
-                "VDD": self.vdd, "NODES": " ".join(self.ports), "SUPPLY": d["supply"], "GROUND": d["ground"],
-                "NWELL": bodies["nwell"], "PWELL": bodies["pwell"]}
+                "TEMP": corner_of("tt")["temp"], "RELTOL": self.setting["deck"]["reltol"],
+                "TRTOL": self.setting["deck"]["trtol"], "NETLIST": self.netlist_text.strip(),
+                "VDD": self.vdd, "NODES": " ".join(self.ports), "SUPPLY": discovery["supply"],
+                "GROUND": discovery["ground"], "NWELL": bodies["nwell"], "PWELL": bodies["pwell"]}
 
-    # Thresholds and ramps from the kit header (architecture, part 3).
+    # read thresholds and ramps from the kit header
     def pct(self, name, edge):
         return float(self.header[f"{name}_threshold_pct_{edge}"]) / 100
 
@@ -114,17 +172,17 @@ class Cell:
         return (low, high) if out_edge == "rise" else (high, low)
 
     def window(self, slew, expected_transition):
-        s = self.setting["deck"]
-        return self.ramp(slew) + s["settle_fixed"] + s["settle_transitions"] * expected_transition
+        deck = self.setting["deck"]
+        return self.ramp(slew) + deck["settle_fixed"] + deck["settle_transitions"] * expected_transition
 
     def times(self, slew, load, expected_transition):
-        s = self.setting["deck"]
+        deck = self.setting["deck"]
         width = self.window(slew, expected_transition)
-        t1 = s["t1"]
+        t1 = deck["t1"]
         t2, tend = t1 + width, t1 + 2 * width
         return {"RAMP": number(self.ramp(slew)), "CL": number(load), "T1": number(t1), "T2": number(t2),
-                "TEND": number(tend), "TSTEP": number(tend / s["steps"]),
-                "TENDM": number(tend * (1 - 0.5 / s["steps"])), "_t1": t1, "_t2": t2, "_tend": tend}
+                "TEND": number(tend), "TSTEP": number(tend / deck["steps"]),
+                "TENDM": number(tend * (1 - 0.5 / deck["steps"])), "_t1": t1, "_t2": t2, "_tend": tend}
 
 
 def out_edges(arc):
@@ -175,20 +233,20 @@ def sis_deck(cell: Cell, arc, points, max_load, label, part="sis") -> Deck:
         "EDGE1": edge1, "EDGE2": edge2}
     (values["VSA1"], values["VSB1"]), (values["VSA2"], values["VSB2"]) = cell.edge_levels(edge1), cell.edge_levels(edge2)
     blocks, expected = [], []
-    for p, (slew, load) in enumerate(points):
+    for index, (slew, load) in enumerate(points):
         times = cell.times(slew, load, cell.max_transition * load / max_load)
-        blocks.append({"P": p} | {key: value for key, value in times.items() if not key.startswith("_")})
-        expected += [f"p{p}_{name}" for name in SIS_MEASURES]
+        blocks.append({"P": index} | {key: value for key, value in times.items() if not key.startswith("_")})
+        expected += [f"p{index}_{name}" for name in SIS_MEASURES]
     text = render("sis.sp", values, blocks)
     return Deck(f"{label}/{cell.name}/{arc_tag(arc)}", text, expected, len(points) * cell.setting["deck"]["steps"], part)
 
 
-def check_rail(cell: Cell, arc, edge, volts, deck: Deck, p, slew, load):
-    """The ngspice confirmation of an arc's sense: at the end of its window the output lies within 10% of the rail
-    that the edge drives it to."""
+def check_rail(cell: Cell, arc, edge, volts, deck: Deck, index, slew, load):
+    """Confirms an arc's sense in ngspice: at the end of its window the output lies within 10% of the rail that the
+    edge drives it to."""
     rail = cell.vdd if edge == "rise" else 0.0
     if abs(volts - rail) > 0.1 * cell.vdd:
-        raise WardError(f"deck {deck.name} point {p} (slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF): "
+        raise WardError(f"deck {deck.name} point {index} (slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF): "
                         f"{arc['pin']} ended at {volts:.3f} V, not within 10% of the {rail:g} V rail that the "
                         f"{arc['timing_sense']} arc drives it to")
 
@@ -202,22 +260,26 @@ def read_sis(cell: Cell, arc, points, max_load, deck: Deck, values) -> list[dict
     edge1, edge2 = out_edges(arc)
     vdd, derate = cell.vdd, float(cell.header["slew_derate_from_library"])
     found = []
-    for p, (slew, load) in enumerate(points):
-        v = {name: values[f"p{p}_{name}"] for name in SIS_MEASURES}
+    for index, (slew, load) in enumerate(points):
+        measured = {name: values[f"p{index}_{name}"] for name in SIS_MEASURES}
         times = cell.times(slew, load, cell.max_transition * load / max_load)
         for window, edge in (("v1", edge1), ("v2", edge2)):
-            check_rail(cell, arc, edge, v[window], deck, p, slew, load)
+            check_rail(cell, arc, edge, measured[window], deck, index, slew, load)
+
+        # take leakage and the load's own charge out of each window's energy
         half_cv2 = 0.5 * load * vdd ** 2
-        leak1 = -0.5 * (v["is0"] + v["is1"]) * vdd * (times["_t2"] - times["_t1"])
-        leak2 = -0.5 * (v["is1"] + v["is2"]) * vdd * (times["_tend"] - times["_t2"])
-        energy1 = -vdd * (v["qs1"] + v["qn1"]) - leak1 - half_cv2
-        energy2 = -vdd * (v["qs2"] + v["qn2"]) - leak2 - half_cv2
-        one = {f"cell_{edge1}": v["d1"], f"{edge1}_transition": v["s1"] / derate, f"{edge1}_energy": energy1,
-               f"cell_{edge2}": v["d2"], f"{edge2}_transition": v["s2"] / derate, f"{edge2}_energy": energy2,
-               "rise_capacitance": abs(v["qin1"]) / vdd, "fall_capacitance": abs(v["qin2"]) / vdd}
+        leak1 = -0.5 * (measured["is0"] + measured["is1"]) * vdd * (times["_t2"] - times["_t1"])
+        leak2 = -0.5 * (measured["is1"] + measured["is2"]) * vdd * (times["_tend"] - times["_t2"])
+        energy1 = -vdd * (measured["qs1"] + measured["qn1"]) - leak1 - half_cv2
+        energy2 = -vdd * (measured["qs2"] + measured["qn2"]) - leak2 - half_cv2
+
+        one = {f"cell_{edge1}": measured["d1"], f"{edge1}_transition": measured["s1"] / derate,
+               f"{edge1}_energy": energy1, f"cell_{edge2}": measured["d2"],
+               f"{edge2}_transition": measured["s2"] / derate, f"{edge2}_energy": energy2,
+               "rise_capacitance": abs(measured["qin1"]) / vdd, "fall_capacitance": abs(measured["qin2"]) / vdd}
         for name in TABLES:
             if not math.isfinite(one[name]) or (name.endswith("transition") and one[name] <= 0):
-                raise WardError(f"deck {deck.name} point {p}: {name} = {one[name]} is no delay")
+                raise WardError(f"deck {deck.name} point {index}: {name} = {one[name]} is no delay")
         found.append(one)
     return found
 
@@ -232,15 +294,16 @@ def maxload_deck(cell: Cell, points, label) -> Deck:
                             f"{{t2}} {{{pin}_1}} {{t2+ramp}} {{{pin}_0}})" for pin in inputs)}
     blocks, expected = [], []
     slew = cell.setting["max_load"]["slew"]
-    for p, (arc, load, expected_tr) in enumerate(points):
+    for index, (arc, load, expected_transition) in enumerate(points):
         edge1, edge2 = out_edges(arc)
         levels = {pin: (0.0, cell.vdd) if pin == arc["related_pin"] else (cell.vdd * arc["side"][pin],) * 2 for pin in inputs}
         alter = "\n".join(f"alterparam {pin}_{k}={level:g}" for pin, pair in levels.items() for k, level in enumerate(pair))
-        (sa1, sb1), (sa2, sb2) = cell.edge_levels(edge1), cell.edge_levels(edge2)
-        times = cell.times(slew, load, expected_tr)
-        blocks.append({"P": p, "ALTER": alter, "EDGE1": edge1, "EDGE2": edge2, "VSA1": sa1, "VSB1": sb1, "VSA2": sa2, "VSB2": sb2}
+        (trigger1, target1), (trigger2, target2) = cell.edge_levels(edge1), cell.edge_levels(edge2)
+        times = cell.times(slew, load, expected_transition)
+        blocks.append({"P": index, "ALTER": alter, "EDGE1": edge1, "EDGE2": edge2,
+                       "VSA1": trigger1, "VSB1": target1, "VSA2": trigger2, "VSB2": target2}
                       | {key: value for key, value in times.items() if not key.startswith("_")})
-        expected += [f"p{p}_{name}" for name in ("s1", "v1", "s2", "v2")]
+        expected += [f"p{index}_{name}" for name in ("s1", "v1", "s2", "v2")]
     text = render("maxload.sp", values, blocks)
     return Deck(f"{label}/{cell.name}", text, expected, len(points) * cell.setting["deck"]["steps"], "max_load")
 
@@ -253,11 +316,11 @@ def leakage_deck(cell: Cell) -> tuple[Deck, list]:
         "INPUTS": "\n".join(f"vin_{pin} {pin} 0 {{{pin}_l}}" for pin in inputs)}
     sources = ["vsupply", "vnwell"] + [f"vin_{pin}" for pin in inputs]
     blocks, expected = [], []
-    for p, state in enumerate(states):
+    for index, state in enumerate(states):
         alter = "\n".join(f"alterparam {pin}_l={cell.vdd * level:g}" for pin, level in state.items())
-        currents = "\n".join(f"let p{p}_i{k} = i({source})\nprint p{p}_i{k}" for k, source in enumerate(sources))
-        blocks.append({"P": p, "ALTER": alter, "CURRENTS": currents})
-        expected += [f"p{p}_i{k}" for k in range(len(sources))]
+        currents = "\n".join(f"let p{index}_i{k} = i({source})\nprint p{index}_i{k}" for k, source in enumerate(sources))
+        blocks.append({"P": index, "ALTER": alter, "CURRENTS": currents})
+        expected += [f"p{index}_i{k}" for k in range(len(sources))]
     text = render("leakage.sp", values, blocks)
     return Deck(f"leakage/{cell.name}", text, expected, 0, "leakage"), states
 
@@ -266,9 +329,9 @@ def read_leakage(cell: Cell, states, values) -> list[dict]:
     """Power delivered by every source that holds a voltage: supply and nwell at vdd, inputs at their levels."""
     inputs = cell.discovery["inputs"]
     found = []
-    for p, state in enumerate(states):
+    for index, state in enumerate(states):
         volts = [cell.vdd, cell.vdd] + [cell.vdd * state[pin] for pin in inputs]
-        power = sum(-v * values[f"p{p}_i{k}"] for k, v in enumerate(volts))
+        power = sum(-level * values[f"p{index}_i{k}"] for k, level in enumerate(volts))
         when = "&".join(("" if state[pin] else "!") + pin for pin in inputs)
         if not math.isfinite(power) or power <= 0:
             raise WardError(f"deck leakage/{cell.name} state {when}: the sources deliver {power:g} W, which is no leakage")
@@ -276,7 +339,7 @@ def read_leakage(cell: Cell, states, values) -> list[dict]:
     return found
 
 
-# ---------------------------------------------------------------- grid, refinement
+# ---------------------------------------------------------------- grid and refinement
 
 def geometric(low, high, count):
     if count < 2 or not 0 < low < high:
@@ -287,12 +350,12 @@ def geometric(low, high, count):
 def misses(slews, loads, tables, mids, setting):
     """[(slew, load, table, simulated, interpolated)] of mid-points where bilinear interpolation misses by more than
     the set's bound (rel of the simulated value or abs, the larger)."""
-    rel, tol = setting["refine"]["rel"], setting["refine"]["abs"]
+    relative, absolute = setting["refine"]["rel"], setting["refine"]["abs"]
     found = []
     for (slew, load), simulated in mids.items():
         for name in TABLES:
             guess = bilinear(slews, loads, tables[name], slew, load)
-            if abs(guess - simulated[name]) > max(rel * abs(simulated[name]), tol):
+            if abs(guess - simulated[name]) > max(relative * abs(simulated[name]), absolute):
                 found.append((slew, load, name, simulated[name], guess))
     return found
 
@@ -329,7 +392,7 @@ def refinement_axes(slews, loads, tables, found, setting):
     """([slews to add], [loads to add]) for the missed mid-points, most missed first, at most new_per_axis each.
     A miss adds the axis whose curvature explains the larger part of it; the other axis too where its own estimate
     exceeds half the bound (mid-points of a cell only show the sum of both axes' errors)."""
-    add_s, add_l = [], []
+    new_slews, new_loads = [], []
     for slew, load, name, simulated, _ in sorted(found, key=miss_size, reverse=True):
         i = max(k for k in range(len(slews) - 1) if slews[k] < slew)
         j = max(k for k in range(len(loads) - 1) if loads[k] < load)
@@ -338,11 +401,11 @@ def refinement_axes(slews, loads, tables, found, setting):
         along_load = curvature_error(loads, [[table[i + b][c] for c in range(len(loads))] for b in (0, 1)], j)
         half = 0.5 * max(setting["refine"]["rel"] * abs(simulated), setting["refine"]["abs"])
         if along_slew >= along_load or along_slew > half:
-            add_s.append(slew)
+            new_slews.append(slew)
         if along_load >= along_slew or along_load > half:
-            add_l.append(load)
+            new_loads.append(load)
     count = setting["refine"]["new_per_axis"]
-    return chosen(add_s, count), chosen(add_l, count)
+    return chosen(new_slews, count), chosen(new_loads, count)
 
 
 def chosen(values, count):
@@ -354,18 +417,25 @@ def chosen(values, count):
     return picked[:count]
 
 
-# ---------------------------------------------------------------- the pool
+# ---------------------------------------------------------------- pool
+
+def deck_count(count):
+    return f"{count} deck" if count == 1 else f"{count} decks"
+
 
 class Pool:
-    """--jobs workers, each with its own run folder build/runs/wK; a tqdm progress bar over decks."""
+    """--jobs workers, each with its own run folder BUILD/runs/wK, and a progress bar over decks."""
 
     def __init__(self, build: Path, jobs: int, limits=None, cache: Path | None = None):
+        if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 0:
+            raise WardError(f"--jobs {jobs} is not a whole number of workers (0 or more; 0 is the machine's core count)")
         self.build, self.jobs, self.limits, self.cache = build, jobs or os.cpu_count() or 1, limits or {}, cache
         self.parts = {}
+        self.simulated, self.from_cache = {}, {}         # {part: (decks, steps)}
+        self.runs = [build / "runs" / f"w{k}" for k in range(self.jobs)]
         self.folders = queue.Queue()
-        for k in range(self.jobs):
-            self.folders.put(build / "runs" / f"w{k}")
-        self.cached = []                 # names of decks answered from the cache
+        for folder in self.runs:
+            self.folders.put(folder)
         self.started = time.time()
 
     @property
@@ -377,7 +447,7 @@ class Pool:
         return sum(steps for _, steps in self.parts.values())
 
     def run(self, decks: list[Deck], title: str) -> list[dict]:
-        """Runs the decks; before that, holds every part's running totals to the set's limits (never trims)."""
+        """Runs the decks, after holding every part's running totals to the set's limits (never trims)."""
         totals = {}
         for part in sorted({deck.part for deck in decks}):
             done = self.parts.get(part, (0, 0))
@@ -395,36 +465,97 @@ class Pool:
         def one(deck):
             folder = self.folders.get()
             try:
-                return run_deck(deck, folder, self.build, self.cached, self.cache)
+                hits = []
+                return run_deck(deck, folder, self.build, hits, self.cache), bool(hits)
             finally:
                 self.folders.put(folder)
+
+        # The bar is erased when it closes, so that a failed run leaves its one error line alone on stderr.
         results = []
-        with ThreadPoolExecutor(self.jobs) as pool, tqdm(total=len(decks), desc=title, unit="deck", mininterval=2) as bar:
+        with ThreadPoolExecutor(self.jobs) as pool, tqdm(total=len(decks), desc=title, unit="deck", mininterval=2, leave=False) as bar:
             futures = [pool.submit(one, deck) for deck in decks]
-            for future in futures:
-                results.append(future.result())
+            for deck, future in zip(decks, futures):
+                values, hit = future.result()
+                where = self.from_cache if hit else self.simulated
+                count, steps = where.get(deck.part, (0, 0))
+                where[deck.part] = (count + 1, steps + deck.steps)
+                results.append(values)
                 bar.update(1)
         return results
 
+    def summary(self) -> list[str]:
+        lines = []
+        for part, (decks, steps) in sorted(self.parts.items()):
+            run, cached = self.simulated.get(part, (0, 0)), self.from_cache.get(part, (0, 0))
+            lines.append(f"  part {part}: {decks} decks, {steps} time steps ({deck_count(run[0])} run, {run[1]} time "
+                         f"steps simulated; {deck_count(cached[0])}, {cached[1]} time steps from the cache)")
+        run = [sum(pair[k] for pair in self.simulated.values()) for k in (0, 1)]
+        cached = [sum(pair[k] for pair in self.from_cache.values()) for k in (0, 1)]
+        lines.append(f"{deck_count(run[0])} run in ngspice with {run[1]} time steps simulated, {deck_count(cached[0])} "
+                     f"with {cached[1]} time steps answered from the cache")
+        return lines
 
-# ---------------------------------------------------------------- plan
+
+# ---------------------------------------------------------------- folders
+
+def writable_folder(path: Path, role: str):
+    """Makes the folder where it is missing, and writes and removes a file in it."""
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+    except FileExistsError:
+        raise WardError(f"{role} {path} is a file, not a folder") from None
+    except OSError as error:
+        raise WardError(f"{role} {path} cannot be made: {error.strerror}") from None
+    try:
+        handle, name = tempfile.mkstemp(dir=path, prefix=".ward-stack-check.")
+        os.close(handle)
+        os.unlink(name)
+    except OSError as error:
+        raise WardError(f"{role} {path} is not writable: {error.strerror}") from None
+
+
+@contextlib.contextmanager
+def build_lock(build: Path):
+    """Holds an exclusive lock on BUILD/sweep.lock for the sweep. The kernel drops it when the process ends, even by
+    SIGKILL, so that a killed sweep never blocks the next one."""
+    path = build / "sweep.lock"
+    handle = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+    try:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            holder = os.pread(handle, 32, 0).decode(errors="replace").strip()
+            raise WardError(f"build folder {build} is in use by another sweep"
+                            + (f" (pid {holder})" if holder.isdigit() else "")
+                            + "; two sweeps on one build folder would share its run folders") from None
+        os.ftruncate(handle, 0)
+        os.pwrite(handle, f"{os.getpid()}\n".encode(), 0)
+        yield
+    finally:
+        os.close(handle)
+
+
+# ---------------------------------------------------------------- counts against the limits
 
 def plan(cells: list[Cell], setting) -> dict:
     """{part: (decks, steps)}: exact for the fixed parts, the bound for the adaptive ones."""
-    s, steps = setting, setting["deck"]["steps"]
+    steps = setting["deck"]["steps"]
     arcs = sum(len(cell.arcs) for cell in cells)
-    ns, nl = s["sis"]["slew_points"], s["sis"]["load_points"]
-    probe = len(s["max_load"]["probe_loads"])
-    rounds, add = s["refine"]["rounds"], s["refine"]["new_per_axis"]
+    slew_points, load_points = setting["sis"]["slew_points"], setting["sis"]["load_points"]
+    probe = len(setting["max_load"]["probe_loads"])
+    search_rounds = setting["max_load"]["rounds"]
+    rounds, add = setting["refine"]["rounds"], setting["refine"]["new_per_axis"]
     totals = {part: (0, 0) for part in PARTS}
-    totals["max_load"] = ((1 + s["max_load"]["rounds"]) * len(cells),
-                          sum(len(c.arcs) * (probe + s["max_load"]["rounds"]) for c in cells) * steps)
+    totals["max_load"] = ((1 + search_rounds) * len(cells),
+                          sum(len(cell.arcs) * (probe + search_rounds) for cell in cells) * steps)
     totals["leakage"] = (len(cells), 0)
-    totals["sis"] = (arcs, arcs * (ns * nl + (ns - 1) * (nl - 1)) * steps)
-    points, a, b = 0, ns, nl
+    totals["sis"] = (arcs, arcs * (slew_points * load_points + (slew_points - 1) * (load_points - 1)) * steps)
+
+    # count the grid points and mid-points that each refinement round adds
+    points, a, b = 0, slew_points, load_points
     for _ in range(rounds):
         a2, b2 = a + min(add, a - 1), b + min(add, b - 1)
-        points += (a2 * b2 - a * b) + ((a2 - 1) * (b2 - 1) - (a - 1) * (b - 1))   # new grid points, new mid-points
+        points += (a2 * b2 - a * b) + ((a2 - 1) * (b2 - 1) - (a - 1) * (b - 1))
         a, b = a2, b2
     totals["refinement"] = (rounds * arcs, arcs * points * steps)
     return totals
@@ -435,7 +566,7 @@ def check_plan(totals, setting):
         limit = setting["limits"][part]
         if decks > limit["decks"] or steps > limit["steps"]:
             raise WardError(f"the plan of part {part} is over the set's limits: {decks} decks and {steps} time steps "
-                            f"against {limit['decks']} and {limit['steps']} (sets/{setting['name']}.toml [limits.{part}])")
+                            f"against {limit['decks']} and {limit['steps']} ({setting['file']} [limits.{part}])")
 
 
 def print_plan(totals, setting):
@@ -447,7 +578,7 @@ def print_plan(totals, setting):
         print(f"  {part:12s}{bound:8s} {decks:6d} decks [{limit['decks']}]  {steps:9d} steps [{limit['steps']}]{note}")
 
 
-# ---------------------------------------------------------------- the sweep
+# ---------------------------------------------------------------- sweep
 
 def next_max_load(series, target, name="the cell"):
     """The least load, over the arc edges, at which the line through each edge's last two (load, transition) points
@@ -469,12 +600,12 @@ def next_max_load(series, target, name="the cell"):
 def search_max_load(cells, setting, pool: Pool, beside=()) -> tuple[dict, list]:
     """({cell: max load}, [values of the `beside` decks]): the load where the weakest arc edge's output transition
     reaches default_max_transition. The `beside` decks (the leakage decks) run in the pool with the first round."""
-    ml = setting["max_load"]
+    search = setting["max_load"]
     seen = {cell.name: {(k, e): [] for k in range(len(cell.arcs)) for e in (0, 1)} for cell in cells}
     found, guess = {}, {}
-    probe = [(cell, [(arc, load, ml["probe_settle"] / setting["deck"]["settle_transitions"])
-                     for arc in cell.arcs for load in ml["probe_loads"]]) for cell in cells]
-    for round_ in range(ml["rounds"] + 1):
+    probe = [(cell, [(arc, load, search["probe_settle"] / setting["deck"]["settle_transitions"])
+                     for arc in cell.arcs for load in search["probe_loads"]]) for cell in cells]
+    for round_ in range(search["rounds"] + 1):
         work = probe if round_ == 0 else [(cell, [(arc, guess[cell.name], cell.max_transition) for arc in cell.arcs])
                                           for cell in cells if cell.name not in found]
         if not work:
@@ -484,21 +615,21 @@ def search_max_load(cells, setting, pool: Pool, beside=()) -> tuple[dict, list]:
         if round_ == 0:
             results, beside_values = results[:len(decks)], results[len(decks):]
         for (cell, points), deck, values in zip(work, decks, results):
-            for p, (arc, load, _) in enumerate(points):
+            for index, (arc, load, _) in enumerate(points):
                 k = cell.arcs.index(arc)
                 for e, window in ((0, "1"), (1, "2")):
-                    check_rail(cell, arc, out_edges(arc)[e], values[f"p{p}_v{window}"], deck, p, ml["slew"], load)
-                    seen[cell.name][k, e].append((load, values[f"p{p}_s{window}"] / float(cell.header["slew_derate_from_library"])))
+                    check_rail(cell, arc, out_edges(arc)[e], values[f"p{index}_v{window}"], deck, index, search["slew"], load)
+                    seen[cell.name][k, e].append((load, values[f"p{index}_s{window}"] / float(cell.header["slew_derate_from_library"])))
             target = cell.max_transition
             if round_ > 0:
                 worst = max(pairs[-1][1] for pairs in seen[cell.name].values())
-                if abs(worst / target - 1) <= ml["tolerance"]:
+                if abs(worst / target - 1) <= search["tolerance"]:
                     found[cell.name] = guess[cell.name]
                     continue
             guess[cell.name] = next_max_load(seen[cell.name].values(), target, cell.name)
     if missing := [cell.name for cell in cells if cell.name not in found]:
-        raise WardError(f"the max-load search did not reach default_max_transition within {ml['tolerance']:.0%} in "
-                        f"{ml['rounds']} rounds for {', '.join(missing)}")
+        raise WardError(f"the max-load search did not reach default_max_transition within {search['tolerance']:.0%} in "
+                        f"{search['rounds']} rounds for {', '.join(missing)}")
     return found, beside_values
 
 
@@ -524,7 +655,7 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
         max_load, results = search_max_load(cells, setting, pool, [deck for deck, _ in decks_states])
         leakage = {cell.name: read_leakage(cell, states, values) for cell, (_, states), values in zip(cells, decks_states, results)}
 
-    # The arcs and their grids.
+    # gather the arcs and their grids
     work = []
     for cell in cells:
         for arc in cell.arcs:
@@ -561,11 +692,10 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
         return [point for point in itertools.product(item["slews"], item["loads"]) if point not in item["points"]]
 
     def unchecked(item):
-        s, l = item["slews"], item["loads"]
-        return [point for point in middles(s, l) if point not in item["checked"]]
+        return [point for point in middles(item["slews"], item["loads"]) if point not in item["checked"]]
 
     # Each round is one deck per arc: the grid points not simulated yet and the mid-points not checked yet. A
-    # mid-point that misses bilinear interpolation adds its slew, its load or both to the grid (refinement_axes).
+    # mid-point that misses bilinear interpolation adds its slew, its load or both to the grid.
     rounds = 0 if only_pins else setting["refine"]["rounds"]
     active, left = list(work), {}
     for round_ in range(rounds + 1):
@@ -593,28 +723,31 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
     for cell in cells:
         arcs_out = []
         for item in (item for item in work if item["cell"] is cell):
-            arc, s, l = item["arc"], item["slews"], item["loads"]
-            entry = {key: arc[key] for key in ("pin", "related_pin", "when", "timing_sense")} | {"slews": s, "loads": l}
+            arc, slews, loads = item["arc"], item["slews"], item["loads"]
+            entry = {key: arc[key] for key in ("pin", "related_pin", "when", "timing_sense")} | {"slews": slews, "loads": loads}
             for name in TABLES + ("rise_energy", "fall_energy"):
-                entry[name] = [[item["points"][a, b][name] for b in l] for a in s]
-            first = item["points"][s[0], l[0]]
+                entry[name] = [[item["points"][a, b][name] for b in loads] for a in slews]
+            first = item["points"][slews[0], loads[0]]
             entry["rise_capacitance"], entry["fall_capacitance"] = first["rise_capacitance"], first["fall_capacitance"]
             entry["decks"] = item["decks"]
-            entry["refine_misses"] = [{"slew": m[0], "load": m[1], "table": m[2], "ngspice": m[3], "bilinear": m[4]}
-                                      for m in left.get(id(item), []) if m[0] not in s or m[1] not in l]
-            entry["refine_unchecked"] = [{"slew": a, "load": b} for a, b in middles(s, l) if (a, b) not in item["checked"]]
+            entry["refine_misses"] = [{"slew": miss[0], "load": miss[1], "table": miss[2], "ngspice": miss[3], "bilinear": miss[4]}
+                                      for miss in left.get(id(item), []) if miss[0] not in slews or miss[1] not in loads]
+            entry["refine_unchecked"] = [{"slew": a, "load": b} for a, b in middles(slews, loads) if (a, b) not in item["checked"]]
             arcs_out.append(entry)
         if only_pins:
-            keep = [a for a in previous[cell.name]["arcs"] if a["related_pin"] not in only_pins]
-            arcs_out = sorted(keep + arcs_out, key=lambda a: [(x["pin"], x["related_pin"], x["when"]) for x in cell.arcs].index((a["pin"], a["related_pin"], a["when"])))
+            keep = [old for old in previous[cell.name]["arcs"] if old["related_pin"] not in only_pins]
+            order = [(known["pin"], known["related_pin"], known["when"]) for known in cell.arcs]
+            arcs_out = sorted(keep + arcs_out, key=lambda entry: order.index((entry["pin"], entry["related_pin"], entry["when"])))
         result = {"cell": cell.name, "set": setting["name"], "ngspice": ngspice_version(), "commit": source_state(),
                   "date": datetime.date.today().isoformat(),
                   "netlist": f"netlists/tt/{cell.name}.spice", "max_load": {cell.arcs[0]["pin"]: max_load[cell.name]},
                   "arcs": arcs_out, "leakage": leakage[cell.name]}
         path = out / f"{cell.name}.json"
-        temporary = path.with_suffix(".tmp")
-        temporary.write_text(json.dumps(result, indent=1))
-        os.replace(temporary, path)
+        try:
+            text = json.dumps(result, indent=1, allow_nan=False)
+        except ValueError:
+            raise WardError(f"the sweep of {cell.name} holds a number that is not finite; {path} is not written") from None
+        write_whole(path, text)
         results.append(result)
     return results
 
@@ -630,9 +763,20 @@ def cli_sweep(args):
         check_plan(totals, setting)
         return 0
     check_plan(totals, setting)
-    pool = Pool(build, args.jobs, setting["limits"], Path(args.cache) if args.cache else None)
+    cache = Path(args.cache) if args.cache else build / "cache"
+    pool = Pool(build, args.jobs, setting["limits"], cache)
     only = {pin.strip() for pin in args.arcs.split(",") if pin.strip()} or None
-    results = sweep_cells(cells, setting, pool, build, only)
+
+    # claim the build folder and check every folder the sweep writes, before the first ngspice run
+    writable_folder(build, "build folder")
+    with build_lock(build):
+        for folder in pool.runs:
+            writable_folder(folder, "run folder")
+        writable_folder(cache, "cache folder")
+        writable_folder(build / "sweep" / setting["name"], "sweep folder")
+        results = sweep_cells(cells, setting, pool, build, only)
+
+    # report
     wall = time.time() - pool.started
     for result in results:
         misses_left = sum(len(arc["refine_misses"]) + len(arc["refine_unchecked"]) for arc in result["arcs"])
@@ -641,8 +785,7 @@ def cli_sweep(args):
               f"grids {grids}"
               + (f"; {misses_left} mid-points still miss bilinear interpolation or were not checked (see the sweep's "
                  "refine_misses and refine_unchecked)" if misses_left else ""))
-    for part, (decks, steps) in sorted(pool.parts.items()):
-        print(f"  part {part}: {decks} decks, {steps} time steps")
-    print(f"sweep {setting['name']}: {pool.decks} decks ({len(pool.cached)} of them from the cache), {pool.steps} time steps, "
-          f"wall time {wall:.0f} s, {pool.jobs} workers, {ngspice_version()}")
+    *parts, total = pool.summary()
+    print("\n".join(parts))
+    print(f"sweep {setting['name']}: {total}, wall time {wall:.0f} s, {pool.jobs} workers, {ngspice_version()}")
     return 0
