@@ -1,12 +1,10 @@
 * ward-stack max-load deck for @CELL@, output @OUTPUT@
-* Rendered by ward_stack.decks from decks/maxload.sp. Finds, with the sweep's search in Python, the load at which the
-* output transition reaches the header's default_max_transition (architecture, part 5). Each input has its own ramp
-* source whose start and end levels are parameters, so that one session visits every conditional arc: the related pin
-* rises at t1 and falls at t2, the side inputs hold their `when` levels. Output transitions print as "name = value".
+* The sweep searches for the load at which the output transition reaches the header's default_max_transition.
 .lib "@MODELS@" @SECTION@
 .temp @TEMP@
 .option method=gear reltol=@RELTOL@ trtol=@TRTOL@ abstol=1e-13 chgtol=1e-16
 @NETLIST@
+* Give every input its own ramp with parameter levels, so that one session visits every conditional arc.
 .param vdd=@VDD@ ramp=1e-10 cl=1e-15 t1=1e-10 t2=1e-9 @LEVELS@
 xdut @NODES@ @CELL@
 vsupply @SUPPLY@ 0 {vdd}
@@ -17,6 +15,7 @@ vpwell @PWELL@ 0 0
 cload @OUTPUT@ 0 {cl}
 .control
 set num_threads=1
+* measure both output transitions at each load
 *@begin point
 alterparam ramp=@RAMP@
 alterparam cl=@CL@

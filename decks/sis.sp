@@ -1,8 +1,4 @@
 * ward-stack SIS deck for @CELL@: @OUTPUT@ from @RELATED@ when "@WHEN@" (@SENSE@)
-* Rendered by ward_stack.decks from decks/sis.sp. One conditional arc: @RELATED@ rises from 0 V at t1 and falls back
-* at t2, so that both output edges of the arc come from one transient; the side inputs stay at their `when` levels.
-* The .control block repeats the point block once per grid point (alterparam, reset, tran, meas) in this one session.
-* Every measurement prints as "name = value"; a measurement that fails is an error for that point.
 .lib "@MODELS@" @SECTION@
 .temp @TEMP@
 .option method=gear reltol=@RELTOL@ trtol=@TRTOL@ abstol=1e-13 chgtol=1e-16
@@ -14,10 +10,12 @@ vnwell @NWELL@ 0 {vdd}
 vground @GROUND@ 0 0
 vpwell @PWELL@ 0 0
 @SIDES@
+* Raise the related pin at t1 and lower it at t2, so that one transient gives both output edges of the arc.
 vrel @RELATED@ 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
 cload @OUTPUT@ 0 {cl}
 .control
 set num_threads=1
+* measure delay, transition, input charge and supply charge at each grid point
 *@begin point
 alterparam ramp=@RAMP@
 alterparam cl=@CL@

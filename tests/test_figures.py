@@ -1,23 +1,4 @@
-"""The smoke pipeline on sky130_fd_sc_hd__nand2_8, and a second simulation of each figure that signoff does not
-re-simulate exactly.
-
-signoff re-simulates delays and transitions, but compares pin capacitance, leakage and switching energy only within a
-factor of 1.35 (architecture, part 3 and "Who checks what"). Each of the three is therefore simulated a second way,
-by the deck tests/cases/figures_nand2_8.sp and its command file figures_nand2_8_energy.ctl, in one ngspice session:
-
-- rise_capacitance / fall_capacitance of A: the same edges, the charge collected by a circuit (an F-source into a
-  capacitor) instead of `meas integ` (within 2%), and bracketed by the small-signal input capacitance of A at the
-  arc's two static states (an `ac` analysis);
-- leakage per `when` state: one nested `dc` sweep instead of one `op` per state (within 5%, same order of states);
-- rise_energy / fall_energy at the grid's largest load: a hand calculation from 0.5*C*V^2, and the supply power
-  integrated by a circuit (a B-source into a capacitor) over the sweep's windows (within 2%).
-
-The written Liberty is read back with liberty-parser: the figures must reach it unchanged but for the header's units.
-
-The ngspice session starts as soon as the netlist exists and runs beside the sweep (the kit models take about 9 s to
-load); the energy run, which needs the largest load that the sweep's max-load search finds, is sent to the same
-session when the sweep has ended.
-"""
+"""Smoke pipeline and second simulations on nand2_8."""
 
 import contextlib
 import io
@@ -45,16 +26,20 @@ CELL = "sky130_fd_sc_hd__nand2_8"
 SET = "smoke"
 PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]   # the order in which figures_nand2_8.sp instantiates the cell
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
-CQ = 1e-14       # F: the charge collector's capacitor (cq in the deck)
-CE = 1e-12       # F: the energy collector's capacitor (ce in the deck)
-FAC = 1e8        # Hz: the small-signal frequency; the extracted RC network's time constants are below 1 ps
-CAP_SETTLE = 1e-9      # s: each capacitance edge's window in the second simulation
+CQ = 1e-14             # F, the charge collector's capacitor (cq in the deck)
+CE = 1e-12             # F, the energy collector's capacitor (ce in the deck)
+FREQUENCY = 1e8        # Hz, small signal, far below the extracted network's poles (time constants under 1 ps)
+CAP_SETTLE = 1e-9      # s, each capacitance edge's window in the second simulation
 SOURCES = {"isupply": "VPWR", "inwell": "VPB", "ia": "A", "ib": "B", "iground": "VGND", "ipwell": "VNB"}
 PROMPT = re.compile(r"^(?:ngspice \d+ -> )+")
 VALUE = re.compile(r"^\s*((?:cap|en|ac\d|lk\d)_\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
-# ---------------------------------------------------------------- the run
+# Signoff re-simulates delays and transitions but compares pin capacitance, leakage and switching energy only
+# within a factor of 1.35, so each of the three is simulated a second way here, by tests/cases/figures_nand2_8.sp
+# and figures_nand2_8_energy.ctl in one ngspice session.
+
+# pipeline run
 
 @dataclass
 class Stage:
@@ -69,20 +54,20 @@ class Stage:
 
 
 def stage(*argv) -> Stage:
-    """One ward-stack command, in-process, from the project root (signoff/ward-stack.toml is relative to it)."""
+    """One ward-stack command, run in-process from the project root, which signoff/ward-stack.toml is relative to."""
     out, err = io.StringIO(), io.StringIO()
     start = time.monotonic()
     with contextlib.chdir(ROOT), contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        rc = cli.main([str(a) for a in argv])
+        rc = cli.main([str(argument) for argument in argv])
     return Stage(list(map(str, argv)), rc, out.getvalue(), err.getvalue(), time.monotonic() - start)
 
 
 class Session:
-    """One ngspice session in pipe mode: the deck's .control block runs at once; later commands come on stdin."""
+    """One ngspice session in pipe mode. The deck's .control block runs at once, and later commands come on stdin."""
 
     def __init__(self, folder: Path, deck: str):
         self.folder, self.started = folder, time.monotonic()
-        (folder / ".spiceinit").write_text(SPICEINIT)   # the settings the sweep's runs give the kit models
+        (folder / ".spiceinit").write_text(SPICEINIT)   # the kit model settings of the sweep's runs
         (folder / "figures_nand2_8.sp").write_text(deck)
         self.log = folder / "figures_nand2_8.log"
         self.handle = self.log.open("w")
@@ -112,7 +97,7 @@ class Run:
     header: dict
     stages: dict = field(default_factory=dict)
     sweep: dict | None = None
-    deck: dict = field(default_factory=dict)      # the values filled into the deck and the command file
+    deck: dict = field(default_factory=dict)      # values filled into the deck and the command file
     spice_rc: int | None = None
     spice_log: str = ""
     spice_seconds: float = 0.0
@@ -128,7 +113,7 @@ class Run:
         return self.sweep["arcs"][0]
 
     def second(self, *names):
-        """The second simulation's values of the given names; a failed session or measurement fails here."""
+        """The second simulation's values of these names. A failed session or measurement fails here."""
         problems = [line for line in self.spice_log.splitlines()
                     if re.search(r"\b(error|fatal)\b", line, re.I) or "failed" in line.lower()]
         missing = [name for name in names if name not in self.values]
@@ -139,19 +124,20 @@ class Run:
 
 
 def ramp(header, slew):
-    """A Liberty slew as the full-swing ramp: slew * slew_derate / ((upper - lower) / 100) (architecture, part 3)."""
+    """The full-swing ramp of a Liberty slew, slew * slew_derate / ((upper - lower) / 100)."""
     span = (header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]) / 100
     return slew * header["slew_derate_from_library"] / span
 
 
 def sweep_windows(run, slew, load, max_load):
-    """(t1, t2, tend) of the sweep's deck at a grid point, from the set file's [deck] and the header's
-    default_max_transition: each window is the ramp, settle_fixed, and settle_transitions times the transition
-    expected at that load (default_max_transition scaled by load / max load)."""
-    d = run.setting["deck"]
+    """(t1, t2, tend) of the sweep's deck at a grid point.
+
+    Each window is the ramp, settle_fixed, and settle_transitions times the transition expected at that load
+    (default_max_transition scaled by load / max load)."""
+    deck = run.setting["deck"]
     max_transition = run.header["default_max_transition"] * run.header["si"]["time"]
-    width = ramp(run.header, slew) + d["settle_fixed"] + d["settle_transitions"] * max_transition * load / max_load
-    return d["t1"], d["t1"] + width, d["t1"] + 2 * width
+    width = ramp(run.header, slew) + deck["settle_fixed"] + deck["settle_transitions"] * max_transition * load / max_load
+    return deck["t1"], deck["t1"] + width, deck["t1"] + 2 * width
 
 
 def read_values(log: str) -> dict:
@@ -170,67 +156,77 @@ def run(tmp_path_factory):
     kit = Kit()
     build = tmp_path_factory.mktemp("figures_build")
     setting = tomllib.loads((ROOT / "sets" / f"{SET}.toml").read_text())
-    r = Run(build, setting, kit.header("tt"))
-    r.stages["netlists"] = stage("--build", build, "netlists", "--cells", CELL)
-    assert r.stages["netlists"].rc == 0, r.stages["netlists"].text()
-    r.stages["discover"] = stage("--build", build, "discover", CELL, "--json")
-    assert r.stages["discover"].rc == 0, r.stages["discover"].text()
+    result = Run(build, setting, kit.header("tt"))
+
+    # build the netlist and discover its arcs
+    print(f"\nfigures: netlists and discovery of {CELL}")
+    result.stages["netlists"] = stage("--build", build, "netlists", "--cells", CELL)
+    assert result.stages["netlists"].rc == 0, result.stages["netlists"].text()
+    result.stages["discover"] = stage("--build", build, "discover", CELL, "--json")
+    assert result.stages["discover"].rc == 0, result.stages["discover"].text()
     netlist = build / "netlists" / "tt" / f"{CELL}.spice"
     subckt = next(line.split() for line in netlist.read_text().splitlines() if line.lower().startswith(".subckt"))
     assert subckt[1:] == [CELL] + PORTS, f"{netlist}: {' '.join(subckt)}; figures_nand2_8.sp instantiates {PORTS}"
 
-    # The capacitance edges are at the grid's first slew and first load, which the set file gives before the sweep
-    # runs (the capacitance test holds the sweep's grid to them).
+    # Start the second simulations now, beside the sweep, because the kit models take about 9 s to load. Their
+    # capacitance edges use the grid's first slew and first load, which the set file gives before the sweep runs.
     t1 = setting["deck"]["t1"]
-    r.deck["cap"] = {"MODELS": kit.models, "NETLIST": netlist, "VDD": r.vdd, "CQ": CQ, "CE": CE, "FAC": number(FAC),
-                     "RAMP": number(ramp(r.header, setting["sis"]["slew_min"])), "CL": number(setting["sis"]["load_min"]),
-                     "T1": number(t1), "T2": number(t1 + CAP_SETTLE), "TEND": number(t1 + 2 * CAP_SETTLE),
-                     "TSTEP": number(2e-12)}
-    deck = fill((CASES / "figures_nand2_8.sp").read_text(), r.deck["cap"], "figures_nand2_8.sp")
+    result.deck["cap"] = {"MODELS": kit.models, "NETLIST": netlist, "VDD": result.vdd, "CQ": CQ, "CE": CE,
+                          "FAC": number(FREQUENCY), "RAMP": number(ramp(result.header, setting["sis"]["slew_min"])),
+                          "CL": number(setting["sis"]["load_min"]), "T1": number(t1), "T2": number(t1 + CAP_SETTLE),
+                          "TEND": number(t1 + 2 * CAP_SETTLE), "TSTEP": number(2e-12)}
+    deck = fill((CASES / "figures_nand2_8.sp").read_text(), result.deck["cap"], "figures_nand2_8.sp")
+    print("figures: ngspice session started, sweeping the smoke set")
     session = Session(tmp_path_factory.mktemp("figures_spice"), deck)
     try:
-        r.stages["sweep"] = stage("--build", build, "sweep", "--set", SET, "--cells", CELL, "--jobs", 2)
+        # sweep and write the library
+        result.stages["sweep"] = stage("--build", build, "sweep", "--set", SET, "--cells", CELL, "--jobs", 2)
         path = build / "sweep" / SET / f"{CELL}.json"
-        r.sweep = json.loads(path.read_text()) if r.stages["sweep"].rc == 0 and path.is_file() else None
-        r.stages["lib"] = stage("--build", build, "lib", "--set", SET, "--cells", CELL)
+        result.sweep = json.loads(path.read_text()) if result.stages["sweep"].rc == 0 and path.is_file() else None
+        result.stages["lib"] = stage("--build", build, "lib", "--set", SET, "--cells", CELL)
+
+        # send the energy run, which needs the largest load that the max-load search found
         commands = "quit\n"
-        if r.sweep:
-            arc = r.sweep["arcs"][0]
-            slew, load, max_load = arc["slews"][0], arc["loads"][-1], r.sweep["max_load"]["Y"]
-            w1, w2, wend = sweep_windows(r, slew, load, max_load)
-            r.deck["energy"] = {"CL": number(load), "RAMP": number(ramp(r.header, slew)), "T1": number(w1),
-                                "T2": number(w2), "TEND": number(wend), "TSTEP": number(wend / 1000)}
-            commands = fill((CASES / "figures_nand2_8_energy.ctl").read_text(), r.deck["energy"],
+        if result.sweep:
+            arc = result.sweep["arcs"][0]
+            slew, load, max_load = arc["slews"][0], arc["loads"][-1], result.sweep["max_load"]["Y"]
+            start, middle, end = sweep_windows(result, slew, load, max_load)
+            result.deck["energy"] = {"CL": number(load), "RAMP": number(ramp(result.header, slew)),
+                                     "T1": number(start), "T2": number(middle), "TEND": number(end),
+                                     "TSTEP": number(end / 1000)}
+            commands = fill((CASES / "figures_nand2_8_energy.ctl").read_text(), result.deck["energy"],
                             "figures_nand2_8_energy.ctl")
-        r.spice_rc, r.spice_log, r.spice_seconds = session.finish(commands)
+            print(f"figures: energy run at max load {max_load * 1e15:.4g} fF")
+        result.spice_rc, result.spice_log, result.spice_seconds = session.finish(commands)
     finally:
         session.stop()
-    r.values = read_values(r.spice_log)
-    r.seconds = time.monotonic() - started
-    print(f"\nfigures: " + ", ".join(f"{name} {s.seconds:.0f} s" for name, s in r.stages.items())
-          + f", ngspice session {r.spice_seconds:.0f} s (beside the sweep), fixture {r.seconds:.0f} s")
-    return r
+
+    result.values = read_values(result.spice_log)
+    result.seconds = time.monotonic() - started
+    print("figures: " + ", ".join(f"{name} {done.seconds:.0f} s" for name, done in result.stages.items())
+          + f", ngspice session {result.spice_seconds:.0f} s (beside the sweep), fixture {result.seconds:.0f} s")
+    return result
 
 
-# ---------------------------------------------------------------- the smoke pipeline
+# smoke pipeline
 
 def test_smoke_sweep_is_nand2_8s_two_arcs_on_a_3x3_grid_with_finite_numbers(run):
     arc = run.arc()
-    assert [(a["pin"], a["related_pin"], a["when"], a["timing_sense"]) for a in run.sweep["arcs"]] == [
+    assert [(each["pin"], each["related_pin"], each["when"], each["timing_sense"]) for each in run.sweep["arcs"]] == [
         ("Y", "A", "B", "negative_unate"), ("Y", "B", "A", "negative_unate")]
     assert len(arc["slews"]) == 3 and len(arc["loads"]) == 3
     assert arc["slews"] == sorted(arc["slews"]) and arc["loads"] == sorted(arc["loads"])
     for name in TABLES:
         assert len(arc[name]) == 3 and all(len(row) == 3 for row in arc[name]), name
-        assert all(math.isfinite(v) for row in arc[name] for v in row), name
+        assert all(math.isfinite(value) for row in arc[name] for value in row), name
     for name in ("rise_transition", "fall_transition"):
-        assert all(v > 0 for row in arc[name] for v in row), name
-    assert all(math.isfinite(arc[n]) and arc[n] > 0 for n in ("rise_capacitance", "fall_capacitance"))
-    # The max-load search and the leakage deck run too: the grid's last load is the max load it found, and every
-    # input state has a finite, positive leakage.
+        assert all(value > 0 for row in arc[name] for value in row), name
+    assert all(math.isfinite(arc[name]) and arc[name] > 0 for name in ("rise_capacitance", "fall_capacitance"))
+
+    # check the max-load search and the leakage deck
     assert arc["loads"][-1] == run.sweep["max_load"]["Y"] and math.isfinite(arc["loads"][-1])
-    assert sorted(s["when"] for s in run.sweep["leakage"]) == ["!A&!B", "!A&B", "A&!B", "A&B"]
-    assert all(math.isfinite(s["power"]) and s["power"] > 0 for s in run.sweep["leakage"])
+    assert sorted(state["when"] for state in run.sweep["leakage"]) == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert all(math.isfinite(state["power"]) and state["power"] > 0 for state in run.sweep["leakage"])
     out = run.stages["sweep"].out
     assert re.search(r"part leakage: 1 decks", out) and re.search(r"part max_load: [1-9]\d* decks", out), out
 
@@ -240,20 +236,22 @@ def test_smoke_lib_writes_the_library(run):
     assert (run.build / "lib" / "tt" / f"{CELL}.lib").is_file()
 
 
-# ---------------------------------------------------------------- pin capacitance
+# pin capacitance
 
 def charge_capacitances(run):
-    """(rise, fall) capacitance of A from the charge collector: cq * (change of v(q)) over each edge, over vdd.
+    """(rise, fall) capacitance of A, cq times the change of v(q) over each edge, over vdd.
+
     v(q) falls while va delivers charge (A rising) and rises while va takes it back (A falling)."""
     q0, q1, q2, y1, y2 = run.second("cap_q0", "cap_q1", "cap_q2", "cap_y1", "cap_y2")
-    # A rose (Y fell to 0) and fell back (Y rose to vdd): the arc's edges, both complete.
+
+    # check that both output edges completed
     assert abs(y1) < 0.01 * run.vdd and abs(y2 - run.vdd) < 0.01 * run.vdd, (y1, y2)
     return -CQ * (q1 - q0) / run.vdd, CQ * (q2 - q1) / run.vdd
 
 
 def test_capacitance_by_a_charge_collecting_circuit_within_2_percent(run):
     arc = run.arc()
-    # The same point: the grid's first slew and first load are the ones the deck was filled with.
+    # check that the deck was filled with the grid's first point
     assert arc["slews"][0] == pytest.approx(run.setting["sis"]["slew_min"], rel=1e-12, abs=0)
     assert arc["loads"][0] == pytest.approx(run.setting["sis"]["load_min"], rel=1e-12, abs=0)
     rise, fall = charge_capacitances(run)
@@ -263,22 +261,23 @@ def test_capacitance_by_a_charge_collecting_circuit_within_2_percent(run):
 
 
 def small_signal_capacitances(run):
-    """(C at A=0, C at A=1), both with B=1: -imag(i(va)) / (2 pi f) for a 1 V AC source at A."""
+    """(C at A=0, C at A=1), both with B=1, as -imag(i(va)) / (2 pi f) for a 1 V AC source at A."""
     im0, vy0, im1, vy1 = run.second("ac0_im", "ac0_vy", "ac1_im", "ac1_vy")
-    # The operating points are the arc's two static states: A=0 gives Y=1, A=1 gives Y=0.
+
+    # check the two static states (A=0 gives Y=1, A=1 gives Y=0)
     assert abs(vy0 - run.vdd) < 0.01 * run.vdd and abs(vy1) < 0.01 * run.vdd, (vy0, vy1)
-    return -im0 / (2 * math.pi * FAC), -im1 / (2 * math.pi * FAC)
+    return -im0 / (2 * math.pi * FREQUENCY), -im1 / (2 * math.pi * FREQUENCY)
 
 
 def test_capacitance_is_bracketed_by_the_small_signal_capacitance_of_both_states(run):
-    # The charge over a full swing is the integral of the gate's capacitance along the swing, plus the Miller charge
+    # The charge over a full swing is the integral of the gate capacitance along the swing, plus the Miller charge
     # of the gate-to-output overlaps, which see the output swing the other way. The bracket is
     #   min(C(A=0), C(A=1))  <=  Q / vdd  <=  C(A=0) + C(A=1).
-    # Low end: at each static end one polarity's channels are formed under the gate, and the swing passes from the
-    # one to the other. High end: along the swing, the gate sees at most both polarities' channels at once (each
-    # static value holds one polarity's channel and all overlaps), and the sum counts the overlaps twice, which is
-    # the room for their Miller charge. Loose, but it excludes a factor of 2 either way at this point (asserted
-    # below from the charge-collector value, the second simulation of the same figure).
+    # At each static end the channels of one polarity are formed under the gate, and the swing passes from one to
+    # the other, which gives the low end. Along the swing the gate sees at most the channels of both polarities at
+    # once. Each static value holds one polarity's channel and all overlaps, so the sum counts the overlaps twice,
+    # which leaves room for their Miller charge and gives the high end. The bracket is loose, but it still excludes
+    # a factor of 2 either way, which is asserted below on the charge collector's values.
     arc = run.arc()
     c0, c1 = small_signal_capacitances(run)
     low, high = min(c0, c1), c0 + c1
@@ -289,10 +288,10 @@ def test_capacitance_is_bracketed_by_the_small_signal_capacitance_of_both_states
         assert 2 * value > high and value / 2 < low, (value, c0, c1)
 
 
-# ---------------------------------------------------------------- leakage
+# leakage
 
 def second_leakage(run) -> dict:
-    """{when: power} from the nested dc sweep: minus the sum over every source of its volts times its current."""
+    """{when: power} from the nested dc sweep, minus the sum over every source of its volts times its current."""
     found = {}
     for k in range(4):
         a, b = run.second(f"lk{k}_a", f"lk{k}_b")
@@ -307,27 +306,28 @@ def second_leakage(run) -> dict:
 
 
 def test_leakage_by_a_dc_sweep_within_5_percent_in_the_same_order(run):
-    # The least-leaking state, !A&!B (about 0.17 pW), is near ngspice's numerical floor on this RC extraction: in
-    # probes with the same netlist and options, its supply current moved between 9.05e-14 and 9.44e-14 A with nothing
-    # changed but the other elements in the matrix (the collectors of this deck present or not). The two
-    # simulations differed there by 3.8% in the runs so far; the other states by 0.3% or less.
+    # Allow 5% because the least-leaking state, !A&!B (about 0.17 pW), is near ngspice's numerical floor on this RC
+    # extraction. With the same netlist and options, its supply current moved between 9.05e-14 and 9.44e-14 A when
+    # only the collectors of this deck were added to the matrix or left out. The two simulations differ there by
+    # 3.8%, and on the other states by 0.3% or less.
     run.arc()
     mine = second_leakage(run)
-    theirs = {s["when"]: s["power"] for s in run.sweep["leakage"]}
+    theirs = {state["when"]: state["power"] for state in run.sweep["leakage"]}
+    print("\nleakage, sweep against dc sweep: " + ", ".join(
+        f"{when} {theirs[when] * 1e12:.4g} pW {100 * (theirs[when] / power - 1):+.2f}%" for when, power in mine.items()))
     for when, power in mine.items():
         assert power > 0 and theirs[when] == pytest.approx(power, rel=0.05, abs=0), (when, theirs[when], power)
     assert sorted(theirs, key=theirs.get) == sorted(mine, key=mine.get)
 
 
-# ---------------------------------------------------------------- energy
+# switching energy
 
 def test_energy_at_the_largest_load_by_hand(run):
-    # read_sis: energy = supply energy over the edge's window - leakage - 0.5*C*V^2. On the rise edge the supply
-    # delivers C*V^2 (half is stored in the load, half is lost charging it) plus the cell's internal part, so
-    # rise_energy = +0.5*C*V^2 + internal; on the fall edge the supply delivers only the internal part, so
-    # fall_energy = -0.5*C*V^2 + internal. The internal part (short-circuit current and the cell's own nodes) is
-    # bounded here by 10% of 0.5*C*V^2 at the grid's largest load (the max load, 967 fF in the smoke runs so far):
-    # a factor of 2 moves a figure by 100% of 0.5*C*V^2, a swapped edge by 200%.
+    # The sweep's energy is the supply energy over the edge's window, less leakage and 0.5*C*V^2. On the rise edge
+    # the supply delivers C*V^2 plus the cell's internal part, so rise_energy is +0.5*C*V^2 plus internal. On the
+    # fall edge it delivers only the internal part, so fall_energy is -0.5*C*V^2 plus internal. The internal part
+    # (short-circuit current and the cell's own nodes) is held within 10% of 0.5*C*V^2 at the grid's largest load,
+    # the max load of nearly 1 pF. A factor of 2 would move a figure by 100% of 0.5*C*V^2, and a swapped edge by 200%.
     arc = run.arc()
     half = 0.5 * arc["loads"][-1] * run.vdd ** 2
     for i, slew in enumerate(arc["slews"]):
@@ -341,17 +341,18 @@ def test_energy_by_a_power_integrating_circuit_within_2_percent(run):
     e0, e1, e2, is0, is1, is2, in0, in1, in2, y1, y2 = run.second(
         "en_e0", "en_e1", "en_e2", "en_is0", "en_is1", "en_is2", "en_in0", "en_in1", "en_in2", "en_y1", "en_y2")
     assert abs(y1) < 0.01 * run.vdd and abs(y2 - run.vdd) < 0.01 * run.vdd, (y1, y2)
-    t1, t2, tend = (float(run.deck["energy"][k]) for k in ("T1", "T2", "TEND"))
-    power = [-run.vdd * (i_s + i_n) for i_s, i_n in ((is0, in0), (is1, in1), (is2, in2))]
+    t1, t2, tend = (float(run.deck["energy"][name]) for name in ("T1", "T2", "TEND"))
+    power = [-run.vdd * (supply + nwell) for supply, nwell in ((is0, in0), (is1, in1), (is2, in2))]
     half = 0.5 * arc["loads"][-1] * run.vdd ** 2
-    # Window 1: A rises, Y falls (negative_unate); window 2: A falls, Y rises.
+
+    # A rises and Y falls in the first window, and the reverse in the second (negative_unate)
     fall = CE * (e1 - e0) - 0.5 * (power[0] + power[1]) * (t2 - t1) - half
     rise = CE * (e2 - e1) - 0.5 * (power[1] + power[2]) * (tend - t2) - half
     assert arc["rise_energy"][0][-1] == pytest.approx(rise, rel=0.02, abs=0)
     assert arc["fall_energy"][0][-1] == pytest.approx(fall, rel=0.02, abs=0)
 
 
-# ---------------------------------------------------------------- the written Liberty
+# written Liberty
 
 def text(value):
     return getattr(value, "value", value)
@@ -365,16 +366,16 @@ def test_liberty_carries_the_sweep_figures_in_the_header_units(run):
     unit = library.get_attributes("capacitive_load_unit")[0]
     assert (float(unit[0]), text(unit[1]).lower()) == (1.0, "pf")
     assert text(library["leakage_power_unit"]) == "1nW" and text(library["voltage_unit"]) == "1V"
-    pf, nw, pj = 1e-12, 1e-9, 1e-12      # internal_power tables are in the capacitive unit times volts squared: pJ
+    pf, nw, pj = 1e-12, 1e-9, 1e-12      # internal_power tables are in the capacitive unit times volts squared (pJ)
     cell = library.get_groups("cell")[0]
     pin = cell.get_groups("pin", "A")[0]
     assert pin["rise_capacitance"] == pytest.approx(arc["rise_capacitance"] / pf, rel=1e-6, abs=0)
     assert pin["fall_capacitance"] == pytest.approx(arc["fall_capacitance"] / pf, rel=1e-6, abs=0)
-    leakage = {text(g["when"]): g["value"] for g in cell.get_groups("leakage_power")}
-    state = next(s for s in run.sweep["leakage"] if s["when"] == "A&B")
+    leakage = {text(group["when"]): group["value"] for group in cell.get_groups("leakage_power")}
+    state = next(state for state in run.sweep["leakage"] if state["when"] == "A&B")
     assert leakage["A&B"] == pytest.approx(state["power"] / nw, rel=1e-6, abs=0)
-    power = [g for g in cell.get_groups("pin", "Y")[0].get_groups("internal_power")
-             if text(g["related_pin"]) == "A" and text(g["when"]) == "B"]
+    power = [group for group in cell.get_groups("pin", "Y")[0].get_groups("internal_power")
+             if text(group["related_pin"]) == "A" and text(group["when"]) == "B"]
     assert len(power) == 1
     table = power[0].get_groups("rise_power")[0].get_array("values")
     assert table[0][2] == pytest.approx(arc["rise_energy"][0][2] / pj, rel=1e-6, abs=0)

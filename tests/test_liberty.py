@@ -1,7 +1,4 @@
-"""ward_stack.kit's header and LEF readers and ward_stack.liberty's writer.
-
-The library is written from the synthetic nand2-like discovery and sweep in tests/cases (2 arcs, 3x3 tables whose
-entries all differ) and read back with liberty-parser."""
+"""Kit header reader and Liberty writer."""
 
 import copy
 import json
@@ -22,6 +19,7 @@ CELL = "sky130_fd_sc_hd__nand2_8"
 
 
 def load_cases():
+    """The synthetic nand2-like discovery and sweep: 2 arcs, 3x3 tables whose entries all differ."""
     discovery = json.loads((CASES / "nand2_discover.json").read_text())
     sweep = json.loads((CASES / "nand2_sweep_smoke.json").read_text())
     return discovery, sweep
@@ -46,7 +44,7 @@ def text(value):
 
 def timing_groups(library):
     pin = library.get_groups("cell")[0].get_groups("pin", "Y")[0]
-    return {text(g["related_pin"]): g for g in pin.get_groups("timing")}
+    return {text(group["related_pin"]): group for group in pin.get_groups("timing")}
 
 
 def test_kit_header_values():
@@ -78,24 +76,30 @@ def test_file_starts_with_its_generator(written):
 def test_units_converted(written):
     _, library = written
     cell = library.get_groups("cell")[0]
-    # A -> Y when B, cell_rise at slew 1e-11 s, load 5e-16 F: 1.234e-11 s is 0.01234 ns.
+    # check A -> Y cell_rise at the first point (1.234e-11 s is 0.01234 ns)
     table = timing_groups(library)["A"].get_groups("cell_rise")[0]
     assert table.get_array("values")[0][0] == pytest.approx(0.01234, rel=1e-9)
     assert table.get_array("index_1")[0][0] == pytest.approx(0.01, rel=1e-9)
     assert table.get_array("index_2")[0][2] == pytest.approx(0.05, rel=1e-9)
-    # B -> Y cell_fall at slew row 1, load column 2: 1.7115e-10 s is 0.17115 ns.
+
+    # check B -> Y cell_fall at slew 1, load 2 (1.7115e-10 s is 0.17115 ns)
     table = timing_groups(library)["B"].get_groups("cell_fall")[0]
     assert table.get_array("values")[1][2] == pytest.approx(0.17115, rel=1e-9)
-    # A's rise_capacitance 2.1e-15 F is 0.0021 pF.
+
+    # check A's rise_capacitance (2.1e-15 F is 0.0021 pF)
     assert cell.get_groups("pin", "A")[0]["rise_capacitance"] == pytest.approx(0.0021, rel=1e-9)
-    # A -> Y rise_power at slew 0, load 0: 3.5e-15 J is 0.0035 pJ (pf * V^2).
-    power = [g for g in cell.get_groups("pin", "Y")[0].get_groups("internal_power") if text(g["related_pin"]) == "A"]
+
+    # check A -> Y rise_power at the first point (3.5e-15 J is 0.0035 pJ)
+    power = [group for group in cell.get_groups("pin", "Y")[0].get_groups("internal_power")
+             if text(group["related_pin"]) == "A"]
     assert power[0].get_groups("rise_power")[0].get_array("values")[0][0] == pytest.approx(0.0035, rel=1e-9)
-    # leakage when !A&!B 2.1e-10 W is 0.21 nW; the mean of 0.21, 0.33, 0.47, 0.89 nW is 0.475 nW.
-    leakage = {text(g["when"]): g["value"] for g in cell.get_groups("leakage_power")}
+
+    # check leakage (2.1e-10 W is 0.21 nW, and the mean of 0.21, 0.33, 0.47 and 0.89 nW is 0.475 nW)
+    leakage = {text(group["when"]): group["value"] for group in cell.get_groups("leakage_power")}
     assert leakage["!A&!B"] == pytest.approx(0.21, rel=1e-9)
     assert cell["cell_leakage_power"] == pytest.approx(0.475, rel=1e-9)
-    # max_load 9.3e-13 F is 0.93 pF.
+
+    # check max_capacitance (9.3e-13 F is 0.93 pF)
     assert cell.get_groups("pin", "Y")[0]["max_capacitance"] == pytest.approx(0.93, rel=1e-9)
 
 
@@ -107,34 +111,34 @@ def test_every_table_reads_back_within_a_millionth(written):
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             got = groups[arc["related_pin"]].get_groups(name)[0].get_array("values")
             for row_got, row_want in zip(got, arc[name]):
-                for g, w in zip(row_got, row_want):
-                    assert abs(g * 1e-9 - w) <= 1e-6 * w
+                for value, want in zip(row_got, row_want):
+                    assert abs(value * 1e-9 - want) <= 1e-6 * want
 
 
 def test_one_timing_group_per_arc(written):
     _, library = written
     pin = library.get_groups("cell")[0].get_groups("pin", "Y")[0]
-    found = [(text(g["related_pin"]), text(g["timing_sense"]), text(g["timing_type"]), text(g["when"]),
-              text(g["sdf_cond"])) for g in pin.get_groups("timing")]
+    found = [(text(group["related_pin"]), text(group["timing_sense"]), text(group["timing_type"]),
+              text(group["when"]), text(group["sdf_cond"])) for group in pin.get_groups("timing")]
     assert found == [("A", "negative_unate", "combinational", "B", "B"),
                      ("B", "negative_unate", "combinational", "A", "A")]
-    assert [text(g["related_pin"]) for g in pin.get_groups("internal_power")] == ["A", "B"]
+    assert [text(group["related_pin"]) for group in pin.get_groups("internal_power")] == ["A", "B"]
     assert text(pin["function"]) == "(!A) | (!B)"
 
 
 def test_pg_pins(written):
     _, library = written
     cell = library.get_groups("cell")[0]
-    pg = {text(g.args[0]): g for g in cell.get_groups("pg_pin")}
-    assert {name: text(g["pg_type"]) for name, g in pg.items()} == {
+    pins = {text(group.args[0]): group for group in cell.get_groups("pg_pin")}
+    assert {name: text(group["pg_type"]) for name, group in pins.items()} == {
         "VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
-    assert text(pg["VPWR"]["related_bias_pin"]) == "VPB" and text(pg["VGND"]["related_bias_pin"]) == "VNB"
-    assert all(text(g["voltage_name"]) == name for name, g in pg.items())
+    assert text(pins["VPWR"]["related_bias_pin"]) == "VPB" and text(pins["VGND"]["related_bias_pin"]) == "VNB"
+    assert all(text(group["voltage_name"]) == name for name, group in pins.items())
 
 
 def test_area_is_the_lef_size(written):
     _, library = written
-    # sky130_fd_sc_hd.lef, MACRO sky130_fd_sc_hd__nand2_8: SIZE 7.360 BY 2.720 ; 7.36 * 2.72 = 20.0192 um2.
+    # The kit LEF gives this cell SIZE 7.360 BY 2.720, which is 20.0192 um2.
     assert lef_area(Kit().lef, CELL) == pytest.approx((7.36, 2.72, 20.0192), rel=1e-12)
     assert library.get_groups("cell")[0]["area"] == pytest.approx(20.0192, rel=1e-9)
 
@@ -142,7 +146,7 @@ def test_area_is_the_lef_size(written):
 def test_pin_capacitance_is_the_greater_edge(written):
     _, library = written
     cell = library.get_groups("cell")[0]
-    # A: rise 2.1 fF > fall 1.9 fF; B: rise 2.2 fF < fall 2.4 fF.
+    # A has the greater rise (2.1 fF against 1.9 fF) and B the greater fall (2.4 fF against 2.2 fF).
     assert cell.get_groups("pin", "A")[0]["capacitance"] == pytest.approx(0.0021, rel=1e-9)
     assert cell.get_groups("pin", "A")[0]["fall_capacitance"] == pytest.approx(0.0019, rel=1e-9)
     assert cell.get_groups("pin", "B")[0]["capacitance"] == pytest.approx(0.0024, rel=1e-9)
@@ -166,7 +170,7 @@ def test_cli_lib_writes_build_lib(tmp_path):
         cli_lib(args)
     shutil.copy(CASES / "nand2_sweep_smoke.json", tmp_path / "sweep" / "smoke" / f"{CELL}.json")
     assert cli_lib(args) == 0
-    assert [p.name for p in (tmp_path / "lib" / "tt").iterdir()] == [f"{CELL}.lib"]
+    assert [path.name for path in (tmp_path / "lib" / "tt").iterdir()] == [f"{CELL}.lib"]
     library = parse_liberty((tmp_path / "lib" / "tt" / f"{CELL}.lib").read_text())
     assert text(library.args[0]) == f"ward_stack_{CELL}_tt_025C_1v80"
 
@@ -250,4 +254,4 @@ def test_no_when_and_sdf_cond_for_an_unconditional_arc(tmp_path):
     assert "when" not in groups["A"] and "sdf_cond" not in groups["A"]
     assert text(groups["B"]["when"]) == "A"
     pin = library.get_groups("cell")[0].get_groups("pin", "Y")[0]
-    assert "when" not in [g for g in pin.get_groups("internal_power") if text(g["related_pin"]) == "A"][0]
+    assert "when" not in [group for group in pin.get_groups("internal_power") if text(group["related_pin"]) == "A"][0]

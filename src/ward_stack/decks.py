@@ -1,9 +1,4 @@
-"""Renders the SPICE deck templates under decks/ with a run's parameters.
-
-A template holds @NAME@ placeholders and, inside its .control block, one point block between the lines
-`*@begin point` and `*@end point`, which is written once per grid point. Python only fills numbers and names in:
-stimulus, measurement and simulation stay in the deck (architecture, Style).
-"""
+"""SPICE deck templates."""
 
 import re
 from dataclasses import dataclass, field
@@ -32,7 +27,8 @@ def fill(text: str, values: dict, where: str) -> str:
 
 
 def render(name: str, values: dict, points: list[dict]) -> str:
-    """The whole deck: the template filled with values, its point block repeated for each point's values."""
+    """The template with its @NAME@ placeholders filled, and the lines between `*@begin point` and
+    `*@end point` written once for each point."""
     text = template(name)
     match = re.search(r"^\*@begin point\n(.*?)^\*@end point\n", text, re.S | re.M)
     if not match:
@@ -47,7 +43,7 @@ def number(value: float) -> str:
 
 @dataclass
 class Deck:
-    """One ngspice session: its text, the measurements it must print, and its planned time steps (sum of stop/step)."""
+    """One ngspice session, with the measurements it must print and its planned time steps (sum of stop/step)."""
     name: str
     text: str
     expected: list = field(default_factory=list)

@@ -1,8 +1,4 @@
-"""Kit paths: the process kit under $PDK_ROOT, its cell library's SPICE, Liberty and LEF, and the device models.
-
-Only the kit on this machine is known: sky130A with sky130_fd_sc_hd. Any other name is an error that names what was
-looked for, so that a wrong kit never falls back to a default.
-"""
+"""Process kit files."""
 
 import copy
 import os
@@ -12,6 +8,7 @@ from pathlib import Path
 
 from .errors import WardError
 
+# Any other kit name is an error, never a fall-back to a default kit.
 KITS = {"sky130A": ("sky130_fd_sc_hd",)}
 CORNERS = {"tt": {"models": "tt", "liberty": "tt_025C_1v80", "vdd": 1.8, "temp": 25.0}}
 
@@ -53,7 +50,7 @@ class Kit:
         return self._file("libs.ref", self.library, "lef", f"{self.library}.lef")
 
     def header(self, corner: str = "tt") -> dict:
-        """The corner Liberty's header (read_header), read once per file and cached; each call returns a copy."""
+        """The corner Liberty's header, read once per file. Each call returns its own copy."""
         path = str(self.liberty(corner))
         if path not in _HEADERS:
             _HEADERS[path] = read_header(path)
@@ -61,7 +58,7 @@ class Kit:
 
     @property
     def models(self) -> Path:
-        """The combined model library that signoff also simulates with."""
+        """The combined model library, which signoff also simulates with."""
         return self._file("libs.tech", "combined", "sky130.lib.spice")
 
 
@@ -71,8 +68,7 @@ def corner_of(name: str) -> dict:
     return CORNERS[name]
 
 
-# ---- the kit Liberty's header and the LEF's cell sizes ----
-
+# read the kit Liberty header and LEF sizes
 UNIT_BASES = {"time_unit": "s", "voltage_unit": "V", "current_unit": "A", "leakage_power_unit": "W",
               "pulling_resistance_unit": "ohm"}
 HEADER_NUMBERS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -88,9 +84,7 @@ _HEADERS: dict[str, dict] = {}
 
 
 def header_text(path) -> str:
-    """The text of a Liberty file before its first `cell (` group, with the library group closed by `}`.
-
-    A file with no cell group is returned whole."""
+    """The text before the first `cell (` group, with the library group closed. A file with no cell is returned whole."""
     path = Path(path)
     if not path.is_file():
         raise WardError(f"Liberty file {path} is missing")
@@ -105,7 +99,7 @@ def header_text(path) -> str:
 
 
 def _unit_scale(path, name, text, base) -> float:
-    """SI factor of a Liberty unit string such as "1ns", "1V", "1nW", "1kohm" (multiplier 1, 10 or 100)."""
+    """The SI factor of a Liberty unit such as "1ns" or "1kohm" (multiplier 1, 10 or 100)."""
     match = re.fullmatch(r"(1|10|100)([fpnumk]?)([A-Za-z]+)", text)
     if not match or match[3].lower() != base.lower():
         raise WardError(f"{path}: {name} {text!r} is not a unit of {base} (e.g. \"1n{base}\")")
@@ -113,24 +107,19 @@ def _unit_scale(path, name, text, base) -> float:
 
 
 def read_header(path) -> dict:
-    """Read a Liberty header with liberty-parser (the text before the first cell only).
+    """The header attributes of a Liberty file, with "si" holding the SI factor of each unit.
 
-    Returns library, delay_model, the unit strings (time_unit, voltage_unit, current_unit, leakage_power_unit,
-    pulling_resistance_unit), capacitive_load_unit as (value, unit), the thresholds, slew_derate_from_library,
-    default_max_transition and nom_* as floats, default_operating_conditions, operating_conditions
-    {name: {voltage, process, temperature, tree_type}}, voltage_map {name: volts} in file order, path, and
-    si: seconds per time unit, farads per capacitive unit, volts per voltage unit, amperes per current unit,
-    ohms per pulling resistance unit, watts per leakage_power unit, and joules per energy unit (farads per cap unit
-    times volts per voltage unit squared, the unit of internal_power tables). A missing, repeated or unreadable
-    attribute is a WardError naming the file and the attribute."""
+    The energy factor is the capacitive unit times the voltage unit squared, which is the unit of internal_power
+    tables. A missing, repeated or unreadable attribute is a WardError naming the file and the attribute."""
     from liberty.parser import parse_liberty
 
+    # parse the text before the first cell
     path = Path(path)
     try:
         library = parse_liberty(header_text(path))
     except WardError:
         raise
-    except Exception as error:  # liberty-parser raises several kinds; each means the header cannot be read
+    except Exception as error:  # liberty-parser raises several kinds, and each means the header cannot be read
         raise WardError(f"{path}: liberty-parser cannot read the header: {error}") from None
     if library.group_name != "library" or not library.args:
         raise WardError(f"{path}: the header is not a library (\"name\") group")
@@ -154,6 +143,7 @@ def read_header(path) -> dict:
             raise WardError(f"{path}: {where} {name} {value!r} is not a string")
         return value
 
+    # read the units
     header = {"path": str(path), "library": getattr(library.args[0], "value", library.args[0]),
               "delay_model": text(library, "delay_model")}
     si = {}
@@ -167,8 +157,12 @@ def read_header(path) -> dict:
     if not isinstance(cap_unit, str) or cap_unit.lower() not in ("ff", "pf"):
         raise WardError(f"{path}: capacitive_load_unit unit {cap_unit!r} is not \"ff\" or \"pf\"")
     header["capacitive_load_unit"] = (float(cap[0]), cap_unit)
+
+    # read thresholds and nominal values
     for name in HEADER_NUMBERS:
         header[name] = number(library, name)
+
+    # read the operating conditions
     header["default_operating_conditions"] = text(library, "default_operating_conditions")
     conditions = {}
     for group in library.get_groups("operating_conditions"):
@@ -180,6 +174,8 @@ def read_header(path) -> dict:
         raise WardError(f"{path}: default_operating_conditions {header['default_operating_conditions']!r} "
                         f"names no operating_conditions group (has {sorted(conditions)})")
     header["operating_conditions"] = conditions
+
+    # read the voltage map in file order
     voltage_map = {}
     for entry in library.get_attributes("voltage_map"):
         if not (isinstance(entry, list) and len(entry) == 2 and isinstance(entry[1], (int, float))):
@@ -188,6 +184,8 @@ def read_header(path) -> dict:
     if not voltage_map:
         raise WardError(f"{path}: library has no voltage_map attributes")
     header["voltage_map"] = voltage_map
+
+    # derive the SI factors
     header["si"] = {"time": si["time_unit"], "capacitance": header["capacitive_load_unit"][0] *
                     _PREFIXES[cap_unit.lower()[0]], "voltage": si["voltage_unit"], "current": si["current_unit"],
                     "resistance": si["pulling_resistance_unit"], "leakage_power": si["leakage_power_unit"]}
@@ -196,7 +194,7 @@ def read_header(path) -> dict:
 
 
 def lef_area(lef_path, cell: str) -> tuple[float, float, float]:
-    """(width_um, height_um, area_um2) from the SIZE line of MACRO `cell` in a LEF file."""
+    """(width, height, area) in um and um2, from the SIZE line of MACRO `cell` in a LEF file."""
     lef_path = Path(lef_path)
     if not lef_path.is_file():
         raise WardError(f"LEF file {lef_path} is missing")

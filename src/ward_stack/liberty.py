@@ -1,11 +1,4 @@
-"""Writes the SIS Liberty library: one whole library per cell, build/lib/tt/CELL.lib (architecture part 7).
-
-The header is the kit tt Liberty's header values (units, thresholds, slew derate, operating conditions,
-voltage_map, default_max_transition, nom_*) written back unchanged; nothing is taken from the kit's cells. The cell
-holds area from the kit LEF's SIZE, pg_pins and function from discovery, and every number of the pins, tables and
-leakage from the project's ngspice sweep, converted from SI to the header's units. The text is written here, in the
-kit's layout, not by liberty-parser's writer.
-"""
+"""SIS Liberty writer."""
 
 import json
 import math
@@ -20,7 +13,7 @@ POWER_TABLES = (("rise_power", "rise_energy"), ("fall_power", "fall_energy"))
 
 
 def num(value: float) -> str:
-    """A number with 10 significant digits (a re-read differs by at most 5e-10 of the value)."""
+    """10 significant digits, so that a re-read value differs by at most 5e-10 of itself."""
     return f"{value:.10g}"
 
 
@@ -39,18 +32,19 @@ def _positive(value, what) -> float:
 def _axis(values, what) -> list[float]:
     if not isinstance(values, list) or not values:
         raise WardError(f"{what} is not a non-empty list")
-    values = [_positive(v, f"{what} entry {i}") for i, v in enumerate(values)]
-    if any(b <= a for a, b in zip(values, values[1:])):
+    values = [_positive(value, f"{what} entry {i}") for i, value in enumerate(values)]
+    if any(high <= low for low, high in zip(values, values[1:])):
         raise WardError(f"{what} is not strictly ascending: {values}")
     return values
 
 
-def _table(rows, n_slews, n_loads, what, positive=True) -> list[list[float]]:
-    """A rows-by-slew, entries-by-load table; NaN, None, a wrong shape (and for delays and transitions a
-    non-positive entry) is a WardError."""
-    if not isinstance(rows, list) or len(rows) != n_slews or any(not isinstance(r, list) or len(r) != n_loads for r in rows):
-        shape = [len(r) if isinstance(r, list) else None for r in rows] if isinstance(rows, list) else rows
-        raise WardError(f"{what}: shape {shape} does not match {n_slews} slews by {n_loads} loads")
+def _table(rows, slew_count, load_count, what, positive=True) -> list[list[float]]:
+    """A table with a row per slew and an entry per load. A wrong shape, NaN or None is a WardError, and so is a
+    non-positive entry when `positive` is set."""
+    if not isinstance(rows, list) or len(rows) != slew_count or any(
+            not isinstance(row, list) or len(row) != load_count for row in rows):
+        shape = [len(row) if isinstance(row, list) else None for row in rows] if isinstance(rows, list) else rows
+        raise WardError(f"{what}: shape {shape} does not match {slew_count} slews by {load_count} loads")
     out = []
     for i, row in enumerate(rows):
         for j, value in enumerate(row):
@@ -59,13 +53,12 @@ def _table(rows, n_slews, n_loads, what, positive=True) -> list[list[float]]:
                 _positive(value, entry)
             elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise WardError(f"{entry} is {value!r}, not a finite number (a failed run is never written)")
-        out.append([float(v) for v in row])
+        out.append([float(value) for value in row])
     return out
 
 
 def input_capacitances(arcs: list[dict], cell: str = "") -> dict[str, tuple[float, float]]:
-    """{pin: (rise_capacitance, fall_capacitance)} in farads: per related_pin, the greatest rise_capacitance and the
-    greatest fall_capacitance over its arcs (a worst over the sensitising states)."""
+    """{related_pin: (rise, fall)} in farads, each the greatest over the pin's arcs (the worst sensitising state)."""
     caps: dict[str, list[float]] = {}
     for arc in arcs:
         pin = _get(arc, "related_pin", f"{cell} sweep arc")
@@ -78,29 +71,33 @@ def input_capacitances(arcs: list[dict], cell: str = "") -> dict[str, tuple[floa
 
 
 def _match_arcs(cell, discovery, sweep) -> list[tuple[dict, dict]]:
-    """Discovery arcs paired with sweep arcs by (pin, related_pin, when); every arc on each side must be matched."""
-    def key(arc, what):
-        return tuple(_get(arc, k, what) for k in ("pin", "related_pin", "when"))
+    """Discovery arcs paired with sweep arcs by (pin, related_pin, when). Every arc on each side must be matched."""
+    def arc_key(arc, what):
+        return tuple(_get(arc, name, what) for name in ("pin", "related_pin", "when"))
 
+    # index the sweep arcs
     measured = {}
     for arc in _get(sweep, "arcs", f"sweep of {cell}"):
-        k = key(arc, f"{cell} sweep arc")
-        if k in measured:
-            raise WardError(f"{cell}: sweep holds arc {k[0]}/{k[1]} when {k[2]!r} twice")
-        measured[k] = arc
+        pin, related, when = key = arc_key(arc, f"{cell} sweep arc")
+        if key in measured:
+            raise WardError(f"{cell}: sweep holds arc {pin}/{related} when {when!r} twice")
+        measured[key] = arc
+
+    # pair each discovery arc
     pairs = []
     for arc in _get(discovery, "arcs", f"discovery of {cell}"):
-        k = key(arc, f"{cell} discovery arc")
-        if k not in measured:
-            raise WardError(f"{cell}: discovery arc {k[0]}/{k[1]} when {k[2]!r} has no sweep data (run ward-stack sweep)")
-        data = measured.pop(k)
+        pin, related, when = key = arc_key(arc, f"{cell} discovery arc")
+        if key not in measured:
+            raise WardError(f"{cell}: discovery arc {pin}/{related} when {when!r} has no sweep data (run ward-stack sweep)")
+        data = measured.pop(key)
         if data.get("timing_sense") != arc.get("timing_sense"):
-            raise WardError(f"{cell}: arc {k[0]}/{k[1]} when {k[2]!r} has timing_sense {arc.get('timing_sense')!r} in "
+            raise WardError(f"{cell}: arc {pin}/{related} when {when!r} has timing_sense {arc.get('timing_sense')!r} in "
                             f"discovery and {data.get('timing_sense')!r} in the sweep")
         pairs.append((arc, data))
+
     if measured:
-        k = next(iter(measured))
-        raise WardError(f"{cell}: sweep arc {k[0]}/{k[1]} when {k[2]!r} is not a discovery arc (discovery and sweep "
+        pin, related, when = next(iter(measured))
+        raise WardError(f"{cell}: sweep arc {pin}/{related} when {when!r} is not a discovery arc (discovery and sweep "
                         f"are out of step: run ward-stack discover --json and sweep again)")
     if not pairs:
         raise WardError(f"{cell}: discovery has no arcs")
@@ -108,7 +105,7 @@ def _match_arcs(cell, discovery, sweep) -> list[tuple[dict, dict]]:
 
 
 class _Text:
-    """Liberty text in the kit's layout: 4-space indent, `name : value;`, groups `name ("arg") {`."""
+    """Liberty text in the kit's layout (4-space indent, `name : value;`, groups `name ("arg") {`)."""
 
     def __init__(self):
         self.lines: list[str] = []
@@ -130,19 +127,20 @@ class _Text:
 
     def table(self, name, template, index_1, index_2, rows):
         self.open(name, template)
-        self.line(f'index_1("{", ".join(num(v) for v in index_1)}");')
-        self.line(f'index_2("{", ".join(num(v) for v in index_2)}");')
-        body = [f'"{", ".join(num(v) for v in row)}"' for row in rows]
+        self.line(f'index_1("{", ".join(num(value) for value in index_1)}");')
+        self.line(f'index_2("{", ".join(num(value) for value in index_2)}");')
+        body = [f'"{", ".join(num(value) for value in row)}"' for row in rows]
         self.line("values(" + (", \\\n" + "    " * (self.depth + 1)).join(body) + ");")
         self.close()
 
 
 def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: dict, sweep: dict,
                   library_name: str) -> Path:
-    """Write one whole Liberty library holding `cell` to `path` (temporary file, then rename).
+    """Write a whole library holding `cell` to `path` and return the path.
 
-    kit_header is ward_stack.kit.read_header's dict; area is in um2; discovery and sweep are the
-    build/discover/CELL.json and build/sweep/SET/CELL.json contents (SI units). Returns the path."""
+    kit_header is read_header's dict, and its values are written back unchanged. No cell data is taken from the
+    kit. area is in um2, and discovery and sweep are the contents of build/discover/CELL.json and
+    build/sweep/SET/CELL.json (SI units)."""
     path = Path(path)
     si = kit_header["si"]
     for what, data in (("discovery", discovery), ("sweep", sweep)):
@@ -153,31 +151,35 @@ def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: 
     max_transition = num(kit_header["default_max_transition"])
     voltage_map = kit_header["voltage_map"]
 
-    # Tables in the header's units, checked first so that a bad run never reaches the file.
+    # convert every table first, so that a bad run never reaches the file
     arcs = []
     for arc, data in pairs:
         what = f"{cell} arc {arc['pin']}/{arc['related_pin']} when {arc['when']!r}"
         slews = _axis(_get(data, "slews", what), f"{what} slews")
         loads = _axis(_get(data, "loads", what), f"{what} loads")
-        n, m = len(slews), len(loads)
-        # A delay may be negative (slow slews into small loads, the TAU 2015 slides, page 10, "Exception");
-        # a transition may not.
-        tables = {name: _table(_get(data, name, what), n, m, f"{what} {name}", positive=name.endswith("transition"))
+        rows, columns = len(slews), len(loads)
+        # Allow a negative delay, which slow slews into small loads give (the TAU 2015 slides, page 10,
+        # "Exception"). A transition must be positive.
+        tables = {name: _table(_get(data, name, what), rows, columns, f"{what} {name}",
+                               positive=name.endswith("transition"))
                   for name in TIMING_TABLES}
-        energies = {name: _table(_get(data, key, what), n, m, f"{what} {key}", positive=False)
+        energies = {name: _table(_get(data, key, what), rows, columns, f"{what} {key}", positive=False)
                     for name, key in POWER_TABLES}
-        arcs.append({"arc": arc, "shape": (n, m), "slews": [s / si["time"] for s in slews],
-                     "loads": [c / si["capacitance"] for c in loads],
-                     "timing": {k: [[v / si["time"] for v in row] for row in t] for k, t in tables.items()},
-                     "power": {k: [[v / si["energy"] for v in row] for row in t] for k, t in energies.items()}})
+        arcs.append({"arc": arc, "shape": (rows, columns), "slews": [slew / si["time"] for slew in slews],
+                     "loads": [load / si["capacitance"] for load in loads],
+                     "timing": {name: [[value / si["time"] for value in row] for row in table]
+                                for name, table in tables.items()},
+                     "power": {name: [[value / si["energy"] for value in row] for row in table]
+                               for name, table in energies.items()}})
     leakage = _get(sweep, "leakage", f"sweep of {cell}")
     if not isinstance(leakage, list) or not leakage:
         raise WardError(f"{cell}: sweep holds no leakage states (run ward-stack sweep)")
-    states = [(_get(s, "when", f"{cell} leakage state"),
-               _positive(_get(s, "power", f"{cell} leakage state"), f"{cell} leakage when {s.get('when')!r} power")
-               / si["leakage_power"]) for s in leakage]
-    shapes = sorted({a["shape"] for a in arcs})
+    states = [(_get(state, "when", f"{cell} leakage state"),
+               _positive(_get(state, "power", f"{cell} leakage state"), f"{cell} leakage when {state.get('when')!r} power")
+               / si["leakage_power"]) for state in leakage]
+    shapes = sorted({entry["shape"] for entry in arcs})
 
+    # name the generator
     out = _Text()
     version = str(_get(sweep, "ngspice", f"sweep of {cell}")).replace("*/", "* /")
     out.line(f"/* Generated by `ward-stack lib` (ward_stack.liberty) from the ngspice sweep of set "
@@ -185,6 +187,8 @@ def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: 
     out.line(f"   ngspice: {version}")
     out.line(f"   Header values read from {Path(kit_header['path']).name} (library {kit_header['library']}); "
              f"no cell data is taken from it. */")
+
+    # write the kit header back
     out.open("library", library_name)
     out.attr("delay_model", kit_header["delay_model"], quoted=True)
     for name in ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit"):
@@ -204,16 +208,19 @@ def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: 
     for name in sorted(HEADER_NUMBERS):
         if name != "default_max_transition":
             out.attr(name, repr(kit_header[name]))
-    for n, m in shapes:
-        for group, name, variable_1 in (("lu_table_template", f"delay_{n}x{m}", "input_net_transition"),
-                                        ("power_lut_template", f"energy_{n}x{m}", "input_transition_time")):
+
+    # add a table template per grid shape
+    for rows, columns in shapes:
+        for group, name, variable_1 in (("lu_table_template", f"delay_{rows}x{columns}", "input_net_transition"),
+                                        ("power_lut_template", f"energy_{rows}x{columns}", "input_transition_time")):
             out.open(group, name)
             out.attr("variable_1", variable_1, quoted=True)
             out.attr("variable_2", "total_output_net_capacitance", quoted=True)
-            out.line(f'index_1("{", ".join(str(i + 1) for i in range(n))}");')
-            out.line(f'index_2("{", ".join(str(i + 1) for i in range(m))}");')
+            out.line(f'index_1("{", ".join(str(i + 1) for i in range(rows))}");')
+            out.line(f'index_2("{", ".join(str(i + 1) for i in range(columns))}");')
             out.close()
 
+    # write leakage and area
     out.open("cell", cell)
     for when, power in states:
         out.open("leakage_power")
@@ -221,19 +228,21 @@ def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: 
         out.attr("when", when, quoted=True)
         out.close()
     out.attr("area", num(area))
-    out.attr("cell_leakage_power", num(sum(p for _, p in states) / len(states)))
+    out.attr("cell_leakage_power", num(sum(power for _, power in states) / len(states)))
+
+    # write the power and ground pins
     supply, ground = _get(discovery, "supply", f"discovery of {cell}"), _get(discovery, "ground", f"discovery of {cell}")
     bodies = _get(discovery, "bodies", f"discovery of {cell}")
     bias = {kind: name for name, kind in bodies.items()}
-    pg = {supply: ("primary_power", bias.get("nwell")), ground: ("primary_ground", bias.get("pwell"))}
+    power_pins = {supply: ("primary_power", bias.get("nwell")), ground: ("primary_ground", bias.get("pwell"))}
     for name, kind in bodies.items():
         if kind not in ("nwell", "pwell"):
             raise WardError(f"discovery of {cell}: body {name} is {kind!r}, not nwell or pwell")
-        pg[name] = (kind, None)
-    for name in sorted(pg):
+        power_pins[name] = (kind, None)
+    for name in sorted(power_pins):
         if name not in voltage_map:
             raise WardError(f"{cell}: pg_pin {name} has no voltage_map entry in {kit_header['path']}")
-        kind, related = pg[name]
+        kind, related = power_pins[name]
         out.open("pg_pin", name)
         out.attr("pg_type", kind, quoted=True)
         if kind in ("nwell", "pwell"):
@@ -243,6 +252,7 @@ def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: 
         out.attr("voltage_name", name, quoted=True)
         out.close()
 
+    # write the input pins
     for pin in _get(discovery, "inputs", f"discovery of {cell}"):
         if pin not in caps:
             raise WardError(f"{cell}: input {pin} is the related_pin of no arc, so no capacitance was measured")
@@ -257,6 +267,7 @@ def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: 
         out.attr("related_ground_pin", ground, quoted=True)
         out.close()
 
+    # write the output pins with their power and timing groups
     functions = _get(discovery, "functions", f"discovery of {cell}")
     max_load = _get(sweep, "max_load", f"sweep of {cell}")
     for pin in _get(discovery, "outputs", f"discovery of {cell}"):
@@ -268,19 +279,19 @@ def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: 
         out.attr("max_transition", max_transition)
         out.attr("related_power_pin", supply, quoted=True)
         out.attr("related_ground_pin", ground, quoted=True)
-        mine = [a for a in arcs if a["arc"]["pin"] == pin]
-        for a in mine:
-            n, m = a["shape"]
+        pin_arcs = [entry for entry in arcs if entry["arc"]["pin"] == pin]
+        for entry in pin_arcs:
+            rows, columns = entry["shape"]
             out.open("internal_power")
-            out.attr("related_pin", a["arc"]["related_pin"], quoted=True)
-            if a["arc"]["when"]:
-                out.attr("when", a["arc"]["when"], quoted=True)
+            out.attr("related_pin", entry["arc"]["related_pin"], quoted=True)
+            if entry["arc"]["when"]:
+                out.attr("when", entry["arc"]["when"], quoted=True)
             for name, _ in POWER_TABLES:
-                out.table(name, f"energy_{n}x{m}", a["slews"], a["loads"], a["power"][name])
+                out.table(name, f"energy_{rows}x{columns}", entry["slews"], entry["loads"], entry["power"][name])
             out.close()
-        for a in mine:
-            n, m = a["shape"]
-            arc = a["arc"]
+        for entry in pin_arcs:
+            rows, columns = entry["shape"]
+            arc = entry["arc"]
             out.open("timing")
             out.attr("related_pin", arc["related_pin"], quoted=True)
             out.attr("timing_sense", _get(arc, "timing_sense", f"{cell} discovery arc"), quoted=True)
@@ -290,12 +301,13 @@ def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: 
                 out.attr("sdf_cond", _get(arc, "sdf_cond", f"{cell} discovery arc {pin}/{arc['related_pin']}"),
                          quoted=True)
             for name in TIMING_TABLES:
-                out.table(name, f"delay_{n}x{m}", a["slews"], a["loads"], a["timing"][name])
+                out.table(name, f"delay_{rows}x{columns}", entry["slews"], entry["loads"], entry["timing"][name])
             out.close()
         out.close()
     out.close()
     out.close()
 
+    # write beside the target, then rename
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     temporary.write_text("\n".join(out.lines) + "\n")
@@ -313,7 +325,7 @@ def _load(path: Path, stage: str) -> dict:
 
 
 def cli_lib(args) -> int:
-    """`ward-stack lib --set SET --cells LIST`: build/lib/tt/CELL.lib for each cell."""
+    """Write build/lib/tt/CELL.lib for each cell."""
     kit = Kit(args.kit)
     header = kit.header("tt")
     build = Path(args.build)

@@ -1,24 +1,23 @@
-"""`ward-stack report extraction`: the extraction study of architecture part 1.
-
-For each netlist kind (plain, "c", "rc") the study folder build/study/KIND holds a whole build (netlists, discovery,
-sweep, lib) of the same cells with the same set. For each kind and cell, `signoff run --only reference` on a
-one-cell configuration gives signoff's kit median error of that cell's SIS library; the report gathers the figures,
-each with the run that made it (set, cells, commit, ngspice version, date).
-"""
+"""Extraction study report."""
 
 import datetime
 import json
+import os
 import subprocess
+import tomllib
 from pathlib import Path
 
 from .errors import WardError
 
 KINDS = ("plain", "c", "rc")
-LIMITS = {"plain": "reference_plain_pct", "c": "reference_extracted_pct", "rc": "reference_extracted_pct"}
+LIMITS_FILE = Path("signoff") / "ward-stack.limits.toml"
+LIMIT_KEYS = {"plain": "reference_plain_pct", "c": "reference_extracted_pct", "rc": "reference_extracted_pct"}
+REPORT = Path("reports") / "extraction.md"
+MARKER = "<!-- choice -->"
 
 
 def source_state() -> str:
-    """The commit the code runs from, and whether tracked files differ from it ('unknown' outside a git work tree)."""
+    """The short commit, with a note when tracked files differ from it ('unknown' outside a git work tree)."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if commit.returncode != 0:
         return "unknown"
@@ -26,40 +25,132 @@ def source_state() -> str:
     return commit.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
+def read_limits(path: Path = LIMITS_FILE) -> dict[str, float]:
+    """The kit median error limit in percent of each netlist kind, from the locked limits file."""
+    if not path.is_file():
+        raise WardError(f"limits file {path} is missing")
+    try:
+        limits = tomllib.loads(path.read_text()).get("limits")
+    except tomllib.TOMLDecodeError as error:
+        raise WardError(f"{path} is not TOML: {error}") from None
+    if not isinstance(limits, dict):
+        raise WardError(f"{path} has no [limits] table")
+
+    found = {}
+    for kind, key in LIMIT_KEYS.items():
+        value = limits.get(key)
+        if value is None:
+            raise WardError(f"{path}: [limits] has no {key}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 100:
+            raise WardError(f"{path}: [limits] {key} = {value!r} is not a percentage above 0 and below 100")
+        found[kind] = float(value)
+    return found
+
+
+def write_whole(path: Path, text: str):
+    # write beside the target, then rename, so that a reader never sees half a file
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
 def study_config(kind: str, cell: str, study: Path) -> Path:
-    """A one-cell signoff configuration for the study: this kind's netlist, this kind's library."""
-    lines = ['include = "signoff/ward-stack.limits.toml"', f'name = "study-{kind}-{cell}"', "",
+    """A one-cell signoff configuration: this kind's netlist and library."""
+    lines = [f'include = "{LIMITS_FILE.as_posix()}"', f'name = "study-{kind}-{cell}"', "",
              "[[corner]]", 'name = "tt"', "vdd = 1.8", "temp = 25", f'lib = ["{study}/{kind}/lib/tt/{cell}.lib"]', "",
              "[library]", f'cells = ["{cell}"]'] + ([f'parasitics = "{kind}"'] if kind != "plain" else [])
     path = study / kind / f"signoff-{cell}.toml"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    write_whole(path, "\n".join(lines) + "\n")
     return path
+
+
+def read_json(path: Path) -> dict:
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise WardError(f"{path} cannot be read as JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise WardError(f"{path} holds no JSON object")
+    return data
 
 
 def run_reference(kind: str, cell: str, study: Path) -> dict:
     config = study_config(kind, cell, study)
     out = study / kind / f"signoff-{cell}"
-    done = subprocess.run(["signoff", "run", str(config), "--only", "reference", "--out", str(out)], capture_output=True, text=True)
+    try:
+        done = subprocess.run(["signoff", "run", str(config), "--only", "reference", "--out", str(out)],
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise WardError("signoff is not on PATH, so the reference check cannot run") from None
+
+    # read the one kit median figure
     report = out / "report.json"
     if not report.is_file():
         raise WardError(f"signoff run {config} --only reference wrote no report.json:\n{done.stdout}{done.stderr}")
-    data = json.loads(report.read_text())
+    data = read_json(report)
     figures = {name: value for name, value in data.get("figures", {}).items() if name.startswith("kit_median_error_tt_")}
     if len(figures) != 1:
         raise WardError(f"{report}: expected one kit median figure, found {sorted(figures)}; signoff said:\n{done.stdout[-2000:]}")
     name, value = figures.popitem()
-    value = value["value"] if isinstance(value, dict) else value
+    value = value.get("value") if isinstance(value, dict) else value
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise WardError(f"{report}: figure {name} is {value!r}, not a number")
+
     status = data.get("checks", {}).get("reference", {}).get("status")
     if status not in ("pass", "fail"):
         raise WardError(f"{report}: the reference check has no pass or fail status")
     return {"figure": name, "value": float(value), "verdict": status, "config": str(config)}
 
 
+def report_text(rows, sweeps, limits, command, set_name, cells) -> list[str]:
+    """The generated part of reports/extraction.md, up to the choice marker."""
+    lines = [
+        "# Extraction study", "",
+        "This file is generated by `ward-stack report extraction`. You can edit the paragraphs below the choice",
+        "marker, which are kept. The text above the marker is rewritten on every run.", "",
+        "The study chooses the netlist that each cell is characterised on. A cell can be characterised on the kit's",
+        "plain netlist, which has no parasitics, or on an extraction of its layout with parasitic capacitance (\"c\")",
+        "or with parasitic resistance and capacitance (\"rc\"). For every netlist kind, the whole flow (netlists,",
+        "discover, sweep and lib) is run on the same cells with the same set in build/study/KIND. The signoff",
+        "`reference` check then compares the SIS tables of each library with the kit's tt tables, and the median",
+        "error of that comparison is the figure given below. You can then pick for each cell the netlist whose library",
+        "comes closest to the kit's. The limit of each figure is read from signoff/ward-stack.limits.toml",
+        "(reference_plain_pct for plain netlists, reference_extracted_pct for extracted ones).", "",
+        "## Results", "",
+        "| netlist | cell | kit median error | limit | signoff `reference` |", "|---|---|---|---|---|"]
+    for kind, cell, found in rows:
+        lines.append(f"| {kind} | {cell} | {found['value']:.2f}% | {limits[kind]:g}% | {found['verdict']} |")
+
+    lines += [
+        "", "## Runs", "",
+        "Every figure above comes from the sweep of its row below and from a signoff `reference` run at commit",
+        f"{source_state()} on {datetime.date.today().isoformat()}.",
+        f"The study used set {set_name} and the cells {', '.join(cells)}.",
+        f"This file was written by `{command}`.",
+        "You can build the study folders and write this file in one step with `make extraction-study`.",
+        "A deck whose text and ngspice version match a deck run before is answered from the cache, so a sweep's",
+        "numbers can be older than its commit.", "",
+        "| netlist | cell | sweep commit | sweep date | ngspice |", "|---|---|---|---|---|"]
+    for kind, cell, _ in rows:
+        sweep = sweeps[kind, cell]
+        lines.append(f"| {kind} | {cell} | {sweep.get('commit', 'unknown')} | {sweep.get('date', 'unknown')} | "
+                     f"{sweep['ngspice']} |")
+
+    lines += [
+        "", "## Netlist of each cell", "",
+        "The paragraphs below the marker are written, not generated. They say which netlist kind",
+        "signoff/ward-stack.toml names for each cell, and why.", ""]
+    return lines
+
+
 def cli_report(args):
     if args.kind != "extraction":
         raise WardError(f"unknown report {args.kind!r}: built reports are: extraction")
+    limits = read_limits()
     study, cells = Path(args.build) / "study", args.cells
+
+    # check the study, then run signoff on each library
     rows, sweeps = [], {}
     for kind in KINDS:
         for cell in cells:
@@ -68,30 +159,20 @@ def cli_report(args):
             sweep_json = study / kind / "sweep" / args.set_name / f"{cell}.json"
             if not sweep_json.is_file():
                 raise WardError(f"{sweep_json} is missing: build the study first (make extraction-study)")
-            sweeps[kind, cell] = json.loads(sweep_json.read_text())
+            sweeps[kind, cell] = read_json(sweep_json)
+            if "ngspice" not in sweeps[kind, cell]:
+                raise WardError(f"{sweep_json} names no ngspice version: run the study's sweep again")
             rows.append((kind, cell, run_reference(kind, cell, study)))
-    made = sorted({(s.get("commit", "unknown"), s.get("date", "unknown"), s["ngspice"]) for s in sweeps.values()})
-    run = (f"set {args.set_name}, cells {', '.join(cells)}; sweeps at " + "; ".join(f"commit {c}, {d}, {n}" for c, d, n in made)
-           + " (a deck's numbers come from the cache where one of the same text and ngspice version was run before)"
-           + f"; signoff reference runs at commit {source_state()}, {datetime.date.today().isoformat()}; `make extraction-study`")
-    lines = ["# Extraction study: kit median error per netlist kind", "",
-             "Generated by `ward-stack report extraction` (ward_stack.report) from `signoff run --only reference` on one-cell",
-             "configurations, one per netlist kind and cell; each library was built by the whole flow (netlists, discover,",
-             "sweep, lib) from that kind's netlist. The figure is signoff's `reference` median error of the cell's SIS tables",
-             "against the kit's tt tables; its limit is 25% for plain netlists and 10% for extracted ones (the locked limits).",
-             "", f"Run: {run}.", "", "| netlist | cell | kit median error | limit | signoff `reference` |", "|---|---|---|---|---|"]
-    limits = {"plain": 25, "c": 10, "rc": 10}
-    for kind, cell, found in rows:
-        lines.append(f"| {kind} | {cell} | {found['value']:.2f}% | {limits[kind]}% | {found['verdict']} |")
-    lines += ["", "The paragraphs below the table are written, not generated: they say which kind signoff/ward-stack.toml",
-              "names for each cell, and why.", ""]
-    path = Path("reports") / "extraction.md"
+
+    # write the report, keeping the written paragraphs
+    command = f"ward-stack --build {args.build} report extraction --set {args.set_name} --cells {','.join(cells)}"
+    lines = report_text(rows, sweeps, limits, command, args.set_name, cells)
     keep = ""
-    if path.is_file() and "<!-- choice -->" in path.read_text():
-        keep = path.read_text().split("<!-- choice -->", 1)[1]
-    path.parent.mkdir(exist_ok=True)
-    path.write_text("\n".join(lines) + "<!-- choice -->" + keep)
-    print(f"wrote {path}")
+    if REPORT.is_file() and MARKER in REPORT.read_text():
+        keep = REPORT.read_text().split(MARKER, 1)[1]
+    write_whole(REPORT, "\n".join(lines) + MARKER + keep)
+
+    print(f"wrote {REPORT}")
     for kind, cell, found in rows:
         print(f"  {kind:5s} {cell}: {found['value']:.2f}%  (reference {found['verdict']})")
     return 0

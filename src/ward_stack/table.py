@@ -1,8 +1,4 @@
-"""Bilinear interpolation on a Liberty table (rows: index_1, the slew; columns: index_2, the load).
-
-Between grid points it interpolates linearly along each axis; past either end of an axis it extends the last
-interval's line, as Liberty readers do.
-"""
+"""Liberty table interpolation."""
 
 import numpy as np
 
@@ -18,6 +14,9 @@ def _interval(index, x):
 
 
 def bilinear(index_1, index_2, values, x, y):
+    """The value at slew x (index_1, rows) and load y (index_2, columns).
+
+    Past either end of an axis the last interval's line is extended, as Liberty readers do."""
     values = np.asarray(values, float)
     if values.shape != (len(index_1), len(index_2)):
         raise WardError(f"a table of shape {values.shape} does not fit indices of {len(index_1)} and {len(index_2)} points")

@@ -1,15 +1,13 @@
-* tests/cases/figures_nand2_8_energy.ctl: control commands that tests/test_figures.py sends to the ngspice session of
-* figures_nand2_8.sp once the smoke sweep has found the grid's largest load (run 4 of that deck's list).
-* rise_energy and fall_energy of arc Y<-A when B at the grid's first slew and largest load, over the sweep's own
-* windows: A rises at t1 (Y falls) and falls at t2 (Y rises). ce * v(e) is the energy that vsupply and vnwell have
-* delivered since time zero; the supply currents at the window ends give the leakage to take off.
+* run 4 of figures_nand2_8.sp, energy at the grid's first slew and largest load
+* tests/test_figures.py sends these commands once the smoke sweep has found the largest load. The windows are the
+* sweep's own, with A rising at t1 and falling at t2. The supply currents at the window ends give the leakage.
 alterparam cl=@CL@
 alterparam ramp=@RAMP@
 alterparam t1=@T1@
 alterparam t2=@T2@
 alterparam a0=0
 reset
-* The transient options of the deck again, after the leakage sweep's.
+* restore the deck's transient options after the leakage sweep
 option gmin=1e-12 abstol=1e-13 reltol=1e-4
 tran @TSTEP@ @TEND@ 0 @TSTEP@
 meas tran en_e0 find v(e) at=@T1@

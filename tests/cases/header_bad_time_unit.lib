@@ -1,5 +1,4 @@
-/* A small Liberty header written for ward-stack's tests (tests/test_liberty.py): every attribute that
-   ward_stack.kit.read_header reads, and no cell, with a time_unit that is no Liberty unit. */
+/* Liberty header case for tests/test_liberty.py, with a time_unit that is no Liberty unit */
 library ("case_header_tt") {
     delay_model : "table_lookup";
     time_unit : "1nanosec";

@@ -1,5 +1,4 @@
-/* A small Liberty header written for ward-stack's tests (tests/test_liberty.py): every attribute that
-   ward_stack.kit.read_header reads, and no cell, less slew_derate_from_library. */
+/* Liberty header case for tests/test_liberty.py, without slew_derate_from_library */
 library ("case_header_tt") {
     delay_model : "table_lookup";
     time_unit : "1ns";
