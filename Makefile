@@ -1,10 +1,10 @@
-# ward-stack: `make flow` runs every built stage on the cells it is given; `make check` runs the tests (smoke set).
+# ward-stack build
 CELLS ?= lists/spine.txt
 SET ?= hold-signoff
 JOBS ?= $(shell nproc)
 VENV ?= .venv
 PY := $(VENV)/bin/python
-# The project's own code, also in a copy of the project that a signoff fault makes.
+# Run the project's code from src, so that a signoff fault's copy runs its own patched code.
 WS := PYTHONPATH=src $(PY) -m ward_stack
 CELL_NAMES = $(shell grep -v '^\s*\#' $(CELLS))
 
@@ -40,9 +40,9 @@ check: install
 clean:
 	rm -rf build
 
-# The extraction study (architecture part 1; reports/extraction.md): the whole flow on each netlist kind (plain,
-# "c", "rc") into build/study/KIND. The deck cache is shared with the main build (its keys are the decks' contents),
-# so a kind that the main build already simulated costs no ngspice run.
+# extraction study
+# Each netlist kind (plain, "c", "rc") gets a whole flow in build/study/KIND. The deck cache is shared with the main
+# build because its keys are the decks' contents, so a kind that the main build already simulated costs no run.
 extraction-study: install
 	for kind in plain c rc; do \
 	  $(WS) --build build/study/$$kind netlists --cells $(CELLS) --parasitics $$kind || exit 1; \

@@ -1,8 +1,9 @@
-* Second review of the plan, case 1: does R = d_MIS / d_SIS keep a pole inside the domain d_SIS >= 10 ps?
-* a22oi_2, Y falling from 0000 (the mixed group of all four inputs), victim B1 whose reference arc is
-* "B1 when !A1&!A2&B2". Liberty slew 1.5 ns (a 2.5 ns full-swing ramp with the kit's 20/80 thresholds); the load
-* rises from 0.5 fF until d_SIS passes 10 ps. SIS: B1 rises alone with B2 = 1. MIS: all four inputs rise together.
-* Delays from B1's 50% crossing to Y's 50% crossing. Run: ngspice -b with NETLIST and MODELS filled in.
+* a22oi_2 delay ratio R = d_MIS / d_SIS near the edge of the domain d_SIS >= 10 ps
+* Y falls from 0000 (the mixed group of all four inputs), and the victim B1 has the reference arc
+* "B1 when !A1&!A2&B2". In SIS, B1 rises alone with B2 = 1. In MIS, all four inputs rise together.
+* The Liberty slew is 1.5 ns, a 2.5 ns full-swing ramp with the kit's 20/80 thresholds. The load rises from 0.5 fF
+* until d_SIS passes 10 ps, which shows whether R keeps a pole inside the domain.
+* Delays are taken from B1's 50% crossing to Y's 50% crossing. Fill in NETLIST and MODELS and run with ngspice -b.
 .lib "@MODELS@" tt
 .temp 25
 .option method=gear reltol=1e-3 trtol=0.15 abstol=1e-13 chgtol=1e-16

@@ -1,0 +1,321 @@
+Design review
+=============
+
+This table holds every finding against ward-stack's design and what was built, one row each: the failing case,
+its severity, the fix (or the reason there is none), and the test or run that covers it. A finding whose part is
+not built yet names its row on signoff/pending, where it stays until that part is built and tested.
+
+Severity is high where a library could be wrong, or a fault could pass unseen, without any check failing. It is
+medium where a run fails, costs too much or loses work, and low where only a message or a document misleads you.
+
+Findings against the design
+---------------------------
+
+These come from two rounds of reading the design beside the requirements, with ngspice-45 runs at tt on the kit's
+plain netlists and on the "c" and "rc" extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 7 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1 / L1
+     - R = d_MIS / d_SIS has a pole where d_SIS nears zero. a22oi_2 Y-fall, victim B1, slew 1.5 ns: R = +3.51 at
+       0.5 fF and -1.57 at 3.5 fF; nand2_8 Y-fall at 1.5 ns and 6.2 fF gives R = -9.1.
+     - high
+     - R is formed only where d_SIS >= 10 ps (the TAU 2015 slides, page 10, "Exception"); the early table takes the
+       direct MIS delay below that, and tags are confirmed by the sign of d_MIS - d_SIS at the primary-region point.
+     - not built yet: pending rows ``plan:fit:r`` and ``plan:mis:confirm``
+   * - O2 / L5
+     - The SIS reference arc of a victim was chosen from the group's tag, so a wrong tag or a mixed group has none.
+       With nand2_8's Y-fall {A, B} tagged parallel, A's arc with B = 0 does not sensitise Y and the fit crashes.
+     - high
+     - The reference arc comes from the netlist: the first minimal toggling subset that holds the victim, its
+       partners at final values, the rest at the start vector (a22oi_2's mixed Y-fall from 0000 gives victim A1 the
+       arc ``when A2&!B1&!B2``).
+     - not built yet: pending row ``plan:mis:groups``
+   * - O3 / L2
+     - The least-speedup fault sat in code that the default early library never reads, and scalar Rwc puts
+       nand2_8's stage 20% to 27% fast at the hold path's 9 fF (R is 0.51 at 930 fF, about 0.70 at 9 fF).
+     - high
+     - One worst-R selector serves Rwc, Rtr and the table mode. A spec row holds Rwc and Rtr within 0.03 of the
+       least direct R, and the fault must fail that row. Scalar mode is reported, not signed off.
+     - not built yet: pending rows ``plan:fit:rwc`` and ``plan:fault:least_speedup``
+   * - O4 / L3
+     - One doubled PMOS finger moves nand2_8's A->Y rise by +1.6 ps at 20 ps and 9 fF and by +3.7% to +6.6%
+       elsewhere, about the bound of signoff ``arcs`` (5% or 2 ps on one grid and one between point).
+     - medium
+     - The fault is caught by signoff ``rebuilt`` (1% or 0.5 ps) against nand2_8's committed SIS sample.
+     - ``[[fault]]`` ``pmos_length_doubled`` in signoff/ward-stack.toml (build tests/faults/double_pmos_length.py),
+       run by ``signoff run`` in CI
+   * - O5
+     - The early library was never held against direct runs at unseen points. nand2_8 Y-rise at 12 ps and 930 fF:
+       an R error of 0.029 passes the R gate and moves the early ``cell_rise`` by 25 ps (5.7%).
+     - high
+     - A spec row holds every early delay and transition at every unseen point within 5% or 2 ps of direct aligned
+       MIS, beside the 0.03 R gate.
+     - not built yet: pending row ``plan:early-library``
+   * - O6 / L4
+     - Discovery read terminal order and assumed MOSFETs only. Kit pull-ups are written both ways (``Y A VPWR`` and
+       ``VPWR A Y``), extracted nand2_8 holds ``Cw2 A VNB`` and ``Cw18 VNB VPB``, and its "rc" extraction splits
+       every net into ``NET__`` pieces joined by resistors.
+     - high
+     - The switch graph holds MOSFETs only, source and drain unordered, resistor-joined pieces merged and capacitors
+       ignored.
+     - tests/test_discover.py ``test_nand3_both_orders_equals_plain``,
+       ``test_extracted_style_inverter_equals_plain`` and ``test_plain_and_extracted_discovery_are_identical``
+       (kit netlists against the "c" and "rc" extractions of nand2_8 and a22oi_2)
+   * - B1
+     - The skew experiment over every group and victim costs 31,284 transients (about 43 CPU-minutes) for a study
+       that gates nothing.
+     - medium
+     - One victim per group (the slides' i0), and only groups with d_MIS < d_SIS at the primary point: about 8,500
+       transients on the same grid.
+     - not built yet: pending row ``plan:mis:sweep``
+   * - B2
+     - One deck per edge, and separate capacitance and energy decks, cost as many model loads as all SIS transients
+       (225 to 300 sessions, 13 to 18 CPU-minutes).
+     - medium
+     - One deck per conditional arc, with both edges in one transient, and capacitance and energy from the same
+       transients.
+     - decks/sis.sp; tests/test_sweep.py ``test_sis_deck_measures_every_expected_name_once_per_point`` and
+       ``test_read_sis_negative_unate_edges_energy_and_capacitance``; the set's ``capacitance`` part plans no deck
+       (``test_plan_of_the_ci_set_is_within_its_limits``)
+   * - B3
+     - A cap on transients can't hold CI's time, because a transient costs 0.06 s (o211ai_1) to 1.17 s (nand2_8 at
+       8 ns), and refinement was unbounded.
+     - high
+     - The set bounds decks and total time steps per part and refinement rounds per table. ``sweep --plan`` prints
+       the totals, and a plan over a limit fails naming the part.
+     - tests/test_sweep.py ``test_plan_of_the_ci_set_is_within_its_limits`` and
+       ``test_a_limit_one_below_the_plan_fails_naming_the_part``; tests/test_stages.py
+       ``test_pool_fails_just_past_a_limit_and_runs_nothing``
+   * - B4
+     - The PMOS fault's build re-ran all of nand2_8 (about 5 CPU-minutes).
+     - low
+     - The build re-runs only nand2_8's A-arc SIS deck (``sweep --arcs A``) and ``lib``.
+     - tests/test_stages.py ``test_arcs_mode_rebuilds_only_the_listed_pin``
+   * - B5
+     - ``make check`` was both the README's test command and all of CI: over 60 minutes on two cores.
+     - medium
+     - ``make check`` is pytest with sets/smoke.toml (under 3 minutes); .ci/run runs it, then ``make flow``, then
+       ``signoff run``.
+     - Makefile and .ci/run
+   * - R1
+     - ``alterparam`` with ``reset`` reloads the circuit at every point, about 0.1 s a point against a transient of
+       0.078 s (a22oi_2 plain, 41 points: 17.86 s with ``reset``, 13.36 s with ``alter``).
+     - medium
+     - Move load, PWL vectors and side levels with ``alter`` and pack each cell's arcs into few decks, with a
+       benchmark per sweep part.
+     - not built yet: pending row ``plan:decks:packed``
+   * - R2
+     - Outside R's domain the early table took the least direct MIS delay, which can be slower than SIS. o211ai_1
+       ``B1 when A1&!A2&C1`` Y-fall at 1.5 ns and 2 fF: d_SIS 149.9 ps, least d_MIS 163.0 ps (+8.7%).
+     - high
+     - Outside the domain take min(SIS, least confirmed direct MIS), so that no early table is ever slower than its
+       SIS table; the o211ai_1 table becomes a test.
+     - not built yet: pending row ``plan:early-library``
+   * - R3
+     - Victim-alone runs were repeated per group and victim: 188 victims share 62 (arc, edge) pairs, about 6,580
+       transients (19 CPU-minutes) a group at 35 points where about 3 CPU-minutes would do.
+     - medium
+     - One victim run per (cell, arc, point), shared by every group that needs it.
+     - not built yet: pending row ``plan:mis:sweep``
+   * - R4
+     - CI's fixed sample and ``make flow`` contradicted each other, and a sample would scale only part of a cell's
+       early library (a22oi_2: 6 of 24 hold-relevant tables, leaving Y-fall at 10 ps and 200 fF at 557.6 ps
+       against aligned MIS 290.0 ps).
+     - high
+     - CI runs its own set through ``make flow SET=ci``, and an early library is written only for a cell whose
+       groups were all simulated.
+     - not built yet: pending rows ``plan:mis:sweep`` and ``plan:early-library``
+
+Cases from the second reading of the design
+-------------------------------------------
+
+Both cases were found by reading, with nothing simulated. Case 1 was then run with the deck
+tests/cases/r_pole_a22oi_2.sp (a22oi_2, Y falling from 0000, victim B1 on its reference arc
+``B1 when !A1&!A2&B2``, Liberty slew 1.5 ns, loads 0.5 fF to 20 fF), with ngspice-45 at tt on 2026-12-20:
+
+.. list-table:: Case 1 run
+   :header-rows: 1
+
+   * - netlist
+     - load
+     - d_SIS
+     - d_MIS
+     - R
+   * - plain
+     - 0.5 fF
+     - -30.8 ps
+     - +24.7 ps
+     - (no R: d_SIS < 10 ps)
+   * - plain
+     - 4 fF
+     - 47.4 ps
+     - 91.6 ps
+     - 1.93
+   * - plain
+     - 10 fF
+     - 139.1 ps
+     - 168.4 ps
+     - 1.21
+   * - "c"
+     - 0.5 fF
+     - 19.8 ps
+     - 68.5 ps
+     - 3.46
+   * - "c"
+     - 20 fF
+     - 269.3 ps
+     - 273.8 ps
+     - 1.02
+   * - "rc"
+     - 0.5 fF
+     - 33.9 ps
+     - 77.6 ps
+     - 2.29
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 7 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - case 1
+     - Just inside d_SIS >= 10 ps, R is large and steep: on the plain netlist d_SIS passes 10 ps near 2.2 fF, where
+       R is about +6 and falls by about 0.5 per ps of d_SIS, so a fit gate of 0.03 would ask for delays good to a
+       few hundredths of a picosecond. The case's negative d_MIS (-73 ps) was not reproduced: this mixed group is a
+       slowdown at slow slews, and R stays positive on every netlist run.
+     - high
+     - R's domain also needs d_SIS of at least a set share of the input slew. Outside it the early table takes
+       direct aligned MIS at every table point, and a mixed group's R > 1 never slows an early table.
+     - not built yet: pending row ``plan:fit:r``
+   * - case 2
+     - a21oi_1 B1->Y rise has three ``when`` states, and ``!A1&!A2`` is the fastest. A fast table filed under
+       another state is caught by nothing that compares only the slowest state, and the early library has no
+       aligned-MIS run on that arc.
+     - high
+     - In the SIS library every sensitising state is its own timing group with a full ``when``, and signoff
+       ``arcs`` simulates each group at its own state. The early library needs a bench that compares every ``when``
+       table, unscaled ones included, with direct SIS ngspice at unseen points within 5% or 2 ps.
+     - SIS library: ``[[fault]]`` ``when_tables_swapped`` in signoff/ward-stack.toml (swaps the ``cell_rise``
+       tables of a22oi_2's A1 between its fastest and slowest states; must fail ``arcs``). Early library: not built
+       yet, pending row ``plan:early-library``
+
+The resolution of the two cases, by number:
+
+1. Not built yet. The steep R just inside the domain held; the negative d_MIS that the case assumes was wrong for
+   this group. The rule stands in the pending row ``plan:fit:r``.
+2. Already handled for the SIS library (the ``when_tables_swapped`` fault), and not built yet for the early
+   library, whose bench and spec row stand in the pending row ``plan:early-library``.
+
+Findings against the method spine
+---------------------------------
+
+These were found by trying the first landed build as a new user would: each bad input was run by hand, and the
+xor3 cells were run through ``discover``. Every row has a test that failed before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 7 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A cell list with a duplicate name, an empty or missing list file, or ``--cells ''`` gave a traceback and exit
+       1 in every stage, because the list was read inside argparse's ``type=`` callback.
+     - low
+     - The list is read inside the command's error handling, so every stage ends with exit 2 and one line.
+     - tests/test_inputs.py ``test_a_bad_cell_list_fails_in_every_stage``
+   * - S2
+     - A cache entry whose value is ``null`` or a string gave a TypeError, and NaN gave exit 0 with NaN written into
+       build/sweep/SET/CELL.json.
+     - high
+     - Every value read from the cache or from an ngspice log must be a finite number, and the error names the
+       entry and the measurement.
+     - tests/test_inputs.py ``test_a_cache_value_that_is_no_finite_number_fails``,
+       ``test_a_log_value_that_is_no_finite_number_fails`` and
+       ``test_a_sweep_over_a_bad_cache_entry_fails_and_writes_nothing``
+   * - S3
+     - In a set file, ``steps = 0`` divided by zero, ``steps = "200"`` raised a ValueError, and ``steps = -200`` or
+       ``reltol = -1e-3`` printed negative plan totals and passed until ngspice failed. A limit message named
+       sets/NAME.toml for a set given by path.
+     - medium
+     - Every key of every table is checked for its type and range, an unknown key or table is an error, and the
+       messages name the file that was read.
+     - tests/test_inputs.py ``test_load_set_rejects_a_bad_value``, ``test_load_set_takes_a_value_at_its_bound``,
+       ``test_load_set_rejects_an_unknown_key_or_table`` and
+       ``test_the_limit_message_names_the_set_file_that_was_read``
+   * - S4
+     - ``--jobs -1`` gave a ValueError traceback.
+     - low
+     - ``--jobs`` must be a whole number of 0 or more (0 is the machine's core count).
+     - tests/test_inputs.py ``test_jobs_must_be_a_whole_number``
+   * - S5
+     - A read-only build folder or a full disk gave an OSError traceback, and ``--cache`` naming a file simulated a
+       whole deck before losing it.
+     - medium
+     - Every folder that the sweep writes is made and tried before the first ngspice run, and any file-system error
+       is reported in one line with nothing left half written.
+     - tests/test_inputs.py ``test_a_cache_that_is_no_folder_fails_before_any_run``,
+       ``test_a_read_only_folder_fails_before_any_run``,
+       ``test_a_full_disk_fails_the_sweep_result_and_leaves_no_part`` and
+       ``test_a_full_disk_fails_the_netlists_stage_and_keeps_the_old_copy``
+   * - S6
+     - A SIGKILL of the sweep left its running ngspice as an orphan.
+     - medium
+     - ngspice runs under ``setpriv --pdeathsig KILL``, so the kernel ends it when the sweep dies.
+     - tests/test_inputs.py ``test_a_killed_sweep_leaves_no_ngspice``
+   * - S7
+     - Two sweeps on one build folder shared its run folders and fixed ``CELL.tmp`` names.
+     - medium
+     - A sweep holds a lock on BUILD/sweep.lock, so a second one fails at once and names the holder. Every write
+       goes through a temporary name of its own process.
+     - tests/test_inputs.py ``test_a_second_sweep_on_one_build_fails_at_once``,
+       ``test_temporary_names_belong_to_one_process`` and ``test_sweeps_on_two_builds_share_one_cache``
+   * - S8
+     - The sweep's summary counted the time steps of decks answered from the cache as simulated.
+     - low
+     - The summary gives decks and time steps run in ngspice apart from those answered from the cache.
+     - tests/test_inputs.py ``test_the_summary_counts_cached_decks_apart``
+   * - S9
+     - A kit netlist without ``.ends`` was reported at a line of a temporary copy that had already been deleted.
+     - low
+     - The kit's ``.subckt`` is read in the kit file, so the error names that file and its line.
+     - tests/test_inputs.py ``test_a_garbled_kit_subckt_is_named_at_the_kit_line``
+   * - S10
+     - ``discover`` refused xor3_1, xor3_2, xor3_4, xnor3_1, xnor3_2 and xnor3_4 as "a loop through stages", yet
+       their inverters only join the pass network's own channel-connected component.
+     - medium
+     - A stage whose own nodes gate its switches is relaxed to a fixed point with 0, 1 and X values. A node left at
+       X or driven both ways is an error, and a loop between stages (every latch and flop) stays one.
+     - tests/test_discover.py ``test_xor3_and_xnor3_agree_with_shipped_liberty``, ``test_loop_is_an_error`` and
+       ``test_stage_holding_state_is_an_error``
+   * - S11
+     - ebufn_1 was refused because a node "is not 0 or 1", which hides that its output is three-state.
+     - low
+     - An output that floats is refused as a three-state output, which is not built yet.
+     - tests/test_discover.py ``test_kit_three_state_output_is_refused``
+   * - S12
+     - The fault script that swaps a22oi_2's ``when`` tables skipped every second adjacent timing group, so it
+       swapped the middle and slowest states of A1 rather than the fastest and slowest.
+     - medium
+     - Each timing group is found without taking the next one's first newline.
+     - ``[[fault]]`` ``when_tables_swapped`` in ``signoff run``, whose build prints the two states it swapped
+   * - S13
+     - Comments and documents sent the reader to the design notes instead of giving the reason in place, and
+       short names (``ml``, ``ns``, ``tol``, ``p`` for parser, pin, port and point) hid their meaning.
+     - low
+     - Every module, deck, set and document was rewritten in the project's style.
+     - no test, because style is not checked in CI
