@@ -22,6 +22,7 @@ from ward_stack.errors import WardError
 
 from test_stages import fake_pdk
 from test_sweep import ARC_A, ARC_B, HEADER, ClosedFormPool, ideal_cell
+from test_sweep import rc_deck as sweep_rc_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -112,7 +113,18 @@ def test_a_cell_list_that_is_a_folder(tmp_path, capsys):
 # ---------------------------------------------------------------- cache entries and ngspice logs
 
 def rc_deck():
-    return Deck("inputs-test/rc", (CASES / "sweep_rc.sp").read_text(), ["p0_d", "p1_v"], 1000, "sis")
+    return sweep_rc_deck("inputs-test/rc")
+
+
+def cached_rc_deck(tmp_path, monkeypatch, value):
+    """(build, deck, cache entry) of the rc deck with p1_v cached as value, and ngspice barred from running."""
+    build, deck = tmp_path / "build", rc_deck()
+    path = build / "cache" / f"{spice.deck_key(deck.text)}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"key": spice.deck_key(deck.text), "deck": deck.name,
+                                "values": {"p0_d": 6.9e-10, "p1_v": value}}))
+    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: pytest.fail("ngspice started over a cache entry"))
+    return build, deck, path
 
 
 BAD_VALUES = [None, "6.9e-10", float("nan"), float("inf"), True, [6.9e-10], 10 ** 400]
@@ -121,12 +133,7 @@ BAD_IDS = ["null", "string", "nan", "infinity", "true", "list", "huge"]
 
 @pytest.mark.parametrize("value", BAD_VALUES, ids=BAD_IDS)
 def test_a_cache_value_that_is_no_finite_number_fails(tmp_path, monkeypatch, value):
-    build, deck = tmp_path / "build", rc_deck()
-    path = build / "cache" / f"{spice.deck_key(deck.text)}.json"
-    path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({"key": spice.deck_key(deck.text), "deck": deck.name,
-                                "values": {"p0_d": 6.9e-10, "p1_v": value}}))
-    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: pytest.fail("ngspice started over a cache entry"))
+    build, deck, path = cached_rc_deck(tmp_path, monkeypatch, value)
     with pytest.raises(WardError) as error:
         spice.run_deck(deck, tmp_path / "runs" / "w0", build)
     message = str(error.value)
@@ -135,12 +142,7 @@ def test_a_cache_value_that_is_no_finite_number_fails(tmp_path, monkeypatch, val
 
 @pytest.mark.parametrize("value", [0, -1.5e-12, 6.9e-10])
 def test_a_cache_value_that_is_a_finite_number_is_read(tmp_path, monkeypatch, value):
-    build, deck = tmp_path / "build", rc_deck()
-    path = build / "cache" / f"{spice.deck_key(deck.text)}.json"
-    path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({"key": spice.deck_key(deck.text), "deck": deck.name,
-                                "values": {"p0_d": 6.9e-10, "p1_v": value}}))
-    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: pytest.fail("ngspice started over a cache entry"))
+    build, deck, _ = cached_rc_deck(tmp_path, monkeypatch, value)
     assert spice.run_deck(deck, tmp_path / "runs" / "w0", build)["p1_v"] == value
 
 

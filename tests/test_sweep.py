@@ -459,22 +459,15 @@ def rc_deck(name="sweep-test/rc", case="sweep_rc.sp", expected=("p0_d", "p1_v"))
     return Deck(name, (CASES / case).read_text(), list(expected), 1000, "sis")
 
 
-def test_ngspice_missing_from_path_is_an_error(monkeypatch, tmp_path):
+@pytest.mark.parametrize("present, says", [((), "ngspice is not on PATH"),
+                                            (("ngspice",), "setpriv .* is not on PATH")])
+def test_a_tool_missing_from_path_is_an_error(monkeypatch, tmp_path, present, says):
+    for tool in present:
+        (tmp_path / tool).symlink_to(shutil.which(tool))
     monkeypatch.setenv("PATH", str(tmp_path))
     spice.ngspice_version.cache_clear()
     try:
-        with pytest.raises(WardError, match="ngspice is not on PATH"):
-            spice.ngspice_version()
-    finally:
-        spice.ngspice_version.cache_clear()
-
-
-def test_setpriv_missing_from_path_is_an_error(monkeypatch, tmp_path):
-    (tmp_path / "ngspice").symlink_to(shutil.which("ngspice"))
-    monkeypatch.setenv("PATH", str(tmp_path))
-    spice.ngspice_version.cache_clear()
-    try:
-        with pytest.raises(WardError, match="setpriv .* is not on PATH"):
+        with pytest.raises(WardError, match=says):
             spice.ngspice_version()
     finally:
         spice.ngspice_version.cache_clear()
