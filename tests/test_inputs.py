@@ -196,12 +196,13 @@ def test_a_sweep_over_a_bad_cache_entry_fails_and_writes_nothing(build, capsys, 
     # record the decks of the first round
     first = []
 
-    def record(deck, *rest):
-        first.append(deck)
+    def record(pool, decks, title):
+        first.extend(decks)
         raise Recorded
-    monkeypatch.setattr(sweep, "run_deck", record)
-    with pytest.raises(Recorded):
-        main(["--build", str(build), "sweep", "--set", "smoke", "--cells", INV, "--jobs", "1"])
+    with monkeypatch.context() as inside:
+        inside.setattr(sweep.Pool, "run", record)
+        with pytest.raises(Recorded):
+            main(["--build", str(build), "sweep", "--set", "smoke", "--cells", INV, "--jobs", "1"])
     assert sorted(deck.part for deck in first) == ["leakage", "max_load"]
 
     # answer them from the cache, each with one bad value

@@ -583,6 +583,23 @@ def test_pool_names_the_part_over_its_limit_among_others(monkeypatch, tmp_path):
     assert str(error.value).startswith("part refinement ") and ran == []
 
 
+def test_pool_starts_no_deck_after_a_failure(monkeypatch, tmp_path):
+    started = []
+
+    def stand_in(deck, folder, build, *rest):
+        started.append(deck.name)
+        if deck.name == "sis/0":
+            raise WardError("deck sis/0 failed")
+        return {"p0_x": 1.0}
+    monkeypatch.setattr(sweep, "run_deck", stand_in)
+    pool = sweep.Pool(tmp_path / "build", 1)
+    with pytest.raises(WardError, match="deck sis/0 failed"):
+        pool.run([sis(f"sis/{k}") for k in range(6)], "sis")
+
+    # The one worker may take the next deck before the failure is seen, never more.
+    assert started[0] == "sis/0" and len(started) <= 2, started
+
+
 # ---------------------------------------------------------------- 6. the command line on a WardError
 
 def test_cli_discover_with_no_netlist(tmp_path, capsys):

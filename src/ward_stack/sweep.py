@@ -11,7 +11,7 @@ import queue
 import tempfile
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -470,17 +470,25 @@ class Pool:
             finally:
                 self.folders.put(folder)
 
-        # The bar is erased when it closes, so that a failed run leaves its one error line alone on stderr.
-        results = []
+        # The bar is erased when it closes, so that a failed run leaves its one error line alone on stderr. The
+        # first failure cancels every deck that has not started, because its results would be thrown away.
         with ThreadPoolExecutor(self.jobs) as pool, tqdm(total=len(decks), desc=title, unit="deck", mininterval=2, leave=False) as bar:
             futures = [pool.submit(one, deck) for deck in decks]
-            for deck, future in zip(decks, futures):
-                values, hit = future.result()
-                where = self.from_cache if hit else self.simulated
-                count, steps = where.get(deck.part, (0, 0))
-                where[deck.part] = (count + 1, steps + deck.steps)
-                results.append(values)
+            for future in as_completed(futures):
+                if (error := future.exception()) is not None:
+                    for other in futures:
+                        other.cancel()
+                    raise error
                 bar.update(1)
+
+        # count each deck where it was answered
+        results = []
+        for deck, future in zip(decks, futures):
+            values, hit = future.result()
+            where = self.from_cache if hit else self.simulated
+            count, steps = where.get(deck.part, (0, 0))
+            where[deck.part] = (count + 1, steps + deck.steps)
+            results.append(values)
         return results
 
     def summary(self) -> list[str]:
