@@ -313,13 +313,13 @@ xor3 cells were run through ``discover``. Every row has a test that failed befor
      - medium
      - Each timing group is found without taking the next one's first newline.
      - ``[[fault]]`` ``when_tables_swapped`` in ``signoff run``, whose build prints the two states it swapped
-   * - S14
+   * - S13
      - After the first deck of a round failed, the pool still ran every queued deck of that round, whose results
        were then thrown away.
      - low
      - The first failure cancels every deck that has not started.
      - tests/test_stages.py ``test_pool_starts_no_deck_after_a_failure``
-   * - S13
+   * - S14
      - Comments and documents sent the reader to the design notes instead of giving the reason in place, and
        short names (``ml``, ``ns``, ``tol``, ``p`` for parser, pin, port and point) hid their meaning.
      - low
