@@ -220,8 +220,9 @@ The resolution of the two cases, by number:
 Findings against the method spine
 ---------------------------------
 
-These were found by trying the first landed build as a new user would: each bad input was run by hand, and the
-xor3 cells were run through ``discover``. Every row has a test that failed before its fix.
+These were found by running the first landed build on bad inputs, as a new user would, and by running the xor3
+cells through ``discover``. In each row that names tests, the first one failed before its fix, and the others guard
+the cases beside it.
 
 .. list-table::
    :header-rows: 1
