@@ -1,13 +1,12 @@
 """Function and arcs of a cell from its netlist."""
 
 import json
-import os
 import re
-import tempfile
 from itertools import combinations
 from pathlib import Path
 
 from .errors import WardError
+from .files import write_whole
 from .netlist import Subckt, read_subckt
 from .switch import build, truth_tables
 
@@ -266,15 +265,6 @@ def cli_discover(args):
     if args.json:
         folder = Path(args.build) / "discover"
         folder.mkdir(parents=True, exist_ok=True)
-        fd, partial = tempfile.mkstemp(dir=folder, prefix=f".{cell}.", suffix=".json")
-        try:
-            with os.fdopen(fd, "w") as handle:
-                json.dump(result, handle, indent=1)
-                handle.write("\n")
-            os.replace(partial, folder / f"{cell}.json")
-        except BaseException:
-            if os.path.exists(partial):
-                os.unlink(partial)
-            raise
+        write_whole(folder / f"{cell}.json", json.dumps(result, indent=1) + "\n")
         print(f"wrote {folder / f'{cell}.json'}")
     return 0

@@ -2,10 +2,10 @@
 
 import json
 import math
-import os
 from pathlib import Path
 
 from .errors import WardError
+from .files import write_whole
 from .kit import HEADER_NUMBERS, Kit, lef_area
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -307,11 +307,8 @@ def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: 
     out.close()
     out.close()
 
-    # write beside the target, then rename
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    temporary.write_text("\n".join(out.lines) + "\n")
-    os.replace(temporary, path)
+    write_whole(path, "\n".join(out.lines) + "\n")
     return path
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 from .errors import WardError
 from .kit import Kit
 from .netlist import read_subckt
-from .spice import write_whole
+from .files import write_whole
 
 
 def configured_parasitics(config: Path, cell: str) -> str:

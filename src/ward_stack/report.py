@@ -2,12 +2,12 @@
 
 import datetime
 import json
-import os
 import subprocess
 import tomllib
 from pathlib import Path
 
 from .errors import WardError
+from .files import write_whole
 
 KINDS = ("plain", "c", "rc")
 LIMITS_FILE = Path("signoff") / "ward-stack.limits.toml"
@@ -47,20 +47,13 @@ def read_limits(path: Path = LIMITS_FILE) -> dict[str, float]:
     return found
 
 
-def write_whole(path: Path, text: str):
-    # write beside the target, then rename, so that a reader never sees half a file
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
-
-
 def study_config(kind: str, cell: str, study: Path) -> Path:
     """A one-cell signoff configuration: this kind's netlist and library."""
     lines = [f'include = "{LIMITS_FILE.as_posix()}"', f'name = "study-{kind}-{cell}"', "",
              "[[corner]]", 'name = "tt"', "vdd = 1.8", "temp = 25", f'lib = ["{study}/{kind}/lib/tt/{cell}.lib"]', "",
              "[library]", f'cells = ["{cell}"]'] + ([f'parasitics = "{kind}"'] if kind != "plain" else [])
     path = study / kind / f"signoff-{cell}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
     write_whole(path, "\n".join(lines) + "\n")
     return path
 
@@ -170,6 +163,7 @@ def cli_report(args):
     keep = ""
     if REPORT.is_file() and MARKER in REPORT.read_text():
         keep = REPORT.read_text().split(MARKER, 1)[1]
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
     write_whole(REPORT, "\n".join(lines) + MARKER + keep)
 
     print(f"wrote {REPORT}")

@@ -2,7 +2,6 @@
 
 import functools
 import hashlib
-import itertools
 import json
 import math
 import os
@@ -13,11 +12,11 @@ from pathlib import Path
 
 from .decks import Deck
 from .errors import WardError
+from .files import write_whole
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 FAILED = re.compile(r"^\s*meas\s+\S+\s+(\S+)\s.*failed!", re.I)
-WRITES = itertools.count()
 
 
 # Start ngspice under setpriv, which asks the kernel to SIGKILL it when its parent dies, so that no ngspice outlives
@@ -28,21 +27,6 @@ def under_watch(command: list[str]) -> list[str]:
     if shutil.which("setpriv") is None:
         raise WardError("setpriv (util-linux) is not on PATH: it ends ngspice when the sweep that started it dies")
     return ["setpriv", "--pdeathsig", "KILL", *command]
-
-
-def write_whole(path: Path, text: str):
-    """Writes under a name of this process and write, then renames it into place, so that no reader ever sees
-    part of a file and no two processes share a temporary name."""
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.{next(WRITES)}.tmp")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    except OSError as error:
-        temporary.unlink(missing_ok=True)
-        raise WardError(f"cannot write {path}: {error.strerror or error}") from None
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
 
 
 @functools.cache

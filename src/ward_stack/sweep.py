@@ -23,7 +23,8 @@ from .errors import WardError
 from .kit import Kit, corner_of
 from .netlist import read_subckt
 from .report import source_state
-from .spice import ngspice_version, run_deck, write_whole
+from .files import write_whole
+from .spice import ngspice_version, run_deck
 from .table import bilinear
 
 PARTS = ("max_load", "leakage", "sis", "capacitance", "refinement", "mis_aligned", "unseen", "skew")
