@@ -254,7 +254,7 @@ def test_cli_discover_prints_and_writes_json(tmp_path, capsys):
     netlists = tmp_path / "netlists" / "tt"
     netlists.mkdir(parents=True)
     shutil.copy(CASES / "discover_aoi21.spice", netlists / "ws_aoi21.spice")
-    assert cli_discover(Namespace(cell="ws_aoi21", netlist=None, json=True, build=str(tmp_path), kit="sky130A")) == 0
+    assert cli_discover(Namespace(cell="ws_aoi21", cells=None, netlist=None, json=True, build=str(tmp_path), kit="sky130A", confirm=False)) == 0
     out = capsys.readouterr().out
     assert "function Y = " in out
     assert "related_pin B1" in out and "when !A1&A2" in out and "negative_unate" in out
@@ -264,7 +264,7 @@ def test_cli_discover_prints_and_writes_json(tmp_path, capsys):
 
 
 def test_cli_discover_errors(tmp_path):
-    args = Namespace(cell="ws_aoi21", netlist=None, json=False, build=str(tmp_path), kit="sky130A")
+    args = Namespace(cell="ws_aoi21", cells=None, netlist=None, json=False, build=str(tmp_path), kit="sky130A", confirm=False)
     with pytest.raises(WardError, match=r"run `ward-stack netlists --cells ws_aoi21` first"):
         cli_discover(args)
     args.netlist = str(CASES / "discover_aoi21.spice")

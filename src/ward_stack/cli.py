@@ -22,10 +22,18 @@ def build_parser():
                          help="config: as signoff/ward-stack.toml names per cell (default); plain, c or rc: every cell so")
     command.add_argument("--config", default="signoff/ward-stack.toml", help="the signoff configuration")
 
-    command = commands.add_parser("discover", help="function, arcs (related_pin, timing_sense, when) from the netlist alone")
-    command.add_argument("cell")
-    command.add_argument("--netlist", help="read this netlist instead of build/netlists/tt/CELL.spice")
+    command = commands.add_parser("discover", help="function, arcs (related_pin, timing_sense, when) and MIS groups from "
+                                                   "the netlist alone, compared with the shipped tt Liberty")
+    command.add_argument("cell", nargs="?", help="one cell (or give --cells)")
+    command.add_argument("--cells", help=CELLS)
+    command.add_argument("--netlist", help="read this netlist instead of build/netlists/tt/CELL.spice (one cell only)")
     command.add_argument("--json", action="store_true", help="also write build/discover/CELL.json")
+    command.add_argument("--confirm", action="store_true",
+                         help="confirm every arc's sense and every group's tag in ngspice at the primary-region point")
+    command.add_argument("--set", dest="set_name", default="hold-signoff", help="the set that names the MIS grid (--confirm)")
+    command.add_argument("--jobs", default="0", help="workers for --confirm (default 0: the machine's core count)")
+    command.add_argument("--pending", default="", help="with --confirm: contradictions listed on this list (signoff/pending) "
+                                                       "are printed as misses instead of failing")
 
     command = commands.add_parser("sweep", help="SIS sweep in ngspice")
     command.add_argument("--set", required=True, dest="set_name", help="a set under sets/ (name or path)")
@@ -40,8 +48,9 @@ def build_parser():
     command.add_argument("--cells", required=True, help=CELLS)
 
     command = commands.add_parser("report", help="write a short report under reports/")
-    command.add_argument("kind", help="extraction: the kit median per netlist kind, from build/study/KIND")
-    command.add_argument("--set", required=True, dest="set_name")
+    command.add_argument("kind", help="extraction: the kit median per netlist kind, from build/study/KIND; discovery: "
+                                      "build/discover/CELL.json against the shipped tt Liberty")
+    command.add_argument("--set", dest="set_name", help="extraction only: the set its study was swept with")
     command.add_argument("--cells", required=True, help=CELLS)
     return parser
 
@@ -70,7 +79,7 @@ def main(argv=None):
         if getattr(args, "cells", None) is not None:
             from .cells import read_cells
             args.cells = read_cells(args.cells)
-        if args.command == "sweep":
+        if args.command in ("sweep", "discover"):
             args.jobs = workers(args.jobs)
 
         # run the stage

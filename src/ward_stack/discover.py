@@ -1,5 +1,6 @@
 """Function and arcs of a cell from its netlist."""
 
+import itertools
 import json
 import re
 from itertools import combinations
@@ -210,11 +211,121 @@ def arcs_of(inputs, outputs, tables):
     return arcs, senses
 
 
+# MIS groups
+
+TAGS = {"parallel": "speedup", "series": "slowdown", "mixed": "mixed"}
+USES = {"speedup": "hold", "slowdown": "setup", "mixed": "hold where confirmed"}
+ORDER = ("speedup", "slowdown", "mixed")
+
+
+def minimal_subsets(toggling) -> list:
+    """The minimal sets among `toggling` (sets of pins), smallest first, then in the order of their pins."""
+    sets = [frozenset(pins) for pins in toggling]
+    return [pins for pins in sets if not any(other < pins for other in sets)]
+
+
+def group_order(inputs):
+    """The key that orders sets of pins: size, then the pins' places in the port order."""
+    return lambda pins: (len(pins), sorted(inputs.index(pin) for pin in pins))
+
+
+def groups_of(inputs, outputs, tables, senses, arcs) -> list[dict]:
+    """MIS groups per output edge from truth tables.
+
+    For each start vector v0 and set S of two or more unate pins, each moving toward the final output value, the
+    minimal toggling subsets of S decide the tag: all singletons are parallel devices (speedup), S alone is a series
+    stack (slowdown), anything else is mixed. A set with a pin in no minimal toggling subset is redundant and
+    dropped. Each victim's reference arc is the first minimal toggling subset holding it, its partners at their
+    final values and every other input at v0."""
+    inputs = list(inputs)
+    count = len(inputs)
+    key = group_order(inputs)
+    index = lambda vector: sum(vector[pin] << (count - 1 - k) for k, pin in enumerate(inputs))
+    found = []
+    for output in outputs:
+        table = tables[output]
+        unate = [pin for pin in inputs if senses[output].get(pin) in ("positive_unate", "negative_unate")]
+        for final, edge in ((1, "rise"), (0, "fall")):
+            # each pin moves toward the final value by its own sense
+            start_level = {pin: int((senses[output][pin] == "negative_unate") == bool(final)) for pin in unate}
+            for bits in itertools.product((0, 1), repeat=count):
+                start = dict(zip(inputs, bits))
+                if table[index(start)] == final:
+                    continue
+                movers = [pin for pin in unate if start[pin] == start_level[pin]]
+                for size in range(2, len(movers) + 1):
+                    for pins in itertools.combinations(movers, size):
+                        # find the toggling subsets
+                        reached = {}
+                        for taken in range(size + 1):
+                            for subset in itertools.combinations(pins, taken):
+                                vector = start | {pin: 1 - start[pin] for pin in subset}
+                                reached[frozenset(subset)] = table[index(vector)] == final
+                        toggling = [subset for subset, done in reached.items() if done]
+                        if not reached[frozenset(pins)]:
+                            continue
+                        minimal = sorted(minimal_subsets(toggling), key=key)
+                        if set().union(*minimal) != set(pins):
+                            continue
+
+                        # tag and N_MIS
+                        if all(len(subset) == 1 for subset in minimal):
+                            devices = "parallel"
+                        elif minimal == [frozenset(pins)]:
+                            devices = "series"
+                        else:
+                            devices = "mixed"
+                        n_mis = len(pins) if devices == "series" else last_arrivals(pins, reached)
+                        victims = [reference_arc(pin, minimal, start, output, arcs) for pin in pins]
+                        found.append({"pin": output, "edge": edge, "start": start, "pins": list(pins),
+                                      "minimal": [sorted(subset, key=inputs.index) for subset in minimal],
+                                      "devices": devices, "tag": TAGS[devices], "n_mis": n_mis, "victims": victims})
+    return found
+
+
+def last_arrivals(pins, reached) -> int:
+    """N_MIS of a parallel or mixed group: the most pins of S that each complete the output alone from one state of
+    the others, so that their aligned arrival is the worst speedup (a22oi_2 Y-fall: A1 and B1 with A2 and B2
+    already high, 2)."""
+    return max(sum(reached[subset | {pin}] for pin in pins if pin not in subset)
+               for subset, done in reached.items() if not done)
+
+
+def reference_arc(victim, minimal, start, output, arcs) -> dict:
+    """The victim's SIS arc: the first minimal toggling subset that holds it, its partners at their final values,
+    every other input at its start value."""
+    first = next(subset for subset in minimal if victim in subset)
+    side = {pin: (1 - level if pin in first else level) for pin, level in start.items() if pin != victim}
+    when = _literals(side)
+    matches = [arc for arc in arcs if arc["pin"] == output and arc["related_pin"] == victim and arc["when"] == when]
+    if len(matches) != 1:
+        raise AssertionError(f"victim {victim} completes a toggling subset, so the arc when {when} exists")
+    return {"pin": victim, "when": when, "side": side, "moves": "rise" if start[victim] == 0 else "fall"}
+
+
+def edge_summaries(groups, inputs) -> list[dict]:
+    """Per output edge: the union of the group pins and the largest N_MIS."""
+    summaries = {}
+    for group in groups:
+        entry = summaries.setdefault((group["pin"], group["edge"]), {"pin": group["pin"], "edge": group["edge"],
+                                                                      "pins": set(), "n_mis": 0, "groups": 0})
+        entry["pins"] |= set(group["pins"])
+        entry["n_mis"] = max(entry["n_mis"], group["n_mis"])
+        entry["groups"] += 1
+    return [entry | {"pins": sorted(entry["pins"], key=list(inputs).index)} for entry in summaries.values()]
+
+
+def ungrouped(inputs, outputs, senses) -> dict:
+    """Per output, the non_unate pins: their edge turns one path on and another off, so they are not grouped."""
+    return {output: [pin for pin in inputs if senses[output].get(pin) == "non_unate"] for output in outputs}
+
+
 def discover(subckt: Subckt) -> dict:
     """Discovery of a parsed .subckt as a JSON-able dict, the layout that cli_discover writes."""
     graph = build(subckt)
     tables = truth_tables(graph)
     arcs, senses = arcs_of(graph.inputs, graph.outputs, tables)
+    groups = groups_of(graph.inputs, graph.outputs, tables, senses, arcs)
     return {
         "cell": subckt.name,
         "netlist": str(subckt.path),
@@ -227,26 +338,61 @@ def discover(subckt: Subckt) -> dict:
         "truth": {output: "".join(map(str, tables[output])) for output in graph.outputs},
         "arcs": arcs,
         "senses": senses,
-        "groups": [],
+        "groups": groups,
+        "edges": edge_summaries(groups, graph.inputs),
+        "ungrouped": ungrouped(graph.inputs, graph.outputs, senses),
     }
 
 
 def cli_discover(args):
-    """`ward-stack discover CELL [--netlist PATH] [--json]` prints function, arcs and senses; --json also writes
-    {build}/discover/CELL.json."""
-    cell = args.cell
-    if args.netlist:
-        path = Path(args.netlist)
-        if not path.is_file():
-            raise WardError(f"netlist {path} is missing")
-    else:
-        path = Path(args.build) / "netlists" / "tt" / f"{cell}.spice"
-        if not path.is_file():
-            raise WardError(f"netlist {path} is missing: run `ward-stack netlists --cells {cell}` first")
-    result = discover(read_subckt(path, cell))
+    """`ward-stack discover CELL | --cells LIST [--netlist PATH] [--json] [--confirm]` prints function, arcs, senses,
+    MIS groups and the findings against the shipped tt Liberty; --json writes {build}/discover/CELL.json; --confirm
+    runs every arc and group in ngspice."""
+    from .reference import MissingCell
+    from .shipped import findings
 
-    # print the result
-    print(f"cell {cell}  netlist {path}")
+    if (args.cell is None) == (args.cells is None):
+        raise WardError("name one cell, or a list with --cells, not both and not neither")
+    cells = [args.cell] if args.cell is not None else args.cells
+    if args.netlist and len(cells) != 1:
+        raise WardError("--netlist serves one cell")
+    results = []
+    for cell in cells:
+        if args.netlist:
+            path = Path(args.netlist)
+            if not path.is_file():
+                raise WardError(f"netlist {path} is missing")
+        else:
+            path = Path(args.build) / "netlists" / "tt" / f"{cell}.spice"
+            if not path.is_file():
+                raise WardError(f"netlist {path} is missing: run `ward-stack netlists --cells {cell}` first")
+        results.append(discover(read_subckt(path, cell)))
+
+    # print and write each cell
+    for result in results:
+        print_result(result)
+        try:
+            found = findings(result)
+        except MissingCell as error:
+            print(f"findings against the shipped tt Liberty: not compared ({error})")
+        else:
+            print(f"findings against the shipped tt Liberty: {len(found) or 'none'}")
+            for finding in found:
+                print(f"  finding: {finding}")
+        if args.json:
+            folder = Path(args.build) / "discover"
+            folder.mkdir(parents=True, exist_ok=True)
+            write_whole(folder / f"{result['cell']}.json", json.dumps(result, indent=1) + "\n")
+            print(f"wrote {folder / (result['cell'] + '.json')}")
+
+    if args.confirm:
+        from .confirm import confirm
+        return confirm(results, args)
+    return 0
+
+
+def print_result(result):
+    print(f"cell {result['cell']}  netlist {result['netlist']}")
     print(f"inputs {' '.join(result['inputs']) or '-'}  outputs {' '.join(result['outputs'])}  "
           f"supply {result['supply']}  ground {result['ground']}  "
           + "  ".join(f"{kind} {port}" for port, kind in result["bodies"].items()))
@@ -261,10 +407,18 @@ def cli_discover(args):
         for pin, sense in result["senses"][output].items():
             print(f"  {pin:<6} {sense}")
 
-    # write the JSON whole or not at all
-    if args.json:
-        folder = Path(args.build) / "discover"
-        folder.mkdir(parents=True, exist_ok=True)
-        write_whole(folder / f"{cell}.json", json.dumps(result, indent=1) + "\n")
-        print(f"wrote {folder / f'{cell}.json'}")
-    return 0
+    # print the MIS groups per output edge
+    for summary in result["edges"]:
+        output, edge = summary["pin"], summary["edge"]
+        print(f"MIS groups of {output} {edge}:")
+        for group in (group for group in result["groups"] if (group["pin"], group["edge"]) == (output, edge)):
+            start = " ".join(f"{pin}={level}" for pin, level in group["start"].items())
+            minimal = " ".join("{" + ",".join(subset) + "}" for subset in group["minimal"])
+            print(f"  pins {' '.join(group['pins']):<12} start {start}  N_MIS {group['n_mis']}  "
+                  f"{group['tag']}/{USES[group['tag']]}  minimal toggling subsets {minimal}")
+        count = summary["groups"]
+        print(f"  summary: pins {' '.join(summary['pins'])}, N_MIS {summary['n_mis']}, {count} group{'s' * (count != 1)}")
+    for output, pins in result["ungrouped"].items():
+        if pins:
+            print(f"not grouped on {output}: {' '.join(pins)} (non_unate, so an edge of it turns one path on and "
+                  "another off; sets with pins moving in opposite directions are not built)")

@@ -10,6 +10,10 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 _STRING_OR_COMMENT = re.compile(r'"[^"]*"|/\*.*?\*/')
 
 
+class MissingCell(WardError):
+    """The Liberty file has no group of that cell."""
+
+
 def _plain(value) -> str:
     return str(getattr(value, "value", value))
 
@@ -37,7 +41,7 @@ def cell_group(path, cell: str) -> tuple[int, str]:
             if opened and depth <= 0:
                 return first, "".join(lines)
     if not lines:
-        raise WardError(f"{path}: no cell (\"{cell}\") group")
+        raise MissingCell(f"{path}: no cell (\"{cell}\") group")
     raise WardError(f"{path}:{first}: cell (\"{cell}\") group is not closed before the end of the file")
 
 

@@ -1,0 +1,175 @@
+"""Discovery against the shipped Liberty."""
+
+import contextlib
+import copy
+import json
+from argparse import Namespace
+from pathlib import Path
+
+import pytest
+
+from ward_stack import report
+from ward_stack.discover import discover, sum_of_products
+from ward_stack.errors import WardError
+from ward_stack.kit import Kit
+from ward_stack.netlist import read_subckt
+from ward_stack.shipped import findings
+
+CASES = Path(__file__).parent / "cases"
+LIBERTY = CASES / "shipped_cells.lib"
+NAND2_8 = "sky130_fd_sc_hd__nand2_8"
+MUX2I_1 = "sky130_fd_sc_hd__mux2i_1"
+RESULTS = {}
+
+
+def kit_result(cell):
+    """A fresh copy of the discovery of a kit cell, discovered once per run."""
+    if cell not in RESULTS:
+        RESULTS[cell] = discover(read_subckt(Kit().spice, cell))
+    return copy.deepcopy(RESULTS[cell])
+
+
+def without_pin(result, output, pin):
+    result["arcs"] = [arc for arc in result["arcs"] if not (arc["pin"] == output and arc["related_pin"] == pin)]
+    del result["senses"][output][pin]
+    return result
+
+
+# kit cells agree
+
+@pytest.mark.parametrize("cell", [NAND2_8, MUX2I_1])
+def test_kit_cells_have_no_findings(cell):
+    assert findings(kit_result(cell)) == []
+
+
+# one change, one finding
+
+def test_a_changed_truth_bit_is_one_finding():
+    result = kit_result(MUX2I_1)
+    bits = [int(bit) for bit in result["truth"]["Y"]]
+    bits[5] ^= 1
+    result["truth"]["Y"] = "".join(map(str, bits))
+    result["functions"]["Y"] = sum_of_products(bits, result["inputs"])
+    assert findings(result) == ["Y: function is (!A0&!A1) | (!A0&!S) in the netlist, (!A0&!S) | (!A1&S) "
+                                "in the shipped Liberty (they differ at A0 A1 S = 101)"]
+
+
+def test_the_function_is_compared_by_truth_table_not_text():
+    result = kit_result(MUX2I_1)
+    result["functions"]["Y"] = "!((A0&!S) | (A1&S))"
+    assert findings(result) == []
+
+
+def test_a_removed_arc_pin_is_one_finding():
+    result = without_pin(kit_result(MUX2I_1), "Y", "S")
+    assert findings(result) == ["Y: related_pin S in the shipped Liberty only"]
+
+
+def test_a_pin_the_shipped_liberty_lacks_is_one_finding():
+    result = kit_result(NAND2_8)
+    result["cell"] = "ws_nand2_a_only"
+    assert findings(result, LIBERTY) == ["Y: related_pin B in the netlist only"]
+
+
+@pytest.mark.parametrize("cell, pin, sense, shipped", [
+    (NAND2_8, "A", "positive_unate", "negative_unate"),
+    (MUX2I_1, "S", "negative_unate", "non_unate"),
+    (MUX2I_1, "A1", "non_unate", "negative_unate"),
+])
+def test_a_swapped_sense_is_one_finding(cell, pin, sense, shipped):
+    result = kit_result(cell)
+    result["senses"]["Y"][pin] = sense
+    assert findings(result) == [f"Y: timing_sense of {pin} is {sense} in the netlist, {shipped} in the shipped Liberty"]
+
+
+def test_a_renamed_output_is_found_on_both_sides():
+    result = kit_result(NAND2_8)
+    result["outputs"] = ["Z"]
+    for key in ("functions", "truth", "senses"):
+        result[key]["Z"] = result[key].pop("Y")
+    for arc in result["arcs"]:
+        arc["pin"] = "Z"
+    assert findings(result) == ["Y: output in the shipped Liberty only", "Z: output in the netlist only"]
+
+
+# unreadable Liberty
+
+@pytest.mark.parametrize("cell, path, words", [
+    ("ws_nand2_unknown_pin", LIBERTY, ["cell ws_nand2_unknown_pin pin Y", "names 'C', which is not an input (A B)"]),
+    ("ws_nand2_garbled", CASES / "shipped_garbled.lib", ["liberty-parser cannot read the cell group (from line 3)"]),
+    ("ws_nand2_absent", LIBERTY, ['no cell ("ws_nand2_absent") group', "shipped_cells.lib"]),
+])
+def test_an_unreadable_shipped_cell_fails(cell, path, words):
+    result = kit_result(NAND2_8)
+    result["cell"] = cell
+    with pytest.raises(WardError) as error:
+        findings(result, path)
+    for word in words:
+        assert word in str(error.value)
+    assert "\n" not in str(error.value)
+
+
+# the report
+
+def write_discovery(folder, result, groups=()):
+    path = folder / "build" / "discover" / f"{result['cell']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(dict(result, groups=[{"tag": tag} for tag in groups]), indent=1) + "\n")
+    return path
+
+
+def run_report(folder, cells, kind="discovery", set_name=None):
+    with contextlib.chdir(folder):
+        return report.cli_report(Namespace(kind=kind, build="build", kit="sky130A", set_name=set_name, cells=cells))
+
+
+def test_report_lists_cells_groups_and_findings(tmp_path, capsys):
+    write_discovery(tmp_path, kit_result(NAND2_8), groups=["speedup", "mixed", "speedup"])
+    swapped = kit_result(MUX2I_1)
+    swapped["senses"]["Y"]["S"] = "negative_unate"
+    write_discovery(tmp_path, swapped)
+    print("writing reports/discovery.md for two kit cells")
+    assert run_report(tmp_path, [NAND2_8, MUX2I_1]) == 0
+
+    # check the written text
+    text = (tmp_path / "reports" / "discovery.md").read_text()
+    assert text.splitlines()[0] == "Generated by `ward-stack report discovery`; rerun it rather than editing."
+    assert "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" in text
+    assert f"| {NAND2_8} | Y | 2 | 2 | 0 | 1 | 0 |" in text
+    assert f"| {MUX2I_1} | Y | 6 | 0 | 0 | 0 | 1 |" in text
+    assert f"### {NAND2_8}" not in text and "No cell has a finding." not in text
+    assert f"### {MUX2I_1}\n\n- Y: timing_sense of S is negative_unate in the netlist, non_unate in the shipped Liberty\n" in text
+    assert f"| {NAND2_8} | build/discover/{NAND2_8}.json | {Kit().spice} |" in text
+    assert f"report discovery --cells {NAND2_8},{MUX2I_1}`" in text
+    assert [path.name for path in (tmp_path / "reports").iterdir()] == ["discovery.md"]
+    assert "1 finding" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, ["is missing", f"run `ward-stack --build build discover {NAND2_8} --json` first"]),
+    ('{"cell": ', ["cannot be read as JSON", "again"]),
+    ("[]", ["no JSON object"]),
+    ('{"cell": "sky130_fd_sc_hd__nand2_8"}', ["(no netlist, inputs, outputs, functions, truth, arcs, senses)"]),
+])
+def test_report_fails_on_a_missing_or_garbled_json(tmp_path, text, words):
+    if text is not None:
+        path = tmp_path / "build" / "discover" / f"{NAND2_8}.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    with pytest.raises(WardError) as error:
+        run_report(tmp_path, [NAND2_8])
+    assert f"build/discover/{NAND2_8}.json" in str(error.value)
+    for word in words:
+        assert word in str(error.value)
+    assert not (tmp_path / "reports").exists()
+
+
+def test_report_fails_on_an_unknown_group_tag(tmp_path):
+    write_discovery(tmp_path, kit_result(NAND2_8), groups=["speedup", "faster"])
+    with pytest.raises(WardError, match="a group has tag 'faster', not one of speedup, slowdown, mixed"):
+        run_report(tmp_path, [NAND2_8])
+
+
+def test_extraction_report_still_needs_a_set(tmp_path):
+    with pytest.raises(WardError, match="report extraction needs --set"):
+        run_report(tmp_path, [NAND2_8], kind="extraction")
