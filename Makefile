@@ -1,5 +1,7 @@
 # ward-stack build
 CELLS ?= lists/spine.txt
+# Discovery and its ngspice confirmation cover the six MIS cells, whichever cells CELLS sweeps.
+CONFIRM_CELLS ?= lists/mis6.txt
 SET ?= hold-signoff
 JOBS ?= $(shell nproc)
 VENV ?= .venv
@@ -7,8 +9,12 @@ PY := $(VENV)/bin/python
 # Run the project's code from src, so that a signoff fault's copy runs its own patched code.
 WS := PYTHONPATH=src $(PY) -m ward_stack
 CELL_NAMES = $(shell grep -v '^\s*\#' $(CELLS))
+comma := ,
+empty :=
+space := $(empty) $(empty)
+ALL_CELLS = $(subst $(space),$(comma),$(strip $(shell cat $(CELLS) $(CONFIRM_CELLS) | grep -v '^\s*\#' | awk 'NF && !seen[$$0]++')))
 
-.PHONY: install flow check netlists discover sweep lib plan clean extraction-study
+.PHONY: install flow check netlists discover confirm sweep lib plan clean extraction-study discovery-report
 
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -18,10 +24,10 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 netlists: install
-	$(WS) netlists --cells $(CELLS)
+	$(WS) netlists --cells $(ALL_CELLS)
 
 discover: netlists
-	for cell in $(CELL_NAMES); do $(WS) discover $$cell --json || exit 1; done
+	$(WS) discover --cells $(ALL_CELLS) --json
 
 plan: discover
 	$(WS) sweep --set $(SET) --cells $(CELLS) --plan
@@ -32,7 +38,14 @@ sweep: plan
 lib: sweep
 	$(WS) lib --set $(SET) --cells $(CELLS)
 
-flow: lib
+# The confirmation runs after the sweep, whose max-load decks it shares through the cache.
+confirm: sweep
+	$(WS) discover --cells $(CONFIRM_CELLS) --confirm --set $(SET) --jobs $(JOBS) --pending signoff/pending
+
+flow: lib confirm
+
+discovery-report: install
+	$(WS) report discovery --cells $(CONFIRM_CELLS) --set $(SET)
 
 check: install
 	$(PY) -m pytest -q

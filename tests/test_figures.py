@@ -33,6 +33,18 @@ CAP_SETTLE = 1e-9      # s, each capacitance edge's window in the second simulat
 SOURCES = {"isupply": "VPWR", "inwell": "VPB", "ia": "A", "ib": "B", "iground": "VGND", "ipwell": "VNB"}
 PROMPT = re.compile(r"^(?:ngspice \d+ -> )+")
 VALUE = re.compile(r"^\s*((?:cap|en|ac\d|lk\d)_\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+MEASURE = re.compile(r"^\s*((?:d|start|end)_(?:rise|fall)_(?:mis|a|b)|used_ramp|used_load)\s*=\s*"
+                     r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+MIS_STEP = 20e-12      # s, the second MIS simulation's largest time step, half the confirmation's
+# Settle the second MIS simulation for 3 max transitions after the input edge, not the set's 5, because it reads
+# only 50% crossings and the output within 10% of its final rail.
+MIS_TRANSITIONS = 3
+RECORD = {"record": ("cell", "set", "slew", "load", "sign_floor", "netlist", "arcs", "groups"),
+          "group": ("pin", "edge", "pins", "start", "tag", "n_mis", "d_MIS", "tr_MIS", "deck", "victims"),
+          "victim": ("pin", "when", "d_SIS", "tr_SIS", "d_MIS - d_SIS", "holds", "deck")}
+# nand2_8's groups as mis_nand2_8.sp builds them (output, edge, pins, start, tag, [(victim, when)])
+GROUPS = [("Y", "rise", ["A", "B"], {"A": 1, "B": 1}, "speedup", [("A", "B"), ("B", "A")]),
+          ("Y", "fall", ["A", "B"], {"A": 0, "B": 0}, "slowdown", [("A", "B"), ("B", "A")])]
 
 
 # Signoff re-simulates delays and transitions but compares pin capacitance, leakage and switching energy only
@@ -63,22 +75,29 @@ def stage(*argv) -> Stage:
 
 
 class Session:
-    """One ngspice session in pipe mode. The deck's .control block runs at once, and later commands come on stdin."""
+    """One ngspice session in pipe mode. The deck is loaded and its .control block, if any, runs at once. Later
+    commands come on stdin."""
 
-    def __init__(self, folder: Path, deck: str):
+    def __init__(self, folder: Path, name: str, deck: str):
         self.folder, self.started = folder, time.monotonic()
         (folder / ".spiceinit").write_text(SPICEINIT)   # the kit model settings of the sweep's runs
-        (folder / "figures_nand2_8.sp").write_text(deck)
-        self.log = folder / "figures_nand2_8.log"
+        (folder / name).write_text(deck)
+        self.log = (folder / name).with_suffix(".log")
         self.handle = self.log.open("w")
         env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-        self.process = subprocess.Popen(["ngspice", "-p", "figures_nand2_8.sp"], cwd=folder, stdin=subprocess.PIPE,
+        self.process = subprocess.Popen(["ngspice", "-p", name], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=self.handle, stderr=subprocess.STDOUT, text=True, env=env)
 
-    def finish(self, commands: str) -> tuple[int, str, float]:
-        (self.folder / "figures_nand2_8_energy.ctl").write_text(commands)
+    def send(self, name: str, commands: str):
+        (self.folder / name).write_text(commands)
+        # A session that has already ended leaves a broken pipe, and its log and exit code tell why.
+        with contextlib.suppress(BrokenPipeError):
+            self.process.stdin.write(commands)
+            self.process.stdin.close()
+
+    def finish(self) -> tuple[int, str, float]:
         try:
-            self.process.communicate(commands, timeout=600)
+            self.process.wait(timeout=600)
         finally:
             self.stop()
         return self.process.returncode, self.log.read_text(), time.monotonic() - self.started
@@ -102,6 +121,12 @@ class Run:
     spice_log: str = ""
     spice_seconds: float = 0.0
     values: dict = field(default_factory=dict)
+    confirm: dict | None = None
+    confirm_problem: str = ""
+    mis_deck: dict = field(default_factory=dict)
+    mis_rc: int | None = None
+    mis_log: str = ""
+    mis_seconds: float = 0.0
     seconds: float = 0.0
 
     @property
@@ -121,6 +146,21 @@ class Run:
             f"ngspice session of figures_nand2_8.sp: exit {self.spice_rc}, missing {missing}, problems {problems[:5]}\n"
             + self.spice_log[-3000:])
         return [self.values[name] for name in names]
+
+    def record(self):
+        assert self.confirm is not None, f"{self.confirm_problem}\n{self.stages['confirm'].text()}"
+        return self.confirm
+
+    def mis(self, *names):
+        """The second MIS simulation's values of these names. A failed run or measurement fails here."""
+        values = read_measures(self.mis_log)
+        problems = [line for line in self.mis_log.splitlines()
+                    if re.search(r"\b(error|fatal)\b", line, re.I) or "failed" in line.lower()]
+        missing = [name for name in names if name not in values]
+        assert self.mis_rc == 0 and not problems and not missing, (
+            f"ngspice session of mis_nand2_8.sp: exit {self.mis_rc}, missing {missing}, problems {problems[:5]}\n"
+            + self.mis_log[-3000:])
+        return [values[name] for name in names]
 
 
 def ramp(header, slew):
@@ -150,6 +190,58 @@ def read_values(log: str) -> dict:
     return values
 
 
+def read_measures(log: str) -> dict:
+    values = {}
+    for line in log.splitlines():
+        if match := MEASURE.match(PROMPT.sub("", line)):
+            name = match.group(1).lower()
+            assert name not in values, f"the session printed {name} twice"
+            values[name] = float(match.group(2))
+    return values
+
+
+def read_confirmation(path: Path) -> dict:
+    """The confirmation record, with every key that the tests read. A missing or garbled record fails here."""
+    assert path.is_file(), f"{path} is missing"
+    try:
+        record = json.loads(path.read_text())
+    except ValueError as error:
+        raise AssertionError(f"{path} is not JSON: {error}") from None
+
+    def check(table, kind, where):
+        assert isinstance(table, dict), f"{path}: {where} is not a table"
+        missing = [key for key in RECORD[kind] if key not in table]
+        assert not missing, f"{path}: {where} lacks {', '.join(missing)}"
+
+    check(record, "record", "the record")
+    assert isinstance(record["groups"], list), f"{path}: groups is not a list"
+    for k, group in enumerate(record["groups"]):
+        check(group, "group", f"group {k}")
+        for j, victim in enumerate(group["victims"]):
+            check(victim, "victim", f"group {k} victim {j}")
+            numbers = (group["d_MIS"], victim["d_SIS"], victim["d_MIS - d_SIS"])
+            assert all(isinstance(value, float) and math.isfinite(value) for value in numbers), (
+                f"{path}: group {k} victim {j} has delays {numbers}")
+    return record
+
+
+def mis_values(run, models, slew, load) -> dict:
+    """Values of mis_nand2_8.sp at this slew and load. The record's own slew and load are set later by mis_commands."""
+    header, deck = run.header, run.setting["deck"]
+    pct = lambda name: header[name] / 100 * run.vdd
+    max_transition = header["default_max_transition"] * header["si"]["time"]
+    return {"MODELS": models, "NETLIST": run.build / "netlists" / "tt" / f"{CELL}.spice", "VDD": run.vdd,
+            "RAMP": number(ramp(header, slew)), "CL": number(load), "T1": number(deck["t1"]), "TSTEP": number(MIS_STEP),
+            "SETTLE": number(deck["settle_fixed"] + MIS_TRANSITIONS * max_transition),
+            "VIN_RISE": pct("input_threshold_pct_rise"), "VIN_FALL": pct("input_threshold_pct_fall"),
+            "VOUT_RISE": pct("output_threshold_pct_rise"), "VOUT_FALL": pct("output_threshold_pct_fall")}
+
+
+def mis_commands(run, record) -> str:
+    return (f"alterparam ramp={number(ramp(run.header, record['slew']))}\nalterparam cl={number(record['load'])}\n"
+            "reset\nrun\nquit\n")
+
+
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     started = time.monotonic()
@@ -177,7 +269,7 @@ def run(tmp_path_factory):
                           "TEND": number(t1 + 2 * CAP_SETTLE), "TSTEP": number(2e-12)}
     deck = fill((CASES / "figures_nand2_8.sp").read_text(), result.deck["cap"], "figures_nand2_8.sp")
     print("figures: ngspice session started, sweeping the smoke set")
-    session = Session(tmp_path_factory.mktemp("figures_spice"), deck)
+    session = Session(tmp_path_factory.mktemp("figures_spice"), "figures_nand2_8.sp", deck)
     try:
         # sweep and write the library
         result.stages["sweep"] = stage("--build", build, "sweep", "--set", SET, "--cells", CELL, "--jobs", 2)
@@ -197,14 +289,45 @@ def run(tmp_path_factory):
             commands = fill((CASES / "figures_nand2_8_energy.ctl").read_text(), result.deck["energy"],
                             "figures_nand2_8_energy.ctl")
             print(f"figures: energy run at max load {max_load * 1e15:.4g} fF")
-        result.spice_rc, result.spice_log, result.spice_seconds = session.finish(commands)
+        session.send("figures_nand2_8_energy.ctl", commands)
+        result.spice_rc, result.spice_log, result.spice_seconds = session.finish()
     finally:
         session.stop()
+
+    # Start the second MIS simulation before the confirmation, so that it loads the kit models beside it, and hold
+    # to two ngspice processes by starting it only once the energy run has ended.
+    mis_session = None
+    if result.sweep:
+        result.mis_deck = mis_values(result, kit.models, setting["mis"]["slew_min"], result.sweep["max_load"]["Y"])
+        deck = fill((CASES / "mis_nand2_8.sp").read_text(), result.mis_deck, "mis_nand2_8.sp")
+        mis_session = Session(tmp_path_factory.mktemp("figures_mis"), "mis_nand2_8.sp", deck)
+    try:
+        # confirm the groups
+        print(f"figures: confirming the MIS groups of {CELL}")
+        result.stages["confirm"] = stage("--build", build, "discover", CELL, "--confirm", "--set", SET, "--jobs", 2,
+                                         "--pending", "signoff/pending")
+        try:
+            result.confirm = read_confirmation(build / "confirm" / SET / f"{CELL}.json")
+        except AssertionError as error:
+            result.confirm_problem = str(error)
+
+        # simulate them a second way at the record's slew and load
+        if mis_session:
+            commands = mis_commands(result, result.confirm) if result.confirm else "quit\n"
+            if result.confirm:
+                print(f"figures: second MIS simulation at {result.confirm['slew'] * 1e12:.4g} ps, "
+                      f"{result.confirm['load'] * 1e15:.4g} fF")
+            mis_session.send("mis_nand2_8_run.ctl", commands)
+            result.mis_rc, result.mis_log, result.mis_seconds = mis_session.finish()
+    finally:
+        if mis_session:
+            mis_session.stop()
 
     result.values = read_values(result.spice_log)
     result.seconds = time.monotonic() - started
     print("figures: " + ", ".join(f"{name} {done.seconds:.0f} s" for name, done in result.stages.items())
-          + f", ngspice session {result.spice_seconds:.0f} s (beside the sweep), fixture {result.seconds:.0f} s")
+          + f", ngspice session {result.spice_seconds:.0f} s (beside the sweep), second MIS session "
+          f"{result.mis_seconds:.0f} s (beside the confirmation), fixture {result.seconds:.0f} s")
     return result
 
 
@@ -379,3 +502,107 @@ def test_liberty_carries_the_sweep_figures_in_the_header_units(run):
     assert len(power) == 1
     table = power[0].get_groups("rise_power")[0].get_array("values")
     assert table[0][2] == pytest.approx(arc["rise_energy"][0][2] / pj, rel=1e-6, abs=0)
+
+
+# MIS confirmation
+
+def victims(record):
+    """(group, victim) of every group victim of the record, in its order."""
+    return [(group, victim) for group in record["groups"] for victim in group["victims"]]
+
+
+def test_confirm_finds_the_two_groups_of_nand2_8_at_the_primary_region_point(run):
+    record = run.record()
+    assert [(group["pin"], group["edge"], group["pins"], group["start"], group["tag"],
+             [(victim["pin"], victim["when"]) for victim in group["victims"]]) for group in record["groups"]] == GROUPS
+    assert record["slew"] == run.setting["mis"]["slew_min"] and record["sign_floor"] == run.setting["mis"]["sign_floor"]
+    assert record["load"] == run.sweep["max_load"]["Y"], (record["load"], run.sweep["max_load"])
+    assert run.build / record["netlist"] == run.mis_deck["NETLIST"], record["netlist"]
+    for group, victim in victims(record):
+        assert victim["d_MIS - d_SIS"] == pytest.approx(group["d_MIS"] - victim["d_SIS"], rel=1e-9, abs=1e-18)
+
+
+def test_confirm_holds_every_tag_with_its_sign(run):
+    record = run.record()
+    for group, victim in victims(record):
+        print(f"\nconfirm: Y {group['edge']} {group['tag']}, victim {victim['pin']}: "
+              f"d_MIS {group['d_MIS'] * 1e12:.2f} ps, d_SIS {victim['d_SIS'] * 1e12:.2f} ps, "
+              f"d_MIS - d_SIS {victim['d_MIS - d_SIS'] * 1e12:+.2f} ps", end="")
+    print()
+    done = run.stages["confirm"]
+    assert done.rc == 0, done.text()
+
+    # Victim B of the Y-fall stack is slower alone than aligned at this point, and stands on signoff/pending.
+    missed = [(group["edge"], victim["pin"]) for group, victim in victims(record) if not victim["holds"]]
+    assert missed == [("fall", "B")], done.text()
+    assert "listed miss (signoff/pending): sky130_fd_sc_hd__nand2_8 Y fall group {A,B} from A=0 B=0, tagged " \
+           "slowdown, victim B" in done.out
+    for group, victim in victims(record):
+        sign = -1 if group["tag"] == "speedup" else 1
+        if victim["holds"]:
+            assert sign * victim["d_MIS - d_SIS"] > record["sign_floor"], (group["edge"], victim["pin"])
+
+
+def test_confirm_without_the_list_fails_on_the_contradiction(run):
+    done = stage("--build", run.build, "discover", CELL, "--confirm", "--set", SET, "--jobs", 1)
+    print(f"\nconfirm without --pending: exit {done.rc}, {done.err.strip()[:160]}")
+    assert done.rc == 2 and "contradicts 1 group tag(s) not on the pending list" in done.err
+    assert "Y fall group {A,B} from A=0 B=0, tagged slowdown, victim B" in done.err
+    assert "0 decks run in ngspice" in done.out
+
+
+def test_confirm_takes_the_max_load_decks_from_the_sweeps_cache(run):
+    # The confirmation repeats the sweep's max-load search on the same build, whose decks are cached by content. It
+    # must run only its own one deck in ngspice and answer every max-load deck that the sweep ran from the cache.
+    run.record()
+    swept = re.search(r"part max_load: (\d+) decks, (\d+) time steps", run.stages["sweep"].out)
+    confirmed = re.search(r"confirmation: (\d+) decks? run in ngspice with (\d+) time steps simulated, (\d+) decks? "
+                          r"with (\d+) time steps answered from the cache", run.stages["confirm"].out)
+    assert swept and confirmed, run.stages["sweep"].out + run.stages["confirm"].text()
+    print(f"\nconfirm: {confirmed.group(0)}; the sweep ran {swept.group(0)[len('part '):]}")
+    assert int(confirmed.group(1)) == 1, confirmed.group(0)
+    assert (int(confirmed.group(3)), int(confirmed.group(4))) == (int(swept.group(1)), int(swept.group(2))), (
+        confirmed.group(0), swept.group(0))
+
+
+def test_confirm_delays_match_six_instances_in_one_transient(run):
+    # Hold d_MIS and d_SIS to 1% or 1 ps, whichever is larger, and d_MIS - d_SIS to 1 ps. At the max load of about
+    # 946 fF the delays are 0.53 to 1.05 ns, so 1% is 5 to 10 ps. A swapped output edge moves a victim by 107 ps or
+    # more (A alone: 1028 ps with Y rising, 921 ps with Y falling), and the speedup's aligned run read as a victim
+    # moves by 500 ps. The fall group's three runs lie within 17 ps of each other, so there a swap can hide inside
+    # the 1% band, and the 1 ps on d_MIS - d_SIS catches it (victim A +11.2 ps, victim B -5.2 ps, and a swapped
+    # aligned run and victim B turn -5.2 ps into +5.2 ps). The two simulations differ by 0.1 ps at most.
+    record = run.record()
+    used_ramp, used_load = run.mis("used_ramp", "used_load")
+    assert used_ramp == pytest.approx(ramp(run.header, record["slew"]), rel=1e-5, abs=0), used_ramp
+    assert used_load == pytest.approx(record["load"], rel=1e-5, abs=0), used_load
+    print()
+    for group, victim in victims(record):
+        edge = group["edge"]
+        mis, alone = run.mis(f"d_{edge}_mis", f"d_{edge}_{victim['pin'].lower()}")
+        print(f"Y {edge} victim {victim['pin']}: confirm d_MIS {group['d_MIS'] * 1e12:.3f} ps, d_SIS "
+              f"{victim['d_SIS'] * 1e12:.3f} ps, difference {victim['d_MIS - d_SIS'] * 1e12:+.3f} ps; "
+              f"second simulation {mis * 1e12:.3f} ps, {alone * 1e12:.3f} ps, {(mis - alone) * 1e12:+.3f} ps")
+        assert group["d_MIS"] == pytest.approx(mis, rel=0.01, abs=1e-12), (edge, "d_MIS")
+        assert victim["d_SIS"] == pytest.approx(alone, rel=0.01, abs=1e-12), (edge, victim["pin"], "d_SIS")
+        assert victim["d_MIS - d_SIS"] == pytest.approx(mis - alone, rel=0, abs=1e-12), (edge, victim["pin"])
+
+    # check that every output left one rail at t1 and came within 10% of the other
+    for edge, final in (("rise", run.vdd), ("fall", 0.0)):
+        for name in ("mis", "a", "b"):
+            start, end = run.mis(f"start_{edge}_{name}", f"end_{edge}_{name}")
+            assert abs(start - (run.vdd - final)) < 0.01 * run.vdd and abs(end - final) < 0.1 * run.vdd, (
+                edge, name, start, end)
+
+
+def test_a_confirmation_record_without_a_key_is_caught(run, tmp_path):
+    record = run.record()
+    garbled = json.loads(json.dumps(record))
+    del garbled["groups"][1]["victims"][0]["d_SIS"]
+    path = tmp_path / f"{CELL}.json"
+    path.write_text(json.dumps(garbled))
+    with pytest.raises(AssertionError, match="group 1 victim 0 lacks d_SIS"):
+        read_confirmation(path)
+    path.write_text(json.dumps(record)[:-40])
+    with pytest.raises(AssertionError, match="is not JSON"):
+        read_confirmation(path)

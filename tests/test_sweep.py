@@ -257,7 +257,8 @@ def test_plan_of_the_ci_set_is_within_its_limits():
     # refinement: 3 rounds of one deck per arc; each adds at most 3 values per axis, with their grid points and
     # mid-points: 7x7 -> 10x10 -> 13x13 -> 16x16 gives (51 + 45) + (69 + 63) + (87 + 81) = 396, x 14 arcs x 200 steps.
     assert totals == {"max_load": (14, 22400), "leakage": (2, 0), "sis": (14, 238000), "capacitance": (0, 0),
-                      "refinement": (42, 1108800), "mis_aligned": (0, 0), "unseen": (0, 0), "skew": (0, 0)}
+                      "refinement": (42, 1108800), "confirm": (0, 0), "mis_aligned": (0, 0), "unseen": (0, 0),
+                      "skew": (0, 0)}
     for part, (decks_, steps) in totals.items():
         limit = setting["limits"][part]
         assert decks_ <= limit["decks"] and steps <= limit["steps"], part

@@ -27,8 +27,9 @@ from .files import write_whole
 from .spice import ngspice_version, run_deck
 from .table import bilinear
 
-PARTS = ("max_load", "leakage", "sis", "capacitance", "refinement", "mis_aligned", "unseen", "skew")
-NOT_BUILT = {"mis_aligned": "MIS groups and the MIS sweep are not built yet (signoff/pending)",
+PARTS = ("max_load", "leakage", "sis", "capacitance", "refinement", "confirm", "mis_aligned", "unseen", "skew")
+NOT_BUILT = {"confirm": "run by `ward-stack discover --confirm`, which plans it",
+             "mis_aligned": "MIS groups and the MIS sweep are not built yet (signoff/pending)",
              "unseen": "the R fit and its unseen points are not built yet (signoff/pending)",
              "skew": "the skew experiment is not built yet (signoff/pending)",
              "capacitance": "taken from the SIS transients: no deck of its own"}
@@ -63,12 +64,13 @@ def rising_loads(value):
 
 SCHEMA = {
     "deck": {"reltol": positive, "trtol": positive, "steps": whole(1), "t1": positive, "settle_fixed": positive,
-             "settle_transitions": whole(1)},
+             "settle_transitions": whole(1), "per_deck": whole(1)},
     "sis": {"slew_points": whole(2), "slew_min": positive, "load_points": whole(2), "load_min": positive,
             "arcs": whole(1)},
     "max_load": {"slew": positive, "probe_loads": rising_loads, "probe_settle": positive, "tolerance": fraction,
                  "rounds": whole(1)},
     "refine": {"rel": positive, "abs": positive, "rounds": whole(0), "new_per_axis": whole(1)},
+    "mis": {"slew_min": positive, "sign_floor": positive},
 }
 OPTIONAL = {("sis", "arcs")}
 LIMIT = {"decks": whole(0), "steps": whole(0)}
@@ -507,6 +509,19 @@ class Pool:
 
 # ---------------------------------------------------------------- folders
 
+@contextlib.contextmanager
+def claimed(build: Path, pool: Pool, out: Path, role: str):
+    """Holds the build folder's lock, after checking every folder that the run writes, before the first ngspice
+    run."""
+    writable_folder(build, "build folder")
+    with build_lock(build):
+        for folder in pool.runs:
+            writable_folder(folder, "run folder")
+        writable_folder(pool.cache or build / "cache", "cache folder")
+        writable_folder(out, role)
+        yield
+
+
 def writable_folder(path: Path, role: str):
     """Makes the folder where it is missing, and writes and removes a file in it."""
     try:
@@ -776,13 +791,7 @@ def cli_sweep(args):
     pool = Pool(build, args.jobs, setting["limits"], cache)
     only = {pin.strip() for pin in args.arcs.split(",") if pin.strip()} or None
 
-    # claim the build folder and check every folder the sweep writes, before the first ngspice run
-    writable_folder(build, "build folder")
-    with build_lock(build):
-        for folder in pool.runs:
-            writable_folder(folder, "run folder")
-        writable_folder(cache, "cache folder")
-        writable_folder(build / "sweep" / setting["name"], "sweep folder")
+    with claimed(build, pool, build / "sweep" / setting["name"], "sweep folder"):
         results = sweep_cells(cells, setting, pool, build, only)
 
     # report

@@ -1,0 +1,297 @@
+"""Senses and group tags in ngspice."""
+
+import datetime
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .decks import Deck, number, render
+from .errors import WardError
+from .files import write_whole
+from .kit import Kit
+from .netlist import read_subckt
+from .report import source_state
+from .spice import ngspice_version
+from .sweep import Cell, Pool, claimed, load_set, search_max_load
+
+MEASURES = ("d", "s", "v0", "v")
+RAIL_SHARE = 0.1
+
+
+@dataclass
+class Run:
+    """One transient: the pins in `moves` switch at t1 from their start level, the rest hold theirs."""
+    kind: str          # "arc", "victim" or "group"
+    output: str
+    edge: str          # output edge
+    start: dict        # every input's level before t1
+    moves: list        # pins that switch at t1
+    trig: str          # pin whose crossing starts the delay
+
+    @property
+    def key(self):
+        return (self.output, self.edge, tuple(sorted(self.start.items())), tuple(self.moves), self.trig)
+
+
+def arc_run(arc) -> Run:
+    edge = "rise" if arc["timing_sense"] == "positive_unate" else "fall"
+    return Run("arc", arc["pin"], edge, arc["side"] | {arc["related_pin"]: 0}, [arc["related_pin"]], arc["related_pin"])
+
+
+def victim_run(group, victim) -> Run:
+    start = victim["side"] | {victim["pin"]: group["start"][victim["pin"]]}
+    return Run("victim", group["pin"], group["edge"], start, [victim["pin"]], victim["pin"])
+
+
+def group_run(group) -> Run:
+    return Run("group", group["pin"], group["edge"], dict(group["start"]), list(group["pins"]), group["pins"][0])
+
+
+def runs_of(discovery) -> list[Run]:
+    """Every conditional arc, every distinct victim run and every group, each once, in that order."""
+    runs, seen = [], set()
+    wanted = [arc_run(arc) for arc in discovery["arcs"]]
+    wanted += [victim_run(group, victim) for group in discovery["groups"] for victim in group["victims"]]
+    wanted += [group_run(group) for group in discovery["groups"]]
+    for run in wanted:
+        if run.key not in seen:
+            seen.add(run.key)
+            runs.append(run)
+    return runs
+
+
+def confirm_deck(cell: Cell, runs, slew, load, label) -> Deck:
+    """One session for these runs at one (slew, load) point."""
+    inputs = cell.discovery["inputs"]
+    output = runs[0].output
+    values = cell.common() | {
+        "OUTPUT": output, "INPUTS": "\n".join(f"vin_{pin} {pin} 0 pwl(0 0 1e-9 0)" for pin in inputs)}
+    deck = cell.setting["deck"]
+    t1, ramp = deck["t1"], cell.ramp(slew)
+    tend = t1 + cell.window(slew, cell.max_transition)
+    blocks, expected = [], []
+    for index, run in enumerate(runs):
+        # set every input's waveform
+        alter = []
+        for pin in inputs:
+            before = cell.vdd * run.start[pin]
+            if pin in run.moves:
+                after = cell.vdd - before
+                vector = f"0 {before:g} {number(t1)} {before:g} {number(t1 + ramp)} {after:g} {number(tend)} {after:g}"
+            else:
+                vector = f"0 {before:g} {number(tend)} {before:g}"
+            alter.append(f"alter @vin_{pin}[pwl] = [ {vector} ]")
+        in_edge = "fall" if run.start[run.trig] else "rise"
+        trigger, target = cell.edge_levels(run.edge)
+        blocks.append({"P": index, "ALTER": "\n".join(alter), "CL": number(load), "TRIG": run.trig, "INEDGE": in_edge,
+                       "VIN": cell.pct("input", in_edge) * cell.vdd, "VOUT": cell.pct("output", run.edge) * cell.vdd,
+                       "EDGE": run.edge, "VSA": trigger, "VSB": target, "T1": number(t1), "TSTEP": number(tend / deck["steps"]),
+                       "TEND": number(tend), "TENDM": number(tend * (1 - 0.5 / deck["steps"]))})
+        expected += [f"p{index}_{name}" for name in MEASURES]
+    text = render("mis.sp", values, blocks)
+    return Deck(label, text, expected, len(runs) * deck["steps"], "confirm")
+
+
+def packed(runs, size):
+    return [runs[k:k + size] for k in range(0, len(runs), size)]
+
+
+def run_name(run: Run) -> str:
+    start = "".join(str(run.start[pin]) for pin in sorted(run.start))
+    return f"{run.kind} {run.output} {run.edge} {'+'.join(run.moves)} from {start}"
+
+
+def check_levels(cell: Cell, run: Run, measured, deck_name):
+    """The output starts within 10% of the rail opposite the edge and ends within 10% of the edge's own rail."""
+    final = cell.vdd if run.edge == "rise" else 0.0
+    for name, rail in (("v0", cell.vdd - final), ("v", final)):
+        if abs(measured[name] - rail) > RAIL_SHARE * cell.vdd:
+            moment = "at t1" if name == "v0" else "at the end of the window"
+            what = (f"arc {run.output}<-{run.trig} when {when_of(run)}" if run.kind == "arc" else run_name(run))
+            raise WardError(f"deck {deck_name}: {what} ({run.edge}) has {run.output} at {measured[name]:.3f} V {moment}, "
+                            f"not within 10% of the {rail:g} V rail")
+
+
+def when_of(run: Run) -> str:
+    return "&".join(("" if level else "!") + pin for pin, level in run.start.items() if pin != run.trig)
+
+
+def sign_holds(tag: str, difference: float, floor: float) -> bool:
+    """Whether d_MIS - d_SIS shows the tag: below -floor for a speedup or a mixed group, above +floor for a slowdown."""
+    if tag in ("speedup", "mixed"):
+        return difference < -floor
+    if tag == "slowdown":
+        return difference > floor
+    raise WardError(f"unknown group tag {tag!r}")
+
+
+def pending_key(cell: str, group, victim: str) -> str:
+    """The key under which a group victim's contradiction stands on signoff/pending."""
+    start = "".join(str(level) for level in group["start"].values())
+    return f"plan:mis:tag:{cell}:{group['pin']}-{group['edge']}:{'+'.join(group['pins'])}:{start}:{victim}"
+
+
+def read_pending(path: Path) -> set:
+    """The keys of the list's rows."""
+    if not path.is_file():
+        raise WardError(f"pending list {path} is missing")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+
+
+def sort_outcomes(outcomes, listed: set, cells) -> tuple[list, list, list]:
+    """(listed misses, contradictions not listed, listed rows whose tag now holds) among the cells confirmed."""
+    keys = {key for key, _, _ in outcomes}
+    misses = [text for key, holds, text in outcomes if not holds and key in listed]
+    unlisted = [text for key, holds, text in outcomes if not holds and key not in listed]
+    stale = [f"{key} ({text})" for key, holds, text in outcomes if holds and key in listed]
+    prefixes = tuple(f"plan:mis:tag:{cell}:" for cell in cells)
+    stale += [f"{key} (no such group victim)" for key in sorted(listed) if key.startswith(prefixes) and key not in keys]
+    return misses, unlisted, stale
+
+
+def judge(cell: Cell, runs, measured, decks, floor) -> tuple[dict, list]:
+    """The cell's confirmation record, and (pending key, whether the tag holds, text) for every group victim."""
+    found = {run.key: values for run, values in zip(runs, measured)}
+    deck_of = {run.key: deck for run, deck in zip(runs, decks)}
+    discovery, outcomes = cell.discovery, []
+    arcs = []
+    for arc in discovery["arcs"]:
+        run = arc_run(arc)
+        values = found[run.key]
+        arcs.append({key: arc[key] for key in ("pin", "related_pin", "when", "timing_sense")}
+                    | {"edge": run.edge, "v0": values["v0"], "v": values["v"], "deck": deck_of[run.key]})
+    groups = []
+    for group in discovery["groups"]:
+        mis = found[group_run(group).key]
+        victims = []
+        for victim in group["victims"]:
+            sis = found[victim_run(group, victim).key]
+            difference = mis["d"] - sis["d"]
+            holds = sign_holds(group["tag"], difference, floor)
+            victims.append({"pin": victim["pin"], "when": victim["when"], "d_SIS": sis["d"], "tr_SIS": sis["s"],
+                            "d_MIS - d_SIS": difference, "holds": holds, "deck": deck_of[victim_run(group, victim).key]})
+            start = " ".join(f"{pin}={level}" for pin, level in group["start"].items())
+            bound = f"above +{floor * 1e12:g} ps" if group["tag"] == "slowdown" else f"below -{floor * 1e12:g} ps"
+            text = (f"{cell.name} {group['pin']} {group['edge']} group {{{','.join(group['pins'])}}} from {start}, "
+                    f"tagged {group['tag']}, victim {victim['pin']}: d_MIS {mis['d'] * 1e12:.2f} ps - d_SIS "
+                    f"{sis['d'] * 1e12:.2f} ps = {difference * 1e12:+.2f} ps, {'' if holds else 'not '}{bound}")
+            outcomes.append((pending_key(cell.name, group, victim["pin"]), holds, text))
+        groups.append({key: group[key] for key in ("pin", "edge", "pins", "start", "tag", "n_mis")}
+                      | {"d_MIS": mis["d"], "tr_MIS": mis["s"], "deck": deck_of[group_run(group).key], "victims": victims})
+    return {"arcs": arcs, "groups": groups}, outcomes
+
+
+def confirm_cells(cells: list[Cell], setting, pool: Pool, build: Path) -> list[tuple]:
+    """Runs every cell's arcs, victims and groups at its primary-region point and writes build/confirm/SET/CELL.json.
+    Returns the outcome of every group victim; a level outside its rail is an error at once."""
+    max_load, _ = search_max_load(cells, setting, pool)
+    slew, size = setting["mis"]["slew_min"], setting["deck"]["per_deck"]
+    work = []
+    for cell in cells:
+        runs = runs_of(cell.discovery)
+        for k, part in enumerate(packed(runs, size)):
+            work.append((cell, part, confirm_deck(cell, part, slew, max_load[cell.name], f"confirm/{cell.name}/{k}")))
+    results = pool.run([deck for _, _, deck in work], "confirm")
+
+    # read every run and check its levels
+    measured = {cell.name: ([], [], []) for cell in cells}
+    for (cell, part, deck), values in zip(work, results):
+        for index, run in enumerate(part):
+            one = {name: values[f"p{index}_{name}"] for name in MEASURES}
+            check_levels(cell, run, one, deck.name)
+            for store, item in zip(measured[cell.name], (run, one, deck.name)):
+                store.append(item)
+
+    # judge each tag and write the record
+    out = build / "confirm" / setting["name"]
+    outcomes = []
+    for cell in cells:
+        runs, values, decks = measured[cell.name]
+        record, found = judge(cell, runs, values, decks, setting["mis"]["sign_floor"])
+        outcomes += found
+        record = {"cell": cell.name, "set": setting["name"], "ngspice": ngspice_version(), "commit": source_state(),
+                  "date": datetime.date.today().isoformat(), "netlist": f"netlists/tt/{cell.name}.spice",
+                  "slew": slew, "load": max_load[cell.name], "sign_floor": setting["mis"]["sign_floor"]} | record
+        write_whole(out / f"{cell.name}.json", json.dumps(record, indent=1, allow_nan=False) + "\n")
+        print_record(record)
+    return outcomes
+
+
+def print_record(record):
+    print(f"confirmation of {record['cell']} at slew {record['slew'] * 1e12:.4g} ps, load {record['load'] * 1e15:.4g} fF "
+          f"(fastest slew of the MIS grid, the cell's maximum load)")
+    print(f"  {len(record['arcs'])} arcs, each with its stated sense: the output left one rail and reached the other "
+          "within 10%")
+    for group in record["groups"]:
+        start = "".join(str(level) for level in group["start"].values())
+        print(f"  {group['pin']} {group['edge']:<4} {{{','.join(group['pins'])}}} from {start} {group['tag']:<8} "
+              f"d_MIS {group['d_MIS'] * 1e12:8.2f} ps")
+        for victim in group["victims"]:
+            mark = "holds" if victim["holds"] else "CONTRADICTS THE TAG"
+            print(f"      victim {victim['pin']:<3} d_SIS {victim['d_SIS'] * 1e12:8.2f} ps  "
+                  f"d_MIS - d_SIS {victim['d_MIS - d_SIS'] * 1e12:+8.2f} ps  {mark}")
+
+
+def plan(cells: list[Cell], setting) -> dict:
+    steps, size = setting["deck"]["steps"], setting["deck"]["per_deck"]
+    search = setting["max_load"]
+    count = [len(runs_of(cell.discovery)) for cell in cells]
+    return {"max_load": ((1 + search["rounds"]) * len(cells),
+                         sum(len(cell.arcs) for cell in cells) * (len(search["probe_loads"]) + search["rounds"]) * steps),
+            "confirm": (sum(math.ceil(n / size) for n in count), sum(count) * steps)}
+
+
+def check_plan(totals, setting):
+    for part, (decks, steps) in totals.items():
+        limit = setting["limits"][part]
+        print(f"  {part:10s} at most {decks:4d} decks [{limit['decks']}]  {steps:8d} steps [{limit['steps']}]")
+        if decks > limit["decks"] or steps > limit["steps"]:
+            raise WardError(f"the confirmation's plan of part {part} is over the set's limits: {decks} decks and {steps} "
+                            f"time steps against {limit['decks']} and {limit['steps']} ({setting['file']} [limits.{part}])")
+
+
+def confirm(discoveries: list[dict], args) -> int:
+    build, setting = Path(args.build), load_set(args.set_name)
+    kit = Kit(args.kit)
+    header = kit.header("tt")
+    cells = []
+    for discovery in discoveries:
+        if len(discovery["outputs"]) != 1:
+            raise WardError(f"{discovery['cell']} has outputs {discovery['outputs']}: cells with more than one output are "
+                            "not built yet")
+        path = Path(discovery["netlist"])
+        ports = list(read_subckt(path, discovery["cell"]).ports)
+        cells.append(Cell(discovery["cell"], discovery, path.read_text(), ports, header, kit, setting,
+                          list(discovery["arcs"])))
+    listed = read_pending(Path(args.pending)) if args.pending else set()
+    totals = plan(cells, setting)
+    print(f"plan of the confirmation, set {setting['name']}: decks and time steps; limits in brackets")
+    check_plan(totals, setting)
+
+    # claim the build folder, as the sweep does, because both use its run folders
+    pool = Pool(build, args.jobs, setting["limits"], build / "cache")
+    with claimed(build, pool, build / "confirm" / setting["name"], "confirmation folder"):
+        outcomes = confirm_cells(cells, setting, pool, build)
+    *_, total = pool.summary()
+    print(f"confirmation: {total}, {pool.jobs} workers, {ngspice_version()}")
+
+    # A contradiction fails the command unless its row stands on the pending list, and a listed row whose tag now
+    # holds fails it too, because the list must hold exactly the misses.
+    misses, unlisted, stale = sort_outcomes(outcomes, listed, [cell.name for cell in cells])
+    for text in misses:
+        print(f"listed miss ({args.pending}): {text}")
+    for text in unlisted:
+        print(f"contradiction: {text}")
+    for text in stale:
+        print(f"stale row: {text}")
+    if unlisted:
+        raise WardError(f"the measured d_MIS - d_SIS contradicts {len(unlisted)} group tag(s) not on the pending list, "
+                        f"the first being {unlisted[0]}")
+    if stale:
+        raise WardError(f"{len(stale)} row(s) of {args.pending} name group victims whose tag holds or that do not exist; "
+                        f"remove them: {stale[0]}")
+    held = sum(holds for _, holds, _ in outcomes)
+    print(f"confirmed: {sum(len(cell.arcs) for cell in cells)} arc senses and {held} of {len(outcomes)} group victims' tags; "
+          f"{len(misses)} listed misses")
+    return 0
