@@ -29,7 +29,10 @@ plain netlists and on the "c" and "rc" extractions.
      - high
      - R is formed only where d_SIS >= 10 ps (the TAU 2015 slides, page 10, "Exception"); the early table takes the
        direct MIS delay below that, and tags are confirmed by the sign of d_MIS - d_SIS at the primary-region point.
-     - not built yet: pending rows ``plan:fit:r`` and ``plan:mis:confirm``
+     - The confirmation is built: ``ward-stack discover --confirm`` in ``make flow``, tests/test_confirm.py
+       ``test_sign_just_past_the_floor`` and ``test_levels_just_past_ten_percent``, and the second simulation in
+       tests/test_figures.py. R and its domain are not built yet: pending row ``plan:fit:r``. M1 below gives what the
+       confirmation found.
    * - O2 / L5
      - The SIS reference arc of a victim was chosen from the group's tag, so a wrong tag or a mixed group has none.
        With nand2_8's Y-fall {A, B} tagged parallel, A's arc with B = 0 does not sensitise Y and the fit crashes.
@@ -37,7 +40,10 @@ plain netlists and on the "c" and "rc" extractions.
      - The reference arc comes from the netlist: the first minimal toggling subset that holds the victim, its
        partners at final values, the rest at the start vector (a22oi_2's mixed Y-fall from 0000 gives victim A1 the
        arc ``when A2&!B1&!B2``).
-     - not built yet: pending row ``plan:mis:groups``
+     - tests/test_groups.py ``test_a22oi_2_mixed_fall_from_0000_gives_a1_its_arc_from_the_netlist`` and
+       ``test_first_minimal_subset_holding_the_victim_sets_its_arc``; ``[[fault]]`` ``series_as_parallel`` runs the
+       confirmation with nand2_8's Y-fall tagged a speedup, which reuses the same victim decks and fails on the
+       measured d_MIS - d_SIS rather than crashing
    * - O3 / L2
      - The least-speedup fault sat in code that the default early library never reads, and scalar Rwc puts
        nand2_8's stage 20% to 27% fast at the hold path's 9 fF (R is 0.51 at 930 fF, about 0.70 at 9 fF).
@@ -68,7 +74,8 @@ plain netlists and on the "c" and "rc" extractions.
        ignored.
      - tests/test_discover.py ``test_nand3_both_orders_equals_plain``,
        ``test_extracted_style_inverter_equals_plain`` and ``test_plain_and_extracted_discovery_are_identical``
-       (kit netlists against the "c" and "rc" extractions of nand2_8 and a22oi_2)
+       (kit netlists against the "c" and "rc" extractions of nand2_8 and a22oi_2, which now compares the MIS groups
+       too)
    * - B1
      - The skew experiment over every group and victim costs 31,284 transients (about 43 CPU-minutes) for a study
        that gates nothing.
@@ -326,3 +333,46 @@ the cases beside it.
      - low
      - Every module, deck, set and document was rewritten in the project's style.
      - no test, because style is not checked in CI
+
+Findings against the MIS groups
+-------------------------------
+
+These were found by running ``ward-stack discover --confirm`` on the six cells (the flow's netlists: "rc" for
+nand2_8, "c" for a22oi_2, plain for the rest) with ngspice-45 at tt, and by running the Yosys mapping test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 7 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - At the primary-region point (10 ps, the cell's maximum load) 8 of the 188 group victims contradict their
+       slowdown tag. nand2_8's Y-fall {A, B} gives victim A +11.19 ps but victim B -5.19 ps; a22oi_2's four Y-rise
+       pairs {A, B} give -4.49 ps to -9.16 ps for the A victim; o211ai_1 and and3_4 give -0.97 ps to -1.33 ps. A probe
+       of nand2_8, a22oi_2, o211ai_1 and and3_4 at a 1.5 ns slew and the same loads gave all 53 of their slowdown
+       victims +95.7 ps to +341.9 ps, and o211ai_1's three mixed Y-fall groups a slowdown too (+70.8 ps to
+       +241.2 ps, as R2 found at smaller loads).
+     - medium
+     - None in the method: the tags come from the netlist and the point is the one the plan names. Each
+       contradicting victim stands on the pending list with its values, and the confirmation fails on any other
+       contradiction and on a listed row whose tag holds. Slowdown groups feed no early table.
+     - pending rows ``plan:mis:tag:sky130_fd_sc_hd__nand2_8:Y-fall:A+B:00:B`` and the seven other plan:mis:tag:
+       rows; tests/test_confirm.py ``test_sort_outcomes_listed_unlisted_and_stale``
+   * - M2
+     - A set holding a non_unate pin (mux2i_1's S) moves the output both ways, depending on the data pins.
+     - medium
+     - Such sets are not grouped, and discovery prints the pin as not grouped.
+     - tests/test_groups.py ``test_mux2i_1_select_is_not_grouped``; pending row ``plan:mis:opposite-directions``
+   * - M3
+     - ABC refuses the written nand2_8 library ("Library with only 1 cell classes cannot be used"), so Yosys maps
+       nothing with it. ABC needs three cell classes. A probe with throwaway libraries that put nand2_8's tables
+       under other functions crashed ABC with nand2, nor2 and an inverter or a buffer, and mapped only with both.
+     - low
+     - None yet. No written cell is an inverter or a buffer.
+     - tests/test_yosys.py ``test_yosys_maps_the_design``, which asserts the refusal seen today; pending row
+       ``plan:yosys:map``
+

@@ -1,11 +1,12 @@
 # ward-stack
 
 ward-stack characterises sky130_fd_sc_hd cells from their transistor netlists alone. It reads a cell's `.subckt`,
-derives its function and every timing arc (`related_pin`, `timing_sense`, `when`) from the switch graph, measures
-single-input switching (SIS) in ngspice over a slew and load grid, and writes one SIS Liberty library per cell. The
-multi-input switching (MIS) parts are not built yet: the MIS groups, the MIS sweep, the R(slew, load) fit, the early
-library for OpenSTA's `read_liberty -min` and the hold path. signoff/pending lists them with every other row, cell,
-corner and fault that is still open.
+derives its function, every timing arc (`related_pin`, `timing_sense`, `when`) and the sets of inputs whose
+simultaneous switching changes the delay (MIS groups) from the switch graph, confirms each arc's sense and each
+group's tag in ngspice, measures single-input switching (SIS) over a slew and load grid, and writes one SIS Liberty
+library per cell. The MIS sweep, the R(slew, load) fit, the early library for OpenSTA's `read_liberty -min` and the
+hold path are not built yet. signoff/pending lists them with every other row, cell, corner and fault that is still
+open.
 
 ## Set-up
 
@@ -15,8 +16,9 @@ set-up:
     make flow     # the main job: installs a venv in .venv, then netlists, discovery, SIS sweep and Liberty
     make check    # the tests: installs, then pytest with the tiny sweep set sets/smoke.toml (under 3 minutes)
 
-`make flow` takes `CELLS=lists/spine.txt SET=hold-signoff JOBS=N` by default. lists/spine.txt holds the two cells
-built so far, sky130_fd_sc_hd__nand2_8 and sky130_fd_sc_hd__a22oi_2. A whole flow takes tens of minutes, so run it
+`make flow` takes `CELLS=lists/spine.txt CONFIRM_CELLS=lists/mis6.txt SET=hold-signoff JOBS=N` by default.
+lists/spine.txt holds the two cells swept so far, sky130_fd_sc_hd__nand2_8 and sky130_fd_sc_hd__a22oi_2. Discovery
+and its ngspice confirmation cover the six cells of lists/mis6.txt. A whole flow takes tens of minutes, so run it
 in the background with its progress bar in a log. `.ci/run` is the whole CI: it installs what it uses, runs
 `make check`, `make flow` and `signoff run signoff/ward-stack.toml`, and prints signoff/pending.
 
@@ -25,10 +27,10 @@ in the background with its progress bar in a log. `.ci/run` is the whole CI: it 
 | tool | what it does here |
 |---|---|
 | ngspice (45) | every number in the libraries, with the kit's combined models (`libs.tech/combined/sky130.lib.spice`, section tt) |
-| OpenSTA, Yosys | read each written library in signoff's `liberty` check |
+| OpenSTA, Yosys | read each written library in signoff's `liberty` check; Yosys also maps a small design in tests/test_yosys.py |
 | Magic | extracts the kit layouts through `signoff extract` |
 | signoff | the project's sign-off (below) |
-| Python 3.11 | numpy, scipy, liberty-parser (reads the shipped tt Liberty's header), tqdm (the sweep's progress bar) and pytest, installed by `make` from PyPI into `.venv` |
+| Python 3.11 | numpy, scipy, liberty-parser (reads the shipped tt Liberty's header and cells), tqdm (the sweep's progress bar) and pytest, installed by `make` from PyPI into `.venv` |
 
 Every package that the project names was served, so nothing was replaced.
 
@@ -47,16 +49,36 @@ Each stage reads only what the stage before it wrote under build/.
 | command | writes |
 |---|---|
 | `ward-stack netlists --cells LIST` | build/netlists/tt/CELL.spice, from the kit SPICE or `signoff extract` |
-| `ward-stack discover CELL [--json]` | function and arcs on stdout; with `--json`, build/discover/CELL.json |
+| `ward-stack discover CELL \| --cells LIST [--json]` | function, arcs, MIS groups and the findings against the shipped tt Liberty on stdout; with `--json`, build/discover/CELL.json |
+| `ward-stack discover --cells LIST --confirm --set hold-signoff --pending signoff/pending` | build/confirm/SET/CELL.json, after the sweep |
 | `ward-stack sweep --set hold-signoff --cells LIST [--jobs N] [--plan]` | build/sweep/SET/CELL.json |
 | `ward-stack lib --set hold-signoff --cells LIST` | build/lib/tt/CELL.lib |
 | `ward-stack report extraction --set hold-signoff --cells LIST` | reports/extraction.md, from build/study/{plain,c,rc} |
+| `ward-stack report discovery --cells LIST [--set hold-signoff]` | reports/discovery.md, from build/discover and build/confirm (`make discovery-report`) |
 
 LIST is a list file (one cell per line, `#` starts a comment) or cell names separated by commas. `--plan` prints
 the decks and time steps that each part of the sweep will run and checks them against the set's count limits,
 running nothing. Only one sweep at a time can use a build folder. A second one fails at once and names the
 process that holds it. `make extraction-study` builds every netlist kind under build/study/ and rewrites
 reports/extraction.md.
+
+## MIS groups and their confirmation
+
+For each output edge, start vector and set of two or more unate pins that each move the output toward its final
+value, discovery finds the minimal toggling subsets. All singletons make a speedup (parallel devices, hold), the
+whole set alone makes a slowdown (a series stack, setup), and anything else is mixed. N_MIS is the size of the set
+for a slowdown, and otherwise the most pins that can each complete the output alone from one state of the others.
+A set with a pin in no minimal toggling subset is redundant and dropped. A non_unate pin, such as mux2i_1's S, is
+not grouped. Each victim runs alone on its reference arc, the first minimal toggling subset holding it with its
+partners at their final values and every other input at the start vector.
+
+The confirmation runs every conditional arc once and checks that the output leaves one rail and ends within 10%
+of the other. It runs every group with its pins aligned, and each victim alone, at the fastest slew of the set's
+MIS grid and the cell's maximum load (the primary-region point of the TAU 2015 slides, page 10). The sign of
+d_MIS - d_SIS must pass the set's `sign_floor` (2 ps): below it for a speedup or mixed group, above it for a
+slowdown. A victim that contradicts its tag fails the command unless its `plan:mis:tag:` row stands on the list
+given with `--pending`, and a listed row whose tag holds fails it too. reports/discovery.md gives every group of
+nand2_8 and a22oi_2 with its measured values.
 
 A bad input (a missing cell, list or kit file, a garbled netlist or set file, a deck whose `meas` fails, a garbled
 cache entry, a folder that can't be written) ends the stage with exit status 2 and one line that names it, and
@@ -66,7 +88,7 @@ nothing is written in place of the missing result.
 
 | folder | contents |
 |---|---|
-| decks/ | SPICE deck templates (sis.sp, maxload.sp, leakage.sp) |
+| decks/ | SPICE deck templates (sis.sp, maxload.sp, leakage.sp, mis.sp) |
 | sets/ | sweep sets with their count limits |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | libs/samples/ | a committed sample library, held equal to the fresh build by signoff's `rebuilt` |
