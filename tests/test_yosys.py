@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from collections import Counter
 from pathlib import Path
 
@@ -32,11 +33,17 @@ def yosys_binary():
 
 
 def run_yosys(commands, work):
-    # Point TMPDIR at the test directory, because yosys keeps its converted-library cache and ABC's work
-    # directories under TMPDIR, and the cache in /tmp outlives the run.
+    # Give yosys a short TMPDIR of its own and remove it afterwards, because yosys keeps its converted-library
+    # cache and ABC's work folders there, and that cache outlives the run. The path must stay short: with TERM
+    # dumb or unset (as in CI), yosys-abc waited forever on its command pipe once TMPDIR reached about 40
+    # characters, and pytest's own folders are longer than that.
     binary = yosys_binary()
-    run = subprocess.run([binary, "-p", "; ".join(commands)], cwd=work, env=dict(os.environ, TMPDIR=str(work)),
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=120)
+    scratch = tempfile.mkdtemp(prefix="ws-yosys-", dir="/tmp")
+    try:
+        run = subprocess.run([binary, "-p", "; ".join(commands)], cwd=work, env=dict(os.environ, TMPDIR=scratch),
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=120)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     (work / "yosys.log").write_text(run.stdout)
     return run.returncode, run.stdout
 

@@ -215,11 +215,10 @@ def arcs_of(inputs, outputs, tables):
 
 TAGS = {"parallel": "speedup", "series": "slowdown", "mixed": "mixed"}
 USES = {"speedup": "hold", "slowdown": "setup", "mixed": "hold where confirmed"}
-ORDER = ("speedup", "slowdown", "mixed")
 
 
 def minimal_subsets(toggling) -> list:
-    """The minimal sets among `toggling` (sets of pins), smallest first, then in the order of their pins."""
+    """The sets among `toggling` (sets of pins) that hold no other one."""
     sets = [frozenset(pins) for pins in toggling]
     return [pins for pins in sets if not any(other < pins for other in sets)]
 

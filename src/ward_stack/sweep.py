@@ -29,7 +29,7 @@ from .table import bilinear
 
 PARTS = ("max_load", "leakage", "sis", "capacitance", "refinement", "confirm", "mis_aligned", "unseen", "skew")
 NOT_BUILT = {"confirm": "run by `ward-stack discover --confirm`, which plans it",
-             "mis_aligned": "MIS groups and the MIS sweep are not built yet (signoff/pending)",
+             "mis_aligned": "the MIS sweep is not built yet (signoff/pending)",
              "unseen": "the R fit and its unseen points are not built yet (signoff/pending)",
              "skew": "the skew experiment is not built yet (signoff/pending)",
              "capacitance": "taken from the SIS transients: no deck of its own"}

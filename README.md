@@ -69,8 +69,8 @@ value, discovery finds the minimal toggling subsets. All singletons make a speed
 whole set alone makes a slowdown (a series stack, setup), and anything else is mixed. N_MIS is the size of the set
 for a slowdown, and otherwise the most pins that can each complete the output alone from one state of the others.
 A set with a pin in no minimal toggling subset is redundant and dropped. A non_unate pin, such as mux2i_1's S, is
-not grouped. Each victim runs alone on its reference arc, the first minimal toggling subset holding it with its
-partners at their final values and every other input at the start vector.
+not grouped. Each victim runs alone on its reference arc: the first minimal toggling subset holding it (smallest
+first, then in port order), with its partners at their final values and every other input at the start vector.
 
 The confirmation runs every conditional arc once and checks that the output leaves one rail and ends within 10%
 of the other. It runs every group with its pins aligned, and each victim alone, at the fastest slew of the set's

@@ -35,29 +35,7 @@ are counted by tag from the groups list of each discover JSON.
 
 ## Findings
 
-### sky130_fd_sc_hd__nand2_8
-
-none
-
-### sky130_fd_sc_hd__a22oi_2
-
-none
-
-### sky130_fd_sc_hd__o211ai_1
-
-none
-
-### sky130_fd_sc_hd__and3_4
-
-none
-
-### sky130_fd_sc_hd__mux2i_1
-
-none
-
-### sky130_fd_sc_hd__maj3_1
-
-none
+No cell has a finding.
 
 ## Confirmation in ngspice
 
@@ -138,14 +116,14 @@ Each row is one group at 10 ps and 135.1 fF. The last column gives d_MIS - d_SIS
 
 ## Run
 
-This file was written by `ward-stack --build /tmp/bflow report discovery --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1 --set hold-signoff` at commit 8ff0d05 with uncommitted changes on 2026-12-20.
+This file was written by `ward-stack --build build report discovery --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1 --set hold-signoff` at commit 50c61f5 on 2026-12-20.
 Each cell was read from the discover JSON below, which names the netlist it was discovered from.
 
 | cell | discover JSON | netlist |
 |---|---|---|
-| sky130_fd_sc_hd__nand2_8 | /tmp/bflow/discover/sky130_fd_sc_hd__nand2_8.json | /tmp/bflow/netlists/tt/sky130_fd_sc_hd__nand2_8.spice |
-| sky130_fd_sc_hd__a22oi_2 | /tmp/bflow/discover/sky130_fd_sc_hd__a22oi_2.json | /tmp/bflow/netlists/tt/sky130_fd_sc_hd__a22oi_2.spice |
-| sky130_fd_sc_hd__o211ai_1 | /tmp/bflow/discover/sky130_fd_sc_hd__o211ai_1.json | /tmp/bflow/netlists/tt/sky130_fd_sc_hd__o211ai_1.spice |
-| sky130_fd_sc_hd__and3_4 | /tmp/bflow/discover/sky130_fd_sc_hd__and3_4.json | /tmp/bflow/netlists/tt/sky130_fd_sc_hd__and3_4.spice |
-| sky130_fd_sc_hd__mux2i_1 | /tmp/bflow/discover/sky130_fd_sc_hd__mux2i_1.json | /tmp/bflow/netlists/tt/sky130_fd_sc_hd__mux2i_1.spice |
-| sky130_fd_sc_hd__maj3_1 | /tmp/bflow/discover/sky130_fd_sc_hd__maj3_1.json | /tmp/bflow/netlists/tt/sky130_fd_sc_hd__maj3_1.spice |
+| sky130_fd_sc_hd__nand2_8 | build/discover/sky130_fd_sc_hd__nand2_8.json | build/netlists/tt/sky130_fd_sc_hd__nand2_8.spice |
+| sky130_fd_sc_hd__a22oi_2 | build/discover/sky130_fd_sc_hd__a22oi_2.json | build/netlists/tt/sky130_fd_sc_hd__a22oi_2.spice |
+| sky130_fd_sc_hd__o211ai_1 | build/discover/sky130_fd_sc_hd__o211ai_1.json | build/netlists/tt/sky130_fd_sc_hd__o211ai_1.spice |
+| sky130_fd_sc_hd__and3_4 | build/discover/sky130_fd_sc_hd__and3_4.json | build/netlists/tt/sky130_fd_sc_hd__and3_4.spice |
+| sky130_fd_sc_hd__mux2i_1 | build/discover/sky130_fd_sc_hd__mux2i_1.json | build/netlists/tt/sky130_fd_sc_hd__mux2i_1.spice |
+| sky130_fd_sc_hd__maj3_1 | build/discover/sky130_fd_sc_hd__maj3_1.json | build/netlists/tt/sky130_fd_sc_hd__maj3_1.spice |
