@@ -379,7 +379,7 @@ nand2_8, "c" for a22oi_2, plain for the rest) with ngspice-45 at tt, and by runn
    * - M4
      - In CI the Yosys mapping test waited until its 120 s time-out. With TERM dumb or unset, yosys-abc waits
        forever on its command pipe once TMPDIR reaches about 40 characters, and the test pointed TMPDIR at its
-       pytest folder (56 characters in CI).
+       pytest folder (57 characters in CI).
      - medium
      - The test gives yosys a short folder of its own under /tmp as TMPDIR and removes it afterwards.
      - tests/test_yosys.py ``test_yosys_maps_the_design``, run in CI with TERM dumb
