@@ -153,7 +153,7 @@ class Run:
 
     def mis(self, *names):
         """The second MIS simulation's values of these names. A failed run or measurement fails here."""
-        values = read_measures(self.mis_log)
+        values = read_values(self.mis_log, MEASURE)
         problems = [line for line in self.mis_log.splitlines()
                     if re.search(r"\b(error|fatal)\b", line, re.I) or "failed" in line.lower()]
         missing = [name for name in names if name not in values]
@@ -180,20 +180,10 @@ def sweep_windows(run, slew, load, max_load):
     return deck["t1"], deck["t1"] + width, deck["t1"] + 2 * width
 
 
-def read_values(log: str) -> dict:
+def read_values(log: str, pattern=VALUE) -> dict:
     values = {}
     for line in log.splitlines():
-        if match := VALUE.match(PROMPT.sub("", line)):
-            name = match.group(1).lower()
-            assert name not in values, f"the session printed {name} twice"
-            values[name] = float(match.group(2))
-    return values
-
-
-def read_measures(log: str) -> dict:
-    values = {}
-    for line in log.splitlines():
-        if match := MEASURE.match(PROMPT.sub("", line)):
+        if match := pattern.match(PROMPT.sub("", line)):
             name = match.group(1).lower()
             assert name not in values, f"the session printed {name} twice"
             values[name] = float(match.group(2))

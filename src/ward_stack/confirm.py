@@ -13,7 +13,8 @@ from .kit import Kit
 from .netlist import read_subckt
 from .report import source_state
 from .spice import ngspice_version
-from .sweep import Cell, Pool, claimed, load_set, search_max_load
+from .sweep import Cell, Pool, claimed, load_set, max_load_plan, search_max_load
+from .sweep import check_plan as sweep_check_plan
 
 MEASURES = ("d", "s", "v0", "v")
 RAIL_SHARE = 0.1
@@ -235,10 +236,8 @@ def print_record(record):
 
 def plan(cells: list[Cell], setting) -> dict:
     steps, size = setting["deck"]["steps"], setting["deck"]["per_deck"]
-    search = setting["max_load"]
     count = [len(runs_of(cell.discovery)) for cell in cells]
-    return {"max_load": ((1 + search["rounds"]) * len(cells),
-                         sum(len(cell.arcs) for cell in cells) * (len(search["probe_loads"]) + search["rounds"]) * steps),
+    return {"max_load": max_load_plan(cells, setting),
             "confirm": (sum(math.ceil(n / size) for n in count), sum(count) * steps)}
 
 
@@ -246,9 +245,7 @@ def check_plan(totals, setting):
     for part, (decks, steps) in totals.items():
         limit = setting["limits"][part]
         print(f"  {part:10s} at most {decks:4d} decks [{limit['decks']}]  {steps:8d} steps [{limit['steps']}]")
-        if decks > limit["decks"] or steps > limit["steps"]:
-            raise WardError(f"the confirmation's plan of part {part} is over the set's limits: {decks} decks and {steps} "
-                            f"time steps against {limit['decks']} and {limit['steps']} ({setting['file']} [limits.{part}])")
+    sweep_check_plan(totals, setting)
 
 
 def confirm(discoveries: list[dict], args) -> int:

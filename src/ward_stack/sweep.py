@@ -561,17 +561,23 @@ def build_lock(build: Path):
 
 # ---------------------------------------------------------------- counts against the limits
 
+def max_load_plan(cells, setting) -> tuple[int, int]:
+    """The bound of the max-load search: a probe round and `rounds` search rounds, one deck per cell each, with
+    the probe loads and then one load per arc."""
+    search = setting["max_load"]
+    rounds = search["rounds"]
+    return ((1 + rounds) * len(cells),
+            sum(len(cell.arcs) for cell in cells) * (len(search["probe_loads"]) + rounds) * setting["deck"]["steps"])
+
+
 def plan(cells: list[Cell], setting) -> dict:
     """{part: (decks, steps)}: exact for the fixed parts, the bound for the adaptive ones."""
     steps = setting["deck"]["steps"]
     arcs = sum(len(cell.arcs) for cell in cells)
     slew_points, load_points = setting["sis"]["slew_points"], setting["sis"]["load_points"]
-    probe = len(setting["max_load"]["probe_loads"])
-    search_rounds = setting["max_load"]["rounds"]
     rounds, add = setting["refine"]["rounds"], setting["refine"]["new_per_axis"]
     totals = {part: (0, 0) for part in PARTS}
-    totals["max_load"] = ((1 + search_rounds) * len(cells),
-                          sum(len(cell.arcs) * (probe + search_rounds) for cell in cells) * steps)
+    totals["max_load"] = max_load_plan(cells, setting)
     totals["leakage"] = (len(cells), 0)
     totals["sis"] = (arcs, arcs * (slew_points * load_points + (slew_points - 1) * (load_points - 1)) * steps)
 
