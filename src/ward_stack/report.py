@@ -6,6 +6,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from .discover import TAGS as GROUP_TAGS
 from .errors import WardError
 from .files import write_whole
 from .kit import Kit
@@ -16,7 +17,7 @@ LIMIT_KEYS = {"plain": "reference_plain_pct", "c": "reference_extracted_pct", "r
 REPORT = Path("reports") / "extraction.md"
 MARKER = "<!-- choice -->"
 DISCOVERY_REPORT = Path("reports") / "discovery.md"
-TAGS = ("speedup", "slowdown", "mixed")
+TAGS = tuple(GROUP_TAGS.values())
 DISCOVERY_KEYS = ("cell", "netlist", "inputs", "outputs", "functions", "truth", "arcs", "senses")
 DETAILED = ("sky130_fd_sc_hd__nand2_8", "sky130_fd_sc_hd__a22oi_2")     # cells whose every group the report lists
 
