@@ -1,13 +1,12 @@
 * ward-stack leakage deck for @CELL@
-.lib "@MODELS@" @SECTION@
+@MODELS@
 .temp @TEMP@
 * Lower gmin so that it adds little beside currents of a nanoampere.
 .option gmin=1e-15 abstol=1e-16 reltol=1e-6
 @NETLIST@
-.param vdd=@VDD@ @LEVELS@
 xdut @NODES@ @CELL@
-vsupply @SUPPLY@ 0 {vdd}
-vnwell @NWELL@ 0 {vdd}
+vsupply @SUPPLY@ 0 @VDD@
+vnwell @NWELL@ 0 @VDD@
 vground @GROUND@ 0 0
 vpwell @PWELL@ 0 0
 @INPUTS@
@@ -16,7 +15,6 @@ set num_threads=1
 * run one operating point per input state and print every source current
 *@begin point
 @ALTER@
-reset
 op
 @CURRENTS@
 *@end point

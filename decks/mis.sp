@@ -1,7 +1,7 @@
 * ward-stack MIS deck for @CELL@, output @OUTPUT@
 * Each point moves some inputs at once and holds the rest: aligned MIS, a victim alone on its reference arc, or
 * one conditional arc. Points change the PWL vectors and the load with alter, so the circuit is never re-loaded.
-.lib "@MODELS@" @SECTION@
+@MODELS@
 .temp @TEMP@
 .option method=gear reltol=@RELTOL@ trtol=@TRTOL@ abstol=1e-13 chgtol=1e-16
 @NETLIST@
@@ -24,6 +24,7 @@ meas tran p@P@_s trig v(@OUTPUT@) val=@VSA@ td=@T1@ @EDGE@=1 targ v(@OUTPUT@) va
 meas tran p@P@_v0 find v(@OUTPUT@) at=@T1@
 meas tran p@P@_v find v(@OUTPUT@) at=@TENDM@
 *@end point
+rusage trantime
 quit
 .endc
 .end

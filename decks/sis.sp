@@ -1,36 +1,33 @@
-* ward-stack SIS deck for @CELL@: @OUTPUT@ from @RELATED@ when "@WHEN@" (@SENSE@)
-.lib "@MODELS@" @SECTION@
+* ward-stack SIS deck for @CELL@, output @OUTPUT@
+* Each point is one conditional arc at one slew and load. The related pin rises at t1 and falls at t2, so that one
+* transient gives both output edges; every other input holds its side level.
+@MODELS@
 .temp @TEMP@
 .option method=gear reltol=@RELTOL@ trtol=@TRTOL@ abstol=1e-13 chgtol=1e-16
 @NETLIST@
-.param vdd=@VDD@ ramp=1e-10 cl=1e-15 t1=1e-10 t2=1e-9
 xdut @NODES@ @CELL@
-vsupply @SUPPLY@ 0 {vdd}
-vnwell @NWELL@ 0 {vdd}
+vsupply @SUPPLY@ 0 @VDD@
+vnwell @NWELL@ 0 @VDD@
 vground @GROUND@ 0 0
 vpwell @PWELL@ 0 0
-@SIDES@
-* Raise the related pin at t1 and lower it at t2, so that one transient gives both output edges of the arc.
-vrel @RELATED@ 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
-cload @OUTPUT@ 0 {cl}
+@INPUTS@
+cload @OUTPUT@ 0 1e-15
 .control
 set num_threads=1
-* measure delay, transition, input charge and supply charge at each grid point
+* Move every input with alter and never reset, because reset re-loads the circuit. A side input's vector has the
+* related pin's corner times, so that it adds no breakpoint of its own.
 *@begin point
-alterparam ramp=@RAMP@
-alterparam cl=@CL@
-alterparam t1=@T1@
-alterparam t2=@T2@
-reset
+@ALTER@
+alter @cload[capacitance] = @CL@
 tran @TSTEP@ @TEND@ 0 @TSTEP@
 meas tran p@P@_d1 trig v(@RELATED@) val=@VIN1@ rise=1 targ v(@OUTPUT@) val=@VOUT1@ td=@T1@ @EDGE1@=1
 meas tran p@P@_s1 trig v(@OUTPUT@) val=@VSA1@ td=@T1@ @EDGE1@=1 targ v(@OUTPUT@) val=@VSB1@ td=@T1@ @EDGE1@=1
 meas tran p@P@_v1 find v(@OUTPUT@) at=@T2@
-meas tran p@P@_qin1 integ i(vrel) from=@T1@ to=@T2@
+meas tran p@P@_qin1 integ i(vin_@RELATED@) from=@T1@ to=@T2@
 meas tran p@P@_d2 trig v(@RELATED@) val=@VIN2@ td=@T2@ fall=1 targ v(@OUTPUT@) val=@VOUT2@ td=@T2@ @EDGE2@=1
 meas tran p@P@_s2 trig v(@OUTPUT@) val=@VSA2@ td=@T2@ @EDGE2@=1 targ v(@OUTPUT@) val=@VSB2@ td=@T2@ @EDGE2@=1
 meas tran p@P@_v2 find v(@OUTPUT@) at=@TENDM@
-meas tran p@P@_qin2 integ i(vrel) from=@T2@ to=@TEND@
+meas tran p@P@_qin2 integ i(vin_@RELATED@) from=@T2@ to=@TEND@
 meas tran p@P@_qs1 integ i(vsupply) from=@T1@ to=@T2@
 meas tran p@P@_qs2 integ i(vsupply) from=@T2@ to=@TEND@
 meas tran p@P@_qn1 integ i(vnwell) from=@T1@ to=@T2@
@@ -38,7 +35,9 @@ meas tran p@P@_qn2 integ i(vnwell) from=@T2@ to=@TEND@
 meas tran p@P@_is0 find i(vsupply) at=@T1@
 meas tran p@P@_is1 find i(vsupply) at=@T2@
 meas tran p@P@_is2 find i(vsupply) at=@TENDM@
+@LEVELS@
 *@end point
+rusage trantime
 quit
 .endc
 .end

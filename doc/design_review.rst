@@ -91,20 +91,21 @@ plain netlists and on the "c" and "rc" extractions.
        transients.
      - decks/sis.sp; tests/test_sweep.py ``test_sis_deck_measures_every_expected_name_once_per_point`` and
        ``test_read_sis_negative_unate_edges_energy_and_capacitance``; the set's ``capacitance`` part plans no deck
-       (``test_plan_of_the_ci_set_is_within_its_limits``)
+       (``test_plan_of_the_flow_set_is_within_its_limits``)
    * - B3
      - A cap on transients can't hold CI's time, because a transient costs 0.06 s (o211ai_1) to 1.17 s (nand2_8 at
        8 ns), and refinement was unbounded.
      - high
      - The set bounds decks and total time steps per part and refinement rounds per table. ``sweep --plan`` prints
        the totals, and a plan over a limit fails naming the part.
-     - tests/test_sweep.py ``test_plan_of_the_ci_set_is_within_its_limits`` and
+     - tests/test_sweep.py ``test_plan_of_the_flow_set_is_within_its_limits`` and
        ``test_a_limit_one_below_the_plan_fails_naming_the_part``; tests/test_stages.py
        ``test_pool_fails_just_past_a_limit_and_runs_nothing``
    * - B4
      - The PMOS fault's build re-ran all of nand2_8 (about 5 CPU-minutes).
      - low
-     - The build re-runs only nand2_8's A-arc SIS deck (``sweep --arcs A``) and ``lib``.
+     - The build re-runs only nand2_8's A-arc SIS points (``sweep --arcs A``), packed into decks of their own, and
+       ``lib``.
      - tests/test_stages.py ``test_arcs_mode_rebuilds_only_the_listed_pin``
    * - B5
      - ``make check`` was both the README's test command and all of CI: over 60 minutes on two cores.
@@ -118,7 +119,8 @@ plain netlists and on the "c" and "rc" extractions.
      - medium
      - Move load, PWL vectors and side levels with ``alter`` and pack each cell's arcs into few decks, with a
        benchmark per sweep part.
-     - not built yet: pending row ``plan:decks:packed``
+     - decks/sis.sp, decks/maxload.sp and decks/leakage.sp; tests/test_figures.py
+       ``test_packed_decks_match_one_deck_per_arc_within_a_thousandth``; ``make bench`` (reports/performance.md)
    * - R2
      - Outside R's domain the early table took the least direct MIS delay, which can be slower than SIS. o211ai_1
        ``B1 when A1&!A2&C1`` Y-fall at 1.5 ns and 2 fF: d_SIS 149.9 ps, least d_MIS 163.0 ps (+8.7%).
@@ -383,3 +385,47 @@ nand2_8, "c" for a22oi_2, plain for the rest) with ngspice-45 at tt, and by runn
      - medium
      - The test gives yosys a short folder of its own under /tmp as TMPDIR and removes it afterwards.
      - tests/test_yosys.py ``test_yosys_maps_the_design``, run in CI with TERM dumb
+
+Findings against the packed decks
+---------------------------------
+
+These were found while packing the SIS decks, by timing ngspice-45 sessions on the kit's combined models and by
+comparing packed decks with one deck per arc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 7 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Packing alone could not bring a deck near its transient time, because nearly all of a model load is spent
+       outside the corner in use. ``.lib sky130.lib.spice tt`` makes ngspice read every section of the file with
+       its includes: 8.7 s of CPU for an empty circuit, against 0.33 s for the tt section's own include lines.
+     - medium
+     - Each deck writes the tt section's ``.param`` and ``.include`` lines in place of ``.lib``, with absolute
+       paths; any other line in the section is an error. a22oi_2's "c" deck at three points gave the same
+       measurements to the last printed digit either way.
+     - tests/test_sweep.py ``test_model_section_writes_the_tt_lines_with_absolute_includes`` and
+       ``test_model_section_fails_on_what_it_cannot_expand``; tests/test_figures.py
+       ``test_packed_decks_match_one_deck_per_arc_within_a_thousandth``, whose reference decks load the models
+       with ``.lib``
+   * - P2
+     - A side input moved by ``alter`` from point to point needs a PWL source, whose corner times become
+       breakpoints that can move the time steps; and a packed point could read the side level of the point before.
+     - high
+     - A side input's vector has exactly the related pin's corner times. Each point measures every input at t1,
+       and the sweep fails where an input is more than 1% of the supply off the level its arc gives it.
+     - tests/test_packing.py ``test_each_packed_point_reads_its_own_side_state`` (both orders) and
+       ``test_a_wrong_side_level_fails``; tests/test_figures.py
+       ``test_packed_decks_match_one_deck_per_arc_within_a_thousandth``
+   * - P3
+     - Decks are split until each worker has one, so the planned deck count grows with ``--jobs``, and a set's
+       deck limit holds only up to some number of workers.
+     - low
+     - The plan packs for the run's own worker count, and sets/hold-signoff.toml names the count its limits hold
+       (55). A plan for more workers fails naming the part.
+     - tests/test_sweep.py ``test_plan_counts_the_decks_that_more_workers_split``

@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import pytest
 
 from ward_stack import report
-from ward_stack.confirm import (Run, check_levels, check_plan, confirm_deck, packed, pending_key, plan, read_pending,
+from ward_stack.confirm import (Run, check_levels, check_plan, confirm_deck, pending_key, plan, read_pending,
                                 runs_of, sign_holds, sort_outcomes)
 from ward_stack.discover import discover
 from ward_stack.netlist import read_subckt
@@ -88,11 +88,6 @@ def test_runs_of_two_groups_with_one_victim_arc_share_it():
     assert [run.kind for run in runs] == ["arc", "victim", "group", "group"]
 
 
-@pytest.mark.parametrize("count, size, decks", [(8, 40, [8]), (40, 40, [40]), (41, 40, [40, 1]), (81, 40, [40, 40, 1])])
-def test_packing_by_count(count, size, decks):
-    assert [len(part) for part in packed(list(range(count)), size)] == decks
-
-
 def test_deck_moves_pins_with_alter_and_never_resets(nand2):
     kit = Kit()
     setting = load_set("smoke")
@@ -144,13 +139,14 @@ def fake_cell(name, discovery, setting):
 def test_plan_of_nand2_8_in_the_smoke_set(nand2):
     setting = load_set("smoke")
     # Hand calculation: 2 arcs, 2 falling victims of the Y-rise group (the rising Y-fall victims are the arc runs)
-    # and 2 groups make 6 runs of 200 steps in one deck; the max-load search is (1 + 6 rounds) decks and
-    # 2 arcs x (2 probe loads + 6 rounds) x 200 steps.
-    totals = plan([fake_cell(CELL, nand2, setting)], setting)
-    assert totals == {"max_load": (7, 3200), "confirm": (1, 1200)}
+    # and 2 groups make 6 runs of 200 steps, in one deck for one worker and in two for two; the max-load search is
+    # (1 + 6 rounds) decks and 2 arcs x (2 probe loads + 6 rounds) x 200 steps.
+    assert plan([fake_cell(CELL, nand2, setting)], setting, 1) == {"max_load": (7, 3200), "confirm": (1, 1200)}
+    totals = plan([fake_cell(CELL, nand2, setting)], setting, 2)
+    assert totals == {"max_load": (7, 3200), "confirm": (2, 1200)}
     check_plan(totals, setting)
     setting["limits"]["confirm"]["steps"] = 1199
-    with pytest.raises(WardError, match=r"part confirm is over the set's limits: 1 decks and 1200 time steps"):
+    with pytest.raises(WardError, match=r"part confirm is over the set's limits: 2 decks and 1200 time steps"):
         check_plan(totals, setting)
 
 
@@ -158,10 +154,10 @@ def test_plan_of_the_six_cells_in_the_flow_set():
     setting = load_set("hold-signoff")
     names = [f"sky130_fd_sc_hd__{name}" for name in ("nand2_8", "a22oi_2", "o211ai_1", "and3_4", "mux2i_1", "maj3_1")]
     cells = [fake_cell(name, discover(read_subckt(Kit().spice, name)), setting) for name in names]
-    totals = plan(cells, setting)
-    print("confirmation plan of the six cells:", totals)
-    # 37 arcs; 148 runs packed 40 a deck per cell; 6 cells x 7 max-load decks, 37 x 8 x 200 steps
-    assert totals == {"max_load": (42, 59200), "confirm": (8, 29600)}
+    totals = plan(cells, setting, 2)
+    print("confirmation plan of the six cells:", totals, [len(runs_of(cell.discovery)) for cell in cells])
+    # 37 arcs; 148 runs packed at most 60 a deck per cell; 6 cells x 7 max-load decks, 37 x 8 x 200 steps
+    assert totals == {"max_load": (42, 59200), "confirm": (6, 29600)}
     check_plan(totals, setting)
 
 

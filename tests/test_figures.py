@@ -9,14 +9,15 @@ import re
 import subprocess
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from ward_stack import cli
-from ward_stack.decks import fill, number
+from ward_stack import cli, spice, sweep
+from ward_stack.decks import Deck, fill, number
 from ward_stack.kit import Kit
 from ward_stack.spice import SPICEINIT
 
@@ -534,7 +535,7 @@ def test_confirm_holds_every_tag_with_its_sign(run):
 
 
 def test_confirm_without_the_list_fails_on_the_contradiction(run):
-    done = stage("--build", run.build, "discover", CELL, "--confirm", "--set", SET, "--jobs", 1)
+    done = stage("--build", run.build, "discover", CELL, "--confirm", "--set", SET, "--jobs", 2)
     print(f"\nconfirm without --pending: exit {done.rc}, {done.err.strip()[:160]}")
     assert done.rc == 2 and "contradicts 1 group tag(s) not on the pending list" in done.err
     assert "Y fall group {A,B} from A=0 B=0, tagged slowdown, victim B" in done.err
@@ -543,14 +544,15 @@ def test_confirm_without_the_list_fails_on_the_contradiction(run):
 
 def test_confirm_takes_the_max_load_decks_from_the_sweeps_cache(run):
     # The confirmation repeats the sweep's max-load search on the same build, whose decks are cached by content. It
-    # must run only its own one deck in ngspice and answer every max-load deck that the sweep ran from the cache.
+    # must run only its own two decks (six runs split for two workers) in ngspice and answer every max-load deck that
+    # the sweep ran from the cache.
     run.record()
     swept = re.search(r"part max_load: (\d+) decks, (\d+) time steps", run.stages["sweep"].out)
     confirmed = re.search(r"confirmation: (\d+) decks? run in ngspice with (\d+) time steps simulated, (\d+) decks? "
                           r"with (\d+) time steps answered from the cache", run.stages["confirm"].out)
     assert swept and confirmed, run.stages["sweep"].out + run.stages["confirm"].text()
     print(f"\nconfirm: {confirmed.group(0)}; the sweep ran {swept.group(0)[len('part '):]}")
-    assert int(confirmed.group(1)) == 1, confirmed.group(0)
+    assert int(confirmed.group(1)) == 2, confirmed.group(0)
     assert (int(confirmed.group(3)), int(confirmed.group(4))) == (int(swept.group(1)), int(swept.group(2))), (
         confirmed.group(0), swept.group(0))
 
@@ -596,3 +598,69 @@ def test_a_confirmation_record_without_a_key_is_caught(run, tmp_path):
     path.write_text(json.dumps(record)[:-40])
     with pytest.raises(AssertionError, match="is not JSON"):
         read_confirmation(path)
+
+
+# packed decks against one deck per arc
+
+def reference_deck(cell, arc, points, max_load, kit) -> Deck:
+    """tests/cases/sis_one_arc.sp for one arc at the given (slew, load) points."""
+    edge1, edge2 = ("fall", "rise") if arc["timing_sense"] == "negative_unate" else ("rise", "fall")
+    values = cell.common() | {
+        "MODELS": kit.models, "SECTION": "tt", "OUTPUT": arc["pin"], "RELATED": arc["related_pin"],
+        "WHEN": arc["when"], "SENSE": arc["timing_sense"],
+        "SIDES": "\n".join(f"vside_{pin} {pin} 0 {cell.vdd * level:g}" for pin, level in arc["side"].items()),
+        "VIN1": cell.pct("input", "rise") * cell.vdd, "VIN2": cell.pct("input", "fall") * cell.vdd,
+        "VOUT1": cell.pct("output", edge1) * cell.vdd, "VOUT2": cell.pct("output", edge2) * cell.vdd,
+        "EDGE1": edge1, "EDGE2": edge2}
+    (values["VSA1"], values["VSB1"]), (values["VSA2"], values["VSB2"]) = cell.edge_levels(edge1), cell.edge_levels(edge2)
+    template = (CASES / "sis_one_arc.sp").read_text()
+    head, rest = template.split("*@begin point\n")
+    block, tail = rest.split("*@end point\n")
+    blocks = []
+    for index, (slew, load) in enumerate(points):
+        times = cell.times(slew, load, cell.max_transition * load / max_load)
+        blocks.append(fill(block, values | {"P": index} | {k: v for k, v in times.items() if not k.startswith("_")},
+                           f"sis_one_arc.sp point {index}"))
+    text = fill(head, values, "sis_one_arc.sp") + "".join(blocks) + fill(tail, values, "sis_one_arc.sp")
+    expected = [f"p{index}_{name}" for index in range(len(points)) for name in sweep.SIS_MEASURES]
+    return Deck(f"reference/{sweep.arc_tag(arc)}", text, expected, 0, "sis")
+
+
+def test_packed_decks_match_one_deck_per_arc_within_a_thousandth(run, tmp_path):
+    """Each arc of the smoke sweep again in a deck of its own that loads the models with .lib, holds the side input
+    on a DC source and moves from point to point with alterparam and reset. Every table value and both
+    capacitances must agree within 0.1%. The smoke set packs 10 transients a deck, so one of its decks holds points
+    of both arcs."""
+    assert run.sweep, run.stages["sweep"].text()
+    assert any(len(decks) > 1 for decks in [arc["decks"] for arc in run.sweep["arcs"]])
+    shared = set(run.sweep["arcs"][0]["decks"]) & set(run.sweep["arcs"][1]["decks"])
+    assert shared, "no smoke deck holds points of both arcs"
+    kit = Kit()
+    setting = sweep.load_set(SET)
+    cell = sweep.load_cell(CELL, run.build, setting, kit, kit.header("tt"))
+    max_load = run.sweep["max_load"]["Y"]
+    jobs = []
+    for k, (arc, found) in enumerate(zip(cell.arcs, run.sweep["arcs"])):
+        points = [(slew, load) for slew in found["slews"] for load in found["loads"]]
+        jobs.append((arc, found, points, reference_deck(cell, arc, points, max_load, kit), tmp_path / f"w{k}"))
+    print(f"\nfigures: {len(jobs)} reference decks, {sum(len(job[2]) for job in jobs)} transients, beside each other")
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(lambda job: spice.run_deck(job[3], job[4], tmp_path / "build", cache=tmp_path / "cache"),
+                                jobs))
+    worst = {}
+    for (arc, found, points, deck, _), values in zip(jobs, results):
+        # The reference holds its side input on a DC source, so each point's input levels are the arc's own.
+        levels = {f"p{index}_level_{pin.lower()}": 0.0 if pin == arc["related_pin"] else cell.vdd * arc["side"][pin]
+                  for index in range(len(points)) for pin in cell.discovery["inputs"]}
+        read = sweep.read_sis(cell, [(arc, *point) for point in points], max_load, deck, values | levels)
+        for (slew, load), one in zip(points, read):
+            i, j = found["slews"].index(slew), found["loads"].index(load)
+            for name in TABLES:
+                gap = abs(found[name][i][j] / one[name] - 1)
+                worst[name] = max(worst.get(name, 0.0), gap)
+                assert gap <= 1e-3, (arc["related_pin"], name, slew, load, found[name][i][j], one[name])
+        for name in ("rise_capacitance", "fall_capacitance"):
+            gap = abs(found[name] / read[0][name] - 1)
+            worst[name] = max(worst.get(name, 0.0), gap)
+            assert gap <= 1e-3, (arc["related_pin"], name, found[name], read[0][name])
+    print("figures: largest relative gap to one deck per arc: " + ", ".join(f"{name} {gap:.2e}" for name, gap in worst.items()))

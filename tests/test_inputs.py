@@ -263,6 +263,8 @@ BAD_SETS = [
     ("refine", "rel", "0"), ("refine", "rel", "-0.025"), ("refine", "abs", "0"), ("refine", "rounds", "-1"),
     ("refine", "rounds", "1.5"), ("refine", "new_per_axis", "0"),
     ("limits.sis", "steps", "-1"), ("limits.sis", "steps", "1e6"),
+    ("deck", "per_deck", "0"), ("deck", "per_deck", "60.5"), ("deck", "per_deck", "60.0"), ("deck", "per_deck", '"60"'),
+    ("deck", "per_deck", "-60"), ("deck", "per_deck", "true"), ("deck", "per_deck", "[60]"),
 ]
 
 
@@ -280,7 +282,7 @@ GOOD_SETS = [
     ("sis", "slew_points", "2"), ("sis", "load_points", "2"), ("sis", "arcs", "1"),
     ("max_load", "tolerance", "0.999"), ("max_load", "tolerance", "1e-6"), ("max_load", "rounds", "1"),
     ("max_load", "probe_loads", "[1e-15, 1.001e-15]"), ("max_load", "probe_loads", "[1e-15, 2e-15, 3e-15]"),
-    ("refine", "rounds", "0"), ("refine", "new_per_axis", "1"), ("limits.sis", "steps", "0"),
+    ("refine", "rounds", "0"), ("refine", "new_per_axis", "1"), ("limits.sis", "steps", "0"), ("deck", "per_deck", "1"),
 ]
 
 
@@ -326,7 +328,8 @@ def test_the_plan_of_a_bad_set_fails(build, tmp_path, capsys, table, key, value)
 
 
 def test_the_limit_message_names_the_set_file_that_was_read(tmp_path):
-    path = write_set(tmp_path, CI_SET.replace("[limits.sis]\ndecks = 40\n", "[limits.sis]\ndecks = 1\n"))
+    assert CI_SET.count("[limits.sis]\ndecks = 56\n") == 1
+    path = write_set(tmp_path, CI_SET.replace("[limits.sis]\ndecks = 56\n", "[limits.sis]\ndecks = 1\n"))
     setting = sweep.load_set(str(path))
     with pytest.raises(WardError) as error:
         sweep.check_plan({part: (2, 0) if part == "sis" else (0, 0) for part in sweep.PARTS}, setting)
@@ -561,7 +564,7 @@ def test_temporary_names_belong_to_one_process(build, tmp_path, capsys, monkeypa
 # ---------------------------------------------------------------- the sweep's summary
 
 def test_the_summary_counts_cached_decks_apart(build, capsys, monkeypatch):
-    def stand_in(deck, folder, build_, from_cache=None, cache=None):
+    def stand_in(deck, folder, build_, from_cache=None, cache=None, usage=None):
         if deck.name.endswith("cached"):
             from_cache.append(deck.name)
         return {}

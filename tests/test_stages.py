@@ -16,7 +16,7 @@ from ward_stack.kit import Kit
 from ward_stack.netlist import read_subckt
 from ward_stack.table import bilinear
 
-from test_sweep import ARC_A, ARC_B, HEADER, IDEAL, ClosedFormPool, ideal_cell, near, rendered
+from test_sweep import ARC_A, ARC_B, HEADER, IDEAL, ClosedFormPool, ideal_cell, near, rendered, rendered_points
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -425,7 +425,9 @@ class RebuildPool(ClosedFormPool):
         self.runs = []
 
     def run(self, decks_, title):
-        self.runs.append((title, [(deck.name, deck.part, deck.steps) for deck in decks_]))
+        self.runs.append((title, [(deck.part, deck.steps, [(self.related(block), block["B"][1] if self.related(block) == "A"
+                                                            else block["A"][1]) for block in rendered_points(deck.text)])
+                                  for deck in decks_]))
         return super().run(decks_, title)
 
 
@@ -465,13 +467,19 @@ def test_arcs_mode_rebuilds_only_the_listed_pin(first_sweep, tmp_path):
     pool = RebuildPool(cell)
     result = sweep.sweep_cells([cell], setting, pool, build, only_pins={"A"})[0]
 
-    # One call: one SIS deck per A arc on that arc's existing grid; no max-load, leakage or refinement deck.
+    # One call: the A arcs on their existing grids packed into SIS decks; no max-load, leakage or refinement deck.
     old = {tuple(a[k] for k in KEY): a for a in first["arcs"]}
     a_arcs = [old["Y", "A", "B"], old["Y", "A", "!B"]]
     assert all(len(a["slews"]) > 7 and len(a["loads"]) > 7 for a in a_arcs)      # grids grown by the first sweep
-    steps = setting["deck"]["steps"]
-    assert pool.runs == [("sis", [(f"sis/{IDEAL}/Y_A_B1", "sis", len(a_arcs[0]["slews"]) * len(a_arcs[0]["loads"]) * steps),
-                                  (f"sis/{IDEAL}/Y_A_B0", "sis", len(a_arcs[1]["slews"]) * len(a_arcs[1]["loads"]) * steps)])]
+    steps, per_deck = setting["deck"]["steps"], setting["deck"]["per_deck"]
+    counts = [len(a["slews"]) * len(a["loads"]) for a in a_arcs]
+    assert [title for title, _ in pool.runs] == ["sis"]
+    decks_ = pool.runs[0][1]
+    assert len(decks_) == math.ceil(sum(counts) / per_deck)
+    assert all(part == "sis" and deck_steps == len(points) * steps and len(points) <= per_deck
+               for part, deck_steps, points in decks_)
+    states = [point for _, _, points in decks_ for point in points]
+    assert states == [("A", 1.8)] * counts[0] + [("A", 0.0)] * counts[1]
 
     # The order of discovery, B's arc as the first sweep wrote it, max load and leakage kept.
     assert [tuple(a[k] for k in KEY) for a in result["arcs"]] == [tuple(a[k] for k in KEY) for a in ARCS]

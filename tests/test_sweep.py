@@ -15,7 +15,7 @@ from ward_stack.cells import read_cells
 from ward_stack.decks import Deck, number, render
 from ward_stack.discover import discover
 from ward_stack.errors import WardError
-from ward_stack.kit import Kit
+from ward_stack.kit import Kit, model_section
 from ward_stack.netlist import read_subckt
 from ward_stack.table import bilinear
 
@@ -241,23 +241,30 @@ def fake_cells(*arc_counts):
     return [SimpleNamespace(name=f"fake{k}", arcs=[{}] * n) for k, n in enumerate(arc_counts)]
 
 
-def test_spine_cells_have_2_and_12_arcs():
+SIX = (2, 12, 8, 3, 6, 6)
+
+
+def test_the_six_cells_have_their_arc_counts():
     """The arc counts that the tests of sweep.plan below stand for: discovery on the kit netlists (no models loaded)."""
-    names = read_cells(str(ROOT / "lists" / "spine.txt"))
-    assert names == ["sky130_fd_sc_hd__nand2_8", "sky130_fd_sc_hd__a22oi_2"]
-    assert [len(discover(read_subckt(Kit().spice, name))["arcs"]) for name in names] == [2, 12]
+    names = read_cells(str(ROOT / "lists" / "mis6.txt"))
+    assert names[:2] == read_cells(str(ROOT / "lists" / "spine.txt"))
+    assert tuple(len(discover(read_subckt(Kit().spice, name))["arcs"]) for name in names) == SIX
 
 
-def test_plan_of_the_ci_set_is_within_its_limits():
+def test_plan_of_the_flow_set_is_within_its_limits():
     setting = sweep.load_set("hold-signoff")
-    totals = sweep.plan(fake_cells(2, 12), setting)
-    # Hand calculation, 14 arcs, 200 steps per transient, 7 x 7 grid:
-    # max_load: (1 + 6 rounds) x 2 cells decks; 14 arcs x (2 probe loads + 6 rounds) points x 200 steps.
-    # sis: one deck per arc with the 7x7 grid and its 6x6 mid-points: 14 x 85 x 200.
-    # refinement: 3 rounds of one deck per arc; each adds at most 3 values per axis, with their grid points and
-    # mid-points: 7x7 -> 10x10 -> 13x13 -> 16x16 gives (51 + 45) + (69 + 63) + (87 + 81) = 396, x 14 arcs x 200 steps.
-    assert totals == {"max_load": (14, 22400), "leakage": (2, 0), "sis": (14, 238000), "capacitance": (0, 0),
-                      "refinement": (42, 1108800), "confirm": (0, 0), "mis_aligned": (0, 0), "unseen": (0, 0),
+    assert setting["deck"]["per_deck"] == 60
+    totals = sweep.plan(fake_cells(*SIX), setting, 2)
+    # Hand calculation, 37 arcs, 200 steps per transient, 7 x 7 grid, at most 60 transients a deck:
+    # max_load: (1 + 6 rounds) x 6 cells decks; 37 arcs x (2 probe loads + 6 rounds) points x 200 steps.
+    # sis: the 7x7 grid and its 6x6 mid-points, 85 points an arc: per cell 170, 1020, 680, 255, 510, 510
+    # transients in 3 + 17 + 12 + 5 + 9 + 9 = 55 decks; 37 x 85 x 200 steps.
+    # refinement: each of 3 rounds adds at most 3 values per axis, with their grid points and mid-points:
+    # 7x7 -> 10x10 -> 13x13 -> 16x16 adds 96, 132 and 168 points an arc. Round 1: 192, 1152, 768, 288, 576, 576
+    # transients in 4 + 20 + 13 + 5 + 10 + 10 = 62 decks; round 2: 5 + 27 + 18 + 7 + 14 + 14 = 85; round 3:
+    # 6 + 34 + 23 + 9 + 17 + 17 = 106; 253 decks, 396 x 37 x 200 steps.
+    assert totals == {"max_load": (42, 59200), "leakage": (6, 0), "sis": (55, 629000), "capacitance": (0, 0),
+                      "refinement": (253, 2930400), "confirm": (0, 0), "mis_aligned": (0, 0), "unseen": (0, 0),
                       "skew": (0, 0)}
     for part, (decks_, steps) in totals.items():
         limit = setting["limits"][part]
@@ -265,12 +272,20 @@ def test_plan_of_the_ci_set_is_within_its_limits():
     sweep.check_plan(totals, setting)
 
 
+def test_plan_counts_the_decks_that_more_workers_split():
+    setting = sweep.load_set("hold-signoff")
+    assert sweep.plan(fake_cells(*SIX), setting, 55)["sis"][0] == 55
+    assert sweep.plan(fake_cells(*SIX), setting, 56)["sis"][0] == 56
+    with pytest.raises(WardError, match=r"part sis .*\[limits.sis\]"):
+        sweep.check_plan(sweep.plan(fake_cells(*SIX), setting, 57), setting)
+
+
 def test_plan_of_the_smoke_set_is_within_its_limits():
     setting = sweep.load_set("smoke")
     cells = fake_cells(2)
     for cell in cells:
         cell.arcs = cell.arcs[: setting["sis"]["arcs"]]
-    sweep.check_plan(sweep.plan(cells, setting), setting)
+    sweep.check_plan(sweep.plan(cells, setting, 2), setting)
 
 
 LIMITED = [(part, which) for part in ("max_load", "leakage", "sis", "refinement") for which in ("decks", "steps")
@@ -280,7 +295,7 @@ LIMITED = [(part, which) for part in ("max_load", "leakage", "sis", "refinement"
 @pytest.mark.parametrize("part, which", LIMITED)
 def test_a_limit_one_below_the_plan_fails_naming_the_part(part, which):
     setting = sweep.load_set("hold-signoff")
-    totals = sweep.plan(fake_cells(2, 12), setting)
+    totals = sweep.plan(fake_cells(*SIX), setting, 2)
     total = totals[part][0 if which == "decks" else 1]
     assert total > 0
     at = copy.deepcopy(setting)
@@ -341,14 +356,70 @@ def test_load_set_names_a_missing_file(tmp_path):
         sweep.load_set(str(tmp_path / "nokit-set.toml"))
 
 
-@pytest.mark.parametrize("value", ["40.5", "40.0", '"40"', "-1", "true"])
+@pytest.mark.parametrize("value", ["56.5", "56.0", '"56"', "-1", "true"])
 def test_load_set_rejects_a_limit_that_is_not_a_whole_number(tmp_path, value):
-    block = "[limits.sis]\ndecks = 40\n"
+    block = "[limits.sis]\ndecks = 56\n"
     assert CI_SET.count(block) == 1
     path = write_set(tmp_path, CI_SET.replace(block, f"[limits.sis]\ndecks = {value}\n"))
     with pytest.raises(WardError) as error:
         sweep.load_set(str(path))
     assert str(path) in str(error.value) and "[limits.sis]" in str(error.value) and "decks" in str(error.value)
+
+
+# ---------------------------------------------------------------- packing
+
+@pytest.mark.parametrize("count, per_deck, sizes", [
+    (40, 40, [40]), (41, 40, [21, 20]), (80, 40, [40, 40]), (81, 40, [27, 27, 27]), (1, 40, [1]), (3, 1, [1, 1, 1])])
+def test_pack_cuts_at_the_per_deck_count(count, per_deck, sizes):
+    decks_ = sweep.pack([("cell", list(range(count)))], per_deck, 1)
+    assert [len(entries) for _, entries in decks_] == sizes
+    assert [entry for _, entries in decks_ for entry in entries] == list(range(count))
+
+
+def test_pack_keeps_each_cell_apart_and_in_order():
+    decks_ = sweep.pack([("one", ["a", "b", "c"]), ("two", ["d", "e"])], 2, 1)
+    assert decks_ == [("one", ["a", "b"]), ("one", ["c"]), ("two", ["d", "e"])]
+
+
+@pytest.mark.parametrize("jobs, sizes", [(1, [("one", 5), ("two", 2)]), (2, [("one", 5), ("two", 2)]),
+                                         (3, [("one", 3), ("one", 2), ("two", 2)]),
+                                         (4, [("one", 2), ("one", 2), ("one", 1), ("two", 2)]),
+                                         (9, [("one", 1)] * 5 + [("two", 1)] * 2)])
+def test_pack_splits_the_largest_decks_until_each_worker_has_one(jobs, sizes):
+    decks_ = sweep.pack([("one", list(range(5))), ("two", list(range(2)))], 40, jobs)
+    assert [(cell, len(entries)) for cell, entries in decks_] == sizes
+    # the same two cells given in the other order split the same larger cell first
+    swapped = sweep.pack([("two", list(range(2))), ("one", list(range(5)))], 40, jobs)
+    assert sorted((cell, len(entries)) for cell, entries in swapped) == sorted(sizes)
+
+
+def test_model_section_writes_the_tt_lines_with_absolute_includes(tmp_path):
+    (tmp_path / "corners").mkdir()
+    (tmp_path / "corners" / "tt.spice").write_text("* models\n")
+    library = tmp_path / "nokit.lib.spice"
+    library.write_text("* nokit\n.lib ss\n.include corners/ss.spice\n.endl ss\n\n.lib tt\n.param corner_factor=1\n"
+                       "* a comment\n\n.include corners/tt.spice\n.endl tt\n")
+    assert model_section(library, "tt").splitlines() == [
+        f"* section tt of {library}", ".param corner_factor=1", f'.include "{tmp_path}/corners/tt.spice"']
+
+
+@pytest.mark.parametrize("body, says", [
+    (".lib ss\n.endl ss\n", "has no section 'tt'"),
+    (".lib tt\n.param a=1\n", "section tt has no .endl"),
+    (".lib tt\n.include corners/nokit.spice\n.endl tt\n", "nokit.spice, which is missing"),
+    (".lib tt\n.lib other.spice tt\n.endl tt\n", "line 2: section tt holds '.lib other.spice tt'"),
+    (".lib tt\nr1 a 0 1k\n.endl tt\n", "line 2: section tt holds 'r1 a 0 1k'"),
+])
+def test_model_section_fails_on_what_it_cannot_expand(tmp_path, body, says):
+    library = tmp_path / "nokit.lib.spice"
+    library.write_text(body)
+    with pytest.raises(WardError, match=re.escape(says)):
+        model_section(library, "tt")
+
+
+def test_model_section_of_a_missing_library(tmp_path):
+    with pytest.raises(WardError, match="nokit.lib.spice is missing"):
+        model_section(tmp_path / "nokit.lib.spice", "tt")
 
 
 # ---------------------------------------------------------------- 6. sweep.read_sis
@@ -364,14 +435,14 @@ def sis_values(index=0, **changes):
     measured = {"d1": 31e-12, "s1": 20e-12, "v1": 0.01, "qin1": 3.6e-15,
          "d2": 47e-12, "s2": 35e-12, "v2": 1.79, "qin2": -5.4e-15,
          "qs1": -3e-15, "qn1": -0.5e-15, "qs2": -20e-15, "qn2": -1e-15,
-         "is0": -1e-9, "is1": -2e-9, "is2": -4e-9} | changes
+         "is0": -1e-9, "is1": -2e-9, "is2": -4e-9, "level_a": 0.0, "level_b": VDD} | changes
     return {f"p{index}_{name}": value for name, value in measured.items()}
 
 
 def read_one(arc, **changes):
     cell = ideal_cell(DECK_SETTING, (arc,))
     deck = Deck(f"sis/{IDEAL}/{sweep.arc_tag(arc)}", "")
-    return sweep.read_sis(cell, arc, [(SLEW, LOAD)], MAX_LOAD, deck, sis_values(**changes))[0]
+    return sweep.read_sis(cell, [(arc, SLEW, LOAD)], MAX_LOAD, deck, sis_values(**changes))[0]
 
 
 def test_read_sis_times_by_hand():
@@ -433,20 +504,20 @@ def test_read_sis_rail_check_just_inside_and_just_past(window, ends, rail, passe
     arc = ARC_A
     cell = ideal_cell(DECK_SETTING, (arc,))
     deck = Deck(f"sis/{IDEAL}/{sweep.arc_tag(arc)}", "")
-    points = [(SLEW, LOAD), (2 * SLEW, 2 * LOAD)]
+    entries = [(arc, SLEW, LOAD), (arc, 2 * SLEW, 2 * LOAD)]
     values = sis_values(0) | sis_values(1, **{window: ends})
     if passes:
-        assert len(sweep.read_sis(cell, arc, points, MAX_LOAD, deck, values)) == 2
+        assert len(sweep.read_sis(cell, entries, MAX_LOAD, deck, values)) == 2
     else:
         with pytest.raises(WardError) as error:
-            sweep.read_sis(cell, arc, points, MAX_LOAD, deck, values)
+            sweep.read_sis(cell, entries, MAX_LOAD, deck, values)
         message = str(error.value)
         assert f"deck {deck.name} point 1 " in message and f"the {rail} rail" in message
 
 
 @pytest.mark.parametrize("changes", [{"s1": 0.0}, {"s2": -1e-12}, {"d1": math.nan}, {"d2": math.inf}])
 def test_read_sis_rejects_a_measurement_that_is_no_delay(changes):
-    with pytest.raises(WardError, match="point 0: .* is no delay"):
+    with pytest.raises(WardError, match=r"point 0 \(arc Y<-A when B at slew 60 ps, load 10 fF\): .* is no delay"):
         read_one(ARC_A, **changes)
 
 
@@ -647,17 +718,19 @@ def test_render_needs_the_template(case_templates):
 
 
 def rendered_points(text):
-    """[{alterparam name: text, 'tran': (step, stop), 'meas': [lines]}] per point block of a rendered SIS or max-load
-    deck, each of which starts with `alterparam ramp=`."""
-    points = []
+    """[{input: PWL vector, 'cl': load, 'tran': (step, stop), 'meas': [lines]}] per point block of a rendered SIS or
+    max-load deck, each of which starts with the first input's `alter`."""
+    points, first = [], None
     for line in text.splitlines():
-        if line.startswith("alterparam ramp="):
-            points.append({"meas": []})
+        if match := re.match(r"alter @vin_(\w+)\[pwl\] = \[ (.*) \]$", line):
+            first = first or match.group(1)
+            if match.group(1) == first:
+                points.append({"meas": []})
+            points[-1][match.group(1)] = [float(x) for x in match.group(2).split()]
         if not points:
             continue
-        if line.startswith("alterparam "):
-            name, value = line.split()[1].split("=")
-            points[-1][name] = value
+        if line.startswith("alter @cload[capacitance] = "):
+            points[-1]["cl"] = float(line.split()[-1])
         elif line.startswith("tran "):
             points[-1]["tran"] = tuple(float(x) for x in line.split()[1:3])
         elif line.startswith("meas "):
@@ -669,17 +742,21 @@ def test_sis_deck_measures_every_expected_name_once_per_point():
     setting = sweep.load_set("hold-signoff")
     cell = ideal_cell(setting)
     points = [(10e-12, 0.5e-15), (10e-12, 50e-15), (1.5e-9, 0.5e-15), (1.5e-9, 50e-15)]
-    deck = sweep.sis_deck(cell, ARC_A, points, 200e-15, "sis")
-    assert "@" not in deck.text and deck.part == "sis" and deck.steps == 4 * setting["deck"]["steps"]
+    deck = sweep.sis_deck(cell, [(ARC_A, *point) for point in points], 200e-15, "sis")
+    assert not decks.PLACEHOLDER.search(deck.text) and deck.part == "sis" and deck.steps == 4 * setting["deck"]["steps"]
     assert deck.name == f"sis/{IDEAL}/Y_A_B1"
     blocks = rendered_points(deck.text)
     assert len(blocks) == 4
     for index, ((slew, load), block) in enumerate(zip(points, blocks)):
-        assert float(block["ramp"]) == near(cell.ramp(slew), rel=1e-6)
-        assert float(block["cl"]) == near(load, rel=1e-6)
+        times = block["A"][0::2]
+        assert times[2] - times[1] == near(cell.ramp(slew), rel=1e-6)
+        assert block["A"][1::2] == [0, 0, VDD, VDD, 0] and block["B"][1::2] == [VDD] * 5
+        assert block["B"][0::2] == times
+        assert block["cl"] == near(load, rel=1e-6)
         names = [line.split()[2] for line in block["meas"]]
         assert names == [f"p{index}_{name}" for name in ("d1", "s1", "v1", "qin1", "d2", "s2", "v2", "qin2",
-                                                     "qs1", "qs2", "qn1", "qn2", "is0", "is1", "is2")]
+                                                     "qs1", "qs2", "qn1", "qn2", "is0", "is1", "is2",
+                                                     "level_a", "level_b")]
     assert deck.expected == [line.split()[2] for block in blocks for line in block["meas"]]
 
 
@@ -691,7 +768,7 @@ def test_no_measurement_is_taken_at_the_transients_stop_time(kind):
     setting = sweep.load_set("hold-signoff")
     cell = ideal_cell(setting, (ARC_A, ARC_B))
     if kind == "sis":
-        deck = sweep.sis_deck(cell, ARC_A, [(10e-12, 0.5e-15), (1.5e-9, 200e-15)], 200e-15, "sis")
+        deck = sweep.sis_deck(cell, [(ARC_A, 10e-12, 0.5e-15), (ARC_B, 1.5e-9, 200e-15)], 200e-15, "sis")
     else:
         deck = sweep.maxload_deck(cell, [(ARC_A, 10e-15, 1e-9), (ARC_B, 40e-15, 1e-9)], "maxload-r0")
     at_stop = []
@@ -763,9 +840,10 @@ def test_sis_deck_on_the_ideal_cell(tmp_path):
     cell = ideal_cell(setting, header=header)
     max_load = 200e-15
     points = [(s, l) for s in (10e-12, 300e-12) for l in (0.5e-15, 20e-15, 100e-15)]
-    deck = sweep.sis_deck(cell, ARC_A, points, max_load, "sis")
+    entries = [(ARC_A, *point) for point in points]
+    deck = sweep.sis_deck(cell, entries, max_load, "sis")
     values = spice.run_deck(deck, tmp_path / "runs" / "w0", tmp_path / "build")
-    found = sweep.read_sis(cell, ARC_A, points, max_load, deck, values)
+    found = sweep.read_sis(cell, entries, max_load, deck, values)
     for (slew, load), one in zip(points, found):
         assert one["rise_capacitance"] == near(2e-15, rel=0.01)      # CA
         assert one["fall_capacitance"] == near(2e-15, rel=0.01)
@@ -797,26 +875,31 @@ def test_max_load_search_on_the_ideal_cell(tmp_path):
     assert beside == []
     # 5 kohm x ln 4 x C = 1.5 ns at C = 216.4 fF; the search stops within 1% of the transition.
     assert found[IDEAL] == near(1.5e-9 / (IDEAL_R * math.log(4)), rel=0.015)
-    assert pool.decks <= sweep.plan([cell], setting)["max_load"][0]
+    assert pool.decks <= sweep.plan([cell], setting, 1)["max_load"][0]
 
 
 # ---------------------------------------------------------------- the sweep's flow against a stand-in pool
 
 class ClosedFormPool:
     """Stands in for sweep.Pool without ngspice: each rendered deck is answered from closed forms of (slew, load) read
-    back from the deck's own alterparam and meas lines, and the decks and time steps are counted per part of the sweep."""
+    back from the deck's own alter and meas lines, and the decks and time steps are counted per part of the sweep."""
 
     PARTS = (("leakage", "leakage"), ("max load", "max_load"), ("sis", "sis"), ("refine", "refinement"))
     STRENGTH = {"A": 4e3, "B": 6e3}      # seconds per farad of output transition, per related pin
 
-    def __init__(self, cell):
-        self.cell = cell
+    def __init__(self, cell, jobs=2):
+        self.cell, self.jobs = cell, jobs
         self.counts = {part: [0, 0] for part in sweep.PARTS}
         self.decks = self.steps = 0
         self.points = []                 # (title, [(slew, load) of each point of each deck])
 
+    @staticmethod
+    def related(block):
+        return next(pin for pin in ("A", "B") if len(set(block[pin][1::2])) > 1)
+
     def slew_of(self, block):
-        return float(block["ramp"]) * 0.6 / float(self.cell.header["slew_derate_from_library"])
+        times = block[self.related(block)][0::2]
+        return (times[2] - times[1]) * 0.6 / float(self.cell.header["slew_derate_from_library"])
 
     @classmethod
     def transition(cls, pin, slew, load):
@@ -849,10 +932,7 @@ class ClosedFormPool:
     def answer(self, deck, index, block, seen):
         derate = float(self.cell.header["slew_derate_from_library"])
         slew, load = self.slew_of(block), float(block["cl"])
-        if deck.part in ("sis", "refinement"):
-            pin = re.search(r" from (\S+) when", deck.text).group(1)
-        else:
-            pin = next(name[:-2] for name, value in block.items() if name.endswith("_1") and value != block[name[:-2] + "_0"])
+        pin = self.related(block)
         seen.append((slew, load))
         edges = {}
         for line in block["meas"]:
@@ -868,12 +948,15 @@ class ClosedFormPool:
                            f"p{index}_qs{window}": -2e-15, f"p{index}_qn{window}": -0.1e-15}
         if deck.part in ("sis", "refinement"):
             values |= {f"p{index}_is{k}": -1e-9 for k in range(3)}
+            values |= {f"p{index}_level_{name.lower()}": block[name][1] for name in ("A", "B")}
         return values
 
 
 def rendered(cell, slew, load):
-    """The (slew, load) that a point reads back from a rendered deck: ramp and load are written with 7 digits."""
-    ramp = float(number(cell.ramp(slew)))
+    """The (slew, load) that a point reads back from a rendered deck: the ramp's corner times are written from t1 and
+    the ramp rounded to 7 digits, and the load with 7 digits."""
+    t1 = float(number(cell.setting["deck"]["t1"]))
+    ramp = (float(f"{t1 + float(number(cell.ramp(slew))):.9e}") - float(f"{t1:.9e}"))
     return ramp * 0.6 / float(cell.header["slew_derate_from_library"]), float(number(load))
 
 
@@ -889,7 +972,7 @@ def flow(tmp_path, rounds=None):
 
 def test_flow_holds_to_the_planned_bounds(tmp_path):
     setting, cell, pool, results = flow(tmp_path)
-    totals = sweep.plan([cell], setting)
+    totals = sweep.plan([cell], setting, pool.jobs)
     for part, (decks_, steps) in pool.counts.items():
         assert decks_ <= totals[part][0] and steps <= totals[part][1], (part, pool.counts[part], totals[part])
     assert pool.counts["refinement"][0] > 0

@@ -2,7 +2,6 @@
 
 import datetime
 import json
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from .kit import Kit
 from .netlist import read_subckt
 from .report import source_state
 from .spice import ngspice_version
-from .sweep import Cell, Pool, claimed, load_set, max_load_plan, search_max_load
+from .sweep import Cell, Pool, claimed, load_set, max_load_plan, pack, search_max_load
 from .sweep import check_plan as sweep_check_plan
 
 MEASURES = ("d", "s", "v0", "v")
@@ -92,10 +91,6 @@ def confirm_deck(cell: Cell, runs, slew, load, label) -> Deck:
         expected += [f"p{index}_{name}" for name in MEASURES]
     text = render("mis.sp", values, blocks)
     return Deck(label, text, expected, len(runs) * deck["steps"], "confirm")
-
-
-def packed(runs, size):
-    return [runs[k:k + size] for k in range(0, len(runs), size)]
 
 
 def run_name(run: Run) -> str:
@@ -188,11 +183,10 @@ def confirm_cells(cells: list[Cell], setting, pool: Pool, build: Path) -> list[t
     Returns the outcome of every group victim; a level outside its rail is an error at once."""
     max_load, _ = search_max_load(cells, setting, pool)
     slew, size = setting["mis"]["slew_min"], setting["deck"]["per_deck"]
-    work = []
-    for cell in cells:
-        runs = runs_of(cell.discovery)
-        for k, part in enumerate(packed(runs, size)):
-            work.append((cell, part, confirm_deck(cell, part, slew, max_load[cell.name], f"confirm/{cell.name}/{k}")))
+    work, count = [], {}
+    for cell, part in pack([(cell, runs_of(cell.discovery)) for cell in cells], size, pool.jobs):
+        k = count[cell.name] = count.get(cell.name, -1) + 1
+        work.append((cell, part, confirm_deck(cell, part, slew, max_load[cell.name], f"confirm/{cell.name}/{k}")))
     results = pool.run([deck for _, _, deck in work], "confirm")
 
     # read every run and check its levels
@@ -234,11 +228,11 @@ def print_record(record):
                   f"d_MIS - d_SIS {victim['d_MIS - d_SIS'] * 1e12:+8.2f} ps  {mark}")
 
 
-def plan(cells: list[Cell], setting) -> dict:
+def plan(cells: list[Cell], setting, jobs: int) -> dict:
     steps, size = setting["deck"]["steps"], setting["deck"]["per_deck"]
-    count = [len(runs_of(cell.discovery)) for cell in cells]
+    work = [(cell, runs_of(cell.discovery)) for cell in cells]
     return {"max_load": max_load_plan(cells, setting),
-            "confirm": (sum(math.ceil(n / size) for n in count), sum(count) * steps)}
+            "confirm": (len(pack(work, size, jobs)), sum(len(runs) for _, runs in work) * steps)}
 
 
 def check_plan(totals, setting):
@@ -262,12 +256,12 @@ def confirm(discoveries: list[dict], args) -> int:
         cells.append(Cell(discovery["cell"], discovery, path.read_text(), ports, header, kit, setting,
                           list(discovery["arcs"])))
     listed = read_pending(Path(args.pending)) if args.pending else set()
-    totals = plan(cells, setting)
-    print(f"plan of the confirmation, set {setting['name']}: decks and time steps; limits in brackets")
+    pool = Pool(build, args.jobs, setting["limits"], build / "cache")
+    totals = plan(cells, setting, pool.jobs)
+    print(f"plan of the confirmation, set {setting['name']}, {pool.jobs} workers: decks and time steps; limits in brackets")
     check_plan(totals, setting)
 
     # claim the build folder, as the sweep does, because both use its run folders
-    pool = Pool(build, args.jobs, setting["limits"], build / "cache")
     with claimed(build, pool, build / "confirm" / setting["name"], "confirmation folder"):
         outcomes = confirm_cells(cells, setting, pool, build)
     *_, total = pool.summary()

@@ -43,9 +43,14 @@ def number(value: float) -> str:
 
 @dataclass
 class Deck:
-    """One ngspice session, with the measurements it must print and its planned time steps (sum of stop/step)."""
+    """One ngspice session, with the measurements it must print, its planned time steps (sum of stop/step) and what
+    each of its points stands for."""
     name: str
     text: str
     expected: list = field(default_factory=list)
     steps: int = 0
     part: str = ""
+    points: list = field(default_factory=list)
+
+    def point(self, index: int) -> str:
+        return f"point {index}" + (f" ({self.points[index]})" if index < len(self.points) else "")

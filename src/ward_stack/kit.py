@@ -62,6 +62,45 @@ class Kit:
         return self._file("libs.tech", "combined", "sky130.lib.spice")
 
 
+def model_section(path, section: str) -> str:
+    """The lines of one `.lib` section of a model library, with every `.include` given its absolute path.
+
+    A deck writes these lines in place of `.lib FILE SECTION`, because ngspice reads every section of the file and
+    its includes before it picks one: about 8.7 s for the kit's combined library against 0.15 s for the tt section.
+    Only `.param`, `.include`, comments and blank lines are expanded; anything else in the section is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise WardError(f"model library {path} is missing")
+    lines, inside, found = [], False, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if not inside:
+            if keyword == ".lib" and len(words) == 2 and words[1] == section:
+                inside = found = True
+            continue
+        if keyword == ".endl":
+            inside = False
+            break
+        if not words or keyword.startswith("*"):
+            continue
+        if keyword == ".param":
+            lines.append(line.strip())
+        elif keyword == ".include" and len(words) == 2:
+            target = path.parent / words[1].strip("\"'")
+            if not target.is_file():
+                raise WardError(f"{path} line {number}: section {section} includes {target}, which is missing")
+            lines.append(f'.include "{target}"')
+        else:
+            raise WardError(f"{path} line {number}: section {section} holds {line.strip()!r}, which the deck writer "
+                            "does not expand (it takes .param and .include lines)")
+    if not found:
+        raise WardError(f"model library {path} has no section {section!r}")
+    if inside:
+        raise WardError(f"model library {path}: section {section} has no .endl")
+    return "\n".join([f"* section {section} of {path}"] + lines)
+
+
 def corner_of(name: str) -> dict:
     if name not in CORNERS:
         raise WardError(f"unknown corner {name!r}: built corners are {', '.join(CORNERS)}")

@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from .decks import Deck
@@ -55,9 +56,42 @@ def parse(log: str) -> tuple[dict, list]:
     return values, failed
 
 
-def point_of(name: str) -> str:
+def point_of(name: str, deck: Deck | None = None) -> str:
     match = re.match(r"p(\d+)_", name)
-    return f"point {match.group(1)}" if match else "the deck"
+    if not match:
+        return "the deck"
+    return deck.point(int(match.group(1))) if deck else f"point {match.group(1)}"
+
+
+def simulate(stem: str, folder: Path) -> tuple[int, str, str, float]:
+    """(exit code, stdout and stderr, CPU seconds of the ngspice process) of `ngspice -b STEM.sp` in the folder.
+    The child is reaped with wait4, so that its own CPU time is known even while other workers run theirs."""
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
+    out_path, err_path = folder / f"{stem}.out", folder / f"{stem}.err"
+    with out_path.open("w") as out, err_path.open("w") as err:
+        child = subprocess.Popen(under_watch(["ngspice", "-b", f"{stem}.sp"]), cwd=folder, stdout=out, stderr=err,
+                                 stdin=subprocess.DEVNULL, env=env)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    stdout, stderr = out_path.read_text(errors="replace"), err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
+    return child.returncode, stdout, stderr, usage.ru_utime + usage.ru_stime
+
+
+TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)", re.M)
+
+
+def transient_time(log: str) -> float:
+    """ngspice's own transient-analysis time of the session: its last `rusage trantime` line, which sums every
+    transient run so far."""
+    found = TRANSIENT_TIME.findall(log)
+    return float(found[-1]) if found else 0.0
+
+
+def point_order(text: str):
+    match = re.match(r"point (\d+)", text)
+    return (int(match.group(1)), text) if match else (-1, text)
 
 
 def finite(value) -> bool:
@@ -89,9 +123,11 @@ def read_cache(path: Path, key: str, deck: Deck) -> dict | None:
     return values
 
 
-def run_deck(deck: Deck, folder: Path, build: Path, from_cache: list | None = None, cache: Path | None = None) -> dict:
+def run_deck(deck: Deck, folder: Path, build: Path, from_cache: list | None = None, cache: Path | None = None,
+             usage: dict | None = None) -> dict:
     """{measurement: value} of every expected measurement, from the cache (default BUILD/cache) or from one ngspice
-    run in the folder. A deck answered from the cache has its name appended to `from_cache`, when given."""
+    run in the folder. A deck answered from the cache has its name appended to `from_cache`, when given; a deck run
+    in ngspice puts its CPU seconds, its transient-analysis seconds and its wall seconds into `usage`, when given."""
     key = deck_key(deck.text)
     cached = (cache or build / "cache") / f"{key}.json"
     if (values := read_cache(cached, key, deck)) is not None:
@@ -106,25 +142,26 @@ def run_deck(deck: Deck, folder: Path, build: Path, from_cache: list | None = No
     write_whole(folder / f"{stem}.sp", deck.text)
 
     # run ngspice on one thread
-    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
-    done = subprocess.run(under_watch(["ngspice", "-b", f"{stem}.sp"]), cwd=folder, capture_output=True, text=True,
-                          env=env)
-    log = done.stdout + done.stderr
+    started = time.monotonic()
+    returncode, stdout, stderr, cpu = simulate(stem, folder)
+    log = stdout + stderr
     write_whole(folder / f"{stem}.log", log)
+    if usage is not None:
+        usage.update(cpu=cpu, transient=transient_time(stdout), wall=time.monotonic() - started)
 
     # check the measurements
-    values, failed = parse(done.stdout)
+    values, failed = parse(stdout)
     missing = [name for name in deck.expected if name not in values]
     infinite = [name for name in deck.expected if name in values and not finite(values[name])]
     errors = [line.strip() for line in log.splitlines() if re.match(r"\s*(Error|Fatal)", line) and "measure" not in line]
-    if done.returncode != 0 or missing or failed or infinite or errors:
+    if returncode != 0 or missing or failed or infinite or errors:
         keep = build / "failed"
         keep.mkdir(parents=True, exist_ok=True)
         write_whole(keep / f"{stem}.sp", deck.text)
         write_whole(keep / f"{stem}.log", log)
         names, reason = (failed or missing, "") if failed or missing else (infinite, " (not a finite number)")
-        where = sorted({point_of(name) for name in names})
-        raise WardError(f"deck {deck.name} failed (ngspice exit {done.returncode}): "
+        where = sorted({point_of(name, deck) for name in names}, key=point_order)
+        raise WardError(f"deck {deck.name} failed (ngspice exit {returncode}): "
                         + (f"measurements {', '.join(names[:6])}{' ...' if len(names) > 6 else ''} at {', '.join(where[:6])}{reason}" if names else "")
                         + (f"; {errors[0]}" if errors else "") + f"; deck and log kept in {keep}/{stem}.sp/.log")
 

@@ -3,6 +3,7 @@
 import contextlib
 import datetime
 import fcntl
+import hashlib
 import itertools
 import json
 import math
@@ -20,7 +21,7 @@ from tqdm import tqdm
 
 from .decks import Deck, number, render
 from .errors import WardError
-from .kit import Kit, corner_of
+from .kit import Kit, corner_of, model_section
 from .netlist import read_subckt
 from .report import source_state
 from .files import write_whole
@@ -148,7 +149,7 @@ class Cell:
         bodies = {kind: port for port, kind in discovery["bodies"].items()}
         if set(bodies) != {"nwell", "pwell"}:
             raise WardError(f"{self.name}: discovery found bodies {discovery['bodies']}, not one nwell and one pwell port")
-        return {"CELL": self.name, "MODELS": self.kit.models, "SECTION": corner_of("tt")["models"],
+        return {"CELL": self.name, "MODELS": model_section(self.kit.models, corner_of("tt")["models"]),
                 "TEMP": corner_of("tt")["temp"], "RELTOL": self.setting["deck"]["reltol"],
                 "TRTOL": self.setting["deck"]["trtol"], "NETLIST": self.netlist_text.strip(),
                 "VDD": self.vdd, "NODES": " ".join(self.ports), "SUPPLY": discovery["supply"],
@@ -225,23 +226,61 @@ def load_cell(name, build: Path, setting, kit: Kit, header) -> Cell:
 
 # ---------------------------------------------------------------- decks
 
-def sis_deck(cell: Cell, arc, points, max_load, label, part="sis") -> Deck:
-    """One deck for one conditional arc over the given (slew, load) points."""
+def input_sources(cell: Cell, kind="pwl(0 0 1e-9 0)") -> str:
+    return "\n".join(f"vin_{pin} {pin} 0 {kind}" for pin in cell.discovery["inputs"])
+
+
+def arc_vectors(cell: Cell, arc, times) -> str:
+    """alter lines that raise the related pin at t1 and lower it at t2, and hold every side input at its level with
+    the same corner times, so that a side input adds no breakpoint of its own."""
+    t1, t2, ramp = (float(times[key]) for key in ("T1", "T2", "RAMP"))
+    corners = [0.0, t1, t1 + ramp, t2, t2 + ramp]
+    lines = []
+    for pin in cell.discovery["inputs"]:
+        if pin == arc["related_pin"]:
+            levels = (0.0, 0.0, cell.vdd, cell.vdd, 0.0)
+        elif pin in arc["side"]:
+            levels = (cell.vdd * arc["side"][pin],) * 5
+        else:
+            raise WardError(f"{cell.name}: arc {arc_name(arc)} gives input {pin} no level")
+        lines.append(f"alter @vin_{pin}[pwl] = [ " + " ".join(f"{at:.9e} {level:g}" for at, level in zip(corners, levels)) + " ]")
+    return "\n".join(lines)
+
+
+def edge_values(cell: Cell, arc) -> dict:
     edge1, edge2 = out_edges(arc)
-    values = cell.common() | {
-        "OUTPUT": arc["pin"], "RELATED": arc["related_pin"], "WHEN": arc["when"], "SENSE": arc["timing_sense"],
-        "SIDES": "\n".join(f"vside_{pin} {pin} 0 {cell.vdd * level:g}" for pin, level in arc["side"].items()) or "* no side input",
-        "VIN1": cell.pct("input", "rise") * cell.vdd, "VIN2": cell.pct("input", "fall") * cell.vdd,
-        "VOUT1": cell.pct("output", edge1) * cell.vdd, "VOUT2": cell.pct("output", edge2) * cell.vdd,
-        "EDGE1": edge1, "EDGE2": edge2}
+    values = {"RELATED": arc["related_pin"], "VIN1": cell.pct("input", "rise") * cell.vdd,
+              "VIN2": cell.pct("input", "fall") * cell.vdd, "VOUT1": cell.pct("output", edge1) * cell.vdd,
+              "VOUT2": cell.pct("output", edge2) * cell.vdd, "EDGE1": edge1, "EDGE2": edge2}
     (values["VSA1"], values["VSB1"]), (values["VSA2"], values["VSB2"]) = cell.edge_levels(edge1), cell.edge_levels(edge2)
-    blocks, expected = [], []
-    for index, (slew, load) in enumerate(points):
+    return values
+
+
+def point_label(arc, slew, load) -> str:
+    return f"arc {arc_name(arc)} at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+
+
+def sis_deck(cell: Cell, entries, max_load, label, part="sis") -> Deck:
+    """One session for (arc, slew, load) entries of one cell, each a transient of its own."""
+    values = cell.common() | {"OUTPUT": cell.arcs[0]["pin"], "INPUTS": input_sources(cell)}
+    blocks, expected, labels = [], [], []
+    for index, (arc, slew, load) in enumerate(entries):
         times = cell.times(slew, load, cell.max_transition * load / max_load)
-        blocks.append({"P": index} | {key: value for key, value in times.items() if not key.startswith("_")})
+        levels = "\n".join(f"meas tran p{index}_level_{pin.lower()} find v({pin}) at={times['T1']}"
+                           for pin in cell.discovery["inputs"])
+        blocks.append({"P": index, "ALTER": arc_vectors(cell, arc, times), "LEVELS": levels}
+                      | edge_values(cell, arc) | {key: value for key, value in times.items() if not key.startswith("_")})
         expected += [f"p{index}_{name}" for name in SIS_MEASURES]
+        expected += [f"p{index}_level_{pin.lower()}" for pin in cell.discovery["inputs"]]
+        labels.append(point_label(arc, slew, load))
     text = render("sis.sp", values, blocks)
-    return Deck(f"{label}/{cell.name}/{arc_tag(arc)}", text, expected, len(points) * cell.setting["deck"]["steps"], part)
+    arcs = {arc_tag(arc) for arc, _, _ in entries}
+    name = f"{label}/{cell.name}/" + (arc_tag(entries[0][0]) if len(arcs) == 1 else f"{len(arcs)}arcs-{deck_digest(text)}")
+    return Deck(name, text, expected, len(entries) * cell.setting["deck"]["steps"], part, labels)
+
+
+def deck_digest(text: str) -> str:
+    return hashlib.sha256(text.encode()).hexdigest()[:8]
 
 
 def check_rail(cell: Cell, arc, edge, volts, deck: Deck, index, slew, load):
@@ -249,22 +288,35 @@ def check_rail(cell: Cell, arc, edge, volts, deck: Deck, index, slew, load):
     edge drives it to."""
     rail = cell.vdd if edge == "rise" else 0.0
     if abs(volts - rail) > 0.1 * cell.vdd:
-        raise WardError(f"deck {deck.name} point {index} (slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF): "
+        raise WardError(f"deck {deck.name} point {index} ({point_label(arc, slew, load)}): "
                         f"{arc['pin']} ended at {volts:.3f} V, not within 10% of the {rail:g} V rail that the "
                         f"{arc['timing_sense']} arc drives it to")
+
+
+def check_levels(cell: Cell, arc, values, deck: Deck, index, slew, load):
+    """Each input at t1 lies within 1% of the supply of the level its arc gives it: the related pin low, a side
+    input at its side level."""
+    for pin in cell.discovery["inputs"]:
+        want = 0.0 if pin == arc["related_pin"] else cell.vdd * arc["side"][pin]
+        volts = values[f"p{index}_level_{pin.lower()}"]
+        if abs(volts - want) > 0.01 * cell.vdd:
+            raise WardError(f"deck {deck.name} point {index} ({point_label(arc, slew, load)}): input {pin} is at "
+                            f"{volts:.3f} V at t1, not at the {want:g} V that the arc gives it")
 
 
 SIS_MEASURES = ("d1", "s1", "v1", "qin1", "d2", "s2", "v2", "qin2", "qs1", "qs2", "qn1", "qn2", "is0", "is1", "is2")
 
 
-def read_sis(cell: Cell, arc, points, max_load, deck: Deck, values) -> list[dict]:
-    """Per point: cell_rise, cell_fall, rise/fall_transition, rise/fall_energy, and the related pin's rise/fall
-    capacitance; each point's output must end both windows within 10% of the rail it was driven to."""
-    edge1, edge2 = out_edges(arc)
+def read_sis(cell: Cell, entries, max_load, deck: Deck, values) -> list[dict]:
+    """Per (arc, slew, load) entry: cell_rise, cell_fall, rise/fall_transition, rise/fall_energy, and the related
+    pin's rise/fall capacitance. Each point's inputs must sit at their levels, and its output must end both windows
+    within 10% of the rail it was driven to."""
     vdd, derate = cell.vdd, float(cell.header["slew_derate_from_library"])
     found = []
-    for index, (slew, load) in enumerate(points):
+    for index, (arc, slew, load) in enumerate(entries):
+        edge1, edge2 = out_edges(arc)
         measured = {name: values[f"p{index}_{name}"] for name in SIS_MEASURES}
+        check_levels(cell, arc, values, deck, index, slew, load)
         times = cell.times(slew, load, cell.max_transition * load / max_load)
         for window, edge in (("v1", edge1), ("v2", edge2)):
             check_rail(cell, arc, edge, measured[window], deck, index, slew, load)
@@ -282,50 +334,41 @@ def read_sis(cell: Cell, arc, points, max_load, deck: Deck, values) -> list[dict
                "rise_capacitance": abs(measured["qin1"]) / vdd, "fall_capacitance": abs(measured["qin2"]) / vdd}
         for name in TABLES:
             if not math.isfinite(one[name]) or (name.endswith("transition") and one[name] <= 0):
-                raise WardError(f"deck {deck.name} point {index}: {name} = {one[name]} is no delay")
+                raise WardError(f"deck {deck.name} point {index} ({point_label(arc, slew, load)}): {name} = "
+                                f"{one[name]} is no delay")
         found.append(one)
     return found
 
 
 def maxload_deck(cell: Cell, points, label) -> Deck:
     """points: (arc, load, expected transition). One session for every arc of the cell."""
-    inputs = cell.discovery["inputs"]
-    out = cell.arcs[0]["pin"]
-    values = cell.common() | {
-        "OUTPUT": out, "LEVELS": " ".join(f"{pin}_0=0 {pin}_1=0" for pin in inputs),
-        "INPUTS": "\n".join(f"vin_{pin} {pin} 0 pwl(0 {{{pin}_0}} {{t1}} {{{pin}_0}} {{t1+ramp}} {{{pin}_1}} "
-                            f"{{t2}} {{{pin}_1}} {{t2+ramp}} {{{pin}_0}})" for pin in inputs)}
-    blocks, expected = [], []
+    values = cell.common() | {"OUTPUT": cell.arcs[0]["pin"], "INPUTS": input_sources(cell)}
+    blocks, expected, labels = [], [], []
     slew = cell.setting["max_load"]["slew"]
     for index, (arc, load, expected_transition) in enumerate(points):
-        edge1, edge2 = out_edges(arc)
-        levels = {pin: (0.0, cell.vdd) if pin == arc["related_pin"] else (cell.vdd * arc["side"][pin],) * 2 for pin in inputs}
-        alter = "\n".join(f"alterparam {pin}_{k}={level:g}" for pin, pair in levels.items() for k, level in enumerate(pair))
-        (trigger1, target1), (trigger2, target2) = cell.edge_levels(edge1), cell.edge_levels(edge2)
         times = cell.times(slew, load, expected_transition)
-        blocks.append({"P": index, "ALTER": alter, "EDGE1": edge1, "EDGE2": edge2,
-                       "VSA1": trigger1, "VSB1": target1, "VSA2": trigger2, "VSB2": target2}
+        blocks.append({"P": index, "ALTER": arc_vectors(cell, arc, times)} | edge_values(cell, arc)
                       | {key: value for key, value in times.items() if not key.startswith("_")})
         expected += [f"p{index}_{name}" for name in ("s1", "v1", "s2", "v2")]
+        labels.append(point_label(arc, slew, load))
     text = render("maxload.sp", values, blocks)
-    return Deck(f"{label}/{cell.name}", text, expected, len(points) * cell.setting["deck"]["steps"], "max_load")
+    return Deck(f"{label}/{cell.name}", text, expected, len(points) * cell.setting["deck"]["steps"], "max_load", labels)
 
 
 def leakage_deck(cell: Cell) -> tuple[Deck, list]:
     inputs = cell.discovery["inputs"]
     states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
-    values = cell.common() | {
-        "LEVELS": " ".join(f"{pin}_l=0" for pin in inputs),
-        "INPUTS": "\n".join(f"vin_{pin} {pin} 0 {{{pin}_l}}" for pin in inputs)}
+    values = cell.common() | {"INPUTS": input_sources(cell, "dc 0")}
     sources = ["vsupply", "vnwell"] + [f"vin_{pin}" for pin in inputs]
-    blocks, expected = [], []
+    blocks, expected, labels = [], [], []
     for index, state in enumerate(states):
-        alter = "\n".join(f"alterparam {pin}_l={cell.vdd * level:g}" for pin, level in state.items())
+        alter = "\n".join(f"alter @vin_{pin}[dc] = {cell.vdd * level:g}" for pin, level in state.items())
         currents = "\n".join(f"let p{index}_i{k} = i({source})\nprint p{index}_i{k}" for k, source in enumerate(sources))
         blocks.append({"P": index, "ALTER": alter, "CURRENTS": currents})
         expected += [f"p{index}_i{k}" for k in range(len(sources))]
+        labels.append("state " + " ".join(f"{pin}={level}" for pin, level in state.items()))
     text = render("leakage.sp", values, blocks)
-    return Deck(f"leakage/{cell.name}", text, expected, 0, "leakage"), states
+    return Deck(f"leakage/{cell.name}", text, expected, 0, "leakage", labels), states
 
 
 def read_leakage(cell: Cell, states, values) -> list[dict]:
@@ -340,6 +383,29 @@ def read_leakage(cell: Cell, states, values) -> list[dict]:
             raise WardError(f"deck leakage/{cell.name} state {when}: the sources deliver {power:g} W, which is no leakage")
         found.append({"when": when, "state": state, "power": power})
     return found
+
+
+# ---------------------------------------------------------------- packing
+
+def pack(work, per_deck: int, jobs: int) -> list[tuple]:
+    """[(cell, entries)] of each deck: every cell's entries in order, cut into decks of at most per_deck transients
+    and of nearly equal size. Where the cells need fewer decks than there are workers, the largest decks are split
+    further, until each worker has a deck or each deck holds one transient."""
+    counts = [math.ceil(len(entries) / per_deck) for _, entries in work]
+    total = sum(len(entries) for _, entries in work)
+    while sum(counts) < min(jobs, total):
+        largest = max((k for k in range(len(work)) if len(work[k][1]) > counts[k]),
+                      key=lambda k: len(work[k][1]) / counts[k])
+        counts[largest] += 1
+    decks = []
+    for (cell, entries), count in zip(work, counts):
+        size, extra = divmod(len(entries), count)
+        start = 0
+        for k in range(count):
+            end = start + size + (1 if k < extra else 0)
+            decks.append((cell, entries[start:end]))
+            start = end
+    return decks
 
 
 # ---------------------------------------------------------------- grid and refinement
@@ -435,6 +501,7 @@ class Pool:
         self.build, self.jobs, self.limits, self.cache = build, jobs or os.cpu_count() or 1, limits or {}, cache
         self.parts = {}
         self.simulated, self.from_cache = {}, {}         # {part: (decks, steps)}
+        self.usage = {}                                  # {part: {"transients", "cpu", "transient", "python", "wall"}}
         self.runs = [build / "runs" / f"w{k}" for k in range(self.jobs)]
         self.folders = queue.Queue()
         for folder in self.runs:
@@ -468,10 +535,12 @@ class Pool:
         def one(deck):
             folder = self.folders.get()
             try:
-                hits = []
-                return run_deck(deck, folder, self.build, hits, self.cache), bool(hits)
+                hits, usage = [], {}
+                return run_deck(deck, folder, self.build, hits, self.cache, usage), bool(hits), usage
             finally:
                 self.folders.put(folder)
+
+        started, python_started = time.monotonic(), time.process_time()
 
         # The bar is erased when it closes, so that a failed run leaves its one error line alone on stderr. The
         # first failure cancels every deck that has not started, because its results would be thrown away.
@@ -484,15 +553,35 @@ class Pool:
                     raise error
                 bar.update(1)
 
-        # count each deck where it was answered
+        # count each deck where it was answered, and its cost where it ran
         results = []
+        wall, python = time.monotonic() - started, time.process_time() - python_started
         for deck, future in zip(decks, futures):
-            values, hit = future.result()
+            values, hit, usage = future.result()
             where = self.from_cache if hit else self.simulated
             count, steps = where.get(deck.part, (0, 0))
             where[deck.part] = (count + 1, steps + deck.steps)
+            cost = self.usage.setdefault(deck.part, dict.fromkeys(("transients", "cpu", "transient", "python", "wall"), 0))
+            cost["python"] += python / len(decks)
+            cost["wall"] += wall / len(decks)
+            if usage:
+                cost["transients"] += len(deck.points) if deck.steps else 0
+                cost["cpu"] += usage["cpu"]
+                cost["transient"] += usage["transient"]
             results.append(values)
         return results
+
+    def cost_lines(self) -> list[str]:
+        """Per part: decks run in ngspice (one model load each), transients, wall seconds, CPU seconds of ngspice and
+        of this process, ngspice's own transient-analysis seconds, and the ratio of all CPU to the latter."""
+        lines = [f"  {'part':12s} {'decks':>6s} {'loads':>6s} {'transients':>10s} {'wall s':>8s} {'ngspice CPU s':>13s} "
+                 f"{'python CPU s':>12s} {'transient s':>11s} {'ratio':>6s}"]
+        for part, cost in sorted(self.usage.items()):
+            run = self.simulated.get(part, (0, 0))[0]
+            ratio = f"{(cost['cpu'] + cost['python']) / cost['transient']:.2f}" if cost["transient"] else "-"
+            lines.append(f"  {part:12s} {self.parts[part][0]:6d} {run:6d} {cost['transients']:10d} {cost['wall']:8.1f} "
+                         f"{cost['cpu']:13.1f} {cost['python']:12.1f} {cost['transient']:11.1f} {ratio:>6s}")
+        return lines
 
     def summary(self) -> list[str]:
         lines = []
@@ -570,24 +659,31 @@ def max_load_plan(cells, setting) -> tuple[int, int]:
             sum(len(cell.arcs) for cell in cells) * (len(search["probe_loads"]) + rounds) * setting["deck"]["steps"])
 
 
-def plan(cells: list[Cell], setting) -> dict:
-    """{part: (decks, steps)}: exact for the fixed parts, the bound for the adaptive ones."""
-    steps = setting["deck"]["steps"]
-    arcs = sum(len(cell.arcs) for cell in cells)
+def plan(cells: list[Cell], setting, jobs: int) -> dict:
+    """{part: (decks, steps)}: exact for the fixed parts, the bound for the adaptive ones. SIS and refinement decks
+    are packed as the sweep packs them for `jobs` workers."""
+    steps, per_deck = setting["deck"]["steps"], setting["deck"]["per_deck"]
     slew_points, load_points = setting["sis"]["slew_points"], setting["sis"]["load_points"]
     rounds, add = setting["refine"]["rounds"], setting["refine"]["new_per_axis"]
     totals = {part: (0, 0) for part in PARTS}
     totals["max_load"] = max_load_plan(cells, setting)
     totals["leakage"] = (len(cells), 0)
-    totals["sis"] = (arcs, arcs * (slew_points * load_points + (slew_points - 1) * (load_points - 1)) * steps)
+
+    def packed(points_per_arc):
+        work = [(cell, [None] * (len(cell.arcs) * points_per_arc)) for cell in cells]
+        transients = sum(len(entries) for _, entries in work)
+        return (len(pack(work, per_deck, jobs)) if transients else 0), transients * steps
+
+    totals["sis"] = packed(slew_points * load_points + (slew_points - 1) * (load_points - 1))
 
     # count the grid points and mid-points that each refinement round adds
-    points, a, b = 0, slew_points, load_points
+    decks, time_steps, a, b = 0, 0, slew_points, load_points
     for _ in range(rounds):
         a2, b2 = a + min(add, a - 1), b + min(add, b - 1)
-        points += (a2 * b2 - a * b) + ((a2 - 1) * (b2 - 1) - (a - 1) * (b - 1))
+        one = packed((a2 * b2 - a * b) + ((a2 - 1) * (b2 - 1) - (a - 1) * (b - 1)))
+        decks, time_steps = decks + one[0], time_steps + one[1]
         a, b = a2, b2
-    totals["refinement"] = (rounds * arcs, arcs * points * steps)
+    totals["refinement"] = (decks, time_steps)
     return totals
 
 
@@ -599,8 +695,9 @@ def check_plan(totals, setting):
                             f"against {limit['decks']} and {limit['steps']} ({setting['file']} [limits.{part}])")
 
 
-def print_plan(totals, setting):
-    print(f"plan of set {setting['name']}: decks and time steps (sum of stop/step) per part; limits in brackets")
+def print_plan(totals, setting, jobs):
+    print(f"plan of set {setting['name']} for {jobs} workers: decks and time steps (sum of stop/step) per part; "
+          "limits in brackets")
     for part, (decks, steps) in totals.items():
         limit = setting["limits"][part]
         bound = " at most" if part in ("max_load", "refinement") else ""
@@ -704,18 +801,21 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
         raise WardError(f"no arc has its related_pin in {sorted(only_pins)}")
 
     def simulate(items, label, part, wanted):
-        decks, asked = [], {}
-        for item in items:
-            asked[id(item)] = wanted(item)
-            if asked[id(item)]:
-                decks.append(sis_deck(item["cell"], item["arc"], asked[id(item)], max_load[item["cell"].name], label, part))
-        results = iter(pool.run(decks, label))
-        for item in items:
-            if points := asked[id(item)]:
-                deck, values = decks.pop(0), next(results)
-                for point, one in zip(points, read_sis(item["cell"], item["arc"], points, max_load[item["cell"].name], deck, values)):
-                    item["points"][point] = one
-                item["decks"].append(deck.name)
+        asked = {id(item): wanted(item) for item in items}
+        per_cell = []
+        for cell in cells:
+            entries = [(item, point) for item in items if item["cell"] is cell for point in asked[id(item)]]
+            if entries:
+                per_cell.append((cell, entries))
+        chunks = pack(per_cell, setting["deck"]["per_deck"], pool.jobs)
+        decks = [sis_deck(cell, [(item["arc"], *point) for item, point in chunk], max_load[cell.name], label, part)
+                 for cell, chunk in chunks]
+        for (cell, chunk), deck, values in zip(chunks, decks, pool.run(decks, label)):
+            found = read_sis(cell, [(item["arc"], *point) for item, point in chunk], max_load[cell.name], deck, values)
+            for (item, point), one in zip(chunk, found):
+                item["points"][point] = one
+                if deck.name not in item["decks"]:
+                    item["decks"].append(deck.name)
         return asked
 
     def unsimulated(item):
@@ -787,14 +887,14 @@ def cli_sweep(args):
     kit = Kit(args.kit)
     header = kit.header("tt")
     cells = [load_cell(name, build, setting, kit, header) for name in args.cells]
-    totals = plan(cells, setting)
+    cache = Path(args.cache) if args.cache else build / "cache"
+    pool = Pool(build, args.jobs, setting["limits"], cache)
+    totals = plan(cells, setting, pool.jobs)
     if args.plan:
-        print_plan(totals, setting)
+        print_plan(totals, setting, pool.jobs)
         check_plan(totals, setting)
         return 0
     check_plan(totals, setting)
-    cache = Path(args.cache) if args.cache else build / "cache"
-    pool = Pool(build, args.jobs, setting["limits"], cache)
     only = {pin.strip() for pin in args.arcs.split(",") if pin.strip()} or None
 
     with claimed(build, pool, build / "sweep" / setting["name"], "sweep folder"):
@@ -811,5 +911,7 @@ def cli_sweep(args):
                  "refine_misses and refine_unchecked)" if misses_left else ""))
     *parts, total = pool.summary()
     print("\n".join(parts))
+    print("cost per part (decks run in ngspice load the models once each; ratio is all CPU over transient time):")
+    print("\n".join(pool.cost_lines()))
     print(f"sweep {setting['name']}: {total}, wall time {wall:.0f} s, {pool.jobs} workers, {ngspice_version()}")
     return 0
