@@ -14,6 +14,8 @@ vpwell @PWELL@ 0 0
 cload @OUTPUT@ 0 1e-15
 .control
 set num_threads=1
+* Save only what the measurements read, because an extraction's every node costs time at each step.
+save @SAVE@
 * measure delay, output transition and both output levels at each point
 *@begin point
 @ALTER@

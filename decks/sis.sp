@@ -14,6 +14,8 @@ vpwell @PWELL@ 0 0
 cload @OUTPUT@ 0 1e-15
 .control
 set num_threads=1
+* Save only what the measurements read, because an extraction's every node costs time at each step.
+save @SAVE@
 * Move every input with alter and never reset, because reset re-loads the circuit. A side input's vector has the
 * related pin's corner times, so that it adds no breakpoint of its own.
 *@begin point

@@ -12,7 +12,7 @@ from .kit import Kit
 from .netlist import read_subckt
 from .report import source_state
 from .spice import ngspice_version
-from .sweep import Cell, Pool, claimed, load_set, max_load_plan, pack, search_max_load
+from .sweep import Cell, Pool, claimed, input_sources, load_set, max_load_plan, pack, saved, search_max_load
 from .sweep import check_plan as sweep_check_plan
 
 MEASURES = ("d", "s", "v0", "v")
@@ -65,8 +65,7 @@ def confirm_deck(cell: Cell, runs, slew, load, label) -> Deck:
     """One session for these runs at one (slew, load) point."""
     inputs = cell.discovery["inputs"]
     output = runs[0].output
-    values = cell.common() | {
-        "OUTPUT": output, "INPUTS": "\n".join(f"vin_{pin} {pin} 0 pwl(0 0 1e-9 0)" for pin in inputs)}
+    values = cell.common() | {"OUTPUT": output, "INPUTS": input_sources(cell), "SAVE": saved(cell, False)}
     deck = cell.setting["deck"]
     t1, ramp = deck["t1"], cell.ramp(slew)
     tend = t1 + cell.window(slew, cell.max_transition)

@@ -230,6 +230,16 @@ def input_sources(cell: Cell, kind="pwl(0 0 1e-9 0)") -> str:
     return "\n".join(f"vin_{pin} {pin} 0 {kind}" for pin in cell.discovery["inputs"])
 
 
+def saved(cell: Cell, currents=True) -> str:
+    """The vectors that a transient deck's measurements read: every input and output, and with `currents` the
+    supply, nwell and input source currents."""
+    inputs, outputs = cell.discovery["inputs"], cell.discovery["outputs"]
+    names = [f"v({pin})" for pin in inputs + outputs]
+    if currents:
+        names += ["i(vsupply)", "i(vnwell)"] + [f"i(vin_{pin})" for pin in inputs]
+    return " ".join(names)
+
+
 def arc_vectors(cell: Cell, arc, times) -> str:
     """alter lines that raise the related pin at t1 and lower it at t2, and hold every side input at its level with
     the same corner times, so that a side input adds no breakpoint of its own."""
@@ -262,7 +272,7 @@ def point_label(arc, slew, load) -> str:
 
 def sis_deck(cell: Cell, entries, max_load, label, part="sis") -> Deck:
     """One session for (arc, slew, load) entries of one cell, each a transient of its own."""
-    values = cell.common() | {"OUTPUT": cell.arcs[0]["pin"], "INPUTS": input_sources(cell)}
+    values = cell.common() | {"OUTPUT": cell.arcs[0]["pin"], "INPUTS": input_sources(cell), "SAVE": saved(cell)}
     blocks, expected, labels = [], [], []
     for index, (arc, slew, load) in enumerate(entries):
         times = cell.times(slew, load, cell.max_transition * load / max_load)
@@ -342,7 +352,7 @@ def read_sis(cell: Cell, entries, max_load, deck: Deck, values) -> list[dict]:
 
 def maxload_deck(cell: Cell, points, label) -> Deck:
     """points: (arc, load, expected transition). One session for every arc of the cell."""
-    values = cell.common() | {"OUTPUT": cell.arcs[0]["pin"], "INPUTS": input_sources(cell)}
+    values = cell.common() | {"OUTPUT": cell.arcs[0]["pin"], "INPUTS": input_sources(cell), "SAVE": saved(cell, False)}
     blocks, expected, labels = [], [], []
     slew = cell.setting["max_load"]["slew"]
     for index, (arc, load, expected_transition) in enumerate(points):
