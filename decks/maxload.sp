@@ -1,5 +1,7 @@
 * ward-stack max-load deck for @CELL@, output @OUTPUT@
-* The sweep searches for the load at which the output transition reaches the header's default_max_transition.
+* The deck searches for the load at which the weakest arc edge's output transition reaches the header's
+* default_max_transition: two probe loads per arc, then rounds of every arc at the load where the line through each
+* arc edge's last two points meets the target, until the weakest edge is within the tolerance.
 @MODELS@
 .temp @TEMP@
 .option method=gear reltol=@RELTOL@ trtol=@TRTOL@ abstol=1e-13 chgtol=1e-16
@@ -15,7 +17,7 @@ cload @OUTPUT@ 0 1e-15
 set num_threads=1
 * Save only what the measurements read, because an extraction's every node costs time at each step.
 save @SAVE@
-* measure both output transitions of one arc at each load
+* probe each arc at two loads
 *@begin point
 @ALTER@
 alter @cload[capacitance] = @CL@
@@ -24,7 +26,13 @@ meas tran p@P@_s1 trig v(@OUTPUT@) val=@VSA1@ td=@T1@ @EDGE1@=1 targ v(@OUTPUT@)
 meas tran p@P@_v1 find v(@OUTPUT@) at=@T2@
 meas tran p@P@_s2 trig v(@OUTPUT@) val=@VSA2@ td=@T2@ @EDGE2@=1 targ v(@OUTPUT@) val=@VSB2@ td=@T2@ @EDGE2@=1
 meas tran p@P@_v2 find v(@OUTPUT@) at=@TENDM@
+@KEEP@
 *@end point
+* Keep the search's state in shell variables, because vectors live in the plot of their own transient. A value
+* copied with $& keeps six digits; the sweep reads back exactly the loads that were simulated.
+@SEARCH@
+echo max_load_rounds = $rounds
+echo max_load_found = $found
 rusage trantime
 quit
 .endc

@@ -256,14 +256,14 @@ def test_plan_of_the_flow_set_is_within_its_limits():
     assert setting["deck"]["per_deck"] == 60
     totals = sweep.plan(fake_cells(*SIX), setting, 2)
     # Hand calculation, 37 arcs, 200 steps per transient, 7 x 7 grid, at most 60 transients a deck:
-    # max_load: (1 + 6 rounds) x 6 cells decks; 37 arcs x (2 probe loads + 6 rounds) points x 200 steps.
+    # max_load: one deck per cell, bounded by 37 arcs x (2 probe loads + 6 rounds) points x 200 steps.
     # sis: the 7x7 grid and its 6x6 mid-points, 85 points an arc: per cell 170, 1020, 680, 255, 510, 510
     # transients in 3 + 17 + 12 + 5 + 9 + 9 = 55 decks; 37 x 85 x 200 steps.
     # refinement: each of 3 rounds adds at most 3 values per axis, with their grid points and mid-points:
     # 7x7 -> 10x10 -> 13x13 -> 16x16 adds 96, 132 and 168 points an arc. Round 1: 192, 1152, 768, 288, 576, 576
     # transients in 4 + 20 + 13 + 5 + 10 + 10 = 62 decks; round 2: 5 + 27 + 18 + 7 + 14 + 14 = 85; round 3:
     # 6 + 34 + 23 + 9 + 17 + 17 = 106; 253 decks, 396 x 37 x 200 steps.
-    assert totals == {"max_load": (42, 59200), "leakage": (6, 0), "sis": (55, 629000), "capacitance": (0, 0),
+    assert totals == {"max_load": (6, 59200), "leakage": (6, 0), "sis": (55, 629000), "capacitance": (0, 0),
                       "refinement": (253, 2930400), "confirm": (0, 0), "mis_aligned": (0, 0), "unseen": (0, 0),
                       "skew": (0, 0)}
     for part, (decks_, steps) in totals.items():
@@ -730,7 +730,8 @@ def rendered_points(text):
         if not points:
             continue
         if line.startswith("alter @cload[capacitance] = "):
-            points[-1]["cl"] = float(line.split()[-1])
+            load = line.split()[-1]
+            points[-1]["cl"] = load if load.startswith("$") else float(load)
         elif line.startswith("tran "):
             points[-1]["tran"] = tuple(float(x) for x in line.split()[1:3])
         elif line.startswith("meas "):
@@ -770,7 +771,7 @@ def test_no_measurement_is_taken_at_the_transients_stop_time(kind):
     if kind == "sis":
         deck = sweep.sis_deck(cell, [(ARC_A, 10e-12, 0.5e-15), (ARC_B, 1.5e-9, 200e-15)], 200e-15, "sis")
     else:
-        deck = sweep.maxload_deck(cell, [(ARC_A, 10e-15, 1e-9), (ARC_B, 40e-15, 1e-9)], "maxload-r0")
+        deck = sweep.maxload_deck(cell)
     at_stop = []
     for block in rendered_points(deck.text):
         stop = block["tran"][1]
@@ -875,7 +876,62 @@ def test_max_load_search_on_the_ideal_cell(tmp_path):
     assert beside == []
     # 5 kohm x ln 4 x C = 1.5 ns at C = 216.4 fF; the search stops within 1% of the transition.
     assert found[IDEAL] == near(1.5e-9 / (IDEAL_R * math.log(4)), rel=0.015)
-    assert pool.decks <= sweep.plan([cell], setting, 1)["max_load"][0]
+    assert pool.decks == sweep.plan([cell], setting, 1)["max_load"][0] == 1
+
+
+def searched(changes=None, strength=None):
+    """(cell, deck, values) of the ideal cell's max-load deck answered by the stand-in pool, with `changes` applied."""
+    setting = sweep.load_set("hold-signoff")
+    cell = ideal_cell(setting, (ARC_A, ARC_B), HEADER | {"slew_derate_from_library": 1.0})
+    pool = ClosedFormPool(cell)
+    if strength:
+        pool.STRENGTH = strength
+    deck = sweep.maxload_deck(cell)
+    values = pool.run([deck], "max load")[0]
+    return cell, deck, values | (changes or {})
+
+
+def test_read_max_load_follows_the_decks_search():
+    cell, deck, values = searched()
+    found = sweep.read_max_load(cell, deck, values)
+    assert found == values["max_load_found"] == values[f"r{int(values['max_load_rounds'])}_load"]
+    # B is the weaker pin: 8 ps + 0.2 x 10 ps + 6e3 x C reaches 1.5 ns within 1%
+    assert ClosedFormPool.transition("B", 10e-12, found) == near(1.5e-9, rel=0.01)
+
+
+def test_read_max_load_fails_where_a_round_ran_another_load():
+    cell, deck, values = searched()
+    with pytest.raises(WardError, match=r"round 1 simulated .* where the sweep predicts"):
+        sweep.read_max_load(cell, deck, values | {"r1_load": values["r1_load"] * 1.002})
+    assert values["max_load_rounds"] == 1
+    close = values["r1_load"] * 1.0009
+    assert sweep.read_max_load(cell, deck, values | {"r1_load": close, "max_load_found": close}) == close
+
+
+@pytest.mark.parametrize("rounds", [1.5, -1, 7])
+def test_read_max_load_fails_on_a_garbled_round_count(rounds):
+    cell, deck, values = searched()
+    with pytest.raises(WardError, match=f"max_load_rounds = {rounds:g}, not a round of the search"):
+        sweep.read_max_load(cell, deck, values | {"max_load_rounds": rounds})
+
+
+def test_read_max_load_fails_where_the_search_did_not_end():
+    cell, deck, values = searched()
+    last = int(values["max_load_rounds"])
+    with pytest.raises(WardError, match=r"reached the target in round"):
+        sweep.read_max_load(cell, deck, values | {"max_load_found": 0.0})
+    # a search whose rounds all missed the tolerance
+    values = {name: value for name, value in values.items() if not name.startswith(f"r{last}_")}
+    values |= {"max_load_rounds": last - 1, "max_load_found": 0.0}
+    with pytest.raises(WardError, match=r"ended its search after"):
+        sweep.read_max_load(cell, deck, values)
+
+
+def test_read_max_load_names_an_edge_that_does_not_grow_with_load():
+    cell, deck, values = searched()
+    shrinking = {"p1_s1": values["p0_s1"] * 0.5, "max_load_rounds": 0, "max_load_found": 0.0}
+    with pytest.raises(WardError, match="does not grow with load"):
+        sweep.read_max_load(cell, deck, values | shrinking)
 
 
 # ---------------------------------------------------------------- the sweep's flow against a stand-in pool
@@ -884,7 +940,7 @@ class ClosedFormPool:
     """Stands in for sweep.Pool without ngspice: each rendered deck is answered from closed forms of (slew, load) read
     back from the deck's own alter and meas lines, and the decks and time steps are counted per part of the sweep."""
 
-    PARTS = (("leakage", "leakage"), ("max load", "max_load"), ("sis", "sis"), ("refine", "refinement"))
+    PARTS = (("max load", "max_load"), ("sis", "sis"), ("refine", "refinement"))
     STRENGTH = {"A": 4e3, "B": 6e3}      # seconds per farad of output transition, per related pin
 
     def __init__(self, cell, jobs=2):
@@ -911,23 +967,58 @@ class ClosedFormPool:
         return (1.0 if edge == "rise" else 0.8) * (5e-12 + 0.3 * slew + 0.5 * cls.STRENGTH[pin] * load + bend)
 
     def run(self, decks_, title):
-        part = next(part for prefix, part in self.PARTS if title.startswith(prefix))
-        self.counts[part][0] += len(decks_)
-        self.counts[part][1] += sum(deck.steps for deck in decks_)
+        assert any(title.startswith(prefix) for prefix, _ in self.PARTS), title
+        for deck in decks_:
+            self.counts[deck.part][0] += 1
+            self.counts[deck.part][1] += deck.steps
         self.decks += len(decks_)
         self.steps += sum(deck.steps for deck in decks_)
         answers, seen = [], []
         for deck in decks_:
             if deck.part == "leakage":
                 values = {name: -1e-9 for name in deck.expected}
+            elif deck.part == "max_load":
+                values = self.search(deck, seen)
             else:
                 values = {}
                 for index, block in enumerate(rendered_points(deck.text)):
                     values |= self.answer(deck, index, block, seen)
-            assert sorted(values) == sorted(deck.expected), deck.name
+            assert sorted(name for name in values if not re.match(deck.optional or "$^", name)) == sorted(deck.expected), deck.name
             answers.append(values)
         self.points.append((title, seen))
         return answers
+
+    def search(self, deck, seen):
+        """The probe points from the closed forms, then the deck's search rounds followed in Python: each round at
+        next_max_load of the points so far, until the weakest edge is within the tolerance."""
+        search = self.cell.setting["max_load"]
+        derate = float(self.cell.header["slew_derate_from_library"])
+        blocks = rendered_points(deck.text)
+        probes = [block for block in blocks if not isinstance(block["cl"], str)]
+        values = {}
+        for index, block in enumerate(probes):
+            values |= self.answer(deck, index, block, seen)
+        pins = [arc["related_pin"] for arc in self.cell.arcs]
+        series = {(k, e): [] for k in range(len(pins)) for e in (1, 2)}
+        for index, block in enumerate(probes):
+            k = index // len(search["probe_loads"])
+            for e in (1, 2):
+                series[k, e].append((block["cl"], values[f"p{index}_s{e}"] / derate))
+        target, rounds, found = self.cell.max_transition, 0, 0.0
+        for round_ in range(1, search["rounds"] + 1):
+            load = float(f"{sweep.next_max_load(series.values(), target):.6g}")
+            rounds, values[f"r{round_}_load"] = round_, load
+            for k, pin in enumerate(pins):
+                slew = self.slew_of(probes[len(search["probe_loads"]) * k])
+                seen.append((slew, load))
+                for e in (1, 2):
+                    values[f"r{round_}_a{k}_s{e}"] = derate * self.transition(pin, slew, load)
+                    values[f"r{round_}_a{k}_v{e}"] = 0.0 if e == 1 else VDD
+                    series[k, e].append((load, values[f"r{round_}_a{k}_s{e}"] / derate))
+            if abs(max(pairs[-1][1] for pairs in series.values()) / target - 1) <= search["tolerance"]:
+                found = load
+                break
+        return values | {"max_load_rounds": rounds, "max_load_found": found}
 
     def answer(self, deck, index, block, seen):
         derate = float(self.cell.header["slew_derate_from_library"])

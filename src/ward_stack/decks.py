@@ -51,6 +51,7 @@ class Deck:
     steps: int = 0
     part: str = ""
     points: list = field(default_factory=list)
+    optional: str = ""          # pattern of further printed names that are kept when present
 
     def point(self, index: int) -> str:
         return f"point {index}" + (f" ({self.points[index]})" if index < len(self.points) else "")

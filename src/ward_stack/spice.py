@@ -147,12 +147,14 @@ def run_deck(deck: Deck, folder: Path, build: Path, from_cache: list | None = No
     log = stdout + stderr
     write_whole(folder / f"{stem}.log", log)
     if usage is not None:
-        usage.update(cpu=cpu, transient=transient_time(stdout), wall=time.monotonic() - started)
+        usage.update(cpu=cpu, transient=transient_time(stdout), wall=time.monotonic() - started,
+                     analyses=stdout.count("No. of Data Rows"))
 
     # check the measurements
     values, failed = parse(stdout)
+    kept = [name for name in values if deck.optional and re.match(deck.optional, name) and name not in deck.expected]
     missing = [name for name in deck.expected if name not in values]
-    infinite = [name for name in deck.expected if name in values and not finite(values[name])]
+    infinite = [name for name in deck.expected + kept if name in values and not finite(values[name])]
     errors = [line.strip() for line in log.splitlines() if re.match(r"\s*(Error|Fatal)", line) and "measure" not in line]
     if returncode != 0 or missing or failed or infinite or errors:
         keep = build / "failed"
@@ -166,7 +168,7 @@ def run_deck(deck: Deck, folder: Path, build: Path, from_cache: list | None = No
                         + (f"; {errors[0]}" if errors else "") + f"; deck and log kept in {keep}/{stem}.sp/.log")
 
     # keep the entry
-    values = {name: values[name] for name in deck.expected}
+    values = {name: values[name] for name in deck.expected + kept}
     cached.parent.mkdir(parents=True, exist_ok=True)
     write_whole(cached, json.dumps({"key": key, "deck": deck.name, "ngspice": ngspice_version(), "values": values}))
     return values
