@@ -140,10 +140,10 @@ def test_plan_of_nand2_8_in_the_smoke_set(nand2):
     setting = load_set("smoke")
     # Hand calculation: 2 arcs, 2 falling victims of the Y-rise group (the rising Y-fall victims are the arc runs)
     # and 2 groups make 6 runs of 200 steps, in one deck for one worker and in two for two; the max-load search is
-    # one deck, bounded by 2 arcs x (2 probe loads + 6 rounds) x 200 steps.
-    assert plan([fake_cell(CELL, nand2, setting)], setting, 1) == {"max_load": (1, 3200), "confirm": (1, 1200)}
+    # one deck, bounded by 2 arcs x (2 probe loads + 6 rounds) x 2 transients x 200 steps.
+    assert plan([fake_cell(CELL, nand2, setting)], setting, 1) == {"max_load": (1, 6400), "confirm": (1, 1200)}
     totals = plan([fake_cell(CELL, nand2, setting)], setting, 2)
-    assert totals == {"max_load": (1, 3200), "confirm": (2, 1200)}
+    assert totals == {"max_load": (1, 6400), "confirm": (2, 1200)}
     check_plan(totals, setting)
     setting["limits"]["confirm"]["steps"] = 1199
     with pytest.raises(WardError, match=r"part confirm is over the set's limits: 2 decks and 1200 time steps"):
@@ -156,8 +156,8 @@ def test_plan_of_the_six_cells_in_the_flow_set():
     cells = [fake_cell(name, discover(read_subckt(Kit().spice, name)), setting) for name in names]
     totals = plan(cells, setting, 2)
     print("confirmation plan of the six cells:", totals, [len(runs_of(cell.discovery)) for cell in cells])
-    # 37 arcs; 148 runs packed at most 60 a deck per cell; one max-load deck per cell, 37 x 8 x 200 steps
-    assert totals == {"max_load": (6, 59200), "confirm": (6, 29600)}
+    # 37 arcs; 148 runs packed at most 120 a deck per cell; one max-load deck per cell, 37 x 8 x 2 x 200 steps
+    assert totals == {"max_load": (6, 118400), "confirm": (6, 29600)}
     check_plan(totals, setting)
 
 

@@ -628,8 +628,8 @@ def reference_deck(cell, arc, points, max_load, kit) -> Deck:
 
 def test_packed_decks_match_one_deck_per_arc_within_a_thousandth(run, tmp_path):
     """Each arc of the smoke sweep again in a deck of its own that loads the models with .lib, holds the side input
-    on a DC source and moves from point to point with alterparam and reset. Every table value and both
-    capacitances must agree within 0.1%. The smoke set packs 10 transients a deck, so one of its decks holds points
+    on a DC source and sets up every transient with alterparam and reset. Every table value and both capacitances
+    must agree within 0.1%. The smoke set packs 20 transients (10 points) a deck, so one of its decks holds points
     of both arcs."""
     assert run.sweep, run.stages["sweep"].text()
     assert any(len(decks) > 1 for decks in [arc["decks"] for arc in run.sweep["arcs"]])
@@ -643,15 +643,16 @@ def test_packed_decks_match_one_deck_per_arc_within_a_thousandth(run, tmp_path):
     for k, (arc, found) in enumerate(zip(cell.arcs, run.sweep["arcs"])):
         points = [(slew, load) for slew in found["slews"] for load in found["loads"]]
         jobs.append((arc, found, points, reference_deck(cell, arc, points, max_load, kit), tmp_path / f"w{k}"))
-    print(f"\nfigures: {len(jobs)} reference decks, {sum(len(job[2]) for job in jobs)} transients, beside each other")
+    print(f"\nfigures: {len(jobs)} reference decks, {sum(len(job[2]) for job in jobs)} points of two transients, beside each other")
     with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(lambda job: spice.run_deck(job[3], job[4], tmp_path / "build", cache=tmp_path / "cache"),
                                 jobs))
     worst = {}
     for (arc, found, points, deck, _), values in zip(jobs, results):
         # The reference holds its side input on a DC source, so each point's input levels are the arc's own.
-        levels = {f"p{index}_level_{pin.lower()}": 0.0 if pin == arc["related_pin"] else cell.vdd * arc["side"][pin]
-                  for index in range(len(points)) for pin in cell.discovery["inputs"]}
+        levels = {f"p{index}_level{run}_{pin.lower()}": related if pin == arc["related_pin"] else cell.vdd * arc["side"][pin]
+                  for index in range(len(points)) for run, related in ((1, 0.0), (2, cell.vdd))
+                  for pin in cell.discovery["inputs"]}
         read = sweep.read_sis(cell, [(arc, *point) for point in points], max_load, deck, values | levels)
         for (slew, load), one in zip(points, read):
             i, j = found["slews"].index(slew), found["loads"].index(load)

@@ -263,7 +263,7 @@ BAD_SETS = [
     ("refine", "rel", "0"), ("refine", "rel", "-0.025"), ("refine", "abs", "0"), ("refine", "rounds", "-1"),
     ("refine", "rounds", "1.5"), ("refine", "new_per_axis", "0"),
     ("limits.sis", "steps", "-1"), ("limits.sis", "steps", "1e6"),
-    ("deck", "per_deck", "0"), ("deck", "per_deck", "60.5"), ("deck", "per_deck", "60.0"), ("deck", "per_deck", '"60"'),
+    ("deck", "per_deck", "0"), ("deck", "per_deck", "1"), ("deck", "per_deck", "60.5"), ("deck", "per_deck", "60.0"), ("deck", "per_deck", '"60"'),
     ("deck", "per_deck", "-60"), ("deck", "per_deck", "true"), ("deck", "per_deck", "[60]"),
 ]
 
@@ -282,7 +282,7 @@ GOOD_SETS = [
     ("sis", "slew_points", "2"), ("sis", "load_points", "2"), ("sis", "arcs", "1"),
     ("max_load", "tolerance", "0.999"), ("max_load", "tolerance", "1e-6"), ("max_load", "rounds", "1"),
     ("max_load", "probe_loads", "[1e-15, 1.001e-15]"), ("max_load", "probe_loads", "[1e-15, 2e-15, 3e-15]"),
-    ("refine", "rounds", "0"), ("refine", "new_per_axis", "1"), ("limits.sis", "steps", "0"), ("deck", "per_deck", "1"),
+    ("refine", "rounds", "0"), ("refine", "new_per_axis", "1"), ("limits.sis", "steps", "0"), ("deck", "per_deck", "2"),
 ]
 
 

@@ -70,12 +70,12 @@ def test_a_wrong_side_level_fails(a22oi, tmp_path):
     # hold B1 low in the second point too, as a deck that forgot to move it would
     def stale(text):
         vectors = re.findall(r"^alter @vin_B1\[pwl\] = .*$", text, re.M)
-        assert len(vectors) == 2 and " 1.8 " in vectors[1]
-        return text.replace(vectors[1], vectors[0])
+        assert len(vectors) == 4 and " 1.8 " in vectors[2]
+        return text.replace(vectors[2], vectors[0])
 
     deck, values = simulate(cell, entries, tmp_path, stale)
-    with pytest.raises(WardError, match=r"point 1 \(arc Y<-A1 when A2&B1&!B2 .*\): input B1 is at 0\.000 V at t1, "
-                                        r"not at the 1\.8 V"):
+    with pytest.raises(WardError, match=r"point 1 \(arc Y<-A1 when A2&B1&!B2 .*\): input B1 is at 0\.000 V at t1 of "
+                                        r"the rising transient, not at the 1\.8 V"):
         sweep.read_sis(cell, entries, MAX_LOAD, deck, values)
 
 

@@ -467,7 +467,8 @@ def test_arcs_mode_rebuilds_only_the_listed_pin(first_sweep, tmp_path):
     pool = RebuildPool(cell)
     result = sweep.sweep_cells([cell], setting, pool, build, only_pins={"A"})[0]
 
-    # One call: the A arcs on their existing grids packed into SIS decks; no max-load, leakage or refinement deck.
+    # One call: the A arcs on their existing grids packed into SIS decks, a rising and a falling transient a point;
+    # no max-load, leakage or refinement deck.
     old = {tuple(a[k] for k in KEY): a for a in first["arcs"]}
     a_arcs = [old["Y", "A", "B"], old["Y", "A", "!B"]]
     assert all(len(a["slews"]) > 7 and len(a["loads"]) > 7 for a in a_arcs)      # grids grown by the first sweep
@@ -475,11 +476,11 @@ def test_arcs_mode_rebuilds_only_the_listed_pin(first_sweep, tmp_path):
     counts = [len(a["slews"]) * len(a["loads"]) for a in a_arcs]
     assert [title for title, _ in pool.runs] == ["sis"]
     decks_ = pool.runs[0][1]
-    assert len(decks_) == math.ceil(sum(counts) / per_deck)
-    assert all(part == "sis" and deck_steps == len(points) * steps and len(points) <= per_deck
-               for part, deck_steps, points in decks_)
-    states = [point for _, _, points in decks_ for point in points]
-    assert states == [("A", 1.8)] * counts[0] + [("A", 0.0)] * counts[1]
+    assert len(decks_) == math.ceil(sum(counts) / (per_deck // 2))
+    assert all(part == "sis" and deck_steps == len(transients) * steps and len(transients) <= per_deck
+               for part, deck_steps, transients in decks_)
+    states = [transient for _, _, transients in decks_ for transient in transients]
+    assert states == [("A", 1.8)] * 2 * counts[0] + [("A", 0.0)] * 2 * counts[1]
 
     # The order of discovery, B's arc as the first sweep wrote it, max load and leakage kept.
     assert [tuple(a[k] for k in KEY) for a in result["arcs"]] == [tuple(a[k] for k in KEY) for a in ARCS]

@@ -253,18 +253,19 @@ def test_the_six_cells_have_their_arc_counts():
 
 def test_plan_of_the_flow_set_is_within_its_limits():
     setting = sweep.load_set("hold-signoff")
-    assert setting["deck"]["per_deck"] == 60
+    assert (setting["deck"]["per_deck"], setting["deck"]["steps"]) == (120, 200)
     totals = sweep.plan(fake_cells(*SIX), setting, 2)
-    # Hand calculation, 37 arcs, 200 steps per transient, 7 x 7 grid, at most 60 transients a deck:
-    # max_load: one deck per cell, bounded by 37 arcs x (2 probe loads + 6 rounds) points x 200 steps.
+    # Hand calculation, 37 arcs, 200 steps per transient and two transients (rising and falling) per point, 7 x 7
+    # grid, at most 120 transients (60 points) a deck:
+    # max_load: one deck per cell, bounded by 37 arcs x (2 probe loads + 6 rounds) x 2 transients x 200 steps.
     # sis: the 7x7 grid and its 6x6 mid-points, 85 points an arc: per cell 170, 1020, 680, 255, 510, 510
-    # transients in 3 + 17 + 12 + 5 + 9 + 9 = 55 decks; 37 x 85 x 200 steps.
+    # points in 3 + 17 + 12 + 5 + 9 + 9 = 55 decks; 37 x 85 x 2 x 200 steps.
     # refinement: each of 3 rounds adds at most 3 values per axis, with their grid points and mid-points:
     # 7x7 -> 10x10 -> 13x13 -> 16x16 adds 96, 132 and 168 points an arc. Round 1: 192, 1152, 768, 288, 576, 576
-    # transients in 4 + 20 + 13 + 5 + 10 + 10 = 62 decks; round 2: 5 + 27 + 18 + 7 + 14 + 14 = 85; round 3:
-    # 6 + 34 + 23 + 9 + 17 + 17 = 106; 253 decks, 396 x 37 x 200 steps.
-    assert totals == {"max_load": (6, 59200), "leakage": (6, 0), "sis": (55, 629000), "capacitance": (0, 0),
-                      "refinement": (253, 2930400), "confirm": (0, 0), "mis_aligned": (0, 0), "unseen": (0, 0),
+    # points in 4 + 20 + 13 + 5 + 10 + 10 = 62 decks; round 2: 5 + 27 + 18 + 7 + 14 + 14 = 85; round 3:
+    # 6 + 34 + 23 + 9 + 17 + 17 = 106; 253 decks, 396 x 37 x 2 x 200 steps.
+    assert totals == {"max_load": (6, 118400), "leakage": (6, 0), "sis": (55, 1258000), "capacitance": (0, 0),
+                      "refinement": (253, 5860800), "confirm": (0, 0), "mis_aligned": (0, 0), "unseen": (0, 0),
                       "skew": (0, 0)}
     for part, (decks_, steps) in totals.items():
         limit = setting["limits"][part]
@@ -426,16 +427,18 @@ def test_model_section_of_a_missing_library(tmp_path):
 
 SLEW, LOAD, MAX_LOAD = 60e-12, 10e-15, 100e-15
 # Hand calculation, with HEADER and DECK_SETTING: the ramp is 60 ps x 0.5 / 0.6 = 50 ps; the expected transition is
-# 1.5 ns x 10 fF / 100 fF = 150 ps; each window is 50 + 300 + 5 x 150 = 1100 ps; t1 = 0.1 ns, t2 = 1.2 ns, tend = 2.3 ns.
+# 1.5 ns x 10 fF / 100 fF = 150 ps; each transient's window is 50 + 300 + 5 x 150 = 1100 ps; t1 = 0.1 ns, tend = 1.2 ns.
 WINDOW = 1.1e-9
 
 
 def sis_values(index=0, **changes):
-    """The measurements of one point of a negative_unate arc: the output falls in window 1 and rises in window 2."""
+    """The measurements of one point of a negative_unate arc: the output falls in the rising transient (1) and rises
+    in the falling one (2)."""
     measured = {"d1": 31e-12, "s1": 20e-12, "v1": 0.01, "qin1": 3.6e-15,
          "d2": 47e-12, "s2": 35e-12, "v2": 1.79, "qin2": -5.4e-15,
          "qs1": -3e-15, "qn1": -0.5e-15, "qs2": -20e-15, "qn2": -1e-15,
-         "is0": -1e-9, "is1": -2e-9, "is2": -4e-9, "level_a": 0.0, "level_b": VDD} | changes
+         "is0": -1e-9, "is1": -2e-9, "is2": -2e-9, "is3": -4e-9,
+         "level1_a": 0.0, "level1_b": VDD, "level2_a": VDD, "level2_b": VDD} | changes
     return {f"p{index}_{name}": value for name, value in measured.items()}
 
 
@@ -449,7 +452,7 @@ def test_read_sis_times_by_hand():
     cell = ideal_cell(DECK_SETTING)
     times = cell.times(SLEW, LOAD, cell.max_transition * LOAD / MAX_LOAD)
     assert cell.ramp(SLEW) == near(50e-12, rel=1e-12)
-    assert (times["_t1"], times["_t2"], times["_tend"]) == near((0.1e-9, 1.2e-9, 2.3e-9), rel=1e-12)
+    assert (times["_t1"], times["_tend"]) == near((0.1e-9, 1.2e-9), rel=1e-12)
 
 
 def test_read_sis_negative_unate_edges_energy_and_capacitance():
@@ -457,9 +460,9 @@ def test_read_sis_negative_unate_edges_energy_and_capacitance():
     # d1, s1 (input rising) are the output's fall; d2, s2 its rise; transitions divided by the derate 0.5.
     assert one["cell_fall"] == 31e-12 and one["cell_rise"] == 47e-12
     assert one["fall_transition"] == near(40e-12) and one["rise_transition"] == near(70e-12)
-    # Window 1 (fall): -1.8 x (-3 - 0.5) fC = 6.3 fJ; leakage 0.5 x (1 + 2) nA x 1.8 V x 1.1 ns = 2.97e-18 J;
+    # Transient 1 (fall): -1.8 x (-3 - 0.5) fC = 6.3 fJ; leakage 0.5 x (1 + 2) nA x 1.8 V x 1.1 ns = 2.97e-18 J;
     # 0.5 x 10 fF x 1.8^2 = 16.2 fJ: 6.3 - 0.00297 - 16.2 = -9.90297 fJ.
-    # Window 2 (rise): -1.8 x (-20 - 1) fC = 37.8 fJ; leakage 0.5 x (2 + 4) nA x 1.8 V x 1.1 ns = 5.94e-18 J:
+    # Transient 2 (rise): -1.8 x (-20 - 1) fC = 37.8 fJ; leakage 0.5 x (2 + 4) nA x 1.8 V x 1.1 ns = 5.94e-18 J:
     # 37.8 - 0.00594 - 16.2 = 21.59406 fJ.
     assert one["fall_energy"] == near(-9.90297e-15, rel=1e-9)
     assert one["rise_energy"] == near(21.59406e-15, rel=1e-9)
@@ -473,7 +476,7 @@ def test_read_sis_positive_unate_edges():
     one = read_one(arc, v1=1.79, v2=0.01)
     assert one["cell_rise"] == 31e-12 and one["cell_fall"] == 47e-12
     assert one["rise_transition"] == near(40e-12) and one["fall_transition"] == near(70e-12)
-    # Window 1 is now the output's rise: 6.3 fJ - 2.97e-18 J - 16.2 fJ.
+    # Transient 1 is now the output's rise: 6.3 fJ - 2.97e-18 J - 16.2 fJ.
     assert one["rise_energy"] == near(-9.90297e-15, rel=1e-9)
     assert one["fall_energy"] == near(21.59406e-15, rel=1e-9)
 
@@ -718,14 +721,15 @@ def test_render_needs_the_template(case_templates):
 
 
 def rendered_points(text):
-    """[{input: PWL vector, 'cl': load, 'tran': (step, stop), 'meas': [lines]}] per point block of a rendered SIS or
-    max-load deck, each of which starts with the first input's `alter`."""
+    """[{input: PWL vector, 'cl': load, 'tran': (step, stop), 'meas': [lines]}] per transient of a rendered SIS or
+    max-load deck, each of which starts with the first input's `alter`. A transient that does not set the load
+    keeps the one before."""
     points, first = [], None
     for line in text.splitlines():
         if match := re.match(r"alter @vin_(\w+)\[pwl\] = \[ (.*) \]$", line):
             first = first or match.group(1)
             if match.group(1) == first:
-                points.append({"meas": []})
+                points.append({"meas": [], "cl": points[-1]["cl"] if points else None})
             points[-1][match.group(1)] = [float(x) for x in match.group(2).split()]
         if not points:
             continue
@@ -744,21 +748,22 @@ def test_sis_deck_measures_every_expected_name_once_per_point():
     cell = ideal_cell(setting)
     points = [(10e-12, 0.5e-15), (10e-12, 50e-15), (1.5e-9, 0.5e-15), (1.5e-9, 50e-15)]
     deck = sweep.sis_deck(cell, [(ARC_A, *point) for point in points], 200e-15, "sis")
-    assert not decks.PLACEHOLDER.search(deck.text) and deck.part == "sis" and deck.steps == 4 * setting["deck"]["steps"]
+    assert not decks.PLACEHOLDER.search(deck.text) and deck.part == "sis" and deck.steps == 2 * 4 * setting["deck"]["steps"]
     assert deck.name == f"sis/{IDEAL}/Y_A_B1"
     blocks = rendered_points(deck.text)
-    assert len(blocks) == 4
-    for index, ((slew, load), block) in enumerate(zip(points, blocks)):
-        times = block["A"][0::2]
-        assert times[2] - times[1] == near(cell.ramp(slew), rel=1e-6)
-        assert block["A"][1::2] == [0, 0, VDD, VDD, 0] and block["B"][1::2] == [VDD] * 5
-        assert block["B"][0::2] == times
-        assert block["cl"] == near(load, rel=1e-6)
-        names = [line.split()[2] for line in block["meas"]]
-        assert names == [f"p{index}_{name}" for name in ("d1", "s1", "v1", "qin1", "d2", "s2", "v2", "qin2",
-                                                     "qs1", "qs2", "qn1", "qn2", "is0", "is1", "is2",
-                                                     "level_a", "level_b")]
-    assert deck.expected == [line.split()[2] for block in blocks for line in block["meas"]]
+    assert len(blocks) == 8
+    for index, (slew, load) in enumerate(points):
+        for run, block in enumerate(blocks[2 * index:2 * index + 2], 1):
+            times = block["A"][0::2]
+            assert times[2] - times[1] == near(cell.ramp(slew), rel=1e-6)
+            assert block["A"][1::2] == ([0, 0, VDD] if run == 1 else [VDD, VDD, 0]) and block["B"][1::2] == [VDD] * 3
+            assert block["B"][0::2] == times
+            assert block["cl"] == near(load, rel=1e-6)
+            names = [line.split()[2] for line in block["meas"]]
+            assert names == [f"p{index}_{name}{run if name[-1] != '_' else ''}" for name in ("d", "s", "v", "qin", "qs", "qn")] + [
+                f"p{index}_is{2 * run - 2}", f"p{index}_is{2 * run - 1}", f"p{index}_level{run}_a", f"p{index}_level{run}_b"]
+    measured = [line.split()[2] for block in blocks for line in block["meas"]]
+    assert len(set(measured)) == len(measured) and sorted(deck.expected) == sorted(measured)
 
 
 @pytest.mark.parametrize("kind", ["sis", "max_load"])
@@ -981,8 +986,8 @@ class ClosedFormPool:
                 values = self.search(deck, seen)
             else:
                 values = {}
-                for index, block in enumerate(rendered_points(deck.text)):
-                    values |= self.answer(deck, index, block, seen)
+                for block in rendered_points(deck.text):
+                    values |= self.answer(deck, block, seen)
             assert sorted(name for name in values if not re.match(deck.optional or "$^", name)) == sorted(deck.expected), deck.name
             answers.append(values)
         self.points.append((title, seen))
@@ -993,53 +998,55 @@ class ClosedFormPool:
         next_max_load of the points so far, until the weakest edge is within the tolerance."""
         search = self.cell.setting["max_load"]
         derate = float(self.cell.header["slew_derate_from_library"])
-        blocks = rendered_points(deck.text)
-        probes = [block for block in blocks if not isinstance(block["cl"], str)]
+        probes = [block for block in rendered_points(deck.text) if not isinstance(block["cl"], str)]
         values = {}
-        for index, block in enumerate(probes):
-            values |= self.answer(deck, index, block, seen)
-        pins = [arc["related_pin"] for arc in self.cell.arcs]
-        series = {(k, e): [] for k in range(len(pins)) for e in (1, 2)}
-        for index, block in enumerate(probes):
-            k = index // len(search["probe_loads"])
+        for block in probes:
+            values |= self.answer(deck, block, seen)
+        series = {(k, e): [] for k in range(len(self.cell.arcs)) for e in (1, 2)}
+        for k, j, load in sweep.probe_points(self.cell):
+            index = k * len(search["probe_loads"]) + j
             for e in (1, 2):
-                series[k, e].append((block["cl"], values[f"p{index}_s{e}"] / derate))
+                series[k, e].append((float(number(load)), values[f"p{index}_s{e}"] / derate))
         target, rounds, found = self.cell.max_transition, 0, 0.0
+        slew = self.slew_of(probes[0])
         for round_ in range(1, search["rounds"] + 1):
             load = float(f"{sweep.next_max_load(series.values(), target):.6g}")
             rounds, values[f"r{round_}_load"] = round_, load
-            for k, pin in enumerate(pins):
-                slew = self.slew_of(probes[len(search["probe_loads"]) * k])
+            for k, arc in enumerate(self.cell.arcs):
                 seen.append((slew, load))
-                for e in (1, 2):
-                    values[f"r{round_}_a{k}_s{e}"] = derate * self.transition(pin, slew, load)
-                    values[f"r{round_}_a{k}_v{e}"] = 0.0 if e == 1 else VDD
+                for e, edge in zip((1, 2), sweep.out_edges(arc)):
+                    values[f"r{round_}_a{k}_s{e}"] = derate * self.transition(arc["related_pin"], slew, load)
+                    values[f"r{round_}_a{k}_v{e}"] = VDD if edge == "rise" else 0.0
                     series[k, e].append((load, values[f"r{round_}_a{k}_s{e}"] / derate))
             if abs(max(pairs[-1][1] for pairs in series.values()) / target - 1) <= search["tolerance"]:
                 found = load
                 break
         return values | {"max_load_rounds": rounds, "max_load_found": found}
 
-    def answer(self, deck, index, block, seen):
+    def answer(self, deck, block, seen):
+        """The values of one transient's measurements: its output edge from the slew measure's direction, its
+        related pin's direction from its vector."""
         derate = float(self.cell.header["slew_derate_from_library"])
         slew, load = self.slew_of(block), float(block["cl"])
         pin = self.related(block)
-        seen.append((slew, load))
-        edges = {}
-        for line in block["meas"]:
-            if match := re.match(rf"meas tran p{index}_s([12]) .*? td=\S+ (rise|fall)=1 targ", line):
-                edges[match.group(1)] = match.group(2)
+        rising = block[pin][-1] > block[pin][0]
+        edge = next(re.search(r" td=\S+ (rise|fall)=1 targ", line).group(1) for line in block["meas"]
+                    if re.match(r"meas tran p\d+_s[12] ", line))
+        if rising:
+            seen.append((slew, load))
         values = {}
-        for window, edge in edges.items():
-            values |= {f"p{index}_s{window}": derate * self.transition(pin, slew, load),
-                       f"p{index}_v{window}": VDD if edge == "rise" else 0.0}
-            if deck.part in ("sis", "refinement"):
-                values |= {f"p{index}_d{window}": self.delay(pin, edge, slew, load),
-                           f"p{index}_qin{window}": 3.6e-15 if window == "1" else -3.6e-15,
-                           f"p{index}_qs{window}": -2e-15, f"p{index}_qn{window}": -0.1e-15}
-        if deck.part in ("sis", "refinement"):
-            values |= {f"p{index}_is{k}": -1e-9 for k in range(3)}
-            values |= {f"p{index}_level_{name.lower()}": block[name][1] for name in ("A", "B")}
+        for line in block["meas"]:
+            name = line.split()[2]
+            kind = re.sub(r"^p\d+_", "", name)
+            if kind.startswith("level"):
+                values[name] = block[kind.split("_", 1)[1].upper()][1]
+                continue
+            kind = kind.rstrip("0123456789")
+            values[name] = {"d": lambda: self.delay(pin, edge, slew, load),
+                            "s": lambda: derate * self.transition(pin, slew, load),
+                            "v": lambda: VDD if edge == "rise" else 0.0,
+                            "qin": lambda: 3.6e-15 if rising else -3.6e-15,
+                            "qs": lambda: -2e-15, "qn": lambda: -0.1e-15, "is": lambda: -1e-9}[kind]()
         return values
 
 

@@ -65,7 +65,7 @@ def rising_loads(value):
 
 SCHEMA = {
     "deck": {"reltol": positive, "trtol": positive, "steps": whole(1), "t1": positive, "settle_fixed": positive,
-             "settle_transitions": whole(1), "per_deck": whole(1)},
+             "settle_transitions": whole(1), "per_deck": whole(2)},
     "sis": {"slew_points": whole(2), "slew_min": positive, "load_points": whole(2), "load_min": positive,
             "arcs": whole(1)},
     "max_load": {"slew": positive, "probe_loads": rising_loads, "probe_settle": positive, "tolerance": fraction,
@@ -180,13 +180,13 @@ class Cell:
         return self.ramp(slew) + deck["settle_fixed"] + deck["settle_transitions"] * expected_transition
 
     def times(self, slew, load, expected_transition):
+        """Times of one edge's transient: the input edge at t1, and the window to its end."""
         deck = self.setting["deck"]
-        width = self.window(slew, expected_transition)
         t1 = deck["t1"]
-        t2, tend = t1 + width, t1 + 2 * width
-        return {"RAMP": number(self.ramp(slew)), "CL": number(load), "T1": number(t1), "T2": number(t2),
-                "TEND": number(tend), "TSTEP": number(tend / deck["steps"]),
-                "TENDM": number(tend * (1 - 0.5 / deck["steps"])), "_t1": t1, "_t2": t2, "_tend": tend}
+        tend = t1 + self.window(slew, expected_transition)
+        return {"RAMP": number(self.ramp(slew)), "CL": number(load), "T1": number(t1), "TEND": number(tend),
+                "TSTEP": number(tend / deck["steps"]), "TENDM": number(tend * (1 - 0.5 / deck["steps"])),
+                "_t1": t1, "_tend": tend}
 
 
 def out_edges(arc):
@@ -240,17 +240,17 @@ def saved(cell: Cell, currents=True) -> str:
     return " ".join(names)
 
 
-def arc_vectors(cell: Cell, arc, times) -> str:
-    """alter lines that raise the related pin at t1 and lower it at t2, and hold every side input at its level with
-    the same corner times, so that a side input adds no breakpoint of its own."""
-    t1, t2, ramp = (float(times[key]) for key in ("T1", "T2", "RAMP"))
-    corners = [0.0, t1, t1 + ramp, t2, t2 + ramp]
+def arc_vectors(cell: Cell, arc, times, rising: bool) -> str:
+    """alter lines that move the related pin at t1 (up where `rising`, else down), and hold every side input at its
+    level with the same corner times, so that a side input adds no breakpoint of its own."""
+    t1, ramp = (float(times[key]) for key in ("T1", "RAMP"))
+    corners = [0.0, t1, t1 + ramp]
     lines = []
     for pin in cell.discovery["inputs"]:
         if pin == arc["related_pin"]:
-            levels = (0.0, 0.0, cell.vdd, cell.vdd, 0.0)
+            levels = (0.0, 0.0, cell.vdd) if rising else (cell.vdd, cell.vdd, 0.0)
         elif pin in arc["side"]:
-            levels = (cell.vdd * arc["side"][pin],) * 5
+            levels = (cell.vdd * arc["side"][pin],) * 3
         else:
             raise WardError(f"{cell.name}: arc {arc_name(arc)} gives input {pin} no level")
         lines.append(f"alter @vin_{pin}[pwl] = [ " + " ".join(f"{at:.9e} {level:g}" for at, level in zip(corners, levels)) + " ]")
@@ -271,22 +271,23 @@ def point_label(arc, slew, load) -> str:
 
 
 def sis_deck(cell: Cell, entries, max_load, label, part="sis") -> Deck:
-    """One session for (arc, slew, load) entries of one cell, each a transient of its own."""
+    """One session for (arc, slew, load) entries of one cell, each point a rising and a falling transient."""
     values = cell.common() | {"OUTPUT": cell.arcs[0]["pin"], "INPUTS": input_sources(cell), "SAVE": saved(cell)}
     blocks, expected, labels = [], [], []
     for index, (arc, slew, load) in enumerate(entries):
         times = cell.times(slew, load, cell.max_transition * load / max_load)
-        levels = "\n".join(f"meas tran p{index}_level_{pin.lower()} find v({pin}) at={times['T1']}"
-                           for pin in cell.discovery["inputs"])
-        blocks.append({"P": index, "ALTER": arc_vectors(cell, arc, times), "LEVELS": levels}
+        levels = {run: "\n".join(f"meas tran p{index}_level{run}_{pin.lower()} find v({pin}) at={times['T1']}"
+                                 for pin in cell.discovery["inputs"]) for run in (1, 2)}
+        blocks.append({"P": index, "ALTER1": arc_vectors(cell, arc, times, True), "LEVELS1": levels[1],
+                       "ALTER2": arc_vectors(cell, arc, times, False), "LEVELS2": levels[2]}
                       | edge_values(cell, arc) | {key: value for key, value in times.items() if not key.startswith("_")})
         expected += [f"p{index}_{name}" for name in SIS_MEASURES]
-        expected += [f"p{index}_level_{pin.lower()}" for pin in cell.discovery["inputs"]]
+        expected += [f"p{index}_level{run}_{pin.lower()}" for run in (1, 2) for pin in cell.discovery["inputs"]]
         labels.append(point_label(arc, slew, load))
     text = render("sis.sp", values, blocks)
     arcs = {arc_tag(arc) for arc, _, _ in entries}
     name = f"{label}/{cell.name}/" + (arc_tag(entries[0][0]) if len(arcs) == 1 else f"{len(arcs)}arcs-{deck_digest(text)}")
-    return Deck(name, text, expected, len(entries) * cell.setting["deck"]["steps"], part, labels)
+    return Deck(name, text, expected, 2 * len(entries) * cell.setting["deck"]["steps"], part, labels)
 
 
 def deck_digest(text: str) -> str:
@@ -304,17 +305,19 @@ def check_rail(cell: Cell, arc, edge, volts, deck: Deck, index, slew, load):
 
 
 def check_levels(cell: Cell, arc, values, deck: Deck, index, slew, load):
-    """Each input at t1 lies within 1% of the supply of the level its arc gives it: the related pin low, a side
-    input at its side level."""
-    for pin in cell.discovery["inputs"]:
-        want = 0.0 if pin == arc["related_pin"] else cell.vdd * arc["side"][pin]
-        volts = values[f"p{index}_level_{pin.lower()}"]
-        if abs(volts - want) > 0.01 * cell.vdd:
-            raise WardError(f"deck {deck.name} point {index} ({point_label(arc, slew, load)}): input {pin} is at "
-                            f"{volts:.3f} V at t1, not at the {want:g} V that the arc gives it")
+    """Each input at t1 of both transients lies within 1% of the supply of the level its arc gives it: the related
+    pin low before it rises and high before it falls, a side input at its side level."""
+    for run, related in ((1, 0.0), (2, cell.vdd)):
+        for pin in cell.discovery["inputs"]:
+            want = related if pin == arc["related_pin"] else cell.vdd * arc["side"][pin]
+            volts = values[f"p{index}_level{run}_{pin.lower()}"]
+            if abs(volts - want) > 0.01 * cell.vdd:
+                raise WardError(f"deck {deck.name} point {index} ({point_label(arc, slew, load)}): input {pin} is at "
+                                f"{volts:.3f} V at t1 of the {('rising', 'falling')[run - 1]} transient, not at the "
+                                f"{want:g} V that the arc gives it")
 
 
-SIS_MEASURES = ("d1", "s1", "v1", "qin1", "d2", "s2", "v2", "qin2", "qs1", "qs2", "qn1", "qn2", "is0", "is1", "is2")
+SIS_MEASURES = ("d1", "s1", "v1", "qin1", "qs1", "qn1", "is0", "is1", "d2", "s2", "v2", "qin2", "qs2", "qn2", "is2", "is3")
 
 
 def read_sis(cell: Cell, entries, max_load, deck: Deck, values) -> list[dict]:
@@ -331,10 +334,10 @@ def read_sis(cell: Cell, entries, max_load, deck: Deck, values) -> list[dict]:
         for window, edge in (("v1", edge1), ("v2", edge2)):
             check_rail(cell, arc, edge, measured[window], deck, index, slew, load)
 
-        # take leakage and the load's own charge out of each window's energy
+        # take leakage and the load's own charge out of each transient's energy
         half_cv2 = 0.5 * load * vdd ** 2
-        leak1 = -0.5 * (measured["is0"] + measured["is1"]) * vdd * (times["_t2"] - times["_t1"])
-        leak2 = -0.5 * (measured["is1"] + measured["is2"]) * vdd * (times["_tend"] - times["_t2"])
+        leak1 = -0.5 * (measured["is0"] + measured["is1"]) * vdd * (times["_tend"] - times["_t1"])
+        leak2 = -0.5 * (measured["is2"] + measured["is3"]) * vdd * (times["_tend"] - times["_t1"])
         energy1 = -vdd * (measured["qs1"] + measured["qn1"]) - leak1 - half_cv2
         energy2 = -vdd * (measured["qs2"] + measured["qn2"]) - leak2 - half_cv2
 
@@ -358,14 +361,15 @@ def maxload_deck(cell: Cell, label="maxload") -> Deck:
     for index, (k, j, load) in enumerate(probe_points(cell)):
         arc = cell.arcs[k]
         times = cell.times(search["slew"], load, search["probe_settle"] / cell.setting["deck"]["settle_transitions"])
-        keep = "\n".join(f"set l{k}e{e}n{j} = {times['CL']}\nset s{k}e{e}n{j} = \"$&p{index}_s{e}\"" for e in (1, 2))
-        blocks.append({"P": index, "ALTER": arc_vectors(cell, arc, times), "KEEP": keep} | edge_values(cell, arc)
+        keep = {f"KEEP{e}": f"set l{k}e{e}n{j} = {times['CL']}\nset s{k}e{e}n{j} = \"$&p{index}_s{e}\"" for e in (1, 2)}
+        blocks.append({"P": index, "ALTER1": arc_vectors(cell, arc, times, True),
+                       "ALTER2": arc_vectors(cell, arc, times, False)} | keep | edge_values(cell, arc)
                       | {key: value for key, value in times.items() if not key.startswith("_")})
         expected += [f"p{index}_{name}" for name in ("s1", "v1", "s2", "v2")]
         labels.append(point_label(arc, search["slew"], load))
     values["SEARCH"] = search_lines(cell)
     text = render("maxload.sp", values, blocks)
-    steps = len(cell.arcs) * (len(search["probe_loads"]) + search["rounds"]) * cell.setting["deck"]["steps"]
+    steps = 2 * len(cell.arcs) * (len(search["probe_loads"]) + search["rounds"]) * cell.setting["deck"]["steps"]
     return Deck(f"{label}/{cell.name}", text, expected + ["max_load_rounds", "max_load_found"], steps, "max_load",
                 labels, r"r\d+_")
 
@@ -396,23 +400,26 @@ def search_lines(cell: Cell) -> str:
                       "if pred lt least", "let least = pred", 'set guess = "$&pred"', "end", "end"]
         return lines + ["if least le 0", "set done = 2", "end"]
 
+    # keep an edge's new point, in the plot of the transient that measured it
+    def shift(k, e, name):
+        return [f"set l{k}e{e}n0 = $l{k}e{e}n1", f"set s{k}e{e}n0 = $s{k}e{e}n1", f"set l{k}e{e}n1 = $guess",
+                f'set s{k}e{e}n1 = "$&{name}_s{e}"']
+
     lines = ["set done = 0", "set found = 0", "set rounds = 0"] + guess()
     for round_ in range(1, search["rounds"] + 1):
         lines += ["if $done eq 0", f"set rounds = {round_}", f"echo r{round_}_load = $guess"]
         for k, arc in enumerate(cell.arcs):
             values = edge_values(cell, arc)
             name = f"r{round_}_a{k}"
-            lines += [arc_vectors(cell, arc, times), "alter @cload[capacitance] = $guess",
-                      f"tran {times['TSTEP']} {times['TEND']} 0 {times['TSTEP']}",
+            tran = f"tran {times['TSTEP']} {times['TEND']} 0 {times['TSTEP']}"
+            lines += [arc_vectors(cell, arc, times, True), "alter @cload[capacitance] = $guess", tran,
                       f"meas tran {name}_s1 trig v({arc['pin']}) val={values['VSA1']} td={times['T1']} {values['EDGE1']}=1 "
                       f"targ v({arc['pin']}) val={values['VSB1']} td={times['T1']} {values['EDGE1']}=1",
-                      f"meas tran {name}_v1 find v({arc['pin']}) at={times['T2']}",
-                      f"meas tran {name}_s2 trig v({arc['pin']}) val={values['VSA2']} td={times['T2']} {values['EDGE2']}=1 "
-                      f"targ v({arc['pin']}) val={values['VSB2']} td={times['T2']} {values['EDGE2']}=1",
-                      f"meas tran {name}_v2 find v({arc['pin']}) at={times['TENDM']}"]
-            for e in (1, 2):
-                lines += [f"set l{k}e{e}n0 = $l{k}e{e}n1", f"set s{k}e{e}n0 = $s{k}e{e}n1",
-                          f"set l{k}e{e}n1 = $guess", f'set s{k}e{e}n1 = "$&{name}_s{e}"']
+                      f"meas tran {name}_v1 find v({arc['pin']}) at={times['TENDM']}"] + shift(k, 1, name) + [
+                      arc_vectors(cell, arc, times, False), tran,
+                      f"meas tran {name}_s2 trig v({arc['pin']}) val={values['VSA2']} td={times['T1']} {values['EDGE2']}=1 "
+                      f"targ v({arc['pin']}) val={values['VSB2']} td={times['T1']} {values['EDGE2']}=1",
+                      f"meas tran {name}_v2 find v({arc['pin']}) at={times['TENDM']}"] + shift(k, 2, name)
         lines.append("let worst = 0")
         for k, e in edges:
             lines += [f"let value = $s{k}e{e}n1", "if value gt worst", "let worst = value", "end"]
@@ -498,11 +505,14 @@ def read_leakage(cell: Cell, states, values) -> list[dict]:
 
 # ---------------------------------------------------------------- packing
 
-def pack(work, per_deck: int, jobs: int) -> list[tuple]:
-    """[(cell, entries)] of each deck: every cell's entries in order, cut into decks of at most per_deck transients
-    and of nearly equal size. Where the cells need fewer decks than there are workers, the largest decks are split
-    further, until each worker has a deck or each deck holds one transient."""
-    counts = [math.ceil(len(entries) / per_deck) for _, entries in work]
+def pack(work, per_deck: int, jobs: int, each: int = 1) -> list[tuple]:
+    """[(cell, entries)] of each deck: every cell's entries of `each` transients in order, cut into decks of at most
+    per_deck transients and of nearly equal size. Where the cells need fewer decks than there are workers, the
+    largest decks are split further, until each worker has a deck or each deck holds one entry."""
+    if per_deck < each:
+        raise WardError(f"a deck of at most {per_deck} transients cannot hold an entry of {each}")
+    size = per_deck // each
+    counts = [math.ceil(len(entries) / size) for _, entries in work]
     total = sum(len(entries) for _, entries in work)
     while sum(counts) < min(jobs, total):
         largest = max((k for k in range(len(work)) if len(work[k][1]) > counts[k]),
@@ -689,7 +699,7 @@ class Pool:
                  f"{'python CPU s':>12s} {'transient s':>11s} {'ratio':>6s}"]
         for part, cost in sorted(self.usage.items()):
             run = self.simulated.get(part, (0, 0))[0]
-            ratio = f"{(cost['cpu'] + cost['python']) / cost['transient']:.2f}" if cost["transient"] else "-"
+            ratio = f"{(cost['cpu'] + cost['python']) / cost['transient']:.3f}" if cost["transient"] else "-"
             lines.append(f"  {part:12s} {self.parts[part][0]:6d} {run:6d} {cost['transients']:10d} {cost['wall']:8.1f} "
                          f"{cost['cpu']:13.1f} {cost['python']:12.1f} {cost['transient']:11.1f} {ratio:>6s}")
         return lines
@@ -765,8 +775,8 @@ def max_load_plan(cells, setting) -> tuple[int, int]:
     """The max-load search: one deck per cell, whose time steps are bounded by the probe loads and `rounds` search
     rounds of one load per arc."""
     search = setting["max_load"]
-    return (len(cells),
-            sum(len(cell.arcs) for cell in cells) * (len(search["probe_loads"]) + search["rounds"]) * setting["deck"]["steps"])
+    return (len(cells), 2 * sum(len(cell.arcs) for cell in cells) * (len(search["probe_loads"]) + search["rounds"])
+            * setting["deck"]["steps"])
 
 
 def plan(cells: list[Cell], setting, jobs: int) -> dict:
@@ -781,8 +791,8 @@ def plan(cells: list[Cell], setting, jobs: int) -> dict:
 
     def packed(points_per_arc):
         work = [(cell, [None] * (len(cell.arcs) * points_per_arc)) for cell in cells]
-        transients = sum(len(entries) for _, entries in work)
-        return (len(pack(work, per_deck, jobs)) if transients else 0), transients * steps
+        points = sum(len(entries) for _, entries in work)
+        return (len(pack(work, per_deck, jobs, 2)) if points else 0), 2 * points * steps
 
     totals["sis"] = packed(slew_points * load_points + (slew_points - 1) * (load_points - 1))
 
@@ -891,7 +901,7 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
             entries = [(item, point) for item in items if item["cell"] is cell for point in asked[id(item)]]
             if entries:
                 per_cell.append((cell, entries))
-        chunks = pack(per_cell, setting["deck"]["per_deck"], pool.jobs)
+        chunks = pack(per_cell, setting["deck"]["per_deck"], pool.jobs, 2)
         decks = [sis_deck(cell, [(item["arc"], *point) for item, point in chunk], max_load[cell.name], label, part)
                  for cell, chunk in chunks]
         for (cell, chunk), deck, values in zip(chunks, decks, pool.run(decks, label)):
