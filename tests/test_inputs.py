@@ -184,6 +184,24 @@ def test_a_log_value_that_is_no_finite_number_fails(tmp_path, monkeypatch, stand
     assert files_under(build / "cache") == []
 
 
+def test_an_operating_point_that_fell_back_to_a_transient_op_fails(tmp_path, monkeypatch, standin):
+    build, deck = tmp_path / "build", rc_deck()
+    deck.points = ["state A=0", "state A=1"]
+    fallback = ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully")
+    monkeypatch.setenv("INPUTS_PRINT", f"p0_d = 6.9e-10\n{fallback}\np1_v = 1.2e-9")
+    with pytest.raises(WardError) as error:
+        spice.run_deck(deck, tmp_path / "runs" / "w0", build)
+    message = str(error.value)
+    assert f"deck {deck.name} failed" in message and "point 1 (state A=1) did not converge" in message
+    assert files_under(build / "cache") == []
+
+
+def test_an_operating_point_that_converged_passes(tmp_path, monkeypatch, standin):
+    build, deck = tmp_path / "build", rc_deck()
+    monkeypatch.setenv("INPUTS_PRINT", "Note: Starting dynamic gmin stepping\np0_d = 6.9e-10\np1_v = 1.2e-9")
+    assert spice.run_deck(deck, tmp_path / "runs" / "w0", build) == {"p0_d": 6.9e-10, "p1_v": 1.2e-9}
+
+
 class Recorded(Exception):
     pass
 

@@ -89,6 +89,19 @@ def transient_time(log: str) -> float:
     return float(found[-1]) if found else 0.0
 
 
+def unconverged(stdout: str, deck: Deck) -> str:
+    """The first operating point that did not converge, named by the point whose values ngspice prints after it.
+    ngspice then falls back to a transient op, whose end state is no DC solution: an input source still carried
+    about 10 nA in maj3_1's extracted leakage deck."""
+    lines = stdout.splitlines()
+    for number, line in enumerate(lines):
+        if "Transient op started" in line:
+            after = next((match.group(1) for later in lines[number + 1:] if (match := VALUE.match(later))), "")
+            return (f"the operating point before {point_of(after.lower(), deck) if after else 'the end of the deck'} "
+                    "did not converge (gmin and source stepping failed), and ngspice fell back to a transient op")
+    return ""
+
+
 def point_order(text: str):
     match = re.match(r"point (\d+)", text)
     return (int(match.group(1)), text) if match else (-1, text)
@@ -156,6 +169,8 @@ def run_deck(deck: Deck, folder: Path, build: Path, from_cache: list | None = No
     missing = [name for name in deck.expected if name not in values]
     infinite = [name for name in deck.expected + kept if name in values and not finite(values[name])]
     errors = [line.strip() for line in log.splitlines() if re.match(r"\s*(Error|Fatal)", line) and "measure" not in line]
+    if fallback := unconverged(stdout, deck):
+        errors.insert(0, fallback)
     if returncode != 0 or missing or failed or infinite or errors:
         keep = build / "failed"
         keep.mkdir(parents=True, exist_ok=True)
