@@ -66,8 +66,8 @@ def model_section(path, section: str) -> str:
     """The lines of one `.lib` section of a model library, with every `.include` given its absolute path.
 
     A deck writes these lines in place of `.lib FILE SECTION`, because ngspice reads every section of the file and
-    its includes before it picks one: about 8.7 s for the kit's combined library against 0.15 s for the tt section.
-    Only `.param`, `.include`, comments and blank lines are expanded; anything else in the section is an error."""
+    its includes before it picks one: about 8.7 s of CPU for the kit's combined library against 0.33 s for the tt
+    section. Only `.param`, `.include`, comments and blank lines are expanded; anything else is an error."""
     path = Path(path)
     if not path.is_file():
         raise WardError(f"model library {path} is missing")

@@ -385,7 +385,7 @@ def search_lines(cell: Cell) -> str:
     within the tolerance of the target, and otherwise guesses the least load at which the line through an edge's
     last two points meets the target. An edge whose transition does not grow with load stops the search (done 2),
     so that the sweep names it."""
-    search, deck = cell.setting["max_load"], cell.setting["deck"]
+    search = cell.setting["max_load"]
     target = number(cell.max_transition * float(cell.header["slew_derate_from_library"]))
     edges = [(k, e) for k in range(len(cell.arcs)) for e in (1, 2)]
     times = cell.times(search["slew"], 1e-15, cell.max_transition)
@@ -436,14 +436,14 @@ def read_max_load(cell: Cell, deck: Deck, values) -> float:
     derate, target = float(cell.header["slew_derate_from_library"]), cell.max_transition
     series = {(k, e): [] for k in range(len(cell.arcs)) for e in (1, 2)}
 
-    def take(prefix, k, load, index, label_slew):
+    def take(prefix, k, load, index):
         arc = cell.arcs[k]
         for e, edge in zip((1, 2), out_edges(arc)):
-            check_rail(cell, arc, edge, values[f"{prefix}_v{e}"], deck, index, label_slew, load)
+            check_rail(cell, arc, edge, values[f"{prefix}_v{e}"], deck, index, search["slew"], load)
             series[k, e].append((load, values[f"{prefix}_s{e}"] / derate))
 
     for index, (k, _, load) in enumerate(probe_points(cell)):
-        take(f"p{index}", k, float(number(load)), index, search["slew"])
+        take(f"p{index}", k, float(number(load)), index)
     rounds = values["max_load_rounds"]
     if rounds != int(rounds) or not 0 <= rounds <= search["rounds"]:
         raise WardError(f"deck {deck.name} printed max_load_rounds = {rounds:g}, not a round of the search")
@@ -457,7 +457,7 @@ def read_max_load(cell: Cell, deck: Deck, values) -> float:
             raise WardError(f"deck {deck.name} round {round_} simulated {load:g} F where the sweep predicts "
                             f"{predicted:g} F from the same points")
         for k in range(len(cell.arcs)):
-            take(f"r{round_}_a{k}", k, load, f"{round_} arc {k}", search["slew"])
+            take(f"r{round_}_a{k}", k, load, f"{round_} arc {k}")
         worst = max(pairs[-1][1] for pairs in series.values())
         if abs(worst / target - 1) <= search["tolerance"]:
             if round_ != rounds or values["max_load_found"] != load:
@@ -511,8 +511,8 @@ def pack(work, per_deck: int, jobs: int, each: int = 1) -> list[tuple]:
     largest decks are split further, until each worker has a deck or each deck holds one entry."""
     if per_deck < each:
         raise WardError(f"a deck of at most {per_deck} transients cannot hold an entry of {each}")
-    size = per_deck // each
-    counts = [math.ceil(len(entries) / size) for _, entries in work]
+    capacity = per_deck // each
+    counts = [math.ceil(len(entries) / capacity) for _, entries in work]
     total = sum(len(entries) for _, entries in work)
     while sum(counts) < min(jobs, total):
         largest = max((k for k in range(len(work)) if len(work[k][1]) > counts[k]),
