@@ -353,11 +353,12 @@ nand2_8, "c" for a22oi_2, plain for the rest) with ngspice-45 at tt, and by runn
      - covered by
    * - M1
      - At the primary-region point (10 ps, the cell's maximum load) 8 of the 188 group victims contradict their
-       slowdown tag. nand2_8's Y-fall {A, B} gives victim A +11.19 ps but victim B -5.19 ps; a22oi_2's four Y-rise
-       pairs {A, B} give -4.49 ps to -9.16 ps for the A victim; o211ai_1 and and3_4 give -0.97 ps to -1.33 ps. A probe
-       of nand2_8, a22oi_2, o211ai_1 and and3_4 at a 1.5 ns slew and the same loads gave all 53 of their slowdown
-       victims +95.7 ps to +341.9 ps, and o211ai_1's three mixed Y-fall groups a slowdown too (+70.8 ps to
-       +241.2 ps, as R2 found at smaller loads).
+       slowdown tag. nand2_8's Y-fall {A, B} gives victim A +11.20 ps but victim B -5.22 ps; a22oi_2's four Y-rise
+       pairs {A, B} give -4.50 ps to -9.13 ps for the A victim; o211ai_1 and and3_4 give -1.03 ps to -1.41 ps (the
+       maximum loads of the per-edge max-load search). A probe on the build of dfb274a, of nand2_8, a22oi_2,
+       o211ai_1 and and3_4 at a 1.5 ns slew and their maximum loads, gave all 53 of their slowdown victims
+       +95.7 ps to +341.9 ps, and o211ai_1's three mixed Y-fall groups a slowdown too (+70.8 ps to +241.2 ps, as R2
+       found at smaller loads).
      - medium
      - None in the method: the tags come from the netlist and the point is the one the plan names. Each
        contradicting victim stands on the pending list with its values, and the confirmation fails on any other
@@ -429,3 +430,25 @@ comparing packed decks with one deck per arc.
      - The plan packs for the run's own worker count, and sets/hold-signoff.toml names the count its limits hold
        (55). A plan for more workers fails naming the part.
      - tests/test_sweep.py ``test_plan_counts_the_decks_that_more_workers_split``
+   * - P4
+     - Both edges of an arc shared one transient, so the second edge started from nodes that the first left
+       floating, not from the steady state of its start vector. Steady-state runs gave mux2i_1 ``A0 when !A1&!S``
+       rise_transition 62.85 ps at 10 ps and 0.5 fF where the table held 57.78 ps (8.1% low), maj3_1
+       ``C when A&!B`` cell_fall 4.9% low and o211ai_1 ``B1`` and ``C1 when A1&!A2`` rise_transition 4.4% low.
+       Signoff's arcs check passed only because its draw fell on other points. A longer window does not help:
+       maj3_1's fall delay read 188.3, 189.7 and 192.6 ps with 0.3, 1 and 30 ns of settling, against 196.0 ps.
+     - high
+     - Each edge is a transient of its own from the DC operating point of its start vector, in the SIS and
+       max-load decks alike. The packed deck now gives 62.86 ps for the mux2i_1 case.
+     - decks/sis.sp and decks/maxload.sp; tests/test_sweep.py
+       ``test_sis_deck_measures_every_expected_name_once_per_point``; tests/test_figures.py
+       ``test_packed_decks_match_one_deck_per_arc_within_a_thousandth``, whose reference runs each edge from its
+       own operating point too
+   * - P5
+     - The energy window closed 300 ps after the input ramp at small loads, before an inner stage stopped drawing
+       supply current. maj3_1's rise plus fall energy came out 1.33 times low, which passed signoff's factor of
+       1.35 on its default draw and failed it (1.39 to 1.40) on 11 of 20 other draws.
+     - high
+     - The window holds 1 ns after the ramp (``settle_fixed``). maj3_1's B fall energy when A&!C at 10 ps and
+       0.5 fF reads 10.87 fJ, against 10.92 fJ with 8 ns and 6.13 fJ with 300 ps; its delay did not move.
+     - sets/hold-signoff.toml, whose comment gives the three values; signoff's ``arcs`` energy items in CI

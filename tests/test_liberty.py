@@ -255,3 +255,33 @@ def test_no_when_and_sdf_cond_for_an_unconditional_arc(tmp_path):
     assert text(groups["B"]["when"]) == "A"
     pin = library.get_groups("cell")[0].get_groups("pin", "Y")[0]
     assert "when" not in [group for group in pin.get_groups("internal_power") if text(group["related_pin"]) == "A"][0]
+
+
+def with_opposite_arc(discovery, sweep):
+    """Adds A when !B as a positive_unate arc, as mux2i_1's select has one arc of each sense."""
+    arc = dict(discovery["arcs"][0], when="!B", sdf_cond="!B", side={"B": 0}, timing_sense="positive_unate")
+    measured = dict(copy.deepcopy(sweep["arcs"][0]), when="!B", timing_sense="positive_unate")
+    discovery["arcs"].insert(1, arc)
+    sweep["arcs"].insert(1, measured)
+
+
+def test_a_pin_of_both_senses_keeps_one_unate_group_per_state(tmp_path):
+    discovery, sweep = load_cases()
+    with_opposite_arc(discovery, sweep)
+    library = parse_liberty(write(tmp_path / "x.lib", discovery, sweep).read_text())
+    pin = library.get_groups("cell")[0].get_groups("pin", "Y")[0]
+    found = [(text(group["related_pin"]), text(group["timing_sense"]), text(group["when"]))
+             for group in pin.get_groups("timing")]
+    assert found == [("A", "negative_unate", "B"), ("A", "positive_unate", "!B"), ("B", "negative_unate", "A")]
+    assert [(text(group["related_pin"]), text(group["when"])) for group in pin.get_groups("internal_power")] == [
+        ("A", "B"), ("A", "!B"), ("B", "A")]
+
+
+def test_a_sweep_arc_of_the_other_sense_fails(tmp_path):
+    discovery, sweep = load_cases()
+    with_opposite_arc(discovery, sweep)
+    sweep["arcs"][1]["timing_sense"] = "negative_unate"
+    with pytest.raises(WardError, match="arc Y/A when '!B' has timing_sense 'positive_unate' in discovery and "
+                                        "'negative_unate' in the sweep"):
+        write(tmp_path / "x.lib", discovery, sweep)
+    assert not list(tmp_path.iterdir())

@@ -4,7 +4,7 @@ ward-stack characterises sky130_fd_sc_hd cells from their transistor netlists al
 derives its function, every timing arc (`related_pin`, `timing_sense`, `when`) and the sets of inputs whose
 simultaneous switching changes the delay (MIS groups) from the switch graph, confirms each arc's sense and each
 group's tag in ngspice, measures single-input switching (SIS) over a slew and load grid, and writes one SIS Liberty
-library per cell. The MIS sweep, the R(slew, load) fit, the early library for OpenSTA's `read_liberty -min` and the
+library per cell for the six cells of lists/mis6.txt. The MIS sweep, the R(slew, load) fit, the early library for OpenSTA's `read_liberty -min` and the
 hold path are not built yet. signoff/pending lists them with every other row, cell, corner and fault that is still
 open.
 
@@ -16,11 +16,13 @@ set-up:
     make flow     # the main job: installs a venv in .venv, then netlists, discovery, SIS sweep and Liberty
     make check    # the tests: installs, then pytest with the tiny sweep set sets/smoke.toml (under 3 minutes)
 
-`make flow` takes `CELLS=lists/spine.txt CONFIRM_CELLS=lists/mis6.txt SET=hold-signoff JOBS=N` by default.
-lists/spine.txt holds the two cells swept so far, sky130_fd_sc_hd__nand2_8 and sky130_fd_sc_hd__a22oi_2. Discovery
-and its ngspice confirmation cover the six cells of lists/mis6.txt. A whole flow takes tens of minutes, so run it
-in the background with its progress bar in a log. `.ci/run` is the whole CI: it installs what it uses, runs
-`make check`, `make flow` and `signoff run signoff/ward-stack.toml`, and prints signoff/pending.
+`make flow` takes `CELLS=lists/mis6.txt CONFIRM_CELLS=lists/mis6.txt SET=hold-signoff JOBS=N` by default, so it
+sweeps and writes the six cells sky130_fd_sc_hd__nand2_8, a22oi_2, o211ai_1, and3_4, mux2i_1 and maj3_1.
+lists/spine.txt holds the first two, which the benchmark sweeps. A whole flow takes tens of minutes, so run it in
+the background with its progress bar in a log. `.ci/run` is the whole CI: it installs what it uses, runs
+`make check`, `make flow` and `signoff run signoff/ward-stack.toml`, prints the wall time of each phase (each flow
+stage, and each sweep part from the sweep's cost table), and prints signoff/pending. CI builds the whole set, with
+no sample.
 
 ## Tools
 
@@ -39,8 +41,8 @@ Every package that the project names was served, so nothing was replaced.
 `signoff run signoff/ward-stack.toml` simulates the written libraries again and judges them. Its last line
 decides, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands on
 signoff/pending. nand2_8 is characterised on the "rc" extraction of the kit layout and a22oi_2 on its "c"
-extraction, the very netlists that signoff simulates. reports/extraction.md gives the kit median error of each cell
-on plain, "c" and "rc" netlists, which chose them.
+extraction, the very netlists that signoff simulates, and the other four cells on the kit's plain netlists.
+reports/extraction.md gives the kit median error of each cell on plain, "c" and "rc" netlists.
 
 ## Stages
 
@@ -61,6 +63,23 @@ the decks and time steps that each part of the sweep will run and checks them ag
 running nothing. Only one sweep at a time can use a build folder. A second one fails at once and names the
 process that holds it. `make extraction-study` builds every netlist kind under build/study/ and rewrites
 reports/extraction.md.
+`make bench` sweeps lists/spine.txt afresh in build/bench and logs it, cost per part last, in build/bench/bench.log.
+reports/performance.md gives its figures.
+
+## Decks
+
+Each ngspice session loads the models once, so the sweep packs a cell's points into few decks: at most the set's
+`per_deck` transients each (120 in sets/hold-signoff.toml), and at least one deck per worker where there are
+enough points. A SIS point is two transients of one conditional arc: the related pin rises at t1 in the first and
+falls at t1 in the second, each from the DC operating point of its start vector, while every other input holds its
+side level. Between transients the deck moves the inputs' PWL vectors and the load with `alter`, never with
+`alterparam` and `reset`, which would re-load the circuit. A deck writes out the `.param` and `.include` lines of
+the kit library's tt section in place of `.lib`, because ngspice reads every section of a `.lib` file (8.7 s of
+CPU against 0.33 s), and saves only the vectors its measurements read. Each transient checks every input's level
+at t1 and the output's rail at the end of its window. The max-load search runs in one session per cell: the deck
+itself guesses each round's load, and the sweep follows the rounds again from the printed values. The sweep ends
+with a table of its cost per part: decks, transients, wall time, the CPU time of ngspice and of the sweep, and
+ngspice's own transient-analysis time.
 
 ## MIS groups and their confirmation
 
