@@ -1,5 +1,5 @@
 # ward-stack build
-CELLS ?= lists/spine.txt
+CELLS ?= lists/mis6.txt
 # Discovery and its ngspice confirmation cover the six MIS cells, whichever cells CELLS sweeps.
 CONFIRM_CELLS ?= lists/mis6.txt
 SET ?= hold-signoff
@@ -13,8 +13,10 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 ALL_CELLS = $(subst $(space),$(comma),$(strip $(shell cat $(CELLS) $(CONFIRM_CELLS) | grep -v '^\s*\#' | awk 'NF && !seen[$$0]++')))
+# Run a stage and print its wall time, which .ci/run gathers into its table of phases.
+timed = start=$$(date +%s); $(2); code=$$?; echo "stage $(1): exit $$code, wall time $$(( $$(date +%s) - start )) s"; exit $$code
 
-.PHONY: install flow check netlists discover confirm sweep lib plan clean extraction-study discovery-report
+.PHONY: install flow check netlists discover confirm sweep lib plan clean extraction-study discovery-report bench
 
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -24,23 +26,23 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 netlists: install
-	$(WS) netlists --cells $(ALL_CELLS)
+	$(call timed,netlists,$(WS) netlists --cells $(ALL_CELLS))
 
 discover: netlists
-	$(WS) discover --cells $(ALL_CELLS) --json
+	$(call timed,discover,$(WS) discover --cells $(ALL_CELLS) --json)
 
 plan: discover
-	$(WS) sweep --set $(SET) --cells $(CELLS) --plan
+	$(WS) sweep --set $(SET) --cells $(CELLS) --jobs $(JOBS) --plan
 
 sweep: plan
-	$(WS) sweep --set $(SET) --cells $(CELLS) --jobs $(JOBS)
+	$(call timed,sweep,$(WS) sweep --set $(SET) --cells $(CELLS) --jobs $(JOBS))
 
 lib: sweep
-	$(WS) lib --set $(SET) --cells $(CELLS)
+	$(call timed,lib,$(WS) lib --set $(SET) --cells $(CELLS))
 
 # The confirmation runs after the sweep, whose max-load decks it shares through the cache.
 confirm: sweep
-	$(WS) discover --cells $(CONFIRM_CELLS) --confirm --set $(SET) --jobs $(JOBS) --pending signoff/pending
+	$(call timed,confirm,$(WS) discover --cells $(CONFIRM_CELLS) --confirm --set $(SET) --jobs $(JOBS) --pending signoff/pending)
 
 flow: lib confirm
 
@@ -56,11 +58,37 @@ clean:
 # extraction study
 # Each netlist kind (plain, "c", "rc") gets a whole flow in build/study/KIND. The deck cache is shared with the main
 # build because its keys are the decks' contents, so a kind that the main build already simulated costs no run.
+# The flow runs from a copy of src, decks and sets taken at the start, so that edits made to the tree during a long
+# study never mix two versions of the code. The copy keeps the commit it was taken from and the diff against it.
+# Every cell runs its stages on its own, so that a failed cell leaves the other cells' figures. Its output and exit
+# status go to build/study/KIND/log, where the report reads the error it prints in place of a missing figure, and
+# its old sweep and library are removed first, so that no figure outlives a failed run.
+STUDY_WS := PYTHONPATH=build/study/code/src $(PY) -m ward_stack
 extraction-study: install
+	rm -rf build/study/code; mkdir -p build/study/code
+	cp -r src decks sets build/study/code/
+	git diff HEAD > build/study/code/tree.diff
+	echo "$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')" \
+	  > build/study/code/source-state
 	for kind in plain c rc; do \
-	  $(WS) --build build/study/$$kind netlists --cells $(CELLS) --parasitics $$kind || exit 1; \
-	  for cell in $(CELL_NAMES); do $(WS) --build build/study/$$kind discover $$cell --json || exit 1; done; \
-	  $(WS) --build build/study/$$kind sweep --set $(SET) --cells $(CELLS) --jobs $(JOBS) --cache build/cache || exit 1; \
-	  $(WS) --build build/study/$$kind lib --set $(SET) --cells $(CELLS) || exit 1; \
+	  study=build/study/$$kind; rm -rf $$study/log; mkdir -p $$study/log; \
+	  for cell in $(CELL_NAMES); do \
+	    rm -f $$study/sweep/$(SET)/$$cell.json $$study/lib/tt/$$cell.lib; \
+	    { $(STUDY_WS) --build $$study netlists --cells $$cell --parasitics $$kind && \
+	      $(STUDY_WS) --build $$study discover $$cell --json && \
+	      $(STUDY_WS) --build $$study sweep --set $(SET) --cells $$cell --jobs $(JOBS) --cache build/cache && \
+	      $(STUDY_WS) --build $$study lib --set $(SET) --cells $$cell; \
+	      echo $$? > $$study/log/$$cell.exit; } 2>&1 | tee $$study/log/$$cell.log; \
+	  done; \
 	done
 	$(WS) report extraction --set $(SET) --cells $(CELLS)
+
+# benchmark
+# The spine sweep runs from nothing in build/bench with a cache of its own, so that every deck is simulated. Its
+# cost table per part closes build/bench/bench.log.
+bench: install
+	rm -rf build/bench
+	$(WS) --build build/bench netlists --cells lists/spine.txt
+	$(WS) --build build/bench discover --cells lists/spine.txt --json
+	set -o pipefail; $(WS) --build build/bench sweep --set hold-signoff --cells lists/spine.txt --jobs $(JOBS) \
+	  --cache build/bench/cache 2>&1 | tee build/bench/bench.log

@@ -131,3 +131,54 @@ def test_written_paragraphs_below_the_marker_are_kept(study, capsys):
     assert "old text" not in text and text.endswith("<!-- choice -->\nWritten paragraph.\n")
     assert text.count("<!-- choice -->") == 1
     assert [path.name for path in (study / "reports").iterdir()] == ["extraction.md"]
+
+
+# failed flows
+
+def flow_log(folder: Path, kind: str, cell: str, code: str, text: str):
+    log = folder / "build" / "study" / kind / "log"
+    log.mkdir(parents=True, exist_ok=True)
+    (log / f"{cell}.exit").write_text(code + "\n")
+    (log / f"{cell}.log").write_text(text)
+
+
+def test_a_failed_flow_gives_a_missing_figure_with_its_error(study, capsys, monkeypatch):
+    limits_file(study)
+    error = "ward-stack sweep: error: deck leakage/x state A&B: the sources deliver -9e-08 W, which is no leakage"
+    flow_log(study, "c", CELLS[1], "1", f"wrote build/study/c/discover/x.json\nmax load:  42%|####  \r{error}\n")
+    flow_log(study, "c", CELLS[0], "0", "wrote build/study/c/lib/tt/x.lib\n")
+    asked = []
+    reference = report.run_reference
+    monkeypatch.setattr(report, "run_reference", lambda kind, cell, folder: asked.append((kind, cell)) or reference(kind, cell, folder))
+
+    # the failed cell's old library is left in place, and must not be read
+    code, out, err = run_report(capsys, study)
+    assert code == 1 and "1 of 6 figures are missing" in err, err
+    text = (study / "reports" / "extraction.md").read_text()
+    assert f"| c | {CELLS[1]} | missing | 7.5% | not run |" in text
+    assert f"| c | {CELLS[0]} | 9.25% | 7.5% | pass |" in text
+    assert f"```text\n{error}\n```" in text
+    assert f"| c | {CELLS[1]} | c0ffeec |" not in text
+    assert ("c", CELLS[1]) not in asked and len(asked) == 5
+    print(f"missing figure reported with: {error}")
+
+
+def test_a_failed_flow_with_no_error_names_its_log(study, capsys):
+    limits_file(study)
+    flow_log(study, "rc", CELLS[0], "137", "sis:  2%|#  \r")
+    code, out, err = run_report(capsys, study)
+    assert code == 1
+    text = (study / "reports" / "extraction.md").read_text()
+    assert "the flow stopped with exit status 137 and printed no error" in text
+    assert f"rc/log/{CELLS[0]}.log" in text
+
+
+def test_a_study_run_from_a_copy_names_the_copy_state(study, capsys):
+    limits_file(study)
+    copy = study / "build" / "study" / "code"
+    copy.mkdir(parents=True)
+    (copy / "source-state").write_text("abc1234 with uncommitted changes\n")
+    assert run_report(capsys, study)[0] == 0
+    text = (study / "reports" / "extraction.md").read_text()
+    assert "copy of src, decks and sets taken at abc1234 with uncommitted changes" in text
+    print("copy state named in the runs section")

@@ -3,6 +3,7 @@
 import datetime
 import json
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -102,7 +103,28 @@ def run_reference(kind: str, cell: str, study: Path) -> dict:
     return {"figure": name, "value": float(value), "verdict": status, "config": str(config)}
 
 
-def report_text(rows, sweeps, limits, command, set_name, cells) -> list[str]:
+def failed_flow(kind: str, cell: str, study: Path) -> str | None:
+    """The error that stopped the cell's flow of this kind, from the logs that `make extraction-study` keeps, or
+    None when the flow ran through or left no exit status."""
+    status = study / kind / "log" / f"{cell}.exit"
+    if not status.is_file():
+        return None
+    code = status.read_text().strip()
+    if code == "0":
+        return None
+
+    # take the error from its own line to the end, past the progress bars that share its line
+    log = study / kind / "log" / f"{cell}.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    lines = [line for line in text.replace("\r", "\n").splitlines() if line.strip()]
+    for index, line in enumerate(lines):
+        start = line.find("ward-stack ")
+        if start >= 0 and ": error: " in line[start:]:
+            return "\n".join([line[start:]] + lines[index + 1:])
+    return f"the flow stopped with exit status {code or 'unknown'} and printed no error (see {log})"
+
+
+def report_text(rows, sweeps, limits, command, set_name, cells, failures=None, copied=None) -> list[str]:
     """The generated part of reports/extraction.md, up to the choice marker."""
     lines = [
         "# Extraction study", "",
@@ -115,23 +137,41 @@ def report_text(rows, sweeps, limits, command, set_name, cells) -> list[str]:
         "`reference` check then compares the SIS tables of each library with the kit's tt tables, and the median",
         "error of that comparison is the figure given below. You can then pick for each cell the netlist whose library",
         "comes closest to the kit's. The limit of each figure is read from signoff/ward-stack.limits.toml",
-        "(reference_plain_pct for plain netlists, reference_extracted_pct for extracted ones).", "",
+        "(reference_plain_pct for plain netlists, reference_extracted_pct for extracted ones). Each cell runs its",
+        "own flow, so that a failed flow costs only that cell's figure, which is then given as missing.", "",
         "## Results", "",
         "| netlist | cell | kit median error | limit | signoff `reference` |", "|---|---|---|---|---|"]
     for kind, cell, found in rows:
-        lines.append(f"| {kind} | {cell} | {found['value']:.2f}% | {limits[kind]:g}% | {found['verdict']} |")
+        if found is None:
+            lines.append(f"| {kind} | {cell} | missing | {limits[kind]:g}% | not run |")
+        else:
+            lines.append(f"| {kind} | {cell} | {found['value']:.2f}% | {limits[kind]:g}% | {found['verdict']} |")
+
+    # missing figures with their errors
+    if failures:
+        lines += [
+            "", "## Missing figures", "",
+            "The flow of each cell below stopped before its library was written, so that netlist kind has no figure",
+            "for the cell. The error is the one that ward-stack printed, and the whole output of the flow is in",
+            "build/study/KIND/log/CELL.log until the next study."]
+        for (kind, cell), error in failures.items():
+            lines += ["", f"{kind} netlist of {cell}:", "", "```text", error, "```"]
 
     lines += [
         "", "## Runs", "",
         "Every figure above comes from the sweep of its row below and from a signoff `reference` run at commit",
         f"{source_state()} on {datetime.date.today().isoformat()}.",
         f"The study used set {set_name} and the cells {', '.join(cells)}.",
+        *([f"Its flows ran from a copy of src, decks and sets taken at {copied} when the study began, and",
+           "build/study/code/tree.diff holds that copy's changes against its commit."] if copied else []),
         f"This file was written by `{command}`.",
         "You can build the study folders and write this file in one step with `make extraction-study`.",
         "A deck whose text and ngspice version match a deck run before is answered from the cache, so a sweep's",
         "numbers can be older than its commit.", "",
         "| netlist | cell | sweep commit | sweep date | ngspice |", "|---|---|---|---|---|"]
-    for kind, cell, _ in rows:
+    for kind, cell, found in rows:
+        if found is None:
+            continue
         sweep = sweeps[kind, cell]
         lines.append(f"| {kind} | {cell} | {sweep.get('commit', 'unknown')} | {sweep.get('date', 'unknown')} | "
                      f"{sweep['ngspice']} |")
@@ -337,9 +377,14 @@ def cli_report(args):
     study, cells = Path(args.build) / "study", args.cells
 
     # check the study, then run signoff on each library
-    rows, sweeps = [], {}
+    rows, sweeps, failures = [], {}, {}
     for kind in KINDS:
         for cell in cells:
+            error = failed_flow(kind, cell, study)
+            if error is not None:
+                failures[kind, cell] = error
+                rows.append((kind, cell, None))
+                continue
             if not (study / kind / "lib" / "tt" / f"{cell}.lib").is_file():
                 raise WardError(f"{study}/{kind}/lib/tt/{cell}.lib is missing: build the study first (make extraction-study)")
             sweep_json = study / kind / "sweep" / args.set_name / f"{cell}.json"
@@ -352,7 +397,9 @@ def cli_report(args):
 
     # write the report, keeping the written paragraphs
     command = f"ward-stack --build {args.build} report extraction --set {args.set_name} --cells {','.join(cells)}"
-    lines = report_text(rows, sweeps, limits, command, args.set_name, cells)
+    copy = study / "code" / "source-state"
+    copied = copy.read_text().strip() if copy.is_file() else None
+    lines = report_text(rows, sweeps, limits, command, args.set_name, cells, failures, copied)
     keep = ""
     if REPORT.is_file() and MARKER in REPORT.read_text():
         keep = REPORT.read_text().split(MARKER, 1)[1]
@@ -361,5 +408,12 @@ def cli_report(args):
 
     print(f"wrote {REPORT}")
     for kind, cell, found in rows:
-        print(f"  {kind:5s} {cell}: {found['value']:.2f}%  (reference {found['verdict']})")
+        if found is None:
+            print(f"  {kind:5s} {cell}: missing, {failures[kind, cell].splitlines()[0]}")
+        else:
+            print(f"  {kind:5s} {cell}: {found['value']:.2f}%  (reference {found['verdict']})")
+    if failures:
+        print(f"ward-stack report: {len(failures)} of {len(rows)} figures are missing, because their flows failed",
+              file=sys.stderr)
+        return 1
     return 0

@@ -1,0 +1,108 @@
+# Sweep performance
+
+The benchmark is the SIS sweep of lists/spine.txt (sky130_fd_sc_hd__nand2_8 on its "rc" extraction and
+sky130_fd_sc_hd__a22oi_2 on its "c" extraction) with set hold-signoff, run from nothing. `make bench` removes
+build/bench, writes the netlists and discovery there, and runs the sweep with a deck cache of its own
+(build/bench/cache), so every deck is simulated in ngspice and nothing is answered from the main cache. The
+sweep's output is kept in build/bench/bench.log and ends in a cost table with one row per part of the sweep.
+
+You run it on two cores with:
+
+    taskset -c 6,7 make bench JOBS=2
+
+`taskset` holds the benchmark to two named cores, away from the cores that other jobs use, so that they change its
+wall time as little as possible. The run takes about 5 minutes.
+
+## Reading the cost table
+
+| column | meaning |
+|---|---|
+| decks | ngspice sessions of the part |
+| loads | decks run in ngspice, each of which reads the models once |
+| transients | `tran` analyses in those decks |
+| wall s | wall time of the pool runs, shared among their decks |
+| ngspice CPU s | user and system time of every ngspice process, taken per child with `os.wait4` |
+| python CPU s | CPU time of the sweep process itself during the pool runs |
+| transient s | ngspice's own "Transient analysis time", which every deck prints with `rusage trantime` before `quit` |
+| ratio | (ngspice CPU s + python CPU s) / transient s |
+
+The part of the ratio above 1 is the cost of everything that is not transient analysis: reading the models and the
+netlist, setting up each analysis, evaluating the `meas` lines and the Python around the runs. The target is a
+ratio of 1.2 or less in every part.
+
+## Results
+
+Before is commit dfb274a, whose decks read the models with `.lib FILE tt`, run one deck per arc, put both edges of
+a point in one transient and move to each point with `alterparam` and `reset`. After is the code of commit 1d0833d,
+whose decks write the tt section's `.param` and `.include` lines out, pack up to `per_deck` (120) transients of one
+cell into a deck, move between transients with `alter`, save only the vectors that the measurements read, run the
+max-load search in one session per cell, and run each edge of a point as a transient of its own from the DC
+operating point of its start vector. After therefore runs twice the transients of before on the same points, each
+from a steady state. Before found maximum loads of 945.7 fF (nand2_8) and 135.1 fF (a22oi_2); after, whose second
+edges start from a steady state, found 945.9 fF and 135.2 fF. Both builds refined to the same grids except one
+nand2_8 arc (12x13 before, 13x13 after) and one a22oi_2 arc (9x8 before, 10x8 after).
+
+| part | | decks | model loads | transients | wall s | ngspice CPU s | python CPU s | transient s | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| max_load | before | 5 | 5 | 44 | 37.0 | 62.9 | 0.0 | 8.6 | 7.28 |
+| max_load | after | 2 | 2 | 88 | 3.5 | 12.7 | 0.0 | 11.2 | 1.142 |
+| sis | before | 14 | 14 | 1190 | 221.7 | 432.9 | 0.6 | 186.3 | 2.33 |
+| sis | after | 20 | 20 | 2380 | 138.3 | 271.1 | 1.1 | 242.1 | 1.125 |
+| refinement | before | 27 | 27 | 2084 | 478.5 | 926.1 | 1.1 | 394.9 | 2.35 |
+| refinement | after | 36 | 36 | 4262 | 291.3 | 575.2 | 1.9 | 524.6 | 1.100 |
+
+The leakage part runs two operating-point decks and no transient, so it has no ratio. Its ngspice CPU time fell
+from 20.5 s to 1.2 s. The whole sweep took 751 s of wall time before and 439 s after. Every part meets the target
+of 1.2.
+
+An intermediate build, commit 1dbefb3 (packed decks, both edges in one transient, one max-load deck per round and
+cell), gave max_load 1.35, sis 1.12 and refinement 1.10 on the same benchmark in 296 s. Its max-load part ran five
+decks of 2 to 24 transients, and the fixed cost of a session (below) held it over the target; the one-session search
+of the after build brings it under.
+
+## Where the fixed cost goes
+
+The fixed cost of each ngspice session weighs most where a deck runs few transients. The five max-load decks of
+the intermediate build (1dbefb3) were run again outside the sweep, one at a time on core 6, with `rusage all` in place of `rusage trantime`. Together they took 9.6 s of CPU time, of
+which 7.0 s was transient analysis and 2.5 s was netlist loading, subcircuit expansion and parsing (0.29 to 0.71
+s a deck). A deck that holds only the model lines and `quit` takes 0.34 to 0.36 s of CPU time (five runs), so
+most of the fixed cost is reading the models. The `meas` lines and the Python around the runs add less than 0.1
+s to the part.
+
+For comparison, a packed SIS deck of a22oi_2 with 60 transients, run in the same way, took 6.33 s of CPU
+time: 0.56 s for loading and parsing, 5.26 s of transient analysis, 0.13 s of analysis set-up and about 0.38 s
+(6.4 ms a transient) for `alter`, the `meas` lines and the rest of the control block.
+
+In the before build, one `.lib FILE tt` load of the a22oi_2 max-load deck took 9.3 s of CPU time, because
+ngspice reads every section of the .lib file, and the `alterparam` lines, `reset` and measurements of each point
+added about 80 ms.
+
+## Runs
+
+After: `taskset -c 6,7 make bench JOBS=2` in /work/main on 2026-12-20, ngspice-45, with the code of commit 1d0833d.
+The working tree held uncommitted edits of documents, the Makefile's other targets, signoff/ward-stack.toml,
+src/ward_stack/report.py, a comment in src/ward_stack/kit.py and tests, none of which the sweep runs. The
+netlists step chose "rc" for nand2_8 and "c" for a22oi_2. The intermediate figures came from the same command at
+commit 1dbefb3.
+
+Before: a scratch git worktree of dfb274a in /tmp/old, on the same day and machine. dfb274a prints no cost
+table, so the accounting was added in that scratch copy only and never committed:
+
+- decks/sis.sp and decks/maxload.sp print `rusage trantime` after every transient's measurements. Because
+  `reset` rebuilds the circuit and zeroes ngspice's statistics, a single line before `quit` would give the last
+  transient alone (a three-transient test deck printed 1.37, 1.44 and 1.59 s with `reset` between them, and
+  1.40, 2.80 and 4.20 s without), so the scratch sweep sums every line of a deck's log.
+- spice.run_deck reaps ngspice with `os.wait4` and counts the `tran` lines of the deck.
+- The pool sums the same columns per part as Pool.cost_lines of the packed sweep, and the sweep prints the table
+  at its end in the same format.
+
+The before figures come from these commands in /tmp/old (only the sweep ran under `taskset`):
+
+    rm -rf build/bench
+    PYTHONPATH=src /work/main/.venv/bin/python -m ward_stack --build build/bench netlists --cells lists/spine.txt
+    PYTHONPATH=src /work/main/.venv/bin/python -m ward_stack --build build/bench discover --cells lists/spine.txt --json
+    taskset -c 6,7 env PYTHONPATH=src /work/main/.venv/bin/python -m ward_stack --build build/bench sweep \
+      --set hold-signoff --cells lists/spine.txt --jobs 2 --cache build/bench/cache | tee build/bench/bench.log
+
+The machine has 8 cores (`nproc`), an Intel Xeon processor at 2.00 GHz and 23 GB of memory. Both benchmarks ran
+on cores 6 and 7 with two workers, one after the other.
