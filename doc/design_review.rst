@@ -452,3 +452,13 @@ comparing packed decks with one deck per arc.
      - The window holds 1 ns after the ramp (``settle_fixed``). maj3_1's B fall energy when A&!C at 10 ps and
        0.5 fF reads 10.87 fJ, against 10.92 fJ with 8 ns and 6.13 fJ with 300 ps; its delay did not move.
      - sets/hold-signoff.toml, whose comment gives the three values; signoff's ``arcs`` energy items in CI
+   * - P6
+     - maj3_1's leakage deck on its "c" and "rc" extractions did not converge at state A&B&C with reltol 1e-6: gmin
+       and source stepping failed, ngspice fell back to a transient op, and the sources delivered -9.1e-8 W and
+       -5.6e-8 W. A positive wrong value would have passed as leakage.
+     - high
+     - A deck whose log says that ngspice fell back to a transient op fails and names the point. The leakage deck
+       runs at reltol 1e-5, where both extractions converge; on the six cells' flow netlists and on two other
+       extractions no converged leakage moved by more than 2.4e-5 of itself.
+     - tests/test_inputs.py ``test_an_operating_point_that_fell_back_to_a_transient_op_fails``; the extraction
+       study (reports/extraction.md)
