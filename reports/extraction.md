@@ -10,37 +10,64 @@ discover, sweep and lib) is run on the same cells with the same set in build/stu
 `reference` check then compares the SIS tables of each library with the kit's tt tables, and the median
 error of that comparison is the figure given below. You can then pick for each cell the netlist whose library
 comes closest to the kit's. The limit of each figure is read from signoff/ward-stack.limits.toml
-(reference_plain_pct for plain netlists, reference_extracted_pct for extracted ones).
+(reference_plain_pct for plain netlists, reference_extracted_pct for extracted ones). Each cell runs its
+own flow, so that a failed flow costs only that cell's figure, which is then given as missing.
 
 ## Results
 
 | netlist | cell | kit median error | limit | signoff `reference` |
 |---|---|---|---|---|
-| plain | sky130_fd_sc_hd__nand2_8 | 18.11% | 25% | pass |
-| plain | sky130_fd_sc_hd__a22oi_2 | 15.40% | 25% | pass |
-| c | sky130_fd_sc_hd__nand2_8 | 10.85% | 10% | fail |
-| c | sky130_fd_sc_hd__a22oi_2 | 5.77% | 10% | pass |
-| rc | sky130_fd_sc_hd__nand2_8 | 4.03% | 10% | pass |
-| rc | sky130_fd_sc_hd__a22oi_2 | 11.19% | 10% | fail |
+| plain | sky130_fd_sc_hd__nand2_8 | 18.13% | 25% | pass |
+| plain | sky130_fd_sc_hd__a22oi_2 | 15.50% | 25% | pass |
+| plain | sky130_fd_sc_hd__o211ai_1 | 14.32% | 25% | pass |
+| plain | sky130_fd_sc_hd__and3_4 | 12.47% | 25% | pass |
+| plain | sky130_fd_sc_hd__mux2i_1 | 7.80% | 25% | pass |
+| plain | sky130_fd_sc_hd__maj3_1 | 17.06% | 25% | pass |
+| c | sky130_fd_sc_hd__nand2_8 | 10.86% | 10% | fail |
+| c | sky130_fd_sc_hd__a22oi_2 | 5.75% | 10% | pass |
+| c | sky130_fd_sc_hd__o211ai_1 | 7.03% | 10% | pass |
+| c | sky130_fd_sc_hd__and3_4 | 4.63% | 10% | pass |
+| c | sky130_fd_sc_hd__mux2i_1 | 6.03% | 10% | pass |
+| c | sky130_fd_sc_hd__maj3_1 | 5.65% | 10% | pass |
+| rc | sky130_fd_sc_hd__nand2_8 | 4.07% | 10% | pass |
+| rc | sky130_fd_sc_hd__a22oi_2 | 11.12% | 10% | fail |
+| rc | sky130_fd_sc_hd__o211ai_1 | 8.35% | 10% | pass |
+| rc | sky130_fd_sc_hd__and3_4 | 12.87% | 10% | fail |
+| rc | sky130_fd_sc_hd__mux2i_1 | 12.21% | 10% | fail |
+| rc | sky130_fd_sc_hd__maj3_1 | 12.26% | 10% | fail |
 
 ## Runs
 
 Every figure above comes from the sweep of its row below and from a signoff `reference` run at commit
-9740ebb on 2026-12-20.
-The study used set hold-signoff and the cells sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__a22oi_2.
-This file was written by `ward-stack --build build report extraction --set hold-signoff --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2`.
+a4739de on 2026-12-20.
+The study used set hold-signoff and the cells sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__a22oi_2, sky130_fd_sc_hd__o211ai_1, sky130_fd_sc_hd__and3_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__maj3_1.
+Its flows ran from a copy of src, decks and sets taken at a4739de when the study began, and
+build/study/code/tree.diff holds that copy's changes against its commit.
+This file was written by `ward-stack --build build report extraction --set hold-signoff --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1`.
 You can build the study folders and write this file in one step with `make extraction-study`.
 A deck whose text and ngspice version match a deck run before is answered from the cache, so a sweep's
 numbers can be older than its commit.
 
 | netlist | cell | sweep commit | sweep date | ngspice |
 |---|---|---|---|---|
-| plain | sky130_fd_sc_hd__nand2_8 | 9740ebb | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| plain | sky130_fd_sc_hd__a22oi_2 | 9740ebb | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| c | sky130_fd_sc_hd__nand2_8 | 9740ebb | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| c | sky130_fd_sc_hd__a22oi_2 | 9740ebb | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| rc | sky130_fd_sc_hd__nand2_8 | 9740ebb | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| rc | sky130_fd_sc_hd__a22oi_2 | 9740ebb | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| plain | sky130_fd_sc_hd__nand2_8 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| plain | sky130_fd_sc_hd__a22oi_2 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| plain | sky130_fd_sc_hd__o211ai_1 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| plain | sky130_fd_sc_hd__and3_4 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| plain | sky130_fd_sc_hd__mux2i_1 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| plain | sky130_fd_sc_hd__maj3_1 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| c | sky130_fd_sc_hd__nand2_8 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| c | sky130_fd_sc_hd__a22oi_2 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| c | sky130_fd_sc_hd__o211ai_1 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| c | sky130_fd_sc_hd__and3_4 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| c | sky130_fd_sc_hd__mux2i_1 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| c | sky130_fd_sc_hd__maj3_1 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| rc | sky130_fd_sc_hd__nand2_8 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| rc | sky130_fd_sc_hd__a22oi_2 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| rc | sky130_fd_sc_hd__o211ai_1 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| rc | sky130_fd_sc_hd__and3_4 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| rc | sky130_fd_sc_hd__mux2i_1 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| rc | sky130_fd_sc_hd__maj3_1 | a4739de | 2026-12-20 | ngspice-45 : Circuit level simulation program |
 
 ## Netlist of each cell
 
@@ -48,9 +75,17 @@ The paragraphs below the marker are written, not generated. They say which netli
 signoff/ward-stack.toml names for each cell, and why.
 <!-- choice -->
 nand2_8 and a22oi_2 are characterised on extractions of the kit layout, where the kit median limit is 10%, and
-each on the kind with the smaller error. nand2_8 is characterised on "rc" (4.03%), since its "c" figure (10.85%) is
-over the limit. a22oi_2 is characterised on "c" (5.77%), since its "rc" figure (11.19%) is over the limit. Both use
+each on the kind with the smaller error. nand2_8 is characterised on "rc" (4.07%), since its "c" figure (10.86%) is
+over the limit. a22oi_2 is characterised on "c" (5.75%), since its "rc" figure (11.12%) is over the limit. Both use
 the very netlist that `signoff extract` writes and signoff simulates. signoff/ward-stack.toml names these choices.
+
+o211ai_1, and3_4, mux2i_1 and maj3_1 are characterised on plain netlists in the flow, because
+signoff/ward-stack.toml gives them no parasitics, so the plain limit of 25% applies to them. Their plain figures are
+14.32%, 12.47%, 7.80% and 17.06%, all within it. For all four the "c" extraction gives the smaller kit median error
+(7.03%, 4.63%, 6.03% and 5.65%, against 8.35%, 12.87%, 12.21% and 12.26% on "rc"), and the smallest of the three
+kinds. maj3_1's extracted leakage decks converge at the state A&B&C only since the leakage deck runs at reltol 1e-5
+(the review table's row P6); at 1e-6 ngspice fell back to a transient operating point there, which the sweep now
+rejects.
 
 a22oi_2 has three conditional arcs per pin, one per sensitising side state, and signoff compares each of them with
 the kit's one unconditional table of that pin. The table below gives the range, over the four pins, of the median
@@ -60,6 +95,6 @@ error of each arc's delay table against the kit's, read from signoff's models/re
 
 | table | other pair's inputs | "rc" | "c" |
 |---|---|---|---|
-| cell_rise | both low (both pull-ups on) | -15.7% to -11.8% | -24.2% to -21.1% |
-| cell_rise | one low | -1.3% to +11.7% | -10.1% to -0.9% |
-| cell_fall | any | +1.7% to +15.0% | -8.5% to +2.3% |
+| cell_rise | both low (both pull-ups on) | -15.7% to -10.1% | -23.5% to -20.5% |
+| cell_rise | one low | +0.4% to +11.7% | -8.9% to -0.9% |
+| cell_fall | any | +1.8% to +15.0% | -8.5% to +2.3% |
