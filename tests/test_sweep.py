@@ -749,7 +749,7 @@ def test_sis_deck_measures_every_expected_name_once_per_point():
     points = [(10e-12, 0.5e-15), (10e-12, 50e-15), (1.5e-9, 0.5e-15), (1.5e-9, 50e-15)]
     deck = sweep.sis_deck(cell, [(ARC_A, *point) for point in points], 200e-15, "sis")
     assert not decks.PLACEHOLDER.search(deck.text) and deck.part == "sis" and deck.steps == 2 * 4 * setting["deck"]["steps"]
-    assert deck.name == f"sis/{IDEAL}/Y_A_B1"
+    assert re.fullmatch(rf"sis/{IDEAL}/Y_A_B1-[0-9a-f]{{8}}", deck.name)
     blocks = rendered_points(deck.text)
     assert len(blocks) == 8
     for index, (slew, load) in enumerate(points):
@@ -764,6 +764,16 @@ def test_sis_deck_measures_every_expected_name_once_per_point():
                 f"p{index}_is{2 * run - 2}", f"p{index}_is{2 * run - 1}", f"p{index}_level{run}_a", f"p{index}_level{run}_b"]
     measured = [line.split()[2] for block in blocks for line in block["meas"]]
     assert len(set(measured)) == len(measured) and sorted(deck.expected) == sorted(measured)
+
+
+def test_two_decks_of_one_arc_have_their_own_names():
+    setting = sweep.load_set("hold-signoff")
+    cell = ideal_cell(setting)
+    first = sweep.sis_deck(cell, [(ARC_A, 10e-12, 0.5e-15)], 200e-15, "sis")
+    second = sweep.sis_deck(cell, [(ARC_A, 10e-12, 50e-15)], 200e-15, "sis")
+    both = sweep.sis_deck(cell, [(ARC_A, 10e-12, 0.5e-15), (ARC_B, 10e-12, 0.5e-15)], 200e-15, "sis")
+    assert first.name != second.name and first.name.split("-")[0] == second.name.split("-")[0]
+    assert re.fullmatch(rf"sis/{IDEAL}/2arcs-[0-9a-f]{{8}}", both.name)
 
 
 @pytest.mark.parametrize("kind", ["sis", "max_load"])

@@ -285,8 +285,9 @@ def sis_deck(cell: Cell, entries, max_load, label, part="sis") -> Deck:
         expected += [f"p{index}_level{run}_{pin.lower()}" for run in (1, 2) for pin in cell.discovery["inputs"]]
         labels.append(point_label(arc, slew, load))
     text = render("sis.sp", values, blocks)
+    # Name the deck by its arc, or its count of arcs, and its text, because one arc's points can fill two decks.
     arcs = {arc_tag(arc) for arc, _, _ in entries}
-    name = f"{label}/{cell.name}/" + (arc_tag(entries[0][0]) if len(arcs) == 1 else f"{len(arcs)}arcs-{deck_digest(text)}")
+    name = f"{label}/{cell.name}/{arc_tag(entries[0][0]) if len(arcs) == 1 else f'{len(arcs)}arcs'}-{deck_digest(text)}"
     return Deck(name, text, expected, 2 * len(entries) * cell.setting["deck"]["steps"], part, labels)
 
 
