@@ -48,75 +48,75 @@ above the floor for a slowdown. A contradiction fails the command unless it stan
 
 | cell | slew (ps) | load (fF) | arcs confirmed | group victims | tag holds | contradicts |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_8 | 10 | 945.7 | 2 | 4 | 3 | 1 |
-| sky130_fd_sc_hd__a22oi_2 | 10 | 135.1 | 12 | 72 | 68 | 4 |
-| sky130_fd_sc_hd__o211ai_1 | 10 | 69.29 | 8 | 64 | 62 | 2 |
-| sky130_fd_sc_hd__and3_4 | 10 | 566.7 | 3 | 18 | 17 | 1 |
-| sky130_fd_sc_hd__mux2i_1 | 10 | 69.76 | 6 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__maj3_1 | 10 | 142.2 | 6 | 30 | 30 | 0 |
+| sky130_fd_sc_hd__nand2_8 | 10 | 945.9 | 2 | 4 | 3 | 1 |
+| sky130_fd_sc_hd__a22oi_2 | 10 | 135.2 | 12 | 72 | 68 | 4 |
+| sky130_fd_sc_hd__o211ai_1 | 10 | 69.32 | 8 | 64 | 62 | 2 |
+| sky130_fd_sc_hd__and3_4 | 10 | 567.1 | 3 | 18 | 17 | 1 |
+| sky130_fd_sc_hd__mux2i_1 | 10 | 69.66 | 6 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__maj3_1 | 10 | 142.5 | 6 | 30 | 30 | 0 |
 
 ### sky130_fd_sc_hd__nand2_8
 
-Each row is one group at 10 ps and 945.7 fF. The last column gives d_MIS - d_SIS in ps for each victim.
+Each row is one group at 10 ps and 945.9 fF. The last column gives d_MIS - d_SIS in ps for each victim.
 
 | output edge | pins | start | tag | d_MIS (ps) | d_MIS - d_SIS per victim (ps) |
 |---|---|---|---|---|---|
-| Y rise | A B | 11 | speedup | 526.24 | A -502.26, B -520.44 |
-| Y fall | A B | 00 | slowdown | 932.61 | A +11.19, B -5.19 (contradicts) |
+| Y rise | A B | 11 | speedup | 526.33 | A -502.45, B -520.62 |
+| Y fall | A B | 00 | slowdown | 932.87 | A +11.20, B -5.22 (contradicts) |
 
 ### sky130_fd_sc_hd__a22oi_2
 
-Each row is one group at 10 ps and 135.1 fF. The last column gives d_MIS - d_SIS in ps for each victim.
+Each row is one group at 10 ps and 135.2 fF. The last column gives d_MIS - d_SIS in ps for each victim.
 
 | output edge | pins | start | tag | d_MIS (ps) | d_MIS - d_SIS per victim (ps) |
 |---|---|---|---|---|---|
-| Y rise | B1 B2 | 0011 | speedup | 545.92 | B1 -242.46, B2 -258.47 |
-| Y rise | B1 B2 | 0111 | speedup | 847.62 | B1 -225.98, B2 -247.96 |
-| Y rise | B1 B2 | 1011 | speedup | 868.51 | B1 -231.85, B2 -253.49 |
-| Y rise | A1 A2 | 1100 | speedup | 561.39 | A1 -307.89, A2 -325.30 |
-| Y rise | A1 A2 | 1101 | speedup | 807.33 | A1 -293.23, A2 -315.60 |
-| Y rise | A1 A2 | 1110 | speedup | 826.58 | A1 -300.47, A2 -322.50 |
-| Y rise | A1 B1 | 1111 | slowdown | 1095.78 | A1 -4.78 (contradicts), B1 +22.17 |
-| Y rise | A1 B2 | 1111 | slowdown | 1117.88 | A1 -9.16 (contradicts), B2 +22.30 |
-| Y rise | A2 B1 | 1111 | slowdown | 1118.44 | A2 -4.49 (contradicts), B1 +18.08 |
-| Y rise | A2 B2 | 1111 | slowdown | 1140.17 | A2 -8.91 (contradicts), B2 +18.17 |
-| Y rise | A1 A2 B1 | 1111 | mixed | 810.03 | A1 -290.52, A2 -312.90, B1 -263.57 |
-| Y rise | A1 A2 B2 | 1111 | mixed | 826.15 | A1 -300.89, A2 -322.92, B2 -269.43 |
-| Y rise | A1 B1 B2 | 1111 | mixed | 868.03 | A1 -232.53, B1 -205.58, B2 -227.56 |
-| Y rise | A2 B1 B2 | 1111 | mixed | 885.68 | A2 -237.25, B1 -214.68, B2 -236.32 |
-| Y rise | A1 A2 B1 B2 | 1111 | mixed | 564.30 | A1 -536.26, A2 -558.63, B1 -509.31, B2 -531.29 |
-| Y fall | A1 A2 | 0000 | slowdown | 413.16 | A1 +7.63, A2 +2.29 |
-| Y fall | B1 B2 | 0000 | slowdown | 393.19 | B1 +9.12, B2 +3.97 |
-| Y fall | A1 A2 B1 B2 | 0000 | mixed | 203.09 | A1 -202.43, A2 -207.77, B1 -180.98, B2 -186.13 |
-| Y fall | A1 A2 | 0001 | slowdown | 405.99 | A1 +7.42, A2 +2.08 |
-| Y fall | A1 A2 B1 | 0001 | mixed | 197.81 | A1 -200.76, A2 -206.10, B1 -186.26 |
-| Y fall | A1 A2 | 0010 | slowdown | 406.85 | A1 +7.42, A2 +2.09 |
-| Y fall | A1 A2 B2 | 0010 | mixed | 200.39 | A1 -199.04, A2 -204.36, B2 -188.83 |
-| Y fall | B1 B2 | 0100 | slowdown | 393.44 | B1 +9.29, B2 +4.08 |
-| Y fall | A1 B1 B2 | 0100 | mixed | 200.75 | A1 -204.78, B1 -183.40, B2 -188.61 |
-| Y fall | A1 B1 | 0101 | speedup | 195.71 | A1 -202.86, B1 -188.43 |
-| Y fall | A1 B2 | 0110 | speedup | 198.29 | A1 -201.14, B2 -191.07 |
-| Y fall | B1 B2 | 1000 | slowdown | 394.24 | B1 +9.35, B2 +4.16 |
-| Y fall | A2 B1 B2 | 1000 | mixed | 203.40 | A2 -207.47, B1 -181.50, B2 -186.69 |
-| Y fall | A2 B1 | 1001 | speedup | 198.36 | A2 -205.56, B1 -186.54 |
-| Y fall | A2 B2 | 1010 | speedup | 200.93 | A2 -203.83, B2 -189.16 |
+| Y rise | B1 B2 | 0011 | speedup | 546.35 | B1 -242.67, B2 -258.65 |
+| Y rise | B1 B2 | 0111 | speedup | 848.28 | B1 -226.15, B2 -248.11 |
+| Y rise | B1 B2 | 1011 | speedup | 869.15 | B1 -232.06, B2 -253.69 |
+| Y rise | A1 A2 | 1100 | speedup | 561.78 | A1 -308.19, A2 -325.54 |
+| Y rise | A1 A2 | 1101 | speedup | 807.94 | A1 -293.43, A2 -315.83 |
+| Y rise | A1 A2 | 1110 | speedup | 827.20 | A1 -300.65, A2 -322.68 |
+| Y rise | A1 B1 | 1111 | slowdown | 1096.62 | A1 -4.75 (contradicts), B1 +22.20 |
+| Y rise | A1 B2 | 1111 | slowdown | 1118.73 | A1 -9.13 (contradicts), B2 +22.34 |
+| Y rise | A2 B1 | 1111 | slowdown | 1119.27 | A2 -4.50 (contradicts), B1 +18.06 |
+| Y rise | A2 B2 | 1111 | slowdown | 1140.98 | A2 -8.91 (contradicts), B2 +18.14 |
+| Y rise | A1 A2 B1 | 1111 | mixed | 810.61 | A1 -290.76, A2 -313.16, B1 -263.81 |
+| Y rise | A1 A2 B2 | 1111 | mixed | 826.77 | A1 -301.08, A2 -323.11, B2 -269.61 |
+| Y rise | A1 B1 B2 | 1111 | mixed | 868.65 | A1 -232.72, B1 -205.77, B2 -227.73 |
+| Y rise | A2 B1 B2 | 1111 | mixed | 886.32 | A2 -237.44, B1 -214.88, B2 -236.51 |
+| Y rise | A1 A2 B1 B2 | 1111 | mixed | 564.67 | A1 -536.70, A2 -559.10, B1 -509.75, B2 -531.71 |
+| Y fall | A1 A2 | 0000 | slowdown | 413.45 | A1 +7.63, A2 +2.29 |
+| Y fall | B1 B2 | 0000 | slowdown | 393.51 | B1 +9.16, B2 +3.93 |
+| Y fall | A1 A2 B1 B2 | 0000 | mixed | 203.26 | A1 -202.56, A2 -207.90, B1 -181.09, B2 -186.32 |
+| Y fall | A1 A2 | 0001 | slowdown | 406.27 | A1 +7.41, A2 +2.07 |
+| Y fall | A1 A2 B1 | 0001 | mixed | 197.94 | A1 -200.93, A2 -206.27, B1 -186.41 |
+| Y fall | A1 A2 | 0010 | slowdown | 407.13 | A1 +7.40, A2 +2.08 |
+| Y fall | A1 A2 B2 | 0010 | mixed | 200.53 | A1 -199.19, A2 -204.52, B2 -189.05 |
+| Y fall | B1 B2 | 0100 | slowdown | 393.77 | B1 +9.31, B2 +4.10 |
+| Y fall | A1 B1 B2 | 0100 | mixed | 200.89 | A1 -204.93, B1 -183.57, B2 -188.78 |
+| Y fall | A1 B1 | 0101 | speedup | 195.86 | A1 -203.00, B1 -188.60 |
+| Y fall | A1 B2 | 0110 | speedup | 198.43 | A1 -201.29, B2 -191.24 |
+| Y fall | B1 B2 | 1000 | slowdown | 394.53 | B1 +9.35, B2 +4.17 |
+| Y fall | A2 B1 B2 | 1000 | mixed | 203.52 | A2 -207.64, B1 -181.66, B2 -186.85 |
+| Y fall | A2 B1 | 1001 | speedup | 198.49 | A2 -205.71, B1 -186.69 |
+| Y fall | A2 B2 | 1010 | speedup | 201.09 | A2 -203.96, B2 -189.28 |
 
 ### Contradictions
 
 | cell | output edge | pins | start | tag | victim | d_MIS (ps) | d_SIS (ps) | d_MIS - d_SIS (ps) |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_8 | Y fall | A B | 00 | slowdown | B | 932.61 | 937.80 | -5.19 |
-| sky130_fd_sc_hd__a22oi_2 | Y rise | A1 B1 | 1111 | slowdown | A1 | 1095.78 | 1100.56 | -4.78 |
-| sky130_fd_sc_hd__a22oi_2 | Y rise | A1 B2 | 1111 | slowdown | A1 | 1117.88 | 1127.05 | -9.16 |
-| sky130_fd_sc_hd__a22oi_2 | Y rise | A2 B1 | 1111 | slowdown | A2 | 1118.44 | 1122.93 | -4.49 |
-| sky130_fd_sc_hd__a22oi_2 | Y rise | A2 B2 | 1111 | slowdown | A2 | 1140.17 | 1149.08 | -8.91 |
-| sky130_fd_sc_hd__o211ai_1 | Y fall | A1 C1 | 0010 | slowdown | A1 | 566.53 | 567.84 | -1.31 |
-| sky130_fd_sc_hd__o211ai_1 | Y fall | A2 C1 | 0010 | slowdown | A2 | 555.66 | 557.00 | -1.33 |
-| sky130_fd_sc_hd__and3_4 | X rise | A C | 010 | slowdown | C | 1194.56 | 1195.53 | -0.97 |
+| sky130_fd_sc_hd__nand2_8 | Y fall | A B | 00 | slowdown | B | 932.87 | 938.09 | -5.22 |
+| sky130_fd_sc_hd__a22oi_2 | Y rise | A1 B1 | 1111 | slowdown | A1 | 1096.62 | 1101.37 | -4.75 |
+| sky130_fd_sc_hd__a22oi_2 | Y rise | A1 B2 | 1111 | slowdown | A1 | 1118.73 | 1127.86 | -9.13 |
+| sky130_fd_sc_hd__a22oi_2 | Y rise | A2 B1 | 1111 | slowdown | A2 | 1119.27 | 1123.77 | -4.50 |
+| sky130_fd_sc_hd__a22oi_2 | Y rise | A2 B2 | 1111 | slowdown | A2 | 1140.98 | 1149.88 | -8.91 |
+| sky130_fd_sc_hd__o211ai_1 | Y fall | A1 C1 | 0010 | slowdown | A1 | 566.79 | 568.10 | -1.30 |
+| sky130_fd_sc_hd__o211ai_1 | Y fall | A2 C1 | 0010 | slowdown | A2 | 555.91 | 557.31 | -1.41 |
+| sky130_fd_sc_hd__and3_4 | X rise | A C | 010 | slowdown | C | 1195.23 | 1196.26 | -1.03 |
 
 ## Run
 
-This file was written by `ward-stack --build build report discovery --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1 --set hold-signoff` at commit 50c61f5 on 2026-12-20.
+This file was written by `ward-stack --build build report discovery --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1 --set hold-signoff` at commit ddc5bcb on 2026-12-20.
 Each cell was read from the discover JSON below, which names the netlist it was discovered from.
 
 | cell | discover JSON | netlist |

@@ -60,6 +60,21 @@ cell), gave max_load 1.35, sis 1.12 and refinement 1.10 on the same benchmark in
 decks of 2 to 24 transients, and the fixed cost of a session (below) held it over the target; the one-session search
 of the after build brings it under.
 
+## Six cells in CI
+
+CI sweeps the six cells of lists/mis6.txt on two workers, and .ci/run prints the same cost table. On a clean
+clone of commit ddc5bcb under `taskset -c 0,1` with an empty HOME, the sweep took 692 s of wall time:
+
+| part | decks | model loads | transients | wall s | ngspice CPU s | python CPU s | transient s | ratio |
+|---|---|---|---|---|---|---|---|---|
+| max_load | 6 | 6 | 232 | 5.8 | 19.2 | 0.1 | 15.3 | 1.259 |
+| sis | 55 | 55 | 6290 | 226.8 | 450.6 | 1.9 | 387.6 | 1.168 |
+| refinement | 85 | 85 | 9562 | 446.7 | 878.9 | 3.6 | 767.5 | 1.150 |
+
+The max-load part of the six cells stays over 1.2, although the benchmark's is under it. Four of the six cells
+are plain netlists whose transients cost about 0.05 s, so one session per cell, with its fixed cost of about 0.4 s,
+weighs more there than on nand2_8's "rc" extraction.
+
 ## Where the fixed cost goes
 
 The fixed cost of each ngspice session weighs most where a deck runs few transients. The five max-load decks of
