@@ -72,8 +72,9 @@ clone of commit ddc5bcb under `taskset -c 0,1` with an empty HOME, the sweep too
 | refinement | 85 | 85 | 9562 | 446.7 | 878.9 | 3.6 | 767.5 | 1.150 |
 
 The max-load part of the six cells stays over 1.2, although the benchmark's is under it. Four of the six cells
-are plain netlists whose transients cost about 0.05 s, so one session per cell, with its fixed cost of about 0.4 s,
-weighs more there than on nand2_8's "rc" extraction.
+are plain netlists, whose transients cost 0.03 to 0.04 s each (a deck of 72 transients of maj3_1 and one of
+mux2i_1, run on their own), so one session per cell, with its fixed cost of about 0.4 s, weighs more there than on
+nand2_8's "rc" extraction.
 
 ## Where the fixed cost goes
 
