@@ -902,11 +902,11 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
             entries = [(item, point) for item in items if item["cell"] is cell for point in asked[id(item)]]
             if entries:
                 per_cell.append((cell, entries))
-        chunks = pack(per_cell, setting["deck"]["per_deck"], pool.jobs, 2)
-        decks = [sis_deck(cell, [(item["arc"], *point) for item, point in chunk], max_load[cell.name], label, part)
-                 for cell, chunk in chunks]
-        for (cell, chunk), deck, values in zip(chunks, decks, pool.run(decks, label)):
-            found = read_sis(cell, [(item["arc"], *point) for item, point in chunk], max_load[cell.name], deck, values)
+        chunks = [(cell, chunk, [(item["arc"], *point) for item, point in chunk])
+                  for cell, chunk in pack(per_cell, setting["deck"]["per_deck"], pool.jobs, 2)]
+        decks = [sis_deck(cell, entries, max_load[cell.name], label, part) for cell, _, entries in chunks]
+        for (cell, chunk, entries), deck, values in zip(chunks, decks, pool.run(decks, label)):
+            found = read_sis(cell, entries, max_load[cell.name], deck, values)
             for (item, point), one in zip(chunk, found):
                 item["points"][point] = one
                 if deck.name not in item["decks"]:
