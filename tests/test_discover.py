@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from ward_stack.discover import cli_discover, discover, sum_of_products, truth_table
+from ward_stack.discover import cli_discover, discover, sum_of_products
+from ward_stack.logic import truth_table
 from ward_stack.errors import WardError
 from ward_stack.kit import Kit
 from ward_stack.netlist import read_subckt, spice_number

@@ -34,14 +34,15 @@ CAP_SETTLE = 1e-9      # s, each capacitance edge's window in the second simulat
 SOURCES = {"isupply": "VPWR", "inwell": "VPB", "ia": "A", "ib": "B", "iground": "VGND", "ipwell": "VNB"}
 PROMPT = re.compile(r"^(?:ngspice \d+ -> )+")
 VALUE = re.compile(r"^\s*((?:cap|en|ac\d|lk\d)_\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-MEASURE = re.compile(r"^\s*((?:d|start|end)_(?:rise|fall)_(?:mis|a|b)|used_ramp|used_load)\s*=\s*"
+MEASURE = re.compile(r"^\s*((?:d|start|end)_(?:rise|fall)_(?:mis|a|b)|used_ramp_rise|used_ramp_fall|used_load)\s*=\s*"
                      r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 MIS_STEP = 20e-12      # s, the second MIS simulation's largest time step, half the confirmation's
 # Settle the second MIS simulation for 3 max transitions after the input edge, not the set's 5, because it reads
 # only 50% crossings and the output within 10% of its final rail.
 MIS_TRANSITIONS = 3
-RECORD = {"record": ("cell", "set", "slew", "load", "sign_floor", "netlist", "arcs", "groups"),
-          "group": ("pin", "edge", "pins", "start", "tag", "n_mis", "d_MIS", "tr_MIS", "deck", "victims"),
+RECORD = {"record": ("cell", "set", "points", "sign_floor", "netlist", "arcs", "groups", "ranges", "made_from"),
+          "group": ("pin", "edge", "pins", "start", "tag", "n_mis", "point", "slew", "load", "d_MIS", "tr_MIS", "deck",
+                    "victims"),
           "victim": ("pin", "when", "d_SIS", "tr_SIS", "d_MIS - d_SIS", "holds", "deck")}
 # nand2_8's groups as mis_nand2_8.sp builds them (output, edge, pins, start, tag, [(victim, when)])
 GROUPS = [("Y", "rise", ["A", "B"], {"A": 1, "B": 1}, "speedup", [("A", "B"), ("B", "A")]),
@@ -216,20 +217,31 @@ def read_confirmation(path: Path) -> dict:
     return record
 
 
+def mis_stop(run, slow_slew) -> float:
+    """The second MIS simulation's stop time: the slow ramp and its settling after t1."""
+    deck, header = run.setting["deck"], run.header
+    max_transition = header["default_max_transition"] * header["si"]["time"]
+    return deck["t1"] + ramp(header, slow_slew) + deck["settle_fixed"] + MIS_TRANSITIONS * max_transition
+
+
 def mis_values(run, models, slew, load) -> dict:
-    """Values of mis_nand2_8.sp at this slew and load. The record's own slew and load are set later by mis_commands."""
+    """Values of mis_nand2_8.sp at this slew and load. The record's own points are set later by mis_commands."""
     header, deck = run.header, run.setting["deck"]
     pct = lambda name: header[name] / 100 * run.vdd
-    max_transition = header["default_max_transition"] * header["si"]["time"]
     return {"MODELS": models, "NETLIST": run.build / "netlists" / "tt" / f"{CELL}.spice", "VDD": run.vdd,
             "RAMP": number(ramp(header, slew)), "CL": number(load), "T1": number(deck["t1"]), "TSTEP": number(MIS_STEP),
-            "SETTLE": number(deck["settle_fixed"] + MIS_TRANSITIONS * max_transition),
+            "TSTOP": number(mis_stop(run, slew)),
             "VIN_RISE": pct("input_threshold_pct_rise"), "VIN_FALL": pct("input_threshold_pct_fall"),
             "VOUT_RISE": pct("output_threshold_pct_rise"), "VOUT_FALL": pct("output_threshold_pct_fall")}
 
 
 def mis_commands(run, record) -> str:
-    return (f"alterparam ramp={number(ramp(run.header, record['slew']))}\nalterparam cl={number(record['load'])}\n"
+    """The Y-rise runs at the record's primary-region point, the Y-fall runs at its slow point."""
+    primary, slow = record["points"]["primary"], record["points"]["slow"]
+    assert primary["load"] == slow["load"], record["points"]
+    return (f"alterparam ramp_rise={number(ramp(run.header, primary['slew']))}\n"
+            f"alterparam ramp_fall={number(ramp(run.header, slow['slew']))}\n"
+            f"alterparam cl={number(primary['load'])}\nalterparam tstop={number(mis_stop(run, slow['slew']))}\n"
             "reset\nrun\nquit\n")
 
 
@@ -306,8 +318,9 @@ def run(tmp_path_factory):
         if mis_session:
             commands = mis_commands(result, result.confirm) if result.confirm else "quit\n"
             if result.confirm:
-                print(f"figures: second MIS simulation at {result.confirm['slew'] * 1e12:.4g} ps, "
-                      f"{result.confirm['load'] * 1e15:.4g} fF")
+                points = result.confirm["points"]
+                print(f"figures: second MIS simulation, Y rise at {points['primary']['slew'] * 1e12:.4g} ps, Y fall at "
+                      f"{points['slow']['slew'] * 1e12:.4g} ps, both at {points['primary']['load'] * 1e15:.4g} fF")
             mis_session.send("mis_nand2_8_run.ctl", commands)
             result.mis_rc, result.mis_log, result.mis_seconds = mis_session.finish()
     finally:
@@ -502,12 +515,17 @@ def victims(record):
     return [(group, victim) for group in record["groups"] for victim in group["victims"]]
 
 
-def test_confirm_finds_the_two_groups_of_nand2_8_at_the_primary_region_point(run):
+def test_confirm_finds_the_two_groups_of_nand2_8_each_at_the_point_of_its_tag(run):
     record = run.record()
     assert [(group["pin"], group["edge"], group["pins"], group["start"], group["tag"],
              [(victim["pin"], victim["when"]) for victim in group["victims"]]) for group in record["groups"]] == GROUPS
-    assert record["slew"] == run.setting["mis"]["slew_min"] and record["sign_floor"] == run.setting["mis"]["sign_floor"]
-    assert record["load"] == run.sweep["max_load"]["Y"], (record["load"], run.sweep["max_load"])
+    slow = run.header["default_max_transition"] * run.header["si"]["time"]
+    max_load = run.sweep["max_load"]["Y"]
+    assert record["points"] == {"primary": {"slew": run.setting["mis"]["slew_min"], "load": max_load},
+                                "slow": {"slew": slow, "load": max_load}}, record["points"]
+    assert [(group["tag"], group["point"], group["slew"], group["load"]) for group in record["groups"]] == [
+        ("speedup", "primary", run.setting["mis"]["slew_min"], max_load), ("slowdown", "slow", slow, max_load)]
+    assert record["sign_floor"] == run.setting["mis"]["sign_floor"]
     assert run.build / record["netlist"] == run.mis_deck["NETLIST"], record["netlist"]
     for group, victim in victims(record):
         assert victim["d_MIS - d_SIS"] == pytest.approx(group["d_MIS"] - victim["d_SIS"], rel=1e-9, abs=1e-18)
@@ -523,28 +541,30 @@ def test_confirm_holds_every_tag_with_its_sign(run):
     done = run.stages["confirm"]
     assert done.rc == 0, done.text()
 
-    # Victim B of the Y-fall stack is slower alone than aligned at this point, and stands on signoff/pending.
+    # Both Y-fall victims show the series stack's slowdown at the slow point, where victim B alone was slower than
+    # aligned at the primary-region point.
     missed = [(group["edge"], victim["pin"]) for group, victim in victims(record) if not victim["holds"]]
-    assert missed == [("fall", "B")], done.text()
-    assert "listed miss (signoff/pending): sky130_fd_sc_hd__nand2_8 Y fall group {A,B} from A=0 B=0, tagged " \
-           "slowdown, victim B" in done.out
+    assert missed == [], done.text()
+    assert "listed miss (" not in done.out and "stale row" not in done.out
     for group, victim in victims(record):
         sign = -1 if group["tag"] == "speedup" else 1
         if victim["holds"]:
             assert sign * victim["d_MIS - d_SIS"] > record["sign_floor"], (group["edge"], victim["pin"])
 
 
-def test_confirm_without_the_list_fails_on_the_contradiction(run):
-    done = stage("--build", run.build, "discover", CELL, "--confirm", "--set", SET, "--jobs", 2)
-    print(f"\nconfirm without --pending: exit {done.rc}, {done.err.strip()[:160]}")
-    assert done.rc == 2 and "contradicts 1 group tag(s) not on the pending list" in done.err
-    assert "Y fall group {A,B} from A=0 B=0, tagged slowdown, victim B" in done.err
-    assert "0 decks run in ngspice" in done.out
+def test_confirm_fails_on_a_listed_row_whose_tag_now_holds(run, tmp_path):
+    # the row that victim B stood on while slowdowns were judged at the primary-region point
+    pending = tmp_path / "pending"
+    pending.write_text(f"plan:mis:tag:{CELL}:Y-fall:A+B:00:B   the slowdown tag was not shown at 10 ps\n")
+    done = stage("--build", run.build, "discover", CELL, "--confirm", "--set", SET, "--jobs", 2, "--pending", pending)
+    print(f"\nconfirm with the old row listed: exit {done.rc}, {done.err.strip()[:200]}")
+    assert done.rc == 2 and "row(s) of" in done.err and f"plan:mis:tag:{CELL}:Y-fall:A+B:00:B" in done.err
+    assert "stale row: " in done.out and "0 decks run in ngspice" in done.out
 
 
 def test_confirm_takes_the_max_load_decks_from_the_sweeps_cache(run):
     # The confirmation repeats the sweep's max-load search on the same build, whose decks are cached by content. It
-    # must run only its own two decks (six runs split for two workers) in ngspice and answer every max-load deck that
+    # must run only its own two decks (eight runs split for two workers) in ngspice and answer every max-load deck that
     # the sweep ran from the cache.
     run.record()
     swept = re.search(r"part max_load: (\d+) decks, (\d+) time steps", run.stages["sweep"].out)
@@ -559,15 +579,18 @@ def test_confirm_takes_the_max_load_decks_from_the_sweeps_cache(run):
 
 def test_confirm_delays_match_six_instances_in_one_transient(run):
     # Hold d_MIS and d_SIS to 1% or 1 ps, whichever is larger, and d_MIS - d_SIS to 1 ps. At the max load of about
-    # 946 fF the delays are 0.53 to 1.05 ns, so 1% is 5 to 10 ps. A swapped output edge moves a victim by 107 ps or
-    # more (A alone: 1028 ps with Y rising, 921 ps with Y falling), and the speedup's aligned run read as a victim
-    # moves by 500 ps. The fall group's three runs lie within 17 ps of each other, so there a swap can hide inside
-    # the 1% band, and the 1 ps on d_MIS - d_SIS catches it (victim A +11.2 ps, victim B -5.2 ps, and a swapped
-    # aligned run and victim B turn -5.2 ps into +5.2 ps). The two simulations differ by 0.1 ps at most.
+    # 946 fF the Y-rise delays at 10 ps are 0.53 to 1.05 ns and the Y-fall delays at 1.5 ns are 1.31 to 1.55 ns, so
+    # 1% is 5 to 15 ps. A swapped output edge moves a victim by 260 ps or more (B alone: 1047 ps with Y rising at
+    # 10 ps, 1308 ps with Y falling at 1.5 ns), and the speedup's aligned run read as a victim moves by 500 ps. The
+    # Y-fall victims lie 143 ps apart, so a swap among that group's runs moves d_MIS - d_SIS by far more than 1 ps.
+    # The two simulations differed by 0.8 ps at most, on victim B at the slow point, whose confirmation transient
+    # takes 55 ps steps against the second simulation's 20 ps.
     record = run.record()
-    used_ramp, used_load = run.mis("used_ramp", "used_load")
-    assert used_ramp == pytest.approx(ramp(run.header, record["slew"]), rel=1e-5, abs=0), used_ramp
-    assert used_load == pytest.approx(record["load"], rel=1e-5, abs=0), used_load
+    points = record["points"]
+    used = dict(zip(("rise", "fall", "load"), run.mis("used_ramp_rise", "used_ramp_fall", "used_load")))
+    assert used["rise"] == pytest.approx(ramp(run.header, points["primary"]["slew"]), rel=1e-5, abs=0), used
+    assert used["fall"] == pytest.approx(ramp(run.header, points["slow"]["slew"]), rel=1e-5, abs=0), used
+    assert used["load"] == pytest.approx(points["primary"]["load"], rel=1e-5, abs=0), used
     print()
     for group, victim in victims(record):
         edge = group["edge"]

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from ward_stack.discover import arcs_of, cli_discover, discover, edge_summaries, groups_of, truth_table
+from ward_stack.discover import arcs_of, cli_discover, discover, edge_summaries, groups_of
+from ward_stack.logic import truth_table
 from ward_stack.errors import WardError
 from ward_stack.kit import Kit
 from ward_stack.netlist import read_subckt

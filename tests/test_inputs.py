@@ -16,6 +16,7 @@ from pathlib import Path
 import pytest
 
 from ward_stack import netlists, spice, sweep
+from ward_stack import pool as pool_module
 from ward_stack.cli import main
 from ward_stack.decks import Deck
 from ward_stack.errors import WardError
@@ -231,7 +232,7 @@ def test_a_sweep_over_a_bad_cache_entry_fails_and_writes_nothing(build, capsys, 
         values = {name: 1e-9 for name in deck.expected} | {deck.expected[0]: value}
         path.write_text(json.dumps({"key": spice.deck_key(deck.text), "deck": deck.name, "values": values}))
         bad[deck.name] = (path, deck.expected[0])
-    monkeypatch.setattr(sweep, "run_deck", spice.run_deck)
+    monkeypatch.setattr(pool_module, "run_deck", spice.run_deck)
     monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: pytest.fail("ngspice started over a cache entry"))
     capsys.readouterr()
     code, out, err = cli(capsys, build, "sweep", "--set", "smoke", "--cells", INV, "--jobs", "1")
@@ -358,7 +359,7 @@ def test_the_limit_message_names_the_set_file_that_was_read(tmp_path):
 
 @pytest.mark.parametrize("jobs", ["-1", "x", "1.5", ""])
 def test_jobs_must_be_a_whole_number(build, capsys, monkeypatch, jobs):
-    monkeypatch.setattr(sweep, "run_deck", no_run_deck)
+    monkeypatch.setattr(pool_module, "run_deck", no_run_deck)
     code, out, err = cli(capsys, build, "sweep", "--set", "smoke", "--cells", INV, "--jobs", jobs)
     assert (code, out) == (2, "")
     assert f"--jobs {jobs!r} is not" in error_line("sweep", err)
@@ -376,7 +377,7 @@ def test_jobs_zero_is_the_core_count(tmp_path):
 
 @pytest.mark.parametrize("where, says", [("file", "is a file, not a folder"), ("below", "cannot be made")])
 def test_a_cache_that_is_no_folder_fails_before_any_run(build, tmp_path, capsys, monkeypatch, where, says):
-    monkeypatch.setattr(sweep, "run_deck", no_run_deck)
+    monkeypatch.setattr(pool_module, "run_deck", no_run_deck)
     plain = tmp_path / "cachefile"
     plain.write_text("")
     cache = plain if where == "file" else plain / "cache"
@@ -419,7 +420,7 @@ def test_a_read_only_folder_fails_before_any_run(build, standin, folder):
 def test_a_folder_that_refuses_writes_fails_before_any_run(build, capsys, monkeypatch, folder):
     """The check of the test above with the refusal made by a stand-in, so that it runs as root too."""
     refused = (build / folder).resolve()
-    real = sweep.tempfile.mkstemp
+    real = pool_module.tempfile.mkstemp
 
     def mkstemp(*args, dir=None, **kwargs):
         if dir is not None and Path(dir).resolve() == refused:
@@ -428,8 +429,8 @@ def test_a_folder_that_refuses_writes_fails_before_any_run(build, capsys, monkey
 
     def write_refused(deck, folder_, build_, *rest):
         raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(refused / "deck"))
-    monkeypatch.setattr(sweep.tempfile, "mkstemp", mkstemp)
-    monkeypatch.setattr(sweep, "run_deck", write_refused)
+    monkeypatch.setattr(pool_module.tempfile, "mkstemp", mkstemp)
+    monkeypatch.setattr(pool_module, "run_deck", write_refused)
     code, out, err = cli(capsys, build, "sweep", "--set", "smoke", "--cells", INV, "--jobs", "1")
     assert (code, out) == (2, "")
     assert FOLDERS[folder].format(build=build) + " is not writable: Permission denied" in error_line("sweep", err)
@@ -591,7 +592,7 @@ def test_the_summary_counts_cached_decks_apart(build, capsys, monkeypatch):
         pool.run([Deck("sis/one", "", [], 200, "sis"), Deck("sis/cached", "", [], 300, "sis")], "sis")
         pool.run([Deck("maxload-r0/cached", "", [], 700, "max_load"), Deck("leakage/one", "", [], 0, "leakage")], "max load")
         return [{"cell": INV, "arcs": [], "max_load": {"Y": 1e-13}}]
-    monkeypatch.setattr(sweep, "run_deck", stand_in)
+    monkeypatch.setattr(pool_module, "run_deck", stand_in)
     monkeypatch.setattr(sweep, "sweep_cells", two_runs)
     monkeypatch.setattr(sweep, "ngspice_version", lambda: STANDIN_VERSION)
     code, out, err = cli(capsys, build, "sweep", "--set", "smoke", "--cells", INV, "--jobs", "1")

@@ -13,6 +13,8 @@ from liberty.parser import parse_liberty
 from ward_stack.errors import WardError
 from ward_stack.kit import Kit, lef_area, read_header
 from ward_stack.liberty import cli_lib, input_capacitances, write_library
+from ward_stack.provenance import digest
+from ward_stack.sets import load_set
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__nand2_8"
@@ -161,18 +163,85 @@ def test_pin_capacitance_is_the_greatest_over_arcs(order):
     assert caps == {"A": (3.0e-15, 4.0e-15)}
 
 
+def lib_build(tmp_path, set_name="smoke"):
+    """A build folder holding a netlist, a discovery record made from it and a sweep made from both and the set."""
+    for part in ("discover", "netlists/tt", f"sweep/{Path(set_name).stem}"):
+        (tmp_path / part).mkdir(parents=True)
+    netlist = tmp_path / "netlists" / "tt" / f"{CELL}.spice"
+    netlist.write_text(f".subckt {CELL} A B VGND VNB VPB VPWR Y\n.ends\n")
+    discovery = json.loads((CASES / "nand2_discover.json").read_text())
+    discovery["made_from"] = {"netlist": digest(netlist.read_bytes())}
+    (tmp_path / "discover" / f"{CELL}.json").write_text(json.dumps(discovery))
+    sweep = json.loads((CASES / "nand2_sweep_smoke.json").read_text())
+    sweep["made_from"] = {"netlist": digest(netlist.read_bytes()), "set": load_set(set_name)["digest"],
+                          "discovery": digest((tmp_path / "discover" / f"{CELL}.json").read_bytes())}
+    (tmp_path / "sweep" / Path(set_name).stem / f"{CELL}.json").write_text(json.dumps(sweep))
+    return types.SimpleNamespace(build=str(tmp_path), set_name=set_name, cells=[CELL], kit="sky130A")
+
+
 def test_cli_lib_writes_build_lib(tmp_path):
-    (tmp_path / "discover").mkdir()
-    (tmp_path / "sweep" / "smoke").mkdir(parents=True)
-    args = types.SimpleNamespace(build=str(tmp_path), set_name="smoke", cells=[CELL], kit="sky130A")
-    shutil.copy(CASES / "nand2_discover.json", tmp_path / "discover" / f"{CELL}.json")
+    args = lib_build(tmp_path)
+    sweep = tmp_path / "sweep" / "smoke" / f"{CELL}.json"
+    kept = sweep.read_text()
+    sweep.unlink()
     with pytest.raises(WardError, match="ward-stack sweep"):
         cli_lib(args)
-    shutil.copy(CASES / "nand2_sweep_smoke.json", tmp_path / "sweep" / "smoke" / f"{CELL}.json")
+    sweep.write_text(kept)
     assert cli_lib(args) == 0
     assert [path.name for path in (tmp_path / "lib" / "tt").iterdir()] == [f"{CELL}.lib"]
     library = parse_liberty((tmp_path / "lib" / "tt" / f"{CELL}.lib").read_text())
     assert text(library.args[0]) == f"ward_stack_{CELL}_tt_025C_1v80"
+
+
+def change_netlist(tmp_path):
+    netlist = tmp_path / "netlists" / "tt" / f"{CELL}.spice"
+    netlist.write_bytes(netlist.read_bytes().replace(b"Y\n", b"Y \n", 1))
+
+
+def rediscover(tmp_path):
+    """The discovery record made again from the netlist as it is now, the sweep left as it was."""
+    change_netlist(tmp_path)
+    path = tmp_path / "discover" / f"{CELL}.json"
+    netlist = tmp_path / "netlists" / "tt" / f"{CELL}.spice"
+    path.write_text(json.dumps(json.loads(path.read_text()) | {"made_from": {"netlist": digest(netlist.read_bytes())}}))
+
+
+def change_set(tmp_path):
+    path = Path(tmp_path / "smoke.toml")
+    path.write_text(path.read_text().replace("reltol = 1e-3", "reltol = 1e-4", 1))
+
+
+def change_discovery(tmp_path):
+    path = tmp_path / "discover" / f"{CELL}.json"
+    path.write_text(path.read_text() + "\n")
+
+
+def drop_made_from(tmp_path):
+    path = tmp_path / "sweep" / "smoke" / f"{CELL}.json"
+    path.write_text(json.dumps({key: value for key, value in json.loads(path.read_text()).items() if key != "made_from"}))
+
+
+@pytest.mark.parametrize("change, says", [
+    (change_netlist, "discover/{cell}.json was made from another netlist than {build}/netlists/tt/{cell}.spice holds "
+                     "now: rerun `ward-stack discover {cell} --json`"),
+    (rediscover, "sweep/smoke/{cell}.json was made from another netlist than {build}/netlists/tt/{cell}.spice holds "
+                 "now: rerun `ward-stack sweep --set smoke --cells {cell}`"),
+    (change_set, "sweep/smoke/{cell}.json was made from another set file than {build}/smoke.toml holds now: rerun "
+                 "`ward-stack sweep --set smoke --cells {cell}`"),
+    (change_discovery, "sweep/smoke/{cell}.json was made from another discovery record than {build}/discover/{cell}.json "
+                       "holds now: rerun `ward-stack sweep --set smoke --cells {cell}`"),
+    (drop_made_from, "sweep/smoke/{cell}.json records no digests of its inputs"),
+])
+def test_lib_refuses_a_result_whose_inputs_changed(tmp_path, change, says):
+    # The set is a copy under the build folder, so that a test can change it.
+    shutil.copy(Path(__file__).resolve().parents[1] / "sets" / "smoke.toml", tmp_path / "smoke.toml")
+    args = lib_build(tmp_path, str(tmp_path / "smoke.toml"))
+    assert cli_lib(args) == 0
+    change(tmp_path)
+    with pytest.raises(WardError) as error:
+        cli_lib(args)
+    print(f"\n{change.__name__}: {error.value}")
+    assert says.format(cell=CELL, build=tmp_path) in str(error.value)
 
 
 def test_cli_lib_names_the_missing_discovery(tmp_path):
@@ -285,3 +354,12 @@ def test_a_sweep_arc_of_the_other_sense_fails(tmp_path):
                                         "'negative_unate' in the sweep"):
         write(tmp_path / "x.lib", discovery, sweep)
     assert not list(tmp_path.iterdir())
+
+
+def test_the_split_writer_gives_the_library_of_the_whole_one_byte_for_byte(tmp_path):
+    # tests/cases/liberty_nand2_8_smoke.lib was written from the two smoke-set cases by write_library as it stood at
+    # commit cf0093c, one function of 176 lines, before it was split into its steps.
+    before = (CASES / "liberty_nand2_8_smoke.lib").read_bytes()
+    after = write(tmp_path / f"{CELL}.lib").read_bytes()
+    print(f"\nsmoke library: {len(after)} bytes written, {len(before)} bytes before the split")
+    assert after == before

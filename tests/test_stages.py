@@ -9,8 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from ward_stack import netlists, sweep
+from ward_stack import grid, netlists, sweep
+from ward_stack import pool as pool_module
 from ward_stack.cli import main
+from ward_stack.discover import discover, record_text
 from ward_stack.errors import WardError
 from ward_stack.kit import Kit
 from ward_stack.netlist import read_subckt
@@ -255,7 +257,7 @@ def test_study_config_needs_a_library_table(tmp_path):
         netlists.study_config(source, "c", tmp_path / "out")
 
 
-# ---------------------------------------------------------------- 2. sweep.curvature_error, sweep.refinement_axes
+# ---------------------------------------------------------------- 2. grid.curvature_error, sweep.refinement_axes
 
 # x^3 has the second divided difference f[x0, x1, x2] = x0 + x1 + x2, so each triple of grid points gives another
 # curvature and the choice of the triple shows.
@@ -270,19 +272,19 @@ CUBE = [x ** 3 for x in CUBE_INDEX]
     (3, 28 * 8 ** 2 / 4),     # last interval: the triple before it, 4, 8, 16: f[] = 28, h = 8 -> 448
 ])
 def test_curvature_error_by_hand(k, expected):
-    assert sweep.curvature_error(CUBE_INDEX, [CUBE], k) == near(expected, rel=1e-12)
+    assert grid.curvature_error(CUBE_INDEX, [CUBE], k) == near(expected, rel=1e-12)
 
 
 def test_curvature_error_takes_the_worst_row_in_either_order():
     other = [-2 * value for value in CUBE]       # |f[]| twice as large
     for rows in ([CUBE, other], [other, CUBE]):
-        assert sweep.curvature_error(CUBE_INDEX, rows, 1) == near(28.0, rel=1e-12)
-        assert sweep.curvature_error(CUBE_INDEX, rows, 3) == near(896.0, rel=1e-12)
+        assert grid.curvature_error(CUBE_INDEX, rows, 1) == near(28.0, rel=1e-12)
+        assert grid.curvature_error(CUBE_INDEX, rows, 3) == near(896.0, rel=1e-12)
 
 
 def test_curvature_error_of_a_line_is_zero_and_of_two_points_infinite():
-    assert sweep.curvature_error(CUBE_INDEX, [[3 * x + 1 for x in CUBE_INDEX]], 2) == pytest.approx(0.0, abs=1e-12)
-    assert sweep.curvature_error([1.0, 2.0], [[1.0, 8.0]], 0) == math.inf
+    assert grid.curvature_error(CUBE_INDEX, [[3 * x + 1 for x in CUBE_INDEX]], 2) == pytest.approx(0.0, abs=1e-12)
+    assert grid.curvature_error([1.0, 2.0], [[1.0, 8.0]], 0) == math.inf
 
 
 SETTING = sweep.load_set("hold-signoff")
@@ -539,6 +541,46 @@ def test_arcs_mode_rejects_a_truncated_previous_sweep(first_sweep, tmp_path):
         sweep.sweep_cells([cell], setting, RebuildPool(cell), build, only_pins={"A"})
 
 
+@pytest.mark.parametrize("changed", [None, "netlist", "set", "discovery"])
+def test_arcs_mode_refuses_a_previous_sweep_made_from_other_inputs(first_sweep, tmp_path, changed):
+    build = copied_build(first_sweep, tmp_path)
+    made_from = {"netlist": "1" * 64, "set": "2" * 64, "discovery": "3" * 64}
+    sweep_file(build).write_text(json.dumps(json.loads(sweep_file(build).read_text()) | {"made_from": made_from}))
+    setting = arcs_setting()
+    cell = arcs_cell(setting)
+    cell.made_from = made_from | ({changed: "4" * 64} if changed else {})
+    if changed is None:
+        result = sweep.sweep_cells([cell], setting, RebuildPool(cell), build, only_pins={"A"})[0]
+        assert result["made_from"] == made_from
+        return
+    words = {"netlist": "netlist", "set": "set file", "discovery": "discovery record"}[changed]
+    with pytest.raises(WardError, match=f"was made from another {words} than .*: rerun `ward-stack sweep --set "
+                                        f"hold-signoff --cells {IDEAL}`") as error:
+        sweep.sweep_cells([cell], setting, RebuildPool(cell), build, only_pins={"A"})
+    print(f"\n{changed}: {error.value}")
+
+
+@pytest.mark.parametrize("changed", [False, True])
+def test_the_sweep_refuses_a_discovery_made_from_another_netlist(tmp_path, changed):
+    netlist = tmp_path / "netlists" / "tt" / "sky130_fd_sc_hd__nand2_8.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(netlists.subckt_text(Kit().spice, "sky130_fd_sc_hd__nand2_8"))
+    (tmp_path / "discover").mkdir()
+    result = discover(read_subckt(netlist, "sky130_fd_sc_hd__nand2_8"))
+    (tmp_path / "discover" / "sky130_fd_sc_hd__nand2_8.json").write_text(record_text(result))
+    if changed:
+        netlist.write_text(netlist.read_text() + "* one more line\n")
+    setting, kit = sweep.load_set("smoke"), Kit()
+    if not changed:
+        cell = sweep.load_cell("sky130_fd_sc_hd__nand2_8", tmp_path, setting, kit, kit.header("tt"))
+        assert cell.made_from["netlist"] == result["made_from"]["netlist"]
+        assert set(cell.made_from) == {"netlist", "set", "discovery"}
+        return
+    with pytest.raises(WardError, match="was made from another netlist than .*: rerun `ward-stack discover "
+                                        "sky130_fd_sc_hd__nand2_8 --json`"):
+        sweep.load_cell("sky130_fd_sc_hd__nand2_8", tmp_path, setting, kit, kit.header("tt"))
+
+
 # ---------------------------------------------------------------- 5. sweep.Pool: the set's limits at run time
 
 def limited_pool(monkeypatch, tmp_path, limits):
@@ -547,7 +589,7 @@ def limited_pool(monkeypatch, tmp_path, limits):
     def stand_in(deck, folder, build, *rest):
         ran.append(deck.name)
         return {"p0_x": 1.0}
-    monkeypatch.setattr(sweep, "run_deck", stand_in)
+    monkeypatch.setattr(pool_module, "run_deck", stand_in)
     return sweep.Pool(tmp_path / "build", 1, limits), ran
 
 
@@ -600,7 +642,7 @@ def test_pool_starts_no_deck_after_a_failure(monkeypatch, tmp_path):
         if deck.name == "sis/0":
             raise WardError("deck sis/0 failed")
         return {"p0_x": 1.0}
-    monkeypatch.setattr(sweep, "run_deck", stand_in)
+    monkeypatch.setattr(pool_module, "run_deck", stand_in)
     pool = sweep.Pool(tmp_path / "build", 1)
     with pytest.raises(WardError, match="deck sis/0 failed"):
         pool.run([sis(f"sis/{k}") for k in range(6)], "sis")

@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ward_stack import decks, spice, sweep
+from ward_stack import decks, grid, spice, sweep
 from ward_stack.cells import read_cells
 from ward_stack.decks import Deck, number, render
 from ward_stack.discover import discover
@@ -172,17 +172,17 @@ def test_misses_fails_on_a_garbled_table():
         sweep.misses(GRID_SLEWS, GRID_LOADS, tables, {MID: {table: 50e-12 for table in sweep.TABLES}}, setting)
 
 
-# ---------------------------------------------------------------- 3. sweep.chosen
+# ---------------------------------------------------------------- 3. grid.chosen
 
 def test_chosen_keeps_distinct_values_in_order_and_at_most_count():
     values = [3.0, 1.0, 3.0, 2.0, 1.0, 5.0]
-    assert sweep.chosen(values, 3) == [3.0, 1.0, 2.0]
-    assert sweep.chosen(values, 4) == [3.0, 1.0, 2.0, 5.0]
-    assert sweep.chosen(values, 10) == [3.0, 1.0, 2.0, 5.0]
-    assert sweep.chosen(values, 1) == [3.0]
-    assert sweep.chosen(values, 0) == []
-    assert sweep.chosen([], 3) == []
-    assert sweep.chosen([2.0, 1.0], 2) == [2.0, 1.0] and sweep.chosen([1.0, 2.0], 2) == [1.0, 2.0]
+    assert grid.chosen(values, 3) == [3.0, 1.0, 2.0]
+    assert grid.chosen(values, 4) == [3.0, 1.0, 2.0, 5.0]
+    assert grid.chosen(values, 10) == [3.0, 1.0, 2.0, 5.0]
+    assert grid.chosen(values, 1) == [3.0]
+    assert grid.chosen(values, 0) == []
+    assert grid.chosen([], 3) == []
+    assert grid.chosen([2.0, 1.0], 2) == [2.0, 1.0] and grid.chosen([1.0, 2.0], 2) == [1.0, 2.0]
 
 
 # ---------------------------------------------------------------- 4. sweep.next_max_load
@@ -580,6 +580,46 @@ def test_deck_key_changes_with_one_character():
     assert changed != text and len(changed) == len(text)
     assert spice.deck_key(text) != spice.deck_key(changed)
     assert spice.deck_key(text) == spice.deck_key(text)
+
+
+def included_rc_deck(tmp_path):
+    """The RC deck with its resistor's value in a file that a model file includes by a relative path."""
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models" / "inner.spice").write_text(".param rvalue=1k\n")
+    (tmp_path / "models" / "outer.spice").write_text("* outer model file\n.include \"inner.spice\"\n")
+    text = (CASES / "sweep_rc.sp").read_text().replace(
+        "r1 in out 1k", f'.include "{tmp_path / "models" / "outer.spice"}"\nr1 in out {{rvalue}}')
+    return Deck("sweep-test/rc_included", text, ["p0_d", "p1_v"], 1000, "sis")
+
+
+def test_an_included_file_changed_by_one_byte_misses_the_cache(tmp_path):
+    build, deck = tmp_path / "build", included_rc_deck(tmp_path)
+    inner = tmp_path / "models" / "inner.spice"
+    assert spice.included_files(deck.text) == [tmp_path / "models" / "outer.spice", inner]
+    first, hits = spice.run_deck(deck, tmp_path / "runs" / "w0", build, []), []
+    assert spice.run_deck(deck, tmp_path / "runs" / "w0", build, hits) == first and hits == [deck.name]
+
+    # one byte of the file that the included file includes: 1k becomes 2k
+    inner.write_text(".param rvalue=2k\n")
+    hits = []
+    second = spice.run_deck(deck, tmp_path / "runs" / "w0", build, hits)
+    print(f"\nincluded file changed: delay {first['p0_d'] * 1e9:.4f} ns before, {second['p0_d'] * 1e9:.4f} ns after")
+    assert hits == [] and second["p0_d"] == near(2 * first["p0_d"], rel=0.02)
+    assert len(list((build / "cache").iterdir())) == 2
+
+
+def test_include_lines_take_a_lib_reference_and_skip_a_section_header():
+    text = '.lib tt\n.lib "/x/y.lib" tt\n.inc /a\n.include "/b c"\n.endl tt\n.includex /q\n.LIB /z ff\n'
+    assert spice.include_lines(text) == ((2, "/x/y.lib"), (3, "/a"), (4, "/b c"), (7, "/z"))
+
+
+def test_a_deck_that_includes_a_missing_or_relative_file_fails(tmp_path):
+    deck = included_rc_deck(tmp_path)
+    (tmp_path / "models" / "inner.spice").unlink()
+    with pytest.raises(WardError, match=r"outer.spice line 2 includes .*inner.spice, which is missing"):
+        spice.deck_key(deck.text)
+    with pytest.raises(WardError, match=r"includes 'models.spice' by a relative path"):
+        spice.deck_key('* title\n.lib "models.spice" tt\n.end\n')
 
 
 def test_a_failed_measurement_fails_the_deck(tmp_path):

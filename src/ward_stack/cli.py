@@ -29,11 +29,14 @@ def build_parser():
     command.add_argument("--netlist", help="read this netlist instead of build/netlists/tt/CELL.spice (one cell only)")
     command.add_argument("--json", action="store_true", help="also write build/discover/CELL.json")
     command.add_argument("--confirm", action="store_true",
-                         help="confirm every arc's sense and every group's tag in ngspice at the primary-region point")
+                         help="confirm every arc's sense and every group's tag in ngspice, a slowdown at the slowest slew of "
+                              "the MIS grid and the rest at the fastest, each at the cell's maximum load")
     command.add_argument("--set", dest="set_name", default="hold-signoff", help="the set that names the MIS grid (--confirm)")
     command.add_argument("--jobs", default="0", help="workers for --confirm (default 0: the machine's core count)")
     command.add_argument("--pending", default="", help="with --confirm: contradictions listed on this list (signoff/pending) "
                                                        "are printed as misses instead of failing")
+    command.add_argument("--plan", action="store_true", help="with --confirm: print the confirmation's decks and time "
+                                                            "steps, check the set's limits, run nothing")
 
     command = commands.add_parser("sweep", help="SIS sweep in ngspice")
     command.add_argument("--set", required=True, dest="set_name", help="a set under sets/ (name or path)")
@@ -85,6 +88,10 @@ def main(argv=None):
         # run the stage
         if args.command == "netlists":
             from .netlists import cli_netlists as run
+        elif args.command == "discover" and args.confirm:
+            from .confirm import confirm
+            from .discover import discover_cells
+            return confirm(discover_cells(args), args)
         elif args.command == "discover":
             from .discover import cli_discover as run
         elif args.command == "sweep":
@@ -94,6 +101,9 @@ def main(argv=None):
         elif args.command == "report":
             from .report import cli_report as run
         return run(args) or 0
+    except KeyboardInterrupt as interrupt:
+        print(f"ward-stack {args.command}: {str(interrupt) or 'interrupted'}", file=sys.stderr)
+        return 130
     except WardError as error:
         message = str(error)
     except OSError as error:

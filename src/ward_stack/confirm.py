@@ -10,13 +10,21 @@ from .errors import WardError
 from .files import write_whole
 from .kit import Kit
 from .netlist import read_subckt
-from .report import source_state
+from .discover import record_text
+from .provenance import digest, source_state
+from .pool import Pool, claimed, pack
+from .sets import load_set
 from .spice import ngspice_version
-from .sweep import Cell, Pool, claimed, input_sources, load_set, max_load_plan, pack, saved, search_max_load
+from .sweep import Cell, input_sources, max_load_plan, saved, search_max_load
 from .sweep import check_plan as sweep_check_plan
 
 MEASURES = ("d", "s", "v0", "v")
 RAIL_SHARE = 0.1
+# A series stack slows only while both of its devices are partly on, which a fast ramp leaves no time for, so a
+# slowdown tag is judged at the slow end of the grid and every other tag at the primary-region point.
+POINT_OF_TAG = {"speedup": "primary", "mixed": "primary", "slowdown": "slow"}
+POINT_NAMES = {"primary": "the primary-region point (the fastest slew of the MIS grid, the cell's maximum load)",
+               "slow": "the slow point (the slowest slew of the MIS grid, the cell's maximum load)"}
 
 
 @dataclass
@@ -28,10 +36,17 @@ class Run:
     start: dict        # every input's level before t1
     moves: list        # pins that switch at t1
     trig: str          # pin whose crossing starts the delay
+    point: str = "primary"
 
     @property
     def key(self):
-        return (self.output, self.edge, tuple(sorted(self.start.items())), tuple(self.moves), self.trig)
+        return (self.output, self.edge, tuple(sorted(self.start.items())), tuple(self.moves), self.trig, self.point)
+
+
+def point_of(tag: str) -> str:
+    if tag not in POINT_OF_TAG:
+        raise WardError(f"unknown group tag {tag!r}")
+    return POINT_OF_TAG[tag]
 
 
 def arc_run(arc) -> Run:
@@ -41,15 +56,17 @@ def arc_run(arc) -> Run:
 
 def victim_run(group, victim) -> Run:
     start = victim["side"] | {victim["pin"]: group["start"][victim["pin"]]}
-    return Run("victim", group["pin"], group["edge"], start, [victim["pin"]], victim["pin"])
+    return Run("victim", group["pin"], group["edge"], start, [victim["pin"]], victim["pin"], point_of(group["tag"]))
 
 
 def group_run(group) -> Run:
-    return Run("group", group["pin"], group["edge"], dict(group["start"]), list(group["pins"]), group["pins"][0])
+    return Run("group", group["pin"], group["edge"], dict(group["start"]), list(group["pins"]), group["pins"][0],
+               point_of(group["tag"]))
 
 
 def runs_of(discovery) -> list[Run]:
-    """Every conditional arc, every distinct victim run and every group, each once, in that order."""
+    """Every conditional arc, every distinct victim run and every group, each once, in that order. Arcs run at the
+    primary-region point, and a group and its victims at the point of its tag."""
     runs, seen = [], set()
     wanted = [arc_run(arc) for arc in discovery["arcs"]]
     wanted += [victim_run(group, victim) for group in discovery["groups"] for victim in group["victims"]]
@@ -61,16 +78,22 @@ def runs_of(discovery) -> list[Run]:
     return runs
 
 
-def confirm_deck(cell: Cell, runs, slew, load, label) -> Deck:
-    """One session for these runs at one (slew, load) point."""
+def points_of(cell: Cell, max_load: float) -> dict:
+    """{point: (slew, load)}: the fastest and the slowest slew of the MIS grid, each at the cell's maximum load."""
+    return {"primary": (cell.setting["mis"]["slew_min"], max_load), "slow": (cell.max_transition, max_load)}
+
+
+def confirm_deck(cell: Cell, runs, points: dict, label) -> Deck:
+    """One session for these runs, each at the (slew, load) of its point."""
     inputs = cell.discovery["inputs"]
     output = runs[0].output
     values = cell.common() | {"OUTPUT": output, "INPUTS": input_sources(cell), "SAVE": saved(cell, False)}
     deck = cell.setting["deck"]
-    t1, ramp = deck["t1"], cell.ramp(slew)
-    tend = t1 + cell.window(slew, cell.max_transition)
+    t1 = deck["t1"]
     blocks, expected = [], []
     for index, run in enumerate(runs):
+        slew, load = points[run.point]
+        ramp, tend = cell.ramp(slew), t1 + cell.window(slew, cell.max_transition)
         # set every input's waveform
         alter = []
         for pin in inputs:
@@ -145,7 +168,7 @@ def sort_outcomes(outcomes, listed: set, cells) -> tuple[list, list, list]:
     return misses, unlisted, stale
 
 
-def judge(cell: Cell, runs, measured, decks, floor) -> tuple[dict, list]:
+def judge(cell: Cell, runs, measured, decks, floor, points) -> tuple[dict, list]:
     """The cell's confirmation record, and (pending key, whether the tag holds, text) for every group victim."""
     found = {run.key: values for run, values in zip(runs, measured)}
     deck_of = {run.key: deck for run, deck in zip(runs, decks)}
@@ -159,6 +182,8 @@ def judge(cell: Cell, runs, measured, decks, floor) -> tuple[dict, list]:
     groups = []
     for group in discovery["groups"]:
         mis = found[group_run(group).key]
+        point = point_of(group["tag"])
+        slew, load = points[point]
         victims = []
         for victim in group["victims"]:
             sis = found[victim_run(group, victim).key]
@@ -170,22 +195,44 @@ def judge(cell: Cell, runs, measured, decks, floor) -> tuple[dict, list]:
             bound = f"above +{floor * 1e12:g} ps" if group["tag"] == "slowdown" else f"below -{floor * 1e12:g} ps"
             text = (f"{cell.name} {group['pin']} {group['edge']} group {{{','.join(group['pins'])}}} from {start}, "
                     f"tagged {group['tag']}, victim {victim['pin']}: d_MIS {mis['d'] * 1e12:.2f} ps - d_SIS "
-                    f"{sis['d'] * 1e12:.2f} ps = {difference * 1e12:+.2f} ps, {'' if holds else 'not '}{bound}")
+                    f"{sis['d'] * 1e12:.2f} ps = {difference * 1e12:+.2f} ps, {'' if holds else 'not '}{bound}, "
+                    f"at {slew * 1e12:.4g} ps and {load * 1e15:.4g} fF")
             outcomes.append((pending_key(cell.name, group, victim["pin"]), holds, text))
         groups.append({key: group[key] for key in ("pin", "edge", "pins", "start", "tag", "n_mis")}
-                      | {"d_MIS": mis["d"], "tr_MIS": mis["s"], "deck": deck_of[group_run(group).key], "victims": victims})
-    return {"arcs": arcs, "groups": groups}, outcomes
+                      | {"point": point, "slew": slew, "load": load, "d_MIS": mis["d"], "tr_MIS": mis["s"],
+                         "deck": deck_of[group_run(group).key], "victims": victims})
+    return {"arcs": arcs, "groups": groups, "ranges": ranges(groups)}, outcomes
+
+
+def ranges(groups) -> dict:
+    """Per tag: its point, the count of victims and of those whose tag holds, and the least and the greatest
+    d_MIS - d_SIS with the group and victim that gave each. The least is the worst of a slowdown, the greatest the
+    worst of a speedup or a mixed group."""
+    found = {}
+    for group in groups:
+        for victim in group["victims"]:
+            entry = found.setdefault(group["tag"], {"point": group["point"], "victims": 0, "holds": 0})
+            entry["victims"] += 1
+            entry["holds"] += bool(victim["holds"])
+            value = victim["d_MIS - d_SIS"]
+            where = {"value": value, "edge": f"{group['pin']} {group['edge']}", "pins": group["pins"],
+                     "start": "".join(str(level) for level in group["start"].values()), "victim": victim["pin"]}
+            if "least" not in entry or value < entry["least"]["value"]:
+                entry["least"] = where
+            if "greatest" not in entry or value > entry["greatest"]["value"]:
+                entry["greatest"] = where
+    return {tag: found[tag] for tag in sorted(found, key=list(POINT_OF_TAG).index)}
 
 
 def confirm_cells(cells: list[Cell], setting, pool: Pool, build: Path) -> list[tuple]:
-    """Runs every cell's arcs, victims and groups at its primary-region point and writes build/confirm/SET/CELL.json.
+    """Runs every cell's arcs, victims and groups, each at its point, and writes build/confirm/SET/CELL.json.
     Returns the outcome of every group victim; a level outside its rail is an error at once."""
     max_load, _ = search_max_load(cells, setting, pool)
-    slew, size = setting["mis"]["slew_min"], setting["deck"]["per_deck"]
+    points = {cell.name: points_of(cell, max_load[cell.name]) for cell in cells}
     work, count = [], {}
-    for cell, part in pack([(cell, runs_of(cell.discovery)) for cell in cells], size, pool.jobs):
+    for cell, part in pack([(cell, runs_of(cell.discovery)) for cell in cells], setting["deck"]["per_deck"], pool.jobs):
         k = count[cell.name] = count.get(cell.name, -1) + 1
-        work.append((cell, part, confirm_deck(cell, part, slew, max_load[cell.name], f"confirm/{cell.name}/{k}")))
+        work.append((cell, part, confirm_deck(cell, part, points[cell.name], f"confirm/{cell.name}/{k}")))
     results = pool.run([deck for _, _, deck in work], "confirm")
 
     # read every run and check its levels
@@ -202,29 +249,47 @@ def confirm_cells(cells: list[Cell], setting, pool: Pool, build: Path) -> list[t
     outcomes = []
     for cell in cells:
         runs, values, decks = measured[cell.name]
-        record, found = judge(cell, runs, values, decks, setting["mis"]["sign_floor"])
+        record, found = judge(cell, runs, values, decks, setting["mis"]["sign_floor"], points[cell.name])
         outcomes += found
         record = {"cell": cell.name, "set": setting["name"], "ngspice": ngspice_version(), "commit": source_state(),
                   "date": datetime.date.today().isoformat(), "netlist": f"netlists/tt/{cell.name}.spice",
-                  "slew": slew, "load": max_load[cell.name], "sign_floor": setting["mis"]["sign_floor"]} | record
+                  "points": {name: {"slew": slew, "load": load} for name, (slew, load) in points[cell.name].items()},
+                  "sign_floor": setting["mis"]["sign_floor"], "made_from": cell.made_from} | record
         write_whole(out / f"{cell.name}.json", json.dumps(record, indent=1, allow_nan=False) + "\n")
         print_record(record)
     return outcomes
 
 
 def print_record(record):
-    print(f"confirmation of {record['cell']} at slew {record['slew'] * 1e12:.4g} ps, load {record['load'] * 1e15:.4g} fF "
-          f"(fastest slew of the MIS grid, the cell's maximum load)")
+    points = record["points"]
+    print(f"confirmation of {record['cell']}: arcs, speedup and mixed groups at {point_text(points['primary'])}, "
+          f"slowdown groups at {point_text(points['slow'])} (the fastest and the slowest slew of the MIS grid, the "
+          "cell's maximum load)")
     print(f"  {len(record['arcs'])} arcs, each with its stated sense: the output left one rail and reached the other "
           "within 10%")
     for group in record["groups"]:
         start = "".join(str(level) for level in group["start"].values())
         print(f"  {group['pin']} {group['edge']:<4} {{{','.join(group['pins'])}}} from {start} {group['tag']:<8} "
-              f"d_MIS {group['d_MIS'] * 1e12:8.2f} ps")
+              f"at {group['slew'] * 1e12:6.4g} ps  d_MIS {group['d_MIS'] * 1e12:8.2f} ps")
         for victim in group["victims"]:
             mark = "holds" if victim["holds"] else "CONTRADICTS THE TAG"
             print(f"      victim {victim['pin']:<3} d_SIS {victim['d_SIS'] * 1e12:8.2f} ps  "
                   f"d_MIS - d_SIS {victim['d_MIS - d_SIS'] * 1e12:+8.2f} ps  {mark}")
+
+    # print each tag's range
+    for tag, entry in record["ranges"].items():
+        least, greatest = entry["least"], entry["greatest"]
+        print(f"  {tag}: {entry['holds']} of {entry['victims']} victims hold at the {entry['point']} point; "
+              f"d_MIS - d_SIS from {least['value'] * 1e12:+.2f} ps ({victim_text(least)}) to "
+              f"{greatest['value'] * 1e12:+.2f} ps ({victim_text(greatest)})")
+
+
+def point_text(point) -> str:
+    return f"{point['slew'] * 1e12:.4g} ps and {point['load'] * 1e15:.4g} fF"
+
+
+def victim_text(where) -> str:
+    return f"{where['edge']} {{{','.join(where['pins'])}}} from {where['start']}, victim {where['victim']}"
 
 
 def plan(cells: list[Cell], setting, jobs: int) -> dict:
@@ -252,13 +317,17 @@ def confirm(discoveries: list[dict], args) -> int:
                             "not built yet")
         path = Path(discovery["netlist"])
         ports = list(read_subckt(path, discovery["cell"]).ports)
+        made_from = {"netlist": discovery["made_from"]["netlist"], "set": setting["digest"],
+                     "discovery": digest(record_text(discovery).encode())}
         cells.append(Cell(discovery["cell"], discovery, path.read_text(), ports, header, kit, setting,
-                          list(discovery["arcs"])))
+                          list(discovery["arcs"]), made_from))
     listed = read_pending(Path(args.pending)) if args.pending else set()
     pool = Pool(build, args.jobs, setting["limits"], build / "cache")
     totals = plan(cells, setting, pool.jobs)
     print(f"plan of the confirmation, set {setting['name']}, {pool.jobs} workers: decks and time steps; limits in brackets")
     check_plan(totals, setting)
+    if getattr(args, "plan", False):
+        return 0
 
     # claim the build folder, as the sweep does, because both use its run folders
     with claimed(build, pool, build / "confirm" / setting["name"], "confirmation folder"):

@@ -2,12 +2,13 @@
 
 import itertools
 import json
-import re
 from itertools import combinations
 from pathlib import Path
 
 from .errors import WardError
 from .files import write_whole
+from .provenance import file_digest
+from .logic import TAGS, USES
 from .netlist import Subckt, read_subckt
 from .switch import build, truth_tables
 
@@ -86,97 +87,6 @@ def sum_of_products(bits, inputs) -> str:
     return products[0] if len(products) == 1 else " | ".join(f"({product})" for product in products)
 
 
-# Liberty expressions
-
-_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([01])|([!'^&*|+()]))")
-
-
-def truth_table(expr: str, inputs) -> str:
-    """The truth table of a Liberty Boolean expression as a string of '0'/'1' indexed by the input vector as a
-    binary number, the first of `inputs` the most significant bit. Operators as in the Liberty Reference Manual's
-    function attribute: ! and ' (postfix) invert, then ^, then & (also * and a space), then | (also +)."""
-    inputs = list(inputs)
-    count, size = len(inputs), 2 ** len(inputs)
-    full = (1 << size) - 1
-    masks = {pin: sum(1 << i for i in range(size) if i >> (count - 1 - k) & 1) for k, pin in enumerate(inputs)}
-
-    # split into tokens
-    tokens, position, text = [], 0, expr.rstrip()
-    while position < len(text):
-        match = _TOKEN.match(text, position)
-        if not match:
-            raise WardError(f"Liberty expression {expr!r}: cannot read it at {text[position:].strip()!r}")
-        tokens.append(match.group(1) or match.group(2) or match.group(3))
-        position = match.end()
-    if not tokens:
-        raise WardError(f"Liberty expression {expr!r} is empty")
-    at = [0]
-
-    def peek():
-        return tokens[at[0]] if at[0] < len(tokens) else None
-
-    def take():
-        at[0] += 1
-        return tokens[at[0] - 1]
-
-    def parse_or():
-        value = parse_and()
-        while peek() in ("|", "+"):
-            take()
-            value |= parse_and()
-        return value
-
-    def parse_and():
-        value = parse_xor()
-        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", "^", ")", "'", "&", "*")):
-            if peek() in ("&", "*"):
-                take()
-            value &= parse_xor()
-        return value
-
-    def parse_xor():
-        value = parse_unary()
-        while peek() == "^":
-            take()
-            value ^= parse_unary()
-        return value
-
-    def parse_unary():
-        if peek() == "!":
-            take()
-            return full ^ parse_unary()
-        value = parse_primary()
-        while peek() == "'":
-            take()
-            value ^= full
-        return value
-
-    def parse_primary():
-        token = peek()
-        if token is None:
-            raise WardError(f"Liberty expression {expr!r} ends early")
-        take()
-        if token == "(":
-            value = parse_or()
-            if peek() != ")":
-                raise WardError(f"Liberty expression {expr!r}: missing ')'")
-            take()
-            return value
-        if token in ("0", "1"):
-            return full if token == "1" else 0
-        if token in masks:
-            return masks[token]
-        if re.match(r"[A-Za-z_]", token):
-            raise WardError(f"Liberty expression {expr!r} names {token!r}, which is not an input ({' '.join(inputs)})")
-        raise WardError(f"Liberty expression {expr!r}: unexpected {token!r}")
-
-    # parse by precedence
-    value = parse_or()
-    if peek() is not None:
-        raise WardError(f"Liberty expression {expr!r}: unexpected {peek()!r}")
-    return "".join(str(value >> i & 1) for i in range(size))
-
-
 # arcs
 
 def _literals(side: dict) -> str:
@@ -212,10 +122,6 @@ def arcs_of(inputs, outputs, tables):
 
 
 # MIS groups
-
-TAGS = {"parallel": "speedup", "series": "slowdown", "mixed": "mixed"}
-USES = {"speedup": "hold", "slowdown": "setup", "mixed": "hold where confirmed"}
-
 
 def minimal_subsets(toggling) -> list:
     """The sets among `toggling` (sets of pins) that hold no other one."""
@@ -340,13 +246,19 @@ def discover(subckt: Subckt) -> dict:
         "groups": groups,
         "edges": edge_summaries(groups, graph.inputs),
         "ungrouped": ungrouped(graph.inputs, graph.outputs, senses),
+        "made_from": {"netlist": file_digest(subckt.path, "netlist")},
     }
 
 
 def cli_discover(args):
-    """`ward-stack discover CELL | --cells LIST [--netlist PATH] [--json] [--confirm]` prints function, arcs, senses,
-    MIS groups and the findings against the shipped tt Liberty; --json writes {build}/discover/CELL.json; --confirm
-    runs every arc and group in ngspice."""
+    """`ward-stack discover CELL | --cells LIST [--netlist PATH] [--json]` prints function, arcs, senses, MIS groups
+    and the findings against the shipped tt Liberty; --json writes {build}/discover/CELL.json."""
+    discover_cells(args)
+    return 0
+
+
+def discover_cells(args) -> list[dict]:
+    """The discovery of every cell that the arguments name, printed and, with --json, written."""
     from .reference import MissingCell
     from .shipped import findings
 
@@ -381,13 +293,14 @@ def cli_discover(args):
         if args.json:
             folder = Path(args.build) / "discover"
             folder.mkdir(parents=True, exist_ok=True)
-            write_whole(folder / f"{result['cell']}.json", json.dumps(result, indent=1) + "\n")
+            write_whole(folder / f"{result['cell']}.json", record_text(result))
             print(f"wrote {folder / (result['cell'] + '.json')}")
+    return results
 
-    if args.confirm:
-        from .confirm import confirm
-        return confirm(results, args)
-    return 0
+
+def record_text(result: dict) -> str:
+    """The text of build/discover/CELL.json, whose digest later stages record."""
+    return json.dumps(result, indent=1) + "\n"
 
 
 def print_result(result):

@@ -7,10 +7,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .discover import TAGS as GROUP_TAGS
 from .errors import WardError
 from .files import write_whole
+from .provenance import check_inputs, file_digest, source_state
+from .sets import load_set
 from .kit import Kit
+from .logic import TAGS as GROUP_TAGS
 
 KINDS = ("plain", "c", "rc")
 LIMITS_FILE = Path("signoff") / "ward-stack.limits.toml"
@@ -21,15 +23,6 @@ DISCOVERY_REPORT = Path("reports") / "discovery.md"
 TAGS = tuple(GROUP_TAGS.values())
 DISCOVERY_KEYS = ("cell", "netlist", "inputs", "outputs", "functions", "truth", "arcs", "senses")
 DETAILED = ("sky130_fd_sc_hd__nand2_8", "sky130_fd_sc_hd__a22oi_2")     # cells whose every group the report lists
-
-
-def source_state() -> str:
-    """The short commit, with a note when tracked files differ from it ('unknown' outside a git work tree)."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if commit.returncode != 0:
-        return "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    return commit.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 def read_limits(path: Path = LIMITS_FILE) -> dict[str, float]:
@@ -270,50 +263,69 @@ def read_confirmation(path: Path, cell: str, build, set_name: str) -> dict:
     data = read_json(path) if path.is_file() else None
     if data is None:
         raise WardError(f"{path} is missing: run {rerun} first")
-    missing = [key for key in ("cell", "slew", "load", "sign_floor", "arcs", "groups", "commit", "date") if key not in data]
+    missing = [key for key in ("cell", "netlist", "points", "sign_floor", "arcs", "groups", "ranges", "commit", "date")
+               if key not in data]
     if missing or data["cell"] != cell or not isinstance(data["groups"], list):
         raise WardError(f"{path} is not a confirmation record of {cell} (missing {', '.join(missing) or 'nothing'}): "
                         f"run {rerun} again")
+    if not all(isinstance(data["points"].get(name), dict) and {"slew", "load"} <= set(data["points"][name])
+               for name in ("primary", "slow")):
+        raise WardError(f"{path}: the primary-region or the slow point lacks its slew or load: run {rerun} again")
     for group in data["groups"]:
-        if not {"pin", "edge", "pins", "start", "tag", "d_MIS", "victims"} <= set(group) or not all(
+        if not {"pin", "edge", "pins", "start", "tag", "point", "slew", "load", "d_MIS", "victims"} <= set(group) or not all(
                 {"pin", "d_SIS", "d_MIS - d_SIS", "holds"} <= set(victim) for victim in group["victims"]):
             raise WardError(f"{path}: a group or victim lacks its measured values: run {rerun} again")
     return data
 
 
 def confirmation_text(records, set_name: str, detailed) -> list[str]:
-    """The confirmation part of reports/discovery.md: a summary per cell, every group victim of the detailed cells,
-    and every contradiction."""
+    """The confirmation part of reports/discovery.md: a summary per cell, each tag's range, every group victim of
+    the detailed cells, and every contradiction."""
     lines = [
         "## Confirmation in ngspice", "",
         f"`ward-stack discover --confirm --set {set_name}` runs every conditional arc once and checks that the output",
         "leaves one rail and ends within 10% of the other, which confirms its timing_sense. It then runs every MIS",
-        "group with its pins aligned, and each victim alone on its reference arc, at the primary-region point of",
-        "the TAU 2015 slides (page 10): the fastest slew of the set's MIS grid and the cell's maximum load. A tag is",
-        "confirmed for a victim when d_MIS - d_SIS is below minus the sign floor for a speedup or mixed group, or",
-        "above the floor for a slowdown. A contradiction fails the command unless it stands on signoff/pending.", "",
-        "| cell | slew (ps) | load (fF) | arcs confirmed | group victims | tag holds | contradicts |",
+        "group with its pins aligned, and each victim alone on its reference arc, at the cell's maximum load. A",
+        "speedup or mixed group runs at the primary-region point of the TAU 2015 slides (page 10), the fastest slew",
+        "of the set's MIS grid. A slowdown group runs at the slowest slew of that grid, because a series stack slows",
+        "only while both of its devices are partly on, which a fast ramp leaves no time for (the STA Mentor Guide",
+        "page, Technical Explanation). A tag is confirmed for a victim when d_MIS - d_SIS is below minus the sign",
+        "floor for a speedup or mixed group, or above the floor for a slowdown. A contradiction fails the command",
+        "unless it stands on signoff/pending.", "",
+        "| cell | primary-region point | slow point | arcs confirmed | group victims | tag holds | contradicts |",
         "|---|---|---|---|---|---|---|"]
     for cell, record in records:
         victims = [victim for group in record["groups"] for victim in group["victims"]]
         held = sum(victim["holds"] for victim in victims)
-        lines.append(f"| {cell} | {record['slew'] * 1e12:.4g} | {record['load'] * 1e15:.4g} | {len(record['arcs'])} | "
-                     f"{len(victims)} | {held} | {len(victims) - held} |")
+        lines.append(f"| {cell} | {point_text(record['points']['primary'])} | {point_text(record['points']['slow'])} | "
+                     f"{len(record['arcs'])} | {len(victims)} | {held} | {len(victims) - held} |")
+
+    # each tag's range
+    lines += ["", "Each tag's victims span the range below. The worst victim of a slowdown is the least value, and the",
+              "worst of a speedup or mixed group the greatest.", "",
+              "| cell | tag | point | victims | tag holds | least d_MIS - d_SIS (ps) | greatest d_MIS - d_SIS (ps) |",
+              "|---|---|---|---|---|---|---|"]
+    for cell, record in records:
+        for tag, entry in record["ranges"].items():
+            least, greatest = entry["least"], entry["greatest"]
+            lines.append(f"| {cell} | {tag} | {entry['point']} | {entry['victims']} | {entry['holds']} | "
+                         f"{least['value'] * 1e12:+.2f} ({where_text(least)}) | "
+                         f"{greatest['value'] * 1e12:+.2f} ({where_text(greatest)}) |")
 
     # every group of the detailed cells
     for cell, record in records:
         if cell not in detailed:
             continue
         lines += ["", f"### {cell}", "",
-                  f"Each row is one group at {record['slew'] * 1e12:.4g} ps and {record['load'] * 1e15:.4g} fF. The last "
-                  "column gives d_MIS - d_SIS in ps for each victim.", "",
-                  "| output edge | pins | start | tag | d_MIS (ps) | d_MIS - d_SIS per victim (ps) |", "|---|---|---|---|---|---|"]
+                  "Each row is one group at its point. The last column gives d_MIS - d_SIS in ps for each victim.", "",
+                  "| output edge | pins | start | tag | point | d_MIS (ps) | d_MIS - d_SIS per victim (ps) |",
+                  "|---|---|---|---|---|---|---|"]
         for group in record["groups"]:
             start = "".join(str(level) for level in group["start"].values())
             each = ", ".join(f"{victim['pin']} {victim['d_MIS - d_SIS'] * 1e12:+.2f}" + ("" if victim["holds"] else " (contradicts)")
                              for victim in group["victims"])
             lines.append(f"| {group['pin']} {group['edge']} | {' '.join(group['pins'])} | {start} | {group['tag']} | "
-                         f"{group['d_MIS'] * 1e12:.2f} | {each} |")
+                         f"{point_text(group)} | {group['d_MIS'] * 1e12:.2f} | {each} |")
 
     # every contradiction
     lines += ["", "### Contradictions", ""]
@@ -322,14 +334,22 @@ def confirmation_text(records, set_name: str, detailed) -> list[str]:
     if not found:
         lines.append("none")
     else:
-        lines += ["| cell | output edge | pins | start | tag | victim | d_MIS (ps) | d_SIS (ps) | d_MIS - d_SIS (ps) |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+        lines += ["| cell | output edge | pins | start | tag | point | victim | d_MIS (ps) | d_SIS (ps) | d_MIS - d_SIS (ps) |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for cell, record, group, victim in found:
             start = "".join(str(level) for level in group["start"].values())
             lines.append(f"| {cell} | {group['pin']} {group['edge']} | {' '.join(group['pins'])} | {start} | {group['tag']} | "
-                         f"{victim['pin']} | {group['d_MIS'] * 1e12:.2f} | {victim['d_SIS'] * 1e12:.2f} | "
-                         f"{victim['d_MIS - d_SIS'] * 1e12:+.2f} |")
+                         f"{point_text(group)} | {victim['pin']} | {group['d_MIS'] * 1e12:.2f} | "
+                         f"{victim['d_SIS'] * 1e12:.2f} | {victim['d_MIS - d_SIS'] * 1e12:+.2f} |")
     return lines
+
+
+def point_text(point) -> str:
+    return f"{point['slew'] * 1e12:.4g} ps, {point['load'] * 1e15:.4g} fF"
+
+
+def where_text(where) -> str:
+    return f"{where['edge']} {' '.join(where['pins'])} from {where['start']}, victim {where['victim']}"
 
 
 def report_discovery(args):
@@ -342,11 +362,23 @@ def report_discovery(args):
     # read every JSON before comparing any
     paths = [folder / f"{cell}.json" for cell in args.cells]
     datas = [read_discovery(path, cell, args.build) for path, cell in zip(paths, args.cells)]
+    for path, cell, data in zip(paths, args.cells, datas):
+        netlist = Path(data["netlist"])
+        check_inputs(data, path, {"netlist": (file_digest(netlist, "netlist"), netlist)},
+                     f"ward-stack --build {args.build} discover {cell} --json")
     rows = [(cell, path, data, findings(data, liberty)) for cell, path, data in zip(args.cells, paths, datas)]
     records = []
     if args.set_name:
-        folder = Path(args.build) / "confirm" / Path(args.set_name).stem
-        records = [(cell, read_confirmation(folder / f"{cell}.json", cell, args.build, args.set_name)) for cell in args.cells]
+        setting = load_set(args.set_name)
+        folder = Path(args.build) / "confirm" / setting["name"]
+        for cell, path in zip(args.cells, paths):
+            record = read_confirmation(folder / f"{cell}.json", cell, args.build, args.set_name)
+            netlist = Path(args.build) / record["netlist"]
+            now = {"netlist": (file_digest(netlist, "netlist"), netlist), "set": (setting["digest"], setting["file"]),
+                   "discovery": (file_digest(path, "discovery record"), path)}
+            check_inputs(record, folder / f"{cell}.json", now,
+                         f"ward-stack --build {args.build} discover {cell} --confirm --set {args.set_name}")
+            records.append((cell, record))
 
     # write the report whole
     command = (f"ward-stack --build {args.build} report discovery --cells {','.join(args.cells)}"

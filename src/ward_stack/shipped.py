@@ -2,9 +2,9 @@
 
 from pathlib import Path
 
-from .discover import truth_table
 from .errors import WardError
 from .kit import Kit
+from .logic import truth_table
 from .reference import read_cell
 
 

@@ -41,8 +41,62 @@ def ngspice_version() -> str:
     return lines[0]
 
 
+# .include and .inc name a file; .lib names a file only with a section after it, and alone opens a section
+INCLUDE = re.compile(r"""^\s*\.(?:include|inc\b|lib(?=\s+(?:"[^"]+"|'[^']+'|\S+)\s+\S))\s+(?:"([^"]+)"|'([^']+)'|(\S+))""",
+                     re.I)
+
+
 def deck_key(text: str) -> str:
-    return hashlib.sha256((text + "\n" + ngspice_version()).encode()).hexdigest()
+    """The cache key of a deck: its text, the ngspice version, and the path and digest of every file it includes.
+    A deck names its model files only by path, so a model file edited in place must change the key."""
+    included = [f"{path} {file_digest(path)}" for path in included_files(text)]
+    return hashlib.sha256("\n".join([text, ngspice_version()] + included).encode()).hexdigest()
+
+
+def included_files(text: str) -> list[Path]:
+    """Every file that a deck includes with .include, .inc or .lib, and every file that those include in turn, once
+    each in the order ngspice meets them. A path inside an included file is taken from that file's folder, as
+    ngspice takes it; a deck's own includes must be absolute, because it runs in a worker's run folder."""
+    found = {}
+
+    def visit(names, source):
+        for number, name in names:
+            if source is None and not os.path.isabs(name):
+                raise WardError(f"a deck includes {name!r} by a relative path, which its run folder does not hold; "
+                                "a deck's includes must be absolute")
+            path = Path(os.path.normpath(Path(source.parent if source else "/") / name))
+            if path in found:
+                continue
+            if not path.is_file():
+                raise WardError(f"{source or 'a deck'} line {number} includes {path}, which is missing")
+            found[path] = True
+            visit(_read(path, _stamp(path))[1], path)
+
+    visit(include_lines(text), None)
+    return list(found)
+
+
+def include_lines(text: str) -> tuple:
+    """(line number, named path) of each .include, .inc and .lib line."""
+    return tuple((number, next(group for group in match.groups() if group is not None))
+                 for number, line in enumerate(text.splitlines(), 1) if (match := INCLUDE.match(line)))
+
+
+# Read each included file once per process for as long as its stamp holds.
+@functools.lru_cache(maxsize=None)
+def _read(path: Path, stamp: tuple) -> tuple[str, tuple]:
+    data = path.read_bytes()
+    return hashlib.sha256(data).hexdigest(), include_lines(data.decode(errors="replace"))
+
+
+def _stamp(path: Path) -> tuple:
+    """What changes whenever a file's contents do: inode, size and modification time in nanoseconds."""
+    status = path.stat()
+    return status.st_ino, status.st_size, status.st_mtime_ns
+
+
+def file_digest(path: Path) -> str:
+    return _read(path, _stamp(path))[0]
 
 
 def parse(log: str) -> tuple[dict, list]:
@@ -68,9 +122,12 @@ def simulate(stem: str, folder: Path) -> tuple[int, str, str, float]:
     The child is reaped with wait4, so that its own CPU time is known even while other workers run theirs."""
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     out_path, err_path = folder / f"{stem}.out", folder / f"{stem}.err"
+
+    # Start ngspice in a session of its own, so that a Ctrl-C at the terminal reaches only the sweep, which lets
+    # the running decks finish into the cache. setpriv still kills ngspice when the sweep dies.
     with out_path.open("w") as out, err_path.open("w") as err:
         child = subprocess.Popen(under_watch(["ngspice", "-b", f"{stem}.sp"]), cwd=folder, stdout=out, stderr=err,
-                                 stdin=subprocess.DEVNULL, env=env)
+                                 stdin=subprocess.DEVNULL, env=env, start_new_session=True)
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
     stdout, stderr = out_path.read_text(errors="replace"), err_path.read_text(errors="replace")

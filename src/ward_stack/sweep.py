@@ -1,130 +1,30 @@
 """SIS sweep in ngspice."""
 
-import contextlib
 import datetime
-import fcntl
 import hashlib
 import itertools
 import json
 import math
-import os
-import queue
-import tempfile
 import time
-import tomllib
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-from tqdm import tqdm
-
 from .decks import Deck, number, render
 from .errors import WardError
+from .files import write_whole
+from .grid import TABLES, geometric, middles, miss_size, misses, refinement_axes
+from .provenance import check_inputs, digest, file_digest, read_result, source_state
 from .kit import Kit, corner_of, model_section
 from .netlist import read_subckt
-from .report import source_state
-from .files import write_whole
-from .spice import ngspice_version, run_deck
-from .table import bilinear
+from .pool import Pool, claimed, pack
+from .sets import PARTS, load_set
+from .spice import ngspice_version
 
-PARTS = ("max_load", "leakage", "sis", "capacitance", "refinement", "confirm", "mis_aligned", "unseen", "skew")
 NOT_BUILT = {"confirm": "run by `ward-stack discover --confirm`, which plans it",
              "mis_aligned": "the MIS sweep is not built yet (signoff/pending)",
              "unseen": "the R fit and its unseen points are not built yet (signoff/pending)",
              "skew": "the skew experiment is not built yet (signoff/pending)",
              "capacitance": "taken from the SIS transients: no deck of its own"}
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-SETS = Path(__file__).resolve().parents[2] / "sets"
-
-
-# ---------------------------------------------------------------- set file
-
-def whole(least):
-    def check(value):
-        if isinstance(value, bool) or not isinstance(value, int) or value < least:
-            return f"a whole number of at least {least}"
-    return check
-
-
-def positive(value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        return "a positive finite number"
-
-
-def fraction(value):
-    if positive(value) or value >= 1:
-        return "a number between 0 and 1, both excluded"
-
-
-def rising_loads(value):
-    if (not isinstance(value, list) or len(value) < 2 or any(positive(load) for load in value)
-            or any(high <= low for low, high in zip(value, value[1:]))):
-        return "a list of two or more positive loads in rising order"
-
-
-SCHEMA = {
-    "deck": {"reltol": positive, "trtol": positive, "steps": whole(1), "t1": positive, "settle_fixed": positive,
-             "settle_transitions": whole(1), "per_deck": whole(2)},
-    "sis": {"slew_points": whole(2), "slew_min": positive, "load_points": whole(2), "load_min": positive,
-            "arcs": whole(1)},
-    "max_load": {"slew": positive, "probe_loads": rising_loads, "probe_settle": positive, "tolerance": fraction,
-                 "rounds": whole(1)},
-    "refine": {"rel": positive, "abs": positive, "rounds": whole(0), "new_per_axis": whole(1)},
-    "mis": {"slew_min": positive, "sign_floor": positive},
-}
-OPTIONAL = {("sis", "arcs")}
-LIMIT = {"decks": whole(0), "steps": whole(0)}
-
-
-def check_table(shown, title, table, schema):
-    """Every key of a set table known, present where required, and of its own type and range."""
-    if not isinstance(table, dict):
-        raise WardError(f"sweep set {shown}: [{title}] is not a table")
-    for key in schema:
-        if key not in table and (title, key) not in OPTIONAL:
-            raise WardError(f"sweep set {shown}: [{title}] {key} is missing")
-    for key, value in table.items():
-        if key not in schema:
-            raise WardError(f"sweep set {shown}: [{title}] {key} is not a key of the table (keys: {', '.join(schema)})")
-        if need := schema[key](value):
-            raise WardError(f"sweep set {shown}: [{title}] {key} = {json.dumps(value, default=str)} must be {need}")
-
-
-def load_set(name: str) -> dict:
-    """The set under sets/ of that name, or the set file at that path, with every key checked."""
-    path = Path(name) if name.endswith(".toml") else SETS / f"{name}.toml"
-    shown = name if name.endswith(".toml") else str(path)
-    if not path.is_file():
-        raise WardError(f"sweep set {shown} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise WardError(f"sweep set {shown} is not TOML: {error}") from None
-
-    # check the tables
-    for title, table in data.items():
-        if title not in SCHEMA and title != "limits":
-            shape = f"[{title}]" if isinstance(table, dict) else title
-            raise WardError(f"sweep set {shown}: {shape} is not a table of a sweep set (tables: "
-                            f"{', '.join(f'[{known}]' for known in SCHEMA)}, [limits.PART])")
-    for title, schema in SCHEMA.items():
-        check_table(shown, title, data.get(title, {}), schema)
-
-    # check the limits of every part
-    limits = data.get("limits", {})
-    if not isinstance(limits, dict):
-        raise WardError(f"sweep set {shown}: limits is not a table")
-    for part in limits:
-        if part not in PARTS:
-            raise WardError(f"sweep set {shown}: [limits.{part}] is not a part of the sweep (parts: {', '.join(PARTS)})")
-    for part in PARTS:
-        if part not in limits:
-            raise WardError(f"sweep set {shown}: [limits.{part}] is missing")
-        check_table(shown, f"limits.{part}", limits[part], LIMIT)
-
-    data["name"], data["file"] = path.stem, shown
-    return data
 
 
 # ---------------------------------------------------------------- cell
@@ -139,6 +39,7 @@ class Cell:
     kit: Kit
     setting: dict
     arcs: list = field(default_factory=list)
+    made_from: dict = field(default_factory=dict)     # digests of the netlist, set file and discovery record
 
     @property
     def vdd(self):
@@ -208,16 +109,19 @@ def arc_tag(arc):
 
 def load_cell(name, build: Path, setting, kit: Kit, header) -> Cell:
     found = build / "discover" / f"{name}.json"
-    if not found.is_file():
-        raise WardError(f"{found} is missing: run `ward-stack discover {name} --json` first")
-    discovery = json.loads(found.read_text())
+    discovery, raw = read_result(found, f"ward-stack discover {name} --json")
     path = build / "netlists" / "tt" / f"{name}.spice"
     if not path.is_file():
         raise WardError(f"{path} is missing: run `ward-stack netlists --cells {name}` first")
+    netlist = file_digest(path, "netlist")
+    check_inputs(discovery, found, {"netlist": (netlist, path)}, f"ward-stack discover {name} --json")
+    if missing := [key for key in ("inputs", "outputs", "arcs", "bodies", "supply", "ground") if key not in discovery]:
+        raise WardError(f"{found} has no {', '.join(missing)}: run `ward-stack discover {name} --json` again")
     subckt = read_subckt(path, name)
     if len(discovery["outputs"]) != 1:
         raise WardError(f"{name} has outputs {discovery['outputs']}: cells with more than one output are not built yet")
-    cell = Cell(name, discovery, path.read_text(), list(subckt.ports), header, kit, setting)
+    cell = Cell(name, discovery, path.read_text(), list(subckt.ports), header, kit, setting,
+                made_from={"netlist": netlist, "set": setting["digest"], "discovery": digest(raw)})
     cell.arcs = list(discovery["arcs"])[: setting["sis"].get("arcs", len(discovery["arcs"]))]
     if not cell.arcs:
         raise WardError(f"{name}: discovery found no timing arc")
@@ -504,272 +408,6 @@ def read_leakage(cell: Cell, states, values) -> list[dict]:
     return found
 
 
-# ---------------------------------------------------------------- packing
-
-def pack(work, per_deck: int, jobs: int, each: int = 1) -> list[tuple]:
-    """[(cell, entries)] of each deck: every cell's entries of `each` transients in order, cut into decks of at most
-    per_deck transients and of nearly equal size. Where the cells need fewer decks than there are workers, the
-    largest decks are split further, until each worker has a deck or each deck holds one entry."""
-    if per_deck < each:
-        raise WardError(f"a deck of at most {per_deck} transients cannot hold an entry of {each}")
-    capacity = per_deck // each
-    counts = [math.ceil(len(entries) / capacity) for _, entries in work]
-    total = sum(len(entries) for _, entries in work)
-    while sum(counts) < min(jobs, total):
-        largest = max((k for k in range(len(work)) if len(work[k][1]) > counts[k]),
-                      key=lambda k: len(work[k][1]) / counts[k])
-        counts[largest] += 1
-    decks = []
-    for (cell, entries), count in zip(work, counts):
-        size, extra = divmod(len(entries), count)
-        start = 0
-        for k in range(count):
-            end = start + size + (1 if k < extra else 0)
-            decks.append((cell, entries[start:end]))
-            start = end
-    return decks
-
-
-# ---------------------------------------------------------------- grid and refinement
-
-def geometric(low, high, count):
-    if count < 2 or not 0 < low < high:
-        raise WardError(f"a geometric axis needs two or more points from a positive low to a higher high, not {low:g}..{high:g} x{count}")
-    return [float(x) for x in np.geomspace(low, high, count)]
-
-
-def misses(slews, loads, tables, mids, setting):
-    """[(slew, load, table, simulated, interpolated)] of mid-points where bilinear interpolation misses by more than
-    the set's bound (rel of the simulated value or abs, the larger)."""
-    relative, absolute = setting["refine"]["rel"], setting["refine"]["abs"]
-    found = []
-    for (slew, load), simulated in mids.items():
-        for name in TABLES:
-            guess = bilinear(slews, loads, tables[name], slew, load)
-            if abs(guess - simulated[name]) > max(relative * abs(simulated[name]), absolute):
-                found.append((slew, load, name, simulated[name], guess))
-    return found
-
-
-def miss_size(miss):
-    """The relative size of a miss (slew, load, table, ngspice, bilinear): the key by which the greatest comes first."""
-    return abs(miss[3] - miss[4]) / max(abs(miss[3]), 1e-15)
-
-
-def middles(slews, loads):
-    """The mid-points of every grid cell, arithmetic in both axes (where signoff's arcs check looks between points)."""
-    return [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-            for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
-
-
-def curvature_error(index, rows, k):
-    """The error that linear interpolation makes in the middle of interval k of `index`, estimated for each row of
-    values from the parabola through three neighbouring grid points (interval k and the next one, or the one before
-    at the end): |f[x0, x1, x2]| * h^2 / 4. An axis of two points gives no estimate (infinity)."""
-    if len(index) < 3:
-        return math.inf
-    a = k if k + 2 < len(index) else k - 1
-    x0, x1, x2 = index[a:a + 3]
-    h = index[k + 1] - index[k]
-    worst = 0.0
-    for row in rows:
-        f0, f1, f2 = row[a:a + 3]
-        second = ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
-        worst = max(worst, abs(second) * h * h / 4)
-    return worst
-
-
-def refinement_axes(slews, loads, tables, found, setting):
-    """([slews to add], [loads to add]) for the missed mid-points, most missed first, at most new_per_axis each.
-    A miss adds the axis whose curvature explains the larger part of it; the other axis too where its own estimate
-    exceeds half the bound (mid-points of a cell only show the sum of both axes' errors)."""
-    new_slews, new_loads = [], []
-    for slew, load, name, simulated, _ in sorted(found, key=miss_size, reverse=True):
-        i = max(k for k in range(len(slews) - 1) if slews[k] < slew)
-        j = max(k for k in range(len(loads) - 1) if loads[k] < load)
-        table = tables[name]
-        along_slew = curvature_error(slews, [[table[a][j + b] for a in range(len(slews))] for b in (0, 1)], i)
-        along_load = curvature_error(loads, [[table[i + b][c] for c in range(len(loads))] for b in (0, 1)], j)
-        half = 0.5 * max(setting["refine"]["rel"] * abs(simulated), setting["refine"]["abs"])
-        if along_slew >= along_load or along_slew > half:
-            new_slews.append(slew)
-        if along_load >= along_slew or along_load > half:
-            new_loads.append(load)
-    count = setting["refine"]["new_per_axis"]
-    return chosen(new_slews, count), chosen(new_loads, count)
-
-
-def chosen(values, count):
-    """The first `count` distinct values, in order of the size of their miss (the list is already so ordered)."""
-    picked = []
-    for value in values:
-        if value not in picked:
-            picked.append(value)
-    return picked[:count]
-
-
-# ---------------------------------------------------------------- pool
-
-def deck_count(count):
-    return f"{count} deck" if count == 1 else f"{count} decks"
-
-
-class Pool:
-    """--jobs workers, each with its own run folder BUILD/runs/wK, and a progress bar over decks."""
-
-    def __init__(self, build: Path, jobs: int, limits=None, cache: Path | None = None):
-        if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 0:
-            raise WardError(f"--jobs {jobs} is not a whole number of workers (0 or more; 0 is the machine's core count)")
-        self.build, self.jobs, self.limits, self.cache = build, jobs or os.cpu_count() or 1, limits or {}, cache
-        self.parts = {}
-        self.simulated, self.from_cache = {}, {}         # {part: (decks, steps)}
-        self.usage = {}                                  # {part: {"transients", "cpu", "transient", "python", "wall"}}
-        self.runs = [build / "runs" / f"w{k}" for k in range(self.jobs)]
-        self.folders = queue.Queue()
-        for folder in self.runs:
-            self.folders.put(folder)
-        self.started = time.time()
-
-    @property
-    def decks(self):
-        return sum(count for count, _ in self.parts.values())
-
-    @property
-    def steps(self):
-        return sum(steps for _, steps in self.parts.values())
-
-    def run(self, decks: list[Deck], title: str) -> list[dict]:
-        """Runs the decks, after holding every part's running totals to the set's limits (never trims)."""
-        totals = {}
-        for part in sorted({deck.part for deck in decks}):
-            done = self.parts.get(part, (0, 0))
-            count = done[0] + sum(1 for deck in decks if deck.part == part)
-            steps = done[1] + sum(deck.steps for deck in decks if deck.part == part)
-            if self.limits and part not in self.limits:
-                raise WardError(f"part {part} has no count limits in the set")
-            limit = self.limits.get(part)
-            if limit is not None and (count > limit["decks"] or steps > limit["steps"]):
-                raise WardError(f"part {part} would run {count} decks and {steps} time steps, over the set's limits of "
-                                f"{limit['decks']} and {limit['steps']}")
-            totals[part] = (count, steps)
-        self.parts.update(totals)
-
-        def one(deck):
-            folder = self.folders.get()
-            try:
-                hits, usage = [], {}
-                return run_deck(deck, folder, self.build, hits, self.cache, usage), bool(hits), usage
-            finally:
-                self.folders.put(folder)
-
-        started, python_started = time.monotonic(), time.process_time()
-
-        # The bar is erased when it closes, so that a failed run leaves its one error line alone on stderr. The
-        # first failure cancels every deck that has not started, because its results would be thrown away.
-        with ThreadPoolExecutor(self.jobs) as pool, tqdm(total=len(decks), desc=title, unit="deck", mininterval=2, leave=False) as bar:
-            futures = [pool.submit(one, deck) for deck in decks]
-            for future in as_completed(futures):
-                if (error := future.exception()) is not None:
-                    for other in futures:
-                        other.cancel()
-                    raise error
-                bar.update(1)
-
-        # count each deck where it was answered, and its cost where it ran
-        results = []
-        wall, python = time.monotonic() - started, time.process_time() - python_started
-        for deck, future in zip(decks, futures):
-            values, hit, usage = future.result()
-            where = self.from_cache if hit else self.simulated
-            count, steps = where.get(deck.part, (0, 0))
-            where[deck.part] = (count + 1, steps + deck.steps)
-            cost = self.usage.setdefault(deck.part, dict.fromkeys(("transients", "cpu", "transient", "python", "wall"), 0))
-            cost["python"] += python / len(decks)
-            cost["wall"] += wall / len(decks)
-            if usage:
-                cost["transients"] += usage["analyses"] if deck.steps else 0
-                cost["cpu"] += usage["cpu"]
-                cost["transient"] += usage["transient"]
-            results.append(values)
-        return results
-
-    def cost_lines(self) -> list[str]:
-        """Per part: decks run in ngspice (one model load each), transients, wall seconds, CPU seconds of ngspice and
-        of this process, ngspice's own transient-analysis seconds, and the ratio of all CPU to the latter."""
-        lines = [f"  {'part':12s} {'decks':>6s} {'loads':>6s} {'transients':>10s} {'wall s':>8s} {'ngspice CPU s':>13s} "
-                 f"{'python CPU s':>12s} {'transient s':>11s} {'ratio':>6s}"]
-        for part, cost in sorted(self.usage.items()):
-            run = self.simulated.get(part, (0, 0))[0]
-            ratio = f"{(cost['cpu'] + cost['python']) / cost['transient']:.3f}" if cost["transient"] else "-"
-            lines.append(f"  {part:12s} {self.parts[part][0]:6d} {run:6d} {cost['transients']:10d} {cost['wall']:8.1f} "
-                         f"{cost['cpu']:13.1f} {cost['python']:12.1f} {cost['transient']:11.1f} {ratio:>6s}")
-        return lines
-
-    def summary(self) -> list[str]:
-        lines = []
-        for part, (decks, steps) in sorted(self.parts.items()):
-            run, cached = self.simulated.get(part, (0, 0)), self.from_cache.get(part, (0, 0))
-            lines.append(f"  part {part}: {decks} decks, {steps} time steps ({deck_count(run[0])} run, {run[1]} time "
-                         f"steps simulated; {deck_count(cached[0])}, {cached[1]} time steps from the cache)")
-        run = [sum(pair[k] for pair in self.simulated.values()) for k in (0, 1)]
-        cached = [sum(pair[k] for pair in self.from_cache.values()) for k in (0, 1)]
-        lines.append(f"{deck_count(run[0])} run in ngspice with {run[1]} time steps simulated, {deck_count(cached[0])} "
-                     f"with {cached[1]} time steps answered from the cache")
-        return lines
-
-
-# ---------------------------------------------------------------- folders
-
-@contextlib.contextmanager
-def claimed(build: Path, pool: Pool, out: Path, role: str):
-    """Holds the build folder's lock, after checking every folder that the run writes, before the first ngspice
-    run."""
-    writable_folder(build, "build folder")
-    with build_lock(build):
-        for folder in pool.runs:
-            writable_folder(folder, "run folder")
-        writable_folder(pool.cache or build / "cache", "cache folder")
-        writable_folder(out, role)
-        yield
-
-
-def writable_folder(path: Path, role: str):
-    """Makes the folder where it is missing, and writes and removes a file in it."""
-    try:
-        path.mkdir(parents=True, exist_ok=True)
-    except FileExistsError:
-        raise WardError(f"{role} {path} is a file, not a folder") from None
-    except OSError as error:
-        raise WardError(f"{role} {path} cannot be made: {error.strerror}") from None
-    try:
-        handle, name = tempfile.mkstemp(dir=path, prefix=".ward-stack-check.")
-        os.close(handle)
-        os.unlink(name)
-    except OSError as error:
-        raise WardError(f"{role} {path} is not writable: {error.strerror}") from None
-
-
-@contextlib.contextmanager
-def build_lock(build: Path):
-    """Holds an exclusive lock on BUILD/sweep.lock for the sweep. The kernel drops it when the process ends, even by
-    SIGKILL, so that a killed sweep never blocks the next one."""
-    path = build / "sweep.lock"
-    handle = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
-    try:
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            holder = os.pread(handle, 32, 0).decode(errors="replace").strip()
-            raise WardError(f"build folder {build} is in use by another sweep"
-                            + (f" (pid {holder})" if holder.isdigit() else "")
-                            + "; two sweeps on one build folder would share its run folders") from None
-        os.ftruncate(handle, 0)
-        os.pwrite(handle, f"{os.getpid()}\n".encode(), 0)
-        yield
-    finally:
-        os.close(handle)
-
-
 # ---------------------------------------------------------------- counts against the limits
 
 def max_load_plan(cells, setting) -> tuple[int, int]:
@@ -868,6 +506,10 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
                 previous[cell.name] = json.loads(path.read_text())
             except ValueError:
                 raise WardError(f"--arcs re-runs arcs of an existing sweep, and {path} is garbled or truncated") from None
+            where = {"netlist": build / "netlists" / "tt" / f"{cell.name}.spice", "set": setting["file"],
+                     "discovery": build / "discover" / f"{cell.name}.json"}
+            now = {name: (value, where[name]) for name, value in cell.made_from.items()}
+            check_inputs(previous[cell.name], path, now, f"ward-stack sweep --set {setting['name']} --cells {cell.name}")
             if strangers := sorted(set(only_pins) - {arc["related_pin"] for arc in cell.arcs}):
                 raise WardError(f"--arcs names {', '.join(strangers)}, the related_pin of no arc of {cell.name}")
         max_load = {cell.name: previous[cell.name]["max_load"][cell.arcs[0]["pin"]] for cell in cells}
@@ -966,7 +608,7 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
         result = {"cell": cell.name, "set": setting["name"], "ngspice": ngspice_version(), "commit": source_state(),
                   "date": datetime.date.today().isoformat(),
                   "netlist": f"netlists/tt/{cell.name}.spice", "max_load": {cell.arcs[0]["pin"]: max_load[cell.name]},
-                  "arcs": arcs_out, "leakage": leakage[cell.name]}
+                  "arcs": arcs_out, "leakage": leakage[cell.name], "made_from": cell.made_from}
         path = out / f"{cell.name}.json"
         try:
             text = json.dumps(result, indent=1, allow_nan=False)

@@ -92,16 +92,35 @@ not grouped. Each victim runs alone on its reference arc: the first minimal togg
 first, then in port order), with its partners at their final values and every other input at the start vector.
 
 The confirmation runs every conditional arc once and checks that the output leaves one rail and ends within 10%
-of the other. It runs every group with its pins aligned, and each victim alone, at the fastest slew of the set's
-MIS grid and the cell's maximum load (the primary-region point of the TAU 2015 slides, page 10). The sign of
-d_MIS - d_SIS must pass the set's `sign_floor` (2 ps): below it for a speedup or mixed group, above it for a
-slowdown. A victim that contradicts its tag fails the command unless its `plan:mis:tag:` row stands on the list
-given with `--pending`, and a listed row whose tag holds fails it too. reports/discovery.md gives every group of
-nand2_8 and a22oi_2 with its measured values.
+of the other. It runs every group with its pins aligned, and each victim alone, at the cell's maximum load. A
+speedup or mixed group runs at the fastest slew of the set's MIS grid (the primary-region point of the TAU 2015
+slides, page 10). A slowdown group runs at the slowest slew of that grid, the header's `default_max_transition`,
+because a series stack slows only while both of its devices are partly on, which a fast ramp leaves no time for
+(the STA Mentor Guide page, Technical Explanation). The sign of d_MIS - d_SIS must pass the set's `sign_floor`
+(2 ps): below it for a speedup or mixed group, above it for a slowdown. A victim that contradicts its tag fails the
+command unless its `plan:mis:tag:` row stands on the list given with `--pending`, and a listed row whose tag holds
+fails it too. `--plan` prints the confirmation's decks and time steps against the set's limits and runs nothing.
+reports/discovery.md gives each tag's range per cell and every group of nand2_8 and a22oi_2 with its measured
+values.
 
 A bad input (a missing cell, list or kit file, a garbled netlist or set file, a deck whose `meas` fails, a garbled
 cache entry, a folder that can't be written) ends the stage with exit status 2 and one line that names it, and
 nothing is written in place of the missing result.
+
+## Results and their inputs
+
+Each stage's result records the SHA-256 digests of what it was made from, under `made_from`: a discovery record its
+netlist, and a sweep and a confirmation their netlist, set file and discovery record. `ward-stack sweep` (with or
+without `--arcs`), `lib` and `report discovery` refuse a result whose inputs have changed since it was made, and
+name the stage to run again. After you edit a netlist or a set file, run discovery, the sweep and `lib` of the cell
+again.
+
+A deck's cache key covers its text, the ngspice version and the digest of every file that it includes, followed
+through the includes of the model files themselves, so that a model file edited in place is simulated again.
+
+Ctrl-C (SIGINT) stops a sweep or a confirmation. No queued deck starts, the decks that are running end and enter
+the cache, no result is half written, and the command exits with status 130 and one line. Run the same command
+again to resume from the cache.
 
 ## Layout
 
