@@ -104,9 +104,11 @@ plain netlists and on the "c" and "rc" extractions.
    * - B4
      - The PMOS fault's build re-ran all of nand2_8 (about 5 CPU-minutes).
      - low
-     - The build re-runs only nand2_8's A-arc SIS points (``sweep --arcs A``), packed into decks of their own, and
-       ``lib``.
-     - tests/test_stages.py ``test_arcs_mode_rebuilds_only_the_listed_pin``
+     - The build re-ran only nand2_8's A-arc SIS points (``sweep --arcs A``) and ``lib``. Since row I3 every later
+       stage refuses a result made from another netlist, so the build now runs discovery, the whole sweep of nand2_8
+       and ``lib`` again, as a user who edits a netlist must; its cost is in the CI log's signoff phase.
+     - ``[[fault]]`` ``pmos_length_doubled``; tests/test_stages.py ``test_arcs_mode_rebuilds_only_the_listed_pin``
+       for ``--arcs`` itself
    * - B5
      - ``make check`` was both the README's test command and all of CI: over 60 minutes on two cores.
      - medium

@@ -7,10 +7,11 @@ import shutil
 import signal
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
+
+from test_inputs import wait_for
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__nand2_8"
@@ -26,14 +27,6 @@ def ward_stack(build, *args):
 
 def sweep_command(build):
     return ward_stack(build, "sweep", "--set", "smoke", "--cells", CELL, "--jobs", "1")
-
-
-def wait_for(condition, seconds, what):
-    end = time.monotonic() + seconds
-    while not condition():
-        if time.monotonic() > end:
-            raise AssertionError(f"{what} within {seconds} s")
-        time.sleep(0.05)
 
 
 def last_line(err):

@@ -52,7 +52,7 @@ Each stage reads only what the stage before it wrote under build/.
 |---|---|
 | `ward-stack netlists --cells LIST` | build/netlists/tt/CELL.spice, from the kit SPICE or `signoff extract` |
 | `ward-stack discover CELL \| --cells LIST [--json]` | function, arcs, MIS groups and the findings against the shipped tt Liberty on stdout; with `--json`, build/discover/CELL.json |
-| `ward-stack discover --cells LIST --confirm --set hold-signoff --pending signoff/pending` | build/confirm/SET/CELL.json, after the sweep |
+| `ward-stack discover --cells LIST --confirm --set hold-signoff --pending signoff/pending [--plan]` | build/confirm/SET/CELL.json, after the sweep |
 | `ward-stack sweep --set hold-signoff --cells LIST [--jobs N] [--plan]` | build/sweep/SET/CELL.json |
 | `ward-stack lib --set hold-signoff --cells LIST` | build/lib/tt/CELL.lib |
 | `ward-stack report extraction --set hold-signoff --cells LIST` | reports/extraction.md, from build/study/{plain,c,rc} |
