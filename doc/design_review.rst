@@ -354,19 +354,23 @@ nand2_8, "c" for a22oi_2, plain for the rest) with ngspice-45 at tt, and by runn
      - fix
      - covered by
    * - M1
-     - At the primary-region point (10 ps, the cell's maximum load) 8 of the 188 group victims contradict their
-       slowdown tag. nand2_8's Y-fall {A, B} gives victim A +11.20 ps but victim B -5.22 ps; a22oi_2's four Y-rise
-       pairs {A, B} give -4.50 ps to -9.13 ps for the A victim; o211ai_1 and and3_4 give -1.03 ps to -1.41 ps (the
-       maximum loads of the per-edge max-load search). A probe on the build of dfb274a, of nand2_8, a22oi_2,
-       o211ai_1 and and3_4 at a 1.5 ns slew and their maximum loads, gave all 53 of their slowdown victims
-       +95.7 ps to +341.9 ps, and o211ai_1's three mixed Y-fall groups a slowdown too (+70.8 ps to +241.2 ps, as R2
-       found at smaller loads).
+     - At the primary-region point (10 ps, the cell's maximum load) 8 of the 188 group victims contradicted their
+       slowdown tag. nand2_8's Y-fall {A, B} gave victim A +11.20 ps but victim B -5.22 ps; a22oi_2's four Y-rise
+       pairs {A, B} gave -4.50 ps to -9.13 ps for the A victim; o211ai_1 and and3_4 gave -1.03 ps to -1.41 ps. A
+       series stack slows only while both of its devices are partly on, which a 10 ps ramp leaves no time for.
      - medium
-     - None in the method: the tags come from the netlist and the point is the one the plan names. Each
-       contradicting victim stands on the pending list with its values, and the confirmation fails on any other
-       contradiction and on a listed row whose tag holds. Slowdown groups feed no early table.
-     - pending rows ``plan:mis:tag:sky130_fd_sc_hd__nand2_8:Y-fall:A+B:00:B`` and the seven other plan:mis:tag:
-       rows; tests/test_confirm.py ``test_sort_outcomes_listed_unlisted_and_stale``
+     - A slowdown group and its victims are confirmed at the slowest slew of the MIS grid (1.5 ns) and the cell's
+       maximum load, every other group at the primary-region point. In the flow of 1e130a4 all 65 slowdown victims
+       of the six cells hold: the 53 of nand2_8, a22oi_2, o211ai_1 and and3_4 give +95.78 ps to +341.75 ps, and
+       maj3_1's 12 give +113.66 ps to +207.98 ps. The eight tag rows are gone from the pending list.
+     - tests/test_confirm.py
+       ``test_a_slowdown_victim_that_holds_at_the_slow_point_and_fails_at_the_fast_one_is_confirmed``,
+       ``test_a_slowdown_victim_that_contradicts_at_the_slow_point_fails_unless_listed``,
+       ``test_a_speedup_victim_is_still_judged_at_the_fast_point``, ``test_a_slowdown_just_past_the_floor_on_each_side``
+       and ``test_sort_outcomes_listed_unlisted_and_stale``; tests/test_figures.py
+       ``test_confirm_delays_match_six_instances_in_one_transient`` (a second simulation at both points) and
+       ``test_confirm_fails_on_a_listed_row_whose_tag_now_holds``; ``make flow`` in CI; ``[[fault]]``
+       ``series_as_parallel`` still fails on nand2_8's Y-fall at the primary-region point
    * - M2
      - A set holding a non_unate pin (mux2i_1's S) moves the output both ways, depending on the data pins.
      - medium
@@ -464,3 +468,76 @@ comparing packed decks with one deck per arc.
        extractions no converged leakage moved by more than 2.4e-5 of itself.
      - tests/test_inputs.py ``test_an_operating_point_that_fell_back_to_a_transient_op_fails``; the extraction
        study (reports/extraction.md)
+
+Findings of the third review round
+----------------------------------
+
+These come from the third reading of the design and from probes of a clean-clone build of the six cells. Each
+probe was run again on the code as it stood before the fix and on the fixed code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 7 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T3
+     - Confirming slowdowns at a second point breaks the confirmation's count limits, which were sized for one
+       point. A victim shared with an arc now runs at both points: 195 runs of 200 steps (39,000 steps) on the six
+       cells where one point gave 148, and the limit of 10 decks held only up to 10 workers.
+     - low
+     - The limits are reset from the plan, with the reason written in sets/hold-signoff.toml: 55 decks (the worker
+       count that the set's other limits hold) and 39,000 steps; the smoke set's 8 runs get 1,600 steps.
+       ``ward-stack discover --confirm --plan`` prints the plan and runs nothing.
+     - tests/test_confirm.py ``test_plan_of_the_six_cells_in_the_flow_set`` (exact at 2 and 55 workers, over the
+       limit at 56) and ``test_plan_of_nand2_8_in_the_smoke_set`` (just past the step limit)
+   * - I1
+     - The package's imports held a circle through five modules (confirm, sweep, report, discover, confirm), and
+       shipped and discover imported each other. liberty.py's ``write_library`` was one function of 176 lines.
+     - low
+     - Tags and truth tables live in logic.py, ``source_state`` and the input digests in provenance.py, the pool in
+       pool.py, the set reader in sets.py and the grid refinement in grid.py. cli.py calls the confirmation. The
+       writer is split into its header, templates, pins and timing groups. The six libraries of ``make flow`` at
+       1e130a4 are byte-identical to those of cf0093c.
+     - tests/test_imports.py ``test_each_module_imports_alone``, ``test_the_package_has_no_import_circle`` and
+       ``test_no_stage_imports_a_later_stage_or_the_front``; tests/test_liberty.py
+       ``test_the_split_writer_gives_the_library_of_the_whole_one_byte_for_byte``
+   * - I2
+     - The deck cache key covered the deck text and the ngspice version, while a deck names its model files only by
+       path. With ``sw_vth0`` of nfet_01v8 moved from 0.0 to 0.1 in place in a copy of the kit, the smoke sweep of
+       the plain nand2_8 gave "0 decks run" and a byte-identical library (max_capacitance 1.12759 pF).
+     - high
+     - The key also covers the path and SHA-256 of every file that the deck includes, followed through the
+       includes of the included files (118 files for the tt section); a ``.lib`` line counts only with a section
+       after its path. On the same probe the fixed code ran all 5 decks and wrote max_capacitance 0.94035 pF.
+     - tests/test_sweep.py ``test_an_included_file_changed_by_one_byte_misses_the_cache``,
+       ``test_include_lines_take_a_lib_reference_and_skip_a_section_header`` and
+       ``test_a_deck_that_includes_a_missing_or_relative_file_fails``
+   * - I3
+     - ``lib`` took a sweep made from other inputs. After ``netlists --parasitics c`` and ``discover --json`` on a
+       build swept on the plain nand2_8 netlist, ``lib`` wrote the plain library again with exit 0 (max_capacitance
+       1.12759 pF), and a set file of another reltol under the same name went unnoticed.
+     - high
+     - Each result records, under ``made_from``, the digests of its netlist (discovery), or of its netlist, set
+       file and discovery record (sweep, confirmation). The sweep, ``sweep --arcs``, ``lib`` and ``report
+       discovery`` refuse a result whose inputs have changed and name the stage to rerun; on the probe ``lib`` now
+       exits 2 naming ``ward-stack sweep``. The PMOS fault's build follows (row B4).
+     - tests/test_liberty.py ``test_lib_refuses_a_result_whose_inputs_changed`` (netlist, netlist after a new
+       discovery, set file, discovery record, no digests); tests/test_stages.py
+       ``test_arcs_mode_refuses_a_previous_sweep_made_from_other_inputs`` and
+       ``test_the_sweep_refuses_a_discovery_made_from_another_netlist``; tests/test_confirm.py
+       ``test_report_refuses_a_confirmation_whose_inputs_changed``
+   * - I4
+     - SIGINT did not stop a sweep. The pool cancelled queued decks only on a deck failure, so after SIGINT at 3.5 s
+       the ten queued decks of the batch still ran and the sweep exited after 9.3 s with a traceback. A Ctrl-C at a
+       terminal also reached ngspice, whose deck then failed.
+     - medium
+     - While a pool runs, SIGINT only wakes its loop: every queued deck is cancelled, the running decks end and
+       enter the cache, no result is written, and the command exits 130 with one line. ngspice runs in a session of
+       its own, so a terminal's Ctrl-C does not reach it; a second Ctrl-C is absorbed.
+     - tests/test_interrupt.py ``test_an_interrupt_cancels_the_queued_decks_and_a_rerun_resumes`` and
+       ``test_a_terminal_interrupt_twice_leaves_the_running_ngspice_to_finish`` (both failed on the pool as it was:
+       exit -2 with a traceback, and the queued leakage deck ran)

@@ -41,82 +41,95 @@ No cell has a finding.
 
 `ward-stack discover --confirm --set hold-signoff` runs every conditional arc once and checks that the output
 leaves one rail and ends within 10% of the other, which confirms its timing_sense. It then runs every MIS
-group with its pins aligned, and each victim alone on its reference arc, at the primary-region point of
-the TAU 2015 slides (page 10): the fastest slew of the set's MIS grid and the cell's maximum load. A tag is
-confirmed for a victim when d_MIS - d_SIS is below minus the sign floor for a speedup or mixed group, or
-above the floor for a slowdown. A contradiction fails the command unless it stands on signoff/pending.
+group with its pins aligned, and each victim alone on its reference arc, at the cell's maximum load. A
+speedup or mixed group runs at the primary-region point of the TAU 2015 slides (page 10), the fastest slew
+of the set's MIS grid. A slowdown group runs at the slowest slew of that grid, because a series stack slows
+only while both of its devices are partly on, which a fast ramp leaves no time for (the STA Mentor Guide
+page, Technical Explanation). A tag is confirmed for a victim when d_MIS - d_SIS is below minus the sign
+floor for a speedup or mixed group, or above the floor for a slowdown. A contradiction fails the command
+unless it stands on signoff/pending.
 
-| cell | slew (ps) | load (fF) | arcs confirmed | group victims | tag holds | contradicts |
+| cell | primary-region point | slow point | arcs confirmed | group victims | tag holds | contradicts |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_8 | 10 | 945.9 | 2 | 4 | 3 | 1 |
-| sky130_fd_sc_hd__a22oi_2 | 10 | 135.2 | 12 | 72 | 68 | 4 |
-| sky130_fd_sc_hd__o211ai_1 | 10 | 69.32 | 8 | 64 | 62 | 2 |
-| sky130_fd_sc_hd__and3_4 | 10 | 567.1 | 3 | 18 | 17 | 1 |
-| sky130_fd_sc_hd__mux2i_1 | 10 | 69.66 | 6 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__maj3_1 | 10 | 142.5 | 6 | 30 | 30 | 0 |
+| sky130_fd_sc_hd__nand2_8 | 10 ps, 945.9 fF | 1500 ps, 945.9 fF | 2 | 4 | 4 | 0 |
+| sky130_fd_sc_hd__a22oi_2 | 10 ps, 135.2 fF | 1500 ps, 135.2 fF | 12 | 72 | 72 | 0 |
+| sky130_fd_sc_hd__o211ai_1 | 10 ps, 69.32 fF | 1500 ps, 69.32 fF | 8 | 64 | 64 | 0 |
+| sky130_fd_sc_hd__and3_4 | 10 ps, 567.1 fF | 1500 ps, 567.1 fF | 3 | 18 | 18 | 0 |
+| sky130_fd_sc_hd__mux2i_1 | 10 ps, 69.66 fF | 1500 ps, 69.66 fF | 6 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__maj3_1 | 10 ps, 142.5 fF | 1500 ps, 142.5 fF | 6 | 30 | 30 | 0 |
+
+Each tag's victims span the range below. The worst victim of a slowdown is the least value, and the
+worst of a speedup or mixed group the greatest.
+
+| cell | tag | point | victims | tag holds | least d_MIS - d_SIS (ps) | greatest d_MIS - d_SIS (ps) |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__nand2_8 | speedup | primary | 2 | 2 | -520.62 (Y rise A B from 11, victim B) | -502.45 (Y rise A B from 11, victim A) |
+| sky130_fd_sc_hd__nand2_8 | slowdown | slow | 2 | 2 | +95.78 (Y fall A B from 00, victim A) | +238.91 (Y fall A B from 00, victim B) |
+| sky130_fd_sc_hd__a22oi_2 | speedup | primary | 20 | 20 | -325.54 (Y rise A1 A2 from 1100, victim A2) | -186.69 (Y fall A2 B1 from 1001, victim B1) |
+| sky130_fd_sc_hd__a22oi_2 | mixed | primary | 32 | 32 | -559.10 (Y rise A1 A2 B1 B2 from 1111, victim A2) | -181.09 (Y fall A1 A2 B1 B2 from 0000, victim B1) |
+| sky130_fd_sc_hd__a22oi_2 | slowdown | slow | 20 | 20 | +122.68 (Y rise A2 B1 from 1111, victim B1) | +209.71 (Y fall B1 B2 from 1000, victim B2) |
+| sky130_fd_sc_hd__o211ai_1 | speedup | primary | 22 | 22 | -909.84 (Y rise A1 B1 C1 from 1011, victim A1) | -84.24 (Y fall A1 A2 from 0011, victim A2) |
+| sky130_fd_sc_hd__o211ai_1 | mixed | primary | 20 | 20 | -910.37 (Y rise A1 A2 B1 C1 from 1111, victim A1) | -73.64 (Y fall A1 A2 B1 C1 from 0000, victim A2) |
+| sky130_fd_sc_hd__o211ai_1 | slowdown | slow | 22 | 22 | +102.58 (Y fall A1 C1 from 0010, victim C1) | +341.75 (Y fall A1 B1 C1 from 0000, victim A1) |
+| sky130_fd_sc_hd__and3_4 | speedup | primary | 9 | 9 | -91.62 (X fall A B C from 111, victim C) | -55.12 (X fall A B from 111, victim A) |
+| sky130_fd_sc_hd__and3_4 | slowdown | slow | 9 | 9 | +121.32 (X rise A C from 010, victim A) | +258.57 (X rise A B C from 000, victim C) |
+| sky130_fd_sc_hd__maj3_1 | speedup | primary | 12 | 12 | -189.82 (X fall B C from 011, victim C) | -41.80 (X rise A B from 001, victim A) |
+| sky130_fd_sc_hd__maj3_1 | mixed | primary | 6 | 6 | -185.61 (X fall A B C from 111, victim C) | -40.19 (X rise A B C from 000, victim C) |
+| sky130_fd_sc_hd__maj3_1 | slowdown | slow | 12 | 12 | +113.66 (X rise B C from 000, victim B) | +207.98 (X fall A C from 111, victim A) |
 
 ### sky130_fd_sc_hd__nand2_8
 
-Each row is one group at 10 ps and 945.9 fF. The last column gives d_MIS - d_SIS in ps for each victim.
+Each row is one group at its point. The last column gives d_MIS - d_SIS in ps for each victim.
 
-| output edge | pins | start | tag | d_MIS (ps) | d_MIS - d_SIS per victim (ps) |
-|---|---|---|---|---|---|
-| Y rise | A B | 11 | speedup | 526.33 | A -502.45, B -520.62 |
-| Y fall | A B | 00 | slowdown | 932.87 | A +11.20, B -5.22 (contradicts) |
+| output edge | pins | start | tag | point | d_MIS (ps) | d_MIS - d_SIS per victim (ps) |
+|---|---|---|---|---|---|---|
+| Y rise | A B | 11 | speedup | 10 ps, 945.9 fF | 526.33 | A -502.45, B -520.62 |
+| Y fall | A B | 00 | slowdown | 1500 ps, 945.9 fF | 1547.11 | A +95.78, B +238.91 |
 
 ### sky130_fd_sc_hd__a22oi_2
 
-Each row is one group at 10 ps and 135.2 fF. The last column gives d_MIS - d_SIS in ps for each victim.
+Each row is one group at its point. The last column gives d_MIS - d_SIS in ps for each victim.
 
-| output edge | pins | start | tag | d_MIS (ps) | d_MIS - d_SIS per victim (ps) |
-|---|---|---|---|---|---|
-| Y rise | B1 B2 | 0011 | speedup | 546.35 | B1 -242.67, B2 -258.65 |
-| Y rise | B1 B2 | 0111 | speedup | 848.28 | B1 -226.15, B2 -248.11 |
-| Y rise | B1 B2 | 1011 | speedup | 869.15 | B1 -232.06, B2 -253.69 |
-| Y rise | A1 A2 | 1100 | speedup | 561.78 | A1 -308.19, A2 -325.54 |
-| Y rise | A1 A2 | 1101 | speedup | 807.94 | A1 -293.43, A2 -315.83 |
-| Y rise | A1 A2 | 1110 | speedup | 827.20 | A1 -300.65, A2 -322.68 |
-| Y rise | A1 B1 | 1111 | slowdown | 1096.62 | A1 -4.75 (contradicts), B1 +22.20 |
-| Y rise | A1 B2 | 1111 | slowdown | 1118.73 | A1 -9.13 (contradicts), B2 +22.34 |
-| Y rise | A2 B1 | 1111 | slowdown | 1119.27 | A2 -4.50 (contradicts), B1 +18.06 |
-| Y rise | A2 B2 | 1111 | slowdown | 1140.98 | A2 -8.91 (contradicts), B2 +18.14 |
-| Y rise | A1 A2 B1 | 1111 | mixed | 810.61 | A1 -290.76, A2 -313.16, B1 -263.81 |
-| Y rise | A1 A2 B2 | 1111 | mixed | 826.77 | A1 -301.08, A2 -323.11, B2 -269.61 |
-| Y rise | A1 B1 B2 | 1111 | mixed | 868.65 | A1 -232.72, B1 -205.77, B2 -227.73 |
-| Y rise | A2 B1 B2 | 1111 | mixed | 886.32 | A2 -237.44, B1 -214.88, B2 -236.51 |
-| Y rise | A1 A2 B1 B2 | 1111 | mixed | 564.67 | A1 -536.70, A2 -559.10, B1 -509.75, B2 -531.71 |
-| Y fall | A1 A2 | 0000 | slowdown | 413.45 | A1 +7.63, A2 +2.29 |
-| Y fall | B1 B2 | 0000 | slowdown | 393.51 | B1 +9.16, B2 +3.93 |
-| Y fall | A1 A2 B1 B2 | 0000 | mixed | 203.26 | A1 -202.56, A2 -207.90, B1 -181.09, B2 -186.32 |
-| Y fall | A1 A2 | 0001 | slowdown | 406.27 | A1 +7.41, A2 +2.07 |
-| Y fall | A1 A2 B1 | 0001 | mixed | 197.94 | A1 -200.93, A2 -206.27, B1 -186.41 |
-| Y fall | A1 A2 | 0010 | slowdown | 407.13 | A1 +7.40, A2 +2.08 |
-| Y fall | A1 A2 B2 | 0010 | mixed | 200.53 | A1 -199.19, A2 -204.52, B2 -189.05 |
-| Y fall | B1 B2 | 0100 | slowdown | 393.77 | B1 +9.31, B2 +4.10 |
-| Y fall | A1 B1 B2 | 0100 | mixed | 200.89 | A1 -204.93, B1 -183.57, B2 -188.78 |
-| Y fall | A1 B1 | 0101 | speedup | 195.86 | A1 -203.00, B1 -188.60 |
-| Y fall | A1 B2 | 0110 | speedup | 198.43 | A1 -201.29, B2 -191.24 |
-| Y fall | B1 B2 | 1000 | slowdown | 394.53 | B1 +9.35, B2 +4.17 |
-| Y fall | A2 B1 B2 | 1000 | mixed | 203.52 | A2 -207.64, B1 -181.66, B2 -186.85 |
-| Y fall | A2 B1 | 1001 | speedup | 198.49 | A2 -205.71, B1 -186.69 |
-| Y fall | A2 B2 | 1010 | speedup | 201.09 | A2 -203.96, B2 -189.28 |
+| output edge | pins | start | tag | point | d_MIS (ps) | d_MIS - d_SIS per victim (ps) |
+|---|---|---|---|---|---|---|
+| Y rise | B1 B2 | 0011 | speedup | 10 ps, 135.2 fF | 546.35 | B1 -242.67, B2 -258.65 |
+| Y rise | B1 B2 | 0111 | speedup | 10 ps, 135.2 fF | 848.28 | B1 -226.15, B2 -248.11 |
+| Y rise | B1 B2 | 1011 | speedup | 10 ps, 135.2 fF | 869.15 | B1 -232.06, B2 -253.69 |
+| Y rise | A1 A2 | 1100 | speedup | 10 ps, 135.2 fF | 561.78 | A1 -308.19, A2 -325.54 |
+| Y rise | A1 A2 | 1101 | speedup | 10 ps, 135.2 fF | 807.94 | A1 -293.43, A2 -315.83 |
+| Y rise | A1 A2 | 1110 | speedup | 10 ps, 135.2 fF | 827.20 | A1 -300.65, A2 -322.68 |
+| Y rise | A1 B1 | 1111 | slowdown | 1500 ps, 135.2 fF | 1828.34 | A1 +147.90, B1 +122.81 |
+| Y rise | A1 B2 | 1111 | slowdown | 1500 ps, 135.2 fF | 1854.35 | A1 +147.38, B2 +123.55 |
+| Y rise | A2 B1 | 1111 | slowdown | 1500 ps, 135.2 fF | 1854.83 | A2 +148.45, B1 +122.68 |
+| Y rise | A2 B2 | 1111 | slowdown | 1500 ps, 135.2 fF | 1880.52 | A2 +147.86, B2 +123.35 |
+| Y rise | A1 A2 B1 | 1111 | mixed | 10 ps, 135.2 fF | 810.61 | A1 -290.76, A2 -313.16, B1 -263.81 |
+| Y rise | A1 A2 B2 | 1111 | mixed | 10 ps, 135.2 fF | 826.77 | A1 -301.08, A2 -323.11, B2 -269.61 |
+| Y rise | A1 B1 B2 | 1111 | mixed | 10 ps, 135.2 fF | 868.65 | A1 -232.72, B1 -205.77, B2 -227.73 |
+| Y rise | A2 B1 B2 | 1111 | mixed | 10 ps, 135.2 fF | 886.32 | A2 -237.44, B1 -214.88, B2 -236.51 |
+| Y rise | A1 A2 B1 B2 | 1111 | mixed | 10 ps, 135.2 fF | 564.67 | A1 -536.70, A2 -559.10, B1 -509.75, B2 -531.71 |
+| Y fall | A1 A2 | 0000 | slowdown | 1500 ps, 135.2 fF | 1033.39 | A1 +135.09, A2 +208.47 |
+| Y fall | B1 B2 | 0000 | slowdown | 1500 ps, 135.2 fF | 1006.76 | B1 +137.47, B2 +208.22 |
+| Y fall | A1 A2 B1 B2 | 0000 | mixed | 10 ps, 135.2 fF | 203.26 | A1 -202.56, A2 -207.90, B1 -181.09, B2 -186.32 |
+| Y fall | A1 A2 | 0001 | slowdown | 1500 ps, 135.2 fF | 1024.50 | A1 +135.47, A2 +208.17 |
+| Y fall | A1 A2 B1 | 0001 | mixed | 10 ps, 135.2 fF | 197.94 | A1 -200.93, A2 -206.27, B1 -186.41 |
+| Y fall | A1 A2 | 0010 | slowdown | 1500 ps, 135.2 fF | 1025.84 | A1 +135.37, A2 +208.39 |
+| Y fall | A1 A2 B2 | 0010 | mixed | 10 ps, 135.2 fF | 200.53 | A1 -199.19, A2 -204.52, B2 -189.05 |
+| Y fall | B1 B2 | 0100 | slowdown | 1500 ps, 135.2 fF | 1008.06 | B1 +138.40, B2 +209.02 |
+| Y fall | A1 B1 B2 | 0100 | mixed | 10 ps, 135.2 fF | 200.89 | A1 -204.93, B1 -183.57, B2 -188.78 |
+| Y fall | A1 B1 | 0101 | speedup | 10 ps, 135.2 fF | 195.86 | A1 -203.00, B1 -188.60 |
+| Y fall | A1 B2 | 0110 | speedup | 10 ps, 135.2 fF | 198.43 | A1 -201.29, B2 -191.24 |
+| Y fall | B1 B2 | 1000 | slowdown | 1500 ps, 135.2 fF | 1009.60 | B1 +138.31, B2 +209.71 |
+| Y fall | A2 B1 B2 | 1000 | mixed | 10 ps, 135.2 fF | 203.52 | A2 -207.64, B1 -181.66, B2 -186.85 |
+| Y fall | A2 B1 | 1001 | speedup | 10 ps, 135.2 fF | 198.49 | A2 -205.71, B1 -186.69 |
+| Y fall | A2 B2 | 1010 | speedup | 10 ps, 135.2 fF | 201.09 | A2 -203.96, B2 -189.28 |
 
 ### Contradictions
 
-| cell | output edge | pins | start | tag | victim | d_MIS (ps) | d_SIS (ps) | d_MIS - d_SIS (ps) |
-|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_8 | Y fall | A B | 00 | slowdown | B | 932.87 | 938.09 | -5.22 |
-| sky130_fd_sc_hd__a22oi_2 | Y rise | A1 B1 | 1111 | slowdown | A1 | 1096.62 | 1101.37 | -4.75 |
-| sky130_fd_sc_hd__a22oi_2 | Y rise | A1 B2 | 1111 | slowdown | A1 | 1118.73 | 1127.86 | -9.13 |
-| sky130_fd_sc_hd__a22oi_2 | Y rise | A2 B1 | 1111 | slowdown | A2 | 1119.27 | 1123.77 | -4.50 |
-| sky130_fd_sc_hd__a22oi_2 | Y rise | A2 B2 | 1111 | slowdown | A2 | 1140.98 | 1149.88 | -8.91 |
-| sky130_fd_sc_hd__o211ai_1 | Y fall | A1 C1 | 0010 | slowdown | A1 | 566.79 | 568.10 | -1.30 |
-| sky130_fd_sc_hd__o211ai_1 | Y fall | A2 C1 | 0010 | slowdown | A2 | 555.91 | 557.31 | -1.41 |
-| sky130_fd_sc_hd__and3_4 | X rise | A C | 010 | slowdown | C | 1195.23 | 1196.26 | -1.03 |
+none
 
 ## Run
 
-This file was written by `ward-stack --build build report discovery --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1 --set hold-signoff` at commit ddc5bcb on 2026-12-20.
+This file was written by `ward-stack --build build report discovery --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1 --set hold-signoff` at commit 1f62372 on 2026-12-20.
 Each cell was read from the discover JSON below, which names the netlist it was discovered from.
 
 | cell | discover JSON | netlist |
