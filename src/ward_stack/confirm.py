@@ -6,13 +6,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .decks import Deck, number, render
+from .discover import record_text
 from .errors import WardError
 from .files import write_whole
 from .kit import Kit
 from .netlist import read_subckt
-from .discover import record_text
-from .provenance import digest, source_state
 from .pool import Pool, claimed, pack
+from .provenance import digest, source_state
 from .sets import load_set
 from .spice import ngspice_version
 from .sweep import Cell, input_sources, max_load_plan, saved, search_max_load
@@ -23,8 +23,6 @@ RAIL_SHARE = 0.1
 # A series stack slows only while both of its devices are partly on, which a fast ramp leaves no time for, so a
 # slowdown tag is judged at the slow end of the grid and every other tag at the primary-region point.
 POINT_OF_TAG = {"speedup": "primary", "mixed": "primary", "slowdown": "slow"}
-POINT_NAMES = {"primary": "the primary-region point (the fastest slew of the MIS grid, the cell's maximum load)",
-               "slow": "the slow point (the slowest slew of the MIS grid, the cell's maximum load)"}
 
 
 @dataclass

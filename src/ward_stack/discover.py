@@ -7,9 +7,9 @@ from pathlib import Path
 
 from .errors import WardError
 from .files import write_whole
-from .provenance import file_digest
 from .logic import TAGS, USES
 from .netlist import Subckt, read_subckt
+from .provenance import file_digest
 from .switch import build, truth_tables
 
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 from .errors import WardError
 from .files import write_whole
-from .provenance import check_inputs, digest, file_digest, read_result
 from .kit import HEADER_NUMBERS, Kit, lef_area
+from .provenance import check_inputs, digest, file_digest, read_result
 from .sets import load_set
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")

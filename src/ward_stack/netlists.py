@@ -8,9 +8,9 @@ import tomllib
 from pathlib import Path
 
 from .errors import WardError
+from .files import write_whole
 from .kit import Kit
 from .netlist import read_subckt
-from .files import write_whole
 
 
 def configured_parasitics(config: Path, cell: str) -> str:

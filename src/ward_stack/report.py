@@ -9,10 +9,10 @@ from pathlib import Path
 
 from .errors import WardError
 from .files import write_whole
-from .provenance import check_inputs, file_digest, source_state
-from .sets import load_set
 from .kit import Kit
 from .logic import TAGS as GROUP_TAGS
+from .provenance import check_inputs, file_digest, source_state
+from .sets import load_set
 
 KINDS = ("plain", "c", "rc")
 LIMITS_FILE = Path("signoff") / "ward-stack.limits.toml"

@@ -13,10 +13,10 @@ from .decks import Deck, number, render
 from .errors import WardError
 from .files import write_whole
 from .grid import TABLES, geometric, middles, miss_size, misses, refinement_axes
-from .provenance import check_inputs, digest, file_digest, read_result, source_state
 from .kit import Kit, corner_of, model_section
 from .netlist import read_subckt
 from .pool import Pool, claimed, pack
+from .provenance import check_inputs, digest, file_digest, read_result, source_state
 from .sets import PARTS, load_set
 from .spice import ngspice_version
 
