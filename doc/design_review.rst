@@ -28,7 +28,8 @@ plain netlists and on the "c" and "rc" extractions.
        0.5 fF and -1.57 at 3.5 fF; nand2_8 Y-fall at 1.5 ns and 6.2 fF gives R = -9.1.
      - high
      - R is formed only where d_SIS >= 10 ps (the TAU 2015 slides, page 10, "Exception"); the early table takes the
-       direct MIS delay below that, and tags are confirmed by the sign of d_MIS - d_SIS at the primary-region point.
+       direct MIS delay below that, and tags are confirmed by the sign of d_MIS - d_SIS, a speedup or mixed group at
+       the primary-region point and a slowdown at the slowest slew of the MIS grid (row M1).
      - The confirmation is built: ``ward-stack discover --confirm`` in ``make flow``, tests/test_confirm.py
        ``test_sign_just_past_the_floor`` and ``test_levels_just_past_ten_percent``, and the second simulation in
        tests/test_figures.py. R and its domain are not built yet: pending row ``plan:fit:r``. M1 below gives what the
@@ -106,7 +107,8 @@ plain netlists and on the "c" and "rc" extractions.
      - low
      - The build re-ran only nand2_8's A-arc SIS points (``sweep --arcs A``) and ``lib``. Since row I3 every later
        stage refuses a result made from another netlist, so the build now runs discovery, the whole sweep of nand2_8
-       and ``lib`` again, as a user who edits a netlist must; its cost is in the CI log's signoff phase.
+       and ``lib`` again, as a user who edits a netlist must. signoff's three faults took 329 s in the two-core CI
+       run of 364ccc4, against 111 s with the A arcs alone.
      - ``[[fault]]`` ``pmos_length_doubled``; tests/test_stages.py ``test_arcs_mode_rebuilds_only_the_listed_pin``
        for ``--arcs`` itself
    * - B5
