@@ -237,6 +237,9 @@ def test_report_gives_every_victim_and_each_contradiction(tmp_path):
     record.write_text(json.dumps(broken))
     with contextlib.chdir(tmp_path), pytest.raises(WardError, match="the primary-region or the slow point lacks"):
         report.cli_report(args)
+    record.write_text(json.dumps(confirmation_record(made_from=made_from) | {"points": [10e-12, 1.5e-9]}))
+    with contextlib.chdir(tmp_path), pytest.raises(WardError, match="the primary-region or the slow point lacks"):
+        report.cli_report(args)
     record.unlink()
     with contextlib.chdir(tmp_path), pytest.raises(WardError, match=r"is missing: run `ward-stack --build build discover"):
         report.cli_report(args)

@@ -268,8 +268,8 @@ def read_confirmation(path: Path, cell: str, build, set_name: str) -> dict:
     if missing or data["cell"] != cell or not isinstance(data["groups"], list):
         raise WardError(f"{path} is not a confirmation record of {cell} (missing {', '.join(missing) or 'nothing'}): "
                         f"run {rerun} again")
-    if not all(isinstance(data["points"].get(name), dict) and {"slew", "load"} <= set(data["points"][name])
-               for name in ("primary", "slow")):
+    points = data["points"] if isinstance(data["points"], dict) else {}
+    if not all(isinstance(points.get(name), dict) and {"slew", "load"} <= set(points[name]) for name in ("primary", "slow")):
         raise WardError(f"{path}: the primary-region or the slow point lacks its slew or load: run {rerun} again")
     for group in data["groups"]:
         if not {"pin", "edge", "pins", "start", "tag", "point", "slew", "load", "d_MIS", "victims"} <= set(group) or not all(

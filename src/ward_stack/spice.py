@@ -49,13 +49,17 @@ INCLUDE = re.compile(r"""^\s*\.(?:include|inc\b|lib(?=\s+(?:"[^"]+"|'[^']+'|\S+)
 def deck_key(text: str) -> str:
     """The cache key of a deck: its text, the ngspice version, and the path and digest of every file it includes.
     A deck names its model files only by path, so a model file edited in place must change the key."""
-    included = [f"{path} {file_digest(path)}" for path in included_files(text)]
+    included = [f"{path} {value}" for path, value in included_digests(text).items()]
     return hashlib.sha256("\n".join([text, ngspice_version()] + included).encode()).hexdigest()
 
 
 def included_files(text: str) -> list[Path]:
-    """Every file that a deck includes with .include, .inc or .lib, and every file that those include in turn, once
-    each in the order ngspice meets them. A path inside an included file is taken from that file's folder, as
+    return list(included_digests(text))
+
+
+def included_digests(text: str) -> dict[Path, str]:
+    """{path: SHA-256} of every file that a deck includes with .include, .inc or .lib, and of every file that those
+    include in turn, once each in the order ngspice meets them. A path inside an included file is taken from that file's folder, as
     ngspice takes it; a deck's own includes must be absolute, because it runs in a worker's run folder."""
     found = {}
 
@@ -69,11 +73,11 @@ def included_files(text: str) -> list[Path]:
                 continue
             if not path.is_file():
                 raise WardError(f"{source or 'a deck'} line {number} includes {path}, which is missing")
-            found[path] = True
-            visit(_read(path, _stamp(path))[1], path)
+            found[path], names_inside = _read(path, _stamp(path))
+            visit(names_inside, path)
 
     visit(include_lines(text), None)
-    return list(found)
+    return found
 
 
 def include_lines(text: str) -> tuple:
@@ -93,10 +97,6 @@ def _stamp(path: Path) -> tuple:
     """What changes whenever a file's contents do: inode, size and modification time in nanoseconds."""
     status = path.stat()
     return status.st_ino, status.st_size, status.st_mtime_ns
-
-
-def file_digest(path: Path) -> str:
-    return _read(path, _stamp(path))[0]
 
 
 def parse(log: str) -> tuple[dict, list]:
