@@ -18,7 +18,7 @@ from ward_stack.errors import WardError
 from ward_stack.kit import Kit
 from ward_stack.provenance import digest
 from ward_stack.sets import load_set
-from ward_stack.sweep import Cell
+from ward_stack.cells import Cell
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__nand2_8"

@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from ward_stack import cli, spice, sweep
+from ward_stack import cells, cli, sets, sis, spice
 from ward_stack.decks import Deck, fill, number
 from ward_stack.kit import Kit
 from ward_stack.spice import SPICEINIT
@@ -645,8 +645,8 @@ def reference_deck(cell, arc, points, max_load, kit) -> Deck:
         blocks.append(fill(block, values | {"P": index} | {k: v for k, v in times.items() if not k.startswith("_")},
                            f"sis_one_arc.sp point {index}"))
     text = fill(head, values, "sis_one_arc.sp") + "".join(blocks) + fill(tail, values, "sis_one_arc.sp")
-    expected = [f"p{index}_{name}" for index in range(len(points)) for name in sweep.SIS_MEASURES]
-    return Deck(f"reference/{sweep.arc_tag(arc)}", text, expected, 0, "sis")
+    expected = [f"p{index}_{name}" for index in range(len(points)) for name in sis.SIS_MEASURES]
+    return Deck(f"reference/{cells.arc_tag(arc)}", text, expected, 0, "sis")
 
 
 def test_packed_decks_match_one_deck_per_arc_within_a_thousandth(run, tmp_path):
@@ -659,8 +659,8 @@ def test_packed_decks_match_one_deck_per_arc_within_a_thousandth(run, tmp_path):
     shared = set(run.sweep["arcs"][0]["decks"]) & set(run.sweep["arcs"][1]["decks"])
     assert shared, "no smoke deck holds points of both arcs"
     kit = Kit()
-    setting = sweep.load_set(SET)
-    cell = sweep.load_cell(CELL, run.build, setting, kit, kit.header("tt"))
+    setting = sets.load_set(SET)
+    cell = cells.load_cell(CELL, run.build, setting, kit, kit.header("tt"))
     max_load = run.sweep["max_load"]["Y"]
     jobs = []
     for k, (arc, found) in enumerate(zip(cell.arcs, run.sweep["arcs"])):
@@ -676,7 +676,7 @@ def test_packed_decks_match_one_deck_per_arc_within_a_thousandth(run, tmp_path):
         levels = {f"p{index}_level{run}_{pin.lower()}": related if pin == arc["related_pin"] else cell.vdd * arc["side"][pin]
                   for index in range(len(points)) for run, related in ((1, 0.0), (2, cell.vdd))
                   for pin in cell.discovery["inputs"]}
-        read = sweep.read_sis(cell, [(arc, *point) for point in points], max_load, deck, values | levels)
+        read = sis.read_sis(cell, [(arc, *point) for point in points], max_load, deck, values | levels)
         for (slew, load), one in zip(points, read):
             i, j = found["slews"].index(slew), found["loads"].index(load)
             for name in TABLES:

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from ward_stack import netlists, spice, sweep
+from ward_stack import netlists, sets, spice, sweep
 from ward_stack import pool as pool_module
 from ward_stack.cli import main
 from ward_stack.decks import Deck
@@ -219,7 +219,7 @@ def test_a_sweep_over_a_bad_cache_entry_fails_and_writes_nothing(build, capsys, 
         first.extend(decks)
         raise Recorded
     with monkeypatch.context() as inside:
-        inside.setattr(sweep.Pool, "run", record)
+        inside.setattr(pool_module.Pool, "run", record)
         with pytest.raises(Recorded):
             main(["--build", str(build), "sweep", "--set", "smoke", "--cells", INV, "--jobs", "1"])
     assert sorted(deck.part for deck in first) == ["leakage", "max_load"]
@@ -291,7 +291,7 @@ BAD_SETS = [
 def test_load_set_rejects_a_bad_value(tmp_path, table, key, value):
     path = write_set(tmp_path, set_text(table, key, value))
     with pytest.raises(WardError) as error:
-        sweep.load_set(str(path))
+        sets.load_set(str(path))
     message = str(error.value)
     assert message.startswith(f"sweep set {path}: [{table}] {key} = "), message
 
@@ -307,7 +307,7 @@ GOOD_SETS = [
 
 @pytest.mark.parametrize("table, key, value", GOOD_SETS)
 def test_load_set_takes_a_value_at_its_bound(tmp_path, table, key, value):
-    setting = sweep.load_set(str(write_set(tmp_path, set_text(table, key, value))))
+    setting = sets.load_set(str(write_set(tmp_path, set_text(table, key, value))))
     holder = setting
     for name in table.split("."):
         holder = holder[name]
@@ -325,15 +325,15 @@ def test_load_set_takes_a_value_at_its_bound(tmp_path, table, key, value):
 def test_load_set_rejects_an_unknown_key_or_table(tmp_path, text, says):
     path = write_set(tmp_path, text)
     with pytest.raises(WardError) as error:
-        sweep.load_set(str(path))
+        sets.load_set(str(path))
     assert str(error.value).startswith(f"sweep set {path}: ") and says in str(error.value), str(error.value)
 
 
 def test_the_shipped_sets_load():
     for name in ("hold-signoff", "smoke"):
-        setting = sweep.load_set(name)
+        setting = sets.load_set(name)
         assert setting["name"] == name and setting["file"] == str(ROOT / "sets" / f"{name}.toml")
-    assert sweep.load_set(str(ROOT / "sets" / "smoke.toml"))["sis"]["arcs"] == 2
+    assert sets.load_set(str(ROOT / "sets" / "smoke.toml"))["sis"]["arcs"] == 2
 
 
 @pytest.mark.parametrize("table, key, value", [
@@ -349,9 +349,9 @@ def test_the_plan_of_a_bad_set_fails(build, tmp_path, capsys, table, key, value)
 def test_the_limit_message_names_the_set_file_that_was_read(tmp_path):
     assert CI_SET.count("[limits.sis]\ndecks = 56\n") == 1
     path = write_set(tmp_path, CI_SET.replace("[limits.sis]\ndecks = 56\n", "[limits.sis]\ndecks = 1\n"))
-    setting = sweep.load_set(str(path))
+    setting = sets.load_set(str(path))
     with pytest.raises(WardError) as error:
-        sweep.check_plan({part: (2, 0) if part == "sis" else (0, 0) for part in sweep.PARTS}, setting)
+        sweep.check_plan({part: (2, 0) if part == "sis" else (0, 0) for part in sets.PARTS}, setting)
     assert f"({path} [limits.sis])" in str(error.value)
 
 
@@ -367,10 +367,10 @@ def test_jobs_must_be_a_whole_number(build, capsys, monkeypatch, jobs):
 
 
 def test_jobs_zero_is_the_core_count(tmp_path):
-    assert sweep.Pool(tmp_path / "build", 0).jobs == os.cpu_count()
-    assert sweep.Pool(tmp_path / "build", 3).jobs == 3
+    assert pool_module.Pool(tmp_path / "build", 0).jobs == os.cpu_count()
+    assert pool_module.Pool(tmp_path / "build", 3).jobs == 3
     with pytest.raises(WardError, match="--jobs -1 "):
-        sweep.Pool(tmp_path / "build", -1)
+        pool_module.Pool(tmp_path / "build", -1)
 
 
 # ---------------------------------------------------------------- file-system errors
@@ -468,7 +468,7 @@ def test_a_full_disk_fails_the_cache_entry_and_leaves_no_part(tmp_path, monkeypa
 
 
 def test_a_full_disk_fails_the_sweep_result_and_leaves_no_part(tmp_path, monkeypatch):
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     setting["refine"]["rounds"] = 0
     cell = ideal_cell(setting, (ARC_A, ARC_B), HEADER | {"slew_derate_from_library": 1.0})
     out = tmp_path / "build" / "sweep" / "hold-signoff"
@@ -564,7 +564,7 @@ def test_temporary_names_belong_to_one_process(build, tmp_path, capsys, monkeypa
     # netlists, spice (a cache entry) and sweep (a result)
     assert cli(capsys, build, "netlists", "--cells", INV, "--parasitics", "plain")[0] == 0
     spice.run_deck(rc_deck(), tmp_path / "runs" / "w0", tmp_path / "spice")
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     setting["refine"]["rounds"] = 0
     cell = ideal_cell(setting, (ARC_A,), HEADER | {"slew_derate_from_library": 1.0})
     sweep.sweep_cells([cell], setting, ClosedFormPool(cell), tmp_path / "sweep")

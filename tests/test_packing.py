@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from ward_stack import spice, sweep
+from ward_stack import cells, sets, sis, spice
 from ward_stack.discover import discover
 from ward_stack.errors import WardError
 from ward_stack.kit import Kit
@@ -21,15 +21,15 @@ def a22oi():
     kit = Kit()
     subckt = read_subckt(kit.spice, CELL)
     discovery = discover(subckt)
-    setting = sweep.load_set("smoke")
-    cell = sweep.Cell(CELL, discovery, subckt_text(kit.spice, CELL), list(subckt.ports), kit.header("tt"), kit, setting,
+    setting = sets.load_set("smoke")
+    cell = cells.Cell(CELL, discovery, subckt_text(kit.spice, CELL), list(subckt.ports), kit.header("tt"), kit, setting,
                       list(discovery["arcs"]))
     arcs = [next(arc for arc in discovery["arcs"] if arc["related_pin"] == "A1" and arc["side"] == side) for side in SIDES]
     return cell, arcs
 
 
 def simulate(cell, entries, folder, edit=None):
-    deck = sweep.sis_deck(cell, entries, MAX_LOAD, "packing")
+    deck = sis.sis_deck(cell, entries, MAX_LOAD, "packing")
     if edit:
         deck.text = edit(deck.text)
     values = spice.run_deck(deck, folder, folder / "build", cache=folder / "cache")
@@ -43,7 +43,7 @@ def alone(a22oi, tmp_path_factory):
     for k, arc in enumerate(arcs):
         folder = tmp_path_factory.mktemp(f"alone{k}")
         deck, values = simulate(cell, [(arc, SLEW, LOAD)], folder)
-        found.append(sweep.read_sis(cell, [(arc, SLEW, LOAD)], MAX_LOAD, deck, values)[0])
+        found.append(sis.read_sis(cell, [(arc, SLEW, LOAD)], MAX_LOAD, deck, values)[0])
     print("packing: A1 alone at", [f"{one['cell_fall'] * 1e12:.2f} ps" for one in found])
     return found
 
@@ -58,7 +58,7 @@ def test_each_packed_point_reads_its_own_side_state(a22oi, alone, tmp_path, orde
     cell, arcs = a22oi
     entries = [(arcs[k], SLEW, LOAD) for k in order]
     deck, values = simulate(cell, entries, tmp_path)
-    for k, one in zip(order, sweep.read_sis(cell, entries, MAX_LOAD, deck, values)):
+    for k, one in zip(order, sis.read_sis(cell, entries, MAX_LOAD, deck, values)):
         for name, value in one.items():
             assert value == pytest.approx(alone[k][name], rel=1e-3, abs=0), (order, k, name)
 
@@ -76,7 +76,7 @@ def test_a_wrong_side_level_fails(a22oi, tmp_path):
     deck, values = simulate(cell, entries, tmp_path, stale)
     with pytest.raises(WardError, match=r"point 1 \(arc Y<-A1 when A2&B1&!B2 .*\): input B1 is at 0\.000 V at t1 of "
                                         r"the rising transient, not at the 1\.8 V"):
-        sweep.read_sis(cell, entries, MAX_LOAD, deck, values)
+        sis.read_sis(cell, entries, MAX_LOAD, deck, values)
 
 
 def test_a_failed_measurement_names_the_arc_and_the_point(a22oi, tmp_path):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from ward_stack import grid, netlists, sweep
+from ward_stack import cells, grid, netlists, sets, sweep
 from ward_stack import pool as pool_module
 from ward_stack.cli import main
 from ward_stack.discover import discover, record_text
@@ -257,7 +257,7 @@ def test_study_config_needs_a_library_table(tmp_path):
         netlists.study_config(source, "c", tmp_path / "out")
 
 
-# ---------------------------------------------------------------- 2. grid.curvature_error, sweep.refinement_axes
+# ---------------------------------------------------------------- 2. grid.curvature_error, grid.refinement_axes
 
 # x^3 has the second divided difference f[x0, x1, x2] = x0 + x1 + x2, so each triple of grid points gives another
 # curvature and the choice of the triple shows.
@@ -287,7 +287,7 @@ def test_curvature_error_of_a_line_is_zero_and_of_two_points_infinite():
     assert grid.curvature_error([1.0, 2.0], [[1.0, 8.0]], 0) == math.inf
 
 
-SETTING = sweep.load_set("hold-signoff")
+SETTING = sets.load_set("hold-signoff")
 SLEWS4 = [10e-12, 40e-12, 160e-12, 640e-12]
 LOADS4 = [1e-15, 4e-15, 16e-15, 64e-15]
 
@@ -302,8 +302,8 @@ def miss_at(f, slew, load, slews=SLEWS4, loads=LOADS4, name="cell_rise"):
 
 
 def axes(f, found, slews=SLEWS4, loads=LOADS4, setting=SETTING):
-    tables = {name: table_of(f, slews, loads) for name in sweep.TABLES}
-    return sweep.refinement_axes(slews, loads, tables, found, setting)
+    tables = {name: table_of(f, slews, loads) for name in grid.TABLES}
+    return grid.refinement_axes(slews, loads, tables, found, setting)
 
 
 def curved_in_slew(s, l):
@@ -392,17 +392,17 @@ def test_an_axis_of_two_points_is_added(two):
     assert new_loads == ([load] if two in ("load", "both") else [])
 
 
-# ---------------------------------------------------------------- 3. sweep.middles
+# ---------------------------------------------------------------- 3. grid.middles
 
 def test_middles_are_arithmetic_in_both_axes():
-    assert sweep.middles([1.0, 3.0, 7.0], [10.0, 20.0, 40.0, 80.0]) == [
+    assert grid.middles([1.0, 3.0, 7.0], [10.0, 20.0, 40.0, 80.0]) == [
         (2.0, 15.0), (2.0, 30.0), (2.0, 60.0), (5.0, 15.0), (5.0, 30.0), (5.0, 60.0)]
 
 
 @pytest.mark.parametrize("n, m", [(2, 2), (3, 4), (4, 3), (7, 7), (1, 5)])
 def test_middles_count(n, m):
-    slews, loads = sweep.geometric(10e-12, 1.5e-9, max(n, 2))[:n], sweep.geometric(0.5e-15, 200e-15, max(m, 2))[:m]
-    mids = sweep.middles(slews, loads)
+    slews, loads = grid.geometric(10e-12, 1.5e-9, max(n, 2))[:n], grid.geometric(0.5e-15, 200e-15, max(m, 2))[:m]
+    mids = grid.middles(slews, loads)
     assert len(mids) == (n - 1) * (m - 1)
     assert len(set(mids)) == len(mids)
 
@@ -434,7 +434,7 @@ class RebuildPool(ClosedFormPool):
 
 
 def arcs_setting():
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     setting["refine"]["rounds"] = 1
     return setting
 
@@ -570,18 +570,18 @@ def test_the_sweep_refuses_a_discovery_made_from_another_netlist(tmp_path, chang
     (tmp_path / "discover" / "sky130_fd_sc_hd__nand2_8.json").write_text(record_text(result))
     if changed:
         netlist.write_text(netlist.read_text() + "* one more line\n")
-    setting, kit = sweep.load_set("smoke"), Kit()
+    setting, kit = sets.load_set("smoke"), Kit()
     if not changed:
-        cell = sweep.load_cell("sky130_fd_sc_hd__nand2_8", tmp_path, setting, kit, kit.header("tt"))
+        cell = cells.load_cell("sky130_fd_sc_hd__nand2_8", tmp_path, setting, kit, kit.header("tt"))
         assert cell.made_from["netlist"] == result["made_from"]["netlist"]
         assert set(cell.made_from) == {"netlist", "set", "discovery"}
         return
     with pytest.raises(WardError, match="was made from another netlist than .*: rerun `ward-stack discover "
                                         "sky130_fd_sc_hd__nand2_8 --json`"):
-        sweep.load_cell("sky130_fd_sc_hd__nand2_8", tmp_path, setting, kit, kit.header("tt"))
+        cells.load_cell("sky130_fd_sc_hd__nand2_8", tmp_path, setting, kit, kit.header("tt"))
 
 
-# ---------------------------------------------------------------- 5. sweep.Pool: the set's limits at run time
+# ---------------------------------------------------------------- 5. pool_module.Pool: the set's limits at run time
 
 def limited_pool(monkeypatch, tmp_path, limits):
     ran = []
@@ -590,11 +590,11 @@ def limited_pool(monkeypatch, tmp_path, limits):
         ran.append(deck.name)
         return {"p0_x": 1.0}
     monkeypatch.setattr(pool_module, "run_deck", stand_in)
-    return sweep.Pool(tmp_path / "build", 1, limits), ran
+    return pool_module.Pool(tmp_path / "build", 1, limits), ran
 
 
 def sis(name, steps=200, part="sis"):
-    return sweep.Deck(name, f"* {name}\n", ["p0_x"], steps, part)
+    return pool_module.Deck(name, f"* {name}\n", ["p0_x"], steps, part)
 
 
 LIMIT = {"sis": {"decks": 1, "steps": 400}, "refinement": {"decks": 0, "steps": 0}}
@@ -643,7 +643,7 @@ def test_pool_starts_no_deck_after_a_failure(monkeypatch, tmp_path):
             raise WardError("deck sis/0 failed")
         return {"p0_x": 1.0}
     monkeypatch.setattr(pool_module, "run_deck", stand_in)
-    pool = sweep.Pool(tmp_path / "build", 1)
+    pool = pool_module.Pool(tmp_path / "build", 1)
     with pytest.raises(WardError, match="deck sis/0 failed"):
         pool.run([sis(f"sis/{k}") for k in range(6)], "sis")
 

@@ -10,7 +10,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from ward_stack import decks, grid, spice, sweep
+from ward_stack import cells, decks, grid, leakage, maxload, sets, sis, spice, sweep
+from ward_stack import pool as pool_module
 from ward_stack.cells import read_cells
 from ward_stack.decks import Deck, number, render
 from ward_stack.discover import discover
@@ -44,12 +45,12 @@ IDEAL_PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
 def ideal_cell(setting, arcs=(ARC_A,), header=HEADER):
-    """A sweep.Cell for the ideal stand-in of tests/cases/sweep_ideal_nand2.spice, whose model library is the empty
+    """A cells.Cell for the ideal stand-in of tests/cases/sweep_ideal_nand2.spice, whose model library is the empty
     tt section of tests/cases/sweep_models.lib."""
     discovery = {"cell": IDEAL, "inputs": ["A", "B"], "outputs": ["Y"], "supply": "VPWR", "ground": "VGND",
                  "bodies": {"VPB": "nwell", "VNB": "pwell"}, "arcs": list(arcs)}
     kit = SimpleNamespace(models=(CASES / "sweep_models.lib").resolve())
-    return sweep.Cell(IDEAL, discovery, (CASES / f"{IDEAL}.spice").read_text(), list(IDEAL_PORTS), copy.deepcopy(header),
+    return cells.Cell(IDEAL, discovery, (CASES / f"{IDEAL}.spice").read_text(), list(IDEAL_PORTS), copy.deepcopy(header),
                       kit, setting, list(arcs))
 
 
@@ -108,10 +109,10 @@ def test_bilinear_rejects_bad_indices_and_shapes(index_1, index_2, values):
         bilinear(index_1, index_2, values, 1.5, 15.0)
 
 
-# ---------------------------------------------------------------- 2. sweep.misses, the refinement bound
+# ---------------------------------------------------------------- 2. grid.misses, the refinement bound
 
 def test_refinement_bound_is_the_sets():
-    refine = sweep.load_set("hold-signoff")["refine"]
+    refine = sets.load_set("hold-signoff")["refine"]
     assert (refine["rel"], refine["abs"]) == (0.025, 1e-12)
 
 
@@ -138,14 +139,14 @@ def table_around(value):
     ("fall_transition", 20e-12, 18.99e-12, True),
 ])
 def test_misses_just_inside_and_just_past_each_bound(name, ngspice, interpolated, missed):
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     base = 50e-12
-    tables = {table: table_around(base) for table in sweep.TABLES}
-    simulated = {table: base for table in sweep.TABLES}
+    tables = {table: table_around(base) for table in grid.TABLES}
+    simulated = {table: base for table in grid.TABLES}
     tables[name] = table_around(interpolated)
     simulated[name] = ngspice
     assert bilinear(GRID_SLEWS, GRID_LOADS, tables[name], *MID) == near(interpolated, rel=1e-12)
-    found = sweep.misses(GRID_SLEWS, GRID_LOADS, tables, {MID: simulated}, setting)
+    found = grid.misses(GRID_SLEWS, GRID_LOADS, tables, {MID: simulated}, setting)
     if missed:
         assert len(found) == 1
         slew, load, table, value, guess = found[0]
@@ -156,20 +157,20 @@ def test_misses_just_inside_and_just_past_each_bound(name, ngspice, interpolated
 
 
 def test_misses_names_every_table_that_misses():
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     tables = {"cell_rise": table_around(102.55e-12), "cell_fall": table_around(50e-12),
               "rise_transition": table_around(21.01e-12), "fall_transition": table_around(18.99e-12)}
     simulated = {"cell_rise": 100e-12, "cell_fall": 50e-12, "rise_transition": 20e-12, "fall_transition": 20e-12}
-    found = sweep.misses(GRID_SLEWS, GRID_LOADS, tables, {MID: simulated}, setting)
+    found = grid.misses(GRID_SLEWS, GRID_LOADS, tables, {MID: simulated}, setting)
     assert [miss[2] for miss in found] == ["cell_rise", "rise_transition", "fall_transition"]
 
 
 def test_misses_fails_on_a_garbled_table():
-    setting = sweep.load_set("hold-signoff")
-    tables = {table: table_around(50e-12) for table in sweep.TABLES}
+    setting = sets.load_set("hold-signoff")
+    tables = {table: table_around(50e-12) for table in grid.TABLES}
     tables["cell_fall"] = [[50e-12, 50e-12]]                      # one row against two slews
     with pytest.raises(WardError):
-        sweep.misses(GRID_SLEWS, GRID_LOADS, tables, {MID: {table: 50e-12 for table in sweep.TABLES}}, setting)
+        grid.misses(GRID_SLEWS, GRID_LOADS, tables, {MID: {table: 50e-12 for table in grid.TABLES}}, setting)
 
 
 # ---------------------------------------------------------------- 3. grid.chosen
@@ -185,7 +186,7 @@ def test_chosen_keeps_distinct_values_in_order_and_at_most_count():
     assert grid.chosen([2.0, 1.0], 2) == [2.0, 1.0] and grid.chosen([1.0, 2.0], 2) == [1.0, 2.0]
 
 
-# ---------------------------------------------------------------- 4. sweep.next_max_load
+# ---------------------------------------------------------------- 4. maxload.next_max_load
 
 TARGET = 1.5e-9
 # Hand calculation: the line through (10 fF, 0.2 ns) and (40 fF, 0.5 ns) rises 0.3 ns per 30 fF and reaches 1.5 ns 1.0 ns past
@@ -195,19 +196,19 @@ STRONG = [(10e-15, 0.1e-9), (40e-15, 0.4e-9)]
 
 
 def test_next_max_load_by_hand():
-    assert sweep.next_max_load([WEAK], TARGET) == near(140e-15, rel=1e-12)
-    assert sweep.next_max_load([STRONG], TARGET) == near(150e-15, rel=1e-12)
+    assert maxload.next_max_load([WEAK], TARGET) == near(140e-15, rel=1e-12)
+    assert maxload.next_max_load([STRONG], TARGET) == near(150e-15, rel=1e-12)
 
 
 def test_next_max_load_takes_the_weakest_edge_in_either_order():
-    assert sweep.next_max_load([WEAK, STRONG], TARGET) == near(140e-15, rel=1e-12)
-    assert sweep.next_max_load([STRONG, WEAK], TARGET) == near(140e-15, rel=1e-12)
+    assert maxload.next_max_load([WEAK, STRONG], TARGET) == near(140e-15, rel=1e-12)
+    assert maxload.next_max_load([STRONG, WEAK], TARGET) == near(140e-15, rel=1e-12)
 
 
 def test_next_max_load_uses_the_last_two_loads_in_load_order():
     # The first point is off the line; the last two come in falling load order.
     series = [(1e-15, 0.9e-9), (40e-15, 0.5e-9), (10e-15, 0.2e-9)]
-    assert sweep.next_max_load([series], TARGET) == near(140e-15, rel=1e-12)
+    assert maxload.next_max_load([series], TARGET) == near(140e-15, rel=1e-12)
 
 
 @pytest.mark.parametrize("pairs", [
@@ -216,23 +217,23 @@ def test_next_max_load_uses_the_last_two_loads_in_load_order():
 ])
 def test_next_max_load_needs_a_transition_that_grows_with_load(pairs):
     with pytest.raises(WardError, match="does not grow with load"):
-        sweep.next_max_load([STRONG, pairs], TARGET, "nokit_cell")
+        maxload.next_max_load([STRONG, pairs], TARGET, "nokit_cell")
 
 
 @pytest.mark.parametrize("pairs", [[(10e-15, 0.2e-9)], []])
 def test_next_max_load_needs_two_points(pairs):
     with pytest.raises(WardError, match="needs two loads"):
-        sweep.next_max_load([WEAK, pairs], TARGET)
+        maxload.next_max_load([WEAK, pairs], TARGET)
 
 
 def test_next_max_load_rejects_a_prediction_at_or_below_zero():
     # (1, 0.5), (2, 1.0) in units of the test: target 0 gives 2 + (0 - 1) * 1 / 0.5 = 0 exactly; 0.25 gives 0.5.
     line = [(1.0, 0.5), (2.0, 1.0)]
-    assert sweep.next_max_load([line], 0.25) == 0.5
+    assert maxload.next_max_load([line], 0.25) == 0.5
     with pytest.raises(WardError, match="predicts"):
-        sweep.next_max_load([line], 0.0)
+        maxload.next_max_load([line], 0.0)
     with pytest.raises(WardError, match="predicts"):
-        sweep.next_max_load([[(3.0, 0.5), (4.0, 1.0)], line], -0.5)   # one edge at 3.0, the other at -1.0: the least
+        maxload.next_max_load([[(3.0, 0.5), (4.0, 1.0)], line], -0.5)   # one edge at 3.0, the other at -1.0: the least
 
 
 # ---------------------------------------------------------------- 5. decks and time steps against the set's limits
@@ -252,7 +253,7 @@ def test_the_six_cells_have_their_arc_counts():
 
 
 def test_plan_of_the_flow_set_is_within_its_limits():
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     assert (setting["deck"]["per_deck"], setting["deck"]["steps"]) == (120, 200)
     totals = sweep.plan(fake_cells(*SIX), setting, 2)
     # Hand calculation, 37 arcs, 200 steps per transient and two transients (rising and falling) per point, 7 x 7
@@ -274,7 +275,7 @@ def test_plan_of_the_flow_set_is_within_its_limits():
 
 
 def test_plan_counts_the_decks_that_more_workers_split():
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     assert sweep.plan(fake_cells(*SIX), setting, 55)["sis"][0] == 55
     assert sweep.plan(fake_cells(*SIX), setting, 56)["sis"][0] == 56
     with pytest.raises(WardError, match=r"part sis .*\[limits.sis\]"):
@@ -282,7 +283,7 @@ def test_plan_counts_the_decks_that_more_workers_split():
 
 
 def test_plan_of_the_smoke_set_is_within_its_limits():
-    setting = sweep.load_set("smoke")
+    setting = sets.load_set("smoke")
     cells = fake_cells(2)
     for cell in cells:
         cell.arcs = cell.arcs[: setting["sis"]["arcs"]]
@@ -295,7 +296,7 @@ LIMITED = [(part, which) for part in ("max_load", "leakage", "sis", "refinement"
 
 @pytest.mark.parametrize("part, which", LIMITED)
 def test_a_limit_one_below_the_plan_fails_naming_the_part(part, which):
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     totals = sweep.plan(fake_cells(*SIX), setting, 2)
     total = totals[part][0 if which == "decks" else 1]
     assert total > 0
@@ -319,8 +320,8 @@ CI_SET = (ROOT / "sets" / "hold-signoff.toml").read_text()
 
 
 def test_load_set_reads_the_sets():
-    assert sweep.load_set("hold-signoff")["name"] == "hold-signoff"
-    assert sweep.load_set(str(ROOT / "sets" / "smoke.toml"))["name"] == "smoke"
+    assert sets.load_set("hold-signoff")["name"] == "hold-signoff"
+    assert sets.load_set(str(ROOT / "sets" / "smoke.toml"))["name"] == "smoke"
 
 
 @pytest.mark.parametrize("line, table, key", [
@@ -333,7 +334,7 @@ def test_load_set_names_a_missing_key(tmp_path, line, table, key):
     assert CI_SET.count(f"\n{line}") == 1
     path = write_set(tmp_path, CI_SET.replace(f"\n{line}", f"\n# {line}"))
     with pytest.raises(WardError) as error:
-        sweep.load_set(str(path))
+        sets.load_set(str(path))
     assert str(path) in str(error.value) and f"[{table}] {key} is missing" in str(error.value)
 
 
@@ -341,20 +342,20 @@ def test_load_set_names_a_missing_limits_part(tmp_path):
     text = CI_SET.replace("[limits.skew]\ndecks = 0\nsteps = 0", "")
     assert "[limits.skew]" not in text
     with pytest.raises(WardError) as error:
-        sweep.load_set(str(write_set(tmp_path, text)))
+        sets.load_set(str(write_set(tmp_path, text)))
     assert "[limits.skew]" in str(error.value)
 
 
 def test_load_set_rejects_garbled_toml(tmp_path):
     path = write_set(tmp_path, CI_SET[: CI_SET.index("probe_loads = [") + len("probe_loads = [10e-15,")])
     with pytest.raises(WardError) as error:
-        sweep.load_set(str(path))
+        sets.load_set(str(path))
     assert str(path) in str(error.value) and "not TOML" in str(error.value)
 
 
 def test_load_set_names_a_missing_file(tmp_path):
     with pytest.raises(WardError, match="nokit-set.toml is missing"):
-        sweep.load_set(str(tmp_path / "nokit-set.toml"))
+        sets.load_set(str(tmp_path / "nokit-set.toml"))
 
 
 @pytest.mark.parametrize("value", ["56.5", "56.0", '"56"', "-1", "true"])
@@ -363,7 +364,7 @@ def test_load_set_rejects_a_limit_that_is_not_a_whole_number(tmp_path, value):
     assert CI_SET.count(block) == 1
     path = write_set(tmp_path, CI_SET.replace(block, f"[limits.sis]\ndecks = {value}\n"))
     with pytest.raises(WardError) as error:
-        sweep.load_set(str(path))
+        sets.load_set(str(path))
     assert str(path) in str(error.value) and "[limits.sis]" in str(error.value) and "decks" in str(error.value)
 
 
@@ -372,13 +373,13 @@ def test_load_set_rejects_a_limit_that_is_not_a_whole_number(tmp_path, value):
 @pytest.mark.parametrize("count, per_deck, sizes", [
     (40, 40, [40]), (41, 40, [21, 20]), (80, 40, [40, 40]), (81, 40, [27, 27, 27]), (1, 40, [1]), (3, 1, [1, 1, 1])])
 def test_pack_cuts_at_the_per_deck_count(count, per_deck, sizes):
-    decks_ = sweep.pack([("cell", list(range(count)))], per_deck, 1)
+    decks_ = pool_module.pack([("cell", list(range(count)))], per_deck, 1)
     assert [len(entries) for _, entries in decks_] == sizes
     assert [entry for _, entries in decks_ for entry in entries] == list(range(count))
 
 
 def test_pack_keeps_each_cell_apart_and_in_order():
-    decks_ = sweep.pack([("one", ["a", "b", "c"]), ("two", ["d", "e"])], 2, 1)
+    decks_ = pool_module.pack([("one", ["a", "b", "c"]), ("two", ["d", "e"])], 2, 1)
     assert decks_ == [("one", ["a", "b"]), ("one", ["c"]), ("two", ["d", "e"])]
 
 
@@ -387,10 +388,10 @@ def test_pack_keeps_each_cell_apart_and_in_order():
                                          (4, [("one", 2), ("one", 2), ("one", 1), ("two", 2)]),
                                          (9, [("one", 1)] * 5 + [("two", 1)] * 2)])
 def test_pack_splits_the_largest_decks_until_each_worker_has_one(jobs, sizes):
-    decks_ = sweep.pack([("one", list(range(5))), ("two", list(range(2)))], 40, jobs)
+    decks_ = pool_module.pack([("one", list(range(5))), ("two", list(range(2)))], 40, jobs)
     assert [(cell, len(entries)) for cell, entries in decks_] == sizes
     # the same two cells given in the other order split the same larger cell first
-    swapped = sweep.pack([("two", list(range(2))), ("one", list(range(5)))], 40, jobs)
+    swapped = pool_module.pack([("two", list(range(2))), ("one", list(range(5)))], 40, jobs)
     assert sorted((cell, len(entries)) for cell, entries in swapped) == sorted(sizes)
 
 
@@ -423,7 +424,7 @@ def test_model_section_of_a_missing_library(tmp_path):
         model_section(tmp_path / "nokit.lib.spice", "tt")
 
 
-# ---------------------------------------------------------------- 6. sweep.read_sis
+# ---------------------------------------------------------------- 6. sis.read_sis
 
 SLEW, LOAD, MAX_LOAD = 60e-12, 10e-15, 100e-15
 # Hand calculation, with HEADER and DECK_SETTING: the ramp is 60 ps x 0.5 / 0.6 = 50 ps; the expected transition is
@@ -444,8 +445,8 @@ def sis_values(index=0, **changes):
 
 def read_one(arc, **changes):
     cell = ideal_cell(DECK_SETTING, (arc,))
-    deck = Deck(f"sis/{IDEAL}/{sweep.arc_tag(arc)}", "")
-    return sweep.read_sis(cell, [(arc, SLEW, LOAD)], MAX_LOAD, deck, sis_values(**changes))[0]
+    deck = Deck(f"sis/{IDEAL}/{cells.arc_tag(arc)}", "")
+    return sis.read_sis(cell, [(arc, SLEW, LOAD)], MAX_LOAD, deck, sis_values(**changes))[0]
 
 
 def test_read_sis_times_by_hand():
@@ -506,14 +507,14 @@ EPS = 1e-3
 def test_read_sis_rail_check_just_inside_and_just_past(window, ends, rail, passes):
     arc = ARC_A
     cell = ideal_cell(DECK_SETTING, (arc,))
-    deck = Deck(f"sis/{IDEAL}/{sweep.arc_tag(arc)}", "")
+    deck = Deck(f"sis/{IDEAL}/{cells.arc_tag(arc)}", "")
     entries = [(arc, SLEW, LOAD), (arc, 2 * SLEW, 2 * LOAD)]
     values = sis_values(0) | sis_values(1, **{window: ends})
     if passes:
-        assert len(sweep.read_sis(cell, entries, MAX_LOAD, deck, values)) == 2
+        assert len(sis.read_sis(cell, entries, MAX_LOAD, deck, values)) == 2
     else:
         with pytest.raises(WardError) as error:
-            sweep.read_sis(cell, entries, MAX_LOAD, deck, values)
+            sis.read_sis(cell, entries, MAX_LOAD, deck, values)
         message = str(error.value)
         assert f"deck {deck.name} point 1 " in message and f"the {rail} rail" in message
 
@@ -784,10 +785,10 @@ def rendered_points(text):
 
 
 def test_sis_deck_measures_every_expected_name_once_per_point():
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     cell = ideal_cell(setting)
     points = [(10e-12, 0.5e-15), (10e-12, 50e-15), (1.5e-9, 0.5e-15), (1.5e-9, 50e-15)]
-    deck = sweep.sis_deck(cell, [(ARC_A, *point) for point in points], 200e-15, "sis")
+    deck = sis.sis_deck(cell, [(ARC_A, *point) for point in points], 200e-15, "sis")
     assert not decks.PLACEHOLDER.search(deck.text) and deck.part == "sis" and deck.steps == 2 * 4 * setting["deck"]["steps"]
     assert re.fullmatch(rf"sis/{IDEAL}/Y_A_B1-[0-9a-f]{{8}}", deck.name)
     blocks = rendered_points(deck.text)
@@ -807,11 +808,11 @@ def test_sis_deck_measures_every_expected_name_once_per_point():
 
 
 def test_two_decks_of_one_arc_have_their_own_names():
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     cell = ideal_cell(setting)
-    first = sweep.sis_deck(cell, [(ARC_A, 10e-12, 0.5e-15)], 200e-15, "sis")
-    second = sweep.sis_deck(cell, [(ARC_A, 10e-12, 50e-15)], 200e-15, "sis")
-    both = sweep.sis_deck(cell, [(ARC_A, 10e-12, 0.5e-15), (ARC_B, 10e-12, 0.5e-15)], 200e-15, "sis")
+    first = sis.sis_deck(cell, [(ARC_A, 10e-12, 0.5e-15)], 200e-15, "sis")
+    second = sis.sis_deck(cell, [(ARC_A, 10e-12, 50e-15)], 200e-15, "sis")
+    both = sis.sis_deck(cell, [(ARC_A, 10e-12, 0.5e-15), (ARC_B, 10e-12, 0.5e-15)], 200e-15, "sis")
     assert first.name != second.name and first.name.split("-")[0] == second.name.split("-")[0]
     assert re.fullmatch(rf"sis/{IDEAL}/2arcs-[0-9a-f]{{8}}", both.name)
 
@@ -821,12 +822,12 @@ def test_no_measurement_is_taken_at_the_transients_stop_time(kind):
     """ngspice's `meas ... find ... at=T` fails ("out of interval") when the transient's last time point falls short of
     T, which at T equal to the stop time depends on the circuit's time steps. Every `at=` of a point must lie inside
     its transient, short of the stop time."""
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     cell = ideal_cell(setting, (ARC_A, ARC_B))
     if kind == "sis":
-        deck = sweep.sis_deck(cell, [(ARC_A, 10e-12, 0.5e-15), (ARC_B, 1.5e-9, 200e-15)], 200e-15, "sis")
+        deck = sis.sis_deck(cell, [(ARC_A, 10e-12, 0.5e-15), (ARC_B, 1.5e-9, 200e-15)], 200e-15, "sis")
     else:
-        deck = sweep.maxload_deck(cell)
+        deck = maxload.maxload_deck(cell)
     at_stop = []
     for block in rendered_points(deck.text):
         stop = block["tran"][1]
@@ -891,15 +892,15 @@ def rc_ramp_response(rc, ramp):
 
 
 def test_sis_deck_on_the_ideal_cell(tmp_path):
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     header = HEADER | {"slew_derate_from_library": 1.0}
     cell = ideal_cell(setting, header=header)
     max_load = 200e-15
     points = [(s, l) for s in (10e-12, 300e-12) for l in (0.5e-15, 20e-15, 100e-15)]
     entries = [(ARC_A, *point) for point in points]
-    deck = sweep.sis_deck(cell, entries, max_load, "sis")
+    deck = sis.sis_deck(cell, entries, max_load, "sis")
     values = spice.run_deck(deck, tmp_path / "runs" / "w0", tmp_path / "build")
-    found = sweep.read_sis(cell, entries, max_load, deck, values)
+    found = sis.read_sis(cell, entries, max_load, deck, values)
     for (slew, load), one in zip(points, found):
         assert one["rise_capacitance"] == near(2e-15, rel=0.01)      # CA
         assert one["fall_capacitance"] == near(2e-15, rel=0.01)
@@ -912,22 +913,22 @@ def test_sis_deck_on_the_ideal_cell(tmp_path):
 
 
 def test_leakage_deck_on_the_ideal_cell(tmp_path):
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     cell = ideal_cell(setting)
-    deck, states = sweep.leakage_deck(cell)
+    deck, states = leakage.leakage_deck(cell)
     values = spice.run_deck(deck, tmp_path / "runs" / "w0", tmp_path / "build")
-    found = sweep.read_leakage(cell, states, values)
+    found = leakage.read_leakage(cell, states, values)
     assert [one["when"] for one in found] == ["!A&!B", "!A&B", "A&!B", "A&B"]
     for one in found:
         assert one["power"] == near(VDD ** 2 / IDEAL_LEAK, rel=1e-3)      # 1.8 V x 1 nA through RL
 
 
 def test_max_load_search_on_the_ideal_cell(tmp_path):
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     header = HEADER | {"slew_derate_from_library": 1.0}
     cell = ideal_cell(setting, header=header)
-    pool = sweep.Pool(tmp_path / "build", 1)
-    found, beside = sweep.search_max_load([cell], setting, pool)
+    pool = pool_module.Pool(tmp_path / "build", 1)
+    found, beside = maxload.search_max_load([cell], setting, pool)
     assert beside == []
     # 5 kohm x ln 4 x C = 1.5 ns at C = 216.4 fF; the search stops within 1% of the transition.
     assert found[IDEAL] == near(1.5e-9 / (IDEAL_R * math.log(4)), rel=0.015)
@@ -936,19 +937,19 @@ def test_max_load_search_on_the_ideal_cell(tmp_path):
 
 def searched(changes=None, strength=None):
     """(cell, deck, values) of the ideal cell's max-load deck answered by the stand-in pool, with `changes` applied."""
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     cell = ideal_cell(setting, (ARC_A, ARC_B), HEADER | {"slew_derate_from_library": 1.0})
     pool = ClosedFormPool(cell)
     if strength:
         pool.STRENGTH = strength
-    deck = sweep.maxload_deck(cell)
+    deck = maxload.maxload_deck(cell)
     values = pool.run([deck], "max load")[0]
     return cell, deck, values | (changes or {})
 
 
 def test_read_max_load_follows_the_decks_search():
     cell, deck, values = searched()
-    found = sweep.read_max_load(cell, deck, values)
+    found = maxload.read_max_load(cell, deck, values)
     assert found == values["max_load_found"] == values[f"r{int(values['max_load_rounds'])}_load"]
     # B is the weaker pin: 8 ps + 0.2 x 10 ps + 6e3 x C reaches 1.5 ns within 1%
     assert ClosedFormPool.transition("B", 10e-12, found) == near(1.5e-9, rel=0.01)
@@ -957,42 +958,42 @@ def test_read_max_load_follows_the_decks_search():
 def test_read_max_load_fails_where_a_round_ran_another_load():
     cell, deck, values = searched()
     with pytest.raises(WardError, match=r"round 1 simulated .* where the sweep predicts"):
-        sweep.read_max_load(cell, deck, values | {"r1_load": values["r1_load"] * 1.002})
+        maxload.read_max_load(cell, deck, values | {"r1_load": values["r1_load"] * 1.002})
     assert values["max_load_rounds"] == 1
     close = values["r1_load"] * 1.0009
-    assert sweep.read_max_load(cell, deck, values | {"r1_load": close, "max_load_found": close}) == close
+    assert maxload.read_max_load(cell, deck, values | {"r1_load": close, "max_load_found": close}) == close
 
 
 @pytest.mark.parametrize("rounds", [1.5, -1, 7])
 def test_read_max_load_fails_on_a_garbled_round_count(rounds):
     cell, deck, values = searched()
     with pytest.raises(WardError, match=f"max_load_rounds = {rounds:g}, not a round of the search"):
-        sweep.read_max_load(cell, deck, values | {"max_load_rounds": rounds})
+        maxload.read_max_load(cell, deck, values | {"max_load_rounds": rounds})
 
 
 def test_read_max_load_fails_where_the_search_did_not_end():
     cell, deck, values = searched()
     last = int(values["max_load_rounds"])
     with pytest.raises(WardError, match=r"reached the target in round"):
-        sweep.read_max_load(cell, deck, values | {"max_load_found": 0.0})
+        maxload.read_max_load(cell, deck, values | {"max_load_found": 0.0})
     # a search whose rounds all missed the tolerance
     values = {name: value for name, value in values.items() if not name.startswith(f"r{last}_")}
     values |= {"max_load_rounds": last - 1, "max_load_found": 0.0}
     with pytest.raises(WardError, match=r"ended its search after"):
-        sweep.read_max_load(cell, deck, values)
+        maxload.read_max_load(cell, deck, values)
 
 
 def test_read_max_load_names_an_edge_that_does_not_grow_with_load():
     cell, deck, values = searched()
     shrinking = {"p1_s1": values["p0_s1"] * 0.5, "max_load_rounds": 0, "max_load_found": 0.0}
     with pytest.raises(WardError, match="does not grow with load"):
-        sweep.read_max_load(cell, deck, values | shrinking)
+        maxload.read_max_load(cell, deck, values | shrinking)
 
 
 # ---------------------------------------------------------------- the sweep's flow against a stand-in pool
 
 class ClosedFormPool:
-    """Stands in for sweep.Pool without ngspice: each rendered deck is answered from closed forms of (slew, load) read
+    """Stands in for pool_module.Pool without ngspice: each rendered deck is answered from closed forms of (slew, load) read
     back from the deck's own alter and meas lines, and the decks and time steps are counted per part of the sweep."""
 
     PARTS = (("max load", "max_load"), ("sis", "sis"), ("refine", "refinement"))
@@ -1000,7 +1001,7 @@ class ClosedFormPool:
 
     def __init__(self, cell, jobs=2):
         self.cell, self.jobs = cell, jobs
-        self.counts = {part: [0, 0] for part in sweep.PARTS}
+        self.counts = {part: [0, 0] for part in sets.PARTS}
         self.decks = self.steps = 0
         self.points = []                 # (title, [(slew, load) of each point of each deck])
 
@@ -1053,18 +1054,18 @@ class ClosedFormPool:
         for block in probes:
             values |= self.answer(deck, block, seen)
         series = {(k, e): [] for k in range(len(self.cell.arcs)) for e in (1, 2)}
-        for k, j, load in sweep.probe_points(self.cell):
+        for k, j, load in maxload.probe_points(self.cell):
             index = k * len(search["probe_loads"]) + j
             for e in (1, 2):
                 series[k, e].append((float(number(load)), values[f"p{index}_s{e}"] / derate))
         target, rounds, found = self.cell.max_transition, 0, 0.0
         slew = self.slew_of(probes[0])
         for round_ in range(1, search["rounds"] + 1):
-            load = float(f"{sweep.next_max_load(series.values(), target):.6g}")
+            load = float(f"{maxload.next_max_load(series.values(), target):.6g}")
             rounds, values[f"r{round_}_load"] = round_, load
             for k, arc in enumerate(self.cell.arcs):
                 seen.append((slew, load))
-                for e, edge in zip((1, 2), sweep.out_edges(arc)):
+                for e, edge in zip((1, 2), cells.out_edges(arc)):
                     values[f"r{round_}_a{k}_s{e}"] = derate * self.transition(arc["related_pin"], slew, load)
                     values[f"r{round_}_a{k}_v{e}"] = VDD if edge == "rise" else 0.0
                     series[k, e].append((load, values[f"r{round_}_a{k}_s{e}"] / derate))
@@ -1109,7 +1110,7 @@ def rendered(cell, slew, load):
 
 
 def flow(tmp_path, rounds=None):
-    setting = sweep.load_set("hold-signoff")
+    setting = sets.load_set("hold-signoff")
     if rounds is not None:
         setting["refine"]["rounds"] = rounds
     cell = ideal_cell(setting, (ARC_A, ARC_B), HEADER | {"slew_derate_from_library": 1.0})
@@ -1151,8 +1152,8 @@ def test_flow_adds_the_index_values_of_the_largest_misses(tmp_path):
     |ngspice| over the four tables and the mid-points at that slew) is greatest; the loads likewise."""
     setting, cell, pool, results = flow(tmp_path, rounds=1)
     max_load = results[0]["max_load"]["Y"]
-    slews = sweep.geometric(setting["sis"]["slew_min"], cell.max_transition, 7)
-    loads = sweep.geometric(setting["sis"]["load_min"], max_load, 7)
+    slews = grid.geometric(setting["sis"]["slew_min"], cell.max_transition, 7)
+    loads = grid.geometric(setting["sis"]["load_min"], max_load, 7)
     for arc in results[0]["arcs"]:
         pin = arc["related_pin"]
 
@@ -1160,13 +1161,13 @@ def test_flow_adds_the_index_values_of_the_largest_misses(tmp_path):
             s, l = rendered(cell, slew, load)
             return {"cell_rise": ClosedFormPool.delay(pin, "rise", s, l), "cell_fall": ClosedFormPool.delay(pin, "fall", s, l),
                     "rise_transition": ClosedFormPool.transition(pin, s, l), "fall_transition": ClosedFormPool.transition(pin, s, l)}
-        tables = {name: [[measured(s, l)[name] for l in loads] for s in slews] for name in sweep.TABLES}
+        tables = {name: [[measured(s, l)[name] for l in loads] for s in slews] for name in grid.TABLES}
         worst_slew, worst_load = {}, {}
         for i in range(6):
             for j in range(6):
                 s, l = (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2
                 simulated = measured(s, l)
-                for name in sweep.TABLES:
+                for name in grid.TABLES:
                     miss = abs(simulated[name] - bilinear(slews, loads, tables[name], s, l))
                     if miss > max(0.025 * abs(simulated[name]), 1e-12):
                         size = miss / abs(simulated[name])

@@ -1,9 +1,14 @@
-"""Cell lists."""
+"""Cells under test and cell lists."""
 
 from collections import Counter
+from dataclasses import dataclass, field
 from pathlib import Path
 
+from .decks import number
 from .errors import WardError
+from .kit import Kit, corner_of, model_section
+from .netlist import read_subckt
+from .provenance import check_inputs, digest, file_digest, read_result
 
 
 def read_cells(text: str) -> list[str]:
@@ -33,3 +38,116 @@ def read_cells(text: str) -> list[str]:
     if twice := sorted(name for name, count in Counter(names).items() if count > 1):
         raise WardError(f"cell list {shown} names {', '.join(twice)} twice")
     return names
+
+
+@dataclass
+class Cell:
+    name: str
+    discovery: dict
+    netlist_text: str
+    ports: list
+    header: dict
+    kit: Kit
+    setting: dict
+    arcs: list = field(default_factory=list)
+    made_from: dict = field(default_factory=dict)     # digests of the netlist, set file and discovery record
+
+    @property
+    def vdd(self):
+        return corner_of("tt")["vdd"]
+
+    def common(self) -> dict:
+        discovery = self.discovery
+        bodies = {kind: port for port, kind in discovery["bodies"].items()}
+        if set(bodies) != {"nwell", "pwell"}:
+            raise WardError(f"{self.name}: discovery found bodies {discovery['bodies']}, not one nwell and one pwell port")
+        return {"CELL": self.name, "MODELS": model_section(self.kit.models, corner_of("tt")["models"]),
+                "TEMP": corner_of("tt")["temp"], "RELTOL": self.setting["deck"]["reltol"],
+                "TRTOL": self.setting["deck"]["trtol"], "NETLIST": self.netlist_text.strip(),
+                "VDD": self.vdd, "NODES": " ".join(self.ports), "SUPPLY": discovery["supply"],
+                "GROUND": discovery["ground"], "NWELL": bodies["nwell"], "PWELL": bodies["pwell"]}
+
+    # read thresholds and ramps from the kit header
+    def pct(self, name, edge):
+        return float(self.header[f"{name}_threshold_pct_{edge}"]) / 100
+
+    def ramp(self, slew):
+        """A Liberty slew as the full-swing ramp: t * slew_derate / ((upper - lower) / 100)."""
+        spans = {edge: self.pct("slew_upper", edge) - self.pct("slew_lower", edge) for edge in ("rise", "fall")}
+        if abs(spans["rise"] - spans["fall"]) > 1e-12:
+            raise WardError(f"the header's slew thresholds differ between rise and fall: {spans}; one ramp serves both edges here")
+        return slew * float(self.header["slew_derate_from_library"]) / spans["rise"]
+
+    @property
+    def max_transition(self):
+        return float(self.header["default_max_transition"]) * self.header["si"]["time"]
+
+    def edge_levels(self, out_edge):
+        """(trigger level, target level) of the output slew measure, in volts, in the order the edge crosses them."""
+        low, high = self.pct("slew_lower", out_edge) * self.vdd, self.pct("slew_upper", out_edge) * self.vdd
+        return (low, high) if out_edge == "rise" else (high, low)
+
+    def window(self, slew, expected_transition):
+        deck = self.setting["deck"]
+        return self.ramp(slew) + deck["settle_fixed"] + deck["settle_transitions"] * expected_transition
+
+    def times(self, slew, load, expected_transition):
+        """Times of one edge's transient: the input edge at t1, and the window to its end."""
+        deck = self.setting["deck"]
+        t1 = deck["t1"]
+        tend = t1 + self.window(slew, expected_transition)
+        return {"RAMP": number(self.ramp(slew)), "CL": number(load), "T1": number(t1), "TEND": number(tend),
+                "TSTEP": number(tend / deck["steps"]), "TENDM": number(tend * (1 - 0.5 / deck["steps"])),
+                "_t1": t1, "_tend": tend}
+
+
+def out_edges(arc):
+    """(output edge while the related pin rises, output edge while it falls)."""
+    if arc["timing_sense"] == "negative_unate":
+        return "fall", "rise"
+    if arc["timing_sense"] == "positive_unate":
+        return "rise", "fall"
+    raise WardError(f"arc {arc_name(arc)} has timing_sense {arc['timing_sense']!r}; a conditional arc is negative or positive unate")
+
+
+def arc_name(arc):
+    return f"{arc['pin']}<-{arc['related_pin']}" + (f" when {arc['when']}" if arc["when"] else "")
+
+
+def arc_tag(arc):
+    return f"{arc['pin']}_{arc['related_pin']}_" + ("".join(f"{pin}{level}" for pin, level in sorted(arc["side"].items())) or "x")
+
+
+def load_cell(name, build: Path, setting, kit: Kit, header) -> Cell:
+    found = build / "discover" / f"{name}.json"
+    discovery, raw = read_result(found, f"ward-stack discover {name} --json")
+    path = build / "netlists" / "tt" / f"{name}.spice"
+    if not path.is_file():
+        raise WardError(f"{path} is missing: run `ward-stack netlists --cells {name}` first")
+    netlist = file_digest(path, "netlist")
+    check_inputs(discovery, found, {"netlist": (netlist, path)}, f"ward-stack discover {name} --json")
+    if missing := [key for key in ("inputs", "outputs", "arcs", "bodies", "supply", "ground") if key not in discovery]:
+        raise WardError(f"{found} has no {', '.join(missing)}: run `ward-stack discover {name} --json` again")
+    subckt = read_subckt(path, name)
+    if len(discovery["outputs"]) != 1:
+        raise WardError(f"{name} has outputs {discovery['outputs']}: cells with more than one output are not built yet")
+    cell = Cell(name, discovery, path.read_text(), list(subckt.ports), header, kit, setting,
+                made_from={"netlist": netlist, "set": setting["digest"], "discovery": digest(raw)})
+    cell.arcs = list(discovery["arcs"])[: setting["sis"].get("arcs", len(discovery["arcs"]))]
+    if not cell.arcs:
+        raise WardError(f"{name}: discovery found no timing arc")
+    return cell
+
+
+def input_sources(cell: Cell, kind="pwl(0 0 1e-9 0)") -> str:
+    return "\n".join(f"vin_{pin} {pin} 0 {kind}" for pin in cell.discovery["inputs"])
+
+
+def saved(cell: Cell, currents=True) -> str:
+    """The vectors that a transient deck's measurements read: every input and output, and with `currents` the
+    supply, nwell and input source currents."""
+    inputs, outputs = cell.discovery["inputs"], cell.discovery["outputs"]
+    names = [f"v({pin})" for pin in inputs + outputs]
+    if currents:
+        names += ["i(vsupply)", "i(vnwell)"] + [f"i(vin_{pin})" for pin in inputs]
+    return " ".join(names)

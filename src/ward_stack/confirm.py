@@ -15,7 +15,8 @@ from .pool import Pool, claimed, pack
 from .provenance import digest, source_state
 from .sets import load_set
 from .spice import ngspice_version
-from .sweep import Cell, input_sources, max_load_plan, saved, search_max_load
+from .cells import Cell, input_sources, saved
+from .maxload import max_load_plan, search_max_load
 from .sweep import check_plan as sweep_check_plan
 
 MEASURES = ("d", "s", "v0", "v")
