@@ -1,6 +1,7 @@
 * ward-stack MIS deck for @CELL@, output @OUTPUT@
-* Each point moves some inputs at once and holds the rest: aligned MIS, a victim alone on its reference arc, or
-* one conditional arc. Points change the PWL vectors and the load with alter, so the circuit is never re-loaded.
+* Each point moves some inputs and holds the rest: a group with its aggressors aligned or late by their skew, a
+* victim alone on its reference arc, or one conditional arc. The delay runs from the victim's input crossing to the
+* output's. Points change the PWL vectors and the load with alter, so the circuit is never re-loaded.
 @MODELS@
 .temp @TEMP@
 .option method=gear reltol=@RELTOL@ trtol=@TRTOL@ abstol=1e-13 chgtol=1e-16

@@ -474,7 +474,7 @@ def test_a_full_disk_fails_the_sweep_result_and_leaves_no_part(tmp_path, monkeyp
     out = tmp_path / "build" / "sweep" / "hold-signoff"
     full_disk(monkeypatch, out)
     with pytest.raises(WardError) as error:
-        sweep.sweep_cells([cell], setting, ClosedFormPool(cell), tmp_path / "build")
+        sweep.sweep_cells([cell], setting, ClosedFormPool(cell), tmp_path / "build", mis=False)
     assert f"cannot write {out / cell.name}.json: No space left on device" in str(error.value)
     assert files_under(out) == []
 
@@ -567,7 +567,7 @@ def test_temporary_names_belong_to_one_process(build, tmp_path, capsys, monkeypa
     setting = sets.load_set("hold-signoff")
     setting["refine"]["rounds"] = 0
     cell = ideal_cell(setting, (ARC_A,), HEADER | {"slew_derate_from_library": 1.0})
-    sweep.sweep_cells([cell], setting, ClosedFormPool(cell), tmp_path / "sweep")
+    sweep.sweep_cells([cell], setting, ClosedFormPool(cell), tmp_path / "sweep", mis=False)
 
     kept = {"netlists": build / "netlists" / "tt" / f"{INV}.spice", "spice": tmp_path / "spice" / "cache",
             "sweep": tmp_path / "sweep" / "sweep" / "hold-signoff" / f"{cell.name}.json"}
@@ -588,7 +588,7 @@ def test_the_summary_counts_cached_decks_apart(build, capsys, monkeypatch):
             from_cache.append(deck.name)
         return {}
 
-    def two_runs(cells, setting, pool, build_, only):
+    def two_runs(cells, setting, pool, build_, only, mis):
         pool.run([Deck("sis/one", "", [], 200, "sis"), Deck("sis/cached", "", [], 300, "sis")], "sis")
         pool.run([Deck("maxload-r0/cached", "", [], 700, "max_load"), Deck("leakage/one", "", [], 0, "leakage")], "max load")
         return [{"cell": INV, "arcs": [], "max_load": {"Y": 1e-13}}]

@@ -448,7 +448,7 @@ def first_sweep(tmp_path_factory):
     """One whole sweep of the ideal cell (max load, leakage, SIS, one refinement round) with the stand-in pool."""
     build = tmp_path_factory.mktemp("first") / "build"
     setting = arcs_setting()
-    result = sweep.sweep_cells([arcs_cell(setting)], setting, ClosedFormPool(arcs_cell(setting)), build)[0]
+    result = sweep.sweep_cells([arcs_cell(setting)], setting, ClosedFormPool(arcs_cell(setting)), build, mis=False)[0]
     return build, json.loads(json.dumps(result))
 
 

@@ -255,7 +255,7 @@ def test_the_six_cells_have_their_arc_counts():
 def test_plan_of_the_flow_set_is_within_its_limits():
     setting = sets.load_set("hold-signoff")
     assert (setting["deck"]["per_deck"], setting["deck"]["steps"]) == (120, 200)
-    totals = sweep.plan(fake_cells(*SIX), setting, 2)
+    totals = sweep.plan(fake_cells(*SIX), setting, 2, mis=False)
     # Hand calculation, 37 arcs, 200 steps per transient and two transients (rising and falling) per point, 7 x 7
     # grid, at most 120 transients (60 points) a deck:
     # max_load: one deck per cell, bounded by 37 arcs x (2 probe loads + 6 rounds) x 2 transients x 200 steps.
@@ -276,10 +276,10 @@ def test_plan_of_the_flow_set_is_within_its_limits():
 
 def test_plan_counts_the_decks_that_more_workers_split():
     setting = sets.load_set("hold-signoff")
-    assert sweep.plan(fake_cells(*SIX), setting, 55)["sis"][0] == 55
-    assert sweep.plan(fake_cells(*SIX), setting, 56)["sis"][0] == 56
+    assert sweep.plan(fake_cells(*SIX), setting, 55, mis=False)["sis"][0] == 55
+    assert sweep.plan(fake_cells(*SIX), setting, 56, mis=False)["sis"][0] == 56
     with pytest.raises(WardError, match=r"part sis .*\[limits.sis\]"):
-        sweep.check_plan(sweep.plan(fake_cells(*SIX), setting, 57), setting)
+        sweep.check_plan(sweep.plan(fake_cells(*SIX), setting, 57, mis=False), setting)
 
 
 def test_plan_of_the_smoke_set_is_within_its_limits():
@@ -287,7 +287,7 @@ def test_plan_of_the_smoke_set_is_within_its_limits():
     cells = fake_cells(2)
     for cell in cells:
         cell.arcs = cell.arcs[: setting["sis"]["arcs"]]
-    sweep.check_plan(sweep.plan(cells, setting, 2), setting)
+    sweep.check_plan(sweep.plan(cells, setting, 2, mis=False), setting)
 
 
 LIMITED = [(part, which) for part in ("max_load", "leakage", "sis", "refinement") for which in ("decks", "steps")
@@ -297,7 +297,7 @@ LIMITED = [(part, which) for part in ("max_load", "leakage", "sis", "refinement"
 @pytest.mark.parametrize("part, which", LIMITED)
 def test_a_limit_one_below_the_plan_fails_naming_the_part(part, which):
     setting = sets.load_set("hold-signoff")
-    totals = sweep.plan(fake_cells(*SIX), setting, 2)
+    totals = sweep.plan(fake_cells(*SIX), setting, 2, mis=False)
     total = totals[part][0 if which == "decks" else 1]
     assert total > 0
     at = copy.deepcopy(setting)
@@ -327,7 +327,9 @@ def test_load_set_reads_the_sets():
 @pytest.mark.parametrize("line, table, key", [
     ("rel = 0.025", "refine", "rel"),
     ("t1 = 100e-12", "deck", "t1"),
-    ("load_min = 0.5e-15", "sis", "load_min"),
+    ("load_min = 0.5e-15\n", "sis", "load_min"),
+    ("unseen = [[0, 0]", "mis", "unseen"),
+    ("last = 250e-12", "skew", "last"),
     ("probe_loads = [10e-15, 40e-15]", "max_load", "probe_loads"),
 ])
 def test_load_set_names_a_missing_key(tmp_path, line, table, key):
@@ -339,7 +341,7 @@ def test_load_set_names_a_missing_key(tmp_path, line, table, key):
 
 
 def test_load_set_names_a_missing_limits_part(tmp_path):
-    text = CI_SET.replace("[limits.skew]\ndecks = 0\nsteps = 0", "")
+    text = CI_SET[:CI_SET.index("[limits.skew]")]
     assert "[limits.skew]" not in text
     with pytest.raises(WardError) as error:
         sets.load_set(str(write_set(tmp_path, text)))
@@ -932,7 +934,7 @@ def test_max_load_search_on_the_ideal_cell(tmp_path):
     assert beside == []
     # 5 kohm x ln 4 x C = 1.5 ns at C = 216.4 fF; the search stops within 1% of the transition.
     assert found[IDEAL] == near(1.5e-9 / (IDEAL_R * math.log(4)), rel=0.015)
-    assert pool.decks == sweep.plan([cell], setting, 1)["max_load"][0] == 1
+    assert pool.decks == sweep.plan([cell], setting, 1, mis=False)["max_load"][0] == 1
 
 
 def searched(changes=None, strength=None):
@@ -1115,13 +1117,13 @@ def flow(tmp_path, rounds=None):
         setting["refine"]["rounds"] = rounds
     cell = ideal_cell(setting, (ARC_A, ARC_B), HEADER | {"slew_derate_from_library": 1.0})
     pool = ClosedFormPool(cell)
-    results = sweep.sweep_cells([cell], setting, pool, tmp_path / "build")
+    results = sweep.sweep_cells([cell], setting, pool, tmp_path / "build", mis=False)
     return setting, cell, pool, results
 
 
 def test_flow_holds_to_the_planned_bounds(tmp_path):
     setting, cell, pool, results = flow(tmp_path)
-    totals = sweep.plan([cell], setting, pool.jobs)
+    totals = sweep.plan([cell], setting, pool.jobs, mis=False)
     for part, (decks_, steps) in pool.counts.items():
         assert decks_ <= totals[part][0] and steps <= totals[part][1], (part, pool.counts[part], totals[part])
     assert pool.counts["refinement"][0] > 0

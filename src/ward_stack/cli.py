@@ -38,13 +38,16 @@ def build_parser():
     command.add_argument("--plan", action="store_true", help="with --confirm: print the confirmation's decks and time "
                                                             "steps, check the set's limits, run nothing")
 
-    command = commands.add_parser("sweep", help="SIS sweep in ngspice")
+    command = commands.add_parser("sweep", help="SIS and MIS sweep in ngspice")
     command.add_argument("--set", required=True, dest="set_name", help="a set under sets/ (name or path)")
     command.add_argument("--cells", required=True, help=CELLS)
     command.add_argument("--jobs", default="0", help="workers, a whole number (default 0: the machine's core count)")
     command.add_argument("--plan", action="store_true", help="print decks and time steps per part, check the set's limits, run nothing")
     command.add_argument("--cache", default="", help="the deck cache folder (default: BUILD/cache); keys are deck contents, so builds may share one")
-    command.add_argument("--arcs", default="", help="only the arcs whose related_pin is in this comma-separated list (rebuild of one pin)")
+    command.add_argument("--arcs", default="", help="only the arcs whose related_pin is in this comma-separated list (rebuild of "
+                                                    "one pin); the previous result's MIS section is kept")
+    command.add_argument("--sis-only", action="store_true", help="SIS tables only: the result has no MIS section, which "
+                                                               "the later MIS stages need")
 
     command = commands.add_parser("lib", help="write build/lib/tt/CELL.lib from the sweep")
     command.add_argument("--set", required=True, dest="set_name")

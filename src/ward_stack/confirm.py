@@ -2,44 +2,26 @@
 
 import datetime
 import json
-from dataclasses import dataclass
 from pathlib import Path
 
-from .decks import Deck, number, render
+from .cells import Cell
+from .decks import Deck
 from .discover import record_text
 from .errors import WardError
 from .files import write_whole
 from .kit import Kit
+from .maxload import max_load_plan, search_max_load
+from .mis import MEASURES, Run, arc_run, check_levels, group_run, mis_deck, victim_run
 from .netlist import read_subckt
 from .pool import Pool, claimed, pack
 from .provenance import digest, source_state
 from .sets import load_set
 from .spice import ngspice_version
-from .cells import Cell, input_sources, saved
-from .maxload import max_load_plan, search_max_load
 from .sweep import check_plan as sweep_check_plan
 
-MEASURES = ("d", "s", "v0", "v")
-RAIL_SHARE = 0.1
 # A series stack slows only while both of its devices are partly on, which a fast ramp leaves no time for, so a
 # slowdown tag is judged at the slow end of the grid and every other tag at the primary-region point.
 POINT_OF_TAG = {"speedup": "primary", "mixed": "primary", "slowdown": "slow"}
-
-
-@dataclass
-class Run:
-    """One transient: the pins in `moves` switch at t1 from their start level, the rest hold theirs."""
-    kind: str          # "arc", "victim" or "group"
-    output: str
-    edge: str          # output edge
-    start: dict        # every input's level before t1
-    moves: list        # pins that switch at t1
-    trig: str          # pin whose crossing starts the delay
-    point: str = "primary"
-
-    @property
-    def key(self):
-        return (self.output, self.edge, tuple(sorted(self.start.items())), tuple(self.moves), self.trig, self.point)
 
 
 def point_of(tag: str) -> str:
@@ -48,28 +30,14 @@ def point_of(tag: str) -> str:
     return POINT_OF_TAG[tag]
 
 
-def arc_run(arc) -> Run:
-    edge = "rise" if arc["timing_sense"] == "positive_unate" else "fall"
-    return Run("arc", arc["pin"], edge, arc["side"] | {arc["related_pin"]: 0}, [arc["related_pin"]], arc["related_pin"])
-
-
-def victim_run(group, victim) -> Run:
-    start = victim["side"] | {victim["pin"]: group["start"][victim["pin"]]}
-    return Run("victim", group["pin"], group["edge"], start, [victim["pin"]], victim["pin"], point_of(group["tag"]))
-
-
-def group_run(group) -> Run:
-    return Run("group", group["pin"], group["edge"], dict(group["start"]), list(group["pins"]), group["pins"][0],
-               point_of(group["tag"]))
-
-
 def runs_of(discovery) -> list[Run]:
     """Every conditional arc, every distinct victim run and every group, each once, in that order. Arcs run at the
     primary-region point, and a group and its victims at the point of its tag."""
     runs, seen = [], set()
-    wanted = [arc_run(arc) for arc in discovery["arcs"]]
-    wanted += [victim_run(group, victim) for group in discovery["groups"] for victim in group["victims"]]
-    wanted += [group_run(group) for group in discovery["groups"]]
+    wanted = [arc_run(arc, "primary") for arc in discovery["arcs"]]
+    wanted += [victim_run(group, victim, point_of(group["tag"])) for group in discovery["groups"]
+               for victim in group["victims"]]
+    wanted += [group_run(group, point_of(group["tag"])) for group in discovery["groups"]]
     for run in wanted:
         if run.key not in seen:
             seen.add(run.key)
@@ -84,54 +52,8 @@ def points_of(cell: Cell, max_load: float) -> dict:
 
 def confirm_deck(cell: Cell, runs, points: dict, label) -> Deck:
     """One session for these runs, each at the (slew, load) of its point."""
-    inputs = cell.discovery["inputs"]
-    output = runs[0].output
-    values = cell.common() | {"OUTPUT": output, "INPUTS": input_sources(cell), "SAVE": saved(cell, False)}
-    deck = cell.setting["deck"]
-    t1 = deck["t1"]
-    blocks, expected = [], []
-    for index, run in enumerate(runs):
-        slew, load = points[run.point]
-        ramp, tend = cell.ramp(slew), t1 + cell.window(slew, cell.max_transition)
-        # set every input's waveform
-        alter = []
-        for pin in inputs:
-            before = cell.vdd * run.start[pin]
-            if pin in run.moves:
-                after = cell.vdd - before
-                vector = f"0 {before:g} {number(t1)} {before:g} {number(t1 + ramp)} {after:g} {number(tend)} {after:g}"
-            else:
-                vector = f"0 {before:g} {number(tend)} {before:g}"
-            alter.append(f"alter @vin_{pin}[pwl] = [ {vector} ]")
-        in_edge = "fall" if run.start[run.trig] else "rise"
-        trigger, target = cell.edge_levels(run.edge)
-        blocks.append({"P": index, "ALTER": "\n".join(alter), "CL": number(load), "TRIG": run.trig, "INEDGE": in_edge,
-                       "VIN": cell.pct("input", in_edge) * cell.vdd, "VOUT": cell.pct("output", run.edge) * cell.vdd,
-                       "EDGE": run.edge, "VSA": trigger, "VSB": target, "T1": number(t1), "TSTEP": number(tend / deck["steps"]),
-                       "TEND": number(tend), "TENDM": number(tend * (1 - 0.5 / deck["steps"]))})
-        expected += [f"p{index}_{name}" for name in MEASURES]
-    text = render("mis.sp", values, blocks)
-    return Deck(label, text, expected, len(runs) * deck["steps"], "confirm")
-
-
-def run_name(run: Run) -> str:
-    start = "".join(str(run.start[pin]) for pin in sorted(run.start))
-    return f"{run.kind} {run.output} {run.edge} {'+'.join(run.moves)} from {start}"
-
-
-def check_levels(cell: Cell, run: Run, measured, deck_name):
-    """The output starts within 10% of the rail opposite the edge and ends within 10% of the edge's own rail."""
-    final = cell.vdd if run.edge == "rise" else 0.0
-    for name, rail in (("v0", cell.vdd - final), ("v", final)):
-        if abs(measured[name] - rail) > RAIL_SHARE * cell.vdd:
-            moment = "at t1" if name == "v0" else "at the end of the window"
-            what = (f"arc {run.output}<-{run.trig} when {when_of(run)}" if run.kind == "arc" else run_name(run))
-            raise WardError(f"deck {deck_name}: {what} ({run.edge}) has {run.output} at {measured[name]:.3f} V {moment}, "
-                            f"not within 10% of the {rail:g} V rail")
-
-
-def when_of(run: Run) -> str:
-    return "&".join(("" if level else "!") + pin for pin, level in run.start.items() if pin != run.trig)
+    entries = [(run, *points[run.point]) for run in runs]
+    return mis_deck(cell, entries, max(load for _, load in points.values()), label, "confirm")
 
 
 def sign_holds(tag: str, difference: float, floor: float) -> bool:
@@ -174,22 +96,23 @@ def judge(cell: Cell, runs, measured, decks, floor, points) -> tuple[dict, list]
     discovery, outcomes = cell.discovery, []
     arcs = []
     for arc in discovery["arcs"]:
-        run = arc_run(arc)
+        run = arc_run(arc, "primary")
         values = found[run.key]
         arcs.append({key: arc[key] for key in ("pin", "related_pin", "when", "timing_sense")}
                     | {"edge": run.edge, "v0": values["v0"], "v": values["v"], "deck": deck_of[run.key]})
     groups = []
     for group in discovery["groups"]:
-        mis = found[group_run(group).key]
         point = point_of(group["tag"])
+        mis = found[group_run(group, point).key]
         slew, load = points[point]
         victims = []
         for victim in group["victims"]:
-            sis = found[victim_run(group, victim).key]
+            alone = victim_run(group, victim, point).key
+            sis = found[alone]
             difference = mis["d"] - sis["d"]
             holds = sign_holds(group["tag"], difference, floor)
             victims.append({"pin": victim["pin"], "when": victim["when"], "d_SIS": sis["d"], "tr_SIS": sis["s"],
-                            "d_MIS - d_SIS": difference, "holds": holds, "deck": deck_of[victim_run(group, victim).key]})
+                            "d_MIS - d_SIS": difference, "holds": holds, "deck": deck_of[alone]})
             start = " ".join(f"{pin}={level}" for pin, level in group["start"].items())
             bound = f"above +{floor * 1e12:g} ps" if group["tag"] == "slowdown" else f"below -{floor * 1e12:g} ps"
             text = (f"{cell.name} {group['pin']} {group['edge']} group {{{','.join(group['pins'])}}} from {start}, "
@@ -199,7 +122,7 @@ def judge(cell: Cell, runs, measured, decks, floor, points) -> tuple[dict, list]
             outcomes.append((pending_key(cell.name, group, victim["pin"]), holds, text))
         groups.append({key: group[key] for key in ("pin", "edge", "pins", "start", "tag", "n_mis")}
                       | {"point": point, "slew": slew, "load": load, "d_MIS": mis["d"], "tr_MIS": mis["s"],
-                         "deck": deck_of[group_run(group).key], "victims": victims})
+                         "deck": deck_of[group_run(group, point).key], "victims": victims})
     return {"arcs": arcs, "groups": groups, "ranges": ranges(groups)}, outcomes
 
 

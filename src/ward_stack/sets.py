@@ -29,10 +29,19 @@ def fraction(value):
         return "a number between 0 and 1, both excluded"
 
 
-def rising_loads(value):
-    if (not isinstance(value, list) or len(value) < 2 or any(positive(load) for load in value)
-            or any(high <= low for low, high in zip(value, value[1:]))):
-        return "a list of two or more positive loads in rising order"
+def cells_pattern(value):
+    if (not isinstance(value, list) or not value
+            or any(not isinstance(pair, list) or len(pair) != 2 or any(whole(-10 ** 6)(index) for index in pair)
+                   for pair in value)):
+        return "a list of one or more [slew interval, load interval] pairs of whole numbers"
+
+
+def rising_loads(least=2):
+    def check(value):
+        if (not isinstance(value, list) or len(value) < least or any(positive(load) for load in value)
+                or any(high <= low for low, high in zip(value, value[1:]))):
+            return f"a list of {least} or more positive loads in rising order"
+    return check
 
 
 SCHEMA = {
@@ -40,12 +49,14 @@ SCHEMA = {
              "settle_transitions": whole(1), "per_deck": whole(2)},
     "sis": {"slew_points": whole(2), "slew_min": positive, "load_points": whole(2), "load_min": positive,
             "arcs": whole(1)},
-    "max_load": {"slew": positive, "probe_loads": rising_loads, "probe_settle": positive, "tolerance": fraction,
+    "max_load": {"slew": positive, "probe_loads": rising_loads(2), "probe_settle": positive, "tolerance": fraction,
                  "rounds": whole(1)},
     "refine": {"rel": positive, "abs": positive, "rounds": whole(0), "new_per_axis": whole(1)},
-    "mis": {"slew_min": positive, "sign_floor": positive},
+    "mis": {"slew_min": positive, "slew_points": whole(2), "load_min": positive, "load_points": whole(2),
+            "unseen": cells_pattern, "sign_floor": positive, "groups": whole(1)},
+    "skew": {"ramp": positive, "loads": rising_loads(1), "step": positive, "last": positive},
 }
-OPTIONAL = {("sis", "arcs")}
+OPTIONAL = {("sis", "arcs"), ("mis", "groups")}
 LIMIT = {"decks": whole(0), "steps": whole(0)}
 
 

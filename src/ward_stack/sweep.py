@@ -11,23 +11,23 @@ from .files import write_whole
 from .kit import Kit
 from .leakage import leakage_deck, read_leakage
 from .maxload import max_load_plan, search_max_load
+from .mis import plan as mis_plan
+from .mis import sweep_mis
 from .pool import Pool, claimed, pack
-from .sis import arc_results, sweep_arcs
 from .provenance import check_inputs, source_state
 from .sets import PARTS, load_set
+from .sis import arc_results, sweep_arcs
 from .spice import ngspice_version
 
 NOT_BUILT = {"confirm": "run by `ward-stack discover --confirm`, which plans it",
-             "mis_aligned": "the MIS sweep is not built yet (signoff/pending)",
-             "unseen": "the R fit and its unseen points are not built yet (signoff/pending)",
-             "skew": "the skew experiment is not built yet (signoff/pending)",
              "capacitance": "taken from the SIS transients: no deck of its own"}
-
+# parts whose count is a bound, because what they run is found as they run
+BOUNDS = ("max_load", "refinement", "skew")
 
 
 # ---------------------------------------------------------------- counts against the limits
 
-def plan(cells: list[Cell], setting, jobs: int) -> dict:
+def plan(cells: list[Cell], setting, jobs: int, mis=True) -> dict:
     """{part: (decks, steps)}: exact for the fixed parts, the bound for the adaptive ones. SIS and refinement decks
     are packed as the sweep packs them for `jobs` workers."""
     steps, per_deck = setting["deck"]["steps"], setting["deck"]["per_deck"]
@@ -52,6 +52,8 @@ def plan(cells: list[Cell], setting, jobs: int) -> dict:
         decks, time_steps = decks + one[0], time_steps + one[1]
         a, b = a2, b2
     totals["refinement"] = (decks, time_steps)
+    if mis:
+        totals |= mis_plan(cells, setting, jobs)
     return totals
 
 
@@ -68,15 +70,17 @@ def print_plan(totals, setting, jobs):
           "limits in brackets")
     for part, (decks, steps) in totals.items():
         limit = setting["limits"][part]
-        bound = " at most" if part in ("max_load", "refinement") else ""
+        bound = " at most" if part in BOUNDS else ""
         note = f"  ({NOT_BUILT[part]})" if part in NOT_BUILT else ""
         print(f"  {part:12s}{bound:8s} {decks:6d} decks [{limit['decks']}]  {steps:9d} steps [{limit['steps']}]{note}")
 
 
-
 # ---------------------------------------------------------------- sweep
 
-def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=None):
+
+def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=None, mis=True):
+    """Writes build/sweep/SET/CELL.json: the max load, leakage, every arc's SIS tables and, unless `mis` is off, the
+    MIS section. With only_pins, the listed pins' arcs run again and the rest of the previous result is kept."""
     out = build / "sweep" / setting["name"]
     out.mkdir(parents=True, exist_ok=True)
     previous = {}
@@ -103,6 +107,12 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
         leakage = {cell.name: read_leakage(cell, states, values) for cell, (_, states), values in zip(cells, decks_states, results)}
 
     work, left = sweep_arcs(cells, setting, pool, max_load, previous, only_pins)
+    if only_pins:
+        sections = {cell.name: previous[cell.name].get("mis") for cell in cells}
+    elif mis:
+        sections = sweep_mis(cells, setting, pool, max_load)
+    else:
+        sections = {cell.name: None for cell in cells}
 
     # write each cell's result
     results = []
@@ -116,6 +126,8 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
                   "date": datetime.date.today().isoformat(),
                   "netlist": f"netlists/tt/{cell.name}.spice", "max_load": {cell.arcs[0]["pin"]: max_load[cell.name]},
                   "arcs": arcs_out, "leakage": leakage[cell.name], "made_from": cell.made_from}
+        if sections[cell.name] is not None:
+            result["mis"] = sections[cell.name]
         path = out / f"{cell.name}.json"
         try:
             text = json.dumps(result, indent=1, allow_nan=False)
@@ -133,7 +145,7 @@ def cli_sweep(args):
     cells = [load_cell(name, build, setting, kit, header) for name in args.cells]
     cache = Path(args.cache) if args.cache else build / "cache"
     pool = Pool(build, args.jobs, setting["limits"], cache)
-    totals = plan(cells, setting, pool.jobs)
+    totals = plan(cells, setting, pool.jobs, not args.sis_only)
     if args.plan:
         print_plan(totals, setting, pool.jobs)
         check_plan(totals, setting)
@@ -142,7 +154,7 @@ def cli_sweep(args):
     only = {pin.strip() for pin in args.arcs.split(",") if pin.strip()} or None
 
     with claimed(build, pool, build / "sweep" / setting["name"], "sweep folder"):
-        results = sweep_cells(cells, setting, pool, build, only)
+        results = sweep_cells(cells, setting, pool, build, only, not args.sis_only)
 
     # report
     wall = time.time() - pool.started
@@ -153,6 +165,11 @@ def cli_sweep(args):
               f"grids {grids}"
               + (f"; {misses_left} mid-points still miss bilinear interpolation or were not checked (see the sweep's "
                  "refine_misses and refine_unchecked)" if misses_left else ""))
+        if "mis" in result:
+            section = result["mis"]
+            skewed = sum("skipped" not in group["skew"] for group in section["groups"])
+            print(f"  MIS: {len(section['groups'])} groups on a {len(section['slews'])}x{len(section['loads'])} aligned "
+                  f"grid with {len(section['unseen'])} unseen points, {skewed} skew tables")
     *parts, total = pool.summary()
     print("\n".join(parts))
     print("cost per part (decks run in ngspice load the models once each; ratio is all CPU over transient time):")

@@ -38,9 +38,9 @@ path.write_text("".join(lines))
 print(f"{path}:{victim.line}: {victim.name} l={length} -> l={doubled}")
 
 # rebuild the cell from its netlist on
-# Every result made from the old netlist is refused once the netlist changes, so discovery, the whole sweep of the
-# cell and its library are made again, as a user who edits a netlist must.
-for args in (["discover", CELL, "--json"], ["sweep", "--set", "hold-signoff", "--cells", CELL],
+# Every result made from the old netlist is refused once the netlist changes, so discovery, the cell's SIS sweep
+# and its library are made again, as a user who edits a netlist must. The library reads no MIS run.
+for args in (["discover", CELL, "--json"], ["sweep", "--set", "hold-signoff", "--cells", CELL, "--sis-only"],
              ["lib", "--set", "hold-signoff", "--cells", CELL]):
     print(f"ward-stack {' '.join(args)}", flush=True)
     subprocess.run([sys.executable, "-m", "ward_stack", *args], check=True, env={**os.environ, "PYTHONPATH": "src"})

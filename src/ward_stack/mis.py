@@ -1,0 +1,416 @@
+"""MIS runs: the aligned grid, the unseen points and the skew experiment."""
+
+import itertools
+import math
+from dataclasses import dataclass, field
+
+from .cells import Cell, input_sources, saved
+from .decks import Deck, number, render
+from .errors import WardError
+from .grid import geometric
+from .logic import TAGS
+from .pool import Pool, pack
+
+MEASURES = ("d", "s", "v0", "v")
+RAIL_SHARE = 0.1
+PARTS = ("mis_aligned", "unseen", "skew")
+
+
+@dataclass
+class Run:
+    """One transient: the pins in `moves` switch from their start level at t1, or at t1 plus their skew for the
+    pins in `late`, and every other input holds its start level. The delay is taken from the crossing of `trig`."""
+    kind: str          # "arc", "victim" or "group"
+    output: str
+    edge: str          # output edge
+    start: dict        # every input's level before t1
+    moves: list        # pins that switch
+    trig: str          # pin whose crossing starts the delay
+    point: str = ""    # the confirmation's point name
+    late: dict = field(default_factory=dict)    # aggressor -> skew after t1 (s)
+
+    @property
+    def key(self):
+        return (self.output, self.edge, tuple(sorted(self.start.items())), tuple(self.moves), self.trig, self.point,
+                tuple(sorted(self.late.items())))
+
+
+def arc_run(arc, point="") -> Run:
+    """The related pin rising alone from its arc's side levels."""
+    edge = "rise" if arc["timing_sense"] == "positive_unate" else "fall"
+    return Run("arc", arc["pin"], edge, arc["side"] | {arc["related_pin"]: 0}, [arc["related_pin"]], arc["related_pin"],
+               point)
+
+
+def victim_run(group, victim, point="") -> Run:
+    """The victim alone on its reference arc: its partners at their final values, the rest at the start vector."""
+    start = victim["side"] | {victim["pin"]: group["start"][victim["pin"]]}
+    return Run("victim", group["pin"], group["edge"], start, [victim["pin"]], victim["pin"], point)
+
+
+def group_run(group, point="", late=None) -> Run:
+    """Every pin of the group from its start vector, the first pin the victim, each pin of `late` after its skew."""
+    late = {pin: skew for pin, skew in (late or {}).items() if skew}
+    return Run("group", group["pin"], group["edge"], dict(group["start"]), list(group["pins"]), group["pins"][0],
+               point, late)
+
+
+# ---------------------------------------------------------------- deck
+
+def mis_deck(cell: Cell, entries, max_load, name, part) -> Deck:
+    """One session for (run, slew, load) entries of one cell. Each window holds the input ramp, the latest skew and
+    the settling of the output transition expected at its load (default_max_transition scaled by load / max_load)."""
+    inputs = cell.discovery["inputs"]
+    values = cell.common() | {"OUTPUT": entries[0][0].output, "INPUTS": input_sources(cell), "SAVE": saved(cell, False)}
+    deck = cell.setting["deck"]
+    t1 = deck["t1"]
+    blocks, expected, labels = [], [], []
+    for index, (run, slew, load) in enumerate(entries):
+        ramp = cell.ramp(slew)
+        latest = max(run.late.values(), default=0.0)
+        tend = t1 + latest + cell.window(slew, cell.max_transition * load / max_load)
+
+        # set every input's waveform
+        alter = []
+        for pin in inputs:
+            before = cell.vdd * run.start[pin]
+            if pin in run.moves:
+                after, at = cell.vdd - before, t1 + run.late.get(pin, 0.0)
+                vector = f"0 {before:g} {number(at)} {before:g} {number(at + ramp)} {after:g} {number(tend)} {after:g}"
+            else:
+                vector = f"0 {before:g} {number(tend)} {before:g}"
+            alter.append(f"alter @vin_{pin}[pwl] = [ {vector} ]")
+        in_edge = "fall" if run.start[run.trig] else "rise"
+        trigger, target = cell.edge_levels(run.edge)
+        blocks.append({"P": index, "ALTER": "\n".join(alter), "CL": number(load), "TRIG": run.trig, "INEDGE": in_edge,
+                       "VIN": cell.pct("input", in_edge) * cell.vdd, "VOUT": cell.pct("output", run.edge) * cell.vdd,
+                       "EDGE": run.edge, "VSA": trigger, "VSB": target, "T1": number(t1),
+                       "TSTEP": number(tend / deck["steps"]), "TEND": number(tend),
+                       "TENDM": number(tend * (1 - 0.5 / deck["steps"]))})
+        expected += [f"p{index}_{measure}" for measure in MEASURES]
+        labels.append(f"{run_name(run)} at {slew * 1e12:.4g} ps, {load * 1e15:.4g} fF")
+    text = render("mis.sp", values, blocks)
+    return Deck(name, text, expected, len(entries) * deck["steps"], part, labels)
+
+
+def run_name(run: Run) -> str:
+    start = "".join(str(run.start[pin]) for pin in sorted(run.start))
+    late = "".join(f", {pin} {skew * 1e12:.4g} ps late" for pin, skew in sorted(run.late.items()))
+    return f"{run.kind} {run.output} {run.edge} {'+'.join(run.moves)} from {start}{late}"
+
+
+def when_of(run: Run) -> str:
+    return "&".join(("" if level else "!") + pin for pin, level in run.start.items() if pin != run.trig)
+
+
+def check_levels(cell: Cell, run: Run, measured, deck_name):
+    """The output starts within 10% of the rail opposite the edge and ends within 10% of the edge's own rail."""
+    final = cell.vdd if run.edge == "rise" else 0.0
+    for name, rail in (("v0", cell.vdd - final), ("v", final)):
+        if abs(measured[name] - rail) > RAIL_SHARE * cell.vdd:
+            moment = "at t1" if name == "v0" else "at the end of the window"
+            what = (f"arc {run.output}<-{run.trig} when {when_of(run)}" if run.kind == "arc" else run_name(run))
+            raise WardError(f"deck {deck_name}: {what} ({run.edge}) has {run.output} at {measured[name]:.3f} V {moment}, "
+                            f"not within 10% of the {rail:g} V rail")
+
+
+def read_runs(cell: Cell, entries, deck: Deck, values) -> list[dict]:
+    """Per entry: the delay from the trigger pin's crossing to the output's, the output transition in the library's
+    terms (the slew thresholds over slew_derate_from_library) and the deck. The output must start and end within 10%
+    of its rails."""
+    derate = float(cell.header["slew_derate_from_library"])
+    found = []
+    for index, (run, slew, load) in enumerate(entries):
+        measured = {name: values[f"p{index}_{name}"] for name in MEASURES}
+        check_levels(cell, run, measured, deck.name)
+        if not math.isfinite(measured["d"]) or not math.isfinite(measured["s"]) or measured["s"] <= 0:
+            raise WardError(f"deck {deck.name} {deck.point(index)}: delay {measured['d']:g} s and transition "
+                            f"{measured['s']:g} s are no measurement")
+        found.append({"d": measured["d"], "tr": measured["s"] / derate, "deck": deck.name})
+    return found
+
+
+# ---------------------------------------------------------------- groups
+
+def check_groups(cell_name: str, discovery) -> list[dict]:
+    """The discovery record's groups, each checked: known keys and levels, pins among the unate inputs, one victim
+    per pin with its reference arc among the arcs, and every pin moving toward the group's output edge in one
+    direction. Pins that move in opposite directions are a scope not built yet."""
+    inputs, outputs = discovery.get("inputs"), discovery.get("outputs")
+    groups, arcs = discovery.get("groups"), discovery.get("arcs")
+    if not isinstance(groups, list) or not isinstance(arcs, list) or not isinstance(inputs, list):
+        raise WardError(f"{cell_name}: the discovery record has no list of groups, arcs and inputs; run "
+                        f"`ward-stack discover {cell_name} --json` again")
+    for number_, group in enumerate(groups):
+        where = f"{cell_name}: group {number_} of the discovery record"
+        if not isinstance(group, dict) or (missing := [key for key in ("pin", "edge", "start", "pins", "tag", "n_mis", "victims")
+                                                         if key not in group]):
+            raise WardError(f"{where} is garbled: it lacks {', '.join(missing) if isinstance(group, dict) else 'every key'}")
+        pins, start = group["pins"], group["start"]
+        if group["pin"] not in outputs or group["edge"] not in ("rise", "fall") or group["tag"] not in TAGS.values():
+            raise WardError(f"{where} is garbled: output {group['pin']!r}, edge {group['edge']!r}, tag {group['tag']!r}")
+        if not isinstance(start, dict) or sorted(start) != sorted(inputs) or any(start[pin] not in (0, 1) for pin in start):
+            raise WardError(f"{where} is garbled: its start vector {start!r} does not give every input 0 or 1")
+        if (not isinstance(pins, list) or len(pins) < 2 or len(set(pins)) != len(pins)
+                or any(pin not in inputs for pin in pins)):
+            raise WardError(f"{where} is garbled: pins {pins!r} are not two or more distinct inputs")
+        victims = group["victims"]
+        if not isinstance(victims, list) or [victim.get("pin") if isinstance(victim, dict) else None
+                                             for victim in victims] != pins:
+            raise WardError(f"{where} is garbled: its victims are not one for each of its pins {pins}")
+
+        # each victim's reference arc and the direction it moves the output
+        name = f"{where} ({group['pin']} {group['edge']} {{{','.join(pins)}}})"
+        moves = {}
+        for victim in victims:
+            side = victim.get("side")
+            if not isinstance(side, dict) or sorted(side) != sorted(set(inputs) - {victim["pin"]}):
+                raise WardError(f"{name} is garbled: victim {victim['pin']} has side levels {side!r}")
+            arc = [arc for arc in arcs if arc.get("pin") == group["pin"] and arc.get("related_pin") == victim["pin"]
+                   and arc.get("side") == side]
+            if len(arc) != 1 or arc[0].get("timing_sense") not in ("positive_unate", "negative_unate"):
+                raise WardError(f"{name} is garbled: victim {victim['pin']} has no unate reference arc among the arcs")
+            moves[victim["pin"]] = "rise" if start[victim["pin"]] == 0 else "fall"
+            drives = moves[victim["pin"]] if arc[0]["timing_sense"] == "positive_unate" else \
+                {"rise": "fall", "fall": "rise"}[moves[victim["pin"]]]
+            if drives != group["edge"]:
+                raise WardError(f"{name} is garbled: victim {victim['pin']} {moves[victim['pin']]}s from its start "
+                                f"level and drives the output to {drives}, not toward the group's {group['edge']}")
+        if len(set(moves.values())) > 1:
+            text = ", ".join(f"{pin} {move}s" for pin, move in moves.items())
+            raise WardError(f"{name}: its pins move in opposite directions ({text}); such groups are not swept, because "
+                            "that scope is not built (signoff/pending)")
+    return groups
+
+
+def swept_groups(cell: Cell) -> list[dict]:
+    """The groups that the set sweeps: every group, or the first `groups` of the set's [mis] table."""
+    groups = check_groups(cell.name, cell.discovery)
+    return groups[: cell.setting["mis"].get("groups", len(groups))]
+
+
+# ---------------------------------------------------------------- points
+
+def aligned_axes(cell: Cell, max_load) -> tuple[list, list]:
+    """The aligned grid: the SIS slew range (the set's fastest slew to default_max_transition) and load range (the
+    set's least load to the cell's maximum load), geometric with the set's counts."""
+    mis = cell.setting["mis"]
+    return (geometric(mis["slew_min"], cell.max_transition, mis["slew_points"]),
+            geometric(mis["load_min"], max_load, mis["load_points"]))
+
+
+def unseen_cells(pattern, slew_points, load_points) -> list[tuple]:
+    """The distinct grid cells of the set's pattern, [slew interval, load interval], a negative index counted from
+    the end."""
+    cells = []
+    for i, j in pattern:
+        if not (-(slew_points - 1) <= i < slew_points - 1 and -(load_points - 1) <= j < load_points - 1):
+            raise WardError(f"unseen cell [{i}, {j}] is outside the {slew_points - 1}x{load_points - 1} cells of the "
+                            f"{slew_points}x{load_points} aligned grid")
+        cell = (i % (slew_points - 1), j % (load_points - 1))
+        if cell not in cells:
+            cells.append(cell)
+    return cells
+
+
+def unseen_points(slews, loads, pattern) -> list[tuple]:
+    """The middle of each cell of the pattern in log axes. Every point lies strictly between grid lines, so that
+    none is a grid point."""
+    return [(math.sqrt(slews[i] * slews[i + 1]), math.sqrt(loads[j] * loads[j + 1]))
+            for i, j in unseen_cells(pattern, len(slews), len(loads))]
+
+
+def skew_values(setting) -> list[float]:
+    skew = setting["skew"]
+    count = skew["last"] / skew["step"]
+    if abs(count - round(count)) > 1e-9:
+        raise WardError(f"sweep set {setting['file']}: [skew] last = {skew['last']:g} is not a whole number of steps "
+                        f"of {skew['step']:g}")
+    return [k * skew["step"] for k in range(round(count) + 1)]
+
+
+def skew_axes(group) -> tuple[str, list[list[str]]]:
+    """(victim, aggressor sets): the victim is the group's first pin (the slides' i0). One aggressor gives one skew
+    axis and two give two; more are split in pin order into two fixed sets, the first holding the larger half."""
+    victim, aggressors = group["pins"][0], group["pins"][1:]
+    if len(aggressors) <= 2:
+        return victim, [[pin] for pin in aggressors]
+    half = math.ceil(len(aggressors) / 2)
+    return victim, [aggressors[:half], aggressors[half:]]
+
+
+def skew_slew(cell: Cell) -> float:
+    """The Liberty slew of the skew experiment's full-swing ramp."""
+    return cell.setting["skew"]["ramp"] / cell.ramp(1.0)
+
+
+def skew_points(group, skews) -> list[dict]:
+    """{aggressor: skew} of every point of the group's skew table, the first axis outermost."""
+    _, axes = skew_axes(group)
+    return [{pin: value for pins, value in zip(axes, values) for pin in pins}
+            for values in itertools.product(skews, repeat=len(axes))]
+
+
+# ---------------------------------------------------------------- runs per part
+
+def point_runs(groups, points) -> list[tuple]:
+    """(run, slew, load) of every group and every distinct victim run at every point, each once."""
+    entries, seen = [], set()
+    for group in groups:
+        for slew, load in points:
+            for run in [group_run(group)] + [victim_run(group, victim) for victim in group["victims"]]:
+                if (run.key, slew, load) not in seen:
+                    seen.add((run.key, slew, load))
+                    entries.append((run, slew, load))
+    return entries
+
+
+def skew_runs(groups, slew, loads, skews) -> list[tuple]:
+    """(run, slew, load) of the skew tables of these groups: every skew point, and every pin of each group alone on
+    its reference arc, at each load."""
+    entries, seen = [], set()
+    for group in groups:
+        for load in loads:
+            runs = [group_run(group, late=late) for late in skew_points(group, skews)]
+            runs += [victim_run(group, victim) for victim in group["victims"]]
+            for run in runs:
+                if (run.key, slew, load) not in seen:
+                    seen.add((run.key, slew, load))
+                    entries.append((run, slew, load))
+    return entries
+
+
+def plan(cells: list[Cell], setting, jobs: int) -> dict:
+    """{part: (decks, steps)} of the MIS parts. The aligned grid and the unseen points are exact; the skew part is
+    the bound in which every group takes its skew table, because which groups speed up is measured first."""
+    steps = setting["deck"]["steps"]
+    mis, skew = setting["mis"], setting["skew"]
+    grid = [(k, k) for k in range(mis["slew_points"] * mis["load_points"])]
+    unseen = [(-1 - k, -1 - k) for k in range(len(unseen_cells(mis["unseen"], mis["slew_points"], mis["load_points"])))]
+    slew_of, skews = 1.0, skew_values(setting)
+    work = {"mis_aligned": [(cell, point_runs(swept_groups(cell), grid)) for cell in cells],
+            "unseen": [(cell, point_runs(swept_groups(cell), unseen)) for cell in cells],
+            "skew": [(cell, skew_runs(swept_groups(cell), slew_of, skew["loads"], skews)) for cell in cells]}
+    totals = {}
+    for part, entries in work.items():
+        entries = [(cell, runs) for cell, runs in entries if runs]
+        count = sum(len(runs) for _, runs in entries)
+        totals[part] = (len(pack(entries, setting["deck"]["per_deck"], jobs)) if count else 0, count * steps)
+    return totals
+
+
+# ---------------------------------------------------------------- sweep
+
+def simulate(cells, parts: dict, pool: Pool, max_load, label) -> dict:
+    """{(cell, run key, slew, load): measured} of every part's entries ({part: {cell: entries}}), packed into decks
+    of one cell and part, all in one pool run."""
+    chunks, decks = [], []
+    for part, entries_of in parts.items():
+        work = [(cell, entries_of[cell.name]) for cell in cells if entries_of[cell.name]]
+        count = {}
+        for cell, chunk in pack(work, cells[0].setting["deck"]["per_deck"], pool.jobs) if work else []:
+            k = count[cell.name] = count.get(cell.name, -1) + 1
+            chunks.append((cell, chunk))
+            decks.append(mis_deck(cell, chunk, max_load[cell.name], f"{part}/{cell.name}/{k}", part))
+    found = {}
+    for (cell, chunk), deck, values in zip(chunks, decks, pool.run(decks, label) if decks else []):
+        for (run, slew, load), one in zip(chunk, read_runs(cell, chunk, deck, values)):
+            found[cell.name, run.key, slew, load] = one
+    return found
+
+
+def table(found, cell, run, slews, loads, measure):
+    return [[found[cell.name, run.key, slew, load][measure] for load in loads] for slew in slews]
+
+
+def series(found, cell, run, points, measure):
+    return [found[cell.name, run.key, slew, load][measure] for slew, load in points]
+
+
+def point_result(found, cell, group, slews, loads, unseen) -> dict:
+    """A group's aligned grid and unseen points: d_MIS and tr_MIS, and each victim's d_SIS and tr_SIS, with decks."""
+    run = group_run(group)
+    entry = {key: group[key] for key in ("pin", "edge", "pins", "start", "tag", "n_mis")}
+    entry["aligned"] = {"d_MIS": table(found, cell, run, slews, loads, "d"),
+                        "tr_MIS": table(found, cell, run, slews, loads, "tr"),
+                        "decks": table(found, cell, run, slews, loads, "deck")}
+    entry["unseen"] = {"d_MIS": series(found, cell, run, unseen, "d"), "tr_MIS": series(found, cell, run, unseen, "tr"),
+                       "decks": series(found, cell, run, unseen, "deck")}
+    entry["victims"] = []
+    for victim in group["victims"]:
+        alone = victim_run(group, victim)
+        entry["victims"].append({"pin": victim["pin"], "when": victim["when"],
+                                 "aligned": {"d_SIS": table(found, cell, alone, slews, loads, "d"),
+                                             "tr_SIS": table(found, cell, alone, slews, loads, "tr"),
+                                             "decks": table(found, cell, alone, slews, loads, "deck")},
+                                 "unseen": {"d_SIS": series(found, cell, alone, unseen, "d"),
+                                            "tr_SIS": series(found, cell, alone, unseen, "tr"),
+                                            "decks": series(found, cell, alone, unseen, "deck")}})
+    return entry
+
+
+def speeds_up(entry) -> tuple[bool, str]:
+    """Whether the group's aligned d_MIS is below its first victim's d_SIS at the primary-region point (the fastest
+    slew and the largest load of the aligned grid), and the values."""
+    mis = entry["aligned"]["d_MIS"][0][-1]
+    sis = entry["victims"][0]["aligned"]["d_SIS"][0][-1]
+    return mis < sis, (f"aligned d_MIS {mis * 1e12:.2f} ps against d_SIS {sis * 1e12:.2f} ps of victim "
+                       f"{entry['victims'][0]['pin']} at the primary-region point")
+
+
+def skew_result(found, cell, group, slew, loads, skews) -> dict:
+    victim, axes = skew_axes(group)
+    points = skew_points(group, skews)
+    entry = {"victim": victim, "axes": axes, "ramp": cell.setting["skew"]["ramp"], "slew": slew, "loads": loads,
+             "skews": skews}
+    for measure, name in (("d", "d_MIS"), ("tr", "tr_MIS"), ("deck", "decks")):
+        entry[name] = []
+        for load in loads:
+            values = [found[cell.name, group_run(group, late=late).key, slew, load][measure] for late in points]
+            entry[name].append(values if len(axes) == 1 else [values[k:k + len(skews)]
+                                                              for k in range(0, len(values), len(skews))])
+    entry["inputs"] = [{"pin": victim_["pin"], "when": victim_["when"]}
+                       | {name: [found[cell.name, victim_run(group, victim_).key, slew, load][measure] for load in loads]
+                          for measure, name in (("d", "d_SIS"), ("tr", "tr_SIS"), ("deck", "decks"))}
+                       for victim_ in group["victims"]]
+    return entry
+
+
+def sweep_mis(cells: list[Cell], setting, pool: Pool, max_load) -> dict:
+    """{cell: MIS section of its sweep result}: the aligned grid and the unseen points of every group, then the skew
+    tables of the groups whose aligned d_MIS is below d_SIS at the primary-region point."""
+    axes, unseen, groups = {}, {}, {}
+    for cell in cells:
+        axes[cell.name] = aligned_axes(cell, max_load[cell.name])
+        unseen[cell.name] = unseen_points(*axes[cell.name], setting["mis"]["unseen"])
+        groups[cell.name] = swept_groups(cell)
+
+    # aligned grid and unseen points
+    grid = {name: list(itertools.product(*axes[name])) for name in axes}
+    found = simulate(cells, {"mis_aligned": {cell.name: point_runs(groups[cell.name], grid[cell.name]) for cell in cells},
+                             "unseen": {cell.name: point_runs(groups[cell.name], unseen[cell.name]) for cell in cells}},
+                     pool, max_load, "mis aligned and unseen")
+    entries = {cell.name: [point_result(found, cell, group, *axes[cell.name], unseen[cell.name])
+                           for group in groups[cell.name]] for cell in cells}
+
+    # skew experiment on the groups that speed up
+    skews, loads = skew_values(setting), setting["skew"]["loads"]
+    chosen = {cell.name: [(group, entry) for group, entry in zip(groups[cell.name], entries[cell.name])
+                          if speeds_up(entry)[0]] for cell in cells}
+    slews = {cell.name: skew_slew(cell) for cell in cells}
+    found |= simulate(cells, {"skew": {cell.name: skew_runs([group for group, _ in chosen[cell.name]], slews[cell.name],
+                                                            loads, skews) for cell in cells}}, pool, max_load, "skew")
+    for cell in cells:
+        for group, entry in zip(groups[cell.name], entries[cell.name]):
+            faster, text = speeds_up(entry)
+            entry["skew"] = (skew_result(found, cell, group, slews[cell.name], loads, skews) if faster
+                             else {"skipped": f"{text} is not faster"})
+
+    results = {}
+    for cell in cells:
+        slews_, loads_ = axes[cell.name]
+        results[cell.name] = {"slews": slews_, "loads": loads_,
+                              "unseen": [{"slew": slew, "load": load} for slew, load in unseen[cell.name]],
+                              "primary": {"slew": slews_[0], "load": loads_[-1]},
+                              "groups": entries[cell.name]}
+    return results
