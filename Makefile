@@ -16,7 +16,7 @@ ALL_CELLS = $(subst $(space),$(comma),$(strip $(shell cat $(CELLS) $(CONFIRM_CEL
 # Run a stage and print its wall time, which .ci/run gathers into its table of phases.
 timed = start=$$(date +%s); $(2); code=$$?; echo "stage $(1): exit $$code, wall time $$(( $$(date +%s) - start )) s"; exit $$code
 
-.PHONY: install flow check netlists discover confirm sweep lib plan clean extraction-study discovery-report bench
+.PHONY: install flow check netlists discover confirm sweep lib plan clean extraction-study discovery-report nand-report bench
 
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -48,6 +48,9 @@ flow: lib confirm
 
 discovery-report: install
 	$(WS) report discovery --cells $(CONFIRM_CELLS) --set $(SET)
+
+nand-report: install
+	$(WS) report nand --cells $(CELLS) --set $(SET)
 
 check: install
 	$(PY) -m pytest -q

@@ -82,8 +82,10 @@ plain netlists and on the "c" and "rc" extractions.
        that gates nothing.
      - medium
      - One victim per group (the slides' i0), and only groups with d_MIS < d_SIS at the primary point: about 8,500
-       transients on the same grid.
-     - not built yet: pending row ``plan:mis:sweep``
+       transients on the same grid. The sweep ran 8,907 skew transients on the six cells, 55 tables of 80 groups.
+     - tests/test_mis.py ``test_the_skew_experiment_takes_only_groups_that_speed_up`` and
+       ``test_speeds_up_compares_the_first_victim_at_the_primary_region_point``; the skew part's count limit
+       (``test_a_mis_limit_just_past_the_plan_fails_naming_the_part``)
    * - B2
      - One deck per edge, and separate capacitance and energy decks, cost as many model loads as all SIS transients
        (225 to 300 sessions, 13 to 18 CPU-minutes).
@@ -108,7 +110,8 @@ plain netlists and on the "c" and "rc" extractions.
      - The build re-ran only nand2_8's A-arc SIS points (``sweep --arcs A``) and ``lib``. Since row I3 every later
        stage refuses a result made from another netlist, so the build now runs discovery, the whole sweep of nand2_8
        and ``lib`` again, as a user who edits a netlist must. signoff's three faults took 329 s in the two-core CI
-       run of 364ccc4, against 111 s with the A arcs alone.
+       run of 364ccc4, against 111 s with the A arcs alone. The sweep in the build is ``--sis-only``, because the
+       library reads no MIS run and the MIS parts of nand2_8's "rc" netlist cost about 5 CPU-minutes more.
      - ``[[fault]]`` ``pmos_length_doubled``; tests/test_stages.py ``test_arcs_mode_rebuilds_only_the_listed_pin``
        for ``--arcs`` itself
    * - B5
@@ -136,16 +139,21 @@ plain netlists and on the "c" and "rc" extractions.
      - Victim-alone runs were repeated per group and victim: 188 victims share 62 (arc, edge) pairs, about 6,580
        transients (19 CPU-minutes) a group at 35 points where about 3 CPU-minutes would do.
      - medium
-     - One victim run per (cell, arc, point), shared by every group that needs it.
-     - not built yet: pending row ``plan:mis:sweep``
+     - One victim run per (cell, arc, point), shared by every group that needs it: 142 runs a point on the six
+       cells (80 groups and 62 victim runs).
+     - tests/test_mis.py ``test_the_six_cells_have_80_groups_188_victims_and_62_victim_runs``,
+       ``test_a_victim_run_shared_by_two_groups_runs_once_per_point`` and
+       ``test_sweep_files_every_value_at_its_point``
    * - R4
      - CI's fixed sample and ``make flow`` contradicted each other, and a sample would scale only part of a cell's
        early library (a22oi_2: 6 of 24 hold-relevant tables, leaving Y-fall at 10 ps and 200 fF at 557.6 ps
        against aligned MIS 290.0 ps).
      - high
-     - CI runs its own set through ``make flow SET=ci``, and an early library is written only for a cell whose
-       groups were all simulated.
-     - not built yet: pending rows ``plan:mis:sweep`` and ``plan:early-library``
+     - CI runs its own set through ``make flow SET=ci`` where the whole set does not fit, and an early library is
+       written only for a cell whose groups were all simulated. With the MIS parts built, the whole set fits two
+       cores in CI, so CI runs ``make flow`` on it and no sample exists.
+     - .ci/run and its two-core run (reports/performance.md); the early library's part: pending row
+       ``plan:early-library``
 
 Cases from the second reading of the design
 -------------------------------------------
@@ -543,3 +551,19 @@ probe was run again on the code as it stood before the fix and on the fixed code
      - tests/test_interrupt.py ``test_an_interrupt_cancels_the_queued_decks_and_a_rerun_resumes`` and
        ``test_a_terminal_interrupt_twice_leaves_the_running_ngspice_to_finish`` (both failed on the pool as it was:
        exit -2 with a traceback, and the queued leakage deck ran)
+   * - T2
+     - Outside R's domain the early table needs direct aligned MIS at its final refined grid, which no sweep part
+       simulates. a22oi_2 ``B1 when !A1&A2&B2`` Y-fall has refinement slews 1075.4 and 1287.7 ps, where d_SIS is
+       41.2 and 30.2 ps at 0.5 fF, and the aligned grid has no such slews.
+     - high
+     - A sweep part ``mis_table`` after refinement, counted like the others.
+     - not built yet: pending row ``plan:mis:table``
+   * - T5
+     - A coarse aligned grid and a global fit can't hold R within 0.03. a22oi_2 Y-fall {A1, B1} on the "c"
+       netlist: R falls from about 0.4 to -0.69 between 800 and 1500 ps at loads under 13 fF; trained on 7x7, the
+       cubic spline missed by 0.043 at 304 unseen points, and by 0.0073 on 13x13.
+     - high
+     - The aligned grid starts at 7x7 (built) and is refined where a simulated mid-point misses R's interpolation by
+       more than 0.015, up to the set's rounds.
+     - The 7x7 grid: tests/test_mis.py ``test_sweep_files_every_value_at_its_point``. The refinement needs the fit's
+       interpolator: pending row ``plan:mis:refine``

@@ -4,16 +4,17 @@ ward-stack characterises sky130_fd_sc_hd cells from their transistor netlists al
 derives its function, every timing arc (`related_pin`, `timing_sense`, `when`) and the sets of inputs whose
 simultaneous switching changes the delay (MIS groups) from the switch graph, confirms each arc's sense and each
 group's tag in ngspice, measures single-input switching (SIS) over a slew and load grid, and writes one SIS Liberty
-library per cell for the six cells of lists/mis6.txt. The MIS sweep, the R(slew, load) fit, the early library for OpenSTA's `read_liberty -min` and the
-hold path are not built yet. signoff/pending lists them with every other row, cell, corner and fault that is still
-open.
+library per cell for the six cells of lists/mis6.txt. It also measures every MIS group aligned over a grid, at
+fixed unseen points and with late aggressors (the skew experiment). The R(slew, load) fit, the early library for
+OpenSTA's `read_liberty -min` and the hold path are not built yet. signoff/pending lists them with every other row,
+cell, corner and fault that is still open.
 
 ## Set-up
 
 On a fresh machine (Debian, with the tools below on PATH and the kit under `$PDK_ROOT`), two commands do all
 set-up:
 
-    make flow     # the main job: installs a venv in .venv, then netlists, discovery, SIS sweep and Liberty
+    make flow     # the main job: installs a venv in .venv, then netlists, discovery, SIS and MIS sweep and Liberty
     make check    # the tests: installs, then pytest with the tiny sweep set sets/smoke.toml (under 3 minutes)
 
 `make flow` takes `CELLS=lists/mis6.txt CONFIRM_CELLS=lists/mis6.txt SET=hold-signoff JOBS=N` by default, so it
@@ -21,8 +22,9 @@ sweeps and writes the six cells sky130_fd_sc_hd__nand2_8, a22oi_2, o211ai_1, and
 lists/spine.txt holds the first two, which the benchmark sweeps. A whole flow takes tens of minutes, so run it in
 the background with its progress bar in a log. `.ci/run` is the whole CI: it installs what it uses, runs
 `make check`, `make flow` and `signoff run signoff/ward-stack.toml`, prints the wall time of each phase (each flow
-stage, and each sweep part from the sweep's cost table), and prints signoff/pending. CI builds the whole set, with
-no sample.
+stage, and each sweep part from the sweep's cost table), and prints signoff/pending. CI builds the whole set,
+MIS parts included, with no sample, so there is no sets/ci.toml: on two cores the whole of CI stays well inside 60
+minutes (reports/performance.md gives the figures).
 
 ## Tools
 
@@ -53,10 +55,11 @@ Each stage reads only what the stage before it wrote under build/.
 | `ward-stack netlists --cells LIST` | build/netlists/tt/CELL.spice, from the kit SPICE or `signoff extract` |
 | `ward-stack discover CELL \| --cells LIST [--json]` | function, arcs, MIS groups and the findings against the shipped tt Liberty on stdout; with `--json`, build/discover/CELL.json |
 | `ward-stack discover --cells LIST --confirm --set hold-signoff --pending signoff/pending [--plan]` | build/confirm/SET/CELL.json, after the sweep |
-| `ward-stack sweep --set hold-signoff --cells LIST [--jobs N] [--plan]` | build/sweep/SET/CELL.json |
+| `ward-stack sweep --set hold-signoff --cells LIST [--jobs N] [--plan] [--sis-only]` | build/sweep/SET/CELL.json, SIS tables and the MIS section |
 | `ward-stack lib --set hold-signoff --cells LIST` | build/lib/tt/CELL.lib |
 | `ward-stack report extraction --set hold-signoff --cells LIST` | reports/extraction.md, from build/study/{plain,c,rc} |
 | `ward-stack report discovery --cells LIST [--set hold-signoff]` | reports/discovery.md, from build/discover and build/confirm (`make discovery-report`) |
+| `ward-stack report nand --set hold-signoff --cells LIST` | reports/nand-finding.md, from the sweep's MIS section (`make nand-report`) |
 
 LIST is a list file (one cell per line, `#` starts a comment) or cell names separated by commas. `--plan` prints
 the decks and time steps that each part of the sweep will run and checks them against the set's count limits,
@@ -106,6 +109,40 @@ values.
 A bad input (a missing cell, list or kit file, a garbled netlist or set file, a deck whose `meas` fails, a garbled
 cache entry, a folder that can't be written) ends the stage with exit status 2 and one line that names it, and
 nothing is written in place of the missing result.
+
+## MIS sweep
+
+After the SIS tables, `ward-stack sweep` runs three MIS parts for every group of each cell, all in decks/mis.sp. A
+run moves every pin of a group from its start vector toward the final output value and holds every other input.
+The victim is the group's first pin and switches at t1, and each aggressor switches at t1 plus its skew. d_MIS and
+d_SIS are taken from the victim's input threshold crossing to the output's, and tr_MIS and tr_SIS are the output
+transitions in the library's terms. The output must start and end within 10% of its rails in every run.
+
+| part | points | runs at each point |
+|---|---|---|
+| mis_aligned | the aligned grid: the SIS slew range (10 ps to default_max_transition) and load range (0.5 fF to the cell's maximum load), geometric, 7x7 in sets/hold-signoff.toml | every group aligned (skew 0), and each victim alone on its reference arc |
+| unseen | the middles, in log axes, of the grid cells that the set's `unseen` names, the last interval of both axes among them | as on the grid, kept apart from it |
+| skew | 20 ps full-swing ramps (a Liberty slew of 12 ps), loads 10, 20 and 40 fF, aggressors 0 to 250 ps late in 25 ps steps (the TAU 2015 slides, page 33) | the group with its victim at t1, and every pin of the group alone |
+
+R = d_MIS / d_SIS is formed later from two runs at one point, never from an interpolated SIS table, so each victim
+runs at every point of its group. A victim run that several groups share (the six cells' 188 victims need only 62
+runs) is simulated once per point. The skew experiment takes only the groups whose aligned d_MIS is below the
+first victim's d_SIS at the primary-region point (the grid's fastest slew and largest load). A two-pin group has
+one skew axis and a three-pin group the whole skew1 x skew2 plane. A larger group keeps two axes, with its
+aggressors split in pin order into two fixed sets, the first holding the larger half. A group that does not speed
+up keeps the reason in its `skew` entry.
+
+build/sweep/SET/CELL.json holds the section under `mis`: the grid (`slews`, `loads`), the `unseen` points, the
+`primary` point and per group its `aligned` tables (rows by slew, columns by load), its `unseen` values, each
+victim's tables, and its `skew` table with every input's own d_SIS and tr_SIS at each load. Every value is stored
+beside the name of the deck that measured it. The set's `mis_aligned`, `unseen` and `skew` limits hold what
+`--plan` counts, where the skew part is the bound in which every group takes a table. `--sis-only` skips the MIS
+parts, and `--arcs` keeps the MIS section of the previous result. A group that is garbled in the discovery record,
+or whose pins move in opposite directions, fails the sweep with its name.
+
+`ward-stack report nand` writes reports/nand-finding.md from these results: for each cell and output edge, the
+measured d_MIS - d_SIS at the primary-region point and its sign over the aligned grid. Falling inputs on a NAND
+speed up the rising output and rising inputs do not (the STA Mentor Guide page).
 
 ## Results and their inputs
 
