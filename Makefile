@@ -61,6 +61,7 @@ clean:
 # extraction study
 # Each netlist kind (plain, "c", "rc") gets a whole flow in build/study/KIND. The deck cache is shared with the main
 # build because its keys are the decks' contents, so a kind that the main build already simulated costs no run.
+# The study compares SIS libraries alone, so its sweeps skip the MIS parts.
 # The flow runs from a copy of src, decks and sets taken at the start, so that edits made to the tree during a long
 # study never mix two versions of the code. The copy keeps the commit it was taken from and the diff against it.
 # Every cell runs its stages on its own, so that a failed cell leaves the other cells' figures. Its output and exit
@@ -79,7 +80,7 @@ extraction-study: install
 	    rm -f $$study/sweep/$(SET)/$$cell.json $$study/lib/tt/$$cell.lib; \
 	    { $(STUDY_WS) --build $$study netlists --cells $$cell --parasitics $$kind && \
 	      $(STUDY_WS) --build $$study discover $$cell --json && \
-	      $(STUDY_WS) --build $$study sweep --set $(SET) --cells $$cell --jobs $(JOBS) --cache build/cache && \
+	      $(STUDY_WS) --build $$study sweep --set $(SET) --cells $$cell --jobs $(JOBS) --cache build/cache --sis-only && \
 	      $(STUDY_WS) --build $$study lib --set $(SET) --cells $$cell; \
 	      echo $$? > $$study/log/$$cell.exit; } 2>&1 | tee $$study/log/$$cell.log; \
 	  done; \
