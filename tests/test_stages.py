@@ -666,3 +666,21 @@ def test_cli_report_of_an_unknown_kind(tmp_path, capsys, monkeypatch):
     assert code == 2 and out == ""
     assert err.startswith("ward-stack report: error: ") and "nonsense" in err
     assert not (tmp_path / "reports").exists()
+
+
+def test_the_sweep_records_the_source_state_it_started_from(tmp_path, monkeypatch):
+    state = {"now": "1111111 as started"}
+    monkeypatch.setattr(sweep, "source_state", lambda: state["now"])
+    setting = arcs_setting()
+    pool = ClosedFormPool(arcs_cell(setting))
+    simulate = pool.run
+
+    # commit once the first decks have run
+    def run_then_commit(decks, title):
+        values = simulate(decks, title)
+        state["now"] = "2222222 committed during the sweep"
+        return values
+
+    pool.run = run_then_commit
+    result = sweep.sweep_cells([arcs_cell(setting)], setting, pool, tmp_path / "build", mis=False)[0]
+    assert result["commit"] == "1111111 as started"

@@ -55,8 +55,10 @@ def build_parser():
 
     command = commands.add_parser("report", help="write a short report under reports/")
     command.add_argument("kind", help="extraction: the kit median per netlist kind, from build/study/KIND; discovery: "
-                                      "build/discover/CELL.json against the shipped tt Liberty")
-    command.add_argument("--set", dest="set_name", help="extraction only: the set its study was swept with")
+                                      "build/discover/CELL.json against the shipped tt Liberty; nand: the NAND finding "
+                                      "per cell and output edge, from build/sweep/SET/CELL.json")
+    command.add_argument("--set", dest="set_name", help="the set that the study (extraction), the confirmation "
+                                                        "(discovery) or the sweep (nand) was run with")
     command.add_argument("--cells", required=True, help=CELLS)
     return parser
 

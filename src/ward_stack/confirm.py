@@ -149,6 +149,7 @@ def ranges(groups) -> dict:
 def confirm_cells(cells: list[Cell], setting, pool: Pool, build: Path) -> list[tuple]:
     """Runs every cell's arcs, victims and groups, each at its point, and writes build/confirm/SET/CELL.json.
     Returns the outcome of every group victim; a level outside its rail is an error at once."""
+    commit = source_state()
     max_load, _ = search_max_load(cells, setting, pool)
     points = {cell.name: points_of(cell, max_load[cell.name]) for cell in cells}
     work, count = [], {}
@@ -173,7 +174,7 @@ def confirm_cells(cells: list[Cell], setting, pool: Pool, build: Path) -> list[t
         runs, values, decks = measured[cell.name]
         record, found = judge(cell, runs, values, decks, setting["mis"]["sign_floor"], points[cell.name])
         outcomes += found
-        record = {"cell": cell.name, "set": setting["name"], "ngspice": ngspice_version(), "commit": source_state(),
+        record = {"cell": cell.name, "set": setting["name"], "ngspice": ngspice_version(), "commit": commit,
                   "date": datetime.date.today().isoformat(), "netlist": f"netlists/tt/{cell.name}.spice",
                   "points": {name: {"slew": slew, "load": load} for name, (slew, load) in points[cell.name].items()},
                   "sign_floor": setting["mis"]["sign_floor"], "made_from": cell.made_from} | record

@@ -1,9 +1,11 @@
-"""Extraction and discovery reports."""
+"""Extraction, discovery and NAND finding reports."""
 
 import datetime
 import json
+import math
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -11,7 +13,7 @@ from .errors import WardError
 from .files import write_whole
 from .kit import Kit
 from .logic import TAGS as GROUP_TAGS
-from .provenance import check_inputs, file_digest, source_state
+from .provenance import check_inputs, file_digest, read_result, source_state
 from .sets import load_set
 
 KINDS = ("plain", "c", "rc")
@@ -23,6 +25,11 @@ DISCOVERY_REPORT = Path("reports") / "discovery.md"
 TAGS = tuple(GROUP_TAGS.values())
 DISCOVERY_KEYS = ("cell", "netlist", "inputs", "outputs", "functions", "truth", "arcs", "senses")
 DETAILED = ("sky130_fd_sc_hd__nand2_8", "sky130_fd_sc_hd__a22oi_2")     # cells whose every group the report lists
+NAND_REPORT = Path("reports") / "nand-finding.md"
+GROUP_KEYS = ("pin", "edge", "pins", "start", "tag", "n_mis", "aligned", "victims")
+MOVES = {1: "fall", 0: "rise"}     # a pin that starts at 1 falls
+VERDICTS = ("holds", "holds in part", "mirrored", "mirrored in part", "does not hold")
+WIDTH = 110
 
 
 def read_limits(path: Path = LIMITS_FILE) -> dict[str, float]:
@@ -398,11 +405,335 @@ def report_discovery(args):
     return 0
 
 
+def read_swept(build: Path, cell: str, setting, set_name: str) -> tuple[dict, dict, Path]:
+    """(sweep result, discovery record, sweep path) of a cell, each refused where its inputs changed since it was
+    made."""
+    path = build / "sweep" / setting["name"] / f"{cell}.json"
+    discovery_path = build / "discover" / f"{cell}.json"
+    netlist = build / "netlists" / "tt" / f"{cell}.spice"
+    sweep_again = f"ward-stack --build {build} sweep --set {set_name} --cells {cell}"
+    discover_again = f"ward-stack --build {build} discover {cell} --json"
+    sweep, _ = read_result(path, sweep_again)
+    discovery, _ = read_result(discovery_path, discover_again)
+    if not netlist.is_file():
+        raise WardError(f"{netlist} is missing: run `ward-stack --build {build} netlists --cells {cell}` first")
+
+    # check both against the files they were made from
+    netlist_digest = file_digest(netlist, "netlist")
+    check_inputs(discovery, discovery_path, {"netlist": (netlist_digest, netlist)}, discover_again)
+    check_inputs(sweep, path, {"netlist": (netlist_digest, netlist), "set": (setting["digest"], setting["file"]),
+                               "discovery": (file_digest(discovery_path, "discovery record"), discovery_path)},
+                 sweep_again)
+    senses, ungrouped = discovery.get("senses"), discovery.get("ungrouped")
+    if not (isinstance(discovery.get("outputs"), list) and isinstance(senses, dict) and isinstance(ungrouped, dict)
+            and all(isinstance(pins, dict) for pins in senses.values())
+            and all(isinstance(pins, list) for pins in ungrouped.values())):
+        raise WardError(f"{discovery_path} has no outputs, or no senses or ungrouped pins of each output: "
+                        f"run `{discover_again}` again")
+    check_mis(sweep, path, cell, sweep_again)
+    return sweep, discovery, path
+
+
+def is_grid(value, rows: int, columns: int) -> bool:
+    return (isinstance(value, list) and len(value) == rows
+            and all(isinstance(row, list) and len(row) == columns and all(is_number(number) for number in row)
+                    for row in value))
+
+
+def is_number(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def check_mis(sweep: dict, path: Path, cell: str, rerun: str):
+    """The MIS section of a sweep result, checked for every key and shape that the NAND report reads."""
+    missing = [key for key in ("cell", "ngspice", "commit", "date") if key not in sweep]
+    if missing or sweep["cell"] != cell:
+        raise WardError(f"{path} is not a sweep result of {cell} (missing {', '.join(missing) or 'nothing'}, "
+                        f"cell {sweep.get('cell')!r}): run `{rerun}` again")
+    mis = sweep.get("mis")
+    if mis is None:
+        raise WardError(f"{path} has no MIS section, as a sweep with --sis-only writes: run `{rerun}`")
+    if not isinstance(mis, dict) or (missing := [key for key in ("slews", "loads", "primary", "groups") if key not in mis]):
+        raise WardError(f"{path}: the MIS section lacks {', '.join(missing) if isinstance(mis, dict) else 'its keys'}: "
+                        f"run `{rerun}` again")
+
+    # find the primary-region point on the aligned grid
+    slews, loads, primary = mis["slews"], mis["loads"], mis["primary"]
+    for name, axis in (("slews", slews), ("loads", loads)):
+        if not isinstance(axis, list) or not axis or not all(is_number(value) and value > 0 for value in axis):
+            raise WardError(f"{path}: the MIS {name} are not a list of positive numbers: run `{rerun}` again")
+    if not (isinstance(primary, dict) and is_number(primary.get("slew")) and is_number(primary.get("load"))
+            and any(math.isclose(primary["slew"], slew, rel_tol=1e-9) for slew in slews)
+            and any(math.isclose(primary["load"], load, rel_tol=1e-9) for load in loads)):
+        raise WardError(f"{path}: the MIS primary-region point {primary!r} is not a point of the aligned grid: "
+                        f"run `{rerun}` again")
+
+    # check every group and victim
+    if not isinstance(mis["groups"], list):
+        raise WardError(f"{path}: the MIS groups are not a list: run `{rerun}` again")
+    seen = set()
+    for index, group in enumerate(mis["groups"]):
+        if not isinstance(group, dict):
+            raise WardError(f"{path}: MIS group {index} is not an object: run `{rerun}` again")
+        shown = f"MIS group {index} ({group.get('pin')} {group.get('edge')} {' '.join(map(str, group.get('pins', [])))})"
+        if missing := [key for key in GROUP_KEYS if key not in group]:
+            raise WardError(f"{path}: {shown} lacks {', '.join(missing)}: run `{rerun}` again")
+        pins, start = group["pins"], group["start"]
+        if (not isinstance(pins, list) or len(pins) < 2 or not all(isinstance(pin, str) for pin in pins)
+                or not isinstance(start, dict) or not all(pin in start for pin in pins)
+                or not all(level in (0, 1) for level in start.values())):
+            raise WardError(f"{path}: {shown} has no start level of 0 or 1 for each of its pins: run `{rerun}` again")
+        if len({start[pin] for pin in pins}) != 1:
+            raise WardError(f"{path}: {shown} has pins that start at different levels, and groups whose pins move in "
+                            f"opposite directions are not built: run `{rerun}` again")
+        if group["edge"] not in ("rise", "fall") or not isinstance(group["pin"], str):
+            raise WardError(f"{path}: {shown} has no output pin or no rise or fall edge: run `{rerun}` again")
+        if (key := (group["pin"], frozenset(pins), tuple(sorted(start.items())))) in seen:
+            raise WardError(f"{path}: {shown} from {start_text(group)} is there twice: run `{rerun}` again")
+        seen.add(key)
+        if not isinstance(group["aligned"], dict) or not is_grid(group["aligned"].get("d_MIS"), len(slews), len(loads)):
+            raise WardError(f"{path}: {shown} has no aligned d_MIS of {len(slews)} slews by {len(loads)} loads: "
+                            f"run `{rerun}` again")
+        victims = group["victims"]
+        if not isinstance(victims, list) or not victims:
+            raise WardError(f"{path}: {shown} has no victims: run `{rerun}` again")
+        for victim in victims:
+            aligned = victim.get("aligned") if isinstance(victim, dict) else None
+            if (not isinstance(aligned, dict) or victim.get("pin") not in pins
+                    or not is_grid(aligned.get("d_SIS"), len(slews), len(loads))):
+                raise WardError(f"{path}: a victim of {shown} lacks its pin or its aligned d_SIS of {len(slews)} slews "
+                                f"by {len(loads)} loads: run `{rerun}` again")
+
+
+def measured_groups(mis: dict, floor: float) -> list[dict]:
+    """Per group: its input direction, d_MIS - d_SIS of each victim at the primary-region point, and the count of
+    the grid's points (victims x points) below -floor, within +-floor and above +floor."""
+    row = next(k for k, slew in enumerate(mis["slews"]) if math.isclose(slew, mis["primary"]["slew"], rel_tol=1e-9))
+    column = next(k for k, load in enumerate(mis["loads"]) if math.isclose(load, mis["primary"]["load"], rel_tol=1e-9))
+    entries = []
+    for group in mis["groups"]:
+        primary, values = [], []
+        for victim in group["victims"]:
+            differences = [[mis_delay - sis_delay for mis_delay, sis_delay in zip(mis_row, sis_row)]
+                           for mis_row, sis_row in zip(group["aligned"]["d_MIS"], victim["aligned"]["d_SIS"])]
+            primary.append((victim["pin"], differences[row][column]))
+            values += [value for line in differences for value in line]
+        below = sum(value < -floor for value in values)
+        above = sum(value > floor for value in values)
+        entries.append({"group": group, "inputs": MOVES[group["start"][group["pins"][0]]], "primary": primary,
+                        "below": below, "within": len(values) - below - above, "above": above, "points": len(values)})
+    return entries
+
+
+def pair_groups(entries: list[dict]) -> tuple[list, list]:
+    """([(falling-input entry, rising-input entry)] of the groups with the same output, pins and other inputs'
+    levels, in the order of the falling-input groups; [entries with no partner])."""
+    keys, keyed = [], {}
+    for entry in entries:
+        group = entry["group"]
+        side = tuple(sorted((pin, level) for pin, level in group["start"].items() if pin not in group["pins"]))
+        keys.append((group["pin"], frozenset(group["pins"]), side))
+        keyed.setdefault(keys[-1], {})[entry["inputs"]] = entry
+    pairs = [(entry, keyed[key]["rise"]) for key, entry in zip(keys, entries)
+             if entry["inputs"] == "fall" and "rise" in keyed[key]]
+    alone = [entry for key, entry in zip(keys, entries) if len(keyed[key]) == 1]
+    return pairs, alone
+
+
+def finding(falling: dict, rising: dict) -> tuple[str, str]:
+    """(verdict, its wording) of a pair. The finding holds when the falling inputs are faster than the floor at every
+    point of the grid and the rising inputs at none, and holds in part when the rising inputs are faster at some
+    points but not all. It is mirrored when the rising inputs meet the parallel devices instead (a NOR network), so
+    that they are faster at every point and the falling inputs at none, or at some (mirrored in part)."""
+    if falling["below"] == falling["points"] and rising["below"] < rising["points"]:
+        if rising["below"]:
+            return "holds in part", f"holds in part, rising inputs are faster at {rising['below']} of {rising['points']} points"
+        return "holds", "holds"
+    if rising["below"] == rising["points"] and falling["below"] < falling["points"]:
+        if falling["below"]:
+            return ("mirrored in part", f"mirrored in part, falling inputs are faster at {falling['below']} of "
+                                        f"{falling['points']} points")
+        return "mirrored", "mirrored"
+    if falling["below"] == falling["points"]:
+        return "does not hold", "does not hold, rising inputs are faster at every point as well"
+    slower = falling["points"] - falling["below"]
+    return "does not hold", f"does not hold, falling inputs are not faster at {slower} of {falling['points']} points"
+
+
+def tally_text(verdicts: list[str]) -> str:
+    """'holds for 6, is mirrored for 4 and does not hold for 5' from the verdicts of some pairs."""
+    parts = [f"{'is ' if verdict.startswith('mirrored') else ''}{verdict} for {verdicts.count(verdict)}"
+             for verdict in VERDICTS if verdict in verdicts]
+    return ", ".join(parts[:-1]) + (" and " if len(parts) > 1 else "") + parts[-1]
+
+
+def start_text(group) -> str:
+    return "".join(str(level) for level in group["start"].values())
+
+
+def victims_text(entry) -> str:
+    return ", ".join(f"{pin} {value * 1e12:+.2f}" for pin, value in entry["primary"])
+
+
+def cell_lines(cell: str, discovery: dict, mis: dict, entries: list, pairs: list, alone: list, floor_ps: str) -> list[str]:
+    """The section of one cell: which inputs drive each output edge, what its pairs show, one table of its groups,
+    and a line where the cell or an edge gives no pair."""
+    lines = [f"### {cell}", ""]
+    if not entries:
+        ungrouped = [pin for pins in discovery["ungrouped"].values() for pin in pins]
+        reason = (f"Its {' and '.join(ungrouped)} {'pin is' if len(ungrouped) == 1 else 'pins are'} non_unate, and "
+                  "groups whose pins move in opposite directions are not built yet. Discovery found no group among "
+                  "its other inputs either." if ungrouped else "Discovery found no inputs that switch its output "
+                                                               "together.")
+        return lines + [textwrap.fill(f"The sweep holds no MIS group of this cell, so it gives no pair. {reason}",
+                                      WIDTH), ""]
+
+    # say which inputs drive each output edge
+    drives = {}
+    for entry in entries:
+        drives.setdefault((entry["group"]["pin"], entry["group"]["edge"]), set()).add(entry["inputs"])
+    words = {"fall": "falling", "rise": "rising"}
+    said = ", and ".join(f"{' and '.join(words[inputs] for inputs in sorted(found))} inputs drive {pin} {edge}"
+                         for (pin, edge), found in drives.items())
+    senses = {sense for pins in discovery["senses"].values() for sense in pins.values()}
+    sentences = ([f"The cell is {senses.pop()}."] if len(senses) == 1 else []) + [
+        f"{said[0].upper()}{said[1:]}.",
+        f"Start vectors give {' '.join(entries[0]['group']['start'])} in that order, and the primary-region point is "
+        f"{point_text(mis['primary'])}."]
+
+    # sum up what its pairs show
+    verdicts = [finding(falling, rising)[0] for falling, rising in pairs]
+    if len(pairs) == 1:
+        sentences.append(f"For its one pair, the finding {'is ' if verdicts[0].startswith('mirrored') else ''}{verdicts[0]}.")
+    elif pairs:
+        sentences.append(f"Of its {len(pairs)} pairs, the finding {tally_text(verdicts)}.")
+    failed = [falling["group"]["tag"] for (falling, _), verdict in zip(pairs, verdicts) if verdict == "does not hold"]
+    if failed:
+        tags = [f"{tag} ({failed.count(tag)})" for tag in TAGS if tag in failed]
+        sentences.append(f"The falling-input groups of the pairs where it does not hold are tagged "
+                         f"{', '.join(tags[:-1]) + ' and ' if len(tags) > 1 else ''}{tags[-1]}.")
+    for pin in discovery["outputs"]:
+        for edge in ("rise", "fall"):
+            if (pin, edge) not in drives:
+                sentences.append(f"{pin} {edge} has no MIS group, so no pair of this cell compares it.")
+    if alone:
+        sentences.append("These groups have no group of the same pins and other inputs in the opposite direction, so "
+                         "they give no pair: " + "; ".join(f"{entry['group']['pin']} {entry['group']['edge']} "
+                                                           f"{' '.join(entry['group']['pins'])} from "
+                                                           f"{start_text(entry['group'])}" for entry in alone) + ".")
+
+    # list its groups in one table
+    lines += [textwrap.fill(" ".join(sentences), WIDTH), "",
+              f"| output edge | inputs | pins | start | tag | N_MIS | d_MIS - d_SIS at the primary-region point (ps) "
+              f"| below -{floor_ps} ps | within ±{floor_ps} ps | above +{floor_ps} ps |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for entry in entries:
+        group = entry["group"]
+        lines.append(f"| {group['pin']} {group['edge']} | {entry['inputs']} | {' '.join(group['pins'])} | "
+                     f"{start_text(group)} | {group['tag']} | {group['n_mis']} | {victims_text(entry)} | "
+                     f"{entry['below']} | {entry['within']} | {entry['above']} |")
+    return lines + [""]
+
+
+def nand_text(cells: list, floor: float, command: str, set_name: str) -> list[str]:
+    """The whole of reports/nand-finding.md."""
+    floor_ps = f"{floor * 1e12:g}"
+    lines = [
+        "Generated by `ward-stack report nand`; rerun it rather than editing.", "",
+        "# The NAND finding in the MIS sweep", "",
+        "When both inputs of a 2-input NAND fall together, its two parallel pfets turn on at once and the output",
+        "rises faster than when one input falls alone. When both inputs rise together, the output falls through two",
+        "series nfets, which gain nothing from switching together and can be slowed down. The speedup shortens a",
+        "path's minimum delay, which is why MIS is applied to hold and not to setup (the STA Mentor Guide page,",
+        "Technical Explanation). This report reads the finding from the aligned MIS grid of the sweep, for every",
+        "group of every cell and in both input directions.", "",
+        "The input direction of a group is read from its start vector, since a pin that starts at 1 falls. Each",
+        "victim's d_MIS - d_SIS is formed at every point of the aligned grid from the group's aligned d_MIS and the",
+        "victim alone on its reference arc at the same slew and load, so a negative value means that switching",
+        "together is faster. The table of each cell gives that value at the primary-region point (the fastest slew",
+        "and the largest load of the grid, the TAU 2015 slides' primary region of MIS concern, page 10). It then",
+        f"counts the grid's points, every victim at every point, against the {floor_ps} ps sign floor of the set",
+        "([mis] sign_floor).", "",
+        "A pair is two groups of the same output and pins whose other inputs stand at the same levels, one with",
+        "falling and one with rising inputs. The finding holds for a pair when its falling inputs are faster than",
+        f"-{floor_ps} ps at every point of the grid and its rising inputs at none. It holds in part when the rising",
+        "inputs are faster at some points but not at all of them. Where the falling inputs of a pair meet series",
+        "pfets and the rising inputs parallel nfets (the NOR network of an AOI or OAI cell), the finding is",
+        "mirrored: the rising inputs are faster at every point, and the falling inputs at none, or at some (mirrored",
+        "in part).", "",
+        "In a positive_unate cell, falling inputs drive the falling output. Its first stage inverts, as every static",
+        "CMOS stage does, so the falling inputs meet the pfets of that stage and drive its inner node up as in the",
+        "NAND, and the output stage passes a speedup there on as a faster falling output (the TAU 2015 slides show",
+        "this for an AND3 on page 11).", "",
+        "## Cells", ""]
+    for cell, _, sweep, discovery, entries, pairs, alone in cells:
+        lines += cell_lines(cell, discovery, sweep["mis"], entries, pairs, alone, floor_ps)
+
+    # set the pairs side by side
+    every = [(cell, falling, rising) for cell, *_, pairs, _ in cells for falling, rising in pairs]
+    lines += ["## Pairs", ""]
+    if every:
+        lines += [f"Of the {len(every)} pairs, the finding "
+                  f"{tally_text([finding(falling, rising)[0] for _, falling, rising in every])}. Each side gives its",
+                  "output edge, its tag and each victim's d_MIS - d_SIS in ps at the primary-region point.", "",
+                  "| cell | pins | other inputs | falling inputs | rising inputs | finding |", "|---|---|---|---|---|---|"]
+    else:
+        lines.append("No cell gives a pair.")
+    for cell, falling, rising in every:
+        group = falling["group"]
+        other = " ".join(f"{pin}={level}" for pin, level in group["start"].items() if pin not in group["pins"]) or "none"
+        sides = [f"{entry['group']['pin']} {entry['group']['edge']}, {entry['group']['tag']}: {victims_text(entry)}"
+                 for entry in (falling, rising)]
+        lines.append(f"| {cell} | {' '.join(group['pins'])} | {other} | {sides[0]} | {sides[1]} | "
+                     f"{finding(falling, rising)[1]} |")
+
+    lines += [
+        "", "## Run", "",
+        f"This file was written by `{command}` at commit {source_state()} on {datetime.date.today().isoformat()}.",
+        f"It read the sweep results of set {set_name} below, and each was checked against the netlist, set file and",
+        "discovery record it was made from. A deck whose text and ngspice version match a deck run before is",
+        "answered from the cache, so a sweep's numbers can be older than its commit.", "",
+        "| cell | sweep result | sweep commit | sweep date | ngspice |", "|---|---|---|---|---|"]
+    for cell, path, sweep, *_ in cells:
+        lines.append(f"| {cell} | {path} | {sweep['commit']} | {sweep['date']} | {sweep['ngspice']} |")
+    return lines
+
+
+def report_nand(args):
+    if not getattr(args, "set_name", None):
+        raise WardError("report nand needs --set, the set that its sweep results were made with")
+    setting = load_set(args.set_name)
+    floor = setting["mis"]["sign_floor"]
+    build = Path(args.build)
+
+    # read and check every cell before writing
+    cells = []
+    for cell in args.cells:
+        sweep, discovery, path = read_swept(build, cell, setting, args.set_name)
+        entries = measured_groups(sweep["mis"], floor)
+        cells.append((cell, path, sweep, discovery, entries, *pair_groups(entries)))
+
+    # write the report whole
+    command = f"ward-stack --build {args.build} report nand --set {args.set_name} --cells {','.join(args.cells)}"
+    NAND_REPORT.parent.mkdir(parents=True, exist_ok=True)
+    write_whole(NAND_REPORT, "\n".join(nand_text(cells, floor, command, args.set_name)) + "\n")
+
+    print(f"wrote {NAND_REPORT}")
+    for cell, _, _, _, entries, pairs, _ in cells:
+        verdicts = [finding(falling, rising)[0] for falling, rising in pairs]
+        said = f"the finding {tally_text(verdicts)}" if pairs else "no pair"
+        print(f"  {cell}: {len(entries)} group{'' if len(entries) == 1 else 's'}, "
+              f"{len(pairs)} pair{'' if len(pairs) == 1 else 's'}, {said}")
+    return 0
+
+
 def cli_report(args):
     if args.kind == "discovery":
         return report_discovery(args)
+    if args.kind == "nand":
+        return report_nand(args)
     if args.kind != "extraction":
-        raise WardError(f"unknown report {args.kind!r}: built reports are: extraction, discovery")
+        raise WardError(f"unknown report {args.kind!r}: built reports are: extraction, discovery, nand")
     if not getattr(args, "set_name", None):
         raise WardError("report extraction needs --set, the set its study was swept with")
     limits = read_limits()

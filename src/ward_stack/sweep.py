@@ -81,6 +81,8 @@ def print_plan(totals, setting, jobs):
 def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=None, mis=True):
     """Writes build/sweep/SET/CELL.json: the max load, leakage, every arc's SIS tables and, unless `mis` is off, the
     MIS section. With only_pins, the listed pins' arcs run again and the rest of the previous result is kept."""
+    # Take the source state before anything runs, because the tree may change during a long sweep.
+    commit = source_state()
     out = build / "sweep" / setting["name"]
     out.mkdir(parents=True, exist_ok=True)
     previous = {}
@@ -122,7 +124,7 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
             keep = [old for old in previous[cell.name]["arcs"] if old["related_pin"] not in only_pins]
             order = [(known["pin"], known["related_pin"], known["when"]) for known in cell.arcs]
             arcs_out = sorted(keep + arcs_out, key=lambda entry: order.index((entry["pin"], entry["related_pin"], entry["when"])))
-        result = {"cell": cell.name, "set": setting["name"], "ngspice": ngspice_version(), "commit": source_state(),
+        result = {"cell": cell.name, "set": setting["name"], "ngspice": ngspice_version(), "commit": commit,
                   "date": datetime.date.today().isoformat(),
                   "netlist": f"netlists/tt/{cell.name}.spice", "max_load": {cell.arcs[0]["pin"]: max_load[cell.name]},
                   "arcs": arcs_out, "leakage": leakage[cell.name], "made_from": cell.made_from}
