@@ -10,7 +10,7 @@ import subprocess
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import pytest
@@ -40,6 +40,13 @@ MIS_STEP = 20e-12      # s, the second MIS simulation's largest time step, half 
 # Settle the second MIS simulation for 3 max transitions after the input edge, not the set's 5, because it reads
 # only 50% crossings and the output within 10% of its final rail.
 MIS_TRANSITIONS = 3
+SWEEP_STEP = 5e-12     # s, the largest time step of mis_sweep_nand2_8.sp
+# Stop mis_sweep_nand2_8.sp 2 max transitions after the primary-region ramp and settle_fixed. The primary-region
+# runs end within 1.2% of VDD there, and 3 transitions would lengthen a transient that runs after the sweep by a
+# third.
+SWEEP_TRANSITIONS = 2
+SWEEP_MEASURE = re.compile(r"^\s*((?:d|tr|start|end)_(?:pr|sk)_(?:mis|late|a|b)|used_cl_primary)\s*=\s*"
+                           r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 RECORD = {"record": ("cell", "set", "points", "sign_floor", "netlist", "arcs", "groups", "ranges", "made_from"),
           "group": ("pin", "edge", "pins", "start", "tag", "n_mis", "point", "slew", "load", "d_MIS", "tr_MIS", "deck",
                     "victims"),
@@ -129,6 +136,10 @@ class Run:
     mis_rc: int | None = None
     mis_log: str = ""
     mis_seconds: float = 0.0
+    mis_sweep_deck: dict = field(default_factory=dict)
+    mis_sweep_rc: int | None = None
+    mis_sweep_log: str = ""
+    mis_sweep_seconds: float = 0.0
     seconds: float = 0.0
 
     @property
@@ -141,13 +152,7 @@ class Run:
 
     def second(self, *names):
         """The second simulation's values of these names. A failed session or measurement fails here."""
-        problems = [line for line in self.spice_log.splitlines()
-                    if re.search(r"\b(error|fatal)\b", line, re.I) or "failed" in line.lower()]
-        missing = [name for name in names if name not in self.values]
-        assert self.spice_rc == 0 and not problems and not missing, (
-            f"ngspice session of figures_nand2_8.sp: exit {self.spice_rc}, missing {missing}, problems {problems[:5]}\n"
-            + self.spice_log[-3000:])
-        return [self.values[name] for name in names]
+        return session_values("figures_nand2_8.sp", self.spice_rc, self.spice_log, self.values, names)
 
     def record(self):
         assert self.confirm is not None, f"{self.confirm_problem}\n{self.stages['confirm'].text()}"
@@ -155,14 +160,26 @@ class Run:
 
     def mis(self, *names):
         """The second MIS simulation's values of these names. A failed run or measurement fails here."""
-        values = read_values(self.mis_log, MEASURE)
-        problems = [line for line in self.mis_log.splitlines()
-                    if re.search(r"\b(error|fatal)\b", line, re.I) or "failed" in line.lower()]
-        missing = [name for name in names if name not in values]
-        assert self.mis_rc == 0 and not problems and not missing, (
-            f"ngspice session of mis_nand2_8.sp: exit {self.mis_rc}, missing {missing}, problems {problems[:5]}\n"
-            + self.mis_log[-3000:])
-        return [values[name] for name in names]
+        return session_values("mis_nand2_8.sp", self.mis_rc, self.mis_log, read_values(self.mis_log, MEASURE), names)
+
+    def mis_sweep(self, *names):
+        """The values of these names from the session of mis_sweep_nand2_8.sp. A failed run or measurement fails
+        here."""
+        values = read_values(self.mis_sweep_log, SWEEP_MEASURE)
+        return session_values("mis_sweep_nand2_8.sp", self.mis_sweep_rc, self.mis_sweep_log, values, names)
+
+    def mis_section(self):
+        assert self.stages["sweep"].rc == 0 and self.sweep and "mis" in self.sweep, self.stages["sweep"].text()
+        return self.sweep["mis"]
+
+
+def session_values(deck, rc, log, values, names) -> list:
+    problems = [line for line in log.splitlines()
+                if re.search(r"\b(error|fatal)\b", line, re.I) or "failed" in line.lower()]
+    missing = [name for name in names if name not in values]
+    assert rc == 0 and not problems and not missing, (
+        f"ngspice session of {deck}: exit {rc}, missing {missing}, problems {problems[:5]}\n" + log[-3000:])
+    return [values[name] for name in names]
 
 
 def ramp(header, slew):
@@ -245,6 +262,22 @@ def mis_commands(run, record) -> str:
             "reset\nrun\nquit\n")
 
 
+def mis_sweep_values(run, models, netlist) -> dict:
+    """Values of mis_sweep_nand2_8.sp from the set file. The primary-region load stands in at the set's least load
+    until the sweep has found the max load."""
+    header, deck, skew = run.header, run.setting["deck"], run.setting["skew"]
+    pct = lambda name: header[name] / 100 * run.vdd
+    slew = run.setting["mis"]["slew_min"]
+    max_transition = header["default_max_transition"] * header["si"]["time"]
+    stop = deck["t1"] + ramp(header, slew) + deck["settle_fixed"] + SWEEP_TRANSITIONS * max_transition
+    return {"MODELS": models, "NETLIST": netlist, "VDD": run.vdd, "T1": number(deck["t1"]),
+            "RAMP_PRIMARY": number(ramp(header, slew)), "CL_PRIMARY": number(run.setting["mis"]["load_min"]),
+            "RAMP_SKEW": number(skew["ramp"]), "CL_SKEW": number(skew["loads"][0]), "SKEW": number(skew["step"]),
+            "TSTOP": number(stop), "TSTEP": number(SWEEP_STEP),
+            "VIN_FALL": pct("input_threshold_pct_fall"), "VOUT_RISE": pct("output_threshold_pct_rise"),
+            "VSLEW_LOW": pct("slew_lower_threshold_pct_rise"), "VSLEW_HIGH": pct("slew_upper_threshold_pct_rise")}
+
+
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     started = time.monotonic()
@@ -271,13 +304,33 @@ def run(tmp_path_factory):
                           "CL": number(setting["sis"]["load_min"]), "T1": number(t1), "T2": number(t1 + CAP_SETTLE),
                           "TEND": number(t1 + 2 * CAP_SETTLE), "TSTEP": number(2e-12)}
     deck = fill((CASES / "figures_nand2_8.sp").read_text(), result.deck["cap"], "figures_nand2_8.sp")
-    print("figures: ngspice session started, sweeping the smoke set")
-    session = Session(tmp_path_factory.mktemp("figures_spice"), "figures_nand2_8.sp", deck)
-    try:
-        # sweep and write the library
+    result.mis_sweep_deck = mis_sweep_values(result, kit.models, netlist)
+    points = fill((CASES / "mis_sweep_nand2_8.sp").read_text(), result.mis_sweep_deck, "mis_sweep_nand2_8.sp")
+    with contextlib.ExitStack() as sessions:
+        print("figures: sessions of figures_nand2_8.sp and mis_sweep_nand2_8.sp started, sweeping the smoke set")
+        session = Session(tmp_path_factory.mktemp("figures_spice"), "figures_nand2_8.sp", deck)
+        sessions.callback(session.stop)
+        # The MIS sweep's second session loads its deck beside the sweep and then waits for the primary-region
+        # load, which the sweep finds. The other two sessions never overlap, so no more than two run at once.
+        mis_sweep_session = Session(tmp_path_factory.mktemp("figures_mis_sweep"), "mis_sweep_nand2_8.sp", points)
+        sessions.callback(mis_sweep_session.stop)
+
+        # sweep
         result.stages["sweep"] = stage("--build", build, "sweep", "--set", SET, "--cells", CELL, "--jobs", 2)
         path = build / "sweep" / SET / f"{CELL}.json"
         result.sweep = json.loads(path.read_text()) if result.stages["sweep"].rc == 0 and path.is_file() else None
+
+        # run the MIS sweep's points a second way, beside the library and the confirmation
+        commands = "quit\n"
+        if result.sweep and "mis" in result.sweep:
+            primary, skew = result.sweep["mis"]["primary"], setting["skew"]
+            commands = f"alterparam cl_primary={number(primary['load'])}\nreset\nrun\nquit\n"
+            print(f"figures: second MIS sweep session, primary-region point at {primary['slew'] * 1e12:.4g} ps, "
+                  f"{primary['load'] * 1e15:.4g} fF, skew point at {skew['ramp'] * 1e12:.4g} ps ramps, "
+                  f"{skew['loads'][0] * 1e15:.4g} fF, skews 0 and {skew['step'] * 1e12:.4g} ps")
+        mis_sweep_session.send("mis_sweep_nand2_8_run.ctl", commands)
+
+        # write the library
         result.stages["lib"] = stage("--build", build, "lib", "--set", SET, "--cells", CELL)
 
         # send the energy run, which needs the largest load that the max-load search found
@@ -294,17 +347,17 @@ def run(tmp_path_factory):
             print(f"figures: energy run at max load {max_load * 1e15:.4g} fF")
         session.send("figures_nand2_8_energy.ctl", commands)
         result.spice_rc, result.spice_log, result.spice_seconds = session.finish()
-    finally:
-        session.stop()
 
-    # Start the second MIS simulation before the confirmation, so that it loads the kit models beside it, and hold
-    # to two ngspice processes by starting it only once the energy run has ended.
-    mis_session = None
-    if result.sweep:
-        result.mis_deck = mis_values(result, kit.models, setting["mis"]["slew_min"], result.sweep["max_load"]["Y"])
-        deck = fill((CASES / "mis_nand2_8.sp").read_text(), result.mis_deck, "mis_nand2_8.sp")
-        mis_session = Session(tmp_path_factory.mktemp("figures_mis"), "mis_nand2_8.sp", deck)
-    try:
+        # Start the second MIS simulation before the confirmation, so that it loads the kit models beside it, and
+        # hold to two second sessions at once by starting it only once the energy run has ended.
+        mis_session = None
+        if result.sweep:
+            result.mis_deck = mis_values(result, kit.models, setting["mis"]["slew_min"],
+                                         result.sweep["max_load"]["Y"])
+            deck = fill((CASES / "mis_nand2_8.sp").read_text(), result.mis_deck, "mis_nand2_8.sp")
+            mis_session = Session(tmp_path_factory.mktemp("figures_mis"), "mis_nand2_8.sp", deck)
+            sessions.callback(mis_session.stop)
+
         # confirm the groups
         print(f"figures: confirming the MIS groups of {CELL}")
         result.stages["confirm"] = stage("--build", build, "discover", CELL, "--confirm", "--set", SET, "--jobs", 2,
@@ -323,15 +376,15 @@ def run(tmp_path_factory):
                       f"{points['slow']['slew'] * 1e12:.4g} ps, both at {points['primary']['load'] * 1e15:.4g} fF")
             mis_session.send("mis_nand2_8_run.ctl", commands)
             result.mis_rc, result.mis_log, result.mis_seconds = mis_session.finish()
-    finally:
-        if mis_session:
-            mis_session.stop()
+        result.mis_sweep_rc, result.mis_sweep_log, result.mis_sweep_seconds = mis_sweep_session.finish()
 
     result.values = read_values(result.spice_log)
     result.seconds = time.monotonic() - started
     print("figures: " + ", ".join(f"{name} {done.seconds:.0f} s" for name, done in result.stages.items())
           + f", ngspice session {result.spice_seconds:.0f} s (beside the sweep), second MIS session "
-          f"{result.mis_seconds:.0f} s (beside the confirmation), fixture {result.seconds:.0f} s")
+          f"{result.mis_seconds:.0f} s (beside the confirmation), MIS sweep session {result.mis_sweep_seconds:.0f} s "
+          f"(from the sweep's start, its transient beside the library and the confirmation), "
+          f"fixture {result.seconds:.0f} s")
     return result
 
 
@@ -621,6 +674,190 @@ def test_a_confirmation_record_without_a_key_is_caught(run, tmp_path):
     path.write_text(json.dumps(record)[:-40])
     with pytest.raises(AssertionError, match="is not JSON"):
         read_confirmation(path)
+
+
+# MIS sweep against a second simulation
+
+def close(value, reference) -> bool:
+    """Within 1 ps or 1% of the reference, whichever is larger."""
+    return abs(value - reference) <= max(1e-12, 0.01 * abs(reference))
+
+
+def finite(table, rows, columns=None) -> bool:
+    """A list of `rows` finite numbers, or `rows` lists of `columns` finite numbers."""
+    if columns is not None:
+        return isinstance(table, list) and len(table) == rows and all(finite(row, columns) for row in table)
+    return (isinstance(table, list) and len(table) == rows
+            and all(isinstance(value, float) and math.isfinite(value) for value in table))
+
+
+def deck_names(table, rows, columns=None) -> bool:
+    if columns is not None:
+        return isinstance(table, list) and len(table) == rows and all(deck_names(row, columns) for row in table)
+    return isinstance(table, list) and len(table) == rows and all(isinstance(name, str) and name for name in table)
+
+
+def compare(label, pairs):
+    """Print each (name, sweep value, second value) and return the names that are not close."""
+    print(f"\n{label}:")
+    for name, mine, second in pairs:
+        print(f"  {name}: sweep {mine * 1e12:.3f} ps, second simulation {second * 1e12:.3f} ps, "
+              f"difference {(mine - second) * 1e12:+.3f} ps")
+    return [name for name, mine, second in pairs if not close(mine, second)]
+
+
+def check_levels(run, *runs):
+    """Every output of these runs is at 0 V at t1 and ends within 10% of VDD."""
+    for name in runs:
+        start, end = run.mis_sweep(f"start_{name}", f"end_{name}")
+        assert abs(start) < 0.01 * run.vdd and abs(end - run.vdd) < 0.1 * run.vdd, (name, start, end)
+
+
+def skew_index(run, section) -> int:
+    skew = float(run.mis_sweep_deck["SKEW"])
+    found = [k for k, value in enumerate(section["skews"]) if value == pytest.approx(skew, rel=1e-6, abs=0)]
+    assert len(found) == 1, (section["skews"], skew)
+    return found[0]
+
+
+def test_tolerance_is_the_larger_of_1_ps_and_1_percent():
+    # 1 ps rules below 100 ps, 1% above
+    assert close(51.0e-12 - 0.99e-12, 51.0e-12) and close(51.0e-12 + 0.99e-12, 51.0e-12)
+    assert not close(51.0e-12 - 1.01e-12, 51.0e-12) and not close(51.0e-12 + 1.01e-12, 51.0e-12)
+    assert close(1.0e-9 * 1.0099, 1.0e-9) and close(1.0e-9 * 0.9901, 1.0e-9)
+    assert not close(1.0e-9 * 1.0101, 1.0e-9) and not close(1.0e-9 * 0.9899, 1.0e-9)
+
+
+def test_a_failed_or_incomplete_mis_sweep_session_is_caught(run):
+    values = run.mis_sweep("d_pr_mis", "d_sk_b")
+    lines = run.mis_sweep_log.splitlines(keepends=True)
+    measured = [line for line in lines if SWEEP_MEASURE.match(PROMPT.sub("", line))]
+    first = next(line for line in measured if PROMPT.sub("", line).split()[0] == "d_pr_mis")
+    print(f"\nsecond MIS sweep session: d_pr_mis {values[0] * 1e12:.3f} ps, d_sk_b {values[1] * 1e12:.3f} ps")
+    with pytest.raises(AssertionError, match=r"missing \['d_pr_mis'\]"):
+        replace(run, mis_sweep_log="".join(line for line in lines if line is not first)).mis_sweep("d_pr_mis")
+    with pytest.raises(AssertionError, match="exit 1"):
+        replace(run, mis_sweep_rc=1).mis_sweep("d_pr_mis")
+    with pytest.raises(AssertionError, match="printed d_pr_mis twice"):
+        replace(run, mis_sweep_log=run.mis_sweep_log + first).mis_sweep("d_pr_mis")
+
+
+def test_smoke_mis_section_has_the_shape_of_the_smoke_set(run):
+    section = run.mis_section()
+    mis, skew = run.setting["mis"], run.setting["skew"]
+    max_transition = run.header["default_max_transition"] * run.header["si"]["time"]
+    max_load = run.sweep["max_load"]["Y"]
+
+    # aligned grid, unseen point and primary-region point
+    slews, loads = section["slews"], section["loads"]
+    assert slews == pytest.approx([mis["slew_min"], max_transition], rel=1e-9, abs=0), slews
+    assert loads == pytest.approx([mis["load_min"], max_load], rel=1e-9, abs=0), loads
+    assert section["primary"] == {"slew": slews[0], "load": loads[-1]}, section["primary"]
+    assert len(section["unseen"]) == 1, section["unseen"]
+    unseen = section["unseen"][0]
+    assert slews[0] < unseen["slew"] < slews[1] and loads[0] < unseen["load"] < loads[1], unseen
+
+    # the group and its victims
+    assert len(section["groups"]) == 1, [group.get("pins") for group in section["groups"]]
+    group = section["groups"][0]
+    assert ((group["pin"], group["edge"], group["pins"], group["start"], group["tag"], group["n_mis"],
+             [(victim["pin"], victim["when"]) for victim in group["victims"]])
+            == (*GROUPS[0][:5], 2, GROUPS[0][5])), group
+    for name in ("d_MIS", "tr_MIS"):
+        assert finite(group["aligned"][name], 2, 2) and finite(group["unseen"][name], 1), (name, group)
+    assert deck_names(group["aligned"]["decks"], 2, 2) and deck_names(group["unseen"]["decks"], 1), group
+    for victim in group["victims"]:
+        for name in ("d_SIS", "tr_SIS"):
+            assert finite(victim["aligned"][name], 2, 2) and finite(victim["unseen"][name], 1), (name, victim)
+        assert deck_names(victim["aligned"]["decks"], 2, 2) and deck_names(victim["unseen"]["decks"], 1), victim
+    transitions = [value for row in group["aligned"]["tr_MIS"] for value in row] + group["unseen"]["tr_MIS"]
+    transitions += [value for victim in group["victims"] for row in victim["aligned"]["tr_SIS"] for value in row]
+    assert min(transitions) > 0, transitions
+
+    # skew table of one load and two skews
+    table = group["skew"]
+    assert (table["victim"], table["axes"], table["loads"]) == ("A", [["B"]], skew["loads"]), table
+    assert table["ramp"] == skew["ramp"] and ramp(run.header, table["slew"]) == pytest.approx(skew["ramp"], rel=1e-9)
+    assert table["skews"] == pytest.approx([0.0, skew["step"]], rel=1e-9, abs=1e-18), table["skews"]
+    assert finite(table["d_MIS"], 1, 2) and finite(table["tr_MIS"], 1, 2) and deck_names(table["decks"], 1, 2), table
+    assert [(each["pin"], each["when"]) for each in table["inputs"]] == GROUPS[0][5], table["inputs"]
+    for each in table["inputs"]:
+        assert finite(each["d_SIS"], 1) and finite(each["tr_SIS"], 1) and deck_names(each["decks"], 1), each
+    skews = " and ".join(f"{value * 1e12:.4g}" for value in table["skews"])
+    print(f"\nmis: {len(slews)}x{len(loads)} grid, unseen point {unseen['slew'] * 1e12:.4g} ps "
+          f"{unseen['load'] * 1e15:.4g} fF, skews {skews} ps at {table['loads'][0] * 1e15:.4g} fF")
+
+
+def test_mis_primary_region_point_matches_a_second_simulation(run):
+    # Hold every figure to 1 ps or 1%, whichever is larger. At the max load of about 946 fF, d_MIS is 526 ps and the
+    # victims' d_SIS are 1029 ps (A) and 1047 ps (B), 18 ps apart against about 10 ps allowed, and their tr_SIS 1467
+    # and 1500 ps, 33 ps apart against 15 ps. The smoke sweep's Y-fall delays at this point are 922 and 938 ps, so a
+    # swapped output edge moves d_SIS by about 108 ps. The two simulations differed by 0.19 ps at most on delays and
+    # 0.57 ps on transitions.
+    section = run.mis_section()
+    primary, group = section["primary"], section["groups"][0]
+    i, j = section["slews"].index(primary["slew"]), section["loads"].index(primary["load"])
+    assert ramp(run.header, primary["slew"]) == pytest.approx(float(run.mis_sweep_deck["RAMP_PRIMARY"]), rel=1e-6)
+    assert run.mis_sweep("used_cl_primary")[0] == pytest.approx(primary["load"], rel=1e-5, abs=0)
+    check_levels(run, "pr_mis", "pr_a", "pr_b")
+    derate = run.header["slew_derate_from_library"]
+
+    pairs = [("d_MIS", group["aligned"]["d_MIS"][i][j], *run.mis_sweep("d_pr_mis")),
+             ("tr_MIS", group["aligned"]["tr_MIS"][i][j], run.mis_sweep("tr_pr_mis")[0] / derate)]
+    for victim in group["victims"]:
+        name = f"pr_{victim['pin'].lower()}"
+        pairs += [(f"d_SIS {victim['pin']}", victim["aligned"]["d_SIS"][i][j], *run.mis_sweep(f"d_{name}")),
+                  (f"tr_SIS {victim['pin']}", victim["aligned"]["tr_SIS"][i][j],
+                   run.mis_sweep(f"tr_{name}")[0] / derate)]
+    label = (f"mis primary-region point, {primary['slew'] * 1e12:.4g} ps and {primary['load'] * 1e15:.4g} fF, "
+             "against mis_sweep_nand2_8.sp")
+    assert compare(label, pairs) == [], pairs
+
+
+def test_mis_skew_point_matches_a_second_simulation(run):
+    # Hold every figure to 1 ps or 1%, whichever is larger, which is 1 ps here. At 10 fF with 20 ps ramps, d_MIS is
+    # 25.0 ps aligned and 37.4 ps with B 25 ps late, and d_SIS is 37.2 ps for A and 46.7 ps for B. A delay taken
+    # from B's crossing would be 25 ps short at +25 ps, and victims A and B lie 9.5 ps apart. The two simulations
+    # differed by 0.04 ps at most.
+    section = run.mis_section()
+    group = section["groups"][0]
+    table = group["skew"]
+    k = skew_index(run, table)
+    assert table["ramp"] == pytest.approx(float(run.mis_sweep_deck["RAMP_SKEW"]), rel=1e-6, abs=0)
+    assert table["loads"][0] == pytest.approx(float(run.mis_sweep_deck["CL_SKEW"]), rel=1e-6, abs=0)
+    assert table["skews"][0] == 0.0, table["skews"]
+    check_levels(run, "sk_mis", "sk_late", "sk_a", "sk_b")
+    derate = run.header["slew_derate_from_library"]
+
+    pairs = [("d_MIS at skew 0", table["d_MIS"][0][0], *run.mis_sweep("d_sk_mis")),
+             (f"d_MIS at skew {table['skews'][k] * 1e12:.4g} ps", table["d_MIS"][0][k], *run.mis_sweep("d_sk_late")),
+             ("tr_MIS at skew 0", table["tr_MIS"][0][0], run.mis_sweep("tr_sk_mis")[0] / derate),
+             (f"tr_MIS at skew {table['skews'][k] * 1e12:.4g} ps", table["tr_MIS"][0][k],
+              run.mis_sweep("tr_sk_late")[0] / derate)]
+    for each in table["inputs"]:
+        name = f"sk_{each['pin'].lower()}"
+        pairs += [(f"d_SIS {each['pin']}", each["d_SIS"][0], *run.mis_sweep(f"d_{name}")),
+                  (f"tr_SIS {each['pin']}", each["tr_SIS"][0], run.mis_sweep(f"tr_{name}")[0] / derate)]
+    label = (f"mis skew point, {table['ramp'] * 1e12:.4g} ps ramps and {table['loads'][0] * 1e15:.4g} fF, against "
+             "mis_sweep_nand2_8.sp")
+    assert compare(label, pairs) == [], pairs
+
+
+def test_a_late_aggressor_moves_d_mis_toward_the_victims_d_sis(run):
+    # On nand2_8's Y rise the parallel pull-ups of an aligned pair speed the output up. Aggressor B 25 ps late
+    # starts falling after victim A's 20 ps ramp has ended, so Y rises nearly as from A alone.
+    section = run.mis_section()
+    table = section["groups"][0]["skew"]
+    k = skew_index(run, table)
+    victim = next(each for each in table["inputs"] if each["pin"] == table["victim"])
+    sources = {"sweep": (table["d_MIS"][0][0], table["d_MIS"][0][k], victim["d_SIS"][0]),
+               "second simulation": tuple(run.mis_sweep("d_sk_mis", "d_sk_late", f"d_sk_{victim['pin'].lower()}"))}
+    print()
+    for source, (aligned, late, alone) in sources.items():
+        print(f"{source}: d_MIS {aligned * 1e12:.3f} ps aligned, {late * 1e12:.3f} ps with {table['axes'][0][0]} "
+              f"{table['skews'][k] * 1e12:.4g} ps late, d_SIS of {victim['pin']} {alone * 1e12:.3f} ps")
+        assert aligned < alone, (source, aligned, alone)
+        assert abs(late - alone) < abs(aligned - alone), (source, aligned, late, alone)
 
 
 # packed decks against one deck per arc
