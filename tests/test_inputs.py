@@ -124,7 +124,7 @@ def cached_rc_deck(tmp_path, monkeypatch, value):
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"key": spice.deck_key(deck.text), "deck": deck.name,
                                 "values": {"p0_d": 6.9e-10, "p1_v": value}}))
-    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: pytest.fail("ngspice started over a cache entry"))
+    monkeypatch.setattr(spice.subprocess, "run", no_ngspice(spice.subprocess.run))
     return build, deck, path
 
 
@@ -203,6 +203,15 @@ def test_an_operating_point_that_converged_passes(tmp_path, monkeypatch, standin
     assert spice.run_deck(deck, tmp_path / "runs" / "w0", build) == {"p0_d": 6.9e-10, "p1_v": 1.2e-9}
 
 
+def no_ngspice(run):
+    """subprocess.run that fails the test where it would start ngspice, and runs anything else (git)."""
+    def guarded(command, *args, **kwargs):
+        if "ngspice" in command:
+            pytest.fail("ngspice started over a cache entry")
+        return run(command, *args, **kwargs)
+    return guarded
+
+
 class Recorded(Exception):
     pass
 
@@ -233,7 +242,7 @@ def test_a_sweep_over_a_bad_cache_entry_fails_and_writes_nothing(build, capsys, 
         path.write_text(json.dumps({"key": spice.deck_key(deck.text), "deck": deck.name, "values": values}))
         bad[deck.name] = (path, deck.expected[0])
     monkeypatch.setattr(pool_module, "run_deck", spice.run_deck)
-    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: pytest.fail("ngspice started over a cache entry"))
+    monkeypatch.setattr(spice.subprocess, "run", no_ngspice(spice.subprocess.run))
     capsys.readouterr()
     code, out, err = cli(capsys, build, "sweep", "--set", "smoke", "--cells", INV, "--jobs", "1")
     line = error_line("sweep", err)
