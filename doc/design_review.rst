@@ -479,6 +479,44 @@ comparing packed decks with one deck per arc.
      - tests/test_inputs.py ``test_an_operating_point_that_fell_back_to_a_transient_op_fails``; the extraction
        study (reports/extraction.md)
 
+Findings against the MIS sweep
+------------------------------
+
+These were found while building the MIS sweep, from a sweep of the six cells with 6 workers and from the NAND
+report run on its results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 7 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A result recorded the source state at its end, not at its start. A sweep started with the tree at acaabbe and
+       uncommitted changes wrote commit f48f4cb, made while it ran, so the NAND report named code that the sweep
+       never ran.
+     - low
+     - The sweep and the confirmation read the source state once, before any deck runs.
+     - tests/test_stages.py ``test_the_sweep_records_the_source_state_it_started_from``
+   * - S2
+     - The skew experiment takes every group whose aligned d_MIS is below the first victim's d_SIS at the
+       primary-region point, with no floor. Two slowdown groups of o211ai_1 (Y fall {A1, C1} and {A2, C1}) pass by
+       1.30 and 1.41 ps, inside the 2 ps floor of the tag confirmation.
+     - low
+     - None: the rule is the specification's, and the two tables cost 66 transients. Each skew table keeps its
+       group's tag, so the Reff study can tell them apart.
+     - tests/test_mis.py ``test_speeds_up_compares_the_first_victim_at_the_primary_region_point``
+   * - S3
+     - ``make extraction-study`` and the PMOS fault's build run the whole sweep, which now holds the MIS parts: about
+       5 CPU-minutes more on nand2_8's "rc" netlist in the fault alone, for libraries that read no MIS run.
+     - medium
+     - Both sweep with ``--sis-only``, which writes no MIS section.
+     - Makefile (``extraction-study``) and tests/faults/double_pmos_length.py; ``[[fault]]``
+       ``pmos_length_doubled`` in CI
+
 Findings of the third review round
 ----------------------------------
 
