@@ -500,7 +500,8 @@ report run on its results.
        never ran.
      - low
      - The sweep and the confirmation read the source state once, before any deck runs.
-     - tests/test_stages.py ``test_the_sweep_records_the_source_state_it_started_from``
+     - tests/test_stages.py ``test_the_sweep_records_the_source_state_it_started_from`` for the sweep; the
+       confirmation takes it the same way, and no test covers that
    * - S2
      - The skew experiment takes every group whose aligned d_MIS is below the first victim's d_SIS at the
        primary-region point, with no floor. Two slowdown groups of o211ai_1 (Y fall {A1, C1} and {A2, C1}) pass by
