@@ -261,14 +261,16 @@ the cases beside it.
      - The list is read inside the command's error handling, so every stage ends with exit 2 and one line.
      - tests/test_inputs.py ``test_a_bad_cell_list_fails_in_every_stage``
    * - S2
-     - A cache entry whose value is ``null`` or a string gave a TypeError, and NaN gave exit 0 with NaN written into
-       build/sweep/SET/CELL.json.
-     - high
-     - Every value read from the cache or from an ngspice log must be a finite number, and the error names the
-       entry and the measurement.
-     - tests/test_inputs.py ``test_a_cache_value_that_is_no_finite_number_fails``,
-       ``test_a_log_value_that_is_no_finite_number_fails`` and
-       ``test_a_sweep_over_a_bad_cache_entry_fails_and_writes_nothing``
+     - The skew experiment takes every group whose aligned d_MIS is below the first victim's d_SIS at the
+       primary-region point, whatever its tag and with no floor. Six slowdown groups pass: four of a22oi_2 (Y rise
+       {A1, B1}, {A1, B2}, {A2, B1}, {A2, B2}, victim faster by 4.50 to 9.13 ps) and two of o211ai_1 (Y fall
+       {A1, C1} and {A2, C1}, by 1.30 and 1.41 ps, inside the 2 ps floor of the tag confirmation). All 49 speedup
+       and mixed groups pass.
+     - low
+     - None: the rule is the specification's, and the six tables cost 6 x 39 transients at most. Each skew table
+       keeps its group's tag, so the Reff study can tell them apart.
+     - tests/test_mis.py ``test_speeds_up_compares_the_first_victim_at_the_primary_region_point``; the sweep of
+       the six cells with 6 workers (55 tables)
    * - S3
      - In a set file, ``steps = 0`` divided by zero, ``steps = "200"`` raised a ValueError, and ``steps = -200`` or
        ``reltol = -1e-3`` printed negative plan totals and passed until ngspice failed. A limit message named
