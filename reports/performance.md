@@ -1,6 +1,6 @@
 # Sweep performance
 
-The benchmark is the SIS sweep of lists/spine.txt (sky130_fd_sc_hd__nand2_8 on its "rc" extraction and
+The benchmark is the sweep of lists/spine.txt (sky130_fd_sc_hd__nand2_8 on its "rc" extraction and
 sky130_fd_sc_hd__a22oi_2 on its "c" extraction) with set hold-signoff, run from nothing. `make bench` removes
 build/bench, writes the netlists and discovery there, and runs the sweep with a deck cache of its own
 (build/bench/cache), so every deck is simulated in ngspice and nothing is answered from the main cache. The
@@ -11,7 +11,7 @@ You run it on two cores with:
     taskset -c 6,7 make bench JOBS=2
 
 `taskset` holds the benchmark to two named cores, away from the cores that other jobs use, so that they change its
-wall time as little as possible. The run takes about 5 minutes.
+wall time as little as possible. The run takes about 13 minutes, of which the MIS parts take about 5.
 
 ## Reading the cost table
 
@@ -60,16 +60,38 @@ cell), gave max_load 1.35, sis 1.12 and refinement 1.10 on the same benchmark in
 decks of 2 to 24 transients, and the fixed cost of a session (below) held it over the target; the one-session search
 of the after build brings it under.
 
-## Six cells in CI
+## MIS parts
 
-CI sweeps the six cells of lists/mis6.txt on two workers, and .ci/run prints the same cost table. On a clean
-clone of commit ddc5bcb under `taskset -c 0,1` with an empty HOME, the sweep took 692 s of wall time:
+The MIS parts run in decks/mis.sp, one transient per run, packed like the SIS decks and moved between runs with
+`alter`. `taskset -c 6,7 make bench JOBS=2` on commit a23a8c7 (a clean tree) gave:
 
 | part | decks | model loads | transients | wall s | ngspice CPU s | python CPU s | transient s | ratio |
 |---|---|---|---|---|---|---|---|---|
-| max_load | 6 | 6 | 232 | 5.8 | 19.2 | 0.1 | 15.3 | 1.259 |
-| sis | 55 | 55 | 6290 | 226.8 | 450.6 | 1.9 | 387.6 | 1.168 |
-| refinement | 85 | 85 | 9562 | 446.7 | 878.9 | 3.6 | 767.5 | 1.150 |
+| mis_aligned | 26 | 26 | 2940 | 135.1 | 271.7 | 1.0 | 248.3 | 1.098 |
+| unseen | 6 | 6 | 600 | 31.2 | 57.1 | 0.2 | 52.1 | 1.100 |
+| skew | 36 | 36 | 4203 | 158.1 | 309.3 | 1.0 | 283.9 | 1.093 |
+
+Every MIS part meets the target of 1.2. The SIS parts of the same run gave sis 1.117, refinement 1.103 and max_load
+1.155, and the whole sweep took 751 s of wall time.
+
+## Six cells in CI
+
+CI sweeps the six cells of lists/mis6.txt on two workers, MIS parts included, and .ci/run prints the same cost
+table. On a clean clone of commit 028b72f under `taskset -c 0,1` with an empty HOME, the sweep took 1135 s of
+wall time, of which the MIS parts took 519 s:
+
+| part | decks | model loads | transients | wall s | ngspice CPU s | python CPU s | transient s | ratio |
+|---|---|---|---|---|---|---|---|---|
+| max_load | 6 | 6 | 232 | 5.9 | 20.6 | 0.2 | 17.2 | 1.207 |
+| sis | 55 | 55 | 6290 | 202.5 | 402.3 | 2.0 | 345.9 | 1.169 |
+| refinement | 85 | 85 | 9562 | 392.7 | 774.3 | 4.0 | 672.0 | 1.158 |
+| mis_aligned | 61 | 61 | 6958 | 202.5 | 415.4 | 1.6 | 372.9 | 1.118 |
+| unseen | 15 | 15 | 1420 | 49.8 | 84.5 | 0.4 | 74.7 | 1.137 |
+| skew | 76 | 76 | 8907 | 266.3 | 526.5 | 1.8 | 476.0 | 1.110 |
+
+The aligned part and the unseen points run in one pool run, so the table splits that run's wall time between the
+two parts by deck. The whole of CI took 27 minutes: make check 137 s, make flow 1156 s and signoff with its three
+faults 297 s.
 
 The max-load part of the six cells stays over 1.2, although the benchmark's is under it. Four of the six cells
 are plain netlists, whose transients cost 0.03 to 0.04 s each (a deck of 72 transients of maj3_1 and one of
