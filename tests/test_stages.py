@@ -684,3 +684,19 @@ def test_the_sweep_records_the_source_state_it_started_from(tmp_path, monkeypatc
     pool.run = run_then_commit
     result = sweep.sweep_cells([arcs_cell(setting)], setting, pool, tmp_path / "build", mis=False)[0]
     assert result["commit"] == "1111111 as started"
+
+
+def test_a_sweep_without_the_mis_parts_writes_no_mis_section(first_sweep):
+    _, result = first_sweep
+    assert "mis" not in result and json.loads(sweep_file(first_sweep[0]).read_text()).keys() == result.keys()
+
+
+def test_arcs_mode_keeps_the_previous_mis_section(first_sweep, tmp_path):
+    build = copied_build(first_sweep, tmp_path)
+    path = sweep_file(build)
+    previous = json.loads(path.read_text())
+    section = {"slews": [1e-11, 1.5e-9], "loads": [5e-16, 1e-13], "unseen": [], "groups": [{"pin": "Y", "edge": "rise"}]}
+    path.write_text(json.dumps(previous | {"mis": section}))
+    setting = arcs_setting()
+    result = sweep.sweep_cells([arcs_cell(setting)], setting, RebuildPool(arcs_cell(setting)), build, only_pins={"A"})[0]
+    assert result["mis"] == section and json.loads(path.read_text())["mis"] == section
