@@ -83,9 +83,9 @@ def written(tmp_path) -> str:
     return (tmp_path / "reports" / "nand-finding.md").read_text()
 
 
-# ---- values worked by hand ----
+# ---- values worked out in the comments ----
 
-def test_two_group_cell_gives_the_values_worked_by_hand(build, tmp_path, capsys):
+def test_two_group_cell_gives_the_values_worked_out_in_its_comments(build, tmp_path, capsys):
     write_cell(build, write_set(tmp_path), NAND2)
     code, out, err = run(capsys, tmp_path, [NAND2])
     assert code == 0, err
