@@ -253,31 +253,28 @@ def skew_points(group, skews) -> list[dict]:
 
 # ---------------------------------------------------------------- runs per part
 
+def distinct(entries) -> list[tuple]:
+    """The (run, slew, load) entries, each once, in their first order."""
+    found, seen = [], set()
+    for run, slew, load in entries:
+        if (run.key, slew, load) not in seen:
+            seen.add((run.key, slew, load))
+            found.append((run, slew, load))
+    return found
+
+
 def point_runs(groups, points) -> list[tuple]:
     """(run, slew, load) of every group and every distinct victim run at every point, each once."""
-    entries, seen = [], set()
-    for group in groups:
-        for slew, load in points:
-            for run in [group_run(group)] + [victim_run(group, victim) for victim in group["victims"]]:
-                if (run.key, slew, load) not in seen:
-                    seen.add((run.key, slew, load))
-                    entries.append((run, slew, load))
-    return entries
+    return distinct((run, slew, load) for group in groups for slew, load in points
+                    for run in [group_run(group)] + [victim_run(group, victim) for victim in group["victims"]])
 
 
 def skew_runs(groups, slew, loads, skews) -> list[tuple]:
     """(run, slew, load) of the skew tables of these groups: every skew point, and every pin of each group alone on
     its reference arc, at each load."""
-    entries, seen = [], set()
-    for group in groups:
-        for load in loads:
-            runs = [group_run(group, late=late) for late in skew_points(group, skews)]
-            runs += [victim_run(group, victim) for victim in group["victims"]]
-            for run in runs:
-                if (run.key, slew, load) not in seen:
-                    seen.add((run.key, slew, load))
-                    entries.append((run, slew, load))
-    return entries
+    return distinct((run, slew, load) for group in groups for load in loads
+                    for run in [group_run(group, late=late) for late in skew_points(group, skews)]
+                    + [victim_run(group, victim) for victim in group["victims"]])
 
 
 def plan(cells: list[Cell], setting, jobs: int) -> dict:
@@ -319,33 +316,30 @@ def simulate(cells, parts: dict, pool: Pool, max_load, label) -> dict:
     return found
 
 
-def table(found, cell, run, slews, loads, measure):
-    return [[found[cell.name, run.key, slew, load][measure] for load in loads] for slew in slews]
-
-
-def series(found, cell, run, points, measure):
-    return [found[cell.name, run.key, slew, load][measure] for slew, load in points]
+def measured(found, cell, run, points, kind, shape=None) -> dict:
+    """{d_KIND, tr_KIND, decks} of a run at these points, as a table of rows by slew where `shape` gives the grid's
+    (slews, loads), else one value a point."""
+    values = {measure: [found[cell.name, run.key, slew, load][measure] for slew, load in points]
+              for measure in ("d", "tr", "deck")}
+    if shape:
+        columns = len(shape[1])
+        values = {measure: [row[k:k + columns] for k in range(0, len(row), columns)] for measure, row in values.items()}
+    return {f"d_{kind}": values["d"], f"tr_{kind}": values["tr"], "decks": values["deck"]}
 
 
 def point_result(found, cell, group, slews, loads, unseen) -> dict:
     """A group's aligned grid and unseen points: d_MIS and tr_MIS, and each victim's d_SIS and tr_SIS, with decks."""
+    grid = list(itertools.product(slews, loads))
     run = group_run(group)
     entry = {key: group[key] for key in ("pin", "edge", "pins", "start", "tag", "n_mis")}
-    entry["aligned"] = {"d_MIS": table(found, cell, run, slews, loads, "d"),
-                        "tr_MIS": table(found, cell, run, slews, loads, "tr"),
-                        "decks": table(found, cell, run, slews, loads, "deck")}
-    entry["unseen"] = {"d_MIS": series(found, cell, run, unseen, "d"), "tr_MIS": series(found, cell, run, unseen, "tr"),
-                       "decks": series(found, cell, run, unseen, "deck")}
+    entry["aligned"] = measured(found, cell, run, grid, "MIS", (slews, loads))
+    entry["unseen"] = measured(found, cell, run, unseen, "MIS")
     entry["victims"] = []
     for victim in group["victims"]:
         alone = victim_run(group, victim)
         entry["victims"].append({"pin": victim["pin"], "when": victim["when"],
-                                 "aligned": {"d_SIS": table(found, cell, alone, slews, loads, "d"),
-                                             "tr_SIS": table(found, cell, alone, slews, loads, "tr"),
-                                             "decks": table(found, cell, alone, slews, loads, "deck")},
-                                 "unseen": {"d_SIS": series(found, cell, alone, unseen, "d"),
-                                            "tr_SIS": series(found, cell, alone, unseen, "tr"),
-                                            "decks": series(found, cell, alone, unseen, "deck")}})
+                                 "aligned": measured(found, cell, alone, grid, "SIS", (slews, loads)),
+                                 "unseen": measured(found, cell, alone, unseen, "SIS")})
     return entry
 
 
@@ -395,14 +389,14 @@ def sweep_mis(cells: list[Cell], setting, pool: Pool, max_load) -> dict:
 
     # skew experiment on the groups that speed up
     skews, loads = skew_values(setting), setting["skew"]["loads"]
-    chosen = {cell.name: [(group, entry) for group, entry in zip(groups[cell.name], entries[cell.name])
-                          if speeds_up(entry)[0]] for cell in cells}
+    verdicts = {cell.name: [speeds_up(entry) for entry in entries[cell.name]] for cell in cells}
     slews = {cell.name: skew_slew(cell) for cell in cells}
-    found |= simulate(cells, {"skew": {cell.name: skew_runs([group for group, _ in chosen[cell.name]], slews[cell.name],
-                                                            loads, skews) for cell in cells}}, pool, max_load, "skew")
+    chosen = {cell.name: [group for group, (faster, _) in zip(groups[cell.name], verdicts[cell.name]) if faster]
+              for cell in cells}
+    found |= simulate(cells, {"skew": {cell.name: skew_runs(chosen[cell.name], slews[cell.name], loads, skews)
+                                       for cell in cells}}, pool, max_load, "skew")
     for cell in cells:
-        for group, entry in zip(groups[cell.name], entries[cell.name]):
-            faster, text = speeds_up(entry)
+        for group, entry, (faster, text) in zip(groups[cell.name], entries[cell.name], verdicts[cell.name]):
             entry["skew"] = (skew_result(found, cell, group, slews[cell.name], loads, skews) if faster
                              else {"skipped": f"{text} is not faster"})
 
