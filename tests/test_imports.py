@@ -10,7 +10,8 @@ import pytest
 PACKAGE = Path(__file__).resolve().parents[1] / "src" / "ward_stack"
 MODULES = sorted(path.stem for path in PACKAGE.glob("*.py") if path.stem not in ("__init__", "__main__"))
 # stages in the order a build runs them; a stage may import an earlier one, never a later one
-STAGES = ("netlists", "discover", "sis", "leakage", "maxload", "mis", "sweep", "confirm", "liberty", "report")
+STAGES = ("netlists", "discover", "sis", "leakage", "maxload", "mis", "sweep", "confirm", "fit", "bench", "liberty", "reff",
+          "report")
 TOP = ("cli", "__main__")
 
 

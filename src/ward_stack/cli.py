@@ -49,6 +49,19 @@ def build_parser():
     command.add_argument("--sis-only", action="store_true", help="SIS tables only: the result has no MIS section, which "
                                                                "the later MIS stages need")
 
+    command = commands.add_parser("fit", help="fit R(slew, load) of every group and victim on R's domain, with its error at "
+                                              "the unseen points and Rwc and Rtr per arc: build/fit/SET/CELL.json")
+    command.add_argument("--set", required=True, dest="set_name", help="the set that the sweep was run with")
+    command.add_argument("--cells", required=True, help=CELLS)
+    command.add_argument("--pending", default="", help="misses of the unseen-point gate listed on this list "
+                                                       "(signoff/pending) are printed instead of failing")
+
+    command = commands.add_parser("bench", help="direct MIS runs for a signoff bench, on signoff's header and netlists: "
+                                                "unseen (the fit at the unseen points) or rwc (Rwc and Rtr per arc)")
+    command.add_argument("kind", choices=["unseen", "rwc"])
+    command.add_argument("--set", required=True, dest="set_name", help="the set that the sweep and the fit were run with")
+    command.add_argument("--cells", required=True, help=CELLS)
+
     command = commands.add_parser("lib", help="write build/lib/tt/CELL.lib from the sweep")
     command.add_argument("--set", required=True, dest="set_name")
     command.add_argument("--cells", required=True, help=CELLS)
@@ -56,7 +69,8 @@ def build_parser():
     command = commands.add_parser("report", help="write a short report under reports/")
     command.add_argument("kind", help="extraction: the kit median per netlist kind, from build/study/KIND; discovery: "
                                       "build/discover/CELL.json against the shipped tt Liberty; nand: the NAND finding "
-                                      "per cell and output edge, from build/sweep/SET/CELL.json")
+                                      "per cell and output edge, from build/sweep/SET/CELL.json; reff: Reff against ngspice over the "
+                                      "skew experiment, from the sweep and build/fit/SET/CELL.json")
     command.add_argument("--set", dest="set_name", help="the set that the study (extraction), the confirmation "
                                                         "(discovery) or the sweep (nand) was run with")
     command.add_argument("--cells", required=True, help=CELLS)
@@ -101,6 +115,10 @@ def main(argv=None):
             from .discover import cli_discover as run
         elif args.command == "sweep":
             from .sweep import cli_sweep as run
+        elif args.command == "fit":
+            from .fit import cli_fit as run
+        elif args.command == "bench":
+            from .bench import cli_bench as run
         elif args.command == "lib":
             from .liberty import cli_lib as run
         elif args.command == "report":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .errors import WardError
 
-WHAT = {"netlist": "netlist", "set": "set file", "discovery": "discovery record"}
+WHAT = {"netlist": "netlist", "set": "set file", "discovery": "discovery record", "sweep": "sweep result"}
 
 
 def source_state() -> str:

@@ -55,6 +55,7 @@ SCHEMA = {
     "mis": {"slew_min": positive, "slew_points": whole(2), "load_min": positive, "load_points": whole(2),
             "unseen": cells_pattern, "sign_floor": positive, "groups": whole(1)},
     "skew": {"ramp": positive, "loads": rising_loads(1), "step": positive, "last": positive},
+    "fit": {"floor": positive, "share": fraction, "gate": positive},
 }
 OPTIONAL = {("sis", "arcs"), ("mis", "groups")}
 LIMIT = {"decks": whole(0), "steps": whole(0)}
