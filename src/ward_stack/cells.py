@@ -51,6 +51,7 @@ class Cell:
     setting: dict
     arcs: list = field(default_factory=list)
     made_from: dict = field(default_factory=dict)     # digests of the netlist, set file and discovery record
+    includes: tuple = ()                              # (models, netlist) files that a deck includes in their place
 
     @property
     def vdd(self):
@@ -61,9 +62,13 @@ class Cell:
         bodies = {kind: port for port, kind in discovery["bodies"].items()}
         if set(bodies) != {"nwell", "pwell"}:
             raise WardError(f"{self.name}: discovery found bodies {discovery['bodies']}, not one nwell and one pwell port")
-        return {"CELL": self.name, "MODELS": model_section(self.kit.models, corner_of("tt")["models"]),
+        if self.includes:
+            models, netlist = (f'.include "{path}"' for path in self.includes)
+        else:
+            models, netlist = model_section(self.kit.models, corner_of("tt")["models"]), self.netlist_text.strip()
+        return {"CELL": self.name, "MODELS": models,
                 "TEMP": corner_of("tt")["temp"], "RELTOL": self.setting["deck"]["reltol"],
-                "TRTOL": self.setting["deck"]["trtol"], "NETLIST": self.netlist_text.strip(),
+                "TRTOL": self.setting["deck"]["trtol"], "NETLIST": netlist,
                 "VDD": self.vdd, "NODES": " ".join(self.ports), "SUPPLY": discovery["supply"],
                 "GROUND": discovery["ground"], "NWELL": bodies["nwell"], "PWELL": bodies["pwell"]}
 
