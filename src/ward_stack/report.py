@@ -732,8 +732,11 @@ def cli_report(args):
         return report_discovery(args)
     if args.kind == "nand":
         return report_nand(args)
+    if args.kind == "reff":
+        from .reff import report_reff
+        return report_reff(args)
     if args.kind != "extraction":
-        raise WardError(f"unknown report {args.kind!r}: built reports are: extraction, discovery, nand")
+        raise WardError(f"unknown report {args.kind!r}: built reports are: extraction, discovery, nand, reff")
     if not getattr(args, "set_name", None):
         raise WardError("report extraction needs --set, the set its study was swept with")
     limits = read_limits()
