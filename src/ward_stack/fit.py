@@ -57,6 +57,12 @@ def spline(x, y, at) -> float:
     return float(CubicSpline(x, y, bc_type="not-a-knot")(at))
 
 
+def sides(axis, value) -> list[int]:
+    """The intervals of the axis that hold the value: one, or two where it lies on an inner grid line."""
+    upper = min(bisect_right(axis, value) - 1, len(axis) - 2)
+    return [upper - 1, upper] if upper > 0 and value == axis[upper] else [upper]
+
+
 class Surface:
     """A value over the aligned grid (rows by slew), known at the grid points of the domain, interpolated by the rule
     of reports/fit.md: along log load in each row, then along log slew."""
@@ -67,23 +73,26 @@ class Surface:
         self.values, self.domain = values, domain
 
     def cell(self, slew, load):
-        """[slew interval, load interval] that holds the point, or None outside the grid."""
+        """[slew interval, load interval] of a grid cell that holds the point and whose four corners are in the
+        domain, or None. A point on a grid line lies in the cells on both sides of it, and the first whole one
+        counts."""
         if not (self.slews[0] <= slew <= self.slews[-1] and self.loads[0] <= load <= self.loads[-1]):
             return None
-        return (min(bisect_right(self.slews, slew) - 1, len(self.slews) - 2),
-                min(bisect_right(self.loads, load) - 1, len(self.loads) - 2))
+        for i in sides(self.slews, slew):
+            for j in sides(self.loads, load):
+                if all(self.domain[row][column] for row in (i, i + 1) for column in (j, j + 1)):
+                    return i, j
+        return None
 
     def fitted(self, slew, load) -> bool:
         """Whether the point lies in a grid cell whose four corners are in the domain."""
-        cell = self.cell(slew, load)
-        return cell is not None and all(self.domain[i][j] for i in (cell[0], cell[0] + 1)
-                                        for j in (cell[1], cell[1] + 1))
+        return self.cell(slew, load) is not None
 
     def at(self, slew, load):
         """The fitted value, or None where the point's grid cell is not wholly in the domain."""
-        if not self.fitted(slew, load):
+        if (found := self.cell(slew, load)) is None:
             return None
-        i, j = self.cell(slew, load)
+        i, j = found
         x, y = math.log(slew), math.log(load)
 
         # interpolate along load in each row
@@ -121,6 +130,11 @@ def finite(value, what):
     return float(value)
 
 
+def positive_transitions(table, what):
+    if any(value <= 0 for row in table for value in row):
+        raise WardError(f"{what} holds a transition of zero or below")
+
+
 def need(mapping, key, what):
     if not isinstance(mapping, dict) or key not in mapping:
         raise WardError(f"{what} has no {key}")
@@ -134,13 +148,16 @@ def read_section(sweep, shown) -> dict:
                    f"{shown} mis slews")
     loads = vector(need(section, "loads", shown), len(section["loads"]) if isinstance(section["loads"], list) else -1,
                    f"{shown} mis loads")
-    if len(slews) < 2 or len(loads) < 2 or slews != sorted(set(slews)) or loads != sorted(set(loads)):
-        raise WardError(f"{shown}: the aligned grid's slews and loads are not two or more rising values each")
+    if (len(slews) < 2 or len(loads) < 2 or slews != sorted(set(slews)) or loads != sorted(set(loads))
+            or slews[0] <= 0 or loads[0] <= 0):
+        raise WardError(f"{shown}: the aligned grid's slews and loads are not two or more rising positive values each")
     unseen = need(section, "unseen", shown)
     if not isinstance(unseen, list) or any(not isinstance(point, dict) for point in unseen):
         raise WardError(f"{shown}: mis unseen is not a list of points")
     unseen = [(finite(need(point, "slew", shown), f"{shown} unseen slew"),
                finite(need(point, "load", shown), f"{shown} unseen load")) for point in unseen]
+    if any(slew <= 0 or load <= 0 for slew, load in unseen):
+        raise WardError(f"{shown}: an unseen point has a slew or load of zero or below")
     groups = need(section, "groups", shown)
     if not isinstance(groups, list):
         raise WardError(f"{shown}: mis groups is not a list")
@@ -149,11 +166,21 @@ def read_section(sweep, shown) -> dict:
     for number, group in enumerate(groups):
         where = f"{shown} mis group {number}"
         entry = {key: need(group, key, where) for key in ("pin", "edge", "pins", "start", "tag", "n_mis")}
+        pins, start = entry["pins"], entry["start"]
+        if (not isinstance(pins, list) or len(pins) < 2 or any(not isinstance(pin, str) for pin in pins)
+                or not isinstance(start, dict) or any(level not in (0, 1) for level in start.values())
+                or any(pin not in start for pin in pins) or entry["edge"] not in ("rise", "fall")
+                or not isinstance(entry["pin"], str) or not isinstance(entry["tag"], str)
+                or isinstance(entry["n_mis"], bool) or not isinstance(entry["n_mis"], int) or entry["n_mis"] < 2):
+            raise WardError(f"{where} is garbled: pins {pins!r}, start {start!r}, output {entry['pin']!r}, edge "
+                            f"{entry['edge']!r}, tag {entry['tag']!r}, N_MIS {entry['n_mis']!r}")
         aligned, far = need(group, "aligned", where), need(group, "unseen", where)
         entry["d_MIS"] = matrix(need(aligned, "d_MIS", where), rows, columns, f"{where} aligned d_MIS")
         entry["tr_MIS"] = matrix(need(aligned, "tr_MIS", where), rows, columns, f"{where} aligned tr_MIS")
         entry["unseen_d_MIS"] = vector(need(far, "d_MIS", where), count, f"{where} unseen d_MIS")
         entry["unseen_tr_MIS"] = vector(need(far, "tr_MIS", where), count, f"{where} unseen tr_MIS")
+        positive_transitions(entry["tr_MIS"], f"{where} aligned tr_MIS")
+        positive_transitions([entry["unseen_tr_MIS"]], f"{where} unseen tr_MIS")
         victims = need(group, "victims", where)
         if not isinstance(victims, list) or not victims:
             raise WardError(f"{where} has no victims")
@@ -167,6 +194,8 @@ def read_section(sweep, shown) -> dict:
                 "tr_SIS": matrix(need(aligned, "tr_SIS", shown_victim), rows, columns, f"{shown_victim} aligned tr_SIS"),
                 "unseen_d_SIS": vector(need(far, "d_SIS", shown_victim), count, f"{shown_victim} unseen d_SIS"),
                 "unseen_tr_SIS": vector(need(far, "tr_SIS", shown_victim), count, f"{shown_victim} unseen tr_SIS")})
+            positive_transitions(entry["victims"][-1]["tr_SIS"], f"{shown_victim} aligned tr_SIS")
+            positive_transitions([entry["victims"][-1]["unseen_tr_SIS"]], f"{shown_victim} unseen tr_SIS")
         checked.append(entry)
     return {"slews": slews, "loads": loads, "unseen": unseen, "groups": checked}
 
@@ -307,7 +336,8 @@ def cli_fit(args) -> int:
                      f"ward-stack sweep --set {setting['name']} --cells {cell}")
         result = {"cell": cell, "set": setting["name"], "commit": source_state(),
                   "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
-                  "rule": rule, "made_from": {"sweep": digest(raw), "set": setting["digest"]}}
+                  "rule": rule, "sweep_run": {key: sweep.get(key) for key in ("commit", "ngspice", "date")},
+                  "made_from": {"sweep": digest(raw), "set": setting["digest"]}}
         result |= fit_cell(sweep, sweep_path, rule)
 
         # sort the misses of the unseen-point gate
