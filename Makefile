@@ -16,7 +16,7 @@ ALL_CELLS = $(subst $(space),$(comma),$(strip $(shell cat $(CELLS) $(CONFIRM_CEL
 # Run a stage and print its wall time, which .ci/run gathers into its table of phases.
 timed = start=$$(date +%s); $(2); code=$$?; echo "stage $(1): exit $$code, wall time $$(( $$(date +%s) - start )) s"; exit $$code
 
-.PHONY: install flow check netlists discover confirm sweep lib plan clean extraction-study discovery-report nand-report bench
+.PHONY: install flow check netlists discover confirm sweep fit lib plan clean extraction-study discovery-report nand-report reff-report fit-report bench
 
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -44,13 +44,23 @@ lib: sweep
 confirm: sweep
 	$(call timed,confirm,$(WS) discover --cells $(CONFIRM_CELLS) --confirm --set $(SET) --jobs $(JOBS) --pending signoff/pending)
 
-flow: lib confirm
+# A group victim that misses the unseen-point gate must stand on signoff/pending, or the fit fails.
+fit: sweep
+	$(call timed,fit,$(WS) fit --set $(SET) --cells $(CELLS) --pending signoff/pending)
+
+flow: lib confirm fit
 
 discovery-report: install
 	$(WS) report discovery --cells $(CONFIRM_CELLS) --set $(SET)
 
 nand-report: install
 	$(WS) report nand --cells $(CELLS) --set $(SET)
+
+reff-report: install
+	$(WS) report reff --cells $(CELLS) --set $(SET)
+
+fit-report: install
+	$(WS) report fit --cells $(CELLS) --set $(SET)
 
 check: install
 	$(PY) -m pytest -q

@@ -11,6 +11,7 @@ PACKAGE = Path(__file__).resolve().parents[1] / "src" / "ward_stack"
 MODULES = sorted(path.stem for path in PACKAGE.glob("*.py") if path.stem not in ("__init__", "__main__"))
 # stages in the order a build runs them; a stage may import an earlier one, never a later one
 STAGES = ("netlists", "discover", "sis", "leakage", "maxload", "mis", "sweep", "confirm", "fit", "bench", "liberty", "reff",
+          "fit_report",
           "report")
 TOP = ("cli", "__main__")
 

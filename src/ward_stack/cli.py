@@ -70,7 +70,8 @@ def build_parser():
     command.add_argument("kind", help="extraction: the kit median per netlist kind, from build/study/KIND; discovery: "
                                       "build/discover/CELL.json against the shipped tt Liberty; nand: the NAND finding "
                                       "per cell and output edge, from build/sweep/SET/CELL.json; reff: Reff against ngspice over the "
-                                      "skew experiment, from the sweep and build/fit/SET/CELL.json")
+                                      "skew experiment, from the sweep and build/fit/SET/CELL.json; fit: the fit's unseen-point errors "
+                                      "and Rwc per hold-relevant arc, from build/fit and build/confirm")
     command.add_argument("--set", dest="set_name", help="the set that the study (extraction), the confirmation "
                                                         "(discovery) or the sweep (nand) was run with")
     command.add_argument("--cells", required=True, help=CELLS)

@@ -735,8 +735,11 @@ def cli_report(args):
     if args.kind == "reff":
         from .reff import report_reff
         return report_reff(args)
+    if args.kind == "fit":
+        from .fit_report import report_fit
+        return report_fit(args)
     if args.kind != "extraction":
-        raise WardError(f"unknown report {args.kind!r}: built reports are: extraction, discovery, nand, reff")
+        raise WardError(f"unknown report {args.kind!r}: built reports are: extraction, discovery, nand, reff, fit")
     if not getattr(args, "set_name", None):
         raise WardError("report extraction needs --set, the set its study was swept with")
     limits = read_limits()
