@@ -45,7 +45,8 @@ SWEEP_STEP = 5e-12     # s, the largest time step of mis_sweep_nand2_8.sp
 # runs end within 1.2% of VDD there, and 3 transitions would lengthen a transient that runs after the sweep by a
 # third.
 SWEEP_TRANSITIONS = 2
-SWEEP_MEASURE = re.compile(r"^\s*((?:d|tr|start|end)_(?:pr|sk)_(?:mis|late|a|b)|used_cl_primary)\s*=\s*"
+SWEEP_MEASURE = re.compile(r"^\s*((?:d|tr|start|end)_(?:pr|sk|un)_(?:mis|late|a|b)|used_cl_primary|used_cl_unseen|"
+                           r"used_ramp_unseen)\s*=\s*"
                            r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 RECORD = {"record": ("cell", "set", "points", "sign_floor", "netlist", "arcs", "groups", "ranges", "made_from"),
           "group": ("pin", "edge", "pins", "start", "tag", "n_mis", "point", "slew", "load", "d_MIS", "tr_MIS", "deck",
@@ -140,6 +141,7 @@ class Run:
     mis_sweep_rc: int | None = None
     mis_sweep_log: str = ""
     mis_sweep_seconds: float = 0.0
+    fit: dict | None = None
     seconds: float = 0.0
 
     @property
@@ -263,8 +265,8 @@ def mis_commands(run, record) -> str:
 
 
 def mis_sweep_values(run, models, netlist) -> dict:
-    """Values of mis_sweep_nand2_8.sp from the set file. The primary-region load stands in at the set's least load
-    until the sweep has found the max load."""
+    """Values of mis_sweep_nand2_8.sp from the set file. The set's least load stands in for the primary-region load,
+    and the fastest slew and least load for the unseen point, until the sweep has found the max load."""
     header, deck, skew = run.header, run.setting["deck"], run.setting["skew"]
     pct = lambda name: header[name] / 100 * run.vdd
     slew = run.setting["mis"]["slew_min"]
@@ -273,6 +275,7 @@ def mis_sweep_values(run, models, netlist) -> dict:
     return {"MODELS": models, "NETLIST": netlist, "VDD": run.vdd, "T1": number(deck["t1"]),
             "RAMP_PRIMARY": number(ramp(header, slew)), "CL_PRIMARY": number(run.setting["mis"]["load_min"]),
             "RAMP_SKEW": number(skew["ramp"]), "CL_SKEW": number(skew["loads"][0]), "SKEW": number(skew["step"]),
+            "RAMP_UNSEEN": number(ramp(header, slew)), "CL_UNSEEN": number(run.setting["mis"]["load_min"]),
             "TSTOP": number(stop), "TSTEP": number(SWEEP_STEP),
             "VIN_FALL": pct("input_threshold_pct_fall"), "VOUT_RISE": pct("output_threshold_pct_rise"),
             "VSLEW_LOW": pct("slew_lower_threshold_pct_rise"), "VSLEW_HIGH": pct("slew_upper_threshold_pct_rise")}
@@ -324,14 +327,21 @@ def run(tmp_path_factory):
         commands = "quit\n"
         if result.sweep and "mis" in result.sweep:
             primary, skew = result.sweep["mis"]["primary"], setting["skew"]
-            commands = f"alterparam cl_primary={number(primary['load'])}\nreset\nrun\nquit\n"
+            unseen = result.sweep["mis"]["unseen"][0]
+            commands = (f"alterparam cl_primary={number(primary['load'])}\n"
+                        f"alterparam ramp_unseen={number(ramp(result.header, unseen['slew']))}\n"
+                        f"alterparam cl_unseen={number(unseen['load'])}\nreset\nrun\nquit\n")
             print(f"figures: second MIS sweep session, primary-region point at {primary['slew'] * 1e12:.4g} ps, "
                   f"{primary['load'] * 1e15:.4g} fF, skew point at {skew['ramp'] * 1e12:.4g} ps ramps, "
                   f"{skew['loads'][0] * 1e15:.4g} fF, skews 0 and {skew['step'] * 1e12:.4g} ps")
         mis_sweep_session.send("mis_sweep_nand2_8_run.ctl", commands)
 
-        # write the library
+        # write the library and fit R
         result.stages["lib"] = stage("--build", build, "lib", "--set", SET, "--cells", CELL)
+        # The smoke set's 2x2 grid misses the unseen-point gate, so the fit writes its record and then exits 2.
+        result.stages["fit"] = stage("--build", build, "fit", "--set", SET, "--cells", CELL)
+        path = build / "fit" / SET / f"{CELL}.json"
+        result.fit = json.loads(path.read_text()) if result.stages["fit"].rc in (0, 2) and path.is_file() else None
 
         # send the energy run, which needs the largest load that the max-load search found
         commands = "quit\n"
@@ -841,6 +851,27 @@ def test_mis_skew_point_matches_a_second_simulation(run):
     label = (f"mis skew point, {table['ramp'] * 1e12:.4g} ps ramps and {table['loads'][0] * 1e15:.4g} fF, against "
              "mis_sweep_nand2_8.sp")
     assert compare(label, pairs) == [], pairs
+
+
+def test_r_at_the_unseen_point_matches_a_second_simulation(run):
+    # R of each victim at the smoke set's unseen point, from the fit's record of the sweep's unseen runs and from
+    # three instances of mis_sweep_nand2_8.sp in one transient, is held to 0.2%. Victims A and B lie further apart
+    # than twice that, so a swapped victim fails.
+    assert run.fit is not None, run.stages["fit"].text()
+    unseen = run.mis_section()["unseen"][0]
+    assert run.mis_sweep("used_cl_unseen")[0] == pytest.approx(unseen["load"], rel=1e-5, abs=0)
+    assert run.mis_sweep("used_ramp_unseen")[0] == pytest.approx(ramp(run.header, unseen["slew"]), rel=1e-5, abs=0)
+    check_levels(run, "un_mis", "un_a", "un_b")
+    d_mis, d_a, d_b = run.mis_sweep("d_un_mis", "d_un_a", "d_un_b")
+    second = {"A": d_mis / d_a, "B": d_mis / d_b}
+    fitted = {victim["pin"]: victim["unseen"][0] for victim in run.fit["groups"][0]["victims"]}
+    print(f"\nR at the unseen point, {unseen['slew'] * 1e12:.4g} ps and {unseen['load'] * 1e15:.4g} fF:")
+    for pin, value in second.items():
+        print(f"  victim {pin}: fit record {fitted[pin].get('R_ngspice', float('nan')):.5f}, second simulation {value:.5f}")
+    assert abs(second["A"] - second["B"]) > 2 * 0.002 * second["A"], second
+    for pin, value in second.items():
+        assert "R_ngspice" in fitted[pin], fitted[pin]
+        assert fitted[pin]["R_ngspice"] == pytest.approx(value, rel=0.002, abs=0), (pin, fitted[pin], value)
 
 
 def test_a_late_aggressor_moves_d_mis_toward_the_victims_d_sis(run):

@@ -1,8 +1,8 @@
 * MIS sweep points of sky130_fd_sc_hd__nand2_8 a second way, for tests/test_figures.py
-* Seven Y-rise runs, each with its own instance, input sources and load, share one transient: three at the smoke
-* grid's primary-region point and four at the skew experiment's point. The test loads this deck in pipe mode while
-* the sweep runs, sets cl_primary to the max load that the sweep found with alterparam, and `reset` and `run`
-* evaluate the .tran and .meas cards.
+* Ten Y-rise runs, each with its own instance, input sources and load, share one transient: three at the smoke
+* grid's primary-region point, four at the skew experiment's point and three at the unseen point. The test loads this
+* deck in pipe mode while the sweep runs, sets cl_primary and the unseen point's ramp and load from what the sweep
+* found with alterparam, and `reset` and `run` evaluate the .tran and .meas cards.
 .lib "@MODELS@" tt
 .temp 25
 * Use reltol ten times tighter than the smoke set's 1e-3 and a 5 ps largest step for every run, under the sweep's
@@ -11,7 +11,7 @@
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .include "@NETLIST@"
 .param vdd=@VDD@ t1=@T1@ ramp_primary=@RAMP_PRIMARY@ cl_primary=@CL_PRIMARY@ ramp_skew=@RAMP_SKEW@ cl_skew=@CL_SKEW@
-.param skew=@SKEW@ tstop=@TSTOP@ tstep=@TSTEP@
+.param skew=@SKEW@ tstop=@TSTOP@ tstep=@TSTEP@ ramp_unseen=@RAMP_UNSEEN@ cl_unseen=@CL_UNSEEN@
 vsupply VPWR 0 {vdd}
 vnwell VPB 0 {vdd}
 vground VGND 0 0
@@ -59,9 +59,28 @@ va_sk_b a_sk_b 0 {vdd}
 vb_sk_b b_sk_b 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp_skew} 0)
 cl_sk_b y_sk_b 0 {cl_skew}
 
+* unseen point, A and B falling together
+xun_mis a_un_mis b_un_mis VGND VNB VPB VPWR y_un_mis sky130_fd_sc_hd__nand2_8
+va_un_mis a_un_mis 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp_unseen} 0)
+vb_un_mis b_un_mis 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp_unseen} 0)
+cl_un_mis y_un_mis 0 {cl_unseen}
+
+* unseen point, A falling alone with B=1
+xun_a a_un_a b_un_a VGND VNB VPB VPWR y_un_a sky130_fd_sc_hd__nand2_8
+va_un_a a_un_a 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp_unseen} 0)
+vb_un_a b_un_a 0 {vdd}
+cl_un_a y_un_a 0 {cl_unseen}
+
+* unseen point, B falling alone with A=1
+xun_b a_un_b b_un_b VGND VNB VPB VPWR y_un_b sky130_fd_sc_hd__nand2_8
+va_un_b a_un_b 0 {vdd}
+vb_un_b b_un_b 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp_unseen} 0)
+cl_un_b y_un_b 0 {cl_unseen}
+
 * keep only the measured nodes
 .save v(a_pr_mis) v(y_pr_mis) v(a_pr_a) v(y_pr_a) v(b_pr_b) v(y_pr_b)
 .save v(a_sk_mis) v(y_sk_mis) v(a_sk_late) v(y_sk_late) v(a_sk_a) v(y_sk_a) v(b_sk_b) v(y_sk_b)
+.save v(a_un_mis) v(y_un_mis) v(a_un_a) v(y_un_a) v(b_un_b) v(y_un_b)
 .tran {tstep} {tstop} 0 {tstep}
 
 * delays, each from its victim's falling input (A for the group runs) to Y rising
@@ -72,6 +91,9 @@ cl_sk_b y_sk_b 0 {cl_skew}
 .meas tran d_sk_late trig v(a_sk_late) val=@VIN_FALL@ fall=1 targ v(y_sk_late) val=@VOUT_RISE@ rise=1
 .meas tran d_sk_a trig v(a_sk_a) val=@VIN_FALL@ fall=1 targ v(y_sk_a) val=@VOUT_RISE@ rise=1
 .meas tran d_sk_b trig v(b_sk_b) val=@VIN_FALL@ fall=1 targ v(y_sk_b) val=@VOUT_RISE@ rise=1
+.meas tran d_un_mis trig v(a_un_mis) val=@VIN_FALL@ fall=1 targ v(y_un_mis) val=@VOUT_RISE@ rise=1
+.meas tran d_un_a trig v(a_un_a) val=@VIN_FALL@ fall=1 targ v(y_un_a) val=@VOUT_RISE@ rise=1
+.meas tran d_un_b trig v(b_un_b) val=@VIN_FALL@ fall=1 targ v(y_un_b) val=@VOUT_RISE@ rise=1
 
 * output transitions between the slew thresholds, before the library's derate
 .meas tran tr_pr_mis trig v(y_pr_mis) val=@VSLEW_LOW@ rise=1 targ v(y_pr_mis) val=@VSLEW_HIGH@ rise=1
@@ -97,7 +119,15 @@ cl_sk_b y_sk_b 0 {cl_skew}
 .meas tran end_sk_late find v(y_sk_late) at={tstop-tstep}
 .meas tran end_sk_a find v(y_sk_a) at={tstop-tstep}
 .meas tran end_sk_b find v(y_sk_b) at={tstop-tstep}
+.meas tran start_un_mis find v(y_un_mis) at={t1}
+.meas tran start_un_a find v(y_un_a) at={t1}
+.meas tran start_un_b find v(y_un_b) at={t1}
+.meas tran end_un_mis find v(y_un_mis) at={tstop-tstep}
+.meas tran end_un_a find v(y_un_a) at={tstop-tstep}
+.meas tran end_un_b find v(y_un_b) at={tstop-tstep}
 
 * load in effect after alterparam
 .meas tran used_cl_primary param={cl_primary}
+.meas tran used_cl_unseen param={cl_unseen}
+.meas tran used_ramp_unseen param={ramp_unseen}
 .end
