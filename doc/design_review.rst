@@ -32,8 +32,8 @@ plain netlists and on the "c" and "rc" extractions.
        the primary-region point and a slowdown at the slowest slew of the MIS grid (row M1).
      - The confirmation is built: ``ward-stack discover --confirm`` in ``make flow``, tests/test_confirm.py
        ``test_sign_just_past_the_floor`` and ``test_levels_just_past_ten_percent``, and the second simulation in
-       tests/test_figures.py. R and its domain are not built yet: pending row ``plan:fit:r``. M1 below gives what the
-       confirmation found.
+       tests/test_figures.py. M1 below gives what the confirmation found. R and its domain: ``ward-stack fit``,
+       tests/test_fit.py, and the spec row ``unseen_r`` with its bench ``unseen``.
    * - O2 / L5
      - The SIS reference arc of a victim was chosen from the group's tag, so a wrong tag or a mixed group has none.
        With nand2_8's Y-fall {A, B} tagged parallel, A's arc with B = 0 does not sensitise Y and the fit crashes.
@@ -51,7 +51,11 @@ plain netlists and on the "c" and "rc" extractions.
      - high
      - One worst-R selector serves Rwc, Rtr and the table mode. A spec row holds Rwc and Rtr within 0.03 of the
        least direct R, and the fault must fail that row. Scalar mode is reported, not signed off.
-     - not built yet: pending rows ``plan:fit:rwc`` and ``plan:fault:least_speedup``
+     - The selector ``worst_r`` in fit.py with tests/test_fit.py (unequal values in both orders); the spec row
+       ``rwc`` with its bench ``rwc``, and ``[[fault]]`` ``least_speedup``, which turns the selector to the greatest R
+       and must fail that row (it gave 3.608 against the bound of 0.03 in a ``signoff run`` of the working tree of
+       6112065 on the build of 54ddbcf). The table mode's choice per point: not built yet, pending row
+       ``plan:early-library``
    * - O4 / L3
      - One doubled PMOS finger moves nand2_8's A->Y rise by +1.6 ps at 20 ps and 9 fF and by +3.7% to +6.6%
        elsewhere, about the bound of signoff ``arcs`` (5% or 2 ps on one grid and one between point).
@@ -216,9 +220,11 @@ tests/cases/r_pole_a22oi_2.sp (a22oi_2, Y falling from 0000, victim B1 on its re
        few hundredths of a picosecond. The case's negative d_MIS (-73 ps) was not reproduced: this mixed group is a
        slowdown at slow slews, and R stays positive on every netlist run.
      - high
-     - R's domain also needs d_SIS of at least a set share of the input slew. Outside it the early table takes
-       direct aligned MIS at every table point, and a mixed group's R > 1 never slows an early table.
-     - not built yet: pending row ``plan:fit:r``
+     - R's domain also needs d_SIS of at least a set share of the input slew (5%, ``[fit] share``). Outside it the
+       early table takes direct aligned MIS at every table point, and a mixed group's R > 1 never slows an early
+       table.
+     - The domain: tests/test_fit.py (the floor and the share each just inside and just outside). The early
+       table outside it: not built yet, pending rows ``plan:mis:table`` and ``plan:early-library``
    * - case 2
      - a21oi_1 B1->Y rise has three ``when`` states, and ``!A1&!A2`` is the fastest. A fast table filed under
        another state is caught by nothing that compares only the slowest state, and the early library has no
@@ -233,8 +239,8 @@ tests/cases/r_pole_a22oi_2.sp (a22oi_2, Y falling from 0000, victim B1 on its re
 
 The resolution of the two cases, by number:
 
-1. Not built yet. The steep R just inside the domain held; the negative d_MIS that the case assumes was wrong for
-   this group. The rule stands in the pending row ``plan:fit:r``.
+1. The steep R just inside the domain held; the negative d_MIS that the case assumes was wrong for this group. The
+   fit forms R only where d_SIS is at least 10 ps and 5% of the input slew, and lists the grid points outside.
 2. Already handled for the SIS library (the ``when_tables_swapped`` fault), and not built yet for the early
    library, whose bench and spec row stand in the pending row ``plan:early-library``.
 
@@ -519,6 +525,66 @@ report run on its results.
      - Both sweep with ``--sis-only``, which writes no MIS section.
      - Makefile (``extraction-study``) and tests/faults/double_pmos_length.py; ``[[fault]]``
        ``pmos_length_doubled`` in CI
+
+Findings against the fit and the Reff study
+-------------------------------------------
+
+These were found while building ``ward-stack fit`` and ``ward-stack report reff``, from the fit and the study run
+on the sweep of the CI build of 54ddbcf (the six cells, set hold-signoff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 7 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The plan's refinement of the aligned grid simulates the middle of a grid cell in log axes and adds its slew
+       and load to the grid where R's interpolation misses there by more than 0.015. The set's unseen points are
+       such middles, so refinement would turn an unseen point into a training point.
+     - medium
+     - None yet: the grid stays 7x7, and refinement needs mid-points of its own. On 7x7, 11 of 188 group victims
+       miss the unseen-point gate, every one at 988 ps in the last slew interval and 0.75 or 0.80 fF (a22oi_2
+       {A1,B1} victim A1 by 0.0343, ten o211ai_1 Y-fall victims by 0.0322 to 0.0635). They stand on
+       signoff/pending, and the bench leaves them out of its figure.
+     - pending rows ``plan:mis:refine`` and ``plan:fit:unseen:*``
+   * - F2
+     - R's domain is not a rectangle of the grid. At a 5% share, 81 of the 9,212 points of the 188 group victims
+       lie outside it (a22oi_2 45, o211ai_1 30, nand2_8 6), all at slow slews into small loads, so a bicubic
+       spline has no rectangle to run through. A further 30 unseen points pass the d_SIS rule in a grid cell with
+       a corner outside.
+     - medium
+     - The spline runs along each row's run of domain points that holds the wanted load, then across the rows that
+       reached it (reports/fit.md). A point lies in the domain only where the four corners of its grid cell do.
+     - tests/test_fit.py (a grid with one corner outside the domain; agreement with scipy's bicubic spline on a
+       whole rectangle)
+   * - F3
+     - In the skew experiment a mixed group's victim does not move the output alone from the group's start
+       vector, while its lone reference arc has its partners at their final values. With its aggressors late, the
+       output waits for them: a22oi_2 {A1,A2,B2}, victim A1, 10 fF, both aggressors 250 ps late gives R_ngspice
+       4.67 against Reff 1.0. The slides' pseudo-current (page 24) takes each input to switch the output alone.
+     - low
+     - None: the study is compared, not gated. reports/reff.md gives the error per cell and tag, so the speedup
+       groups stand apart from the mixed ones.
+     - reports/reff.md, table per cell and tag
+   * - F4
+     - The pseudo-current centres each pulse on its input's lone output crossing, so aligned inputs whose lone
+       delays differ give offset pulses and Neff below N_MIS at zero skew: nand2_8 {A,B}, 10 fF, gives Neff 1.567,
+       Reff 0.758 and R_ngspice 0.671 (an optimistic +0.086).
+     - low
+     - None: this is the slides' metric. The study lists every optimistic point.
+     - reports/reff.md, optimistic points
+   * - F5
+     - In a cell with an inner stage the speedup happens at the inner node, while the pulses take the output's
+       transition, which the output inverter keeps short: and3_4 {A,B,C}, victim A, 10 fF, aggressors 25 ps late
+       gives Neff 1.0 and Reff 1.0 against R_ngspice 0.632. The slides aim the metric at single-stage gates
+       (page 23).
+     - low
+     - None: reported per cell in the study.
+     - reports/reff.md, table per cell and tag
 
 Findings of the third review round
 ----------------------------------

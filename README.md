@@ -5,16 +5,17 @@ derives its function, every timing arc (`related_pin`, `timing_sense`, `when`) a
 simultaneous switching changes the delay (MIS groups) from the switch graph, confirms each arc's sense and each
 group's tag in ngspice, measures single-input switching (SIS) over a slew and load grid, and writes one SIS Liberty
 library per cell for the six cells of lists/mis6.txt. It also measures every MIS group aligned over a grid, at
-fixed unseen points and with late aggressors (the skew experiment). The R(slew, load) fit, the early library for
-OpenSTA's `read_liberty -min` and the hold path are not built yet. signoff/pending lists them with every other row,
-cell, corner and fault that is still open.
+fixed unseen points and with late aggressors (the skew experiment), fits the MIS delay ratio R(slew, load) and
+takes the worst-case R of every arc (Rwc, Rtr). The early library for OpenSTA's `read_liberty -min` and the hold
+path are not built yet. signoff/pending lists them with every other row, cell, corner and fault that is still
+open.
 
 ## Set-up
 
 On a fresh machine (Debian, with the tools below on PATH and the kit under `$PDK_ROOT`), two commands do all
 set-up:
 
-    make flow     # the main job: installs a venv in .venv, then netlists, discovery, SIS and MIS sweep and Liberty
+    make flow     # the main job: installs a venv in .venv, then netlists, discovery, SIS and MIS sweep, Liberty, fit
     make check    # the tests: installs, then pytest with the tiny sweep set sets/smoke.toml (under 3 minutes)
 
 `make flow` takes `CELLS=lists/mis6.txt CONFIRM_CELLS=lists/mis6.txt SET=hold-signoff JOBS=N` by default, so it
@@ -34,7 +35,7 @@ minutes (reports/performance.md gives the figures).
 | OpenSTA, Yosys | read each written library in signoff's `liberty` check; Yosys also maps a small design in tests/test_yosys.py |
 | Magic | extracts the kit layouts through `signoff extract` |
 | signoff | the project's sign-off (below) |
-| Python 3.11 | numpy, scipy, liberty-parser (reads the shipped tt Liberty's header and cells), tqdm (the sweep's progress bar) and pytest, installed by `make` from PyPI into `.venv` |
+| Python 3.11 | numpy, scipy (the fit's splines), liberty-parser (reads the shipped tt Liberty's header and cells), tqdm (the sweep's progress bar), matplotlib (the reports' PNG histograms) and pytest, installed by `make` from PyPI into `.venv` |
 
 Every package that the project names was served, so nothing was replaced.
 
@@ -46,6 +47,12 @@ signoff/pending. nand2_8 is characterised on the "rc" extraction of the kit layo
 extraction, the very netlists that signoff simulates, and the other four cells on the kit's plain netlists.
 reports/extraction.md gives the kit median error of each cell on plain, "c" and "rc" netlists.
 
+Two `[[bench]]` commands of the configuration run `ward-stack bench`, which simulates MIS again on signoff's header
+and netlists in signoff's run folder, with a cache of its own. `bench unseen` prints the worst
+|R_fit - R_ngspice| at the unseen points of R's domain, and `bench rwc` prints the worst difference of Rwc and Rtr
+from the least R and Rtr of direct runs at the grid points. A `[[spec]]` row bounds each at 0.03. Both need the
+build's discovery records and fit results, and fail outside signoff, where their environment is missing.
+
 ## Stages
 
 Each stage reads only what the stage before it wrote under build/.
@@ -56,10 +63,12 @@ Each stage reads only what the stage before it wrote under build/.
 | `ward-stack discover CELL \| --cells LIST [--json]` | function, arcs, MIS groups and the findings against the shipped tt Liberty on stdout; with `--json`, build/discover/CELL.json |
 | `ward-stack discover --cells LIST --confirm --set hold-signoff --pending signoff/pending [--plan]` | build/confirm/SET/CELL.json, after the sweep |
 | `ward-stack sweep --set hold-signoff --cells LIST [--jobs N] [--plan] [--sis-only]` | build/sweep/SET/CELL.json, SIS tables and the MIS section |
+| `ward-stack fit --set hold-signoff --cells LIST [--pending signoff/pending]` | build/fit/SET/CELL.json: R and Rtr per group, victim and edge, their errors at the unseen points, Rwc and Rtr per arc |
 | `ward-stack lib --set hold-signoff --cells LIST` | build/lib/tt/CELL.lib |
 | `ward-stack report extraction --set hold-signoff --cells LIST` | reports/extraction.md, from build/study/{plain,c,rc} |
 | `ward-stack report discovery --cells LIST [--set hold-signoff]` | reports/discovery.md, from build/discover and build/confirm (`make discovery-report`) |
 | `ward-stack report nand --set hold-signoff --cells LIST` | reports/nand-finding.md, from the sweep's MIS section (`make nand-report`) |
+| `ward-stack report reff --set hold-signoff --cells LIST` | reports/reff.md and reports/reff.png, from the skew experiment and the fit (`make reff-report`) |
 
 LIST is a list file (one cell per line, `#` starts a comment) or cell names separated by commas. `--plan` prints
 the decks and time steps that each part of the sweep will run and checks them against the set's count limits,
@@ -143,6 +152,29 @@ or whose pins move in opposite directions, fails the sweep with its name.
 `ward-stack report nand` writes reports/nand-finding.md from these results: for each cell and output edge, the
 measured d_MIS - d_SIS at the primary-region point and its sign over the aligned grid. Falling inputs on a NAND
 speed up the rising output and rising inputs do not (the STA Mentor Guide page).
+
+## Fit
+
+`ward-stack fit` forms R = d_MIS / d_SIS and Rtr = tr_MIS / tr_SIS of every group and victim at each point of the
+aligned grid and interpolates them by a cubic spline in log slew and log load. reports/fit.md gives the rule that
+chose this model and R's domain: d_SIS of at least 10 ps and of at least 5% of the input slew (`[fit]` in the set).
+Grid points outside the domain are listed in the result, and no R is fitted there. The unseen points never train
+the fit. At each of them the result holds R_ngspice, R_fit and the signed error R_fit - R_ngspice, and a group
+victim passes when its worst |error| is at most 0.03.
+
+A group victim that misses must stand on signoff/pending under `plan:fit:unseen:`, or the fit fails after writing
+its result. A listed row whose victim now passes fails it too. The bench leaves listed victims out of its figure,
+and the early library must leave them out.
+
+For every arc (output, related pin, `when`, edge) that a group maps to, Rwc is the least R over those groups at
+the grid points of their domains, and Rtr the least ratio of output transitions. One selector picks the worst case
+for Rwc, Rtr and, later, each point of the early library. The fault `least_speedup` turns it to the greatest R in a
+copy, and the bench `rwc` must then fail its row.
+
+`ward-stack report reff` puts the TAU 2015 slides' Reff(R, N_MIS, Neff) beside ngspice over the skew experiment:
+R from the fit at the experiment's slew and load, Neff from the pseudo-current of the inputs' lone crossings
+(k_tr = 0.45, pulses of unit area). reports/reff.md gives the signed error Reff - R_ngspice per load as text
+histograms, with reports/reff.png beside it, and lists every optimistic point.
 
 ## Results and their inputs
 
