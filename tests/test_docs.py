@@ -39,4 +39,5 @@ def test_each_named_fault_exists(name):
 
 def test_the_table_names_tests_rows_and_faults():
     assert literals(r"``(test_\w+)``") and literals(r"``(plan:[\w:.-]+)``")
-    assert literals(r"``\[\[fault\]\]`` ``(\w+)``") == ["pmos_length_doubled", "series_as_parallel", "when_tables_swapped"]
+    assert literals(r"``\[\[fault\]\]`` ``(\w+)``") == ["least_speedup", "pmos_length_doubled", "series_as_parallel",
+                                                     "when_tables_swapped"]

@@ -3,7 +3,10 @@
 import copy
 import json
 import math
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -531,3 +534,21 @@ def test_bench_groups_match_the_fit(nand2_cell):
     with pytest.raises(WardError, match=r"group Y rise \{A,B\} from 11 of discovery is not the fit's group") as caught:
         matched_groups(nand2_cell, other, "fit")
     print(caught.value)
+
+
+# ---- the least-speedup fault ----
+
+def test_least_speedup_patch_turns_the_selector_to_the_greatest_r(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    patch_file = root / "tests" / "faults" / "least_speedup.patch"
+    assert patch_file.read_text().startswith("Deliberate test bug")
+    shutil.copytree(root / "src", tmp_path / "src")
+    done = subprocess.run(["patch", "-p1", "-F0", "-i", str(patch_file)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    print("fault: patched a copy of src, choosing among R = 0.4, 0.9 and 0.6 with it")
+    script = "from ward_stack.fit import worst_r; print(worst_r([(0.4, 'a'), (0.9, 'b'), (0.6, 'c')]))"
+    done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
+                          env=os.environ | {"PYTHONPATH": str(tmp_path / "src")})
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "(0.9, 'b')"
+    assert worst_r([(0.4, "a"), (0.9, "b"), (0.6, "c")]) == (0.4, "a")
