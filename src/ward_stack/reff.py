@@ -12,7 +12,8 @@ from .sets import load_set
 
 REPORT = Path("reports/reff.md")
 PICTURE = Path("reports/reff.png")
-WIDTH = 0.02    # bin width of the histograms (R)
+TEXT_WIDTH = 0.1        # bin widths of the histograms (R)
+PICTURE_WIDTH = 0.02
 
 
 def skew_points(skew, shown) -> list[dict]:
@@ -119,14 +120,15 @@ def report_lines(points, runs, command, loads) -> list[str]:
     lines += ["", "## Signed error per load", "",
               f"{len(compared)} points compared over {len({(p['cell'], p['group']) for p in compared})} groups, "
               f"{len(optimistic)} of them optimistic. {len(outside)} points lie outside the fit's domain and are not "
-              f"compared. The picture reff.png beside this report holds the same histograms.", ""]
+              f"compared. The picture reff.png beside this report holds the same histograms in bins of "
+              f"{PICTURE_WIDTH:g}.", ""]
     for load in loads:
         values = [point["error"] for point in compared if point["load"] == load]
         lines += [f"### {load * 1e15:.4g} fF", ""]
         if not values:
             lines += ["No point compared at this load.", ""]
             continue
-        lines += ["```", histogram.text(values, WIDTH, "", f"Reff - R_ngspice at {load * 1e15:.4g} fF"), "```", ""]
+        lines += ["```", histogram.text(values, TEXT_WIDTH, "", f"Reff - R_ngspice at {load * 1e15:.4g} fF"), "```", ""]
     lines += ["## Per cell and tag", "",
               "| cell | tag | groups | points | least error | median | greatest error | optimistic |",
               "|---|---|---|---|---|---|---|---|"]
@@ -177,7 +179,7 @@ def report_reff(args) -> int:
     groups = {f"{load * 1e15:.4g} fF": [point["error"] for point in points if "error" in point and point["load"] == load]
               for load in loads}
     PICTURE.parent.mkdir(parents=True, exist_ok=True)
-    histogram.png(PICTURE, {name: values for name, values in groups.items() if values}, WIDTH, "",
+    histogram.png(PICTURE, {name: values for name, values in groups.items() if values}, PICTURE_WIDTH, "",
                   "Reff - R_ngspice over the skew experiment (negative is pessimistic for hold)")
     write_whole(REPORT, "\n".join(report_lines(points, runs, command, loads)) + "\n")
     print(f"wrote {REPORT} and {PICTURE}")
