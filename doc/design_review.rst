@@ -223,7 +223,7 @@ tests/cases/r_pole_a22oi_2.sp (a22oi_2, Y falling from 0000, victim B1 on its re
      - R's domain also needs d_SIS of at least a set share of the input slew (5%, ``[fit] share``). Outside it the
        early table takes direct aligned MIS at every table point, and a mixed group's R > 1 never slows an early
        table.
-     - The domain: tests/test_fit.py (the floor and the share each just inside and just outside). The early
+     - The domain: tests/test_fit.py ``test_domain_just_past_the_floor_and_the_share``. The early
        table outside it: not built yet, pending rows ``plan:mis:table`` and ``plan:early-library``
    * - case 2
      - a21oi_1 B1->Y rise has three ``when`` states, and ``!A1&!A2`` is the fastest. A fast table filed under
@@ -530,7 +530,7 @@ Findings against the fit and the Reff study
 -------------------------------------------
 
 These were found while building ``ward-stack fit`` and ``ward-stack report reff``, from the fit and the study run
-on the sweep of the CI build of 54ddbcf (the six cells, set hold-signoff).
+on the sweep of the CI build of 54ddbcf (the six cells, set hold-signoff), and by writing the fit's tests (F6, F7).
 
 .. list-table::
    :header-rows: 1
@@ -559,8 +559,8 @@ on the sweep of the CI build of 54ddbcf (the six cells, set hold-signoff).
      - medium
      - The spline runs along each row's run of domain points that holds the wanted load, then across the rows that
        reached it (reports/fit.md). A point lies in the domain only where the four corners of its grid cell do.
-     - tests/test_fit.py (a grid with one corner outside the domain; agreement with scipy's bicubic spline on a
-       whole rectangle)
+     - tests/test_fit.py ``test_surface_leaves_out_a_cell_with_a_corner_outside_the_domain`` and
+       ``test_surface_matches_scipy_bicubic_on_a_rectangle``
    * - F3
      - In the skew experiment a mixed group's victim does not move the output alone from the group's start
        vector, while its lone reference arc has its partners at their final values. With its aggressors late, the
@@ -585,6 +585,20 @@ on the sweep of the CI build of 54ddbcf (the six cells, set hold-signoff).
      - low
      - None: reported per cell in the study.
      - reports/reff.md, table per cell and tag
+   * - F6
+     - The fit took a sweep result whose aligned axis held zero or a negative value, or whose group start vector was
+       not a table. A load of 0.0 on a three-point axis stopped in scipy with a traceback, on a two-point axis R
+       came out NaN with only a warning, and a start of ``[1, 1]`` ended ``ward-stack fit`` in an AttributeError.
+     - low
+     - The fit refuses such a sweep result, and a transition of zero or below, with one line naming the group.
+     - tests/test_fit.py ``test_axis_value_of_zero_or_below_fails`` and ``test_group_start_of_the_wrong_type_fails``
+       (both failed before the fix)
+   * - F7
+     - A point on an inner grid line was given the cell on its upper side only. Where that cell had a corner
+       outside the domain, the point got no R although the whole cell on its other side held it.
+     - low
+     - A point on a grid line takes the first cell beside it whose four corners are in the domain.
+     - tests/test_fit.py ``test_a_point_on_an_inner_grid_line_takes_the_whole_cell_beside_it``
 
 Findings of the third review round
 ----------------------------------
