@@ -104,7 +104,7 @@ def bench_unseen(args) -> int:
                 error, k = max(errors)
                 what = f"{cell.name} {group_name(group)} victim {victim['pin']}"
                 if fitted.get("listed"):
-                    left_out.append(f"{what}: worst {error:.4f} (listed, left out of the early library)")
+                    left_out.append(f"{what}: worst {error:.4f} (listed on signoff/pending, left out of this figure)")
                     continue
                 count += len(errors)
                 per_cell[cell.name] = max(per_cell.get(cell.name, 0.0), error)

@@ -372,7 +372,7 @@ def cli_fit(args) -> int:
     stale += [f"{key} (no such group victim)" for key in sorted(listed)
               if key.startswith(tuple(f"plan:fit:unseen:{cell}:" for cell in args.cells)) and key not in keys]
     for text in misses:
-        print(f"listed miss ({args.pending}), left out of the early library: {text}")
+        print(f"listed miss ({args.pending}), which the early library must leave out: {text}")
     for text in unlisted:
         print(f"miss: {text}")
     for text in stale:

@@ -98,6 +98,15 @@ are plain netlists, whose transients cost 0.03 to 0.04 s each (a deck of 72 tran
 mux2i_1, run on their own), so one session per cell, with its fixed cost of about 0.4 s, weighs more there than on
 nand2_8's "rc" extraction.
 
+## Sign-off benches
+
+The benches `unseen` and `rwc` simulate MIS again inside `signoff run`, and the fault `least_speedup` runs `rwc`
+once more in its copy. On a clean clone of commit 5eb2f6e under `taskset -c 0,1` with an empty HOME, `unseen`
+ran 15 decks (284,000 time steps) and `rwc` 61 decks (1,391,600 time steps), the same counts as the sweep's
+unseen and mis_aligned parts, whose limits they keep. signoff's `spec` check, which runs both, took 226 s, and its
+four faults 455 s. The whole of CI took 31 min 37 s: make check 132 s, make flow 997 s (the sweep 968 s, the fit
+13 s) and signoff with its four faults 682 s.
+
 ## Where the fixed cost goes
 
 The fixed cost of each ngspice session weighs most where a deck runs few transients. The five max-load decks of
