@@ -78,13 +78,14 @@ def read_pending(path: Path) -> set:
     return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
 
 
-def sort_outcomes(outcomes, listed: set, cells) -> tuple[list, list, list]:
-    """(listed misses, contradictions not listed, listed rows whose tag now holds) among the cells confirmed."""
+def sort_outcomes(outcomes, listed: set, cells, prefix="plan:mis:tag") -> tuple[list, list, list]:
+    """(listed misses, misses not listed, listed rows that now hold or name nothing) of (pending key, holds, text)
+    outcomes, among the rows of the cells judged whose keys start with the prefix."""
     keys = {key for key, _, _ in outcomes}
     misses = [text for key, holds, text in outcomes if not holds and key in listed]
     unlisted = [text for key, holds, text in outcomes if not holds and key not in listed]
     stale = [f"{key} ({text})" for key, holds, text in outcomes if holds and key in listed]
-    prefixes = tuple(f"plan:mis:tag:{cell}:" for cell in cells)
+    prefixes = tuple(f"{prefix}:{cell}:" for cell in cells)
     stale += [f"{key} (no such group victim)" for key in sorted(listed) if key.startswith(prefixes) and key not in keys]
     return misses, unlisted, stale
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .confirm import read_pending
+from .confirm import read_pending, sort_outcomes
 from .errors import WardError
 from .files import write_whole
 from .provenance import check_inputs, digest, file_digest, read_result, source_state
@@ -365,12 +365,7 @@ def cli_fit(args) -> int:
 
     # A miss fails the command unless its row stands on the pending list, and a listed row that now passes fails it
     # too, because the list must hold exactly the misses.
-    misses = [text for key, passes, text in outcomes if not passes and key in listed]
-    unlisted = [text for key, passes, text in outcomes if not passes and key not in listed]
-    keys = {key for key, _, _ in outcomes}
-    stale = [f"{key} ({text})" for key, passes, text in outcomes if passes and key in listed]
-    stale += [f"{key} (no such group victim)" for key in sorted(listed)
-              if key.startswith(tuple(f"plan:fit:unseen:{cell}:" for cell in args.cells)) and key not in keys]
+    misses, unlisted, stale = sort_outcomes(outcomes, listed, args.cells, "plan:fit:unseen")
     for text in misses:
         print(f"listed miss ({args.pending}), which the early library must leave out: {text}")
     for text in unlisted:

@@ -1,17 +1,16 @@
 """Error histograms."""
 
-import itertools
+import io
 import math
 import numbers
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import WardError
+from .files import write_whole
 
 BAR = 40
 MOST_BINS = 2000
-WRITES = itertools.count()
 
 
 @dataclass(frozen=True)
@@ -146,14 +145,7 @@ def png(path, groups, width, unit, title):
     figure.suptitle(title)
     figure.tight_layout()
 
-    # write through a temporary file
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.{next(WRITES)}.tmp")
-    try:
-        figure.savefig(temporary, format="png")
-        os.replace(temporary, path)
-    except OSError as error:
-        temporary.unlink(missing_ok=True)
-        raise WardError(f"cannot write {path}: {error.strerror or error}") from None
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
+    # render in memory, then write the file whole
+    picture = io.BytesIO()
+    figure.savefig(picture, format="png")
+    write_whole(path, picture.getvalue())
