@@ -1,7 +1,8 @@
 # ward-stack build
-CELLS ?= lists/mis6.txt
-# Discovery and its ngspice confirmation cover the six MIS cells, whichever cells CELLS sweeps.
-CONFIRM_CELLS ?= lists/mis6.txt
+# The six MIS cells of lists/mis6.txt with an inverter and a buffer, without which ABC maps nothing.
+CELLS ?= lists/library.txt
+# Discovery and its ngspice confirmation cover the same cells, whichever cells CELLS sweeps.
+CONFIRM_CELLS ?= lists/library.txt
 SET ?= hold-signoff
 JOBS ?= $(shell nproc)
 VENV ?= .venv

@@ -166,19 +166,23 @@ def test_plan_of_nand2_8_in_the_smoke_set(nand2):
         check_plan(totals, setting)
 
 
-def test_plan_of_the_six_cells_in_the_flow_set():
+def test_plan_of_the_eight_cells_in_the_flow_set():
     setting = load_set("hold-signoff")
-    names = [f"sky130_fd_sc_hd__{name}" for name in ("nand2_8", "a22oi_2", "o211ai_1", "and3_4", "mux2i_1", "maj3_1")]
+    names = [f"sky130_fd_sc_hd__{name}" for name in ("nand2_8", "a22oi_2", "o211ai_1", "and3_4", "mux2i_1", "maj3_1",
+                                                     "inv_1", "buf_1")]
     cells = [fake_cell(name, discover(read_subckt(Kit().spice, name)), setting) for name in names]
     totals = plan(cells, setting, 2)
-    print("confirmation plan of the six cells:", totals, [len(runs_of(cell.discovery)) for cell in cells])
-    # 37 arcs; 195 runs packed at most 120 a deck per cell; one max-load deck per cell, 37 x 8 x 2 x 200 steps
-    assert totals == {"max_load": (6, 118400), "confirm": (6, 39000)}
+    print("confirmation plan of the eight cells:", totals, [len(runs_of(cell.discovery)) for cell in cells])
+    # 39 arcs; 197 runs packed at most 120 a deck per cell; one max-load deck per cell, 39 x 8 x 2 x 200 steps
+    assert totals == {"max_load": (8, 124800), "confirm": (8, 39400)}
     check_plan(totals, setting)
-    assert plan(cells, setting, 55)["confirm"] == (55, 39000)
+    assert plan(cells, setting, 55)["confirm"] == (55, 39400)
     check_plan(plan(cells, setting, 55), setting)
     with pytest.raises(WardError, match=r"part confirm is over the set's limits: 56 decks"):
         check_plan(plan(cells, setting, 56), setting)
+    setting["limits"]["confirm"]["steps"] = 39399
+    with pytest.raises(WardError, match=r"part confirm is over the set's limits: 8 decks and 39400 time steps"):
+        check_plan(totals, setting)
 
 
 # ---- the report of the confirmation ----

@@ -356,8 +356,8 @@ def test_the_plan_of_a_bad_set_fails(build, tmp_path, capsys, table, key, value)
 
 
 def test_the_limit_message_names_the_set_file_that_was_read(tmp_path):
-    assert CI_SET.count("[limits.sis]\ndecks = 56\n") == 1
-    path = write_set(tmp_path, CI_SET.replace("[limits.sis]\ndecks = 56\n", "[limits.sis]\ndecks = 1\n"))
+    assert CI_SET.count("[limits.sis]\ndecks = 59\n") == 1
+    path = write_set(tmp_path, CI_SET.replace("[limits.sis]\ndecks = 59\n", "[limits.sis]\ndecks = 1\n"))
     setting = sets.load_set(str(path))
     with pytest.raises(WardError) as error:
         sweep.check_plan({part: (2, 0) if part == "sis" else (0, 0) for part in sets.PARTS}, setting)

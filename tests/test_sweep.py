@@ -242,31 +242,33 @@ def fake_cells(*arc_counts):
     return [SimpleNamespace(name=f"fake{k}", arcs=[{}] * n) for k, n in enumerate(arc_counts)]
 
 
-SIX = (2, 12, 8, 3, 6, 6)
+EIGHT = (2, 12, 8, 3, 6, 6, 1, 1)
 
 
-def test_the_six_cells_have_their_arc_counts():
+def test_the_eight_cells_have_their_arc_counts():
     """The arc counts that the tests of sweep.plan below stand for: discovery on the kit netlists (no models loaded)."""
-    names = read_cells(str(ROOT / "lists" / "mis6.txt"))
+    names = read_cells(str(ROOT / "lists" / "library.txt"))
+    assert names[:6] == read_cells(str(ROOT / "lists" / "mis6.txt"))
     assert names[:2] == read_cells(str(ROOT / "lists" / "spine.txt"))
-    assert tuple(len(discover(read_subckt(Kit().spice, name))["arcs"]) for name in names) == SIX
+    assert names[6:] == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"]
+    assert tuple(len(discover(read_subckt(Kit().spice, name))["arcs"]) for name in names) == EIGHT
 
 
 def test_plan_of_the_flow_set_is_within_its_limits():
     setting = sets.load_set("hold-signoff")
     assert (setting["deck"]["per_deck"], setting["deck"]["steps"]) == (120, 200)
-    totals = sweep.plan(fake_cells(*SIX), setting, 2, mis=False)
-    # Hand calculation, 37 arcs, 200 steps per transient and two transients (rising and falling) per point, 7 x 7
+    totals = sweep.plan(fake_cells(*EIGHT), setting, 2, mis=False)
+    # Hand calculation, 39 arcs, 200 steps per transient and two transients (rising and falling) per point, 7 x 7
     # grid, at most 120 transients (60 points) a deck:
-    # max_load: one deck per cell, bounded by 37 arcs x (2 probe loads + 6 rounds) x 2 transients x 200 steps.
-    # sis: the 7x7 grid and its 6x6 mid-points, 85 points an arc: per cell 170, 1020, 680, 255, 510, 510
-    # points in 3 + 17 + 12 + 5 + 9 + 9 = 55 decks; 37 x 85 x 2 x 200 steps.
+    # max_load: one deck per cell, bounded by 39 arcs x (2 probe loads + 6 rounds) x 2 transients x 200 steps.
+    # sis: the 7x7 grid and its 6x6 mid-points, 85 points an arc: per cell 170, 1020, 680, 255, 510, 510, 85, 85
+    # points in 3 + 17 + 12 + 5 + 9 + 9 + 2 + 2 = 59 decks; 39 x 85 x 2 x 200 steps.
     # refinement: each of 3 rounds adds at most 3 values per axis, with their grid points and mid-points:
-    # 7x7 -> 10x10 -> 13x13 -> 16x16 adds 96, 132 and 168 points an arc. Round 1: 192, 1152, 768, 288, 576, 576
-    # points in 4 + 20 + 13 + 5 + 10 + 10 = 62 decks; round 2: 5 + 27 + 18 + 7 + 14 + 14 = 85; round 3:
-    # 6 + 34 + 23 + 9 + 17 + 17 = 106; 253 decks, 396 x 37 x 2 x 200 steps.
-    assert totals == {"max_load": (6, 118400), "leakage": (6, 0), "sis": (55, 1258000), "capacitance": (0, 0),
-                      "refinement": (253, 5860800), "confirm": (0, 0), "mis_aligned": (0, 0), "unseen": (0, 0),
+    # 7x7 -> 10x10 -> 13x13 -> 16x16 adds 96, 132 and 168 points an arc. Round 1: 192, 1152, 768, 288, 576, 576, 96,
+    # 96 points in 4 + 20 + 13 + 5 + 10 + 10 + 2 + 2 = 66 decks; round 2: 5 + 27 + 18 + 7 + 14 + 14 + 3 + 3 = 91;
+    # round 3: 6 + 34 + 23 + 9 + 17 + 17 + 3 + 3 = 112; 269 decks, 396 x 39 x 2 x 200 steps.
+    assert totals == {"max_load": (8, 124800), "leakage": (8, 0), "sis": (59, 1326000), "capacitance": (0, 0),
+                      "refinement": (269, 6177600), "confirm": (0, 0), "mis_aligned": (0, 0), "unseen": (0, 0),
                       "skew": (0, 0)}
     for part, (decks_, steps) in totals.items():
         limit = setting["limits"][part]
@@ -274,12 +276,17 @@ def test_plan_of_the_flow_set_is_within_its_limits():
     sweep.check_plan(totals, setting)
 
 
+def test_the_six_cells_alone_fit_the_limits_of_the_eight():
+    setting = sets.load_set("hold-signoff")
+    sweep.check_plan(sweep.plan(fake_cells(*EIGHT[:6]), setting, 2, mis=False), setting)
+
+
 def test_plan_counts_the_decks_that_more_workers_split():
     setting = sets.load_set("hold-signoff")
-    assert sweep.plan(fake_cells(*SIX), setting, 55, mis=False)["sis"][0] == 55
-    assert sweep.plan(fake_cells(*SIX), setting, 56, mis=False)["sis"][0] == 56
+    assert sweep.plan(fake_cells(*EIGHT), setting, 59, mis=False)["sis"][0] == 59
+    assert sweep.plan(fake_cells(*EIGHT), setting, 60, mis=False)["sis"][0] == 60
     with pytest.raises(WardError, match=r"part sis .*\[limits.sis\]"):
-        sweep.check_plan(sweep.plan(fake_cells(*SIX), setting, 57, mis=False), setting)
+        sweep.check_plan(sweep.plan(fake_cells(*EIGHT), setting, 60, mis=False), setting)
 
 
 def test_plan_of_the_smoke_set_is_within_its_limits():
@@ -297,7 +304,7 @@ LIMITED = [(part, which) for part in ("max_load", "leakage", "sis", "refinement"
 @pytest.mark.parametrize("part, which", LIMITED)
 def test_a_limit_one_below_the_plan_fails_naming_the_part(part, which):
     setting = sets.load_set("hold-signoff")
-    totals = sweep.plan(fake_cells(*SIX), setting, 2, mis=False)
+    totals = sweep.plan(fake_cells(*EIGHT), setting, 2, mis=False)
     total = totals[part][0 if which == "decks" else 1]
     assert total > 0
     at = copy.deepcopy(setting)
@@ -360,9 +367,9 @@ def test_load_set_names_a_missing_file(tmp_path):
         sets.load_set(str(tmp_path / "nokit-set.toml"))
 
 
-@pytest.mark.parametrize("value", ["56.5", "56.0", '"56"', "-1", "true"])
+@pytest.mark.parametrize("value", ["59.5", "59.0", '"59"', "-1", "true"])
 def test_load_set_rejects_a_limit_that_is_not_a_whole_number(tmp_path, value):
-    block = "[limits.sis]\ndecks = 56\n"
+    block = "[limits.sis]\ndecks = 59\n"
     assert CI_SET.count(block) == 1
     path = write_set(tmp_path, CI_SET.replace(block, f"[limits.sis]\ndecks = {value}\n"))
     with pytest.raises(WardError) as error:
