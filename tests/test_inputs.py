@@ -17,10 +17,14 @@ import pytest
 
 from ward_stack import netlists, sets, spice, sweep
 from ward_stack import pool as pool_module
+from ward_stack.cells import read_cells
 from ward_stack.cli import main
 from ward_stack.decks import Deck
 from ward_stack.errors import WardError
+from ward_stack.provenance import digest
 
+from test_liberty import CELL as NAND
+from test_liberty import lib_build
 from test_stages import fake_pdk
 from test_sweep import ARC_A, ARC_B, HEADER, ClosedFormPool, ideal_cell
 from test_sweep import rc_deck as sweep_rc_deck
@@ -109,6 +113,174 @@ def test_a_bad_cell_list_fails_in_every_stage(tmp_path, capsys, monkeypatch, sta
 def test_a_cell_list_that_is_a_folder(tmp_path, capsys):
     code, _, err = cli(capsys, tmp_path / "build", "netlists", "--cells", str(tmp_path))
     assert code == 2 and f"cell list {tmp_path} is not a file" in error_line("netlists", err)
+
+
+def test_a_cell_list_with_a_byte_order_mark_reads_the_same_names(tmp_path):
+    for text in (f"{INV}\nsky130_fd_sc_hd__buf_1  # a buffer\n", f"# the first line a comment\n{INV}\n"):
+        (tmp_path / "plain.txt").write_text(text, encoding="utf-8")
+        (tmp_path / "marked.txt").write_text(text, encoding="utf-8-sig")
+        assert (tmp_path / "marked.txt").read_bytes()[:3] == b"\xef\xbb\xbf"
+        names = read_cells(str(tmp_path / "marked.txt"))
+        print(f"with a byte order mark: {names}")
+        assert names == read_cells(str(tmp_path / "plain.txt")) and names[0] == INV
+
+
+def test_a_cell_list_with_a_byte_order_mark_serves_netlists_and_discover(tmp_path, capsys):
+    listed = tmp_path / "marked.txt"
+    listed.write_text(f"{INV}\n", encoding="utf-8-sig")
+    build = tmp_path / "build"
+    for stage in (["netlists", "--parasitics", "plain"], ["discover", "--json"]):
+        code, out, err = cli(capsys, build, *stage, "--cells", listed)
+        print(f"{stage[0]} --cells {listed.name}: exit {code} {err.strip()}")
+        assert (code, err) == (0, "")
+    assert files_under(build / "discover") == [f"{INV}.json"]
+    assert json.loads((build / "discover" / f"{INV}.json").read_text())["cell"] == INV
+
+
+# ---------------------------------------------------------------- discovery records
+
+def garbled(case, good: bytes) -> bytes:
+    """A discovery record cut short, emptied or saved in another encoding, or with one part garbled and its
+    digests kept."""
+    if case == "truncated":
+        return good[: len(good) // 2]
+    if case == "empty":
+        return b"{}"
+    if case == "not UTF-8":
+        return good.replace(b'"cell"', b'"c\xe9ll"', 1)
+    record = json.loads(good)
+    if case == "an arc {}":
+        record["arcs"] = [{}] + record["arcs"]
+    elif case == "an arc without timing_sense":
+        record["arcs"] = [{key: value for key, value in arc.items() if key != "timing_sense"} for arc in record["arcs"]]
+    elif case == "outputs null":
+        record["outputs"] = None
+    elif case == "bodies a list":
+        record["bodies"] = list(record["bodies"])
+    elif case == "supply {}":
+        record["supply"] = {}
+    elif case == "no inputs":
+        record["inputs"] = []
+    else:
+        raise AssertionError(case)
+    return json.dumps(record).encode()
+
+
+WHOLE = ["truncated", "empty", "not UTF-8"]
+PARTS = ["an arc {}", "an arc without timing_sense", "outputs null", "bodies a list"]
+
+
+@pytest.mark.parametrize("case", WHOLE + PARTS)
+def test_a_garbled_discovery_record_fails_the_sweep(build, capsys, monkeypatch, case):
+    monkeypatch.setattr(pool_module, "run_deck", no_run_deck)
+    path = build / "discover" / f"{INV}.json"
+    path.write_bytes(garbled(case, path.read_bytes()))
+    code, out, err = cli(capsys, build, "sweep", "--set", "smoke", "--cells", INV, "--jobs", "1")
+    line = error_line("sweep", err)
+    print(f"{case}: {line}")
+    assert (code, out) == (2, "")
+    assert f"{path}" in line and f"`ward-stack discover {INV} --json`" in line
+    assert files_under(build / "sweep") == []
+
+
+@pytest.mark.parametrize("case", WHOLE + PARTS + ["supply {}", "no inputs"])
+@pytest.mark.parametrize("sweep_result", ["made from it", "missing"])
+def test_a_garbled_discovery_record_fails_lib(tmp_path, capsys, case, sweep_result):
+    args = lib_build(tmp_path / "build")
+    build = Path(args.build)
+    path = build / "discover" / f"{NAND}.json"
+    path.write_bytes(garbled(case, path.read_bytes()))
+
+    # make the sweep from the garbled record, so that only the record is at fault
+    sweep_path = build / "sweep" / "smoke" / f"{NAND}.json"
+    if sweep_result == "missing":
+        sweep_path.unlink()
+    else:
+        result = json.loads(sweep_path.read_text())
+        result["made_from"]["discovery"] = digest(path.read_bytes())
+        sweep_path.write_text(json.dumps(result))
+    code, out, err = cli(capsys, build, "lib", "--set", "smoke", "--cells", NAND)
+    line = error_line("lib", err)
+    print(f"{case}, sweep {sweep_result}: {line}")
+    assert (code, out) == (2, "")
+    assert f"{path}" in line and f"`ward-stack discover {NAND} --json`" in line
+    assert not (build / "lib").exists()
+
+
+# ---------------------------------------------------------------- the previous sweep of --arcs
+
+def previous_sweep(build, case):
+    """The path and bytes of a previous sweep result of inv_1 made from the build's netlist, discovery record and
+    the smoke set, whole or garbled."""
+    made_from = {"netlist": digest((build / "netlists" / "tt" / f"{INV}.spice").read_bytes()),
+                 "set": sets.load_set("smoke")["digest"], "discovery": digest((build / "discover" / f"{INV}.json").read_bytes())}
+    axis = [10e-12, 100e-12, 1.5e-9]
+    table = [[1e-10] * 3] * 3
+    arc = {"pin": "Y", "related_pin": "A", "when": "", "timing_sense": "negative_unate", "slews": axis,
+           "loads": [0.5e-15, 5e-15, 50e-15], "cell_rise": table, "cell_fall": table, "rise_transition": table,
+           "fall_transition": table, "rise_energy": table, "fall_energy": table, "rise_capacitance": 2e-15,
+           "fall_capacitance": 2e-15, "decks": ["sis/0"], "refine_misses": [], "refine_unchecked": []}
+    whole = {"cell": INV, "set": "smoke", "max_load": {"Y": 50e-15}, "arcs": [arc],
+             "leakage": [{"when": "!A", "state": {"A": 0}, "power": 1e-11}], "mis": {"groups": []}, "made_from": made_from}
+    garbles = {"empty": {}, "list": [], "only its digests": {"made_from": made_from},
+               "an arc without slews": whole | {"arcs": [{key: value for key, value in arc.items() if key != "slews"}]},
+               "slews not ascending": whole | {"arcs": [arc | {"slews": axis[::-1]}]},
+               "max_load of no pin Y": whole | {"max_load": {"X": 50e-15}}, "MIS section a list": whole | {"mis": []}}
+    if case == "not UTF-8":
+        data = json.dumps(whole).encode().replace(b'"cell"', b'"c\xe9ll"', 1)
+    else:
+        data = json.dumps(garbles[case]).encode()
+    path = build / "sweep" / "smoke" / f"{INV}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(data)
+    return path, data
+
+
+@pytest.mark.parametrize("case", ["empty", "list", "not UTF-8", "only its digests", "an arc without slews",
+                                  "slews not ascending", "max_load of no pin Y", "MIS section a list"])
+def test_arcs_mode_over_a_garbled_previous_sweep_fails_and_keeps_it(build, capsys, monkeypatch, case):
+    monkeypatch.setattr(pool_module, "run_deck", no_run_deck)
+    path, before = previous_sweep(build, case)
+    code, out, err = cli(capsys, build, "sweep", "--set", "smoke", "--cells", INV, "--jobs", "1", "--arcs", "A")
+    line = error_line("sweep", err)
+    print(f"{case}: {line}")
+    assert (code, out) == (2, "")
+    assert f"{path}" in line and f"`ward-stack sweep --set smoke --cells {INV}`" in line
+    assert path.read_bytes() == before and files_under(path.parent) == [path.name]
+
+
+# ---------------------------------------------------------------- pending lists
+
+def pending_list(tmp_path, case):
+    if case == "folder":
+        return tmp_path
+    path = tmp_path / "pending.png"
+    path.write_bytes(b"\x89PNG\r\n\x1a\n\x00\x00\x00\rIHDR\x00\x00\x00\x01\xff\xfe")
+    return path
+
+
+PENDING_SAYS = {"folder": "pending list {path} is not a file but a folder", "binary": "pending list {path} is not text"}
+
+
+@pytest.mark.parametrize("case", sorted(PENDING_SAYS))
+def test_a_pending_list_that_is_no_text_file_fails_the_confirmation(build, capsys, monkeypatch, case):
+    monkeypatch.setattr(pool_module, "run_deck", no_run_deck)
+    path = pending_list(build.parent, case)
+    code, out, err = cli(capsys, build, "discover", INV, "--confirm", "--set", "smoke", "--jobs", "1", "--pending", path)
+    line = error_line("discover", err)
+    print(f"{case}: {line}")
+    assert code == 2 and PENDING_SAYS[case].format(path=path) in line
+    assert not (build / "confirm").exists()
+
+
+@pytest.mark.parametrize("case", sorted(PENDING_SAYS))
+def test_a_pending_list_that_is_no_text_file_fails_the_fit(build, capsys, case):
+    path = pending_list(build.parent, case)
+    code, out, err = cli(capsys, build, "fit", "--set", "smoke", "--cells", INV, "--pending", path)
+    line = error_line("fit", err)
+    print(f"{case}: {line}")
+    assert (code, out) == (2, "") and PENDING_SAYS[case].format(path=path) in line
+    assert not (build / "fit").exists()
 
 
 # ---------------------------------------------------------------- cache entries and ngspice logs
