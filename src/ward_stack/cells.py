@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .decks import number
 from .errors import WardError
+from .files import read_lines
 from .kit import Kit, corner_of, model_section
 from .netlist import read_subckt
 from .provenance import check_inputs, digest, file_digest, read_result
@@ -19,15 +20,7 @@ def read_cells(text: str) -> list[str]:
     # read a list file or split the text
     path, shown = Path(text), text
     if path.suffix == ".txt" or path.exists():
-        if not path.exists():
-            raise WardError(f"cell list {text} is missing")
-        if not path.is_file():
-            raise WardError(f"cell list {text} is not a file")
-        try:
-            lines = path.read_text().splitlines()
-        except UnicodeDecodeError as error:
-            raise WardError(f"cell list {text} is not text: {error.reason} at byte {error.start}") from None
-        names = [line.split("#")[0].strip() for line in lines]
+        names = [line.split("#")[0].strip() for line in read_lines(path, "cell list")]
     else:
         names, shown = [name.strip() for name in text.split(",")], repr(text)
 

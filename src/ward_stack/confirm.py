@@ -8,7 +8,7 @@ from .cells import Cell
 from .decks import Deck
 from .discover import record_text
 from .errors import WardError
-from .files import write_whole
+from .files import read_lines, write_whole
 from .kit import Kit
 from .maxload import max_load_plan, search_max_load
 from .mis import MEASURES, Run, arc_run, check_levels, group_run, mis_deck, victim_run
@@ -73,9 +73,7 @@ def pending_key(cell: str, group, victim: str) -> str:
 
 def read_pending(path: Path) -> set:
     """The keys of the list's rows."""
-    if not path.is_file():
-        raise WardError(f"pending list {path} is missing")
-    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+    return {line.split()[0] for line in read_lines(path, "pending list") if line.strip() and not line.startswith("#")}
 
 
 def sort_outcomes(outcomes, listed: set, cells, prefix="plan:mis:tag") -> tuple[list, list, list]:

@@ -1,4 +1,4 @@
-"""Whole-file writes."""
+"""Whole-file reads and writes."""
 
 import itertools
 import os
@@ -25,3 +25,18 @@ def write_whole(path: Path, text: str | bytes):
     except BaseException:
         temporary.unlink(missing_ok=True)
         raise
+
+
+def read_lines(path: Path, what: str) -> list[str]:
+    """The lines of a list file. A byte order mark, which some editors put at the start of a UTF-8 file, is
+    dropped, so that the first line reads as typed."""
+    if not path.exists():
+        raise WardError(f"{what} {path} is missing")
+    if path.is_dir():
+        raise WardError(f"{what} {path} is not a file but a folder")
+    if not path.is_file():
+        raise WardError(f"{what} {path} is not a file")
+    try:
+        return path.read_text(encoding="utf-8-sig").splitlines()
+    except UnicodeDecodeError as error:
+        raise WardError(f"{what} {path} is not text: {error.reason} at byte {error.start}") from None
