@@ -116,6 +116,43 @@ def arc_tag(arc):
     return f"{arc['pin']}_{arc['related_pin']}_" + ("".join(f"{pin}{level}" for pin, level in sorted(arc["side"].items())) or "x")
 
 
+def check_discovery(discovery: dict, path: Path, rerun: str):
+    """Refuses a discovery record that lacks a part the sweep or `lib` reads, or holds one of the wrong kind."""
+    if missing := [key for key in ("inputs", "outputs", "arcs", "bodies", "supply", "ground", "functions")
+                   if key not in discovery]:
+        raise WardError(f"{path} has no {', '.join(missing)}: run `{rerun}` again")
+    if problem := discovery_problem(discovery):
+        raise WardError(f"{path} is garbled ({problem}): run `{rerun}` again")
+
+
+def discovery_problem(discovery: dict) -> str:
+    """What is of the wrong kind in a discovery record that has every part, or nothing."""
+    inputs, outputs, bodies, functions = (discovery[key] for key in ("inputs", "outputs", "bodies", "functions"))
+
+    # check the ports and the function of each output
+    if not all(isinstance(pins, list) and all(isinstance(pin, str) for pin in pins) for pins in (inputs, outputs)):
+        return "its inputs or outputs are not lists of pin names"
+    if not outputs:
+        return "it has no output"
+    if not all(isinstance(discovery[key], str) for key in ("supply", "ground")):
+        return "its supply or ground is not a port name"
+    if not isinstance(bodies, dict) or not all(isinstance(kind, str) for kind in bodies.values()):
+        return "its bodies are not a map of port to well"
+    if not isinstance(functions, dict) or not all(isinstance(functions.get(pin), str) for pin in outputs):
+        return "its functions lack an output"
+    if not isinstance(discovery["arcs"], list):
+        return "its arcs are not a list"
+
+    # check each arc
+    for number_, arc in enumerate(discovery["arcs"]):
+        if (not isinstance(arc, dict) or not isinstance(arc.get("side"), dict)
+                or not all(isinstance(arc.get(key), str) for key in ("pin", "related_pin", "when", "sdf_cond", "timing_sense"))):
+            return f"arc {number_} lacks its pin, related_pin, when, sdf_cond, side or timing_sense"
+        if arc["pin"] not in outputs or arc["related_pin"] not in inputs:
+            return f"arc {number_} ({arc_name(arc)}) does not lead from an input to an output"
+    return ""
+
+
 def load_cell(name, build: Path, setting, kit: Kit, header) -> Cell:
     found = build / "discover" / f"{name}.json"
     discovery, raw = read_result(found, f"ward-stack discover {name} --json")
@@ -124,8 +161,7 @@ def load_cell(name, build: Path, setting, kit: Kit, header) -> Cell:
         raise WardError(f"{path} is missing: run `ward-stack netlists --cells {name}` first")
     netlist = file_digest(path, "netlist")
     check_inputs(discovery, found, {"netlist": (netlist, path)}, f"ward-stack discover {name} --json")
-    if missing := [key for key in ("inputs", "outputs", "arcs", "bodies", "supply", "ground") if key not in discovery]:
-        raise WardError(f"{found} has no {', '.join(missing)}: run `ward-stack discover {name} --json` again")
+    check_discovery(discovery, found, f"ward-stack discover {name} --json")
     subckt = read_subckt(path, name)
     if len(discovery["outputs"]) != 1:
         raise WardError(f"{name} has outputs {discovery['outputs']}: cells with more than one output are not built yet")

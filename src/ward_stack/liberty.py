@@ -3,6 +3,7 @@
 import math
 from pathlib import Path
 
+from .cells import check_discovery
 from .errors import WardError
 from .files import write_whole
 from .kit import HEADER_NUMBERS, Kit, lef_area
@@ -355,10 +356,12 @@ def read_inputs(build: Path, cell: str, setting) -> tuple[dict, dict, Path, Path
     sweep_path = build / "sweep" / setting["name"] / f"{cell}.json"
     discover_again = f"ward-stack discover {cell} --json"
     sweep_again = f"ward-stack sweep --set {setting['name']} --cells {cell}"
+    # check the discovery record before the sweep, which it names as the stage to run again
     discovery, discovery_bytes = read_result(discovery_path, discover_again)
-    sweep, _ = read_result(sweep_path, sweep_again)
     netlist_digest = file_digest(netlist, "netlist")
     check_inputs(discovery, discovery_path, {"netlist": (netlist_digest, netlist)}, discover_again)
+    check_discovery(discovery, discovery_path, discover_again)
+    sweep, _ = read_result(sweep_path, sweep_again)
     check_inputs(sweep, sweep_path, {"netlist": (netlist_digest, netlist), "set": (setting["digest"], setting["file"]),
                                      "discovery": (digest(discovery_bytes), discovery_path)}, sweep_again)
     return discovery, sweep, discovery_path, sweep_path
