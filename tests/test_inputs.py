@@ -213,15 +213,16 @@ def previous_sweep(build, case):
     """The path and bytes of a previous sweep result of inv_1 made from the build's netlist, discovery record and
     the smoke set, whole or garbled."""
     made_from = {"netlist": digest((build / "netlists" / "tt" / f"{INV}.spice").read_bytes()),
-                 "set": sets.load_set("smoke")["digest"], "discovery": digest((build / "discover" / f"{INV}.json").read_bytes())}
+                 "set": sets.load_set("smoke")["digest"],
+                 "discovery": digest((build / "discover" / f"{INV}.json").read_bytes())}
     axis = [10e-12, 100e-12, 1.5e-9]
     table = [[1e-10] * 3] * 3
     arc = {"pin": "Y", "related_pin": "A", "when": "", "timing_sense": "negative_unate", "slews": axis,
            "loads": [0.5e-15, 5e-15, 50e-15], "cell_rise": table, "cell_fall": table, "rise_transition": table,
            "fall_transition": table, "rise_energy": table, "fall_energy": table, "rise_capacitance": 2e-15,
            "fall_capacitance": 2e-15, "decks": ["sis/0"], "refine_misses": [], "refine_unchecked": []}
-    whole = {"cell": INV, "set": "smoke", "max_load": {"Y": 50e-15}, "arcs": [arc],
-             "leakage": [{"when": "!A", "state": {"A": 0}, "power": 1e-11}], "mis": {"groups": []}, "made_from": made_from}
+    whole = {"cell": INV, "set": "smoke", "max_load": {"Y": 50e-15}, "arcs": [arc], "mis": {"groups": []},
+             "leakage": [{"when": "!A", "state": {"A": 0}, "power": 1e-11}], "made_from": made_from}
     garbles = {"empty": {}, "list": [], "only its digests": {"made_from": made_from},
                "an arc without slews": whole | {"arcs": [{key: value for key, value in arc.items() if key != "slews"}]},
                "slews not ascending": whole | {"arcs": [arc | {"slews": axis[::-1]}]},
@@ -259,7 +260,8 @@ def pending_list(tmp_path, case):
     return path
 
 
-PENDING_SAYS = {"folder": "pending list {path} is not a file but a folder", "binary": "pending list {path} is not text"}
+PENDING_SAYS = {"folder": "pending list {path} is not a file but a folder",
+                "binary": "pending list {path} is not text"}
 
 
 @pytest.mark.parametrize("case", sorted(PENDING_SAYS))

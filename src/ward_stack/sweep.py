@@ -5,7 +5,7 @@ import json
 import time
 from pathlib import Path
 
-from .cells import Cell, load_cell
+from .cells import Cell, arc_name, load_cell
 from .errors import WardError
 from .files import write_whole
 from .kit import Kit
@@ -14,10 +14,10 @@ from .maxload import max_load_plan, search_max_load
 from .mis import plan as mis_plan
 from .mis import sweep_mis
 from .pool import Pool, claimed, pack
-from .provenance import check_inputs, source_state
+from .provenance import check_inputs, read_result, source_state
 from .sets import PARTS, load_set
 from .sis import arc_results, sweep_arcs
-from .spice import ngspice_version
+from .spice import finite, ngspice_version
 
 NOT_BUILT = {"confirm": "run by `ward-stack discover --confirm`, which plans it",
              "capacitance": "taken from the SIS transients: no deck of its own"}
@@ -78,6 +78,32 @@ def print_plan(totals, setting, jobs):
 # ---------------------------------------------------------------- sweep
 
 
+def is_axis(values) -> bool:
+    return (isinstance(values, list) and bool(values) and all(finite(value) and value > 0 for value in values)
+            and all(low < high for low, high in zip(values, values[1:])))
+
+
+def kept_problem(result, cell: Cell) -> str:
+    """What is missing or of the wrong kind in the parts of a previous result that --arcs keeps or re-runs on
+    (max load, leakage, every arc's key and grid, the MIS section), or nothing."""
+    pin, max_load = cell.arcs[0]["pin"], result.get("max_load")
+    if not isinstance(max_load, dict) or not finite(max_load.get(pin)) or max_load[pin] <= 0:
+        return f"it has no max_load of pin {pin}"
+    if not isinstance(result.get("leakage"), list):
+        return "its leakage is not a list"
+    if "mis" in result and not isinstance(result["mis"], dict):
+        return "its MIS section is not an object"
+    arcs = result.get("arcs")
+    if not isinstance(arcs, list):
+        return "its arcs are not a list"
+    for number_, arc in enumerate(arcs):
+        if not isinstance(arc, dict) or not all(isinstance(arc.get(key), str) for key in ("pin", "related_pin", "when")):
+            return f"arc {number_} lacks its pin, related_pin or when"
+        if not is_axis(arc.get("slews")) or not is_axis(arc.get("loads")):
+            return f"arc {number_} ({arc_name(arc)}) has no ascending slews and loads"
+    return ""
+
+
 def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=None, mis=True):
     """Writes build/sweep/SET/CELL.json: the max load, leakage, every arc's SIS tables and, unless `mis` is off, the
     MIS section. With only_pins, the listed pins' arcs run again and the rest of the previous result is kept."""
@@ -91,14 +117,14 @@ def sweep_cells(cells: list[Cell], setting, pool: Pool, build: Path, only_pins=N
             path = out / f"{cell.name}.json"
             if not path.is_file():
                 raise WardError(f"--arcs re-runs arcs of an existing sweep, and {path} is missing")
-            try:
-                previous[cell.name] = json.loads(path.read_text())
-            except ValueError:
-                raise WardError(f"--arcs re-runs arcs of an existing sweep, and {path} is garbled or truncated") from None
+            again = f"ward-stack sweep --set {setting['name']} --cells {cell.name}"
+            previous[cell.name], _ = read_result(path, again)
             where = {"netlist": build / "netlists" / "tt" / f"{cell.name}.spice", "set": setting["file"],
                      "discovery": build / "discover" / f"{cell.name}.json"}
             now = {name: (value, where[name]) for name, value in cell.made_from.items()}
-            check_inputs(previous[cell.name], path, now, f"ward-stack sweep --set {setting['name']} --cells {cell.name}")
+            check_inputs(previous[cell.name], path, now, again)
+            if problem := kept_problem(previous[cell.name], cell):
+                raise WardError(f"{path} is garbled ({problem}): run `{again}` again")
             if strangers := sorted(set(only_pins) - {arc["related_pin"] for arc in cell.arcs}):
                 raise WardError(f"--arcs names {', '.join(strangers)}, the related_pin of no arc of {cell.name}")
         max_load = {cell.name: previous[cell.name]["max_load"][cell.arcs[0]["pin"]] for cell in cells}
