@@ -17,7 +17,7 @@ ALL_CELLS = $(subst $(space),$(comma),$(strip $(shell cat $(CELLS) $(CONFIRM_CEL
 # Run a stage and print its wall time, which .ci/run gathers into its table of phases.
 timed = start=$$(date +%s); $(2); code=$$?; echo "stage $(1): exit $$code, wall time $$(( $$(date +%s) - start )) s"; exit $$code
 
-.PHONY: install flow check netlists discover confirm sweep fit lib plan clean extraction-study discovery-report nand-report reff-report fit-report bench
+.PHONY: install flow check netlists discover confirm sweep fit lib plan clean extraction-study discovery-report nand-report reff-report fit-report bench yosys-cases
 
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -107,3 +107,21 @@ bench: install
 	$(WS) --build build/bench discover --cells lists/spine.txt --json
 	set -o pipefail; $(WS) --build build/bench sweep --set hold-signoff --cells lists/spine.txt --jobs $(JOBS) \
 	  --cache build/bench/cache 2>&1 | tee build/bench/bench.log
+
+# Yosys test cases
+# The Yosys test writes its merged library from the eight cells' discovery records and sweep results on the small set
+# yosys-cases, which this target makes in a build folder of its own and copies to tests/cases/library. The deck
+# cache of that folder is kept between runs, because its keys are the decks' contents.
+YOSYS_CASES := build/yosys-cases
+yosys-cases: install
+	rm -rf $(YOSYS_CASES)/netlists $(YOSYS_CASES)/discover $(YOSYS_CASES)/sweep $(YOSYS_CASES)/lib
+	$(WS) --build $(YOSYS_CASES) netlists --cells lists/library.txt
+	$(WS) --build $(YOSYS_CASES) discover --cells lists/library.txt --json
+	$(WS) --build $(YOSYS_CASES) sweep --set yosys-cases --cells lists/library.txt --sis-only --jobs 2
+	$(WS) --build $(YOSYS_CASES) lib --set yosys-cases --cells lists/library.txt
+	rm -f tests/cases/library/*.json
+	mkdir -p tests/cases/library
+	for cell in $$(grep -v '^\s*\#' lists/library.txt); do \
+	  cp $(YOSYS_CASES)/discover/$$cell.json tests/cases/library/$$cell.discover.json && \
+	  cp $(YOSYS_CASES)/sweep/yosys-cases/$$cell.json tests/cases/library/$$cell.sweep.json || exit 1; \
+	done
