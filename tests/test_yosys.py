@@ -1,6 +1,5 @@
-"""Yosys mapping with the written libraries."""
+"""Yosys mapping with the merged library."""
 
-import json
 import os
 import re
 import shutil
@@ -11,18 +10,15 @@ from pathlib import Path
 
 import pytest
 
-from ward_stack.kit import Kit, lef_area
-from ward_stack.liberty import write_library
+from ward_stack.liberty import cli_lib
+
+from test_merged import cell_names, library_build, merged_path
 
 CASES = Path(__file__).parent / "cases"
-DESIGN = CASES / "yosys_nand_aoi.v"
-TOP = "nand_aoi"
-
-# Only nand2_8 has a committed discovery and sweep. The a22oi_2 sweep needs ngspice, so its library is not
-# written here.
-COMMITTED = {"sky130_fd_sc_hd__nand2_8": ("nand2_discover.json", "nand2_sweep_smoke.json")}
+DESIGNS = {"adder4": CASES / "yosys_adder4.v", "nand_aoi": CASES / "yosys_nand_aoi.v"}
 
 INSTANCE = re.compile(r"^\s*\\?(\S+)\s+\S+\s*\($", re.MULTILINE)
+PROVED = "SAT proof finished - no model found: SUCCESS!"
 
 
 def yosys_binary():
@@ -48,75 +44,101 @@ def run_yosys(commands, work):
     return run.returncode, run.stdout
 
 
-def flow(libraries, work):
-    liberty = " ".join(f"-liberty {path}" for path in libraries)
-    return [f"read_verilog {DESIGN}",
-            *(f"read_liberty -lib {path}" for path in libraries),
-            f"synth -top {TOP}",
+def flow(design, top, library, work):
+    return [f"read_verilog {design}",
+            f"read_liberty -lib {library}",
+            f"synth -top {top}",
             f"write_verilog -noattr -noexpr {work / 'premap.v'}",
-            f"abc {liberty}",
+            f"abc -liberty {library}",
             "opt_clean",
-            f"stat {liberty}",
+            f"stat -liberty {library}",
             f"write_verilog -noattr -noexpr {work / 'mapped.v'}"]
+
+
+def equivalence(design, top, library, mapped):
+    """A SAT proof over every input vector that the mapped netlist, whose cells take their logic from the library's
+    `function` attributes, equals the design."""
+    return [f"read_verilog {design}",
+            f"rename {top} gold",
+            f"read_liberty {library}",
+            f"read_verilog {mapped}",
+            f"rename {top} gate",
+            "proc",
+            "miter -equiv -flatten -make_assert gold gate miter",
+            "hierarchy -top miter",
+            "sat -verify -prove-asserts -show-inputs miter"]
 
 
 def cell_counts(netlist):
     return Counter(INSTANCE.findall(Path(netlist).read_text()))
 
 
-def foreign(counts, cells):
-    return {name: count for name, count in counts.items() if name not in cells}
-
-
 def show(counts):
     return ", ".join(f"{count} {name}" for name, count in sorted(counts.items())) or "nothing"
 
 
+def prove(design, top, library, mapped, work):
+    """Run the equivalence proof and fail unless it is decided and holds."""
+    work.mkdir(exist_ok=True)
+    code, log = run_yosys(equivalence(design, top, library, mapped), work)
+    print(f"equivalence of {Path(mapped).name} and {Path(design).name}: yosys exit {code}, "
+          f"{'proved' if PROVED in log else 'not proved'}")
+    assert code == 0, log[-3000:]
+    assert "Import proof for assert" in log and PROVED in log, log[-3000:]
+
+
 @pytest.fixture(scope="module")
-def libraries(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("yosys_lib")
-    kit = Kit()
-    header = kit.header("tt")
-    written = {}
-    for cell, (discovery, sweep) in COMMITTED.items():
-        path = write_library(folder / f"{cell}.lib", kit_header=header, cell=cell, area=lef_area(kit.lef, cell)[2],
-                             discovery=json.loads((CASES / discovery).read_text()),
-                             sweep=json.loads((CASES / sweep).read_text()),
-                             library_name=f"ward_stack_{cell}_{header['default_operating_conditions']}")
-        print(f"\nwrote {path}")
-        written[cell] = path
-    return written
+def merged(tmp_path_factory):
+    """The merged library, written by `ward-stack lib` from the committed cases, and its cell names."""
+    args = library_build(tmp_path_factory.mktemp("yosys_lib"))
+    assert cli_lib(args) == 0
+    cells = cell_names(merged_path(args).read_text())
+    print(f"\nmerged library {merged_path(args)}: {', '.join(cells)}")
+    assert cells == args.cells
+    return merged_path(args), set(cells)
 
 
-def test_yosys_maps_the_design(libraries, tmp_path):
-    commands = flow(list(libraries.values()), tmp_path)
-    print("yosys -p", *commands, sep="\n    ")
+@pytest.mark.parametrize("top", sorted(DESIGNS))
+def test_yosys_maps_the_design(merged, tmp_path, top):
+    library, cells = merged
+    design = DESIGNS[top]
+    commands = flow(design, top, library, tmp_path)
+    print("\nyosys -p", *commands, sep="\n    ")
     code, log = run_yosys(commands, tmp_path)
     print(f"yosys exit {code}, log in {tmp_path / 'yosys.log'}")
+    assert code == 0, log[-3000:]
 
     # check what synth left for abc
     premap = cell_counts(tmp_path / "premap.v")
     print(f"before abc: {show(premap)}")
     assert premap and all(name.startswith("$_") for name in premap)
-    assert foreign(premap, libraries) == premap
 
-    # expect ABC to refuse the lone nand2_8
-    # ABC's read_lib rejects a library of fewer than three cell classes, and nand2_8 is one class, so the mapped
-    # netlist is never written. When ABC accepts the written set, foreign(cell_counts(mapped.v)) must be empty.
-    assert list(libraries) == ["sky130_fd_sc_hd__nand2_8"]
-    assert code == 1, log[-2000:]
-    assert "Library with only 1 cell classes cannot be used." in log
-    assert "ABC: Error: Current library is not available." in log
-    assert "ERROR: ABC script did not complete successfully" in log
-    assert not (tmp_path / "mapped.v").exists()
-    print("mapped: nothing, because abc stopped with 'Library with only 1 cell classes cannot be used.'")
-    print(f"missing: ABC's read_lib needs at least three cell classes and the written set holds one "
-          f"({', '.join(libraries)}), so {show(premap)} stay unmapped")
+    # check that every mapped cell is one of the library's
+    mapped = cell_counts(tmp_path / "mapped.v")
+    print(f"mapped {top}: {sum(mapped.values())} cells: {show(mapped)}")
+    assert mapped
+    assert {name: count for name, count in mapped.items() if name not in cells} == {}
+
+    # prove the mapped netlist equal to the design
+    prove(design, top, library, tmp_path / "mapped.v", tmp_path / "proof")
+
+
+def test_a_wrong_mapping_fails_the_proof(merged, tmp_path):
+    # The case swaps the inverter after the NAND2 for a buffer, so the proof must find a counterexample.
+    library, _ = merged
+    wrong = CASES / "yosys_nand_aoi_wrong.v"
+    code, log = run_yosys(equivalence(DESIGNS["nand_aoi"], "nand_aoi", library, wrong), tmp_path)
+    print(f"\nequivalence of {wrong.name} and {DESIGNS['nand_aoi'].name}: yosys exit {code}")
+    assert code != 0
+    assert PROVED not in log and "SAT proof finished - model found: FAIL!" in log
+    with pytest.raises(AssertionError):
+        prove(DESIGNS["nand_aoi"], "nand_aoi", library, wrong, tmp_path)
+    print("the proof of the wrong netlist fails")
 
 
 def test_garbled_liberty_stops_yosys(tmp_path):
     library = CASES / "yosys_garbled.lib"
-    code, log = run_yosys(flow([library], tmp_path), tmp_path)
+    code, log = run_yosys(flow(DESIGNS["nand_aoi"], "nand_aoi", library, tmp_path), tmp_path)
     error = next((line for line in log.splitlines() if line.startswith("ERROR")), "no ERROR line")
     print(f"\nyosys exit {code} on {library.name}: {error}")
     assert code != 0

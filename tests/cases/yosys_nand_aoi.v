@@ -1,14 +1,10 @@
-// NAND2 and AOI22 for the Yosys mapping test
+// The hold path's two stages for the Yosys mapping test
+// a and b drive a NAND2, whose output y drives an AOI22's A1 and B1 with A2 = B2 = 1.
 module nand_aoi (
     input  wire a,
     input  wire b,
-    input  wire a1,
-    input  wire a2,
-    input  wire b1,
-    input  wire b2,
-    output wire y,
     output wire z
 );
-    assign y = ~(a & b);
-    assign z = ~((a1 & a2) | (b1 & b2));
+    wire y = ~(a & b);
+    assign z = ~((y & 1'b1) | (y & 1'b1));
 endmodule
