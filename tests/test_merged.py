@@ -212,24 +212,23 @@ def lib_command(capsys, args, cells=None):
     return code, capsys.readouterr().err.splitlines()
 
 
-def test_a_missing_sweep_fails_lib_and_writes_no_merged_library(tmp_path, capsys):
+def test_a_missing_sweep_fails_lib_and_writes_no_library(tmp_path, capsys):
     args = library_build(tmp_path)
     assert lib_command(capsys, args)[0] == 0 and merged_path(args).exists()
+    earlier = {path: path.read_bytes() for path in (tmp_path / "lib").rglob("*.lib")}
+    assert len(earlier) == len(args.cells) + 1
 
-    # remove a22oi_2's sweep result and every cell's own library
+    # remove a22oi_2's sweep result
     sweep = tmp_path / "sweep" / SET / f"{A22}.json"
     sweep.unlink()
-    for path in (tmp_path / "lib" / "tt").iterdir():
-        path.unlink()
     code, err = lib_command(capsys, args)
     print(f"\nwithout {sweep.name}: exit {code}: {err}")
     assert code == 2 and len(err) == 1
     assert err[0] == (f"ward-stack lib: error: {sweep} is missing: run `ward-stack sweep --set {SET} --cells {A22}` "
-                      f"first, so no merged library was written")
-    assert not merged_path(args).exists()
-    written = sorted(path.stem for path in (tmp_path / "lib" / "tt").glob("*.lib"))
-    assert written == sorted(cell for cell in args.cells if cell != A22)
-    print("the other 7 cells' own libraries are written, and the merged library of the earlier run is gone")
+                      f"first, so no library was written")
+    assert {path: path.read_bytes() for path in (tmp_path / "lib").rglob("*")
+            if path.is_file()} == earlier
+    print("every library of the earlier run, the merged one among them, is left as it was")
 
 
 def test_a_garbled_sweep_fails_lib(tmp_path, capsys):
@@ -240,7 +239,7 @@ def test_a_garbled_sweep_fails_lib(tmp_path, capsys):
     print(f"\ngarbled {sweep.name}: exit {code}: {err}")
     assert code == 2 and len(err) == 1
     assert err[0].startswith(f"ward-stack lib: error: {sweep} is not a JSON result")
-    assert err[0].endswith("so no merged library was written")
+    assert err[0].endswith("so no library was written")
     assert not merged_path(args).exists()
 
 
@@ -266,7 +265,7 @@ def test_two_failed_cells_name_the_first_and_count_the_rest(tmp_path):
         cli_lib(args)
     print(f"\nnand2_8 and inv_1 without a sweep: {error.value}")
     assert NAND in str(error.value) and INV not in str(error.value)
-    assert "(1 more cell failed too), so no merged library was written" in str(error.value)
+    assert "(1 more cell failed too), so no library was written" in str(error.value)
 
 
 def test_a_cell_named_twice_fails(tmp_path, capsys):
@@ -277,10 +276,10 @@ def test_a_cell_named_twice_fails(tmp_path, capsys):
 
     # pass the list past the command line's check
     args.cells = [INV, BUF, INV]
-    with pytest.raises(WardError, match=f"merged library .*tt.lib: {INV} given twice"):
+    with pytest.raises(WardError, match=f"the cell list names {INV} twice, so nothing was written"):
         cli_lib(args)
-    assert not merged_path(args).exists()
-    print("cli_lib given inv_1 twice writes no merged library")
+    assert not merged_path(args).exists() and not (tmp_path / "lib").exists()
+    print("cli_lib given inv_1 twice writes no library")
 
 
 # OpenSTA

@@ -457,35 +457,32 @@ def cli_lib(args) -> int:
     setting = load_set(args.set_name)
     conditions = header["default_operating_conditions"]
 
-    # Remove the merged library of an earlier run first, because it may hold cells that fail now.
-    merged = build / "lib" / "all" / "tt.lib"
-    for stale in (merged, rejected_name(merged)):
-        stale.unlink(missing_ok=True)
-
-    # write each cell's own library
+    # convert every cell first, so that a bad cell leaves every library of the earlier run as it was
+    if twice := sorted(name for name, count in Counter(args.cells).items() if count > 1):
+        raise WardError(f"the cell list names {', '.join(twice)} twice, so nothing was written")
     converted, failures = [], []
     for cell in args.cells:
         try:
             discovery, sweep, discovery_path, sweep_path = read_inputs(build, cell, setting)
             area = lef_area(kit.lef, cell)[2]
             try:
-                library_cell = convert_cell(kit_header=header, cell=cell, area=area, discovery=discovery, sweep=sweep)
+                converted.append(convert_cell(kit_header=header, cell=cell, area=area, discovery=discovery,
+                                              sweep=sweep))
             except WardError as error:
                 raise WardError(f"{error} (read from {discovery_path} and {sweep_path})") from None
         except WardError as error:
             failures.append(error)
-            continue
-        target = write_cell_library(build / "lib" / "tt" / f"{cell}.lib", kit_header=header, cell=library_cell,
-                                    library_name=f"ward_stack_{cell}_{conditions}")
-        print(f"wrote {target}")
-        converted.append(library_cell)
-
-    # write the merged library only when every cell converted
     if failures:
         others = len(failures) - 1
         more = f" ({others} more {'cell' if others == 1 else 'cells'} failed too)" if others else ""
-        raise WardError(f"{failures[0]}{more}, so no merged library was written")
-    write_merged(merged, header, converted, f"ward_stack_{conditions}")
+        raise WardError(f"{failures[0]}{more}, so no library was written")
+
+    # write each cell's own library, then the merged one
+    for library_cell in converted:
+        target = write_cell_library(build / "lib" / "tt" / f"{library_cell.name}.lib", kit_header=header,
+                                    cell=library_cell, library_name=f"ward_stack_{library_cell.name}_{conditions}")
+        print(f"wrote {target}")
+    write_merged(build / "lib" / "all" / "tt.lib", header, converted, f"ward_stack_{conditions}")
     return 0
 
 
@@ -502,6 +499,7 @@ def write_merged(path, header, cells: list[LibraryCell], library_name) -> Path:
         rejected = rejected_name(path)
         os.replace(path, rejected)
         raise WardError(f"{error} (the library is kept as {rejected})") from None
+    rejected_name(path).unlink(missing_ok=True)
     print(f"wrote {path}: {len(cells)} cells, read by OpenSTA as {name} without a message")
     return path
 
