@@ -9,6 +9,7 @@ from .errors import WardError
 from .kit import Kit, corner_of, model_section
 from .netlist import read_subckt
 from .provenance import check_inputs, digest, file_digest, read_result
+from .table import full_ramp
 
 
 def read_cells(text: str) -> list[str]:
@@ -77,11 +78,7 @@ class Cell:
         return float(self.header[f"{name}_threshold_pct_{edge}"]) / 100
 
     def ramp(self, slew):
-        """A Liberty slew as the full-swing ramp: t * slew_derate / ((upper - lower) / 100)."""
-        spans = {edge: self.pct("slew_upper", edge) - self.pct("slew_lower", edge) for edge in ("rise", "fall")}
-        if abs(spans["rise"] - spans["fall"]) > 1e-12:
-            raise WardError(f"the header's slew thresholds differ between rise and fall: {spans}; one ramp serves both edges here")
-        return slew * float(self.header["slew_derate_from_library"]) / spans["rise"]
+        return full_ramp(self.header, slew)
 
     @property
     def max_transition(self):

@@ -5,9 +5,7 @@ import math
 import numpy as np
 
 from .errors import WardError
-from .table import bilinear
-
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+from .table import TABLES, bilinear
 
 
 def geometric(low, high, count):

@@ -8,6 +8,7 @@ from .files import write_whole
 from .kit import HEADER_NUMBERS, Kit, lef_area
 from .provenance import check_inputs, digest, file_digest, read_result
 from .sets import load_set
+from .table import check_measured, delay_floor
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = (("rise_power", "rise_energy"), ("fall_power", "fall_energy"))
@@ -150,7 +151,7 @@ def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: 
     caps = input_capacitances([data for _, data in pairs], cell)
 
     # convert every table first, so that a bad run never reaches the file
-    arcs = converted_arcs(cell, pairs, kit_header["si"])
+    arcs = converted_arcs(cell, pairs, kit_header["si"], kit_header)
     states = leakage_states(cell, sweep, kit_header["si"])
 
     # write the library group by group
@@ -170,7 +171,7 @@ def write_library(path, *, kit_header: dict, cell: str, area: float, discovery: 
     return path
 
 
-def converted_arcs(cell, pairs, si) -> list[dict]:
+def converted_arcs(cell, pairs, si, header) -> list[dict]:
     """Each arc's axes and tables in the library's units, after checking every value."""
     arcs = []
     for arc, data in pairs:
@@ -183,6 +184,7 @@ def converted_arcs(cell, pairs, si) -> list[dict]:
         tables = {name: _table(_get(data, name, what), rows, columns, f"{what} {name}",
                                positive=name.endswith("transition"))
                   for name in TIMING_TABLES}
+        check_measured(slews, loads, tables, [delay_floor(header, slew) for slew in slews], what)
         energies = {name: _table(_get(data, key, what), rows, columns, f"{what} {key}", positive=False)
                     for name, key in POWER_TABLES}
         arcs.append({"arc": arc, "shape": (rows, columns), "slews": [slew / si["time"] for slew in slews],

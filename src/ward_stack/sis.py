@@ -9,6 +9,7 @@ from .decks import Deck, render
 from .errors import WardError
 from .grid import TABLES, geometric, middles, miss_size, misses, refinement_axes
 from .pool import Pool, pack
+from .table import check_measured, delay_floor
 
 
 def arc_vectors(cell: Cell, arc, times, rising: bool) -> str:
@@ -142,7 +143,8 @@ def sweep_arcs(cells, setting, pool: Pool, max_load, previous, only_pins=None) -
             else:
                 slews = geometric(setting["sis"]["slew_min"], cell.max_transition, setting["sis"]["slew_points"])
                 loads = geometric(setting["sis"]["load_min"], max_load[cell.name], setting["sis"]["load_points"])
-            work.append({"cell": cell, "arc": arc, "slews": slews, "loads": loads, "points": {}, "decks": [], "checked": set()})
+            work.append({"cell": cell, "arc": arc, "slews": slews, "loads": loads, "points": {}, "decks": [], "checked": set(),
+                         "measured_by": {}})
     if only_pins and not work:
         raise WardError(f"no arc has its related_pin in {sorted(only_pins)}")
 
@@ -160,6 +162,7 @@ def sweep_arcs(cells, setting, pool: Pool, max_load, previous, only_pins=None) -
             found = read_sis(cell, entries, max_load[cell.name], deck, values)
             for (item, point), one in zip(chunk, found):
                 item["points"][point] = one
+                item["measured_by"][point] = deck.name
                 if deck.name not in item["decks"]:
                     item["decks"].append(deck.name)
         return asked
@@ -179,10 +182,11 @@ def sweep_arcs(cells, setting, pool: Pool, max_load, previous, only_pins=None) -
         asked = simulate(active, label, part, lambda item: unsimulated(item) + ([] if only_pins else unchecked(item)))
         grow = []
         for item in active:
+            tables = {name: [[item["points"][s, l][name] for l in item["loads"]] for s in item["slews"]] for name in TABLES}
+            check_grid(item, tables)
             mids = [point for point in asked[id(item)] if point in middles(item["slews"], item["loads"])]
             if not mids:
                 continue
-            tables = {name: [[item["points"][s, l][name] for l in item["loads"]] for s in item["slews"]] for name in TABLES}
             found = misses(item["slews"], item["loads"], tables, {point: item["points"][point] for point in mids}, setting)
             item["checked"].update(mids)
             left[id(item)] = sorted(found, key=miss_size, reverse=True)
@@ -195,6 +199,14 @@ def sweep_arcs(cells, setting, pool: Pool, max_load, previous, only_pins=None) -
         if not active:
             break
     return work, left
+
+
+def check_grid(item, tables):
+    """Refuses an arc's tables on its grid as it stands, fresh or cached, where no circuit gives them (see
+    table.check_measured), naming the decks that measured the points."""
+    cell, slews, loads = item["cell"], item["slews"], item["loads"]
+    check_measured(slews, loads, tables, [delay_floor(cell.header, slew) for slew in slews],
+                   f"{cell.name} arc {arc_name(item['arc'])}", lambda i, j: item["measured_by"][slews[i], loads[j]])
 
 
 def arc_results(work, left, cell) -> list[dict]:
