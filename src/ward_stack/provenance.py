@@ -11,11 +11,15 @@ WHAT = {"netlist": "netlist", "set": "set file", "discovery": "discovery record"
 
 
 def source_state() -> str:
-    """The short commit, with a note when tracked files differ from it ('unknown' outside a git work tree)."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    """The short commit of the work tree that holds this package, with a note when its tracked files differ from it
+    ('unknown' where the package lies outside any git work tree)."""
+    # Run git in the package's own folder, because the folder the command runs from may be another tree or none.
+    here = Path(__file__).resolve().parent
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=here, capture_output=True, text=True)
     if commit.returncode != 0:
         return "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=here, capture_output=True,
+                           text=True).stdout.strip()
     return commit.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
