@@ -376,7 +376,7 @@ def test_jobs_must_be_a_whole_number(build, capsys, monkeypatch, jobs):
 
 
 def test_jobs_zero_is_the_core_count(tmp_path):
-    assert pool_module.Pool(tmp_path / "build", 0).jobs == os.cpu_count()
+    assert pool_module.Pool(tmp_path / "build", 0).jobs == len(os.sched_getaffinity(0))
     assert pool_module.Pool(tmp_path / "build", 3).jobs == 3
     with pytest.raises(WardError, match="--jobs -1 "):
         pool_module.Pool(tmp_path / "build", -1)

@@ -32,7 +32,7 @@ def build_parser():
                          help="confirm every arc's sense and every group's tag in ngspice, a slowdown at the slowest slew of "
                               "the MIS grid and the rest at the fastest, each at the cell's maximum load")
     command.add_argument("--set", dest="set_name", default="hold-signoff", help="the set that names the MIS grid (--confirm)")
-    command.add_argument("--jobs", default="0", help="workers for --confirm (default 0: the machine's core count)")
+    command.add_argument("--jobs", default="0", help="workers for --confirm (default 0: every core this process may use)")
     command.add_argument("--pending", default="", help="with --confirm: contradictions listed on this list (signoff/pending) "
                                                        "are printed as misses instead of failing")
     command.add_argument("--plan", action="store_true", help="with --confirm: print the confirmation's decks and time "
@@ -41,7 +41,7 @@ def build_parser():
     command = commands.add_parser("sweep", help="SIS and MIS sweep in ngspice")
     command.add_argument("--set", required=True, dest="set_name", help="a set under sets/ (name or path)")
     command.add_argument("--cells", required=True, help=CELLS)
-    command.add_argument("--jobs", default="0", help="workers, a whole number (default 0: the machine's core count)")
+    command.add_argument("--jobs", default="0", help="workers, a whole number (default 0: every core this process may use)")
     command.add_argument("--plan", action="store_true", help="print decks and time steps per part, check the set's limits, run nothing")
     command.add_argument("--cache", default="", help="the deck cache folder (default: BUILD/cache); keys are deck contents, so builds may share one")
     command.add_argument("--arcs", default="", help="only the arcs whose related_pin is in this comma-separated list (rebuild of "
@@ -84,7 +84,7 @@ def workers(text: str) -> int:
     except ValueError:
         count = -1
     if count < 0:
-        raise WardError(f"--jobs {text!r} is not a whole number of workers (0 or more; 0 is the machine's core count)")
+        raise WardError(f"--jobs {text!r} is not a whole number of workers (0 or more; 0 takes every core this process may use)")
     return count
 
 

@@ -223,11 +223,11 @@ def plan(cells: list[Cell], setting, jobs: int) -> dict:
             "confirm": (len(pack(work, size, jobs)), sum(len(runs) for _, runs in work) * steps)}
 
 
-def check_plan(totals, setting):
+def check_plan(totals, setting, jobs=None, plan_for=None):
     for part, (decks, steps) in totals.items():
         limit = setting["limits"][part]
         print(f"  {part:10s} at most {decks:4d} decks [{limit['decks']}]  {steps:8d} steps [{limit['steps']}]")
-    sweep_check_plan(totals, setting)
+    sweep_check_plan(totals, setting, jobs, plan_for)
 
 
 def confirm(discoveries: list[dict], args) -> int:
@@ -249,7 +249,7 @@ def confirm(discoveries: list[dict], args) -> int:
     pool = Pool(build, args.jobs, setting["limits"], build / "cache")
     totals = plan(cells, setting, pool.jobs)
     print(f"plan of the confirmation, set {setting['name']}, {pool.jobs} workers: decks and time steps; limits in brackets")
-    check_plan(totals, setting)
+    check_plan(totals, setting, pool.jobs, lambda jobs: plan(cells, setting, jobs))
     if getattr(args, "plan", False):
         return 0
 

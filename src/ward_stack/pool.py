@@ -74,13 +74,19 @@ def interrupts_to(events: queue.SimpleQueue):
         signal.signal(signal.SIGINT, previous)
 
 
+def usable_cores() -> int:
+    """How many cores this process may run on, from its affinity mask, which taskset or a batch system narrows. The
+    machine's count would start more ngspice runs than there are cores to run them."""
+    return len(os.sched_getaffinity(0))
+
+
 class Pool:
     """--jobs workers, each with its own run folder BUILD/runs/wK, and a progress bar over decks."""
 
     def __init__(self, build: Path, jobs: int, limits=None, cache: Path | None = None):
         if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 0:
-            raise WardError(f"--jobs {jobs} is not a whole number of workers (0 or more; 0 is the machine's core count)")
-        self.build, self.jobs, self.limits, self.cache = build, jobs or os.cpu_count() or 1, limits or {}, cache
+            raise WardError(f"--jobs {jobs} is not a whole number of workers (0 or more; 0 takes every core this process may use)")
+        self.build, self.jobs, self.limits, self.cache = build, jobs or usable_cores(), limits or {}, cache
         self.parts = {}
         self.simulated, self.from_cache = {}, {}         # {part: (decks, steps)}
         self.usage = {}                                  # {part: {"transients", "cpu", "transient", "python", "wall"}}

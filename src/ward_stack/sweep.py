@@ -57,12 +57,42 @@ def plan(cells: list[Cell], setting, jobs: int, mis=True) -> dict:
     return totals
 
 
-def check_plan(totals, setting):
+def over_limits(totals, setting) -> str:
+    """Where the plan passes a limit of the set, the first such part and its counts, else ''."""
     for part, (decks, steps) in totals.items():
         limit = setting["limits"][part]
         if decks > limit["decks"] or steps > limit["steps"]:
-            raise WardError(f"the plan of part {part} is over the set's limits: {decks} decks and {steps} time steps "
-                            f"against {limit['decks']} and {limit['steps']} ({setting['file']} [limits.{part}])")
+            return (f"the plan of part {part} is over the set's limits: {decks} decks and {steps} time steps against "
+                    f"{limit['decks']} and {limit['steps']} ({setting['file']} [limits.{part}])")
+    return ""
+
+
+def check_plan(totals, setting, jobs=None, plan_for=None):
+    """Refuses a plan over the set's limits. Given the workers and plan_for (the plan of a count of workers), the
+    message also names the most workers, at most `jobs`, whose plan fits every limit, or says that none does."""
+    if not (over := over_limits(totals, setting)):
+        return
+    if plan_for is not None:
+        most = most_workers(jobs, plan_for, setting)
+        over += (f"; --jobs {most} is the most workers whose plan fits every limit" if most else
+                 "; no --jobs fits: the plan of one worker is over the limits too")
+    raise WardError(over)
+
+
+def most_workers(jobs, plan_for, setting) -> int:
+    """The most workers, fewer than `jobs` (whose plan is over), whose plan fits every limit, or 0 where none does.
+    Search by halves, because a plan of more workers only splits decks further: no part's decks fall and no steps
+    change."""
+    if over_limits(plan_for(1), setting):
+        return 0
+    fits, over = 1, jobs
+    while over - fits > 1:
+        middle = (fits + over) // 2
+        if over_limits(plan_for(middle), setting):
+            over = middle
+        else:
+            fits = middle
+    return fits
 
 
 def print_plan(totals, setting, jobs):
@@ -147,12 +177,16 @@ def cli_sweep(args):
     cells = [load_cell(name, build, setting, kit, header) for name in args.cells]
     cache = Path(args.cache) if args.cache else build / "cache"
     pool = Pool(build, args.jobs, setting["limits"], cache)
-    totals = plan(cells, setting, pool.jobs, not args.sis_only)
+
+    def plan_for(jobs):
+        return plan(cells, setting, jobs, not args.sis_only)
+
+    totals = plan_for(pool.jobs)
     if args.plan:
         print_plan(totals, setting, pool.jobs)
-        check_plan(totals, setting)
+        check_plan(totals, setting, pool.jobs, plan_for)
         return 0
-    check_plan(totals, setting)
+    check_plan(totals, setting, pool.jobs, plan_for)
     only = {pin.strip() for pin in args.arcs.split(",") if pin.strip()} or None
 
     with claimed(build, pool, build / "sweep" / setting["name"], "sweep folder"):
