@@ -14,6 +14,7 @@ from .kit import HEADER_NUMBERS, Kit, lef_area
 from .opensta import read_library
 from .provenance import check_inputs, digest, file_digest, read_result
 from .sets import load_set
+from .table import check_measured, delay_floor
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = (("rise_power", "rise_energy"), ("fall_power", "fall_energy"))
@@ -162,7 +163,7 @@ def convert_cell(*, kit_header: dict, cell: str, area: float, discovery: dict, s
     caps = input_capacitances([data for _, data in pairs], cell)
 
     # convert every table first, so that a bad run never reaches a file
-    arcs = converted_arcs(cell, pairs, kit_header["si"])
+    arcs = converted_arcs(cell, pairs, kit_header)
     states = leakage_states(cell, sweep, kit_header["si"])
     set_name = str(_get(sweep, "set", f"sweep of {cell}"))
     version = str(_get(sweep, "ngspice", f"sweep of {cell}"))
@@ -254,8 +255,9 @@ def _write(path, kit_header, note, library_name, templates, cells) -> Path:
     return path
 
 
-def converted_arcs(cell, pairs, si) -> list[dict]:
+def converted_arcs(cell, pairs, header) -> list[dict]:
     """Each arc's axes and tables in the library's units, after checking every value."""
+    si = header["si"]
     arcs = []
     for arc, data in pairs:
         what = f"{cell} arc {arc['pin']}/{arc['related_pin']} when {arc['when']!r}"
@@ -267,6 +269,7 @@ def converted_arcs(cell, pairs, si) -> list[dict]:
         tables = {name: _table(_get(data, name, what), rows, columns, f"{what} {name}",
                                positive=name.endswith("transition"))
                   for name in TIMING_TABLES}
+        check_measured(slews, loads, tables, [delay_floor(header, slew) for slew in slews], what)
         energies = {name: _table(_get(data, key, what), rows, columns, f"{what} {key}", positive=False)
                     for name, key in POWER_TABLES}
         arcs.append({"arc": arc, "shape": (rows, columns), "slews": [slew / si["time"] for slew in slews],
