@@ -355,6 +355,42 @@ the cases beside it.
      - low
      - Every module, deck, set and document was rewritten in the project's style.
      - no test, because style is not checked in CI
+   * - S15
+     - A discovery record whose parts were of the wrong kind, with its netlist digest intact, gave a traceback in
+       the sweep (an arc ``{}``: KeyError 'pin'; ``outputs: null``: TypeError; ``bodies`` a list: AttributeError)
+       and in ``lib`` (``supply: {}``: TypeError). ``lib`` wrote a library with exit 0 from a record with no
+       inputs, and over a record of ``{}`` with no sweep it named the missing sweep instead of the record. A
+       truncated, empty or non-UTF-8 record already failed in one line.
+     - medium
+     - One check of the parts that the sweep, the bench and ``lib`` read (ports, supply, ground, bodies, a function
+       per output, each arc's pin, related_pin, when, sdf_cond, side and timing_sense, from an input to an output)
+       names the record and ``ward-stack discover``. ``lib`` checks the record before it reads the sweep.
+     - tests/test_inputs.py ``test_a_garbled_discovery_record_fails_the_sweep`` and
+       ``test_a_garbled_discovery_record_fails_lib`` (a truncated, empty or non-UTF-8 record among them)
+   * - S16
+     - ``sweep --arcs A`` over a previous result that kept its digests gave KeyError 'max_load', or KeyError
+       'slews' for an arc without slews. Slews out of order or a MIS section that was a list went on to run the
+       SIS decks, and a non-UTF-8 result named no stage to run.
+     - medium
+     - The previous result is read like every other result, and the parts that ``--arcs`` keeps are checked (max
+       load of the output, leakage, each arc's keys and ascending grid, a MIS section that is an object) before any
+       deck runs. The error names the file and the whole sweep to run, and the file is left as it was.
+     - tests/test_inputs.py ``test_arcs_mode_over_a_garbled_previous_sweep_fails_and_keeps_it``
+   * - S17
+     - ``discover --confirm --pending FILE`` and ``fit --pending FILE`` gave a UnicodeDecodeError traceback for a
+       binary file, and said "is missing" for a folder.
+     - low
+     - Cell lists and pending lists are read by one reader, which says that a folder is a folder and that a binary
+       file is not text.
+     - tests/test_inputs.py ``test_a_pending_list_that_is_no_text_file_fails_the_confirmation`` and
+       ``test_a_pending_list_that_is_no_text_file_fails_the_fit``
+   * - S18
+     - A cell list saved with a UTF-8 byte order mark kept the mark on its first name, so ``netlists`` refused
+       "sky130_fd_sc_hd__inv_1", a name that looks valid.
+     - low
+     - The list reader drops the mark.
+     - tests/test_inputs.py ``test_a_cell_list_with_a_byte_order_mark_reads_the_same_names`` and
+       ``test_a_cell_list_with_a_byte_order_mark_serves_netlists_and_discover``
 
 Findings against the MIS groups
 -------------------------------
@@ -395,14 +431,14 @@ nand2_8, "c" for a22oi_2, plain for the rest) with ngspice-45 at tt, and by runn
      - Such sets are not grouped, and discovery prints the pin as not grouped.
      - tests/test_groups.py ``test_mux2i_1_select_is_not_grouped``; pending row ``plan:mis:opposite-directions``
    * - M3
-     - ABC refuses the written nand2_8 library ("Library with only 1 cell classes cannot be used"), so Yosys maps
+     - ABC refused the written nand2_8 library ("Library with only 1 cell classes cannot be used"), so Yosys mapped
        nothing with it. ABC needs three cell classes. A probe with throwaway libraries that put nand2_8's tables
        under other functions crashed ABC with nand2, nor2 and an inverter or a buffer, and mapped only with both.
      - low
-     - None yet. No written cell is an inverter or a buffer.
-     - tests/test_yosys.py ``test_yosys_maps_the_design``, which asserts the refusal seen today; pending row
-       ``plan:yosys:map``
-
+     - sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__buf_1 join the six cells in lists/library.txt, which ``make
+       flow`` builds and signoff judges, and Yosys maps with the merged library of the eight (row Y1).
+     - tests/test_yosys.py ``test_yosys_maps_the_design`` (a 4-bit ripple-carry adder and the hold path's two
+       stages, each proved equal to its design) and ``test_a_wrong_mapping_fails_the_proof``
    * - M4
      - In CI the Yosys mapping test waited until its 120 s time-out. With TERM dumb or unset, yosys-abc waits
        forever on its command pipe once TMPDIR reaches about 40 characters, and the test pointed TMPDIR at its
@@ -603,8 +639,8 @@ on the sweep of the CI build of 54ddbcf (the six cells, set hold-signoff), and b
 Findings of the third review round
 ----------------------------------
 
-These come from the third reading of the design and from probes of a clean-clone build of the six cells. Each
-probe was run again on the code as it stood before the fix and on the fixed code.
+These come from the third reading of the design and from probes of a clean-clone build of the six cells, later
+of the eight. Each probe was run again on the code as it stood before the fix and on the fixed code.
 
 .. list-table::
    :header-rows: 1
@@ -616,15 +652,22 @@ probe was run again on the code as it stood before the fix and on the fixed code
      - fix
      - covered by
    * - T3
-     - Confirming slowdowns at a second point breaks the confirmation's count limits, which were sized for one
-       point. A victim shared with an arc now runs at both points: 195 runs of 200 steps (39,000 steps) on the six
-       cells where one point gave 148, and the limit of 10 decks held only up to 10 workers.
+     - Confirming slowdowns at a second point broke the confirmation's count limits, which were sized for one
+       point: a victim shared with an arc runs at both points, 195 runs of 200 steps (39,000 steps) on the six
+       cells where one point gave 148, and the limit of 10 decks held only up to 10 workers. Adding inv_1 and buf_1
+       broke the sweep's limits too: the eight cells plan 8 max-load decks against a limit of 6, and 1,326,000 SIS
+       steps against 1,260,000.
      - low
-     - The limits are reset from the plan, with the reason written in sets/hold-signoff.toml: 55 decks (the worker
-       count that the set's other limits hold) and 39,000 steps; the smoke set's 8 runs get 1,600 steps.
-       ``ward-stack discover --confirm --plan`` prints the plan and runs nothing.
-     - tests/test_confirm.py ``test_plan_of_the_six_cells_in_the_flow_set`` (exact at 2 and 55 workers, over the
-       limit at 56) and ``test_plan_of_nand2_8_in_the_smoke_set`` (just past the step limit)
+     - The limits are reset from ``--plan`` on lists/library.txt, with the reason written in sets/hold-signoff.toml:
+       8 max-load and leakage decks and 124,800 max-load steps, 59 SIS decks and 1,326,000 steps, 269 refinement
+       decks and 6,177,600 steps, and for the confirmation 55 decks (the worker count that the set's other limits
+       hold) and 39,400 steps (197 runs). The smoke set's 8 runs get 1,600 steps. ``ward-stack sweep --plan`` and
+       ``ward-stack discover --confirm --plan`` print the plans and run nothing.
+     - tests/test_sweep.py ``test_plan_of_the_flow_set_is_within_its_limits`` (the eight cells, worked out in its
+       comment), ``test_plan_counts_the_decks_that_more_workers_split`` (over the SIS limit at 60 workers) and
+       ``test_a_limit_one_below_the_plan_fails_naming_the_part``; tests/test_confirm.py
+       ``test_plan_of_the_eight_cells_in_the_flow_set`` (exact at 2 and 55 workers, over the limit at 56 and one
+       step below the plan) and ``test_plan_of_nand2_8_in_the_smoke_set``
    * - I1
      - The package's imports held a circle through five modules (confirm, sweep, report, discover, confirm), and
        shipped and discover imported each other. liberty.py's ``write_library`` was one function of 176 lines.
@@ -672,6 +715,57 @@ probe was run again on the code as it stood before the fix and on the fixed code
      - tests/test_interrupt.py ``test_an_interrupt_cancels_the_queued_decks_and_a_rerun_resumes`` and
        ``test_a_terminal_interrupt_twice_leaves_the_running_ngspice_to_finish`` (both failed on the pool as it was:
        exit -2 with a traceback, and the queued leakage deck ran)
+   * - I5
+     - A corrupt cache entry or an edited sweep result passed the sweep and ``lib``. inv_1 (smoke set) with one
+       cached ``cell_rise`` negated gave exit 0 and a library row of -0.0146, 0.0514, 1.056 ns; two points swapped
+       gave a ``cell_fall`` row that falls with load.
+     - high
+     - The sweep checks every arc's grid after each round, fresh or cached, and ``lib`` checks the sweep result. A
+       value must be finite, a transition positive, a delay above minus the share of the full-swing ramp before the
+       input crosses its threshold (half the ramp at 50%), and no row may fall as load grows. The line names the
+       deck or decks. A negative delay above that floor is allowed (the TAU 2015 slides, page 10, "Exception"). In
+       the eight-cell build of d8934d7 every row holds, with the least step 1.2% and the least margin to the floor
+       0.95 of it. A delay negated at the smallest load of a slow row stays within physics and is not detected.
+     - tests/test_measured.py ``test_a_corrupt_cache_entry_fails_the_sweep_naming_its_decks``,
+       ``test_the_floor_just_past_and_just_inside_through_the_cache``, ``test_an_edited_sweep_result_is_refused_by_lib``
+       and ``test_unequal_neighbours_in_both_orders``; the undetected case is
+       ``test_a_negated_first_point_of_the_slowest_slew_is_not_detectable``, pending row
+       ``plan:sis:negated-slow-delay``
+   * - I6
+     - The recorded commit depended on the folder a command ran from. It was ``unknown`` from a folder outside the
+       project, and another clone's state (a dirty one's "with uncommitted changes") from inside it.
+     - low
+     - git runs in the folder of the imported package, so a result names the tree whose code ran, or ``unknown``
+       where that code lies outside any git work tree.
+     - tests/test_source_state.py ``test_from_a_folder_outside_any_git_tree``,
+       ``test_from_inside_another_dirty_clone`` and ``test_a_copy_of_the_package_outside_any_git_tree_is_unknown``
+   * - I7
+     - ``--jobs 0`` counted the machine's cores, so under a 3-core ``taskset`` the sweep planned 8 workers, and a
+       plan over a limit (o211ai_1 at ``--jobs 64`` over ``[limits.sis]``) did not say which count would fit.
+     - medium
+     - ``--jobs 0`` takes the affinity mask. A plan over a limit, of the sweep or of the confirmation, names the
+       most workers, at most those asked for, whose plan fits every limit (55 for o211ai_1), or says that none does.
+     - tests/test_workers.py ``test_the_default_is_the_affinity_not_the_machine``,
+       ``test_too_many_sweep_workers_name_the_most_that_fit``,
+       ``test_too_many_confirmation_workers_name_the_most_that_fit`` and
+       ``test_a_sweep_plan_that_no_count_fits_says_so``
+   * - Y1
+     - signoff reads one library per cell, so an OpenSTA or Yosys user who reads one file per corner had none. A
+       merged file stitched from the per-cell texts could drift from them, and a run with a22oi_2's sweep missing
+       could leave a merged file without a22oi_2.
+     - medium
+     - ``ward-stack lib`` converts every cell of the list before it writes any library, then writes each cell's own
+       library and build/lib/all/tt.lib from the same converted cell groups, with one header and the union of the
+       table templates (two shapes of one name fail). A bad cell leaves every library of the earlier run as it was.
+       OpenSTA must read the merged library through sta/read_library.tcl with no message, or ``lib`` exits 2 and
+       keeps the file as tt.lib.rejected. It lies outside signoff's ``build/lib/tt/*.lib``, so no cell is judged
+       twice.
+     - tests/test_merged.py ``test_the_merged_library_holds_exactly_the_listed_cells``,
+       ``test_the_cell_count_misses_a_dropped_or_doubled_cell``, ``test_each_cell_group_equals_its_own_library``,
+       ``test_templates_are_the_union_of_the_cells``, ``test_two_shapes_of_one_template_name_fail``,
+       ``test_a_missing_sweep_fails_lib_and_writes_no_library``, ``test_a_cell_named_twice_fails``,
+       ``test_a_library_that_makes_opensta_warn_fails``, ``test_lib_fails_when_opensta_warns_on_the_merged_library``
+       and ``test_a_missing_sta_fails``; ``make flow`` in CI
    * - T2
      - Outside R's domain the early table needs direct aligned MIS at its final refined grid, which no sweep part
        simulates. a22oi_2 ``B1 when !A1&A2&B2`` Y-fall has refinement slews 1075.4 and 1287.7 ps, where d_SIS is

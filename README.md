@@ -4,7 +4,7 @@ ward-stack characterises sky130_fd_sc_hd cells from their transistor netlists al
 derives its function, every timing arc (`related_pin`, `timing_sense`, `when`) and the sets of inputs whose
 simultaneous switching changes the delay (MIS groups) from the switch graph, confirms each arc's sense and each
 group's tag in ngspice, measures single-input switching (SIS) over a slew and load grid, and writes one SIS Liberty
-library per cell for the six cells of lists/mis6.txt. It also measures every MIS group aligned over a grid, at
+library per cell for the eight cells of lists/library.txt, with one merged library of all eight beside them. It also measures every MIS group aligned over a grid, at
 fixed unseen points and with late aggressors (the skew experiment), fits the MIS delay ratio R(slew, load) and
 takes the worst-case R of every arc (Rwc, Rtr). The early library for OpenSTA's `read_liberty -min` and the hold
 path are not built yet. signoff/pending lists them with every other row, cell, corner and fault that is still
@@ -18,9 +18,11 @@ set-up:
     make flow     # the main job: installs a venv in .venv, then netlists, discovery, SIS and MIS sweep, Liberty, fit
     make check    # the tests: installs, then pytest with the tiny sweep set sets/smoke.toml (under 3 minutes)
 
-`make flow` takes `CELLS=lists/mis6.txt CONFIRM_CELLS=lists/mis6.txt SET=hold-signoff JOBS=N` by default, so it
-sweeps and writes the six cells sky130_fd_sc_hd__nand2_8, a22oi_2, o211ai_1, and3_4, mux2i_1 and maj3_1.
-lists/spine.txt holds the first two, which the benchmark sweeps. A whole flow takes tens of minutes, so run it in
+`make flow` takes `CELLS=lists/library.txt CONFIRM_CELLS=lists/library.txt SET=hold-signoff JOBS=N` by default, so
+it sweeps and writes the six MIS cells of lists/mis6.txt (sky130_fd_sc_hd__nand2_8, a22oi_2, o211ai_1, and3_4,
+mux2i_1 and maj3_1) and sky130_fd_sc_hd__inv_1 and buf_1, which have no MIS group but without which ABC maps
+nothing. lists/spine.txt holds the first two, which the benchmark sweeps. JOBS defaults to `nproc`, the cores that
+the process may run on. A whole flow takes tens of minutes, so run it in
 the background with its progress bar in a log. `.ci/run` is the whole CI: it installs what it uses, runs
 `make check`, `make flow` and `signoff run signoff/ward-stack.toml`, prints the wall time of each phase (each flow
 stage, and each sweep part from the sweep's cost table), and prints signoff/pending. CI builds the whole set,
@@ -32,7 +34,7 @@ minutes (reports/performance.md gives the figures).
 | tool | what it does here |
 |---|---|
 | ngspice (45) | every number in the libraries, with the kit's combined models (`libs.tech/combined/sky130.lib.spice`, section tt) |
-| OpenSTA, Yosys | read each written library in signoff's `liberty` check; Yosys also maps a small design in tests/test_yosys.py |
+| OpenSTA, Yosys | read each written library in signoff's `liberty` check; `ward-stack lib` reads the merged library with OpenSTA (sta/read_library.tcl); tests/test_yosys.py maps a 4-bit adder and the hold path's two stages with `abc -liberty` on the merged library of the eight cells and proves each mapped netlist equal to its design |
 | Magic | extracts the kit layouts through `signoff extract` |
 | signoff | the project's sign-off (below) |
 | Python 3.11 | numpy, scipy (the fit's splines), liberty-parser (reads the shipped tt Liberty's header and cells), tqdm (the sweep's progress bar), matplotlib (the reports' PNG histograms) and pytest, installed by `make` from PyPI into `.venv` |
@@ -44,7 +46,7 @@ Every package that the project names was served, so nothing was replaced.
 `signoff run signoff/ward-stack.toml` simulates the written libraries again and judges them. Its last line
 decides, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands on
 signoff/pending. nand2_8 is characterised on the "rc" extraction of the kit layout and a22oi_2 on its "c"
-extraction, the very netlists that signoff simulates, and the other four cells on the kit's plain netlists.
+extraction, the very netlists that signoff simulates, and the other six cells on the kit's plain netlists.
 reports/extraction.md gives the kit median error of each cell on plain, "c" and "rc" netlists.
 
 Two `[[bench]]` commands of the configuration run `ward-stack bench`, which simulates MIS again on signoff's header
@@ -64,17 +66,26 @@ Each stage reads only what the stage before it wrote under build/.
 | `ward-stack discover --cells LIST --confirm --set hold-signoff --pending signoff/pending [--plan]` | build/confirm/SET/CELL.json, after the sweep |
 | `ward-stack sweep --set hold-signoff --cells LIST [--jobs N] [--plan] [--sis-only]` | build/sweep/SET/CELL.json, SIS tables and the MIS section |
 | `ward-stack fit --set hold-signoff --cells LIST [--pending signoff/pending]` | build/fit/SET/CELL.json: R and Rtr per group, victim and edge, their errors at the unseen points, Rwc and Rtr per arc |
-| `ward-stack lib --set hold-signoff --cells LIST` | build/lib/tt/CELL.lib |
+| `ward-stack lib --set hold-signoff --cells LIST` | build/lib/tt/CELL.lib, and build/lib/all/tt.lib holding every cell of LIST |
 | `ward-stack report extraction --set hold-signoff --cells LIST` | reports/extraction.md, from build/study/{plain,c,rc} |
 | `ward-stack report discovery --cells LIST [--set hold-signoff]` | reports/discovery.md, from build/discover and build/confirm (`make discovery-report`) |
 | `ward-stack report nand --set hold-signoff --cells LIST` | reports/nand-finding.md, from the sweep's MIS section (`make nand-report`) |
 | `ward-stack report reff --set hold-signoff --cells LIST` | reports/reff.md and reports/reff.png, from the skew experiment and the fit (`make reff-report`) |
 
-LIST is a list file (one cell per line, `#` starts a comment) or cell names separated by commas. `--plan` prints
-the decks and time steps that each part of the sweep will run and checks them against the set's count limits,
-running nothing. Only one sweep at a time can use a build folder. A second one fails at once and names the
+LIST is a list file (one cell per line, `#` starts a comment, a byte order mark is ignored) or cell names separated
+by commas. `--plan` prints the decks and time steps that each part of the sweep will run and checks them against
+the set's count limits, running nothing. `--jobs 0`, the default, takes the cores that the process may run on (its
+affinity mask, which `taskset` narrows). A plan over a limit names the most workers, at most those you asked for,
+whose plan fits every limit, or says that no count fits. Only one sweep at a time can use a build folder. A second one fails at once and names the
 process that holds it. `make extraction-study` builds every netlist kind under build/study/ and rewrites
 reports/extraction.md.
+`ward-stack lib` converts every cell of the list before it writes any library, so that a bad cell leaves the
+libraries of the earlier run as they were. It then writes each cell's own library and build/lib/all/tt.lib, one
+library of every cell with one header and the union of the table templates, for tools that read one file per
+corner. OpenSTA (`sta` on your PATH) must read that file through sta/read_library.tcl without a message, or `lib`
+fails and keeps it as tt.lib.rejected. signoff reads only build/lib/tt/*.lib, so no cell is judged twice.
+`make yosys-cases` sweeps the eight cells on the small set sets/yosys-cases.toml and refreshes tests/cases/library,
+from which the tests write the merged library that Yosys maps.
 `make bench` sweeps lists/spine.txt afresh in build/bench and logs it, cost per part last, in build/bench/bench.log.
 reports/performance.md gives its figures.
 
@@ -115,9 +126,16 @@ fails it too. `--plan` prints the confirmation's decks and time steps against th
 reports/discovery.md gives each tag's range per cell and every group of nand2_8 and a22oi_2 with its measured
 values.
 
-A bad input (a missing cell, list or kit file, a garbled netlist or set file, a deck whose `meas` fails, a garbled
-cache entry, a folder that can't be written) ends the stage with exit status 2 and one line that names it, and
-nothing is written in place of the missing result.
+A bad input (a missing cell, list or kit file, a garbled netlist, set file or discovery record, a pending list that
+is a folder or not text, a deck whose `meas` fails, a garbled cache entry, a folder that can't be written) ends the
+stage with exit status 2 and one line that names it, and nothing is written in place of the missing result.
+
+The sweep also refuses measured SIS tables that no circuit gives, fresh or from the cache, and `lib` refuses them in
+a sweep result: a value that is not a finite number, a transition that is not positive, a delay before the input
+ramp starts (below minus half the full-swing ramp with the kit's 50% input thresholds), and a table row that falls
+as load grows. The line names the deck or decks that measured the points. A negative delay above that floor is
+kept, because slow slews into small loads give one (the TAU 2015 slides, page 10, "Exception"). A delay negated
+where a negative value is physical can't be told from a real one, and signoff/pending lists that case.
 
 ## MIS sweep
 
@@ -146,7 +164,8 @@ build/sweep/SET/CELL.json holds the section under `mis`: the grid (`slews`, `loa
 victim's tables, and its `skew` table with every input's own d_SIS and tr_SIS at each load. Every value is stored
 beside the name of the deck that measured it. The set's `mis_aligned`, `unseen` and `skew` limits hold what
 `--plan` counts, where the skew part is the bound in which every group takes a table. `--sis-only` skips the MIS
-parts, and `--arcs` keeps the MIS section of the previous result. A group that is garbled in the discovery record,
+parts, and `--arcs` keeps the MIS section of the previous result, after checking the parts it keeps: a garbled
+previous result fails before any deck runs and is left as it was. A group that is garbled in the discovery record,
 or whose pins move in opposite directions, fails the sweep with its name.
 
 `ward-stack report nand` writes reports/nand-finding.md from these results: for each cell and output edge, the
@@ -182,7 +201,8 @@ Each stage's result records the SHA-256 digests of what it was made from, under 
 netlist, and a sweep and a confirmation their netlist, set file and discovery record. `ward-stack sweep` (with or
 without `--arcs`), `lib` and `report discovery` refuse a result whose inputs have changed since it was made, and
 name the stage to run again. After you edit a netlist or a set file, run discovery, the sweep and `lib` of the cell
-again.
+again. Each result and report also records the commit of the work tree that holds the ward_stack code that ran,
+whichever folder you run the command from, or `unknown` where that code lies outside a git work tree.
 
 A deck's cache key covers its text, the ngspice version and the digest of every file that it includes, followed
 through the includes of the model files themselves, so that a model file edited in place is simulated again.
