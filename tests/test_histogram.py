@@ -5,7 +5,7 @@ import math
 import pytest
 
 from ward_stack.errors import WardError
-from ward_stack.histogram import BAR, MOST_BINS, bins, median, png, text
+from ward_stack.histogram import BAR, MOST_BINS, Column, bins, median, png, png_columns, split, text
 
 WIDTH = 0.005
 PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
@@ -146,6 +146,49 @@ def test_text_bars_stay_within_forty_characters():
     assert lines[3].count("#") == 1
 
 
+def test_text_with_a_limit_by_hand():
+    # -0.012 lies below -0.010 and 0.021 at or above 0.010, so both go to the open bins
+    values = [0.021, -0.001, -0.012, 0.003]
+    shown = text(values, WIDTH, "", "limited", limit=0.01)
+    print(shown)
+    assert shown.splitlines() == [
+        "limited, bins of 0.005",
+        "[  -inf, -0.010)  #  1",
+        "[-0.010, -0.005)     0",
+        "[-0.005,  0.000)  #  1",
+        "[ 0.000,  0.005)  #  1",
+        "[ 0.005,  0.010)     0",
+        "[ 0.010,    inf)  #  1",
+        "count 4, median 0.0010, least -0.0120, greatest 0.0210",
+    ]
+    assert text(list(reversed(values)), WIDTH, "", "limited", limit=0.01) == shown
+
+
+def test_a_limit_keeps_the_bins_as_they_are_when_nothing_lies_beyond_it():
+    values = [0.003, -0.004]
+    assert text(values, WIDTH, "", "inside", limit=0.05) == text(values, WIDTH, "", "inside")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_split_just_past_the_limit(sign):
+    limit = 0.01
+    on, inward = sign * limit, math.nextafter(sign * limit, 0.0)
+    below, inside, above = split([on, inward], WIDTH, limit)
+    print(f"sign {sign}: {below} below, {inside} inside, {above} above")
+    if sign > 0:
+        assert (below, inside, above) == (0, [inward], 1)
+    else:
+        assert (below, inside, above) == (0, [on, inward], 0)
+        assert split([math.nextafter(on, -math.inf)], WIDTH, limit) == (1, [], 0)
+
+
+@pytest.mark.parametrize("limit", [0.012, 0.0, -0.01, math.inf, "0.01"])
+def test_a_limit_that_is_no_whole_number_of_bins_fails(limit):
+    with pytest.raises(WardError, match="limit") as error:
+        text([0.001], WIDTH, "", "bad", limit=limit)
+    print(error.value)
+
+
 def test_text_of_nothing_fails():
     with pytest.raises(WardError, match="Reff error is empty"):
         text([], WIDTH, "", "Reff error")
@@ -180,6 +223,27 @@ def test_png_of_bad_groups_fails(tmp_path, groups, says):
     with pytest.raises(WardError, match=says) as error:
         png(tmp_path / "bad.png", groups, WIDTH, "", "bad")
     print(error.value)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_png_columns_with_a_limit_is_written(tmp_path):
+    path = tmp_path / "cell.png"
+    columns = [Column({"cell_rise": [-0.3, 0.02, 0.04], "cell_fall": [0.01]}, 0.02, "", "against the kit", 0.2),
+               Column({"cell_rise": [0.001], "cell_fall": [-0.002, 0.003]}, 0.001, "", "against ngspice")]
+    png_columns(path, columns, "two columns")
+    data = path.read_bytes()
+    print(f"{path.name}: {len(data)} bytes")
+    assert data[:8] == PNG_MAGIC
+
+
+@pytest.mark.parametrize("columns, says", [
+    ([], "no columns"),
+    ([Column({}, WIDTH)], "no groups"),
+    ([Column({"a": [0.001]}, WIDTH, limit=0.012)], "not a whole number of bins"),
+])
+def test_png_columns_of_bad_columns_fails(tmp_path, columns, says):
+    with pytest.raises(WardError, match=says):
+        png_columns(tmp_path / "bad.png", columns, "bad")
     assert list(tmp_path.iterdir()) == []
 
 

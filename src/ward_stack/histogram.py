@@ -59,6 +59,36 @@ def median(values):
     return values[middle] if len(values) % 2 else (values[middle - 1] + values[middle]) / 2
 
 
+def worst(values):
+    """The value of the greatest magnitude, with its sign. Of two values of equal magnitude, the positive one."""
+    values = _numbers(values, "worst input")
+    return max(values, key=lambda value: (abs(value), value))
+
+
+def _steps(limit, width):
+    """The limit as a whole number of bins, or None where there is no limit."""
+    if limit is None:
+        return None
+    if isinstance(limit, bool) or not isinstance(limit, numbers.Real) or not 0 < limit < math.inf:
+        raise WardError(f"a histogram limit must be a finite number above zero, not {limit!r}")
+    steps = round(limit / width)
+    if steps < 1 or abs(limit / width - steps) > 1e-9 * steps:
+        raise WardError(f"a histogram limit of {limit:g} is not a whole number of bins of {width:g}")
+    return steps
+
+
+def split(values, width, limit=None):
+    """(count below -limit, the values from -limit up to limit, count at or above limit). The bins' own index
+    decides, so that a value on the limit goes where the bin edge puts it."""
+    width = _width(width)
+    steps = _steps(limit, width)
+    if steps is None:
+        return 0, list(values), 0
+    indexed = [(_index(value, width), value) for value in values]
+    return (sum(k < -steps for k, _ in indexed), [value for k, value in indexed if -steps <= k < steps],
+            sum(k >= steps for k, _ in indexed))
+
+
 def bins(values, width, low=None, high=None, what="histogram input"):
     """Bins aligned on multiples of width, from the one holding the least value to the one holding the greatest.
 
@@ -90,26 +120,42 @@ def _decimals(width):
     return 12
 
 
-def text(values, width, unit, label):
+def text(values, width, unit, label, limit=None):
     """Lines of the form `[-0.010, -0.005)  ####  4`, under a title line and over the count, median, least and
-    greatest value. The values are given in the unit they are shown in (unit is only a label)."""
+    greatest value. The values are given in the unit they are shown in (unit is only a label). With a limit, the
+    values beyond it are counted in two open bins, [-inf, -limit) and [limit, inf), and the bins between reach the
+    limit on the side where an open bin is shown."""
     values = _numbers(values, label)
-    histogram = bins(values, width, what=label)
+    width = _width(width)
+    steps = _steps(limit, width)
+    below, inside, above = split(values, width, limit)
     places = _decimals(width)
     suffix = f" {unit}" if unit else ""
 
+    # gather the rows, open bins first and last
+    rows = []
+    if below:
+        rows.append(("-inf", f"{-steps * width:.{places}f}", below))
+    if inside:
+        low = -steps * width if below else None
+        high = math.nextafter(steps * width, -math.inf) if above else None
+        histogram = bins(inside, width, low, high, what=label)
+        edges = [f"{edge:.{places}f}" for edge in histogram.edges]
+        rows += [(edges[i], edges[i + 1], count) for i, count in enumerate(histogram.counts)]
+    if above:
+        rows.append((f"{steps * width:.{places}f}", "inf", above))
+
     # scale bars to the fullest bin
-    fullest = max(histogram.counts)
+    fullest = max(count for _, _, count in rows)
     scale = min(1.0, BAR / fullest)
-    bars = ["#" * (max(1, round(count * scale)) if count else 0) for count in histogram.counts]
+    bars = ["#" * (max(1, round(count * scale)) if count else 0) for _, _, count in rows]
 
     # align edges, bars and counts in columns
-    edges = [f"{edge:.{places}f}" for edge in histogram.edges]
-    edge_width = max(len(edge) for edge in edges)
+    edge_width = max(len(edge) for left, right, _ in rows for edge in (left, right))
     bar_width = max(len(bar) for bar in bars)
     lines = [f"{label}, bins of {width:.{places}f}{suffix}"]
-    for i, (bar, count) in enumerate(zip(bars, histogram.counts)):
-        lines.append(f"[{edges[i]:>{edge_width}}, {edges[i + 1]:>{edge_width}})  {bar:<{bar_width}}  {count}")
+    for (left, right, count), bar in zip(rows, bars):
+        lines.append(f"[{left:>{edge_width}}, {right:>{edge_width}})  {bar:<{bar_width}}  {count}")
 
     places += 1
     lines.append(f"count {len(values)}, median {median(values):.{places}f}{suffix}, "
@@ -117,31 +163,80 @@ def text(values, width, unit, label):
     return "\n".join(lines)
 
 
+@dataclass(frozen=True)
+class Column:
+    """One column of a PNG: a panel per named group of values, over bin edges that the column shares."""
+    groups: dict
+    width: float
+    unit: str = ""
+    heading: str = "signed error"
+    limit: float | None = None
+
+
 def png(path, groups, width, unit, title):
     """One PNG with a histogram per named group of values, stacked over shared bin edges."""
+    png_columns(path, [Column(groups, width, unit)], title, worst_shown=False)
+
+
+def _panel(ax, name, values, width, edges, limit, places, worst_shown):
+    """Draws one group's bars over the column's edges, and the counts beyond the limit as red bars just outside it."""
+    below, inside, above = split(values, width, limit)
+    if inside:
+        histogram = bins(inside, width, edges[0], edges[1], what=name)
+        ax.bar(histogram.edges[:-1], histogram.counts, width=width, align="edge", color="tab:blue",
+               edgecolor="white", linewidth=0.5)
+    beyond = []
+    if below:
+        ax.bar([-limit - width], [below], width=width, align="edge", color="tab:red", edgecolor="white", linewidth=0.5)
+        beyond.append(f"{below} below {-limit:g}")
+    if above:
+        ax.bar([limit], [above], width=width, align="edge", color="tab:red", edgecolor="white", linewidth=0.5)
+        beyond.append(f"{above} from {limit:g} up")
+    beyond = f", {' and '.join(beyond)} (red)" if beyond else ""
+    ax.axvline(0.0, color="black", linewidth=1)
+    ax.set_ylabel("count")
+    said = f", worst {worst(values):+.{places}f}" if worst_shown else ""
+    ax.set_title(f"{name} ({len(values)} points, median {median(values):.{places}f}{said}{beyond})", fontsize=9,
+                 loc="left")
+
+
+def png_columns(path, columns, title, worst_shown=True):
+    """One PNG with a column of stacked histograms per Column, each with its own bin width and edges."""
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
+    from matplotlib.ticker import MaxNLocator
 
     path = Path(path)
-    if not isinstance(groups, dict) or not groups:
-        raise WardError(f"the histogram '{title}' has no groups of values")
-    groups = {name: _numbers(values, f"group '{name}' of '{title}'") for name, values in groups.items()}
-    everything = [value for values in groups.values() for value in values]
-    low, high = min(everything), max(everything)
+    if not columns:
+        raise WardError(f"the histogram '{title}' has no columns")
 
-    # draw one panel per group
-    figure = Figure(figsize=(8, 6), dpi=80)
+    # check every group and find each column's cover
+    covers = []
+    for column in columns:
+        if not isinstance(column.groups, dict) or not column.groups:
+            raise WardError(f"the histogram '{title}' has no groups of values")
+        width = _width(column.width)
+        groups = {name: _numbers(values, f"group '{name}' of '{title}'") for name, values in column.groups.items()}
+        inside = [value for values in groups.values() for value in split(values, width, column.limit)[1]]
+        if column.limit is not None:
+            covers.append((groups, width, (-column.limit, math.nextafter(column.limit, -math.inf))))
+        else:
+            covers.append((groups, width, (min(inside), max(inside))))
+
+    # draw one panel per group, a column per Column
+    rows = max(len(groups) for groups, _, _ in covers)
+    figure = Figure(figsize=(8 if len(columns) == 1 else 5.5 * len(columns), 6 if len(columns) == 1 else 2 * rows + 1),
+                    dpi=80)
     FigureCanvasAgg(figure)
-    axes = figure.subplots(len(groups), 1, sharex=True, squeeze=False)[:, 0]
-    for ax, (name, values) in zip(axes, groups.items()):
-        histogram = bins(values, width, low, high, what=f"group '{name}' of '{title}'")
-        ax.bar(histogram.edges[:-1], histogram.counts, width=_width(width), align="edge", color="tab:blue",
-               edgecolor="white", linewidth=0.5)
-        ax.axvline(0.0, color="black", linewidth=1)
-        ax.set_ylabel("count")
-        ax.set_title(f"{name} ({len(values)} points, median {median(values):.{_decimals(width) + 1}f})",
-                     fontsize=9, loc="left")
-    axes[-1].set_xlabel(f"signed error ({unit})" if unit else "signed error")
+    axes = figure.subplots(rows, len(columns), sharex="col", squeeze=False)
+    for number, (column, (groups, width, edges)) in enumerate(zip(columns, covers)):
+        used = axes[:len(groups), number]
+        for ax, (name, values) in zip(used, groups.items()):
+            _panel(ax, name, values, width, edges, column.limit, _decimals(width) + 1, worst_shown)
+            ax.yaxis.set_major_locator(MaxNLocator(integer=True))
+        for ax in axes[len(groups):, number]:
+            ax.set_visible(False)
+        used[-1].set_xlabel(f"{column.heading} ({column.unit})" if column.unit else column.heading)
     figure.suptitle(title)
     figure.tight_layout()
 
