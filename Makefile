@@ -17,7 +17,7 @@ ALL_CELLS = $(subst $(space),$(comma),$(strip $(shell cat $(CELLS) $(CONFIRM_CEL
 # Run a stage and print its wall time, which .ci/run gathers into its table of phases.
 timed = start=$$(date +%s); $(2); code=$$?; echo "stage $(1): exit $$code, wall time $$(( $$(date +%s) - start )) s"; exit $$code
 
-.PHONY: install flow check netlists discover confirm sweep fit lib plan clean extraction-study discovery-report nand-report reff-report fit-report bench
+.PHONY: install flow check netlists discover confirm sweep fit lib plan clean extraction-study discovery-report nand-report reff-report fit-report accuracy-report bench
 
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -62,6 +62,10 @@ reff-report: install
 
 fit-report: install
 	$(WS) report fit --cells $(CELLS) --set $(SET)
+
+# Read what `signoff run signoff/ward-stack.toml` wrote into build/signoff/ward-stack, so run it after signoff.
+accuracy-report: install
+	$(WS) report accuracy --cells $(CELLS) --set $(SET)
 
 check: install
 	$(PY) -m pytest -q

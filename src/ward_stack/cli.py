@@ -71,9 +71,11 @@ def build_parser():
                                       "build/discover/CELL.json against the shipped tt Liberty; nand: the NAND finding "
                                       "per cell and output edge, from build/sweep/SET/CELL.json; reff: Reff against ngspice over the "
                                       "skew experiment, from the sweep and build/fit/SET/CELL.json; fit: the fit's unseen-point errors "
-                                      "and Rwc per hold-relevant arc, from build/fit and build/confirm")
+                                      "and Rwc per hold-relevant arc, from build/fit and build/confirm; accuracy: SIS error "
+                                      "histograms against the kit and against ngspice, from signoff's outputs in "
+                                      "build/signoff/ward-stack")
     command.add_argument("--set", dest="set_name", help="the set that the study (extraction), the confirmation "
-                                                        "(discovery) or the sweep (nand) was run with")
+                                                        "(discovery) or the sweep (nand, reff, fit, accuracy) was run with")
     command.add_argument("--cells", required=True, help=CELLS)
     return parser
 

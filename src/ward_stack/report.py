@@ -738,8 +738,12 @@ def cli_report(args):
     if args.kind == "fit":
         from .fit_report import report_fit
         return report_fit(args)
+    if args.kind == "accuracy":
+        from .accuracy import report_accuracy
+        return report_accuracy(args)
     if args.kind != "extraction":
-        raise WardError(f"unknown report {args.kind!r}: built reports are: extraction, discovery, nand, reff, fit")
+        raise WardError(f"unknown report {args.kind!r}: built reports are: extraction, discovery, nand, reff, fit, "
+                        f"accuracy")
     if not getattr(args, "set_name", None):
         raise WardError("report extraction needs --set, the set its study was swept with")
     limits = read_limits()
