@@ -766,6 +766,22 @@ of the eight. Each probe was run again on the code as it stood before the fix an
        ``test_a_missing_sweep_fails_lib_and_writes_no_library``, ``test_a_cell_named_twice_fails``,
        ``test_a_library_that_makes_opensta_warn_fails``, ``test_lib_fails_when_opensta_warns_on_the_merged_library``
        and ``test_a_missing_sta_fails``; ``make flow`` in CI
+   * - A1
+     - The specification asks for error histograms of the SIS tables, and none was printed, nor did
+       signoff/pending list it.
+     - medium
+     - ``ward-stack report accuracy`` (``make accuracy-report``, which .ci/run calls after ``signoff run``) reads
+       signoff's models/reference.tt.csv and the ``arcs`` items of its report.json, and prints per cell and table
+       the signed error (own - kit) / |kit| and (table - ngspice) / |ngspice| as text histograms with their median
+       and worst value. It writes reports/sis-accuracy.md and one PNG per cell, and names the run by signoff's
+       version, configuration, verdict and library digests, which must match build/lib/tt. A missing file, column
+       or key and a garbled row or item end it with exit 2.
+     - tests/test_accuracy.py ``test_median_and_worst_printed_for_one_cell``, ``test_a_garbled_row_fails``,
+       ``test_a_missing_column_fails``, ``test_a_missing_file_fails_in_one_line``,
+       ``test_arcs_items_without_table_or_ngspice_values_fail``,
+       ``test_a_value_just_past_a_bin_edge_lands_in_the_next_bin``,
+       ``test_worst_is_the_greatest_magnitude_with_its_sign`` and
+       ``test_signoff_files_are_read_as_signoff_writes_them``; CI's log
    * - T2
      - Outside R's domain the early table needs direct aligned MIS at its final refined grid, which no sweep part
        simulates. a22oi_2 ``B1 when !A1&A2&B2`` Y-fall has refinement slews 1075.4 and 1287.7 ps, where d_SIS is

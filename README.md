@@ -55,6 +55,12 @@ and netlists in signoff's run folder, with a cache of its own. `bench unseen` pr
 from the least R and Rtr of direct runs at the grid points. A `[[spec]]` row bounds each at 0.03. Both need the
 build's discovery records and fit results, and fail outside signoff, where their environment is missing.
 
+After `signoff run`, `make accuracy-report` prints for each cell and table a text histogram of the signed SIS error
+against the kit's tables (signoff's models/reference.tt.csv) and against signoff's fresh ngspice runs (the `arcs`
+items of report.json), with its median and worst value, and writes reports/sis-accuracy.md with one PNG per cell.
+It fails when the libraries in build/lib/tt are not the ones that signoff judged. `.ci/run` calls it after
+`signoff run`, so CI's log shows the histograms.
+
 ## Stages
 
 Each stage reads only what the stage before it wrote under build/.
@@ -71,6 +77,7 @@ Each stage reads only what the stage before it wrote under build/.
 | `ward-stack report discovery --cells LIST [--set hold-signoff]` | reports/discovery.md, from build/discover and build/confirm (`make discovery-report`) |
 | `ward-stack report nand --set hold-signoff --cells LIST` | reports/nand-finding.md, from the sweep's MIS section (`make nand-report`) |
 | `ward-stack report reff --set hold-signoff --cells LIST` | reports/reff.md and reports/reff.png, from the skew experiment and the fit (`make reff-report`) |
+| `ward-stack report accuracy --set hold-signoff --cells LIST` | reports/sis-accuracy.md and reports/sis-accuracy/CELL.png, from signoff's build/signoff/ward-stack/models/reference.tt.csv and report.json (`make accuracy-report`, after `signoff run`) |
 
 LIST is a list file (one cell per line, `#` starts a comment, a byte order mark is ignored) or cell names separated
 by commas. `--plan` prints the decks and time steps that each part of the sweep will run and checks them against
