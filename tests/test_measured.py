@@ -14,26 +14,13 @@ from ward_stack.cli import main
 from ward_stack.errors import WardError
 from ward_stack.kit import Kit
 
+from test_inputs import cli, error_line
 from test_sweep import HEADER, ClosedFormPool
 
 INV = "sky130_fd_sc_hd__inv_1"
 STANDIN_VERSION = "ngspice-45 : stand-in of tests/test_measured.py"
 TITLES = {"max_load": "max load", "leakage": "max load", "sis": "sis", "refinement": "refine"}
 SWEEP = ["sweep", "--set", "smoke", "--cells", INV, "--jobs", "1", "--sis-only"]
-
-
-def cli(capsys, build, *args):
-    """(exit status, stdout, stderr) of `ward-stack --build BUILD ARGS`, in this process."""
-    code = main(["--build", str(build)] + [str(arg) for arg in args])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def error_line(stage, err):
-    assert err.count("\n") == 1 and err.endswith("\n"), err
-    line = err[:-1].split("\r")[-1]
-    assert line.startswith(f"ward-stack {stage}: error: "), err
-    return line
 
 
 # ---------------------------------------------------------------- a swept inv_1 whose decks stand in the cache

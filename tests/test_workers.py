@@ -9,23 +9,13 @@ import pytest
 from ward_stack import pool as pool_module
 from ward_stack.cli import main
 
+from test_inputs import cli, error_line
+
 ROOT = Path(__file__).resolve().parents[1]
 CI_SET = (ROOT / "sets" / "hold-signoff.toml").read_text()
 O211 = "sky130_fd_sc_hd__o211ai_1"
 FITS = re.compile(r"--jobs (\d+) is the most workers whose plan fits every limit")
 NONE_FITS = "no --jobs fits: the plan of one worker is over the limits too"
-
-
-def cli(capsys, build, *args):
-    code = main(["--build", str(build)] + [str(arg) for arg in args])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def error_line(stage, err):
-    assert err.count("\n") == 1 and err.endswith("\n"), err
-    assert err.startswith(f"ward-stack {stage}: error: "), err
-    return err[:-1]
 
 
 @pytest.fixture(scope="module")
