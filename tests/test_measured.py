@@ -222,7 +222,7 @@ def test_an_edited_sweep_result_is_refused_by_lib(build, capsys):
     assert not (build / "lib" / "tt" / f"{INV}.lib").exists()
 
 
-# ---------------------------------------------------------------- table.check_measured by hand
+# ---------------------------------------------------------------- table.check_measured on tables written here
 
 SLEWS = [10e-12, 100e-12, 1000e-12]
 LOADS = [1e-15, 10e-15, 100e-15]

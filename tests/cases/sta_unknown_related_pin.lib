@@ -1,6 +1,6 @@
 /* A case for tests/test_merged.py that OpenSTA reads with a warning. It is the library that `ward-stack lib` wrote
    for sky130_fd_sc_hd__inv_1 from tests/cases/library (set yosys-cases, ngspice-45), with the related_pin of its
-   timing group changed by hand from A to B, a pin the cell does not have (OpenSTA warns "port B not found"). */
+   timing group changed from A to B, a pin the cell does not have (OpenSTA warns "port B not found"). */
 library ("ward_stack_sky130_fd_sc_hd__inv_1_tt_025C_1v80") {
     delay_model : "table_lookup";
     time_unit : "1ns";
