@@ -163,6 +163,16 @@ tagged mixed (1).
 | X fall | fall | B C | 111 | slowdown | 2 | B +7.79, C +16.02 | 0 | 0 | 98 |
 | X fall | fall | A B C | 111 | mixed | 2 | A -163.85, B -173.09, C -185.61 | 147 | 0 | 0 |
 
+### sky130_fd_sc_hd__inv_1
+
+The sweep holds no MIS group of this cell, so it gives no pair. Discovery found no inputs that switch its
+output together.
+
+### sky130_fd_sc_hd__buf_1
+
+The sweep holds no MIS group of this cell, so it gives no pair. Discovery found no inputs that switch its
+output together.
+
 ## Pairs
 
 Of the 40 pairs, the finding holds for 20, holds in part for 4, is mirrored for 4, is mirrored in part for 7 and does not hold for 5. Each side gives its
@@ -213,16 +223,18 @@ output edge, its tag and each victim's d_MIS - d_SIS in ps at the primary-region
 
 ## Run
 
-This file was written by `ward-stack --build build report nand --set hold-signoff --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1` at commit 028b72f on 2026-12-20.
+This file was written by `ward-stack --build build report nand --set hold-signoff --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1,sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1` at commit 61171c8 on 2026-12-20.
 It read the sweep results of set hold-signoff below, and each was checked against the netlist, set file and
 discovery record it was made from. A deck whose text and ngspice version match a deck run before is
 answered from the cache, so a sweep's numbers can be older than its commit.
 
 | cell | sweep result | sweep commit | sweep date | ngspice |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_8 | build/sweep/hold-signoff/sky130_fd_sc_hd__nand2_8.json | 028b72f | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__a22oi_2 | build/sweep/hold-signoff/sky130_fd_sc_hd__a22oi_2.json | 028b72f | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__o211ai_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__o211ai_1.json | 028b72f | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__and3_4 | build/sweep/hold-signoff/sky130_fd_sc_hd__and3_4.json | 028b72f | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__mux2i_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__mux2i_1.json | 028b72f | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__maj3_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__maj3_1.json | 028b72f | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__nand2_8 | build/sweep/hold-signoff/sky130_fd_sc_hd__nand2_8.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__a22oi_2 | build/sweep/hold-signoff/sky130_fd_sc_hd__a22oi_2.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__o211ai_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__o211ai_1.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__and3_4 | build/sweep/hold-signoff/sky130_fd_sc_hd__and3_4.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__mux2i_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__mux2i_1.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__maj3_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__maj3_1.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__inv_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__inv_1.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__buf_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__buf_1.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |

@@ -107,6 +107,24 @@ unseen and mis_aligned parts, whose limits they keep. signoff's `spec` check, wh
 four faults 455 s. The whole of CI took 31 min 37 s: make check 132 s, make flow 997 s (the sweep 968 s, the fit
 13 s) and signoff with its four faults 682 s.
 
+## Eight cells in CI
+
+inv_1 and buf_1 joined the six cells (lists/library.txt) so that ABC maps with the written library. On a clean
+clone of commit 61171c8 under `taskset -c 0,1` with an empty HOME, nothing else running, the whole of CI took
+34 min 7 s (2047 s): make check 173 s, make flow 1076 s (the sweep 1043 s, the fit 15 s) and signoff with its four
+faults 686 s (its `spec` check 244 s, the faults 441 s), then the accuracy report. The two cells add four SIS decks
+and seven refinement decks of one arc each, on plain netlists:
+
+| part | decks | model loads | transients | wall s | ngspice CPU s | python CPU s | transient s | ratio |
+|---|---|---|---|---|---|---|---|---|
+| leakage | 8 | 8 | 0 | 4.4 | 2.2 | 0.1 | 0.0 | - |
+| max_load | 8 | 8 | 244 | 4.4 | 14.9 | 0.1 | 11.9 | 1.261 |
+| sis | 59 | 59 | 6630 | 170.9 | 338.5 | 1.8 | 288.9 | 1.178 |
+| refinement | 92 | 92 | 10314 | 338.9 | 672.0 | 3.3 | 583.0 | 1.158 |
+| mis_aligned | 61 | 61 | 6958 | 197.0 | 414.9 | 1.6 | 369.3 | 1.128 |
+| unseen | 15 | 15 | 1420 | 48.5 | 73.0 | 0.4 | 64.3 | 1.142 |
+| skew | 76 | 76 | 8907 | 270.2 | 538.1 | 1.9 | 485.9 | 1.111 |
+
 ## Where the fixed cost goes
 
 The fixed cost of each ngspice session weighs most where a deck runs few transients. The five max-load decks of

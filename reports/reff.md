@@ -8,14 +8,16 @@ The error is Reff - R_ngspice. A negative error predicts a faster arc than ngspi
 
 ## Run
 
-Made by `ward-stack --build build report reff --set hold-signoff --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1` from:
+Made by `ward-stack --build build report reff --set hold-signoff --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1,sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1` from:
 
-- sky130_fd_sc_hd__nand2_8: set hold-signoff, commit 5eb2f6e, ngspice-45 : Circuit level simulation program, 2026-12-20
-- sky130_fd_sc_hd__a22oi_2: set hold-signoff, commit 5eb2f6e, ngspice-45 : Circuit level simulation program, 2026-12-20
-- sky130_fd_sc_hd__o211ai_1: set hold-signoff, commit 5eb2f6e, ngspice-45 : Circuit level simulation program, 2026-12-20
-- sky130_fd_sc_hd__and3_4: set hold-signoff, commit 5eb2f6e, ngspice-45 : Circuit level simulation program, 2026-12-20
-- sky130_fd_sc_hd__mux2i_1: set hold-signoff, commit 5eb2f6e, ngspice-45 : Circuit level simulation program, 2026-12-20
-- sky130_fd_sc_hd__maj3_1: set hold-signoff, commit 5eb2f6e, ngspice-45 : Circuit level simulation program, 2026-12-20
+- sky130_fd_sc_hd__nand2_8: set hold-signoff, commit 61171c8, ngspice-45 : Circuit level simulation program, 2026-12-20
+- sky130_fd_sc_hd__a22oi_2: set hold-signoff, commit 61171c8, ngspice-45 : Circuit level simulation program, 2026-12-20
+- sky130_fd_sc_hd__o211ai_1: set hold-signoff, commit 61171c8, ngspice-45 : Circuit level simulation program, 2026-12-20
+- sky130_fd_sc_hd__and3_4: set hold-signoff, commit 61171c8, ngspice-45 : Circuit level simulation program, 2026-12-20
+- sky130_fd_sc_hd__mux2i_1: set hold-signoff, commit 61171c8, ngspice-45 : Circuit level simulation program, 2026-12-20
+- sky130_fd_sc_hd__maj3_1: set hold-signoff, commit 61171c8, ngspice-45 : Circuit level simulation program, 2026-12-20
+- sky130_fd_sc_hd__inv_1: set hold-signoff, commit 61171c8, ngspice-45 : Circuit level simulation program, 2026-12-20
+- sky130_fd_sc_hd__buf_1: set hold-signoff, commit 61171c8, ngspice-45 : Circuit level simulation program, 2026-12-20
 
 ## Signed error per load
 
