@@ -262,6 +262,17 @@ def test_a_missing_file_fails_in_one_line(tmp_path, monkeypatch, capsys, missing
     assert not (tmp_path / "reports" / "sis-accuracy.md").exists()
 
 
+def test_a_reference_table_that_is_no_text_fails_in_one_line(tmp_path, monkeypatch, capsys):
+    build = make_build(tmp_path)
+    table = build / "signoff" / "ward-stack" / "models" / "reference.tt.csv"
+    table.write_bytes(b"\x89PNG\r\n" + bytes(range(256)))
+    code, out, err = run(tmp_path, monkeypatch, capsys)
+    print(f"\na binary reference table: exit {code}: {err.strip()}")
+    assert code == 2 and len(err.splitlines()) == 1
+    assert "signoff reference table build/signoff/ward-stack/models/reference.tt.csv is not text" in err
+    assert not (tmp_path / "reports" / "sis-accuracy.md").exists()
+
+
 def test_a_library_other_than_the_judged_one_fails(tmp_path, monkeypatch, capsys):
     make_build(tmp_path, library=b"another library\n")
     code, out, err = run(tmp_path, monkeypatch, capsys)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import histogram
 from .errors import WardError
-from .files import write_whole
+from .files import read_lines, write_whole
 from .provenance import file_digest, read_result
 from .sets import load_set
 
@@ -53,11 +53,7 @@ def read_reference(path: Path, cells) -> tuple[dict, dict]:
     """({(cell, table): [error in percent]} of the listed cells, {other cell: rows}) from models/reference.tt.csv."""
     if not path.is_file():
         raise WardError(f"{path} is missing: run `signoff run signoff/ward-stack.toml` first")
-    try:
-        lines = path.read_text().splitlines()
-    except UnicodeDecodeError as error:
-        raise WardError(f"{path} is not text: {error.reason} at byte {error.start}") from None
-    reader = csv.reader(lines)
+    reader = csv.reader(read_lines(path, "signoff reference table"))
 
     # find the columns by name
     header = next(reader, None)
