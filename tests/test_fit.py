@@ -17,9 +17,10 @@ from scipy.interpolate import RectBivariateSpline
 from ward_stack import cli
 from ward_stack.bench import environment, matched_groups
 from ward_stack.errors import WardError
-from ward_stack.fit import (Surface, fit_cell, fit_victim, in_domain, pending_key, read_fit, read_section, surfaces,
+from ward_stack.fit import (fit_cell, fit_victim, pending_key, read_fit, read_section, surfaces,
                             worst_per_arc, worst_r)
 from ward_stack.provenance import digest
+from ward_stack.surface import Surface, in_domain
 from ward_stack.sets import SETS, load_set
 
 CASES = Path(__file__).parent / "cases"
