@@ -97,42 +97,80 @@ def test_pins_that_each_drive_the_edge_but_move_in_opposite_directions_fail(nand
 
 # ---- unseen points ----
 
+def refined(axis, halvings):
+    """The axis with the log mid-point of each named interval added, then of the lower half of each of those, and
+    so on `halvings` times: lines at halvings of the starting cells only, as R's refinement adds them."""
+    axis = list(axis)
+    for interval in halvings:
+        for _ in range(2):
+            axis = sorted(axis + [mis.middle(axis, axis.index(max(v for v in axis if v <= interval)))])
+    return axis
+
+
 @pytest.mark.parametrize("name", ["hold-signoff", "smoke"])
-def test_unseen_points_are_off_every_grid_line(name):
+def test_unseen_points_lie_off_every_line_and_probe_of_a_grid_refined_in_both_axes(name):
     setting = load_set(name)
     grid = setting["mis"]
     slews = geometric(grid["slew_min"], 1.5e-9, grid["slew_points"])
     loads = geometric(grid["load_min"], 945.9 * FF, grid["load_points"])
-    points = mis.unseen_points(slews, loads, grid["unseen"])
-    print(f"{name}: {len(points)} unseen points", [(round(s / PS, 2), round(l / FF, 3)) for s, l in points])
+
+    # split the first and last starting interval of both axes twice
+    final = (refined(slews, [slews[0], slews[-2]]), refined(loads, [loads[0], loads[-2]]))
+    assert len(final[0]) == len(slews) + 4 and len(final[1]) == len(loads) + 4
+    points = mis.unseen_points((slews, loads), final, grid["unseen"])
+    probes = [(mis.middle(final[0], i), mis.middle(final[1], j))
+              for i in range(len(final[0]) - 1) for j in range(len(final[1]) - 1)]
+    print(f"{name}: {len(points)} unseen points on a {len(final[0])}x{len(final[1])} grid",
+          [(round(s / PS, 2), round(l / FF, 3)) for s, l in points])
     assert points and len(set(points)) == len(points)
     for slew, load in points:
-        assert min(abs(slew / value - 1) for value in slews) > 0.01, slew
-        assert min(abs(load / value - 1) for value in loads) > 0.01, load
+        assert min(abs(slew / value - 1) for value in final[0] + [p[0] for p in probes]) > 0.01, slew
+        assert min(abs(load / value - 1) for value in final[1] + [p[1] for p in probes]) > 0.01, load
         assert slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]
+    assert any(slew > final[0][-2] for slew, _ in points) and any(load > final[1][-2] for _, load in points)
 
 
 def test_the_flow_sets_unseen_points_hold_the_last_interval_of_both_axes():
     grid = load_set("hold-signoff")["mis"]
     slews, loads = geometric(1e-11, 1.5e-9, grid["slew_points"]), geometric(5e-16, 9e-13, grid["load_points"])
-    points = mis.unseen_points(slews, loads, grid["unseen"])
+    points = mis.unseen_points((slews, loads), (slews, loads), grid["unseen"])
     assert any(slew > slews[-2] for slew, _ in points) and any(load > loads[-2] for _, load in points)
     assert any(slew > slews[-2] and load > loads[-2] for slew, load in points)
 
 
-def test_unseen_point_is_the_middle_in_log_axes():
-    assert mis.unseen_points([1.0, 4.0, 16.0], [1.0, 9.0], [[1, 0]]) == [(8.0, 3.0)]
-    assert mis.unseen_points([1.0, 4.0, 16.0], [1.0, 9.0], [[-1, -1], [1, 0]]) == [(8.0, 3.0)]
+def test_an_unseen_point_lies_at_one_third_of_the_sub_cell_at_its_starting_cells_corner():
+    start = ([1.0, 8.0, 64.0], [1.0, 27.0])
+    final = ([1.0, 2.0, 8.0, 32.0, 64.0], [1.0, 27.0])
+
+    # the first slew interval is split at 2: its lower sub-cell [1, 2], at one third 2^(1/3)
+    (slew, load), = mis.unseen_points(start, final, [[0, 0]])
+    assert slew == pytest.approx(2 ** (1 / 3)) and load == pytest.approx(3.0)
+
+    # the last slew interval, split at 32: its upper sub-cell [32, 64], at one third 32 * 2^(1/3)
+    (slew, load), = mis.unseen_points(start, final, [[-1, 0]])
+    assert slew == pytest.approx(32 * 2 ** (1 / 3)) and load == pytest.approx(3.0)
+
+    # an unsplit cell keeps the third of the whole cell
+    (slew, load), = mis.unseen_points(([1.0, 8.0, 64.0], [1.0, 27.0, 729.0]), ([1.0, 8.0, 64.0], [1.0, 27.0, 729.0]),
+                                      [[0, 0]])
+    assert (slew, load) == (pytest.approx(2.0), pytest.approx(3.0))
 
 
 @pytest.mark.parametrize("cell, fits", [([5, 0], True), ([6, 0], False), ([-6, 0], True), ([-7, 0], False),
                                         ([0, 5], True), ([0, 6], False), ([0, -6], True), ([0, -7], False)])
-def test_an_unseen_cell_just_past_the_grid_fails(cell, fits):
+def test_an_unseen_cell_just_past_the_starting_grid_fails_naming_the_set(cell, fits):
     if fits:
-        assert len(mis.unseen_cells([cell], 7, 7)) == 1
+        assert len(mis.unseen_cells([cell], 7, 7, "sets/x.toml")) == 1
     else:
-        with pytest.raises(WardError, match=r"is outside the 6x6 cells of the 7x7 aligned grid"):
-            mis.unseen_cells([cell], 7, 7)
+        with pytest.raises(WardError, match=r"sets/x.toml: unseen cell .* is outside the 6x6 cells of the 7x7 starting"):
+            mis.unseen_cells([cell], 7, 7, "sets/x.toml")
+
+
+def test_the_plan_refuses_an_unseen_cell_past_the_starting_grid_with_the_sets_name(nand2):
+    setting = copy.deepcopy(load_set("hold-signoff"))
+    setting["mis"]["unseen"] = [[0, 0], [6, 0]]
+    with pytest.raises(WardError, match=r"hold-signoff.toml: unseen cell \[6, 0\] is outside"):
+        mis.plan([make_cell(nand2, setting)], setting, 2)
 
 
 # ---- the skew experiment's points ----
@@ -207,6 +245,9 @@ def test_plan_of_the_six_cells_by_hand(six):
     assert totals["mis_aligned"][1] == 142 * 49 * steps == 1391600
     assert totals["unseen"][1] == 142 * 10 * steps == 284000
     assert totals["skew"][1] == 10746 * steps == 2149200
+    # R's refinement as if every probe missed: 36 probes and 32 new points of a 9x9 grid in round 1, then 48 probes
+    # of the new cells and 40 new points of an 11x11 grid in round 2, 156 points of 142 runs
+    assert totals["mis_refine"][1] == 142 * (36 + 32 + 48 + 40) * steps == 4430400
     print("MIS plan of the six cells at 2 workers:", totals)
     for jobs in (1, 2, 8, 55):
         sweep.check_plan(mis.plan(cells, setting, jobs), setting)
@@ -232,9 +273,11 @@ def test_a_mis_limit_just_past_the_plan_fails_naming_the_part(six, part, which):
 def test_plan_of_the_smoke_set_by_hand(nand2):
     setting = load_set("smoke")
     totals = mis.plan([Fake(CELL, nand2, setting)], setting, 2)
-    # the Y-rise group and its two victims: 3 runs at each of 4 grid points and 1 unseen point; the skew axis has
-    # 2 points and the 2 pins alone at 1 load
-    assert totals == {"mis_aligned": (2, 12 * 200), "unseen": (2, 3 * 200), "skew": (2, 4 * 200)}
+    # the Y-rise group and its two victims: 3 runs at each of 4 grid points and 1 unseen point; one round of
+    # refinement probes the one cell and adds at most 5 points of a 3x3 grid, each pool run split for 2 workers; the
+    # skew axis has 2 points and the 2 pins alone at 1 load
+    assert totals == {"mis_aligned": (2, 12 * 200), "mis_refine": (2 + 2, (3 + 15) * 200), "unseen": (2, 3 * 200),
+                      "skew": (2, 4 * 200)}
     sweep.check_plan(totals, setting)
 
 

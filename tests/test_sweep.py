@@ -268,8 +268,8 @@ def test_plan_of_the_flow_set_is_within_its_limits():
     # 96 points in 4 + 20 + 13 + 5 + 10 + 10 + 2 + 2 = 66 decks; round 2: 5 + 27 + 18 + 7 + 14 + 14 + 3 + 3 = 91;
     # round 3: 6 + 34 + 23 + 9 + 17 + 17 + 3 + 3 = 112; 269 decks, 396 x 39 x 2 x 200 steps.
     assert totals == {"max_load": (8, 124800), "leakage": (8, 0), "sis": (59, 1326000), "capacitance": (0, 0),
-                      "refinement": (269, 6177600), "confirm": (0, 0), "mis_aligned": (0, 0), "unseen": (0, 0),
-                      "skew": (0, 0)}
+                      "refinement": (269, 6177600), "confirm": (0, 0), "mis_aligned": (0, 0), "mis_refine": (0, 0),
+                      "unseen": (0, 0), "skew": (0, 0)}
     for part, (decks_, steps) in totals.items():
         limit = setting["limits"][part]
         assert decks_ <= limit["decks"] and steps <= limit["steps"], part
@@ -332,7 +332,10 @@ def test_load_set_reads_the_sets():
 
 
 @pytest.mark.parametrize("line, table, key", [
-    ("rel = 0.025", "refine", "rel"),
+    ("new_per_axis = 3", "refine", "new_per_axis"),
+    ("r = 0.015", "mis_refine", "r"),
+    ("rounds = 2", "mis_refine", "rounds"),
+    ("new_per_axis = 2", "mis_refine", "new_per_axis"),
     ("t1 = 100e-12", "deck", "t1"),
     ("load_min = 0.5e-15\n", "sis", "load_min"),
     ("unseen = [[0, 0]", "mis", "unseen"),

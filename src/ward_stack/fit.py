@@ -10,7 +10,7 @@ from .errors import WardError
 from .files import write_whole
 from .provenance import check_inputs, digest, file_digest, read_result, source_state
 from .sets import load_set
-from .surface import Surface, in_domain
+from .surface import Surface, in_domain, ratio_surfaces
 
 
 # ---------------------------------------------------------------- the one worst-R selector
@@ -130,13 +130,11 @@ def fit_victim(slews, loads, unseen, group, victim, rule) -> dict:
     """R and Rtr of one group and victim on the grid's domain, the points outside it, and the fit's error at every
     unseen point of the domain."""
     rows, columns = len(slews), len(loads)
-    d_sis, tr_sis = victim["d_SIS"], victim["tr_SIS"]
-    domain = [[in_domain(d_sis[i][j], slews[i], rule) for j in range(columns)] for i in range(rows)]
-    r = [[group["d_MIS"][i][j] / d_sis[i][j] if domain[i][j] else None for j in range(columns)] for i in range(rows)]
-    rtr = [[group["tr_MIS"][i][j] / tr_sis[i][j] if domain[i][j] else None for j in range(columns)] for i in range(rows)]
+    d_sis = victim["d_SIS"]
+    ratios = ratio_surfaces(slews, loads, group["d_MIS"], group["tr_MIS"], d_sis, victim["tr_SIS"], rule)
+    domain, r, rtr, fits = ratios["domain"], ratios["R"], ratios["Rtr"], ratios["surfaces"]
     outside = [{"slew": slews[i], "load": loads[j], "d_SIS": d_sis[i][j]}
                for i in range(rows) for j in range(columns) if not domain[i][j]]
-    fits = Surface(slews, loads, r, domain), Surface(slews, loads, rtr, domain)
 
     # compare the fit with ngspice at the unseen points
     points = []

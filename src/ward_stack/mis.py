@@ -1,4 +1,4 @@
-"""MIS runs: the aligned grid, the unseen points and the skew experiment."""
+"""MIS runs: the aligned grid, its refinement by R, the unseen points and the skew experiment."""
 
 import itertools
 import math
@@ -10,10 +10,11 @@ from .errors import WardError
 from .grid import geometric
 from .logic import TAGS
 from .pool import Pool, pack
+from .surface import in_domain, ratio_surfaces
 
 MEASURES = ("d", "s", "v0", "v")
 RAIL_SHARE = 0.1
-PARTS = ("mis_aligned", "unseen", "skew")
+PARTS = ("mis_aligned", "mis_refine", "unseen", "skew")
 
 
 @dataclass
@@ -199,25 +200,40 @@ def aligned_axes(cell: Cell, max_load) -> tuple[list, list]:
             geometric(mis["load_min"], max_load, mis["load_points"]))
 
 
-def unseen_cells(pattern, slew_points, load_points) -> list[tuple]:
-    """The distinct grid cells of the set's pattern, [slew interval, load interval], a negative index counted from
-    the end."""
+def unseen_cells(pattern, slew_points, load_points, shown="") -> list[tuple]:
+    """The distinct cells of the starting grid that the set's pattern names, [slew interval, load interval], a
+    negative index counted from the end."""
     cells = []
     for i, j in pattern:
         if not (-(slew_points - 1) <= i < slew_points - 1 and -(load_points - 1) <= j < load_points - 1):
-            raise WardError(f"unseen cell [{i}, {j}] is outside the {slew_points - 1}x{load_points - 1} cells of the "
-                            f"{slew_points}x{load_points} aligned grid")
+            raise WardError(f"{shown + ': ' if shown else ''}unseen cell [{i}, {j}] is outside the "
+                            f"{slew_points - 1}x{load_points - 1} cells of the {slew_points}x{load_points} starting "
+                            "aligned grid")
         cell = (i % (slew_points - 1), j % (load_points - 1))
         if cell not in cells:
             cells.append(cell)
     return cells
 
 
-def unseen_points(slews, loads, pattern) -> list[tuple]:
-    """The middle of each cell of the pattern in log axes. Every point lies strictly between grid lines, so that
-    none is a grid point."""
-    return [(math.sqrt(slews[i] * slews[i + 1]), math.sqrt(loads[j] * loads[j + 1]))
-            for i, j in unseen_cells(pattern, len(slews), len(loads))]
+def third(axis, low, high, last) -> float:
+    """The point at one third, in log, of the final sub-cell of [low, high] on the refined axis: the sub-cell at the
+    lower corner, or at the upper corner where [low, high] is the axis's last starting interval."""
+    inner = [value for value in axis if low <= value <= high]
+    if inner[0] != low or inner[-1] != high:
+        raise WardError(f"the refined axis lost the starting line {low:g} or {high:g}")
+    below, above = (inner[-2], inner[-1]) if last else (inner[0], inner[1])
+    return math.exp(math.log(below) + (math.log(above) - math.log(below)) / 3)
+
+
+def unseen_points(start, final, pattern, shown="") -> list[tuple]:
+    """One point per cell of the pattern, counted on the starting grid `start` (slews, loads) and placed on the
+    refined grid `final` at one third of the sub-cell at the starting cell's lower corner (upper corner in an axis
+    where the cell is the last interval). Lines and probes fall only at halvings of starting cells, so no point is
+    ever a grid point or a probe."""
+    (slews, loads), (final_slews, final_loads) = start, final
+    return [(third(final_slews, slews[i], slews[i + 1], i == len(slews) - 2),
+             third(final_loads, loads[j], loads[j + 1], j == len(loads) - 2))
+            for i, j in unseen_cells(pattern, len(slews), len(loads), shown)]
 
 
 def skew_values(setting) -> list[float]:
@@ -277,14 +293,170 @@ def skew_runs(groups, slew, loads, skews) -> list[tuple]:
                     + [victim_run(group, victim) for victim in group["victims"]])
 
 
+# ---------------------------------------------------------------- R's refinement
+
+def middle(axis, k) -> float:
+    """The log mid-point of interval k."""
+    return math.sqrt(axis[k] * axis[k + 1])
+
+
+def probe_size(fitted, values, slew, rule, refine) -> dict:
+    """How far a probe's simulated R and Rtr of one group victim lie from the fit's (R_fit, Rtr_fit), as one size:
+    the greatest of each difference over the set's bound on R, and of each difference times d_SIS (tr_SIS) over the
+    set's share of the early table's bound, max(rel * min(SIS, MIS), abs). Over 1 is a miss. A probe whose d_SIS
+    lies outside R's domain although its cell's corners lie inside misses without bound."""
+    r_fit, rtr_fit = fitted
+    d_mis, tr_mis, d_sis, tr_sis = values
+    if not in_domain(d_sis, slew, rule):
+        return {"size": math.inf, "outside": "d_SIS is outside R's domain at the probe"}
+    r, rtr = d_mis / d_sis, tr_mis / tr_sis
+    bound_d = max(refine["rel"] * min(d_sis, d_mis), refine["abs"])
+    bound_tr = max(refine["rel"] * min(tr_sis, tr_mis), refine["abs"])
+    size = max(abs(r - r_fit) / refine["r"], abs(rtr - rtr_fit) / refine["r"], abs(r - r_fit) * d_sis / bound_d,
+               abs(rtr - rtr_fit) * tr_sis / bound_tr)
+    return {"size": size, "R": r, "R_fit": r_fit, "Rtr": rtr, "Rtr_fit": rtr_fit, "d_SIS": d_sis, "tr_SIS": tr_sis}
+
+
+def chosen_lines(misses, cap) -> tuple[list, list]:
+    """(slews, loads) that the missing probes add: worst first, at most `cap` new values on each axis, ties broken by
+    the lower slew and then the lower load."""
+    slews, loads = [], []
+    for miss in sorted(misses, key=lambda miss: (-miss["size"], miss["slew"], miss["load"])):
+        if miss["slew"] not in slews and len(slews) < cap:
+            slews.append(miss["slew"])
+        if miss["load"] not in loads and len(loads) < cap:
+            loads.append(miss["load"])
+    return slews, loads
+
+
+def new_cells(old, new) -> list[tuple]:
+    """[slew interval, load interval] of every cell of the grid `new` (slews, loads) that the grid `old` lacks."""
+    (old_slews, old_loads), (slews, loads) = old, new
+    kept_slews, kept_loads = set(zip(old_slews, old_slews[1:])), set(zip(old_loads, old_loads[1:]))
+    return [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)
+            if (slews[i], slews[i + 1]) not in kept_slews or (loads[j], loads[j + 1]) not in kept_loads]
+
+
+def grid_ratios(found, cell, groups, slews, loads, rule) -> list[tuple]:
+    """[(group, victim, ratios)] of every group victim on the grid, from the runs found so far."""
+    def table(run, measure):
+        return [[found[cell.name, run.key, slew, load][measure] for load in loads] for slew in slews]
+
+    ratios = []
+    for group in groups:
+        run = group_run(group)
+        d_mis, tr_mis = table(run, "d"), table(run, "tr")
+        for victim in group["victims"]:
+            alone = victim_run(group, victim)
+            ratios.append((group, victim, ratio_surfaces(slews, loads, d_mis, tr_mis, table(alone, "d"),
+                                                         table(alone, "tr"), rule)))
+    return ratios
+
+
+def probed_cells(ratios, cells) -> list[tuple]:
+    """The cells among `cells` whose four corners lie in R's domain of at least one group victim."""
+    return [(i, j) for i, j in cells
+            if any(all(entry["domain"][a][b] for a in (i, i + 1) for b in (j, j + 1)) for *_, entry in ratios)]
+
+
+def judged(found, cell, ratios, point, rule, refine) -> dict:
+    """The worst group victim at a probe, over those whose fitted cell holds it, with its size."""
+    slew, load = point
+    worst = None
+    for group, victim, entry in ratios:
+        r_surface, rtr_surface = entry["surfaces"]
+        if not r_surface.fitted(slew, load):
+            continue
+        mis_ = found[cell.name, group_run(group).key, slew, load]
+        sis = found[cell.name, victim_run(group, victim).key, slew, load]
+        size = probe_size((r_surface.at(slew, load), rtr_surface.at(slew, load)),
+                          (mis_["d"], mis_["tr"], sis["d"], sis["tr"]), slew, rule, refine)
+        if worst is None or size["size"] > worst["size"]:
+            worst = size | {"group": name_of(group), "victim": victim["pin"]}
+    if worst is None:
+        raise WardError(f"{cell.name}: no group victim's fitted cell holds the probe at {slew * 1e12:.4g} ps, "
+                        f"{load * 1e15:.4g} fF")
+    return {"slew": slew, "load": load} | worst
+
+
+def name_of(group) -> str:
+    start = "".join(str(level) for _, level in sorted(group["start"].items()))
+    return f"{group['pin']} {group['edge']} {{{','.join(group['pins'])}}} from {start}"
+
+
+def refine_grids(cells, setting, pool: Pool, max_load, axes, groups, found) -> dict:
+    """Refines each cell's aligned grid by R (the architecture's part 5): each round probes the log mid-point of the
+    cells whose corners lie in R's domain (every cell in the first round, then the cells that new lines created),
+    and the probes that miss the fit add their slew and load lines, worst first. A probe on both lines of the new
+    grid is a grid point with its runs already simulated. Fills `found` and `axes` in place and returns each cell's
+    record of the rounds."""
+    rule, refine = setting["fit"], setting["mis_refine"]
+    record = {cell.name: {"start": {"slews": axes[cell.name][0], "loads": axes[cell.name][1]}, "rounds": []}
+              for cell in cells}
+    cells_of = {cell.name: [(i, j) for i in range(len(axes[cell.name][0]) - 1) for j in range(len(axes[cell.name][1]) - 1)]
+                for cell in cells}
+    done = {cell.name: set(itertools.product(*axes[cell.name])) for cell in cells}
+    for round_ in range(1, refine["rounds"] + 1):
+        # place and simulate the probes
+        ratios = {cell.name: grid_ratios(found, cell, groups[cell.name], *axes[cell.name], rule) for cell in cells}
+        probes = {cell.name: [(middle(axes[cell.name][0], i), middle(axes[cell.name][1], j))
+                              for i, j in probed_cells(ratios[cell.name], cells_of[cell.name])] for cell in cells}
+        if not any(probes.values()):
+            break
+        found |= simulate(cells, {"mis_refine": {cell.name: point_runs(groups[cell.name], probes[cell.name])
+                                                 for cell in cells}}, pool, max_load, f"mis probes r{round_}",
+                          f"r{round_}-probes")
+
+        # judge them and add the lines of the worst misses
+        added = {}
+        for cell in cells:
+            slews, loads = axes[cell.name]
+            sizes = [judged(found, cell, ratios[cell.name], point, rule, refine) for point in probes[cell.name]]
+            misses = [size for size in sizes if size["size"] > 1]
+            new_slews, new_loads = chosen_lines(misses, refine["new_per_axis"])
+            grown = (sorted(slews + new_slews), sorted(loads + new_loads))
+            cells_of[cell.name] = new_cells(axes[cell.name], grown)
+            axes[cell.name] = grown
+            done[cell.name] |= set(probes[cell.name])
+            added[cell.name] = [point for point in itertools.product(*grown) if point not in done[cell.name]]
+            done[cell.name] |= set(added[cell.name])
+            record[cell.name]["rounds"].append({
+                "probes": len(probes[cell.name]), "slews_added": sorted(new_slews), "loads_added": sorted(new_loads),
+                "grid_points_added": len(added[cell.name]),
+                "misses": [{key: (None if value == math.inf else value) for key, value in miss.items()}
+                           for miss in sorted(misses, key=lambda miss: (-miss["size"], miss["slew"], miss["load"]))]})
+
+        # simulate the new grid points
+        if any(added.values()):
+            found |= simulate(cells, {"mis_refine": {cell.name: point_runs(groups[cell.name], added[cell.name])
+                                                     for cell in cells}}, pool, max_load, f"mis grid r{round_}",
+                              f"r{round_}-grid")
+    return record
+
+
+def refine_bound(slew_points, load_points, rounds, cap) -> list[tuple]:
+    """[(probes, new grid points)] of each round at most: every cell probed in the first round, every cell that new
+    lines created in the later ones, and `cap` new lines on each axis a round, at most one in each interval."""
+    bound, a, b, cells = [], slew_points, load_points, (slew_points - 1) * (load_points - 1)
+    for _ in range(rounds):
+        a2, b2 = a + min(cap, a - 1), b + min(cap, b - 1)
+        bound.append((cells, a2 * b2 - a * b))
+        cells = (a2 - 1) * (b2 - 1) - (a - 1 - (a2 - a)) * (b - 1 - (b2 - b))
+        a, b = a2, b2
+    return bound
+
+
 def plan(cells: list[Cell], setting, jobs: int) -> dict:
-    """{part: (decks, steps)} of the MIS parts. The aligned grid and the unseen points are exact; the skew part is
-    the bound in which every group takes its skew table, because which groups speed up is measured first."""
-    steps = setting["deck"]["steps"]
-    mis, skew = setting["mis"], setting["skew"]
+    """{part: (decks, steps)} of the MIS parts. The aligned grid and the unseen points are exact. The refinement is
+    the bound in which every probe misses and each round adds its cap of lines on each axis, and the skew part the
+    bound in which every group takes its skew table, because what they run is measured first."""
+    steps, per_deck = setting["deck"]["steps"], setting["deck"]["per_deck"]
+    mis, skew, refine = setting["mis"], setting["skew"], setting["mis_refine"]
     grid = [(k, k) for k in range(mis["slew_points"] * mis["load_points"])]
-    unseen = [(-1 - k, -1 - k) for k in range(len(unseen_cells(mis["unseen"], mis["slew_points"], mis["load_points"])))]
+    unseen = [(-1 - k, -1 - k) for k in range(len(unseen_cells(mis["unseen"], mis["slew_points"], mis["load_points"],
+                                                               setting["file"])))]
     slew_of, skews = 1.0, skew_values(setting)
+    per_point = {cell.name: len(point_runs(swept_groups(cell), [(0, 0)])) for cell in cells}
     work = {"mis_aligned": [(cell, point_runs(swept_groups(cell), grid)) for cell in cells],
             "unseen": [(cell, point_runs(swept_groups(cell), unseen)) for cell in cells],
             "skew": [(cell, skew_runs(swept_groups(cell), slew_of, skew["loads"], skews)) for cell in cells]}
@@ -292,15 +464,24 @@ def plan(cells: list[Cell], setting, jobs: int) -> dict:
     for part, entries in work.items():
         entries = [(cell, runs) for cell, runs in entries if runs]
         count = sum(len(runs) for _, runs in entries)
-        totals[part] = (len(pack(entries, setting["deck"]["per_deck"], jobs)) if count else 0, count * steps)
-    return totals
+        totals[part] = (len(pack(entries, per_deck, jobs)) if count else 0, count * steps)
+
+    # the refinement's bound: a pool run of probes and one of grid points each round
+    decks, transients = 0, 0
+    for probes, points in refine_bound(mis["slew_points"], mis["load_points"], refine["rounds"], refine["new_per_axis"]):
+        for count in (probes, points):
+            entries = [(cell, [None] * (count * per_point[cell.name])) for cell in cells if count * per_point[cell.name]]
+            decks += len(pack(entries, per_deck, jobs)) if entries else 0
+            transients += sum(len(runs) for _, runs in entries)
+    totals["mis_refine"] = (decks, transients * steps)
+    return {part: totals[part] for part in PARTS}
 
 
 # ---------------------------------------------------------------- sweep
 
-def simulate(cells, parts: dict, pool: Pool, max_load, label) -> dict:
+def simulate(cells, parts: dict, pool: Pool, max_load, label, stage="") -> dict:
     """{(cell, run key, slew, load): measured} of every part's entries ({part: {cell: entries}}), packed into decks
-    of one cell and part, all in one pool run."""
+    of one cell and part, all in one pool run. A stage names the decks of one round within its part."""
     chunks, decks = [], []
     for part, entries_of in parts.items():
         work = [(cell, entries_of[cell.name]) for cell in cells if entries_of[cell.name]]
@@ -308,7 +489,8 @@ def simulate(cells, parts: dict, pool: Pool, max_load, label) -> dict:
         for cell, chunk in pack(work, cells[0].setting["deck"]["per_deck"], pool.jobs) if work else []:
             k = count[cell.name] = count.get(cell.name, -1) + 1
             chunks.append((cell, chunk))
-            decks.append(mis_deck(cell, chunk, max_load[cell.name], f"{part}/{cell.name}/{k}", part))
+            name = f"{part}/{stage}/{cell.name}/{k}" if stage else f"{part}/{cell.name}/{k}"
+            decks.append(mis_deck(cell, chunk, max_load[cell.name], name, part))
     found = {}
     for (cell, chunk), deck, values in zip(chunks, decks, pool.run(decks, label) if decks else []):
         for (run, slew, load), one in zip(chunk, read_runs(cell, chunk, deck, values)):
@@ -371,19 +553,25 @@ def skew_result(found, cell, group, slew, loads, skews) -> dict:
 
 
 def sweep_mis(cells: list[Cell], setting, pool: Pool, max_load) -> dict:
-    """{cell: MIS section of its sweep result}: the aligned grid and the unseen points of every group, then the skew
-    tables of the groups whose aligned d_MIS is below d_SIS at the primary-region point."""
-    axes, unseen, groups = {}, {}, {}
+    """{cell: MIS section of its sweep result}: the aligned grid of every group, refined by R per cell, the unseen
+    points placed on the refined grid, then the skew tables of the groups whose aligned d_MIS is below d_SIS at the
+    primary-region point."""
+    axes, start, groups = {}, {}, {}
     for cell in cells:
-        axes[cell.name] = aligned_axes(cell, max_load[cell.name])
-        unseen[cell.name] = unseen_points(*axes[cell.name], setting["mis"]["unseen"])
+        axes[cell.name] = start[cell.name] = aligned_axes(cell, max_load[cell.name])
         groups[cell.name] = swept_groups(cell)
+        unseen_cells(setting["mis"]["unseen"], *map(len, start[cell.name]), setting["file"])
 
-    # aligned grid and unseen points
-    grid = {name: list(itertools.product(*axes[name])) for name in axes}
-    found = simulate(cells, {"mis_aligned": {cell.name: point_runs(groups[cell.name], grid[cell.name]) for cell in cells},
-                             "unseen": {cell.name: point_runs(groups[cell.name], unseen[cell.name]) for cell in cells}},
-                     pool, max_load, "mis aligned and unseen")
+    # aligned grid and its refinement
+    found = simulate(cells, {"mis_aligned": {cell.name: point_runs(groups[cell.name], list(itertools.product(*axes[cell.name])))
+                                             for cell in cells}}, pool, max_load, "mis aligned")
+    refinement = refine_grids(cells, setting, pool, max_load, axes, groups, found)
+
+    # unseen points on the refined grid
+    unseen = {cell.name: unseen_points(start[cell.name], axes[cell.name], setting["mis"]["unseen"], setting["file"])
+              for cell in cells}
+    found |= simulate(cells, {"unseen": {cell.name: point_runs(groups[cell.name], unseen[cell.name]) for cell in cells}},
+                      pool, max_load, "mis unseen")
     entries = {cell.name: [point_result(found, cell, group, *axes[cell.name], unseen[cell.name])
                            for group in groups[cell.name]] for cell in cells}
 
@@ -403,7 +591,7 @@ def sweep_mis(cells: list[Cell], setting, pool: Pool, max_load) -> dict:
     results = {}
     for cell in cells:
         slews_, loads_ = axes[cell.name]
-        results[cell.name] = {"slews": slews_, "loads": loads_,
+        results[cell.name] = {"slews": slews_, "loads": loads_, "refinement": refinement[cell.name],
                               "unseen": [{"slew": slew, "load": load} for slew, load in unseen[cell.name]],
                               "primary": {"slew": slews_[0], "load": loads_[-1]},
                               "groups": entries[cell.name]}

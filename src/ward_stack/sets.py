@@ -8,7 +8,8 @@ from pathlib import Path
 from .errors import WardError
 from .provenance import digest
 
-PARTS = ("max_load", "leakage", "sis", "capacitance", "refinement", "confirm", "mis_aligned", "unseen", "skew")
+PARTS = ("max_load", "leakage", "sis", "capacitance", "refinement", "confirm", "mis_aligned", "mis_refine", "unseen",
+         "skew")
 SETS = Path(__file__).resolve().parents[2] / "sets"
 
 
@@ -54,6 +55,7 @@ SCHEMA = {
     "refine": {"rel": positive, "abs": positive, "rounds": whole(0), "new_per_axis": whole(1)},
     "mis": {"slew_min": positive, "slew_points": whole(2), "load_min": positive, "load_points": whole(2),
             "unseen": cells_pattern, "sign_floor": positive, "groups": whole(1)},
+    "mis_refine": {"r": positive, "rel": fraction, "abs": positive, "rounds": whole(0), "new_per_axis": whole(1)},
     "skew": {"ramp": positive, "loads": rising_loads(1), "step": positive, "last": positive},
     "fit": {"floor": positive, "share": fraction, "gate": positive},
 }

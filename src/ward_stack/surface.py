@@ -85,3 +85,14 @@ class Surface:
             if start <= i and i + 1 < end:
                 return spline(self.x[start:end], [across[row] for row in range(start, end)], x)
         raise WardError("the fit's rows around a fitted cell did not reach its load")
+
+
+def ratio_surfaces(slews, loads, d_mis, tr_mis, d_sis, tr_sis, rule) -> dict:
+    """R = d_MIS / d_SIS and Rtr = tr_MIS / tr_SIS of one group victim on the grid's points of R's domain (None
+    outside it), with the domain and the two surfaces that the fit and the sweep's probes interpolate."""
+    rows, columns = range(len(slews)), range(len(loads))
+    domain = [[in_domain(d_sis[i][j], slews[i], rule) for j in columns] for i in rows]
+    r = [[d_mis[i][j] / d_sis[i][j] if domain[i][j] else None for j in columns] for i in rows]
+    rtr = [[tr_mis[i][j] / tr_sis[i][j] if domain[i][j] else None for j in columns] for i in rows]
+    return {"domain": domain, "R": r, "Rtr": rtr,
+            "surfaces": (Surface(slews, loads, r, domain), Surface(slews, loads, rtr, domain))}

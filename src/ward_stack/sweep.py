@@ -22,7 +22,7 @@ from .spice import finite, ngspice_version
 NOT_BUILT = {"confirm": "run by `ward-stack discover --confirm`, which plans it",
              "capacitance": "taken from the SIS transients: no deck of its own"}
 # parts whose count is a bound, because what they run is found as they run
-BOUNDS = ("max_load", "refinement", "skew")
+BOUNDS = ("max_load", "refinement", "mis_refine", "skew")
 
 
 # ---------------------------------------------------------------- counts against the limits
@@ -232,6 +232,11 @@ def cli_sweep(args):
             skewed = sum("skipped" not in group["skew"] for group in section["groups"])
             print(f"  MIS: {len(section['groups'])} groups on a {len(section['slews'])}x{len(section['loads'])} aligned "
                   f"grid with {len(section['unseen'])} unseen points, {skewed} skew tables")
+            for number_, round_ in enumerate(section["refinement"]["rounds"], 1):
+                added = ", ".join([f"slew {value * 1e12:.4g} ps" for value in round_["slews_added"]]
+                                  + [f"load {value * 1e15:.4g} fF" for value in round_["loads_added"]]) or "no line"
+                print(f"  R's refinement round {number_}: {round_['probes']} probes, {len(round_['misses'])} missing, "
+                      f"{added}, {round_['grid_points_added']} grid points simulated")
     *parts, total = pool.summary()
     print("\n".join(parts))
     print("cost per part (decks run in ngspice load the models once each; ratio is all CPU over transient time):")
