@@ -3,6 +3,7 @@
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 from .decks import number
 from .errors import WardError
@@ -150,20 +151,58 @@ def discovery_problem(discovery: dict) -> str:
     return ""
 
 
-def load_cell(name, build: Path, setting, kit: Kit, header) -> Cell:
+class Discovered(NamedTuple):
+    record: dict
+    data: bytes
+    path: Path
+    netlist: Path
+    netlist_digest: str
+
+
+class Swept(NamedTuple):
+    discovery: Discovered
+    sweep: dict
+    data: bytes
+    path: Path
+
+
+def read_discovered(build: Path, name: str, check=check_discovery, command="ward-stack") -> Discovered:
+    """A cell's discovery record, refused where the netlist has changed since it was made or where `check` finds it
+    lacking. `command` begins every command that the error names."""
     found = build / "discover" / f"{name}.json"
-    discovery, raw = read_result(found, f"ward-stack discover {name} --json")
+    again = f"{command} discover {name} --json"
+    discovery, raw = read_result(found, again)
     path = build / "netlists" / "tt" / f"{name}.spice"
     if not path.is_file():
-        raise WardError(f"{path} is missing: run `ward-stack netlists --cells {name}` first")
+        raise WardError(f"{path} is missing: run `{command} netlists --cells {name}` first")
     netlist = file_digest(path, "netlist")
-    check_inputs(discovery, found, {"netlist": (netlist, path)}, f"ward-stack discover {name} --json")
-    check_discovery(discovery, found, f"ward-stack discover {name} --json")
+    check_inputs(discovery, found, {"netlist": (netlist, path)}, again)
+    check(discovery, found, again)
+    return Discovered(discovery, raw, found, path, netlist)
+
+
+def read_swept(build: Path, name: str, setting, check=check_discovery, command="ward-stack", set_name=None) -> Swept:
+    """A cell's discovery record and sweep result, each refused where a file it was made from has changed since.
+    The record is checked first, because a changed netlist makes discovery the stage to run again."""
+    discovered = read_discovered(build, name, check, command)
+    path = build / "sweep" / setting["name"] / f"{name}.json"
+    again = f"{command} sweep --set {set_name or setting['name']} --cells {name}"
+    sweep, raw = read_result(path, again)
+    check_inputs(sweep, path, {"netlist": (discovered.netlist_digest, discovered.netlist),
+                               "set": (setting["digest"], setting["file"]),
+                               "discovery": (digest(discovered.data), discovered.path)}, again)
+    return Swept(discovered, sweep, raw, path)
+
+
+def load_cell(name, build: Path, setting, kit: Kit, header) -> Cell:
+    discovered = read_discovered(build, name)
+    discovery, path = discovered.record, discovered.netlist
     subckt = read_subckt(path, name)
     if len(discovery["outputs"]) != 1:
         raise WardError(f"{name} has outputs {discovery['outputs']}: cells with more than one output are not built yet")
     cell = Cell(name, discovery, path.read_text(), list(subckt.ports), header, kit, setting,
-                made_from={"netlist": netlist, "set": setting["digest"], "discovery": digest(raw)})
+                made_from={"netlist": discovered.netlist_digest, "set": setting["digest"],
+                           "discovery": digest(discovered.data)})
     cell.arcs = list(discovery["arcs"])[: setting["sis"].get("arcs", len(discovery["arcs"]))]
     if not cell.arcs:
         raise WardError(f"{name}: discovery found no timing arc")

@@ -7,12 +7,11 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from .cells import check_discovery
+from .cells import read_swept
 from .errors import WardError
 from .files import write_whole
 from .kit import HEADER_NUMBERS, Kit, lef_area
 from .opensta import read_library
-from .provenance import check_inputs, digest, file_digest, read_result
 from .sets import load_set
 from .table import check_measured, delay_floor
 
@@ -433,24 +432,6 @@ def write_timing_groups(out: _Text, cell, pin_arcs):
         out.close()
 
 
-def read_inputs(build: Path, cell: str, setting) -> tuple[dict, dict, Path, Path]:
-    """(discovery, sweep, their paths) of a cell, each refused where its inputs have changed since it was made."""
-    netlist = build / "netlists" / "tt" / f"{cell}.spice"
-    discovery_path = build / "discover" / f"{cell}.json"
-    sweep_path = build / "sweep" / setting["name"] / f"{cell}.json"
-    discover_again = f"ward-stack discover {cell} --json"
-    sweep_again = f"ward-stack sweep --set {setting['name']} --cells {cell}"
-    # check the discovery record before the sweep, which it names as the stage to run again
-    discovery, discovery_bytes = read_result(discovery_path, discover_again)
-    netlist_digest = file_digest(netlist, "netlist")
-    check_inputs(discovery, discovery_path, {"netlist": (netlist_digest, netlist)}, discover_again)
-    check_discovery(discovery, discovery_path, discover_again)
-    sweep, _ = read_result(sweep_path, sweep_again)
-    check_inputs(sweep, sweep_path, {"netlist": (netlist_digest, netlist), "set": (setting["digest"], setting["file"]),
-                                     "discovery": (digest(discovery_bytes), discovery_path)}, sweep_again)
-    return discovery, sweep, discovery_path, sweep_path
-
-
 def cli_lib(args) -> int:
     """Write build/lib/tt/CELL.lib for each cell and, when every cell converted, build/lib/all/tt.lib holding them all,
     which OpenSTA must read without a message."""
@@ -466,13 +447,13 @@ def cli_lib(args) -> int:
     converted, failures = [], []
     for cell in args.cells:
         try:
-            discovery, sweep, discovery_path, sweep_path = read_inputs(build, cell, setting)
+            swept = read_swept(build, cell, setting)
             area = lef_area(kit.lef, cell)[2]
             try:
-                converted.append(convert_cell(kit_header=header, cell=cell, area=area, discovery=discovery,
-                                              sweep=sweep))
+                converted.append(convert_cell(kit_header=header, cell=cell, area=area,
+                                              discovery=swept.discovery.record, sweep=swept.sweep))
             except WardError as error:
-                raise WardError(f"{error} (read from {discovery_path} and {sweep_path})") from None
+                raise WardError(f"{error} (read from {swept.discovery.path} and {swept.path})") from None
         except WardError as error:
             failures.append(error)
     if failures:

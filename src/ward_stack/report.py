@@ -9,11 +9,12 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+from .cells import read_swept
 from .errors import WardError
 from .files import write_whole
 from .kit import Kit
 from .logic import TAGS as GROUP_TAGS
-from .provenance import check_inputs, file_digest, read_result, source_state
+from .provenance import check_inputs, file_digest, source_state
 from .sets import load_set
 
 KINDS = ("plain", "c", "rc")
@@ -405,33 +406,13 @@ def report_discovery(args):
     return 0
 
 
-def read_swept(build: Path, cell: str, setting, set_name: str) -> tuple[dict, dict, Path]:
-    """(sweep result, discovery record, sweep path) of a cell, each refused where its inputs changed since it was
-    made."""
-    path = build / "sweep" / setting["name"] / f"{cell}.json"
-    discovery_path = build / "discover" / f"{cell}.json"
-    netlist = build / "netlists" / "tt" / f"{cell}.spice"
-    sweep_again = f"ward-stack --build {build} sweep --set {set_name} --cells {cell}"
-    discover_again = f"ward-stack --build {build} discover {cell} --json"
-    sweep, _ = read_result(path, sweep_again)
-    discovery, _ = read_result(discovery_path, discover_again)
-    if not netlist.is_file():
-        raise WardError(f"{netlist} is missing: run `ward-stack --build {build} netlists --cells {cell}` first")
-
-    # check both against the files they were made from
-    netlist_digest = file_digest(netlist, "netlist")
-    check_inputs(discovery, discovery_path, {"netlist": (netlist_digest, netlist)}, discover_again)
-    check_inputs(sweep, path, {"netlist": (netlist_digest, netlist), "set": (setting["digest"], setting["file"]),
-                               "discovery": (file_digest(discovery_path, "discovery record"), discovery_path)},
-                 sweep_again)
+def check_senses(discovery: dict, path: Path, rerun: str):
+    """Refuses a discovery record without the outputs, senses and ungrouped pins that the NAND report reads."""
     senses, ungrouped = discovery.get("senses"), discovery.get("ungrouped")
     if not (isinstance(discovery.get("outputs"), list) and isinstance(senses, dict) and isinstance(ungrouped, dict)
             and all(isinstance(pins, dict) for pins in senses.values())
             and all(isinstance(pins, list) for pins in ungrouped.values())):
-        raise WardError(f"{discovery_path} has no outputs, or no senses or ungrouped pins of each output: "
-                        f"run `{discover_again}` again")
-    check_mis(sweep, path, cell, sweep_again)
-    return sweep, discovery, path
+        raise WardError(f"{path} has no outputs, or no senses or ungrouped pins of each output: run `{rerun}` again")
 
 
 def is_grid(value, rows: int, columns: int) -> bool:
@@ -707,11 +688,12 @@ def report_nand(args):
     build = Path(args.build)
 
     # read and check every cell before writing
-    cells = []
+    cells, prefix = [], f"ward-stack --build {build}"
     for cell in args.cells:
-        sweep, discovery, path = read_swept(build, cell, setting, args.set_name)
-        entries = measured_groups(sweep["mis"], floor)
-        cells.append((cell, path, sweep, discovery, entries, *pair_groups(entries)))
+        swept = read_swept(build, cell, setting, check_senses, prefix, args.set_name)
+        check_mis(swept.sweep, swept.path, cell, f"{prefix} sweep --set {args.set_name} --cells {cell}")
+        entries = measured_groups(swept.sweep["mis"], floor)
+        cells.append((cell, swept.path, swept.sweep, swept.discovery.record, entries, *pair_groups(entries)))
 
     # write the report whole
     command = f"ward-stack --build {args.build} report nand --set {args.set_name} --cells {','.join(args.cells)}"
