@@ -14,14 +14,16 @@ import numpy as np
 import pytest
 from scipy.interpolate import RectBivariateSpline
 
-from ward_stack import cli
-from ward_stack.bench import environment, matched_groups
+from ward_stack import bench, cli
+from ward_stack.bench import direct_runs, environment, matched_groups
 from ward_stack.errors import WardError
 from ward_stack.fit import (fit_cell, fit_victim, pending_key, read_fit, read_section, surfaces,
                             worst_per_arc, worst_r)
 from ward_stack.provenance import digest
 from ward_stack.surface import Surface, in_domain
 from ward_stack.sets import SETS, load_set
+
+from test_liberty import change_discovery, change_netlist, lib_build, rediscover
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__nand2_8"
@@ -364,12 +366,17 @@ def test_axis_value_of_zero_or_below_fails(change):
 # ---- the fit command ----
 
 def build_case(tmp_path, errors=(0.0, 0.0), set_bytes=None, raw=None):
-    """A copy of the smoke set named fitcase, and a sweep result made with it (or with `set_bytes`)."""
+    """A copy of the smoke set named fitcase, the netlist and discovery record of lib's case, and a sweep result
+    made from them and the set (or from `set_bytes` in place of the set), or `raw` as the sweep's text."""
     setting = tmp_path / "fitcase.toml"
     shutil.copyfile(SETS / "smoke.toml", setting)
+    lib_build(tmp_path / "build", str(setting))
+
+    # put the hand-made MIS section in place of lib's sweep, keeping its digests
     sweep_path = tmp_path / "build" / "sweep" / "fitcase" / f"{CELL}.json"
-    sweep_path.parent.mkdir(parents=True, exist_ok=True)
-    made_from = {"set": digest(set_bytes if set_bytes is not None else setting.read_bytes())}
+    made_from = json.loads(sweep_path.read_text())["made_from"]
+    if set_bytes is not None:
+        made_from["set"] = digest(set_bytes)
     sweep_path.write_text(raw if raw is not None else json.dumps(sweep_result(errors, made_from)))
     return setting, sweep_path
 
@@ -435,6 +442,16 @@ def test_truncated_sweep_fails(tmp_path, capsys):
     assert "is not a JSON result" in err
 
 
+def test_missing_sweep_fails(tmp_path, capsys):
+    setting, sweep_path = build_case(tmp_path)
+    sweep_path.unlink()
+    assert run_fit(tmp_path, setting) == 2
+    err = capsys.readouterr().err
+    print(err)
+    assert f"{sweep_path} is missing: run `ward-stack sweep --set fitcase --cells {CELL}` first" in err
+    assert not (tmp_path / "build" / "fit").exists()
+
+
 def test_sweep_of_another_set_fails(tmp_path, capsys):
     setting, _ = build_case(tmp_path, set_bytes=(SETS / "hold-signoff.toml").read_bytes())
     assert run_fit(tmp_path, setting) == 2
@@ -446,9 +463,9 @@ def test_sweep_of_another_set_fails(tmp_path, capsys):
 def test_group_start_of_the_wrong_type_fails(tmp_path, capsys):
     sweep = sweep_result()
     sweep["mis"]["groups"][0]["start"] = [1, 1]
-    setting, _ = build_case(tmp_path)
-    sweep["made_from"] = {"set": digest(setting.read_bytes())}
-    (tmp_path / "build" / "sweep" / "fitcase" / f"{CELL}.json").write_text(json.dumps(sweep))
+    setting, sweep_path = build_case(tmp_path)
+    sweep["made_from"] = json.loads(sweep_path.read_text())["made_from"]
+    sweep_path.write_text(json.dumps(sweep))
     assert run_fit(tmp_path, setting) == 2
     assert "is garbled: pins ['A', 'B'], start [1, 1]" in capsys.readouterr().err
 
@@ -462,23 +479,139 @@ def write_fit(tmp_path, text):
 
 
 def test_fit_of_another_sweep_fails(tmp_path):
-    _, sweep_path = build_case(tmp_path)
+    setting, sweep_path = build_case(tmp_path)
     write_fit(tmp_path, json.dumps({"made_from": {"sweep": digest(sweep_path.read_bytes())}}))
-    fit, _ = read_fit(tmp_path / "build", CELL, {"name": "fitcase"})
+    fit, _ = read_fit(tmp_path / "build", CELL, load_set(str(setting)))
     assert fit["made_from"]["sweep"] == digest(sweep_path.read_bytes())
 
-    # change the sweep after the fit
-    sweep_path.write_text(json.dumps(sweep_result((0.01, 0.0))))
+    # change the sweep after the fit, from the same netlist, set and discovery record
+    made_from = json.loads(sweep_path.read_text())["made_from"]
+    sweep_path.write_text(json.dumps(sweep_result((0.01, 0.0), made_from)))
     with pytest.raises(WardError, match="was made from another sweep result") as caught:
-        read_fit(tmp_path / "build", CELL, {"name": "fitcase"})
+        read_fit(tmp_path / "build", CELL, load_set(str(setting)))
     print(caught.value)
 
 
 def test_garbled_fit_fails(tmp_path):
-    build_case(tmp_path)
+    setting, _ = build_case(tmp_path)
     write_fit(tmp_path, '{"made_from": {"sweep": ')
     with pytest.raises(WardError, match="is not a JSON result"):
-        read_fit(tmp_path / "build", CELL, {"name": "fitcase"})
+        read_fit(tmp_path / "build", CELL, load_set(str(setting)))
+
+
+def test_missing_fit_fails(tmp_path):
+    setting, _ = build_case(tmp_path)
+    with pytest.raises(WardError, match=r"fit/fitcase/.*\.json is missing: run `ward-stack fit --set fitcase") as caught:
+        read_fit(tmp_path / "build", CELL, load_set(str(setting)))
+    print(caught.value)
+
+
+# ---- a sweep whose own inputs changed since the fit ----
+
+def change_fit_set(build):
+    path = build.parent / "fitcase.toml"
+    path.write_text(path.read_text().replace("reltol = 1e-3", "reltol = 1e-4", 1))
+
+
+STALE = "was made from another {what} than {path} holds now: rerun `{rerun}`"
+DISCOVER_AGAIN = f"ward-stack discover {CELL} --json"
+SWEEP_AGAIN = f"ward-stack sweep --set fitcase --cells {CELL}"
+CHANGES = [
+    (change_netlist, "build/discover", "netlist", "build/netlists/tt/{cell}.spice", DISCOVER_AGAIN),
+    (rediscover, "build/sweep/fitcase", "netlist", "build/netlists/tt/{cell}.spice", SWEEP_AGAIN),
+    (change_fit_set, "build/sweep/fitcase", "set file", "fitcase.toml", SWEEP_AGAIN),
+    (change_discovery, "build/sweep/fitcase", "discovery record", "build/discover/{cell}.json", SWEEP_AGAIN),
+]
+
+
+def stale_line(tmp_path, folder, what, path, rerun) -> str:
+    """The words that name the stale result, the input it no longer matches and the stage to run again."""
+    shown = tmp_path / path.format(cell=CELL)
+    return f"{tmp_path / folder / CELL}.json " + STALE.format(what=what, path=shown, rerun=rerun)
+
+
+def fitted_case(tmp_path):
+    """The case with its fit written, and the fit's bytes."""
+    setting, _ = build_case(tmp_path)
+    assert run_fit(tmp_path, setting) == 0
+    return setting, (tmp_path / "build" / "fit" / "fitcase" / f"{CELL}.json").read_bytes()
+
+
+@pytest.mark.parametrize("change, folder, what, path, rerun", CHANGES)
+def test_fit_refuses_a_sweep_whose_inputs_changed(tmp_path, capsys, change, folder, what, path, rerun):
+    setting, kept = fitted_case(tmp_path)
+    capsys.readouterr()
+    change(tmp_path / "build")
+    code = run_fit(tmp_path, setting)
+    out, err = capsys.readouterr()
+    print(f"{change.__name__}: exit {code}, {err.strip()}")
+    assert (code, out) == (2, "") and err.count("\n") == 1
+    assert err.startswith("ward-stack fit: error: ")
+    assert stale_line(tmp_path, folder, what, path, rerun) in err
+    assert (tmp_path / "build" / "fit" / "fitcase" / f"{CELL}.json").read_bytes() == kept
+
+
+def test_fit_refuses_a_sweep_without_digests(tmp_path, capsys):
+    setting, sweep_path = build_case(tmp_path)
+    sweep_path.write_text(json.dumps({key: value for key, value in sweep_result().items() if key != "made_from"}))
+    assert run_fit(tmp_path, setting) == 2
+    err = capsys.readouterr().err
+    print(err.strip())
+    assert f"{sweep_path} records no digests of its inputs" in err
+
+
+def confirmation(tmp_path):
+    """A confirmation record in which both victims of the case's one group hold their tag."""
+    path = tmp_path / "build" / "confirm" / "fitcase" / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    group = {"pin": "Y", "edge": "rise", "pins": ["A", "B"], "start": {"A": 1, "B": 1},
+             "victims": [{"pin": "A", "holds": True}, {"pin": "B", "holds": True}]}
+    path.write_text(json.dumps({"groups": [group]}))
+
+
+@pytest.mark.parametrize("change, folder, what, path, rerun", CHANGES)
+def test_fit_report_refuses_a_fit_whose_sweep_inputs_changed(tmp_path, capsys, monkeypatch, change, folder, what,
+                                                              path, rerun):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "reports").mkdir()
+    setting, _ = fitted_case(tmp_path)
+    confirmation(tmp_path)
+    argv = ["--build", str(tmp_path / "build"), "report", "fit", "--set", str(setting), "--cells", CELL]
+    assert cli.main(argv) == 0
+    report = tmp_path / "reports" / "fit-results.md"
+    kept = report.read_bytes()
+    capsys.readouterr()
+
+    # change an input of the sweep and report again
+    change(tmp_path / "build")
+    code = cli.main(argv)
+    out, err = capsys.readouterr()
+    print(f"{change.__name__}: exit {code}, {err.strip()}")
+    assert (code, out) == (2, "") and err.count("\n") == 1
+    assert err.startswith("ward-stack report: error: ")
+    assert stale_line(tmp_path, folder, what, path, rerun) in err
+    assert report.read_bytes() == kept
+
+
+def no_simulation(*args, **kwargs):
+    raise AssertionError("the bench simulated from a fit whose sweep is stale")
+
+
+def test_bench_refuses_a_fit_whose_sweep_was_made_from_another_netlist(tmp_path, monkeypatch):
+    setting, _ = fitted_case(tmp_path)
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "simulate", no_simulation)
+
+    # discovery is made again from the new netlist, which the bench's cell reads, so only the sweep is stale
+    rediscover(tmp_path / "build")
+    with pytest.raises(WardError) as caught:
+        direct_runs([CELL], str(setting), tmp_path / "build", "unseen")
+    print(caught.value)
+    assert stale_line(tmp_path, *CHANGES[1][1:]) in str(caught.value)
 
 
 def test_surfaces_of_a_missing_group_or_victim_fail():

@@ -5,10 +5,11 @@ import json
 import math
 from pathlib import Path
 
+from .cells import read_swept
 from .confirm import read_pending, sort_outcomes
 from .errors import WardError
 from .files import write_whole
-from .provenance import check_inputs, digest, file_digest, read_result, source_state
+from .provenance import check_inputs, digest, read_result, source_state
 from .sets import load_set
 from .surface import Surface, in_domain
 
@@ -222,12 +223,13 @@ def surfaces(fit, group_number, victim_pin) -> tuple[Surface, Surface]:
 
 
 def read_fit(build: Path, cell: str, setting) -> tuple[dict, Path]:
-    """A cell's fit result, refused where the sweep it was made from has changed since."""
+    """A cell's fit result, refused where the sweep it was made from has changed since, or the netlist, set file or
+    discovery record that the sweep was made from."""
     path = build / "fit" / setting["name"] / f"{cell}.json"
     again = f"ward-stack fit --set {setting['name']} --cells {cell}"
     fit, _ = read_result(path, again)
-    sweep_path = build / "sweep" / setting["name"] / f"{cell}.json"
-    check_inputs(fit, path, {"sweep": (file_digest(sweep_path, "sweep result"), sweep_path)}, again)
+    swept = read_swept(build, cell, setting)
+    check_inputs(fit, path, {"sweep": (digest(swept.data), swept.path)}, again)
     return fit, path
 
 
@@ -249,15 +251,13 @@ def cli_fit(args) -> int:
     listed = read_pending(Path(args.pending)) if args.pending else set()
     outcomes, written = [], []
     for cell in args.cells:
-        sweep_path = build / "sweep" / setting["name"] / f"{cell}.json"
-        sweep, raw = read_result(sweep_path, f"ward-stack sweep --set {setting['name']} --cells {cell}")
-        check_inputs(sweep, sweep_path, {"set": (setting["digest"], setting["file"])},
-                     f"ward-stack sweep --set {setting['name']} --cells {cell}")
+        swept = read_swept(build, cell, setting)
+        sweep = swept.sweep
         result = {"cell": cell, "set": setting["name"], "commit": source_state(),
                   "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
                   "rule": rule, "sweep_run": {key: sweep.get(key) for key in ("commit", "ngspice", "date")},
-                  "made_from": {"sweep": digest(raw), "set": setting["digest"]}}
-        result |= fit_cell(sweep, sweep_path, rule)
+                  "made_from": {"sweep": digest(swept.data), "set": setting["digest"]}}
+        result |= fit_cell(sweep, swept.path, rule)
 
         # sort the misses of the unseen-point gate
         for group in result["groups"]:

@@ -3,11 +3,11 @@
 from pathlib import Path
 
 from . import histogram
+from .cells import read_swept
 from .errors import WardError
 from .files import write_whole
 from .fit import need, read_fit, surfaces, vector
 from .mis_model import K_TR, clamped, pseudo_current_neff, reff
-from .provenance import check_inputs, read_result
 from .sets import load_set
 
 REPORT = Path("reports/reff.md")
@@ -80,10 +80,8 @@ def study_group(group_number, group, fit, shown) -> list[dict]:
 
 def study_cell(build: Path, cell: str, setting) -> tuple[dict, list[dict]]:
     fit, _ = read_fit(build, cell, setting)
-    path = build / "sweep" / setting["name"] / f"{cell}.json"
-    sweep, _ = read_result(path, f"ward-stack sweep --set {setting['name']} --cells {cell}")
-    check_inputs(sweep, path, {"set": (setting["digest"], setting["file"])},
-                 f"ward-stack sweep --set {setting['name']} --cells {cell}")
+    swept = read_swept(build, cell, setting)
+    sweep, path = swept.sweep, swept.path
     groups = need(need(sweep, "mis", path), "groups", path)
     if not isinstance(groups, list) or len(groups) != len(fit["groups"]):
         raise WardError(f"{path}: its MIS groups are not the fit's; rerun `ward-stack fit`")
