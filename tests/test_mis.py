@@ -245,9 +245,9 @@ def test_plan_of_the_six_cells_by_hand(six):
     assert totals["mis_aligned"][1] == 142 * 49 * steps == 1391600
     assert totals["unseen"][1] == 142 * 10 * steps == 284000
     assert totals["skew"][1] == 10746 * steps == 2149200
-    # R's refinement as if every probe missed: 36 probes and 32 new points of a 9x9 grid in round 1, then 48 probes
-    # of the new cells and 40 new points of an 11x11 grid in round 2, 156 points of 142 runs
-    assert totals["mis_refine"][1] == 142 * (36 + 32 + 48 + 40) * steps == 4430400
+    # R's refinement as if every probe missed: 36 probes and 32 new points of a 9x9 grid in its one round, 68
+    # points of 142 runs
+    assert totals["mis_refine"][1] == 142 * (36 + 32) * steps == 1931200
     print("MIS plan of the six cells at 2 workers:", totals)
     for jobs in (1, 2, 8, 55):
         sweep.check_plan(mis.plan(cells, setting, jobs), setting)

@@ -334,7 +334,7 @@ def test_load_set_reads_the_sets():
 @pytest.mark.parametrize("line, table, key", [
     ("new_per_axis = 3", "refine", "new_per_axis"),
     ("r = 0.015", "mis_refine", "r"),
-    ("rounds = 2", "mis_refine", "rounds"),
+    ("rounds = 1", "mis_refine", "rounds"),
     ("new_per_axis = 2", "mis_refine", "new_per_axis"),
     ("t1 = 100e-12", "deck", "t1"),
     ("load_min = 0.5e-15\n", "sis", "load_min"),
