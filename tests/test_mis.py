@@ -197,7 +197,7 @@ class Fake:
 
 
 def test_plan_of_the_six_cells_by_hand(six):
-    setting = load_set("hold-signoff")
+    setting = load_set("reff-study")
     cells = [Fake(name, discovery, setting) for name, discovery in six.items()]
     totals = mis.plan(cells, setting, 2)
     # 80 groups and 62 distinct victim runs: 142 runs a point, 49 grid points and 10 unseen points. The skew bound
@@ -367,7 +367,7 @@ def test_sweep_files_every_value_at_its_point(nand2, stand_in):
 
 
 def test_the_skew_experiment_takes_only_groups_that_speed_up(nand2, stand_in):
-    setting = load_set("hold-signoff")
+    setting = load_set("reff-study")
     cell = make_cell(nand2, setting)
     result = mis.sweep_mis([cell], setting, stand_in, {CELL: 900 * FF})[CELL]
     rise, fall = result["groups"]

@@ -14,6 +14,7 @@ from .pool import Pool, pack
 MEASURES = ("d", "s", "v0", "v")
 RAIL_SHARE = 0.1
 PARTS = ("mis_aligned", "unseen", "skew")
+OUTSIDE_SAMPLE = "the set's [skew] groups do not name it"
 
 
 @dataclass
@@ -251,6 +252,32 @@ def skew_points(group, skews) -> list[dict]:
             for values in itertools.product(skews, repeat=len(axes))]
 
 
+def group_key(cell_name: str, group) -> str:
+    """The group's name in a set's [skew] groups: CELL:OUTPUT-EDGE:PIN+PIN:START, the start vector's levels in
+    sorted-pin order, as the pending list's keys name a group."""
+    start = "".join(str(level) for _, level in sorted(group["start"].items()))
+    return f"{cell_name}:{group['pin']}-{group['edge']}:{'+'.join(group['pins'])}:{start}"
+
+
+def skew_sample(cell: Cell, groups) -> list[bool]:
+    """Per group, whether the skew experiment may take it: every group where the set's [skew] table has no `groups`,
+    else the groups it names. A name of this cell that matches none of its swept groups fails."""
+    named = cell.setting["skew"].get("groups")
+    if named is None:
+        return [True] * len(groups)
+    keys = [group_key(cell.name, group) for group in groups]
+    for name in named:
+        if name.split(":")[0] == cell.name and name not in keys:
+            raise WardError(f"sweep set {cell.setting['file']}: [skew] groups names {name}, which is no group that the "
+                            f"sweep takes from the discovery record of {cell.name}")
+    return [key in named for key in keys]
+
+
+def sampled_groups(cell: Cell) -> list[dict]:
+    groups = swept_groups(cell)
+    return list(itertools.compress(groups, skew_sample(cell, groups)))
+
+
 # ---------------------------------------------------------------- runs per part
 
 def distinct(entries) -> list[tuple]:
@@ -279,7 +306,8 @@ def skew_runs(groups, slew, loads, skews) -> list[tuple]:
 
 def plan(cells: list[Cell], setting, jobs: int) -> dict:
     """{part: (decks, steps)} of the MIS parts. The aligned grid and the unseen points are exact; the skew part is
-    the bound in which every group takes its skew table, because which groups speed up is measured first."""
+    the bound in which every group of the set's sample takes its skew table, because which groups speed up is
+    measured first."""
     steps = setting["deck"]["steps"]
     mis, skew = setting["mis"], setting["skew"]
     grid = [(k, k) for k in range(mis["slew_points"] * mis["load_points"])]
@@ -287,7 +315,7 @@ def plan(cells: list[Cell], setting, jobs: int) -> dict:
     slew_of, skews = 1.0, skew_values(setting)
     work = {"mis_aligned": [(cell, point_runs(swept_groups(cell), grid)) for cell in cells],
             "unseen": [(cell, point_runs(swept_groups(cell), unseen)) for cell in cells],
-            "skew": [(cell, skew_runs(swept_groups(cell), slew_of, skew["loads"], skews)) for cell in cells]}
+            "skew": [(cell, skew_runs(sampled_groups(cell), slew_of, skew["loads"], skews)) for cell in cells]}
     totals = {}
     for part, entries in work.items():
         entries = [(cell, runs) for cell, runs in entries if runs]
@@ -372,7 +400,7 @@ def skew_result(found, cell, group, slew, loads, skews) -> dict:
 
 def sweep_mis(cells: list[Cell], setting, pool: Pool, max_load) -> dict:
     """{cell: MIS section of its sweep result}: the aligned grid and the unseen points of every group, then the skew
-    tables of the groups whose aligned d_MIS is below d_SIS at the primary-region point."""
+    tables of the set's sampled groups whose aligned d_MIS is below d_SIS at the primary-region point."""
     axes, unseen, groups = {}, {}, {}
     for cell in cells:
         axes[cell.name] = aligned_axes(cell, max_load[cell.name])
@@ -387,18 +415,21 @@ def sweep_mis(cells: list[Cell], setting, pool: Pool, max_load) -> dict:
     entries = {cell.name: [point_result(found, cell, group, *axes[cell.name], unseen[cell.name])
                            for group in groups[cell.name]] for cell in cells}
 
-    # skew experiment on the groups that speed up
+    # skew experiment on the sampled groups that speed up
     skews, loads = skew_values(setting), setting["skew"]["loads"]
     verdicts = {cell.name: [speeds_up(entry) for entry in entries[cell.name]] for cell in cells}
     slews = {cell.name: skew_slew(cell) for cell in cells}
-    chosen = {cell.name: [group for group, (faster, _) in zip(groups[cell.name], verdicts[cell.name]) if faster]
+    sampled = {cell.name: skew_sample(cell, groups[cell.name]) for cell in cells}
+    chosen = {cell.name: [group for group, (faster, _), taken in zip(groups[cell.name], verdicts[cell.name],
+                                                                      sampled[cell.name]) if faster and taken]
               for cell in cells}
     found |= simulate(cells, {"skew": {cell.name: skew_runs(chosen[cell.name], slews[cell.name], loads, skews)
                                        for cell in cells}}, pool, max_load, "skew")
     for cell in cells:
-        for group, entry, (faster, text) in zip(groups[cell.name], entries[cell.name], verdicts[cell.name]):
-            entry["skew"] = (skew_result(found, cell, group, slews[cell.name], loads, skews) if faster
-                             else {"skipped": f"{text} is not faster"})
+        for group, entry, (faster, text), taken in zip(groups[cell.name], entries[cell.name], verdicts[cell.name],
+                                                       sampled[cell.name]):
+            entry["skew"] = (skew_result(found, cell, group, slews[cell.name], loads, skews) if faster and taken
+                             else {"skipped": f"{text} is not faster" if taken else OUTSIDE_SAMPLE})
 
     results = {}
     for cell in cells:

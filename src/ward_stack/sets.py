@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -44,6 +45,23 @@ def rising_loads(least=2):
     return check
 
 
+# CELL:OUTPUT-EDGE:PIN+PIN...:START, the start vector's levels in sorted-pin order
+GROUP_NAME = re.compile(r"(\w+):(\w+)-(rise|fall):(\w+(?:\+\w+)+):([01]+)")
+
+
+def group_names(value):
+    need = ("a list of one or more distinct group names CELL:OUTPUT-EDGE:PIN+PIN:START (such as "
+            "sky130_fd_sc_hd__a22oi_2:Y-fall:A1+B1:0101)")
+    if not isinstance(value, list) or not value:
+        return need
+    for number, name in enumerate(value):
+        match = GROUP_NAME.fullmatch(name) if isinstance(name, str) else None
+        if not match or len(set(pins := match.group(4).split("+"))) != len(pins):
+            return f"{need}, and entry {number} {json.dumps(name)} is not one"
+        if name in value[:number]:
+            return f"{need}, and entry {number} {json.dumps(name)} is there twice"
+
+
 SCHEMA = {
     "deck": {"reltol": positive, "trtol": positive, "steps": whole(1), "t1": positive, "settle_fixed": positive,
              "settle_transitions": whole(1), "per_deck": whole(2)},
@@ -54,10 +72,10 @@ SCHEMA = {
     "refine": {"rel": positive, "abs": positive, "rounds": whole(0), "new_per_axis": whole(1)},
     "mis": {"slew_min": positive, "slew_points": whole(2), "load_min": positive, "load_points": whole(2),
             "unseen": cells_pattern, "sign_floor": positive, "groups": whole(1)},
-    "skew": {"ramp": positive, "loads": rising_loads(1), "step": positive, "last": positive},
+    "skew": {"ramp": positive, "loads": rising_loads(1), "step": positive, "last": positive, "groups": group_names},
     "fit": {"floor": positive, "share": fraction, "gate": positive},
 }
-OPTIONAL = {("sis", "arcs"), ("mis", "groups")}
+OPTIONAL = {("sis", "arcs"), ("mis", "groups"), ("skew", "groups")}
 LIMIT = {"decks": whole(0), "steps": whole(0)}
 
 
