@@ -17,7 +17,7 @@ ALL_CELLS = $(subst $(space),$(comma),$(strip $(shell cat $(CELLS) $(CONFIRM_CEL
 # Run a stage and print its wall time, which .ci/run gathers into its table of phases.
 timed = start=$$(date +%s); $(2); code=$$?; echo "stage $(1): exit $$code, wall time $$(( $$(date +%s) - start )) s"; exit $$code
 
-.PHONY: install flow check netlists discover confirm sweep fit lib plan clean extraction-study discovery-report nand-report reff-report fit-report accuracy-report bench yosys-cases
+.PHONY: install flow check netlists discover confirm sweep fit lib plan clean extraction-study reff-study discovery-report nand-report reff-report fit-report accuracy-report bench yosys-cases
 
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -57,6 +57,8 @@ discovery-report: install
 nand-report: install
 	$(WS) report nand --cells $(CELLS) --set $(SET)
 
+# A set whose [skew] table names groups (hold-signoff) gives the CI sample, which goes to build/reports/reff.md, and
+# reports/reff.md comes from `make reff-study`.
 reff-report: install
 	$(WS) report reff --cells $(CELLS) --set $(SET)
 
@@ -101,6 +103,19 @@ extraction-study: install
 	  done; \
 	done
 	$(WS) report extraction --set $(SET) --cells $(CELLS)
+
+# Reff study
+# The skew experiment runs on every group with set reff-study, which is hold-signoff without its [skew] groups, in a
+# build folder of its own. The deck cache is shared with the main build because its keys are the decks' contents.
+# Decks are packed for the number of workers, so after a current `make flow` with the same JOBS only the skew
+# experiment is simulated. The report names its run and replaces reports/reff.md and reports/reff.png.
+REFF_STUDY := build/study/reff
+reff-study: install
+	$(WS) --build $(REFF_STUDY) netlists --cells $(CELLS)
+	$(WS) --build $(REFF_STUDY) discover --cells $(CELLS) --json
+	$(WS) --build $(REFF_STUDY) sweep --set reff-study --cells $(CELLS) --jobs $(JOBS) --cache build/cache
+	$(WS) --build $(REFF_STUDY) fit --set reff-study --cells $(CELLS) --pending signoff/pending
+	$(WS) --build $(REFF_STUDY) report reff --set reff-study --cells $(CELLS)
 
 # benchmark
 # The spine sweep runs from nothing in build/bench with a cache of its own, so that every deck is simulated. Its

@@ -1,24 +1,29 @@
 """The skew experiment's sample of groups."""
 
+import argparse
 import copy
 import re
 import tomllib
 
 import pytest
 
-from ward_stack import confirm, fit, mis, sets
+from ward_stack import confirm, fit, mis, reff, sets
 from ward_stack.errors import WardError
 from ward_stack.sets import SETS, load_set
 
 from test_inputs import INV, build, built, cli, error_line, set_text, write_set  # noqa: F401
 from test_mis import CELL, Fake, make_cell, nand2, six, stand_in  # noqa: F401
+from test_nand_report import NAND2, case, write_cell
+from test_nand_report import run as run_nand
+from test_nand_report import write_set as write_nand_set
+from test_nand_report import written as written_nand
 
 A22OI = "sky130_fd_sc_hd__a22oi_2"
 RISE = f"{CELL}:Y-rise:A+B:11"
 FALL = f"{CELL}:Y-fall:A+B:00"
 HOLD_PATH = [RISE, f"{A22OI}:Y-fall:A1+B1:0101"]
 SKEW_SET = (SETS / "hold-signoff.toml").read_text()
-FF = 1e-15
+PS, FF = 1e-12, 1e-15
 
 
 def with_groups(setting, names):
@@ -219,3 +224,58 @@ def test_both_groups_named_in_either_order_sweep_as_every_group(nand2, stand_in,
 def test_an_unknown_name_fails_the_sweep_itself(nand2, stand_in):
     with pytest.raises(WardError, match=re.escape(f"names {CELL}:Y-rise:B+A:11, which is no group")):
         sweep_nand2(nand2, stand_in, [f"{CELL}:Y-rise:B+A:11"])
+
+
+# ---- the reports ----
+
+def study_points(cell, setting):
+    """A pessimistic point at the first load and an optimistic one at the second."""
+    base = {"cell": cell, "group": 0, "pins": ["A", "B"], "tag": "speedup", "victim": "A", "late": {"B": 0.0},
+            "skews": [0.0]}
+    loads = setting["skew"]["loads"]
+    return [base | {"load": loads[0], "error": -0.02}, base | {"load": loads[1], "error": 0.01}]
+
+
+@pytest.mark.parametrize("name", ["hold-signoff", "reff-study"])
+def test_the_ci_sample_report_stays_in_the_build_and_the_study_writes_reports(tmp_path, monkeypatch, capsys, name):
+    monkeypatch.chdir(tmp_path)
+    sweep = {"commit": "abc1234", "ngspice": "ngspice-45", "date": "2026-12-20"}
+    monkeypatch.setattr(reff, "study_cell", lambda build, cell, setting: (sweep, study_points(cell, setting)))
+    args = argparse.Namespace(set_name=name, build="build/here", cells=[CELL])
+    assert reff.report_reff(args) == 0
+    print(capsys.readouterr().out)
+
+    # check where each report went
+    folder = tmp_path / ("build/here/reports" if name == "hold-signoff" else "reports")
+    assert sorted(path.name for path in folder.iterdir()) == ["reff.md", "reff.png"]
+    assert (tmp_path / "reports").exists() is (name == "reff-study")
+    text = (folder / "reff.md").read_text()
+
+    # check that it names its run, and the sample its groups
+    assert f"report reff --set {name} --cells {CELL}` at commit " in text
+    assert f"from the sweeps and fits of set {name}:" in text
+    assert f"- {CELL}: set {name}, commit abc1234, ngspice-45, 2026-12-20" in text
+    sample = "# Reff against ngspice over the skew experiment (CI sample)" in text
+    assert sample is (name == "hold-signoff")
+    assert all((f"- {group}" in text) is sample for group in HOLD_PATH)
+    assert ("reports/reff.md, which `make reff-study` writes" in text) is sample
+
+
+def test_the_nand_report_reads_no_skew_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    build = tmp_path / "build"
+
+    # write the report of a sweep without skew entries, then of one with a table and a group outside the sample
+    setting = write_nand_set(tmp_path, SKEW_SET)
+    write_cell(build, setting, NAND2)
+    assert run_nand(capsys, tmp_path, [NAND2])[0] == 0
+    plain = written_nand(tmp_path)
+    sweep = case("nand_finding_two_groups.json")
+    rise, fall = sweep["mis"]["groups"]
+    rise["skew"] = {"victim": "A", "axes": [["B"]], "skews": [0.0], "loads": [10 * FF], "d_MIS": [[30 * PS]]}
+    fall["skew"] = {"skipped": mis.OUTSIDE_SAMPLE}
+    write_cell(build, setting, NAND2, sweep)
+    code, out, err = run_nand(capsys, tmp_path, [NAND2])
+    print(out)
+    assert code == 0, err
+    assert written_nand(tmp_path) == plain
