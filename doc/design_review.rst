@@ -579,14 +579,16 @@ on the sweep of the CI build of 54ddbcf (the six cells, set hold-signoff), and b
      - covered by
    * - F1
      - The plan's refinement of the aligned grid simulates the middle of a grid cell in log axes and adds its slew
-       and load to the grid where R's interpolation misses there by more than 0.015. The set's unseen points are
-       such middles, so refinement would turn an unseen point into a training point.
+       and load to the grid where R's interpolation misses there by more than 0.015. The set's unseen points were
+       such middles, so refinement would have turned an unseen point into a training point. On 7x7, 11 of 188
+       group victims missed the unseen-point gate, every one at 988 ps in the last slew interval and 0.75 or
+       0.80 fF (a22oi_2 {A1,B1} victim A1 by 0.0343, ten o211ai_1 Y-fall victims by 0.0322 to 0.0635).
      - medium
-     - None yet: the grid stays 7x7, and refinement needs mid-points of its own. On 7x7, 11 of 188 group victims
-       miss the unseen-point gate, every one at 988 ps in the last slew interval and 0.75 or 0.80 fF (a22oi_2
-       {A1,B1} victim A1 by 0.0343, ten o211ai_1 Y-fall victims by 0.0322 to 0.0635). They stand on
-       signoff/pending, and the bench leaves them out of its figure.
-     - pending rows ``plan:mis:refine`` and ``plan:fit:unseen:*``
+     - The unseen points lie at one third of a sub-cell of their starting cell (fourth round, U1), and the probes at
+       halvings, so no probe is ever an unseen point. After one round of R's refinement all 11 pass (worst 0.0144,
+       o211ai_1 Y fall {A1,B1,C1} victim C1), and their pending rows are gone.
+     - tests/test_mis.py ``test_unseen_points_lie_off_every_line_and_probe_of_a_grid_refined_in_both_axes``; the
+       fit of the eight cells (``make flow``) and the bench ``unseen`` in CI
    * - F2
      - R's domain is not a rectangle of the grid. At a 5% share, 81 of the 9,212 points of the 188 group victims
        lie outside it (a22oi_2 45, o211ai_1 30, nand2_8 6), all at slow slews into small loads, so a bicubic
@@ -635,6 +637,20 @@ on the sweep of the CI build of 54ddbcf (the six cells, set hold-signoff), and b
      - low
      - A point on a grid line takes the first cell beside it whose four corners are in the domain.
      - tests/test_fit.py ``test_a_point_on_an_inner_grid_line_takes_the_whole_cell_beside_it``
+
+   * - F8
+     - A fit was made from, and read from, a sweep whose netlist, set file or discovery record had changed since.
+       After a whole flow, ``ward-stack netlists --cells sky130_fd_sc_hd__nand2_8 --parasitics c`` rewrote the
+       netlist, and ``ward-stack fit`` still exited 0 and wrote the fit, and ``report fit``, ``report reff`` and
+       the benches read it, while ``lib`` refused the same sweep.
+     - high
+     - The fit, its report, the Reff study and the benches read the sweep through lib's check (the discovery record
+       against the netlist, then the sweep against the netlist, set file and discovery record), and then the fit
+       against the sweep. They end with one line that names the stage to run again.
+     - tests/test_fit.py ``test_fit_refuses_a_sweep_whose_inputs_changed``,
+       ``test_fit_report_refuses_a_fit_whose_sweep_inputs_changed`` and
+       ``test_bench_refuses_a_fit_whose_sweep_was_made_from_another_netlist`` (each failed before the fix, except
+       the fit's changed-set case, which was already refused)
 
 Findings of the third review round
 ----------------------------------
@@ -794,7 +810,100 @@ of the eight. Each probe was run again on the code as it stood before the fix an
        netlist: R falls from about 0.4 to -0.69 between 800 and 1500 ps at loads under 13 fF; trained on 7x7, the
        cubic spline missed by 0.043 at 304 unseen points, and by 0.0073 on 13x13.
      - high
-     - The aligned grid starts at 7x7 (built) and is refined where a simulated mid-point misses R's interpolation by
-       more than 0.015, up to the set's rounds.
-     - The 7x7 grid: tests/test_mis.py ``test_sweep_files_every_value_at_its_point``. The refinement needs the fit's
-       interpolator: pending row ``plan:mis:refine``
+     - The aligned grid starts at 7x7 and is refined per cell where a probe at a cell's log mid-point misses R's
+       or Rtr's interpolation by more than 0.015, or the early bound in ps (fourth round, U2).
+     - tests/test_mis_refine.py; the fit of the eight cells in CI (a22oi_2's worst unseen error 0.0107)
+
+Findings of the fourth review round
+-----------------------------------
+
+These come from the fourth reading of the design, on R's refinement and the CI budget, with figures from a clean
+clone of 1e2189a built with 6 workers. The covering runs are the flow of the eight cells with one round of R's
+refinement (``make flow``, 4 workers, on the cache of an earlier flow) and CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 7 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - Unseen points counted on the final grid leave whole bands of it unjudged, and refinement per group gives
+       each group points of its own: one round on a22oi_2 (lines at 988 ps and 0.797 fF) left no unseen point at
+       651 to 988 ps or 20.9 to 53.2 fF.
+     - high
+     - The set's pattern counts cells of the starting 7x7 grid. Each point lies at one third, in log slew and log
+       load, of the final sub-cell at its starting cell's lower corner (upper corner in an axis where the cell is
+       the last interval), placed and simulated after refinement. The grid is refined per cell, so that every
+       group of a cell shares one grid and one set of unseen points.
+     - tests/test_mis.py ``test_unseen_points_lie_off_every_line_and_probe_of_a_grid_refined_in_both_axes``,
+       ``test_an_unseen_point_lies_at_one_third_of_the_sub_cell_at_its_starting_cells_corner`` and
+       ``test_an_unseen_cell_just_past_the_starting_grid_fails_naming_the_set``
+   * - U2
+     - A probe judged on R against 0.015 alone passes where the early table misses its bound, and Rtr was never
+       probed: a22oi_2 A1 ``A2&!B1&!B2`` Y-fall at 988 ps and 0.797 fF misses R by 0.0142 but the delay by
+       2.06 ps against 2.00; nand2_8 A ``when B`` rise at 988 ps and 504 fF misses Rtr by 0.0303.
+     - high
+     - A probe misses when R or Rtr of a group victim lies more than 0.015 from the fit, or when that difference
+       times d_SIS (tr_SIS) passes max(2.5% of min(SIS, MIS), 1 ps), half the early table's bound. In the flow of
+       the eight cells 76 of 180 probes missed, and every cell with groups took its cap of two lines on each axis.
+       At 68 of the 76 the worst group victim missed by Rtr alone, 7 by R alone and 1 by the bound in ps.
+     - tests/test_mis_refine.py ``test_a_probe_missing_by_0_0151_misses_and_one_by_0_0149_does_not`` and
+       ``test_a_probe_just_past_half_the_early_bound_in_ps_misses``, each for R and Rtr
+   * - U3
+     - The 30-minute budget left out the refinement's own cost: 5,062 first-round probe transients on the six
+       cells.
+     - medium
+     - The skew experiment runs in CI on the hold path's two groups only (78 transients against 8,907), the bench
+       cache serves the copy of ``least_speedup``, and the refinement runs one round. A second round, probed on
+       the cells that the first round's lines made, took every victim's worst unseen error under 0.015 but ran
+       20,460 transients against one round's 9,088.
+     - CI's table of phases, benches and faults; reports/performance.md
+   * - U4
+     - Without a cap on the lines of a round the count limits could not bound the refinement: every probe missing
+       gives 3.2, 15.4 and 63 times the aligned part for 1, 2 and 3 rounds.
+     - medium
+     - At most ``new_per_axis`` lines on each axis a round, worst first, ties broken by the lower slew, then the
+       lower load. The plan's bound is every probe missing for ``rounds`` rounds, and the set's limits are that
+       bound (110 decks and 1,931,200 steps for the six cells with 55 workers).
+     - tests/test_mis_refine.py ``test_more_misses_than_the_cap_keep_the_worst_in_both_orders``,
+       ``test_a_tie_goes_to_the_lower_slew_then_the_lower_load``, ``test_a_refinement_limit_just_past_the_plan_fails``
+       and ``test_a_round_limit_bounds_the_plan``
+   * - U5
+     - Probing with the fit's interpolation from the sweep made an import circle (mis, fit, confirm, mis).
+     - medium
+     - The surface and R's domain live in surface.py, a bottom module that the sweep and the fit both import.
+     - tests/test_imports.py ``test_the_package_has_no_import_circle``; ``farm-studio look``
+   * - U6
+     - "A probe trains nothing" was untrue for a probe that splits its cell, whose point lies on both new lines.
+     - low
+     - A probe whose slew and load are both lines of the new grid is a grid point with the values already
+       simulated, and is not simulated again.
+     - tests/test_mis_refine.py ``test_a_probe_on_both_new_lines_is_a_grid_point_and_is_not_simulated_again``
+   * - V1
+     - With the skew experiment sampled in hold-signoff, CI's ``make reff-report`` would rewrite the committed
+       reports/reff.md (the tables of every group) from the two hold-path groups and still call it the study.
+     - low
+     - A set that names its ``[skew] groups`` writes its report to BUILD/reports, headed as the CI sample with its
+       names. reports/reff.md comes from a set with every group, which ``make reff-study`` sweeps in
+       build/study/reff.
+     - tests/test_mis_skew.py ``test_the_ci_sample_report_stays_in_the_build_and_the_study_writes_reports``
+   * - V2
+     - The deck cache that ``make reff-study`` shares with the main build is keyed by deck text, and decks are
+       packed for the count of workers, so a study run with another JOBS than the flow simulates again every part
+       whose deck count is below the workers.
+     - medium
+     - None in code. The Makefile says that the study costs only the skew experiment after a current
+       ``make flow`` with the same JOBS.
+     - A reff-study run on inv_1: 11 of 11 decks answered from the cache at 1 and 2 workers
+   * - V3
+     - The pending keys take a group's start levels in the discovery record's order, and the skew names and the
+       fit's group names in sorted-pin order, so a cell whose inputs are not listed sorted would give one group
+       two names.
+     - low
+     - One function, ``mis.group_key``, names the skew sample, and a test holds it equal to the group part of both
+       pending keys for every group of the kit's cells.
+     - tests/test_mis_skew.py ``test_a_group_name_is_the_group_part_of_its_pending_keys``

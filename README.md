@@ -76,7 +76,7 @@ Each stage reads only what the stage before it wrote under build/.
 | `ward-stack report extraction --set hold-signoff --cells LIST` | reports/extraction.md, from build/study/{plain,c,rc} |
 | `ward-stack report discovery --cells LIST [--set hold-signoff]` | reports/discovery.md, from build/discover and build/confirm (`make discovery-report`) |
 | `ward-stack report nand --set hold-signoff --cells LIST` | reports/nand-finding.md, from the sweep's MIS section (`make nand-report`) |
-| `ward-stack report reff --set hold-signoff --cells LIST` | reports/reff.md and reports/reff.png, from the skew experiment and the fit (`make reff-report`) |
+| `ward-stack report reff --set SET --cells LIST` | reports/reff.md and reports/reff.png from the skew experiment and the fit of a set that sweeps every group (`make reff-study`), or BUILD/reports/reff.md and reff.png, headed as the CI sample, for a set that names its `[skew] groups` (`make reff-report`) |
 | `ward-stack report accuracy --set hold-signoff --cells LIST` | reports/sis-accuracy.md and reports/sis-accuracy/CELL.png, from signoff's build/signoff/ward-stack/models/reference.tt.csv and report.json (`make accuracy-report`, after `signoff run`) |
 
 LIST is a list file (one cell per line, `#` starts a comment, a byte order mark is ignored) or cell names separated
@@ -155,22 +155,45 @@ transitions in the library's terms. The output must start and end within 10% of 
 | part | points | runs at each point |
 |---|---|---|
 | mis_aligned | the aligned grid: the SIS slew range (10 ps to default_max_transition) and load range (0.5 fF to the cell's maximum load), geometric, 7x7 in sets/hold-signoff.toml | every group aligned (skew 0), and each victim alone on its reference arc |
-| unseen | the middles, in log axes, of the grid cells that the set's `unseen` names, the last interval of both axes among them | as on the grid, kept apart from it |
+| mis_refine | R's refinement of each cell's aligned grid: probes at the log mid-points of grid cells in R's domain, then the grid points of the lines that missing probes add | as on the grid |
+| unseen | one point in each starting grid cell that the set's `unseen` names, the last interval of both axes among them, placed after refinement | as on the grid, kept apart from it |
 | skew | 20 ps full-swing ramps (a Liberty slew of 12 ps), loads 10, 20 and 40 fF, aggressors 0 to 250 ps late in 25 ps steps (the TAU 2015 slides, page 33) | the group with its victim at t1, and every pin of the group alone |
+
+R's refinement runs per cell, so that every group of a cell shares one grid. A round places a probe at the log
+mid-point of each grid cell whose four corners lie in R's domain for at least one group victim (every such cell in
+the first round, and in later rounds only the cells that new lines made) and runs every group and victim there. A
+probe misses when R or Rtr of a group victim lies more than `r` (0.015, half the R gate) from the fit's own
+interpolation, or when that difference times d_SIS (tr_SIS) passes max(`rel` of min(SIS, MIS), `abs`), half the
+early table's bound of 5% or 2 ps. The missing probes add their slew and load lines, worst first, at most
+`new_per_axis` on each axis a round, ties broken by the lower slew and then the lower load, and the new grid points
+are simulated. A probe that lies on both new lines is kept as a grid point. sets/hold-signoff.toml runs one round of
+at most two lines on each axis (`[mis_refine]`), and the sweep prints each cell's probes, misses and added lines.
+The unseen points are then placed on the refined grid: in its starting cell, each lies at one third, in log slew
+and log load, of the final sub-cell at the cell's lower corner, or its upper corner in an axis where the cell is
+the last interval. Lines and probes fall only at halvings of starting cells, so no unseen point is ever a grid
+point or a probe.
 
 R = d_MIS / d_SIS is formed later from two runs at one point, never from an interpolated SIS table, so each victim
 runs at every point of its group. A victim run that several groups share (the six cells' 188 victims need only 62
-runs) is simulated once per point. The skew experiment takes only the groups whose aligned d_MIS is below the
-first victim's d_SIS at the primary-region point (the grid's fastest slew and largest load). A two-pin group has
+runs) is simulated once per point. The skew experiment takes the groups named in the set's `[skew] groups`, or every
+group where the key is absent. Of those, it takes only the ones whose aligned d_MIS is below the first victim's
+d_SIS at the primary-region point (the grid's fastest slew and largest load). A name reads
+CELL:OUTPUT-EDGE:PIN+PIN:START with the start levels in sorted-pin order, as in the pending keys
+(sky130_fd_sc_hd__a22oi_2:Y-fall:A1+B1:0101). A garbled name fails the set, and a name of a swept cell that matches
+none of its groups fails the sweep. The study is compared and not gated, so sets/hold-signoff.toml names only the
+hold path's two groups, nand2_8 Y-rise {A,B} and a22oi_2 Y-fall {A1,B1} from A2 = B2 = 1, and
+sets/reff-study.toml is the same set without the key. A two-pin group has
 one skew axis and a three-pin group the whole skew1 x skew2 plane. A larger group keeps two axes, with its
-aggressors split in pin order into two fixed sets, the first holding the larger half. A group that does not speed
-up keeps the reason in its `skew` entry.
+aggressors split in pin order into two fixed sets, the first holding the larger half. A group that is not named
+or does not speed up keeps the reason in its `skew` entry.
 
 build/sweep/SET/CELL.json holds the section under `mis`: the grid (`slews`, `loads`), the `unseen` points, the
 `primary` point and per group its `aligned` tables (rows by slew, columns by load), its `unseen` values, each
 victim's tables, and its `skew` table with every input's own d_SIS and tr_SIS at each load. Every value is stored
-beside the name of the deck that measured it. The set's `mis_aligned`, `unseen` and `skew` limits hold what
-`--plan` counts, where the skew part is the bound in which every group takes a table. `--sis-only` skips the MIS
+beside the name of the deck that measured it. The set's `mis_aligned`, `mis_refine`, `unseen` and `skew` limits hold
+what `--plan` counts, where the refinement is the bound in which every probe misses and the skew part the bound in
+which every named group takes a table. The section's `refinement` holds each cell's starting grid and, per round,
+its probes, its missing probes with their sizes and the lines they added. `--sis-only` skips the MIS
 parts, and `--arcs` keeps the MIS section of the previous result, after checking the parts it keeps: a garbled
 previous result fails before any deck runs and is left as it was. A group that is garbled in the discovery record,
 or whose pins move in opposite directions, fails the sweep with its name.
@@ -202,13 +225,19 @@ R from the fit at the experiment's slew and load, Neff from the pseudo-current o
 (k_tr = 0.45, pulses of unit area). reports/reff.md gives the signed error Reff - R_ngspice per load as text
 histograms, with reports/reff.png beside it, and lists every optimistic point.
 
+`make reff-study` runs netlists, discovery, the sweep with set reff-study and the fit in build/study/reff, sharing
+the main build's deck cache. It then writes reports/reff.md, which names its command, commit, date and set. After a
+current `make flow` with the same JOBS, only the skew experiment is simulated. CI's `make reff-report` on
+hold-signoff writes the two-group sample to build/reports/reff.md and leaves reports/reff.md alone.
+
 ## Results and their inputs
 
 Each stage's result records the SHA-256 digests of what it was made from, under `made_from`: a discovery record its
 netlist, and a sweep and a confirmation their netlist, set file and discovery record. `ward-stack sweep` (with or
-without `--arcs`), `lib` and `report discovery` refuse a result whose inputs have changed since it was made, and
-name the stage to run again. After you edit a netlist or a set file, run discovery, the sweep and `lib` of the cell
-again. Each result and report also records the commit of the work tree that holds the ward_stack code that ran,
+without `--arcs`), `fit`, `lib`, the reports `discovery`, `nand`, `fit` and `reff`, and the benches refuse a result
+whose inputs have changed since it was made, and name the stage to run again. A fit is also refused where its
+sweep's own netlist, set file or discovery record has changed. After you edit a netlist or a set file, run
+discovery, the sweep, `fit` and `lib` of the cell again. Each result and report also records the commit of the work tree that holds the ward_stack code that ran,
 whichever folder you run the command from, or `unknown` where that code lies outside a git work tree.
 
 A deck's cache key covers its text, the ngspice version and the digest of every file that it includes, followed
