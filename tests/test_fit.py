@@ -79,7 +79,8 @@ def sweep_result(errors=(0.0, 0.0), made_from=None) -> dict:
              "aligned": {"d_MIS": d_mis, "tr_MIS": tr_mis},
              "unseen": {"d_MIS": unseen_d_mis, "tr_MIS": unseen_tr_mis},
              "victims": victims, "skew": {"skipped": "not swept here"}}
-    section = {"slews": SLEWS, "loads": LOADS, "unseen": [{"slew": slew, "load": load} for slew, load in UNSEEN],
+    section = {"slews": SLEWS, "loads": LOADS, "refinement": {"start": {"slews": SLEWS, "loads": LOADS}, "rounds": []},
+               "unseen": [{"slew": slew, "load": load} for slew, load in UNSEEN],
                "primary": {"slew": SLEWS[0], "load": LOADS[-1]}, "groups": [group]}
     return copy.deepcopy({"cell": CELL, "set": "fitcase", "made_from": made_from or {}, "mis": section})
 
@@ -360,6 +361,19 @@ def zero_load(sweep):
 @pytest.mark.parametrize("change", [negative_slew, zero_load])
 def test_axis_value_of_zero_or_below_fails(change):
     with pytest.raises(WardError):
+        read_section(garble(change), "case")
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda sweep: sweep["mis"].pop("refinement"), "before R's refinement"),
+    (lambda sweep: sweep["mis"]["refinement"].pop("start"), "has no start"),
+    (lambda sweep: sweep["mis"]["refinement"]["start"].update(slews=SLEWS[:1]), "starting grid is not two or more lines"),
+    (lambda sweep: sweep["mis"]["refinement"]["start"].update(loads=[LOADS[0] * 0.9] + LOADS[1:]),
+     "starting grid is not two or more lines"),
+    (lambda sweep: sweep["mis"]["refinement"]["start"].update(slews="all"), "does not hold"),
+])
+def test_a_missing_or_garbled_refinement_start_fails(change, says):
+    with pytest.raises(WardError, match=says):
         read_section(garble(change), "case")
 
 
@@ -686,3 +700,30 @@ def test_least_speedup_patch_turns_the_selector_to_the_greatest_r(tmp_path):
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == "(0.9, 'b')"
     assert worst_r([(0.4, "a"), (0.9, "b"), (0.6, "c")]) == (0.4, "a")
+
+
+def test_the_bench_counts_the_starting_grid_as_aligned_and_the_added_lines_as_refinement(tmp_path, monkeypatch):
+    # the sweep's refinement started from the outer lines and added the middle slew and load
+    setting, sweep_path = build_case(tmp_path)
+    sweep = json.loads(sweep_path.read_text())
+    sweep["mis"]["refinement"]["start"] = {"slews": [SLEWS[0], SLEWS[2]], "loads": [LOADS[0], LOADS[2]]}
+    sweep_path.write_text(json.dumps(sweep))
+    assert run_fit(tmp_path, setting) == 0
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    asked = {}
+
+    def keep(cells, work, *args, **kwargs):
+        asked.update(work)
+        raise WardError("stop after the plan of the runs")
+
+    monkeypatch.setattr(bench, "simulate", keep)
+    with pytest.raises(WardError, match="stop after"):
+        direct_runs([CELL], str(setting), tmp_path / "build", "mis_aligned")
+    points = {part: {(slew, load) for _, slew, load in entries[CELL]} for part, entries in asked.items()}
+    print({part: len(found) for part, found in points.items()})
+    assert points["mis_aligned"] == {(slew, load) for slew in (SLEWS[0], SLEWS[2]) for load in (LOADS[0], LOADS[2])}
+    assert points["mis_refine"] == {(slew, load) for slew in SLEWS for load in LOADS} - points["mis_aligned"]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .cells import load_cell
 from .errors import WardError
-from .fit import group_name, read_fit
+from .fit import group_name, need, read_fit
 from .kit import Kit
 from .mis import group_run, point_runs, simulate, swept_groups, victim_run
 from .pool import Pool
@@ -48,7 +48,7 @@ def direct_runs(names, set_name, build: Path, part: str) -> list[tuple]:
     found = environment()
     setting, kit = load_set(set_name), Kit()
     header = kit.header("tt")
-    cells, fits, groups, points, max_load = [], {}, {}, {}, {}
+    cells, fits, groups, points, max_load, started = [], {}, {}, {}, {}, {}
     for name in names:
         cell = load_cell(name, build, setting, kit, header)
         cell.includes = (found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"])
@@ -58,6 +58,8 @@ def direct_runs(names, set_name, build: Path, part: str) -> list[tuple]:
             points[name] = [(point["slew"], point["load"]) for point in fit["unseen"]]
         else:
             points[name] = list(itertools.product(fit["slews"], fit["loads"]))
+            start = need(fit, "start", path)
+            started[name] = set(itertools.product(need(start, "slews", path), need(start, "loads", path)))
         max_load[name] = fit["loads"][-1]
         cells.append(cell)
         fits[name] = fit
@@ -67,7 +69,13 @@ def direct_runs(names, set_name, build: Path, part: str) -> list[tuple]:
     cache = Path(tempfile.mkdtemp(dir=folder, prefix="cache-"))
     jobs = len(os.sched_getaffinity(0))
     pool = Pool(folder, jobs, setting["limits"], cache)
-    work = {part: {cell.name: point_runs(groups[cell.name], points[cell.name]) for cell in cells}}
+    # The grid's starting points count against the aligned part's limits and the refinement's points against its own.
+    if part == "unseen":
+        work = {part: {cell.name: point_runs(groups[cell.name], points[cell.name]) for cell in cells}}
+    else:
+        work = {kind: {cell.name: point_runs(groups[cell.name], [point for point in points[cell.name]
+                                                                 if (point in started[cell.name]) == (kind == part)])
+                       for cell in cells} for kind in (part, "mis_refine")}
     values = simulate(cells, work, pool, max_load, f"bench {part}")
     *_, total = pool.summary()
     print(f"bench {part}: {total}, {jobs} workers")

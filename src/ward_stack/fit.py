@@ -71,6 +71,13 @@ def read_section(sweep, shown) -> dict:
     if (len(slews) < 2 or len(loads) < 2 or slews != sorted(set(slews)) or loads != sorted(set(loads))
             or slews[0] <= 0 or loads[0] <= 0):
         raise WardError(f"{shown}: the aligned grid's slews and loads are not two or more rising positive values each")
+    first = need(need(section, "refinement", f"{shown} (a sweep made before R's refinement?)"), "start", shown)
+    first = {name: vector(need(first, name, shown), len(first[name]) if isinstance(first[name], list) else -1,
+                          f"{shown} mis refinement start {name}") for name in ("slews", "loads")}
+    if not set(first["slews"]) <= set(slews) or not set(first["loads"]) <= set(loads) or len(first["slews"]) < 2 \
+            or len(first["loads"]) < 2:
+        raise WardError(f"{shown}: the refinement's starting grid is not two or more lines of the aligned grid on each "
+                        "axis")
     unseen = need(section, "unseen", shown)
     if not isinstance(unseen, list) or any(not isinstance(point, dict) for point in unseen):
         raise WardError(f"{shown}: mis unseen is not a list of points")
@@ -117,7 +124,7 @@ def read_section(sweep, shown) -> dict:
             positive_transitions(entry["victims"][-1]["tr_SIS"], f"{shown_victim} aligned tr_SIS")
             positive_transitions([entry["victims"][-1]["unseen_tr_SIS"]], f"{shown_victim} unseen tr_SIS")
         checked.append(entry)
-    return {"slews": slews, "loads": loads, "unseen": unseen, "groups": checked}
+    return {"slews": slews, "loads": loads, "start": first, "unseen": unseen, "groups": checked}
 
 
 # ---------------------------------------------------------------- the fit
@@ -199,7 +206,8 @@ def fit_cell(sweep, shown, rule) -> dict:
         entry = {key: group[key] for key in ("pin", "edge", "pins", "start", "tag", "n_mis")}
         entry["victims"] = [fit_victim(slews, loads, unseen, group, victim, rule) for victim in group["victims"]]
         groups.append(entry)
-    return {"slews": slews, "loads": loads, "unseen": [{"slew": slew, "load": load} for slew, load in unseen],
+    return {"slews": slews, "loads": loads, "start": section["start"],
+            "unseen": [{"slew": slew, "load": load} for slew, load in unseen],
             "groups": groups, "arcs": worst_per_arc(slews, loads, groups)}
 
 
