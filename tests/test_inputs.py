@@ -766,7 +766,7 @@ def test_temporary_names_belong_to_one_process(build, tmp_path, capsys, monkeypa
 # ---------------------------------------------------------------- the sweep's summary
 
 def test_the_summary_counts_cached_decks_apart(build, capsys, monkeypatch):
-    def stand_in(deck, folder, build_, from_cache=None, cache=None, usage=None):
+    def stand_in(deck, folder, build_, from_cache=None, cache=None, usage=None, key_of=None):
         if deck.name.endswith("cached"):
             from_cache.append(deck.name)
         return {}

@@ -39,7 +39,7 @@ class PlausiblePool(ClosedFormPool):
 def standing_in(closed_form, kept):
     """run_deck that answers each deck from the closed forms of tests/test_sweep.py and keeps the answer as a cache
     entry, as ngspice's answer would be kept."""
-    def run(deck, folder, build, from_cache=None, cache=None, usage=None):
+    def run(deck, folder, build, from_cache=None, cache=None, usage=None, key_of=None):
         values = closed_form.run([deck], TITLES[deck.part])[0]
         key = spice.deck_key(deck.text)
         path = (cache or build / "cache") / f"{key}.json"

@@ -16,7 +16,7 @@ from tqdm import tqdm
 
 from .decks import Deck
 from .errors import WardError
-from .spice import run_deck
+from .spice import deck_key, run_deck
 
 
 def pack(work, per_deck: int, jobs: int, each: int = 1) -> list[tuple]:
@@ -81,12 +81,14 @@ def usable_cores() -> int:
 
 
 class Pool:
-    """--jobs workers, each with its own run folder BUILD/runs/wK, and a progress bar over decks."""
+    """--jobs workers, each with its own run folder BUILD/runs/wK, and a progress bar over decks. The cache is looked
+    up by `key_of(deck text)`."""
 
-    def __init__(self, build: Path, jobs: int, limits=None, cache: Path | None = None):
+    def __init__(self, build: Path, jobs: int, limits=None, cache: Path | None = None, key_of=deck_key):
         if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 0:
             raise WardError(f"--jobs {jobs} is not a whole number of workers (0 or more; 0 takes every core this process may use)")
         self.build, self.jobs, self.limits, self.cache = build, jobs or usable_cores(), limits or {}, cache
+        self.key_of = key_of
         self.parts = {}
         self.simulated, self.from_cache = {}, {}         # {part: (decks, steps)}
         self.usage = {}                                  # {part: {"transients", "cpu", "transient", "python", "wall"}}
@@ -124,7 +126,7 @@ class Pool:
             folder = self.folders.get()
             try:
                 hits, usage = [], {}
-                return run_deck(deck, folder, self.build, hits, self.cache, usage), bool(hits), usage
+                return run_deck(deck, folder, self.build, hits, self.cache, usage, self.key_of), bool(hits), usage
             finally:
                 self.folders.put(folder)
 
@@ -194,6 +196,11 @@ class Pool:
             lines.append(f"  {part:12s} {self.parts[part][0]:6d} {run:6d} {cost['transients']:10d} {cost['wall']:8.1f} "
                          f"{cost['cpu']:13.1f} {cost['python']:12.1f} {cost['transient']:11.1f} {ratio:>6s}")
         return lines
+
+    def answered(self) -> tuple[int, int]:
+        """(decks run in ngspice, decks answered from the cache) over every part."""
+        return (sum(count for count, _ in self.simulated.values()),
+                sum(count for count, _ in self.from_cache.values()))
 
     def summary(self) -> list[str]:
         lines = []

@@ -50,7 +50,40 @@ def deck_key(text: str) -> str:
     """The cache key of a deck: its text, the ngspice version, and the path and digest of every file it includes.
     A deck names its model files only by path, so a model file edited in place must change the key."""
     included = [f"{path} {value}" for path, value in included_digests(text).items()]
-    return hashlib.sha256("\n".join([text, ngspice_version()] + included).encode()).hexdigest()
+    return hashlib.sha256("\n".join([text, ngspice_version()] + included).encode(errors="surrogateescape")).hexdigest()
+
+
+def content_key(text: str) -> str:
+    """The bench cache's key: the deck text with each included path replaced by the content digest of the file it
+    names, and the ngspice version. Equal decks whose included files have equal contents at other paths share it."""
+    lines = text.splitlines(keepends=True)
+    for number, name in include_lines(text):
+        lines[number - 1] = without_path(lines[number - 1], content_digest(named_file(name, None, number)))
+    return hashlib.sha256("".join(lines + ["\n", ngspice_version()]).encode(errors="surrogateescape")).hexdigest()
+
+
+def content_digest(path: Path, above: tuple = ()) -> str:
+    """SHA-256 of a file's bytes with each included path taken out, and of the line number and content digest of
+    every file that it includes, recursively. An include of a file above it in the chain (a .lib section of its
+    own file) counts by that file's level, so that the walk ends."""
+    _, names, bare = _read(path, _stamp(path))
+    parts = [bare]
+    chain = above + (path,)
+    for number, name in names:
+        inside = named_file(name, path, number)
+        parts.append(f"{number} level {chain.index(inside)}" if inside in chain else
+                     f"{number} {content_digest(inside, chain)}")
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
+def without_path(line: str, replacement: str = "") -> str:
+    """An include line with its named path, quotes and all, replaced."""
+    match = INCLUDE.match(line)
+    group = next(k for k in range(1, 4) if match.group(k) is not None)
+    start, end = match.span(group)
+    if group < 3:
+        start, end = start - 1, end + 1
+    return line[:start] + replacement + line[end:]
 
 
 def included_files(text: str) -> list[Path]:
@@ -65,19 +98,25 @@ def included_digests(text: str) -> dict[Path, str]:
 
     def visit(names, source):
         for number, name in names:
-            if source is None and not os.path.isabs(name):
-                raise WardError(f"a deck includes {name!r} by a relative path, which its run folder does not hold; "
-                                "a deck's includes must be absolute")
-            path = Path(os.path.normpath(Path(source.parent if source else "/") / name))
+            path = named_file(name, source, number)
             if path in found:
                 continue
-            if not path.is_file():
-                raise WardError(f"{source or 'a deck'} line {number} includes {path}, which is missing")
-            found[path], names_inside = _read(path, _stamp(path))
+            found[path], names_inside, _ = _read(path, _stamp(path))
             visit(names_inside, path)
 
     visit(include_lines(text), None)
     return found
+
+
+def named_file(name: str, source: Path | None, number: int) -> Path:
+    """The file that line NUMBER of an included file (or of the deck, where `source` is None) names."""
+    if source is None and not os.path.isabs(name):
+        raise WardError(f"a deck includes {name!r} by a relative path, which its run folder does not hold; "
+                        "a deck's includes must be absolute")
+    path = Path(os.path.normpath(Path(source.parent if source else "/") / name))
+    if not path.is_file():
+        raise WardError(f"{source or 'a deck'} line {number} includes {path}, which is missing")
+    return path
 
 
 def include_lines(text: str) -> tuple:
@@ -88,9 +127,16 @@ def include_lines(text: str) -> tuple:
 
 # Read each included file once per process for as long as its stamp holds.
 @functools.lru_cache(maxsize=None)
-def _read(path: Path, stamp: tuple) -> tuple[str, tuple]:
+def _read(path: Path, stamp: tuple) -> tuple[str, tuple, str]:
+    """(SHA-256 of the file, its include lines, SHA-256 of the file with every included path taken out)."""
     data = path.read_bytes()
-    return hashlib.sha256(data).hexdigest(), include_lines(data.decode(errors="replace"))
+    text = data.decode(errors="surrogateescape")
+    names = include_lines(text)
+    lines = text.splitlines(keepends=True)
+    for number, _ in names:
+        lines[number - 1] = without_path(lines[number - 1])
+    bare = hashlib.sha256("".join(lines).encode(errors="surrogateescape")).hexdigest()
+    return hashlib.sha256(data).hexdigest(), names, bare
 
 
 def _stamp(path: Path) -> tuple:
@@ -194,11 +240,12 @@ def read_cache(path: Path, key: str, deck: Deck) -> dict | None:
 
 
 def run_deck(deck: Deck, folder: Path, build: Path, from_cache: list | None = None, cache: Path | None = None,
-             usage: dict | None = None) -> dict:
-    """{measurement: value} of every expected measurement, from the cache (default BUILD/cache) or from one ngspice
-    run in the folder. A deck answered from the cache has its name appended to `from_cache`, when given; a deck run
-    in ngspice puts its CPU seconds, its transient-analysis seconds and its wall seconds into `usage`, when given."""
-    key = deck_key(deck.text)
+             usage: dict | None = None, key_of=deck_key) -> dict:
+    """{measurement: value} of every expected measurement, from the cache (default BUILD/cache, keyed by `key_of`)
+    or from one ngspice run in the folder. A deck answered from the cache has its name appended to `from_cache`,
+    when given; a deck run in ngspice puts its CPU seconds, its transient-analysis seconds and its wall seconds into
+    `usage`, when given."""
+    key = key_of(deck.text)
     cached = (cache or build / "cache") / f"{key}.json"
     if (values := read_cache(cached, key, deck)) is not None:
         if from_cache is not None:
