@@ -2,7 +2,6 @@
 
 import itertools
 import os
-import tempfile
 from pathlib import Path
 
 from .cells import load_cell
@@ -10,8 +9,9 @@ from .errors import WardError
 from .fit import group_name, read_fit
 from .kit import Kit
 from .mis import group_run, point_runs, simulate, swept_groups, victim_run
-from .pool import Pool
+from .pool import Pool, deck_count, writable_folder
 from .sets import load_set
+from .spice import content_key
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
@@ -62,15 +62,18 @@ def direct_runs(names, set_name, build: Path, part: str) -> list[tuple]:
         cells.append(cell)
         fits[name] = fit
 
-    # simulate in signoff's run folder with a cache of this run's own
-    folder = Path(found["SIGNOFF_DIR"])
-    cache = Path(tempfile.mkdtemp(dir=folder, prefix="cache-"))
+    # simulate in signoff's run folder
+    # Keep the bench cache in the build under a relative name and key it by contents, not paths, because a fault's
+    # copy of the project carries a copy of the build and runs decks equal to the main run's from other folders.
+    folder, cache = Path(found["SIGNOFF_DIR"]), build / "bench-cache"
+    writable_folder(cache, "bench cache folder")
     jobs = len(os.sched_getaffinity(0))
-    pool = Pool(folder, jobs, setting["limits"], cache)
+    pool = Pool(folder, jobs, setting["limits"], cache, content_key)
     work = {part: {cell.name: point_runs(groups[cell.name], points[cell.name]) for cell in cells}}
     values = simulate(cells, work, pool, max_load, f"bench {part}")
-    *_, total = pool.summary()
-    print(f"bench {part}: {total}, {jobs} workers")
+    run, cached = pool.answered()
+    print(f"bench {part}: {deck_count(run)} simulated in ngspice, {deck_count(cached)} answered from the bench cache "
+          f"{cache}, {deck_count(jobs, 'worker')}")
     return [(cell, fits[cell.name], groups[cell.name], points[cell.name], values) for cell in cells]
 
 
