@@ -287,9 +287,7 @@ def test_two_benches_at_once_share_one_bench_cache(main_run, tmp_path):
     assert figures(outputs[0][1]) == figures(outputs[1][1]) == figures(main_run[1])
 
     # check that every entry is whole and no temporary file is left
-    names = sorted(path.name for path in (copy / "build" / "bench-cache").iterdir())
-    print(f"bench cache: {names}")
-    assert len(names) == 2 and all(re.fullmatch(r"[0-9a-f]{64}\.json", name) for name in names)
-    code, out, err = run_bench(copy, signoff_folder(tmp_path / "signoff-again", netlist))
-    assert code == 0, out + err
-    assert counts(out) == (0, 2)
+    paths = sorted((copy / "build" / "bench-cache").iterdir())
+    print(f"bench cache: {[path.name for path in paths]}")
+    assert len(paths) == 2 and all(re.fullmatch(r"[0-9a-f]{64}\.json", path.name) for path in paths)
+    assert all(json.loads(path.read_text())["key"] == path.stem for path in paths)
