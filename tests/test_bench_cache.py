@@ -15,7 +15,6 @@ from ward_stack.cli import main
 from ward_stack.decks import Deck
 from ward_stack.errors import WardError
 from ward_stack.kit import Kit, model_section
-from ward_stack.provenance import digest
 from ward_stack.cells import load_cell
 from ward_stack.sets import SETS, load_set
 
