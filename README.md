@@ -50,7 +50,14 @@ extraction, the very netlists that signoff simulates, and the other six cells on
 reports/extraction.md gives the kit median error of each cell on plain, "c" and "rc" netlists.
 
 Two `[[bench]]` commands of the configuration run `ward-stack bench`, which simulates MIS again on signoff's header
-and netlists in signoff's run folder, with a cache of its own. `bench unseen` prints the worst
+and netlists in signoff's run folder. The benches keep their runs in build/bench-cache, apart from the sweep's
+build/cache. A bench deck's key covers its text with each included path replaced by the digest of that file's
+contents (and of the files it includes in turn) and the ngspice version. A copy of the project at another path, such
+as the copy of the fault `least_speedup`, is therefore answered from the bench cache when nothing it reads has
+changed, and a changed byte in any included file is simulated again. Each bench prints one line with the number of
+decks it simulated and the number the bench cache answered, and a garbled entry ends the bench with exit status 2
+and names the entry to remove. The bench `rwc` counts the starting grid's points against the set's `mis_aligned`
+limits and the refinement's points against `mis_refine`. `bench unseen` prints the worst
 |R_fit - R_ngspice| at the unseen points of R's domain, and `bench rwc` prints the worst difference of Rwc and Rtr
 from the least R and Rtr of direct runs at the grid points. A `[[spec]]` row bounds each at 0.03. Both need the
 build's discovery records and fit results, and fail outside signoff, where their environment is missing.
