@@ -862,24 +862,6 @@ refinement (``make flow``, 4 workers, on the cache of an earlier flow) and CI.
        the cells that the first round's lines made, took every victim's worst unseen error under 0.015 but ran
        20,460 transients against one round's 9,088.
      - CI's table of phases, benches and faults; reports/performance.md
-   * - U3b
-     - signoff's fault ``least_speedup`` simulated the aligned grid a third time in its copy of the project (61
-       decks, about 410 CPU-seconds), because each bench used a throw-away cache in signoff's run folder and the deck
-       key held the paths of signoff's header and netlist, which lie in another run folder in the copy. In the
-       recorded run, the main run's decks and the copy's differ only in those two .include lines.
-     - medium
-     - The benches keep their runs in build/bench-cache, named relative to the project, so that the copy carries its
-       own copy. Its key is the deck text with each included path replaced by a digest of that file's contents and,
-       in turn, of the files it includes, and the ngspice version. The deck holds no other path, because the run
-       folder is only ngspice's working directory and the MIS deck writes no file. The sweep keeps its path-bearing
-       key in build/cache, so that no existing entry is lost. Each bench prints the decks it simulated and those the
-       bench cache answered, and a garbled entry fails the bench as it fails the sweep.
-     - tests/test_bench_cache.py ``test_equal_contents_at_two_paths_give_one_key``,
-       ``test_one_byte_of_an_included_file_changes_the_key``,
-       ``test_a_copy_with_its_header_moved_is_answered_from_the_bench_cache``,
-       ``test_a_byte_changed_in_a_file_the_header_includes_misses``,
-       ``test_a_truncated_bench_cache_entry_fails_the_bench``, ``test_a_garbled_bench_cache_entry_is_an_error`` and
-       ``test_two_benches_at_once_share_one_bench_cache``; the copy's ``bench mis_aligned`` line in CI's log
    * - U4
      - Without a cap on the lines of a round the count limits could not bound the refinement: every probe missing
        gives 3.2, 15.4 and 63 times the aligned part for 1, 2 and 3 rounds.
@@ -925,3 +907,21 @@ refinement (``make flow``, 4 workers, on the cache of an earlier flow) and CI.
      - One function, ``mis.group_key``, names the skew sample, and a test holds it equal to the group part of both
        pending keys for every group of the kit's cells.
      - tests/test_mis_skew.py ``test_a_group_name_is_the_group_part_of_its_pending_keys``
+   * - V4
+     - signoff's fault ``least_speedup`` simulated the aligned grid a third time in its copy of the project (61
+       decks, about 410 CPU-seconds), because each bench used a throw-away cache in signoff's run folder and the deck
+       key held the paths of signoff's header and netlist, which lie in another run folder in the copy. In the
+       recorded run, the main run's decks and the copy's differ only in those two .include lines.
+     - medium
+     - The benches keep their runs in build/bench-cache, named relative to the project, so that the copy carries its
+       own copy. Its key is the deck text with each included path replaced by a digest of that file's contents and,
+       in turn, of the files it includes, and the ngspice version. The deck holds no other path, because the run
+       folder is only ngspice's working directory and the MIS deck writes no file. The sweep keeps its path-bearing
+       key in build/cache, so that no existing entry is lost. Each bench prints the decks it simulated and those the
+       bench cache answered, and a garbled entry fails the bench as it fails the sweep.
+     - tests/test_bench_cache.py ``test_equal_contents_at_two_paths_give_one_key``,
+       ``test_one_byte_of_an_included_file_changes_the_key``,
+       ``test_a_copy_with_its_header_moved_is_answered_from_the_bench_cache``,
+       ``test_a_byte_changed_in_a_file_the_header_includes_misses``,
+       ``test_a_truncated_bench_cache_entry_fails_the_bench``, ``test_a_garbled_bench_cache_entry_is_an_error`` and
+       ``test_two_benches_at_once_share_one_bench_cache``; the copy's ``bench mis_aligned`` line in CI's log
