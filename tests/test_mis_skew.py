@@ -261,6 +261,22 @@ def test_the_ci_sample_report_stays_in_the_build_and_the_study_writes_reports(tm
     assert ("reports/reff.md, which `make reff-study` writes" in text) is sample
 
 
+def test_the_report_names_the_source_state_from_before_its_picture(tmp_path, monkeypatch, capsys):
+    # the picture is a tracked file, so a state read after writing it would call a clean tree changed
+    monkeypatch.chdir(tmp_path)
+    sweep = {"commit": "abc1234", "ngspice": "ngspice-45", "date": "2026-12-20"}
+    monkeypatch.setattr(reff, "study_cell", lambda build, cell, setting: (sweep, study_points(cell, setting)))
+    written = []
+    monkeypatch.setattr(reff, "source_state", lambda: "abc1234 with uncommitted changes" if written else "abc1234")
+    real = reff.histogram.png
+    monkeypatch.setattr(reff.histogram, "png", lambda *args: (written.append(args[0]), real(*args))[1])
+    args = argparse.Namespace(set_name="reff-study", build="build", cells=[CELL])
+    assert reff.report_reff(args) == 0 and written
+    text = (tmp_path / "reports" / "reff.md").read_text()
+    assert "` at commit abc1234 on " in text
+    print(capsys.readouterr().out)
+
+
 def test_the_nand_report_reads_no_skew_table(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     build = tmp_path / "build"

@@ -119,7 +119,7 @@ def sample_lines(setting) -> list[str]:
             + ["", "The study over every group is reports/reff.md, which `make reff-study` writes.", ""])
 
 
-def report_lines(points, runs, command, loads, setting) -> list[str]:
+def report_lines(points, runs, command, loads, setting, state) -> list[str]:
     compared = [point for point in points if "error" in point]
     outside = [point for point in points if "error" not in point]
     optimistic = [point for point in compared if point["error"] > 0]
@@ -136,7 +136,7 @@ def report_lines(points, runs, command, loads, setting) -> list[str]:
              "The error is Reff - R_ngspice. A negative error predicts a faster arc than ngspice, which is "
              "pessimistic for hold, and a positive one is optimistic. The study is compared, not gated.", "",
              "## Run", "",
-             f"Made by `{command}` at commit {source_state()} on {datetime.date.today().isoformat()}, from the "
+             f"Made by `{command}` at commit {state} on {datetime.date.today().isoformat()}, from the "
              f"sweeps and fits of set {setting['name']}:", ""]
     lines += [f"- {run}" for run in runs]
     lines += ["", "## Signed error per load", "",
@@ -185,7 +185,8 @@ def report_lines(points, runs, command, loads, setting) -> list[str]:
 def report_reff(args) -> int:
     if not getattr(args, "set_name", None):
         raise WardError("report reff needs --set, the set that its sweep and fit were made with")
-    setting, build = load_set(args.set_name), Path(args.build)
+    # Take the source state before the picture is written, because the picture is a tracked file.
+    setting, build, state = load_set(args.set_name), Path(args.build), source_state()
     points, runs = [], []
     for cell in args.cells:
         sweep, found = study_cell(build, cell, setting)
@@ -205,7 +206,7 @@ def report_reff(args) -> int:
     picture.parent.mkdir(parents=True, exist_ok=True)
     histogram.png(picture, {name: values for name, values in groups.items() if values}, PICTURE_WIDTH, "",
                   f"Reff - R_ngspice over the skew experiment{sampled} (negative is pessimistic for hold)")
-    write_whole(report, "\n".join(report_lines(points, runs, command, loads, setting)) + "\n")
+    write_whole(report, "\n".join(report_lines(points, runs, command, loads, setting, state)) + "\n")
     print(f"wrote {report} and {picture}{sampled}")
     for name, values in groups.items():
         if values:
