@@ -45,8 +45,8 @@ SWEEP_STEP = 5e-12     # s, the largest time step of mis_sweep_nand2_8.sp
 # runs end within 1.2% of VDD there, and 3 transitions would lengthen a transient that runs after the sweep by a
 # third.
 SWEEP_TRANSITIONS = 2
-SWEEP_MEASURE = re.compile(r"^\s*((?:d|tr|start|end)_(?:pr|sk|un)_(?:mis|late|a|b)|used_cl_primary|used_cl_unseen|"
-                           r"used_ramp_unseen)\s*=\s*"
+SWEEP_MEASURE = re.compile(r"^\s*((?:d|tr|start|end)_(?:pr|sk|un|rf)_(?:mis|late|a|b)|used_cl_primary|used_cl_unseen|"
+                           r"used_ramp_unseen|used_cl_refined|used_ramp_refined)\s*=\s*"
                            r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 RECORD = {"record": ("cell", "set", "points", "sign_floor", "netlist", "arcs", "groups", "ranges", "made_from"),
           "group": ("pin", "edge", "pins", "start", "tag", "n_mis", "point", "slew", "load", "d_MIS", "tr_MIS", "deck",
@@ -266,7 +266,7 @@ def mis_commands(run, record) -> str:
 
 def mis_sweep_values(run, models, netlist) -> dict:
     """Values of mis_sweep_nand2_8.sp from the set file. The set's least load stands in for the primary-region load,
-    and the fastest slew and least load for the unseen point, until the sweep has found the max load."""
+    and the fastest slew and least load for the unseen and added points, until the sweep has found them."""
     header, deck, skew = run.header, run.setting["deck"], run.setting["skew"]
     pct = lambda name: header[name] / 100 * run.vdd
     slew = run.setting["mis"]["slew_min"]
@@ -276,9 +276,19 @@ def mis_sweep_values(run, models, netlist) -> dict:
             "RAMP_PRIMARY": number(ramp(header, slew)), "CL_PRIMARY": number(run.setting["mis"]["load_min"]),
             "RAMP_SKEW": number(skew["ramp"]), "CL_SKEW": number(skew["loads"][0]), "SKEW": number(skew["step"]),
             "RAMP_UNSEEN": number(ramp(header, slew)), "CL_UNSEEN": number(run.setting["mis"]["load_min"]),
+            "RAMP_REFINED": number(ramp(header, slew)), "CL_REFINED": number(run.setting["mis"]["load_min"]),
             "TSTOP": number(stop), "TSTEP": number(SWEEP_STEP),
             "VIN_FALL": pct("input_threshold_pct_fall"), "VOUT_RISE": pct("output_threshold_pct_rise"),
             "VSLEW_LOW": pct("slew_lower_threshold_pct_rise"), "VSLEW_HIGH": pct("slew_upper_threshold_pct_rise")}
+
+
+def refined_point(section):
+    """(slew, load) of the grid point that the first round of R's refinement added where its probe split the
+    cell, or None."""
+    rounds = section.get("refinement", {}).get("rounds", [])
+    if not rounds or not rounds[0]["slews_added"] or not rounds[0]["loads_added"]:
+        return None
+    return rounds[0]["slews_added"][0], rounds[0]["loads_added"][0]
 
 
 @pytest.fixture(scope="module")
@@ -328,9 +338,13 @@ def run(tmp_path_factory):
         if result.sweep and "mis" in result.sweep:
             primary, skew = result.sweep["mis"]["primary"], setting["skew"]
             unseen = result.sweep["mis"]["unseen"][0]
+            added = refined_point(result.sweep["mis"])
             commands = (f"alterparam cl_primary={number(primary['load'])}\n"
                         f"alterparam ramp_unseen={number(ramp(result.header, unseen['slew']))}\n"
-                        f"alterparam cl_unseen={number(unseen['load'])}\nreset\nrun\nquit\n")
+                        f"alterparam cl_unseen={number(unseen['load'])}\n"
+                        + (f"alterparam ramp_refined={number(ramp(result.header, added[0]))}\n"
+                           f"alterparam cl_refined={number(added[1])}\n" if added else "")
+                        + "reset\nrun\nquit\n")
             print(f"figures: second MIS sweep session, primary-region point at {primary['slew'] * 1e12:.4g} ps, "
                   f"{primary['load'] * 1e15:.4g} fF, skew point at {skew['ramp'] * 1e12:.4g} ps ramps, "
                   f"{skew['loads'][0] * 1e15:.4g} fF, skews 0 and {skew['step'] * 1e12:.4g} ps")
@@ -338,7 +352,7 @@ def run(tmp_path_factory):
 
         # write the library and fit R
         result.stages["lib"] = stage("--build", build, "lib", "--set", SET, "--cells", CELL)
-        # The smoke set's 2x2 grid misses the unseen-point gate, so the fit writes its record and then exits 2.
+        # Where the smoke grid misses the unseen-point gate, the fit writes its record and then exits 2.
         result.stages["fit"] = stage("--build", build, "fit", "--set", SET, "--cells", CELL)
         path = build / "fit" / SET / f"{CELL}.json"
         result.fit = json.loads(path.read_text()) if result.stages["fit"].rc in (0, 2) and path.is_file() else None
@@ -758,14 +772,19 @@ def test_smoke_mis_section_has_the_shape_of_the_smoke_set(run):
     max_transition = run.header["default_max_transition"] * run.header["si"]["time"]
     max_load = run.sweep["max_load"]["Y"]
 
-    # aligned grid, unseen point and primary-region point
+    # the 2x2 grid, refined by one probe at its log middle into 3x3, the unseen point and the primary-region point
     slews, loads = section["slews"], section["loads"]
-    assert slews == pytest.approx([mis["slew_min"], max_transition], rel=1e-9, abs=0), slews
-    assert loads == pytest.approx([mis["load_min"], max_load], rel=1e-9, abs=0), loads
+    middle = (math.sqrt(mis["slew_min"] * max_transition), math.sqrt(mis["load_min"] * max_load))
+    assert slews == pytest.approx([mis["slew_min"], middle[0], max_transition], rel=1e-9, abs=0), slews
+    assert loads == pytest.approx([mis["load_min"], middle[1], max_load], rel=1e-9, abs=0), loads
+    refinement = section["refinement"]
+    assert [(one["probes"], len(one["misses"]), one["grid_points_added"]) for one in refinement["rounds"]] == [(1, 1, 4)]
     assert section["primary"] == {"slew": slews[0], "load": loads[-1]}, section["primary"]
     assert len(section["unseen"]) == 1, section["unseen"]
     unseen = section["unseen"][0]
-    assert slews[0] < unseen["slew"] < slews[1] and loads[0] < unseen["load"] < loads[1], unseen
+    # the one starting cell is the last interval of both axes, so the point lies in the upper sub-cell at a third
+    assert unseen["slew"] == pytest.approx(slews[1] * (slews[2] / slews[1]) ** (1 / 3), rel=1e-9), unseen
+    assert unseen["load"] == pytest.approx(loads[1] * (loads[2] / loads[1]) ** (1 / 3), rel=1e-9), unseen
 
     # the group and its victims
     assert len(section["groups"]) == 1, [group.get("pins") for group in section["groups"]]
@@ -774,12 +793,12 @@ def test_smoke_mis_section_has_the_shape_of_the_smoke_set(run):
              [(victim["pin"], victim["when"]) for victim in group["victims"]])
             == (*GROUPS[0][:5], 2, GROUPS[0][5])), group
     for name in ("d_MIS", "tr_MIS"):
-        assert finite(group["aligned"][name], 2, 2) and finite(group["unseen"][name], 1), (name, group)
-    assert deck_names(group["aligned"]["decks"], 2, 2) and deck_names(group["unseen"]["decks"], 1), group
+        assert finite(group["aligned"][name], 3, 3) and finite(group["unseen"][name], 1), (name, group)
+    assert deck_names(group["aligned"]["decks"], 3, 3) and deck_names(group["unseen"]["decks"], 1), group
     for victim in group["victims"]:
         for name in ("d_SIS", "tr_SIS"):
-            assert finite(victim["aligned"][name], 2, 2) and finite(victim["unseen"][name], 1), (name, victim)
-        assert deck_names(victim["aligned"]["decks"], 2, 2) and deck_names(victim["unseen"]["decks"], 1), victim
+            assert finite(victim["aligned"][name], 3, 3) and finite(victim["unseen"][name], 1), (name, victim)
+        assert deck_names(victim["aligned"]["decks"], 3, 3) and deck_names(victim["unseen"]["decks"], 1), victim
     transitions = [value for row in group["aligned"]["tr_MIS"] for value in row] + group["unseen"]["tr_MIS"]
     transitions += [value for victim in group["victims"] for row in victim["aligned"]["tr_SIS"] for value in row]
     assert min(transitions) > 0, transitions
@@ -872,6 +891,31 @@ def test_r_at_the_unseen_point_matches_a_second_simulation(run):
     for pin, value in second.items():
         assert "R_ngspice" in fitted[pin], fitted[pin]
         assert fitted[pin]["R_ngspice"] == pytest.approx(value, rel=0.002, abs=0), (pin, fitted[pin], value)
+
+
+def test_r_at_the_grid_point_that_refinement_added_matches_a_second_simulation(run):
+    # R of each victim at the middle of the smoke grid, which the probe there added to the grid, from the sweep's
+    # aligned tables and from three instances of mis_sweep_nand2_8.sp in one transient, is held to 0.2%. Victims A
+    # and B lie further apart than twice that, so a swapped victim or a factor of 2 fails.
+    section = run.mis_section()
+    added = refined_point(section)
+    assert added is not None, section.get("refinement")
+    i, j = section["slews"].index(added[0]), section["loads"].index(added[1])
+    assert (i, j) == (1, 1), (i, j)
+    assert run.mis_sweep("used_cl_refined")[0] == pytest.approx(added[1], rel=1e-5, abs=0)
+    assert run.mis_sweep("used_ramp_refined")[0] == pytest.approx(ramp(run.header, added[0]), rel=1e-5, abs=0)
+    check_levels(run, "rf_mis", "rf_a", "rf_b")
+    d_mis, d_a, d_b = run.mis_sweep("d_rf_mis", "d_rf_a", "d_rf_b")
+    second = {"A": d_mis / d_a, "B": d_mis / d_b}
+    group = section["groups"][0]
+    swept = {victim["pin"]: group["aligned"]["d_MIS"][i][j] / victim["aligned"]["d_SIS"][i][j]
+             for victim in group["victims"]}
+    print(f"\nR at the added grid point, {added[0] * 1e12:.4g} ps and {added[1] * 1e15:.4g} fF:")
+    for pin, value in second.items():
+        print(f"  victim {pin}: sweep {swept[pin]:.5f}, second simulation {value:.5f}")
+    assert abs(second["A"] - second["B"]) > 2 * 0.002 * second["A"], second
+    for pin, value in second.items():
+        assert swept[pin] == pytest.approx(value, rel=0.002, abs=0), (pin, swept[pin], value)
 
 
 def test_a_late_aggressor_moves_d_mis_toward_the_victims_d_sis(run):

@@ -1,8 +1,9 @@
 * MIS sweep points of sky130_fd_sc_hd__nand2_8 a second way, for tests/test_figures.py
-* Ten Y-rise runs, each with its own instance, input sources and load, share one transient: three at the smoke
-* grid's primary-region point, four at the skew experiment's point and three at the unseen point. The test loads this
-* deck in pipe mode while the sweep runs, sets cl_primary and the unseen point's ramp and load from what the sweep
-* found with alterparam, and `reset` and `run` evaluate the .tran and .meas cards.
+* Thirteen Y-rise runs, each with its own instance, input sources and load, share one transient: three at the smoke
+* grid's primary-region point, four at the skew experiment's point, three at the unseen point and three at the grid
+* point that R's refinement added. The test loads this deck in pipe mode while the sweep runs, sets cl_primary and
+* the ramps and loads of the unseen and added points from what the sweep found with alterparam, and `reset` and
+* `run` evaluate the .tran and .meas cards.
 .lib "@MODELS@" tt
 .temp 25
 * Use reltol ten times tighter than the smoke set's 1e-3 and a 5 ps largest step for every run, under the sweep's
@@ -12,6 +13,7 @@
 .include "@NETLIST@"
 .param vdd=@VDD@ t1=@T1@ ramp_primary=@RAMP_PRIMARY@ cl_primary=@CL_PRIMARY@ ramp_skew=@RAMP_SKEW@ cl_skew=@CL_SKEW@
 .param skew=@SKEW@ tstop=@TSTOP@ tstep=@TSTEP@ ramp_unseen=@RAMP_UNSEEN@ cl_unseen=@CL_UNSEEN@
+.param ramp_refined=@RAMP_REFINED@ cl_refined=@CL_REFINED@
 vsupply VPWR 0 {vdd}
 vnwell VPB 0 {vdd}
 vground VGND 0 0
@@ -77,10 +79,29 @@ va_un_b a_un_b 0 {vdd}
 vb_un_b b_un_b 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp_unseen} 0)
 cl_un_b y_un_b 0 {cl_unseen}
 
+* added grid point, A and B falling together
+xrf_mis a_rf_mis b_rf_mis VGND VNB VPB VPWR y_rf_mis sky130_fd_sc_hd__nand2_8
+va_rf_mis a_rf_mis 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp_refined} 0)
+vb_rf_mis b_rf_mis 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp_refined} 0)
+cl_rf_mis y_rf_mis 0 {cl_refined}
+
+* added grid point, A falling alone with B=1
+xrf_a a_rf_a b_rf_a VGND VNB VPB VPWR y_rf_a sky130_fd_sc_hd__nand2_8
+va_rf_a a_rf_a 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp_refined} 0)
+vb_rf_a b_rf_a 0 {vdd}
+cl_rf_a y_rf_a 0 {cl_refined}
+
+* added grid point, B falling alone with A=1
+xrf_b a_rf_b b_rf_b VGND VNB VPB VPWR y_rf_b sky130_fd_sc_hd__nand2_8
+va_rf_b a_rf_b 0 {vdd}
+vb_rf_b b_rf_b 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp_refined} 0)
+cl_rf_b y_rf_b 0 {cl_refined}
+
 * keep only the measured nodes
 .save v(a_pr_mis) v(y_pr_mis) v(a_pr_a) v(y_pr_a) v(b_pr_b) v(y_pr_b)
 .save v(a_sk_mis) v(y_sk_mis) v(a_sk_late) v(y_sk_late) v(a_sk_a) v(y_sk_a) v(b_sk_b) v(y_sk_b)
 .save v(a_un_mis) v(y_un_mis) v(a_un_a) v(y_un_a) v(b_un_b) v(y_un_b)
+.save v(a_rf_mis) v(y_rf_mis) v(a_rf_a) v(y_rf_a) v(b_rf_b) v(y_rf_b)
 .tran {tstep} {tstop} 0 {tstep}
 
 * delays, each from its victim's falling input (A for the group runs) to Y rising
@@ -94,6 +115,9 @@ cl_un_b y_un_b 0 {cl_unseen}
 .meas tran d_un_mis trig v(a_un_mis) val=@VIN_FALL@ fall=1 targ v(y_un_mis) val=@VOUT_RISE@ rise=1
 .meas tran d_un_a trig v(a_un_a) val=@VIN_FALL@ fall=1 targ v(y_un_a) val=@VOUT_RISE@ rise=1
 .meas tran d_un_b trig v(b_un_b) val=@VIN_FALL@ fall=1 targ v(y_un_b) val=@VOUT_RISE@ rise=1
+.meas tran d_rf_mis trig v(a_rf_mis) val=@VIN_FALL@ fall=1 targ v(y_rf_mis) val=@VOUT_RISE@ rise=1
+.meas tran d_rf_a trig v(a_rf_a) val=@VIN_FALL@ fall=1 targ v(y_rf_a) val=@VOUT_RISE@ rise=1
+.meas tran d_rf_b trig v(b_rf_b) val=@VIN_FALL@ fall=1 targ v(y_rf_b) val=@VOUT_RISE@ rise=1
 
 * output transitions between the slew thresholds, before the library's derate
 .meas tran tr_pr_mis trig v(y_pr_mis) val=@VSLEW_LOW@ rise=1 targ v(y_pr_mis) val=@VSLEW_HIGH@ rise=1
@@ -125,9 +149,17 @@ cl_un_b y_un_b 0 {cl_unseen}
 .meas tran end_un_mis find v(y_un_mis) at={tstop-tstep}
 .meas tran end_un_a find v(y_un_a) at={tstop-tstep}
 .meas tran end_un_b find v(y_un_b) at={tstop-tstep}
+.meas tran start_rf_mis find v(y_rf_mis) at={t1}
+.meas tran start_rf_a find v(y_rf_a) at={t1}
+.meas tran start_rf_b find v(y_rf_b) at={t1}
+.meas tran end_rf_mis find v(y_rf_mis) at={tstop-tstep}
+.meas tran end_rf_a find v(y_rf_a) at={tstop-tstep}
+.meas tran end_rf_b find v(y_rf_b) at={tstop-tstep}
 
 * load in effect after alterparam
 .meas tran used_cl_primary param={cl_primary}
 .meas tran used_cl_unseen param={cl_unseen}
 .meas tran used_ramp_unseen param={ramp_unseen}
+.meas tran used_cl_refined param={cl_refined}
+.meas tran used_ramp_refined param={ramp_refined}
 .end
