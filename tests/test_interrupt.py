@@ -1,5 +1,6 @@
 """Interrupted sweeps."""
 
+import contextlib
 import json
 import os
 import re
@@ -10,6 +11,8 @@ import sys
 from pathlib import Path
 
 import pytest
+
+from ward_stack.cli import main
 
 from test_inputs import wait_for
 
@@ -50,11 +53,12 @@ def names(folder, pattern):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """A build folder with the netlist and the discovery of nand2_8, made once."""
+    """A build folder with the netlist and the discovery of nand2_8, made once in this process. Only the sweeps run
+    in processes of their own, because only they are interrupted."""
     build = tmp_path_factory.mktemp("interrupt") / "build"
     for args in (("netlists", "--cells", CELL), ("discover", CELL, "--json")):
-        done = subprocess.run(ward_stack(build, *args), cwd=ROOT, env=ENVIRONMENT, capture_output=True, text=True)
-        assert done.returncode == 0, done.stderr
+        with contextlib.chdir(ROOT):
+            assert main(["--build", str(build), *args]) == 0, f"ward-stack {' '.join(args)} failed"
     print(f"netlist and discovery of {CELL} in {build}")
     return build
 
@@ -123,7 +127,7 @@ def check_stopped(build, started, code, out, err):
 
 # ---------------------------------------------------------------- SIGINT to the sweep
 
-def test_an_interrupt_cancels_the_queued_decks_and_a_rerun_resumes(build, sweeps):
+def test_an_interrupt_cancels_the_queued_decks_and_a_rerun_resumes(build, sweeps, smoke_cache):
     process, out, err, started = start_sweep(build, sweeps)
     os.kill(process.pid, signal.SIGINT)
     check_stopped(build, started, *finish(process, out, err))
@@ -138,6 +142,12 @@ def test_an_interrupt_cancels_the_queued_decks_and_a_rerun_resumes(build, sweeps
     print(f"rerun: {run} decks run in ngspice, {cached} answered from the cache")
     assert cached == len(started) and run > 0
     assert (build / "sweep" / "smoke" / f"{CELL}.json").is_file()
+
+    # leave the whole sweep's cache entries to the smoke pipeline
+    entries = sorted((build / "cache").glob("*.json"))
+    for entry in entries:
+        shutil.copy(entry, smoke_cache)
+    print(f"{len(entries)} cache entries left in {smoke_cache} for the smoke pipeline")
 
 
 # ---------------------------------------------------------------- SIGINT to the process group, as from a terminal
