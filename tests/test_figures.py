@@ -6,6 +6,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import time
 import tomllib
@@ -282,7 +283,7 @@ def mis_sweep_values(run, models, netlist) -> dict:
 
 
 @pytest.fixture(scope="module")
-def run(tmp_path_factory):
+def run(tmp_path_factory, smoke_cache):
     started = time.monotonic()
     kit = Kit()
     build = tmp_path_factory.mktemp("figures_build")
@@ -317,6 +318,15 @@ def run(tmp_path_factory):
         # load, which the sweep finds. The other two sessions never overlap, so no more than two run at once.
         mis_sweep_session = Session(tmp_path_factory.mktemp("figures_mis_sweep"), "mis_sweep_nand2_8.sp", points)
         sessions.callback(mis_sweep_session.stop)
+
+        # Seed the cache with the smoke decks that tests/test_interrupt.py simulated earlier in the session (its tests
+        # run ahead of these). A deck's key is its text, so the sweep reads the values it would simulate. Run alone,
+        # this file finds no entries and simulates every deck. The confirmation's own decks always run in ngspice.
+        entries = sorted(smoke_cache.glob("*.json"))
+        (build / "cache").mkdir(exist_ok=True)
+        for entry in entries:
+            shutil.copy(entry, build / "cache")
+        print(f"figures: {len(entries)} cache entries of the interrupt test's smoke sweep taken into {build / 'cache'}")
 
         # sweep
         result.stages["sweep"] = stage("--build", build, "sweep", "--set", SET, "--cells", CELL, "--jobs", 2)
