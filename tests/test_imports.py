@@ -3,6 +3,7 @@
 import ast
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -56,10 +57,23 @@ def circle(edges: dict) -> list:
     return []
 
 
-@pytest.mark.parametrize("module", MODULES)
-def test_each_module_imports_alone(module):
-    done = subprocess.run([sys.executable, "-c", f"import ward_stack.{module}"], capture_output=True, text=True,
+def import_alone(module: str) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-c", f"import ward_stack.{module}"], capture_output=True, text=True,
                           env={"PYTHONPATH": str(PACKAGE.parent), "PATH": "/usr/bin:/bin"})
+
+
+@pytest.fixture(scope="module")
+def imported():
+    """{module: the finished import of that module alone in a fresh interpreter}, two interpreters at a time."""
+    with ThreadPoolExecutor(2) as pool:
+        done = dict(zip(MODULES, pool.map(import_alone, MODULES)))
+    print(f"\n{len(done)} modules imported, each alone in an interpreter of its own")
+    return done
+
+
+@pytest.mark.parametrize("module", MODULES)
+def test_each_module_imports_alone(module, imported):
+    done = imported[module]
     assert done.returncode == 0, done.stderr[-2000:]
 
 
