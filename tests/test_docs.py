@@ -1,5 +1,6 @@
 """Review table references."""
 
+import functools
 import re
 import tomllib
 from pathlib import Path
@@ -14,6 +15,8 @@ def literals(pattern):
     return sorted(set(re.findall(pattern, TABLE.read_text())))
 
 
+# read the test files once
+@functools.cache
 def defined_tests():
     return {match for path in (ROOT / "tests").glob("test_*.py")
             for match in re.findall(r"^def (test_\w+)", path.read_text(), re.M)}
