@@ -192,7 +192,9 @@ def test_the_study_set_plans_every_group(six):
 # ---- the sweep ----
 
 def sweep_nand2(nand2, stand_in, names):
+    # R's refinement, which tests/test_mis_refine.py covers, is left out so that the sweep runs the skew part sooner
     setting = with_groups(load_set("hold-signoff"), names)
+    setting["mis_refine"]["rounds"] = 0
     cell = make_cell(nand2, setting)
     rise, fall = mis.sweep_mis([cell], setting, stand_in, {CELL: 900 * FF})[CELL]["groups"]
     asked = [key for part, key, *_ in stand_in.asked if part == "skew"]

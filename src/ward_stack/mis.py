@@ -3,6 +3,7 @@
 import itertools
 import math
 from dataclasses import dataclass, field
+from functools import cached_property
 
 from .cells import Cell, input_sources, saved
 from .decks import Deck, number, render
@@ -31,7 +32,8 @@ class Run:
     point: str = ""    # the confirmation's point name
     late: dict = field(default_factory=dict)    # aggressor -> skew after t1 (s)
 
-    @property
+    # Keep the key once made, because the plans and the packing ask it of every run many times over.
+    @cached_property
     def key(self):
         return (self.output, self.edge, tuple(sorted(self.start.items())), tuple(self.moves), self.trig, self.point,
                 tuple(sorted(self.late.items())))
