@@ -18,6 +18,8 @@ from ward_stack.kit import Kit
 from ward_stack.netlist import read_subckt
 from ward_stack.sets import load_set
 
+from conftest import MisStandIn, keep_entries
+
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__nand2_8"
 PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -356,37 +358,10 @@ def closed_form(run, slew, load):
     return (0.6 if run.edge == "rise" else 1.4) * base + 0.5 * max(run.late.values(), default=0.0)
 
 
-class StandIn:
-    """Answers each MIS deck from closed_form, and counts every transient it is asked for."""
-    jobs = 2
-
-    def __init__(self):
-        self.asked = []
-
-    def run(self, decks, label):
-        found = []
-        for deck in decks:
-            values = {}
-            for index, (run, slew, load) in enumerate(deck.entries):
-                self.asked.append((deck.part, run.key, slew, load))
-                rail = 1.8 if run.edge == "rise" else 0.0
-                values |= {f"p{index}_d": closed_form(run, slew, load), f"p{index}_s": 30 * PS + load * 1e-3,
-                           f"p{index}_v0": 1.8 - rail, f"p{index}_v": rail}
-            found.append(values)
-        return found
-
-
 @pytest.fixture
 def stand_in(monkeypatch):
-    real = mis.mis_deck
-
-    def keep_entries(cell, entries, max_load, name, part):
-        deck = real(cell, entries, max_load, name, part)
-        deck.entries = entries
-        return deck
-
-    monkeypatch.setattr(mis, "mis_deck", keep_entries)
-    return StandIn()
+    keep_entries(monkeypatch, mis, "mis_deck")
+    return MisStandIn(closed_form, lambda run, slew, load: 30 * PS + load * 1e-3)
 
 
 def test_sweep_files_every_value_at_its_point(nand2, stand_in):

@@ -13,6 +13,8 @@ from ward_stack.errors import WardError
 from ward_stack.kit import Kit
 from ward_stack.sets import load_set
 
+from conftest import MisStandIn, keep_entries
+
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__nand2_8"
 PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -139,40 +141,17 @@ def bump(slew):
     return 0.6 + 0.2 * math.exp(-(math.log(slew / (300 * PS)) / 0.35) ** 2)
 
 
-class StandIn:
-    """Answers each MIS deck with d_SIS of 200 ps plus the slew and load, and d_MIS = bump(slew) * d_SIS, and
-    counts every transient by part."""
-    jobs = 2
-
-    def __init__(self):
-        self.asked = []
-
-    def run(self, decks, label):
-        found = []
-        for deck in decks:
-            values = {}
-            for index, (run, slew, load) in enumerate(deck.entries):
-                self.asked.append((deck.part, run.key, slew, load))
-                sis = 200 * PS + 0.2 * slew + load * PS / FF
-                delay = bump(slew) * sis if run.kind == "group" else sis
-                rail = 1.8 if run.edge == "rise" else 0.0
-                values |= {f"p{index}_d": delay, f"p{index}_s": 0.5 * delay, f"p{index}_v0": 1.8 - rail,
-                           f"p{index}_v": rail}
-            found.append(values)
-        return found
+def bumped(run, slew, load):
+    """d_SIS of 200 ps plus the slew and load for a victim, and d_MIS = bump(slew) * d_SIS for a group."""
+    sis = 200 * PS + 0.2 * slew + load * PS / FF
+    return bump(slew) * sis if run.kind == "group" else sis
 
 
 @pytest.fixture
 def stand_in(monkeypatch):
-    real = mis.mis_deck
-
-    def keep_entries(cell, entries, max_load, name, part):
-        deck = real(cell, entries, max_load, name, part)
-        deck.entries = entries
-        return deck
-
-    monkeypatch.setattr(mis, "mis_deck", keep_entries)
-    return StandIn()
+    keep_entries(monkeypatch, mis, "mis_deck")
+    return MisStandIn(lambda run, slew, load: bumped(run, slew, load),
+                      lambda run, slew, load: 0.5 * bumped(run, slew, load))
 
 
 def refined_sweep(nand2, stand_in, rounds=2, cap=2):

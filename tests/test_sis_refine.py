@@ -14,6 +14,8 @@ from ward_stack.grid import geometric, middles
 from ward_stack.kit import Kit
 from ward_stack.sets import load_set
 
+from conftest import keep_entries
+
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__nand2_8"
 PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -57,14 +59,7 @@ class StandIn:
 
 @pytest.fixture
 def stand_in(monkeypatch):
-    real = sis.sis_deck
-
-    def keep_entries(cell, entries, max_load, label, part="sis"):
-        deck = real(cell, entries, max_load, label, part)
-        deck.entries = entries
-        return deck
-
-    monkeypatch.setattr(sis, "sis_deck", keep_entries)
+    keep_entries(monkeypatch, sis, "sis_deck")
     return StandIn()
 
 
