@@ -16,7 +16,7 @@ On a fresh machine (Debian, with the tools below on PATH and the kit under `$PDK
 set-up:
 
     make flow     # the main job: installs a venv in .venv, then netlists, discovery, SIS and MIS sweep, Liberty, fit
-    make check    # the tests: installs, then pytest with the tiny sweep set sets/smoke.toml (under 3 minutes)
+    make check    # the tests: installs, then pytest with the tiny sweep set sets/smoke.toml (about 4 minutes)
 
 `make flow` takes `CELLS=lists/library.txt CONFIRM_CELLS=lists/library.txt SET=hold-signoff JOBS=N` by default, so
 it sweeps and writes the six MIS cells of lists/mis6.txt (sky130_fd_sc_hd__nand2_8, a22oi_2, o211ai_1, and3_4,
@@ -25,9 +25,13 @@ nothing. lists/spine.txt holds the first two, which the benchmark sweeps. JOBS d
 the process may run on. A whole flow takes tens of minutes, so run it in
 the background with its progress bar in a log. `.ci/run` is the whole CI: it installs what it uses, runs
 `make check`, `make flow` and `signoff run signoff/ward-stack.toml`, prints the wall time of each phase (each flow
-stage, and each sweep part from the sweep's cost table), and prints signoff/pending. CI builds the whole set,
-MIS parts included, with no sample, so there is no sets/ci.toml: on two cores the whole of CI stays well inside 60
-minutes (reports/performance.md gives the figures).
+stage, each sweep part from the sweep's cost table, and each bench and fault of signoff's run), and prints
+signoff/pending. CI builds the whole set with no sample of cells, so there is no sets/ci.toml. Only the skew
+experiment, a study that is compared and not gated, runs on the hold path's two groups in CI, and
+`make reff-study` runs it on every group. On two cores the whole of CI stays inside 60 minutes but not inside the
+30 minutes that the design's budget asks for (reports/performance.md gives the figures, and signoff/pending the
+miss). The interrupt tests run ahead of tests/test_figures.py, so the smoke pipeline reads nand2_8's smoke decks from
+the cache of their rerun. Run alone, tests/test_figures.py simulates every deck itself.
 
 ## Tools
 
