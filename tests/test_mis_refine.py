@@ -258,3 +258,34 @@ def test_a_round_limit_bounds_the_plan(nand2, rounds):
     probes_points = mis.refine_bound(7, 7, rounds, setting["mis_refine"]["new_per_axis"])
     assert len(probes_points) == rounds
     assert mis.plan([cell], setting, 2)["mis_refine"][1] == 6 * sum(map(sum, probes_points)) * 200
+
+
+@pytest.mark.parametrize("error, adds", [(0.0151, True), (0.0149, False)])
+def test_a_probe_off_the_fit_by_0_0151_adds_its_lines_and_one_by_0_0149_does_not(nand2, monkeypatch, error, adds):
+    # R is 0.6 at every grid point, so the fit is 0.6 everywhere; only the probe of the first cell lies off it. d_SIS
+    # of 20 ps holds R's domain to the fast slews and the difference in ps far under its bound.
+    setting = copy.deepcopy(load_set("hold-signoff"))
+    setting["mis"]["groups"] = 1
+    setting["mis_refine"] |= {"rounds": 1, "new_per_axis": 2}
+    cell = make_cell(nand2, setting)
+    slews, loads = mis.aligned_axes(cell, 900 * FF)
+    probe = (mis.middle(slews, 0), mis.middle(loads, 0))
+
+    def delay(run, slew, load):
+        if run.kind != "group":
+            return 20 * PS
+        return (0.6 + (error if (slew, load) == probe else 0.0)) * 20 * PS
+
+    keep_entries(monkeypatch, mis, "mis_deck")
+    stand_in = MisStandIn(delay, lambda run, slew, load: 30 * PS)
+    result = mis.sweep_mis([cell], setting, stand_in, {CELL: 900 * FF})[CELL]
+    first = result["refinement"]["rounds"][0]
+    print(f"R off by {error}: {first['probes']} probes, {len(first['misses'])} missing, lines {first['slews_added']} "
+          f"{first['loads_added']}")
+    assert first["probes"] >= 1
+    if adds:
+        assert [(miss["slew"], miss["load"]) for miss in first["misses"]] == [probe]
+        assert (first["slews_added"], first["loads_added"]) == ([probe[0]], [probe[1]])
+        assert probe[0] in result["slews"] and probe[1] in result["loads"]
+    else:
+        assert first["misses"] == [] and result["slews"] == slews and result["loads"] == loads
