@@ -414,11 +414,11 @@ def name_of(group) -> str:
 
 
 def refine_grids(cells, setting, pool: Pool, max_load, axes, groups, found) -> dict:
-    """Refines each cell's aligned grid by R (the architecture's part 5): each round probes the log mid-point of the
-    cells whose corners lie in R's domain (every cell in the first round, then the cells that new lines created),
-    and the probes that miss the fit add their slew and load lines, worst first. A probe on both lines of the new
-    grid is a grid point with its runs already simulated. Fills `found` and `axes` in place and returns each cell's
-    record of the rounds."""
+    """Refines each cell's aligned grid by R, so that every group of a cell shares one grid and one set of unseen
+    points. Each round probes the log mid-point of the cells whose corners lie in R's domain (every cell in the first
+    round, then the cells that new lines created), and the probes that miss the fit add their slew and load lines,
+    worst first. A probe on both lines of the new grid is a grid point with its runs already simulated. Fills `found`
+    and `axes` in place and returns each cell's record of the rounds."""
     rule, refine = setting["fit"], setting["mis_refine"]
     record = {cell.name: {"start": {"slews": axes[cell.name][0], "loads": axes[cell.name][1]}, "rounds": []}
               for cell in cells}
