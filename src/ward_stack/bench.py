@@ -6,9 +6,9 @@ from pathlib import Path
 
 from .cells import load_cell
 from .errors import WardError
-from .fit import group_name, need, read_fit
+from .fit import need, read_fit
 from .kit import Kit
-from .mis import group_run, point_runs, simulate, swept_groups, victim_run
+from .mis import group_name, group_run, point_runs, simulate, swept_groups, victim_run
 from .pool import Pool, deck_count, writable_folder
 from .sets import load_set
 from .spice import content_key

@@ -9,6 +9,7 @@ from .cells import read_swept
 from .confirm import read_pending, sort_outcomes
 from .errors import WardError
 from .files import write_whole
+from .mis import group_name
 from .provenance import check_inputs, digest, read_result, source_state
 from .sets import load_set
 from .surface import Surface, in_domain, ratio_surfaces
@@ -128,11 +129,6 @@ def read_section(sweep, shown) -> dict:
 
 
 # ---------------------------------------------------------------- the fit
-
-def group_name(group) -> str:
-    start = "".join(str(level) for pin, level in sorted(group["start"].items()))
-    return f"{group['pin']} {group['edge']} {{{','.join(group['pins'])}}} from {start}"
-
 
 def fit_victim(slews, loads, unseen, group, victim, rule) -> dict:
     """R and Rtr of one group and victim on the grid's domain, the points outside it, and the fit's error at every

@@ -4,7 +4,8 @@ from pathlib import Path
 
 from .errors import WardError
 from .files import write_whole
-from .fit import group_name, need, read_fit
+from .fit import need, read_fit
+from .mis import group_name
 from .provenance import read_result
 from .sets import load_set
 

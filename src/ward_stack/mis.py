@@ -401,14 +401,15 @@ def judged(found, cell, ratios, point, rule, refine) -> dict:
         size = probe_size((r_surface.at(slew, load), rtr_surface.at(slew, load)),
                           (mis_["d"], mis_["tr"], sis["d"], sis["tr"]), slew, rule, refine)
         if worst is None or size["size"] > worst["size"]:
-            worst = size | {"group": name_of(group), "victim": victim["pin"]}
+            worst = size | {"group": group_name(group), "victim": victim["pin"]}
     if worst is None:
         raise WardError(f"{cell.name}: no group victim's fitted cell holds the probe at {slew * 1e12:.4g} ps, "
                         f"{load * 1e15:.4g} fF")
     return {"slew": slew, "load": load} | worst
 
 
-def name_of(group) -> str:
+def group_name(group) -> str:
+    """A group as the reports print it: output, edge, pins and start levels in sorted-pin order."""
     start = "".join(str(level) for _, level in sorted(group["start"].items()))
     return f"{group['pin']} {group['edge']} {{{','.join(group['pins'])}}} from {start}"
 
