@@ -860,8 +860,9 @@ refinement (``make flow``, 4 workers, on the cache of an earlier flow) and CI.
      - The skew experiment runs in CI on the hold path's two groups only (78 transients against 8,907), the bench
        cache serves the copy of ``least_speedup``, and the refinement runs one round. A second round, probed on
        the cells that the first round's lines made, took every victim's worst unseen error under 0.015 but ran
-       20,460 transients against one round's 9,088.
-     - CI's table of phases, benches and faults; reports/performance.md
+       20,460 transients against one round's 9,088. CI still took 38 minutes on two cores (run of 3a178d6), because
+       the refinement cost 539 CPU-seconds and took the bench ``rwc`` from 261 to 406 s.
+     - CI's table of phases, benches and faults; reports/performance.md; pending row ``plan:ci:30-minutes``
    * - U4
      - Without a cap on the lines of a round the count limits could not bound the refinement: every probe missing
        gives 3.2, 15.4 and 63 times the aligned part for 1, 2 and 3 rounds.

@@ -6,18 +6,18 @@ The worst error of the fit at the unseen points, per cell, and Rwc and Rtr of ev
 
 Made by `ward-stack --build build report fit --set hold-signoff --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1,sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1` from:
 
-- build/fit/hold-signoff/sky130_fd_sc_hd__nand2_8.json: set hold-signoff, fit at commit 61171c8 on 2026-12-20T21:14:23+00:00, from the sweep at commit 61171c8 with ngspice-45 : Circuit level simulation program on 2026-12-20
-- build/fit/hold-signoff/sky130_fd_sc_hd__a22oi_2.json: set hold-signoff, fit at commit 61171c8 on 2026-12-20T21:14:23+00:00, from the sweep at commit 61171c8 with ngspice-45 : Circuit level simulation program on 2026-12-20
-- build/fit/hold-signoff/sky130_fd_sc_hd__o211ai_1.json: set hold-signoff, fit at commit 61171c8 on 2026-12-20T21:14:29+00:00, from the sweep at commit 61171c8 with ngspice-45 : Circuit level simulation program on 2026-12-20
-- build/fit/hold-signoff/sky130_fd_sc_hd__and3_4.json: set hold-signoff, fit at commit 61171c8 on 2026-12-20T21:14:33+00:00, from the sweep at commit 61171c8 with ngspice-45 : Circuit level simulation program on 2026-12-20
-- build/fit/hold-signoff/sky130_fd_sc_hd__mux2i_1.json: set hold-signoff, fit at commit 61171c8 on 2026-12-20T21:14:34+00:00, from the sweep at commit 61171c8 with ngspice-45 : Circuit level simulation program on 2026-12-20
-- build/fit/hold-signoff/sky130_fd_sc_hd__maj3_1.json: set hold-signoff, fit at commit 61171c8 on 2026-12-20T21:14:34+00:00, from the sweep at commit 61171c8 with ngspice-45 : Circuit level simulation program on 2026-12-20
-- build/fit/hold-signoff/sky130_fd_sc_hd__inv_1.json: set hold-signoff, fit at commit 61171c8 on 2026-12-20T21:14:36+00:00, from the sweep at commit 61171c8 with ngspice-45 : Circuit level simulation program on 2026-12-20
-- build/fit/hold-signoff/sky130_fd_sc_hd__buf_1.json: set hold-signoff, fit at commit 61171c8 on 2026-12-20T21:14:36+00:00, from the sweep at commit 61171c8 with ngspice-45 : Circuit level simulation program on 2026-12-20
+- build/fit/hold-signoff/sky130_fd_sc_hd__nand2_8.json: set hold-signoff, fit at commit 3a178d6 on 2026-12-21T01:36:50+00:00, from the sweep at commit 3a178d6 with ngspice-45 : Circuit level simulation program on 2026-12-21
+- build/fit/hold-signoff/sky130_fd_sc_hd__a22oi_2.json: set hold-signoff, fit at commit 3a178d6 on 2026-12-21T01:36:51+00:00, from the sweep at commit 3a178d6 with ngspice-45 : Circuit level simulation program on 2026-12-21
+- build/fit/hold-signoff/sky130_fd_sc_hd__o211ai_1.json: set hold-signoff, fit at commit 3a178d6 on 2026-12-21T01:36:57+00:00, from the sweep at commit 3a178d6 with ngspice-45 : Circuit level simulation program on 2026-12-21
+- build/fit/hold-signoff/sky130_fd_sc_hd__and3_4.json: set hold-signoff, fit at commit 3a178d6 on 2026-12-21T01:37:02+00:00, from the sweep at commit 3a178d6 with ngspice-45 : Circuit level simulation program on 2026-12-21
+- build/fit/hold-signoff/sky130_fd_sc_hd__mux2i_1.json: set hold-signoff, fit at commit 3a178d6 on 2026-12-21T01:37:03+00:00, from the sweep at commit 3a178d6 with ngspice-45 : Circuit level simulation program on 2026-12-21
+- build/fit/hold-signoff/sky130_fd_sc_hd__maj3_1.json: set hold-signoff, fit at commit 3a178d6 on 2026-12-21T01:37:03+00:00, from the sweep at commit 3a178d6 with ngspice-45 : Circuit level simulation program on 2026-12-21
+- build/fit/hold-signoff/sky130_fd_sc_hd__inv_1.json: set hold-signoff, fit at commit 3a178d6 on 2026-12-21T01:37:08+00:00, from the sweep at commit 3a178d6 with ngspice-45 : Circuit level simulation program on 2026-12-21
+- build/fit/hold-signoff/sky130_fd_sc_hd__buf_1.json: set hold-signoff, fit at commit 3a178d6 on 2026-12-21T01:37:08+00:00, from the sweep at commit 3a178d6 with ngspice-45 : Circuit level simulation program on 2026-12-21
 
 ## sky130_fd_sc_hd__nand2_8
 
-2 groups and 4 group victims on a 7x7 grid, 6 grid points outside R's domain over all victims. Worst unseen |R_fit - R_ngspice|: 0.0169 over every victim, 0.0169 over the victims that the early library may use.
+2 groups and 4 group victims on a 9x9 grid, 10 grid points outside R's domain over all victims. Worst unseen |R_fit - R_ngspice|: 0.0118 over every victim, 0.0118 over the victims that the early library may use.
 
 | output | edge | related pin | when | groups | Rwc | Rtr |
 |---|---|---|---|---|---|---|
@@ -26,11 +26,7 @@ Made by `ward-stack --build build report fit --set hold-signoff --cells sky130_f
 
 ## sky130_fd_sc_hd__a22oi_2
 
-30 groups and 72 group victims on a 7x7 grid, 45 grid points outside R's domain over all victims. Worst unseen |R_fit - R_ngspice|: 0.0343 over every victim, 0.0293 over the victims that the early library may use.
-
-Listed on signoff/pending and left out:
-
-- Y fall {A1,B1} from 0101, victim A1: 0.0343
+30 groups and 72 group victims on a 9x9 grid, 90 grid points outside R's domain over all victims. Worst unseen |R_fit - R_ngspice|: 0.0107 over every victim, 0.0107 over the victims that the early library may use.
 
 | output | edge | related pin | when | groups | Rwc | Rtr |
 |---|---|---|---|---|---|---|
@@ -40,60 +36,47 @@ Listed on signoff/pending and left out:
 | Y | rise | B2 | !A1&A2&B1 | 5 | 0.5150 at 10 ps, 135.2 fF | 0.4140 at 23.05 ps, 0.5 fF |
 | Y | rise | B1 | A1&!A2&B2 | 3 | 0.7771 at 1500 ps, 0.5 fF | 0.7718 at 122.5 ps, 135.2 fF |
 | Y | rise | B2 | A1&!A2&B1 | 3 | 0.6659 at 10 ps, 0.5 fF | 0.7025 at 53.13 ps, 0.5 fF |
-| Y | rise | A1 | A2&!B1&!B2 | 1 | 0.6457 at 10 ps, 135.2 fF | 0.5979 at 23.05 ps, 0.5 fF |
-| Y | rise | A2 | A1&!B1&!B2 | 1 | 0.5622 at 10 ps, 0.5 fF | 0.4641 at 10 ps, 0.5 fF |
+| Y | rise | A1 | A2&!B1&!B2 | 1 | 0.6457 at 10 ps, 135.2 fF | 0.5976 at 15.18 ps, 0.5 fF |
+| Y | rise | A2 | A1&!B1&!B2 | 1 | 0.5622 at 10 ps, 0.5 fF | 0.4637 at 15.18 ps, 0.5 fF |
 | Y | rise | A1 | A2&!B1&B2 | 5 | 0.5127 at 10 ps, 135.2 fF | 0.5022 at 53.13 ps, 135.2 fF |
 | Y | rise | A2 | A1&!B1&B2 | 5 | 0.4396 at 10 ps, 0.5 fF | 0.4102 at 23.05 ps, 0.5 fF |
-| Y | rise | A1 | A2&B1&!B2 | 3 | 0.7119 at 23.05 ps, 0.5 fF | 0.7137 at 53.13 ps, 0.5 fF |
-| Y | rise | A2 | A1&B1&!B2 | 3 | 0.5840 at 10 ps, 0.5 fF | 0.5716 at 23.05 ps, 0.5 fF |
-| Y | fall | A1 | A2&!B1&!B2 | 3 | -0.0281 at 1500 ps, 0.5 fF | 0.3089 at 10 ps, 0.5 fF |
-| Y | fall | A2 | A1&!B1&!B2 | 3 | 0.1299 at 1500 ps, 0.5 fF | 0.3096 at 10 ps, 0.5 fF |
-| Y | fall | B1 | !A1&!A2&B2 | 3 | 0.5150 at 10 ps, 135.2 fF | 0.5015 at 23.05 ps, 135.2 fF |
+| Y | rise | A1 | A2&B1&!B2 | 3 | 0.7096 at 15.18 ps, 0.5 fF | 0.7137 at 53.13 ps, 0.5 fF |
+| Y | rise | A2 | A1&B1&!B2 | 3 | 0.5825 at 15.18 ps, 0.5 fF | 0.5716 at 23.05 ps, 0.5 fF |
+| Y | fall | A1 | A2&!B1&!B2 | 3 | -0.0281 at 1500 ps, 0.5 fF | 0.3084 at 15.18 ps, 0.5 fF |
+| Y | fall | A2 | A1&!B1&!B2 | 3 | 0.1299 at 1500 ps, 0.5 fF | 0.3094 at 15.18 ps, 0.5 fF |
+| Y | fall | B1 | !A1&!A2&B2 | 3 | 0.5015 at 988 ps, 0.7973 fF | 0.5015 at 23.05 ps, 135.2 fF |
 | Y | fall | B2 | !A1&!A2&B1 | 3 | 0.5147 at 10 ps, 135.2 fF | 0.5013 at 122.5 ps, 135.2 fF |
-| Y | fall | A1 | A2&!B1&B2 | 3 | -0.6904 at 1500 ps, 0.5 fF | 0.3379 at 10 ps, 0.5 fF |
+| Y | fall | A1 | A2&!B1&B2 | 3 | -0.6904 at 1500 ps, 0.5 fF | 0.3376 at 15.18 ps, 0.5 fF |
 | Y | fall | A2 | A1&!B1&B2 | 3 | -0.3745 at 1500 ps, 0.5 fF | 0.3465 at 10 ps, 0.5 fF |
 | Y | fall | A1 | A2&B1&!B2 | 3 | -0.4252 at 1500 ps, 0.5 fF | 0.2421 at 10 ps, 0.5 fF |
 | Y | fall | A2 | A1&B1&!B2 | 3 | -0.1836 at 1500 ps, 0.5 fF | 0.2446 at 10 ps, 0.5 fF |
-| Y | fall | B1 | !A1&A2&B2 | 3 | 0.2053 at 1500 ps, 8.223 fF | 0.5013 at 122.5 ps, 135.2 fF |
+| Y | fall | B1 | !A1&A2&B2 | 3 | -0.2659 at 988 ps, 0.7973 fF | 0.5013 at 122.5 ps, 135.2 fF |
 | Y | fall | B2 | !A1&A2&B1 | 3 | -0.0852 at 1500 ps, 3.233 fF | 0.5015 at 10 ps, 135.2 fF |
-| Y | fall | B1 | A1&!A2&B2 | 3 | 0.3196 at 1500 ps, 8.223 fF | 0.3449 at 10 ps, 0.5 fF |
+| Y | fall | B1 | A1&!A2&B2 | 3 | 0.1295 at 988 ps, 0.7973 fF | 0.3448 at 15.18 ps, 0.5 fF |
 | Y | fall | B2 | A1&!A2&B1 | 3 | 0.1376 at 1500 ps, 3.233 fF | 0.3453 at 10 ps, 0.5 fF |
 
 ## sky130_fd_sc_hd__o211ai_1
 
-26 groups and 64 group victims on a 7x7 grid, 30 grid points outside R's domain over all victims. Worst unseen |R_fit - R_ngspice|: 0.0635 over every victim, 0.0255 over the victims that the early library may use.
-
-Listed on signoff/pending and left out:
-
-- Y fall {A1,B1,C1} from 0000, victim A1: 0.0562
-- Y fall {A1,B1,C1} from 0000, victim B1: 0.0394
-- Y fall {A1,B1,C1} from 0000, victim C1: 0.0635
-- Y fall {A1,A2,B1,C1} from 0000, victim A1: 0.0322
-- Y fall {A1,A2,B1,C1} from 0000, victim C1: 0.0372
-- Y fall {A1,B1} from 0001, victim A1: 0.0365
-- Y fall {A1,C1} from 0010, victim A1: 0.0343
-- Y fall {A1,C1} from 0010, victim C1: 0.0391
-- Y fall {A1,A2} from 0011, victim A1: 0.0361
-- Y fall {B1,C1} from 1000, victim C1: 0.0423
+26 groups and 64 group victims on a 9x9 grid, 59 grid points outside R's domain over all victims. Worst unseen |R_fit - R_ngspice|: 0.0144 over every victim, 0.0144 over the victims that the early library may use.
 
 | output | edge | related pin | when | groups | Rwc | Rtr |
 |---|---|---|---|---|---|---|
-| Y | rise | A2 | !A1&B1&C1 | 7 | 0.1956 at 10 ps, 0.5 fF | 0.1236 at 10 ps, 0.5 fF |
-| Y | rise | B1 | !A1&A2&C1 | 3 | 0.3881 at 1500 ps, 0.5 fF | 0.3550 at 10 ps, 0.5 fF |
+| Y | rise | A2 | !A1&B1&C1 | 7 | 0.1956 at 10 ps, 0.5 fF | 0.1225 at 15.18 ps, 0.5 fF |
+| Y | rise | B1 | !A1&A2&C1 | 3 | 0.3881 at 1500 ps, 0.5 fF | 0.3520 at 15.18 ps, 0.5 fF |
 | Y | rise | C1 | !A1&A2&B1 | 3 | 0.4167 at 10 ps, 69.32 fF | 0.4021 at 23.05 ps, 69.32 fF |
 | Y | rise | A1 | !A2&B1&C1 | 7 | 0.1876 at 10 ps, 0.5 fF | 0.1313 at 10 ps, 0.5 fF |
 | Y | rise | B1 | A1&!A2&C1 | 3 | 0.4142 at 10 ps, 69.32 fF | 0.2912 at 10 ps, 0.5 fF |
-| Y | rise | C1 | A1&!A2&B1 | 3 | 0.4203 at 10 ps, 69.32 fF | 0.3574 at 23.05 ps, 2.588 fF |
+| Y | rise | C1 | A1&!A2&B1 | 3 | 0.4203 at 10 ps, 69.32 fF | 0.3574 at 15.18 ps, 2.588 fF |
 | Y | rise | B1 | A1&A2&C1 | 3 | 0.4139 at 10 ps, 69.32 fF | 0.3771 at 10 ps, 0.5 fF |
 | Y | rise | C1 | A1&A2&B1 | 3 | 0.4196 at 10 ps, 69.32 fF | 0.4022 at 122.5 ps, 69.32 fF |
 | Y | fall | A1 | !A2&B1&C1 | 7 | -0.4604 at 1500 ps, 0.5 fF | 0.5656 at 10 ps, 0.5 fF |
 | Y | fall | B1 | A1&!A2&C1 | 5 | 0.7784 at 10 ps, 0.5 fF | 0.5657 at 10 ps, 0.5 fF |
 | Y | fall | C1 | A1&!A2&B1 | 5 | 0.8364 at 10 ps, 0.5 fF | 0.5651 at 10 ps, 0.5 fF |
-| Y | fall | A2 | !A1&B1&C1 | 7 | 0.2051 at 1500 ps, 2.588 fF | 0.7465 at 282.3 ps, 0.5 fF |
+| Y | fall | A2 | !A1&B1&C1 | 7 | -0.0163 at 1500 ps, 1.716 fF | 0.7465 at 282.3 ps, 0.5 fF |
 
 ## sky130_fd_sc_hd__and3_4
 
-8 groups and 18 group victims on a 7x7 grid, 0 grid points outside R's domain over all victims. Worst unseen |R_fit - R_ngspice|: 0.0084 over every victim, 0.0084 over the victims that the early library may use.
+8 groups and 18 group victims on a 9x9 grid, 0 grid points outside R's domain over all victims. Worst unseen |R_fit - R_ngspice|: 0.0025 over every victim, 0.0025 over the victims that the early library may use.
 
 | output | edge | related pin | when | groups | Rwc | Rtr |
 |---|---|---|---|---|---|---|
@@ -107,7 +90,7 @@ No MIS group.
 
 ## sky130_fd_sc_hd__maj3_1
 
-14 groups and 30 group victims on a 7x7 grid, 0 grid points outside R's domain over all victims. Worst unseen |R_fit - R_ngspice|: 0.0084 over every victim, 0.0084 over the victims that the early library may use.
+14 groups and 30 group victims on a 9x9 grid, 0 grid points outside R's domain over all victims. Worst unseen |R_fit - R_ngspice|: 0.0065 over every victim, 0.0065 over the victims that the early library may use.
 
 | output | edge | related pin | when | groups | Rwc | Rtr |
 |---|---|---|---|---|---|---|

@@ -39,8 +39,8 @@ B in that order, and the primary-region point is 10 ps, 945.9 fF. For its one pa
 
 | output edge | inputs | pins | start | tag | N_MIS | d_MIS - d_SIS at the primary-region point (ps) | below -2 ps | within ±2 ps | above +2 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| Y rise | fall | A B | 11 | speedup | 2 | A -502.45, B -520.62 | 98 | 0 | 0 |
-| Y fall | rise | A B | 00 | slowdown | 2 | A +11.20, B -5.22 | 5 | 12 | 81 |
+| Y rise | fall | A B | 11 | speedup | 2 | A -502.45, B -520.62 | 162 | 0 | 0 |
+| Y fall | rise | A B | 00 | slowdown | 2 | A +11.20, B -5.22 | 8 | 22 | 132 |
 
 ### sky130_fd_sc_hd__a22oi_2
 
@@ -51,36 +51,36 @@ not hold are tagged mixed (2).
 
 | output edge | inputs | pins | start | tag | N_MIS | d_MIS - d_SIS at the primary-region point (ps) | below -2 ps | within ±2 ps | above +2 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| Y rise | fall | B1 B2 | 0011 | speedup | 2 | B1 -242.67, B2 -258.65 | 98 | 0 | 0 |
-| Y rise | fall | B1 B2 | 0111 | speedup | 2 | B1 -226.15, B2 -248.11 | 98 | 0 | 0 |
-| Y rise | fall | B1 B2 | 1011 | speedup | 2 | B1 -232.06, B2 -253.69 | 98 | 0 | 0 |
-| Y rise | fall | A1 A2 | 1100 | speedup | 2 | A1 -308.19, A2 -325.54 | 98 | 0 | 0 |
-| Y rise | fall | A1 A2 | 1101 | speedup | 2 | A1 -293.43, A2 -315.83 | 98 | 0 | 0 |
-| Y rise | fall | A1 A2 | 1110 | speedup | 2 | A1 -300.65, A2 -322.68 | 98 | 0 | 0 |
-| Y rise | fall | A1 B1 | 1111 | slowdown | 2 | A1 -4.75, B1 +22.20 | 28 | 2 | 68 |
-| Y rise | fall | A1 B2 | 1111 | slowdown | 2 | A1 -9.13, B2 +22.34 | 28 | 0 | 70 |
-| Y rise | fall | A2 B1 | 1111 | slowdown | 2 | A2 -4.50, B1 +18.06 | 28 | 0 | 70 |
-| Y rise | fall | A2 B2 | 1111 | slowdown | 2 | A2 -8.91, B2 +18.14 | 28 | 0 | 70 |
-| Y rise | fall | A1 A2 B1 | 1111 | mixed | 2 | A1 -290.76, A2 -313.16, B1 -263.81 | 113 | 5 | 29 |
-| Y rise | fall | A1 A2 B2 | 1111 | mixed | 2 | A1 -301.08, A2 -323.11, B2 -269.61 | 115 | 11 | 21 |
-| Y rise | fall | A1 B1 B2 | 1111 | mixed | 2 | A1 -232.72, B1 -205.77, B2 -227.73 | 97 | 3 | 47 |
-| Y rise | fall | A2 B1 B2 | 1111 | mixed | 2 | A2 -237.44, B1 -214.88, B2 -236.51 | 100 | 5 | 42 |
-| Y rise | fall | A1 A2 B1 B2 | 1111 | mixed | 2 | A1 -536.70, A2 -559.10, B1 -509.75, B2 -531.71 | 185 | 3 | 8 |
-| Y fall | rise | A1 A2 | 0000 | slowdown | 2 | A1 +7.63, A2 +2.29 | 0 | 0 | 98 |
-| Y fall | rise | B1 B2 | 0000 | slowdown | 2 | B1 +9.16, B2 +3.93 | 0 | 4 | 94 |
-| Y fall | rise | A1 A2 B1 B2 | 0000 | mixed | 2 | A1 -202.56, A2 -207.90, B1 -181.09, B2 -186.32 | 166 | 8 | 22 |
-| Y fall | rise | A1 A2 | 0001 | slowdown | 2 | A1 +7.41, A2 +2.07 | 0 | 6 | 92 |
-| Y fall | rise | A1 A2 B1 | 0001 | mixed | 2 | A1 -200.93, A2 -206.27, B1 -186.41 | 147 | 0 | 0 |
-| Y fall | rise | A1 A2 | 0010 | slowdown | 2 | A1 +7.40, A2 +2.08 | 0 | 5 | 93 |
-| Y fall | rise | A1 A2 B2 | 0010 | mixed | 2 | A1 -199.19, A2 -204.52, B2 -189.05 | 147 | 0 | 0 |
-| Y fall | rise | B1 B2 | 0100 | slowdown | 2 | B1 +9.31, B2 +4.10 | 0 | 2 | 96 |
-| Y fall | rise | A1 B1 B2 | 0100 | mixed | 2 | A1 -204.93, B1 -183.57, B2 -188.78 | 147 | 0 | 0 |
-| Y fall | rise | A1 B1 | 0101 | speedup | 2 | A1 -203.00, B1 -188.60 | 98 | 0 | 0 |
-| Y fall | rise | A1 B2 | 0110 | speedup | 2 | A1 -201.29, B2 -191.24 | 98 | 0 | 0 |
-| Y fall | rise | B1 B2 | 1000 | slowdown | 2 | B1 +9.35, B2 +4.17 | 0 | 2 | 96 |
-| Y fall | rise | A2 B1 B2 | 1000 | mixed | 2 | A2 -207.64, B1 -181.66, B2 -186.85 | 136 | 10 | 1 |
-| Y fall | rise | A2 B1 | 1001 | speedup | 2 | A2 -205.71, B1 -186.69 | 98 | 0 | 0 |
-| Y fall | rise | A2 B2 | 1010 | speedup | 2 | A2 -203.96, B2 -189.28 | 98 | 0 | 0 |
+| Y rise | fall | B1 B2 | 0011 | speedup | 2 | B1 -242.67, B2 -258.65 | 162 | 0 | 0 |
+| Y rise | fall | B1 B2 | 0111 | speedup | 2 | B1 -226.15, B2 -248.11 | 162 | 0 | 0 |
+| Y rise | fall | B1 B2 | 1011 | speedup | 2 | B1 -232.06, B2 -253.69 | 162 | 0 | 0 |
+| Y rise | fall | A1 A2 | 1100 | speedup | 2 | A1 -308.19, A2 -325.54 | 162 | 0 | 0 |
+| Y rise | fall | A1 A2 | 1101 | speedup | 2 | A1 -293.43, A2 -315.83 | 162 | 0 | 0 |
+| Y rise | fall | A1 A2 | 1110 | speedup | 2 | A1 -300.65, A2 -322.68 | 162 | 0 | 0 |
+| Y rise | fall | A1 B1 | 1111 | slowdown | 2 | A1 -4.75, B1 +22.20 | 45 | 3 | 114 |
+| Y rise | fall | A1 B2 | 1111 | slowdown | 2 | A1 -9.13, B2 +22.34 | 45 | 0 | 117 |
+| Y rise | fall | A2 B1 | 1111 | slowdown | 2 | A2 -4.50, B1 +18.06 | 45 | 0 | 117 |
+| Y rise | fall | A2 B2 | 1111 | slowdown | 2 | A2 -8.91, B2 +18.14 | 45 | 0 | 117 |
+| Y rise | fall | A1 A2 B1 | 1111 | mixed | 2 | A1 -290.76, A2 -313.16, B1 -263.81 | 174 | 10 | 59 |
+| Y rise | fall | A1 A2 B2 | 1111 | mixed | 2 | A1 -301.08, A2 -323.11, B2 -269.61 | 179 | 19 | 45 |
+| Y rise | fall | A1 B1 B2 | 1111 | mixed | 2 | A1 -232.72, B1 -205.77, B2 -227.73 | 144 | 6 | 93 |
+| Y rise | fall | A2 B1 B2 | 1111 | mixed | 2 | A2 -237.44, B1 -214.88, B2 -236.51 | 148 | 10 | 85 |
+| Y rise | fall | A1 A2 B1 B2 | 1111 | mixed | 2 | A1 -536.70, A2 -559.10, B1 -509.75, B2 -531.71 | 301 | 5 | 18 |
+| Y fall | rise | A1 A2 | 0000 | slowdown | 2 | A1 +7.63, A2 +2.29 | 0 | 0 | 162 |
+| Y fall | rise | B1 B2 | 0000 | slowdown | 2 | B1 +9.16, B2 +3.93 | 0 | 10 | 152 |
+| Y fall | rise | A1 A2 B1 B2 | 0000 | mixed | 2 | A1 -202.56, A2 -207.90, B1 -181.09, B2 -186.32 | 264 | 15 | 45 |
+| Y fall | rise | A1 A2 | 0001 | slowdown | 2 | A1 +7.41, A2 +2.07 | 0 | 16 | 146 |
+| Y fall | rise | A1 A2 B1 | 0001 | mixed | 2 | A1 -200.93, A2 -206.27, B1 -186.41 | 243 | 0 | 0 |
+| Y fall | rise | A1 A2 | 0010 | slowdown | 2 | A1 +7.40, A2 +2.08 | 0 | 14 | 148 |
+| Y fall | rise | A1 A2 B2 | 0010 | mixed | 2 | A1 -199.19, A2 -204.52, B2 -189.05 | 243 | 0 | 0 |
+| Y fall | rise | B1 B2 | 0100 | slowdown | 2 | B1 +9.31, B2 +4.10 | 0 | 7 | 155 |
+| Y fall | rise | A1 B1 B2 | 0100 | mixed | 2 | A1 -204.93, B1 -183.57, B2 -188.78 | 243 | 0 | 0 |
+| Y fall | rise | A1 B1 | 0101 | speedup | 2 | A1 -203.00, B1 -188.60 | 162 | 0 | 0 |
+| Y fall | rise | A1 B2 | 0110 | speedup | 2 | A1 -201.29, B2 -191.24 | 162 | 0 | 0 |
+| Y fall | rise | B1 B2 | 1000 | slowdown | 2 | B1 +9.35, B2 +4.17 | 0 | 7 | 155 |
+| Y fall | rise | A2 B1 B2 | 1000 | mixed | 2 | A2 -207.64, B1 -181.66, B2 -186.85 | 223 | 19 | 1 |
+| Y fall | rise | A2 B1 | 1001 | speedup | 2 | A2 -205.71, B1 -186.69 | 162 | 0 | 0 |
+| Y fall | rise | A2 B2 | 1010 | speedup | 2 | A2 -203.96, B2 -189.28 | 162 | 0 | 0 |
 
 ### sky130_fd_sc_hd__o211ai_1
 
@@ -91,32 +91,32 @@ where it does not hold are tagged speedup (1) and mixed (1).
 
 | output edge | inputs | pins | start | tag | N_MIS | d_MIS - d_SIS at the primary-region point (ps) | below -2 ps | within ±2 ps | above +2 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| Y rise | fall | A2 B1 | 0111 | speedup | 2 | A2 -754.98, B1 -171.79 | 98 | 0 | 0 |
-| Y rise | fall | A2 C1 | 0111 | speedup | 2 | A2 -760.87, C1 -170.01 | 98 | 0 | 0 |
-| Y rise | fall | B1 C1 | 0111 | speedup | 2 | B1 -267.80, C1 -260.13 | 98 | 0 | 0 |
-| Y rise | fall | A2 B1 C1 | 0111 | speedup | 3 | A2 -901.27, B1 -318.08, C1 -310.41 | 147 | 0 | 0 |
-| Y rise | fall | A1 B1 | 1011 | speedup | 2 | A1 -762.23, B1 -168.88 | 98 | 0 | 0 |
-| Y rise | fall | A1 C1 | 1011 | speedup | 2 | A1 -768.16, C1 -167.04 | 94 | 4 | 0 |
-| Y rise | fall | B1 C1 | 1011 | speedup | 2 | B1 -268.14, C1 -260.36 | 98 | 0 | 0 |
-| Y rise | fall | A1 B1 C1 | 1011 | speedup | 3 | A1 -909.84, B1 -316.49, C1 -308.71 | 147 | 0 | 0 |
-| Y rise | fall | A1 A2 | 1111 | slowdown | 2 | A1 +3.01, A2 +13.65 | 0 | 2 | 96 |
-| Y rise | fall | B1 C1 | 1111 | speedup | 2 | B1 -267.38, C1 -260.05 | 98 | 0 | 0 |
-| Y rise | fall | A1 A2 B1 | 1111 | mixed | 2 | A1 -762.68, A2 -752.03, B1 -168.42 | 147 | 0 | 0 |
-| Y rise | fall | A1 A2 C1 | 1111 | mixed | 2 | A1 -768.52, A2 -757.87, C1 -166.93 | 142 | 5 | 0 |
-| Y rise | fall | A1 A2 B1 C1 | 1111 | mixed | 3 | A1 -910.37, A2 -899.73, B1 -316.11, C1 -308.78 | 196 | 0 | 0 |
-| Y fall | rise | A1 B1 C1 | 0000 | slowdown | 3 | A1 +11.33, B1 +14.33, C1 +20.71 | 0 | 0 | 147 |
-| Y fall | rise | A2 B1 C1 | 0000 | slowdown | 3 | A2 +11.21, B1 +16.47, C1 +22.81 | 0 | 1 | 146 |
-| Y fall | rise | A1 A2 B1 C1 | 0000 | mixed | 2 | A1 -84.43, A2 -73.64, B1 -81.43, C1 -75.05 | 81 | 21 | 94 |
-| Y fall | rise | A1 B1 | 0001 | slowdown | 2 | A1 +5.42, B1 +8.42 | 0 | 0 | 98 |
-| Y fall | rise | A2 B1 | 0001 | slowdown | 2 | A2 +5.33, B1 +10.58 | 0 | 1 | 97 |
-| Y fall | rise | A1 A2 B1 | 0001 | mixed | 2 | A1 -89.57, A2 -78.79, B1 -86.58 | 96 | 11 | 40 |
-| Y fall | rise | A1 C1 | 0010 | slowdown | 2 | A1 -1.30, C1 +8.07 | 6 | 13 | 79 |
-| Y fall | rise | A2 C1 | 0010 | slowdown | 2 | A2 -1.41, C1 +10.18 | 11 | 9 | 78 |
-| Y fall | rise | A1 A2 C1 | 0010 | mixed | 2 | A1 -93.88, A2 -83.09, C1 -84.50 | 105 | 8 | 34 |
-| Y fall | rise | A1 A2 | 0011 | speedup | 2 | A1 -95.03, A2 -84.24 | 98 | 0 | 0 |
-| Y fall | rise | B1 C1 | 0100 | slowdown | 2 | B1 +6.17, C1 +12.51 | 0 | 0 | 98 |
-| Y fall | rise | B1 C1 | 1000 | slowdown | 2 | B1 +6.15, C1 +12.53 | 0 | 0 | 98 |
-| Y fall | rise | B1 C1 | 1100 | slowdown | 2 | B1 +5.33, C1 +9.99 | 0 | 0 | 98 |
+| Y rise | fall | A2 B1 | 0111 | speedup | 2 | A2 -754.98, B1 -171.79 | 162 | 0 | 0 |
+| Y rise | fall | A2 C1 | 0111 | speedup | 2 | A2 -760.87, C1 -170.01 | 162 | 0 | 0 |
+| Y rise | fall | B1 C1 | 0111 | speedup | 2 | B1 -267.80, C1 -260.13 | 162 | 0 | 0 |
+| Y rise | fall | A2 B1 C1 | 0111 | speedup | 3 | A2 -901.27, B1 -318.08, C1 -310.41 | 243 | 0 | 0 |
+| Y rise | fall | A1 B1 | 1011 | speedup | 2 | A1 -762.23, B1 -168.88 | 162 | 0 | 0 |
+| Y rise | fall | A1 C1 | 1011 | speedup | 2 | A1 -768.16, C1 -167.04 | 153 | 9 | 0 |
+| Y rise | fall | B1 C1 | 1011 | speedup | 2 | B1 -268.14, C1 -260.36 | 162 | 0 | 0 |
+| Y rise | fall | A1 B1 C1 | 1011 | speedup | 3 | A1 -909.84, B1 -316.49, C1 -308.71 | 243 | 0 | 0 |
+| Y rise | fall | A1 A2 | 1111 | slowdown | 2 | A1 +3.01, A2 +13.65 | 0 | 6 | 156 |
+| Y rise | fall | B1 C1 | 1111 | speedup | 2 | B1 -267.38, C1 -260.05 | 162 | 0 | 0 |
+| Y rise | fall | A1 A2 B1 | 1111 | mixed | 2 | A1 -762.68, A2 -752.03, B1 -168.42 | 243 | 0 | 0 |
+| Y rise | fall | A1 A2 C1 | 1111 | mixed | 2 | A1 -768.52, A2 -757.87, C1 -166.93 | 233 | 10 | 0 |
+| Y rise | fall | A1 A2 B1 C1 | 1111 | mixed | 3 | A1 -910.37, A2 -899.73, B1 -316.11, C1 -308.78 | 324 | 0 | 0 |
+| Y fall | rise | A1 B1 C1 | 0000 | slowdown | 3 | A1 +11.33, B1 +14.33, C1 +20.71 | 0 | 0 | 243 |
+| Y fall | rise | A2 B1 C1 | 0000 | slowdown | 3 | A2 +11.21, B1 +16.47, C1 +22.81 | 0 | 2 | 241 |
+| Y fall | rise | A1 A2 B1 C1 | 0000 | mixed | 2 | A1 -84.43, A2 -73.64, B1 -81.43, C1 -75.05 | 121 | 38 | 165 |
+| Y fall | rise | A1 B1 | 0001 | slowdown | 2 | A1 +5.42, B1 +8.42 | 0 | 0 | 162 |
+| Y fall | rise | A2 B1 | 0001 | slowdown | 2 | A2 +5.33, B1 +10.58 | 0 | 2 | 160 |
+| Y fall | rise | A1 A2 B1 | 0001 | mixed | 2 | A1 -89.57, A2 -78.79, B1 -86.58 | 147 | 22 | 74 |
+| Y fall | rise | A1 C1 | 0010 | slowdown | 2 | A1 -1.30, C1 +8.07 | 15 | 19 | 128 |
+| Y fall | rise | A2 C1 | 0010 | slowdown | 2 | A2 -1.41, C1 +10.18 | 23 | 12 | 127 |
+| Y fall | rise | A1 A2 C1 | 0010 | mixed | 2 | A1 -93.88, A2 -83.09, C1 -84.50 | 172 | 11 | 60 |
+| Y fall | rise | A1 A2 | 0011 | speedup | 2 | A1 -95.03, A2 -84.24 | 162 | 0 | 0 |
+| Y fall | rise | B1 C1 | 0100 | slowdown | 2 | B1 +6.17, C1 +12.51 | 0 | 1 | 161 |
+| Y fall | rise | B1 C1 | 1000 | slowdown | 2 | B1 +6.15, C1 +12.53 | 0 | 0 | 162 |
+| Y fall | rise | B1 C1 | 1100 | slowdown | 2 | B1 +5.33, C1 +9.99 | 0 | 1 | 161 |
 
 ### sky130_fd_sc_hd__and3_4
 
@@ -125,14 +125,14 @@ B C in that order, and the primary-region point is 10 ps, 567.1 fF. Of its 4 pai
 
 | output edge | inputs | pins | start | tag | N_MIS | d_MIS - d_SIS at the primary-region point (ps) | below -2 ps | within ±2 ps | above +2 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| X rise | rise | A B C | 000 | slowdown | 3 | A +19.71, B +13.26, C +10.27 | 0 | 0 | 147 |
-| X rise | rise | A B | 001 | slowdown | 2 | A +11.72, B +5.27 | 0 | 0 | 98 |
-| X rise | rise | A C | 010 | slowdown | 2 | A +8.41, C -1.03 | 0 | 21 | 77 |
-| X rise | rise | B C | 100 | slowdown | 2 | B +8.89, C +5.90 | 0 | 0 | 98 |
-| X fall | fall | A B | 111 | speedup | 2 | A -55.12, B -64.53 | 98 | 0 | 0 |
-| X fall | fall | A C | 111 | speedup | 2 | A -56.48, C -74.17 | 98 | 0 | 0 |
-| X fall | fall | B C | 111 | speedup | 2 | B -60.38, C -68.65 | 98 | 0 | 0 |
-| X fall | fall | A B C | 111 | speedup | 3 | A -73.94, B -83.35, C -91.62 | 147 | 0 | 0 |
+| X rise | rise | A B C | 000 | slowdown | 3 | A +19.71, B +13.26, C +10.27 | 0 | 0 | 243 |
+| X rise | rise | A B | 001 | slowdown | 2 | A +11.72, B +5.27 | 0 | 0 | 162 |
+| X rise | rise | A C | 010 | slowdown | 2 | A +8.41, C -1.03 | 0 | 27 | 135 |
+| X rise | rise | B C | 100 | slowdown | 2 | B +8.89, C +5.90 | 0 | 0 | 162 |
+| X fall | fall | A B | 111 | speedup | 2 | A -55.12, B -64.53 | 162 | 0 | 0 |
+| X fall | fall | A C | 111 | speedup | 2 | A -56.48, C -74.17 | 162 | 0 | 0 |
+| X fall | fall | B C | 111 | speedup | 2 | B -60.38, C -68.65 | 162 | 0 | 0 |
+| X fall | fall | A B C | 111 | speedup | 3 | A -73.94, B -83.35, C -91.62 | 243 | 0 | 0 |
 
 ### sky130_fd_sc_hd__mux2i_1
 
@@ -148,20 +148,20 @@ tagged mixed (1).
 
 | output edge | inputs | pins | start | tag | N_MIS | d_MIS - d_SIS at the primary-region point (ps) | below -2 ps | within ±2 ps | above +2 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| X rise | rise | A B | 000 | slowdown | 2 | A +6.69, B +6.22 | 0 | 0 | 98 |
-| X rise | rise | A C | 000 | slowdown | 2 | A +7.20, C +6.35 | 0 | 0 | 98 |
-| X rise | rise | B C | 000 | slowdown | 2 | B +5.17, C +5.47 | 0 | 0 | 98 |
-| X rise | rise | A B C | 000 | mixed | 2 | A -40.32, B -40.79, C -40.19 | 147 | 0 | 0 |
-| X rise | rise | A B | 001 | speedup | 2 | A -41.80, B -44.05 | 98 | 0 | 0 |
-| X rise | rise | A C | 010 | speedup | 2 | A -42.87, C -43.85 | 98 | 0 | 0 |
-| X rise | rise | B C | 100 | speedup | 2 | B -43.31, C -42.71 | 98 | 0 | 0 |
-| X fall | fall | B C | 011 | speedup | 2 | B -177.30, C -189.82 | 98 | 0 | 0 |
-| X fall | fall | A C | 101 | speedup | 2 | A -173.16, C -162.37 | 98 | 0 | 0 |
-| X fall | fall | A B | 110 | speedup | 2 | A -179.78, B -167.58 | 98 | 0 | 0 |
-| X fall | fall | A B | 111 | slowdown | 2 | A +24.12, B +14.88 | 0 | 0 | 98 |
-| X fall | fall | A C | 111 | slowdown | 2 | A +29.94, C +17.84 | 0 | 0 | 98 |
-| X fall | fall | B C | 111 | slowdown | 2 | B +7.79, C +16.02 | 0 | 0 | 98 |
-| X fall | fall | A B C | 111 | mixed | 2 | A -163.85, B -173.09, C -185.61 | 147 | 0 | 0 |
+| X rise | rise | A B | 000 | slowdown | 2 | A +6.69, B +6.22 | 0 | 0 | 162 |
+| X rise | rise | A C | 000 | slowdown | 2 | A +7.20, C +6.35 | 0 | 0 | 162 |
+| X rise | rise | B C | 000 | slowdown | 2 | B +5.17, C +5.47 | 0 | 0 | 162 |
+| X rise | rise | A B C | 000 | mixed | 2 | A -40.32, B -40.79, C -40.19 | 243 | 0 | 0 |
+| X rise | rise | A B | 001 | speedup | 2 | A -41.80, B -44.05 | 162 | 0 | 0 |
+| X rise | rise | A C | 010 | speedup | 2 | A -42.87, C -43.85 | 162 | 0 | 0 |
+| X rise | rise | B C | 100 | speedup | 2 | B -43.31, C -42.71 | 162 | 0 | 0 |
+| X fall | fall | B C | 011 | speedup | 2 | B -177.30, C -189.82 | 162 | 0 | 0 |
+| X fall | fall | A C | 101 | speedup | 2 | A -173.16, C -162.37 | 162 | 0 | 0 |
+| X fall | fall | A B | 110 | speedup | 2 | A -179.78, B -167.58 | 162 | 0 | 0 |
+| X fall | fall | A B | 111 | slowdown | 2 | A +24.12, B +14.88 | 0 | 0 | 162 |
+| X fall | fall | A C | 111 | slowdown | 2 | A +29.94, C +17.84 | 0 | 0 | 162 |
+| X fall | fall | B C | 111 | slowdown | 2 | B +7.79, C +16.02 | 0 | 0 | 162 |
+| X fall | fall | A B C | 111 | mixed | 2 | A -163.85, B -173.09, C -185.61 | 243 | 0 | 0 |
 
 ### sky130_fd_sc_hd__inv_1
 
@@ -180,35 +180,35 @@ output edge, its tag and each victim's d_MIS - d_SIS in ps at the primary-region
 
 | cell | pins | other inputs | falling inputs | rising inputs | finding |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_8 | A B | none | Y rise, speedup: A -502.45, B -520.62 | Y fall, slowdown: A +11.20, B -5.22 | holds in part, rising inputs are faster at 5 of 98 points |
+| sky130_fd_sc_hd__nand2_8 | A B | none | Y rise, speedup: A -502.45, B -520.62 | Y fall, slowdown: A +11.20, B -5.22 | holds in part, rising inputs are faster at 8 of 162 points |
 | sky130_fd_sc_hd__a22oi_2 | B1 B2 | A1=0 A2=0 | Y rise, speedup: B1 -242.67, B2 -258.65 | Y fall, slowdown: B1 +9.16, B2 +3.93 | holds |
 | sky130_fd_sc_hd__a22oi_2 | B1 B2 | A1=0 A2=1 | Y rise, speedup: B1 -226.15, B2 -248.11 | Y fall, slowdown: B1 +9.31, B2 +4.10 | holds |
 | sky130_fd_sc_hd__a22oi_2 | B1 B2 | A1=1 A2=0 | Y rise, speedup: B1 -232.06, B2 -253.69 | Y fall, slowdown: B1 +9.35, B2 +4.17 | holds |
 | sky130_fd_sc_hd__a22oi_2 | A1 A2 | B1=0 B2=0 | Y rise, speedup: A1 -308.19, A2 -325.54 | Y fall, slowdown: A1 +7.63, A2 +2.29 | holds |
 | sky130_fd_sc_hd__a22oi_2 | A1 A2 | B1=0 B2=1 | Y rise, speedup: A1 -293.43, A2 -315.83 | Y fall, slowdown: A1 +7.41, A2 +2.07 | holds |
 | sky130_fd_sc_hd__a22oi_2 | A1 A2 | B1=1 B2=0 | Y rise, speedup: A1 -300.65, A2 -322.68 | Y fall, slowdown: A1 +7.40, A2 +2.08 | holds |
-| sky130_fd_sc_hd__a22oi_2 | A1 B1 | A2=1 B2=1 | Y rise, slowdown: A1 -4.75, B1 +22.20 | Y fall, speedup: A1 -203.00, B1 -188.60 | mirrored in part, falling inputs are faster at 28 of 98 points |
-| sky130_fd_sc_hd__a22oi_2 | A1 B2 | A2=1 B1=1 | Y rise, slowdown: A1 -9.13, B2 +22.34 | Y fall, speedup: A1 -201.29, B2 -191.24 | mirrored in part, falling inputs are faster at 28 of 98 points |
-| sky130_fd_sc_hd__a22oi_2 | A2 B1 | A1=1 B2=1 | Y rise, slowdown: A2 -4.50, B1 +18.06 | Y fall, speedup: A2 -205.71, B1 -186.69 | mirrored in part, falling inputs are faster at 28 of 98 points |
-| sky130_fd_sc_hd__a22oi_2 | A2 B2 | A1=1 B1=1 | Y rise, slowdown: A2 -8.91, B2 +18.14 | Y fall, speedup: A2 -203.96, B2 -189.28 | mirrored in part, falling inputs are faster at 28 of 98 points |
-| sky130_fd_sc_hd__a22oi_2 | A1 A2 B1 | B2=1 | Y rise, mixed: A1 -290.76, A2 -313.16, B1 -263.81 | Y fall, mixed: A1 -200.93, A2 -206.27, B1 -186.41 | mirrored in part, falling inputs are faster at 113 of 147 points |
-| sky130_fd_sc_hd__a22oi_2 | A1 A2 B2 | B1=1 | Y rise, mixed: A1 -301.08, A2 -323.11, B2 -269.61 | Y fall, mixed: A1 -199.19, A2 -204.52, B2 -189.05 | mirrored in part, falling inputs are faster at 115 of 147 points |
-| sky130_fd_sc_hd__a22oi_2 | A1 B1 B2 | A2=1 | Y rise, mixed: A1 -232.72, B1 -205.77, B2 -227.73 | Y fall, mixed: A1 -204.93, B1 -183.57, B2 -188.78 | mirrored in part, falling inputs are faster at 97 of 147 points |
-| sky130_fd_sc_hd__a22oi_2 | A2 B1 B2 | A1=1 | Y rise, mixed: A2 -237.44, B1 -214.88, B2 -236.51 | Y fall, mixed: A2 -207.64, B1 -181.66, B2 -186.85 | does not hold, falling inputs are not faster at 47 of 147 points |
-| sky130_fd_sc_hd__a22oi_2 | A1 A2 B1 B2 | none | Y rise, mixed: A1 -536.70, A2 -559.10, B1 -509.75, B2 -531.71 | Y fall, mixed: A1 -202.56, A2 -207.90, B1 -181.09, B2 -186.32 | does not hold, falling inputs are not faster at 11 of 196 points |
+| sky130_fd_sc_hd__a22oi_2 | A1 B1 | A2=1 B2=1 | Y rise, slowdown: A1 -4.75, B1 +22.20 | Y fall, speedup: A1 -203.00, B1 -188.60 | mirrored in part, falling inputs are faster at 45 of 162 points |
+| sky130_fd_sc_hd__a22oi_2 | A1 B2 | A2=1 B1=1 | Y rise, slowdown: A1 -9.13, B2 +22.34 | Y fall, speedup: A1 -201.29, B2 -191.24 | mirrored in part, falling inputs are faster at 45 of 162 points |
+| sky130_fd_sc_hd__a22oi_2 | A2 B1 | A1=1 B2=1 | Y rise, slowdown: A2 -4.50, B1 +18.06 | Y fall, speedup: A2 -205.71, B1 -186.69 | mirrored in part, falling inputs are faster at 45 of 162 points |
+| sky130_fd_sc_hd__a22oi_2 | A2 B2 | A1=1 B1=1 | Y rise, slowdown: A2 -8.91, B2 +18.14 | Y fall, speedup: A2 -203.96, B2 -189.28 | mirrored in part, falling inputs are faster at 45 of 162 points |
+| sky130_fd_sc_hd__a22oi_2 | A1 A2 B1 | B2=1 | Y rise, mixed: A1 -290.76, A2 -313.16, B1 -263.81 | Y fall, mixed: A1 -200.93, A2 -206.27, B1 -186.41 | mirrored in part, falling inputs are faster at 174 of 243 points |
+| sky130_fd_sc_hd__a22oi_2 | A1 A2 B2 | B1=1 | Y rise, mixed: A1 -301.08, A2 -323.11, B2 -269.61 | Y fall, mixed: A1 -199.19, A2 -204.52, B2 -189.05 | mirrored in part, falling inputs are faster at 179 of 243 points |
+| sky130_fd_sc_hd__a22oi_2 | A1 B1 B2 | A2=1 | Y rise, mixed: A1 -232.72, B1 -205.77, B2 -227.73 | Y fall, mixed: A1 -204.93, B1 -183.57, B2 -188.78 | mirrored in part, falling inputs are faster at 144 of 243 points |
+| sky130_fd_sc_hd__a22oi_2 | A2 B1 B2 | A1=1 | Y rise, mixed: A2 -237.44, B1 -214.88, B2 -236.51 | Y fall, mixed: A2 -207.64, B1 -181.66, B2 -186.85 | does not hold, falling inputs are not faster at 95 of 243 points |
+| sky130_fd_sc_hd__a22oi_2 | A1 A2 B1 B2 | none | Y rise, mixed: A1 -536.70, A2 -559.10, B1 -509.75, B2 -531.71 | Y fall, mixed: A1 -202.56, A2 -207.90, B1 -181.09, B2 -186.32 | does not hold, falling inputs are not faster at 23 of 324 points |
 | sky130_fd_sc_hd__o211ai_1 | A2 B1 | A1=0 C1=1 | Y rise, speedup: A2 -754.98, B1 -171.79 | Y fall, slowdown: A2 +5.33, B1 +10.58 | holds |
-| sky130_fd_sc_hd__o211ai_1 | A2 C1 | A1=0 B1=1 | Y rise, speedup: A2 -760.87, C1 -170.01 | Y fall, slowdown: A2 -1.41, C1 +10.18 | holds in part, rising inputs are faster at 11 of 98 points |
+| sky130_fd_sc_hd__o211ai_1 | A2 C1 | A1=0 B1=1 | Y rise, speedup: A2 -760.87, C1 -170.01 | Y fall, slowdown: A2 -1.41, C1 +10.18 | holds in part, rising inputs are faster at 23 of 162 points |
 | sky130_fd_sc_hd__o211ai_1 | B1 C1 | A1=0 A2=1 | Y rise, speedup: B1 -267.80, C1 -260.13 | Y fall, slowdown: B1 +6.17, C1 +12.51 | holds |
 | sky130_fd_sc_hd__o211ai_1 | A2 B1 C1 | A1=0 | Y rise, speedup: A2 -901.27, B1 -318.08, C1 -310.41 | Y fall, slowdown: A2 +11.21, B1 +16.47, C1 +22.81 | holds |
 | sky130_fd_sc_hd__o211ai_1 | A1 B1 | A2=0 C1=1 | Y rise, speedup: A1 -762.23, B1 -168.88 | Y fall, slowdown: A1 +5.42, B1 +8.42 | holds |
-| sky130_fd_sc_hd__o211ai_1 | A1 C1 | A2=0 B1=1 | Y rise, speedup: A1 -768.16, C1 -167.04 | Y fall, slowdown: A1 -1.30, C1 +8.07 | does not hold, falling inputs are not faster at 4 of 98 points |
+| sky130_fd_sc_hd__o211ai_1 | A1 C1 | A2=0 B1=1 | Y rise, speedup: A1 -768.16, C1 -167.04 | Y fall, slowdown: A1 -1.30, C1 +8.07 | does not hold, falling inputs are not faster at 9 of 162 points |
 | sky130_fd_sc_hd__o211ai_1 | B1 C1 | A1=1 A2=0 | Y rise, speedup: B1 -268.14, C1 -260.36 | Y fall, slowdown: B1 +6.15, C1 +12.53 | holds |
 | sky130_fd_sc_hd__o211ai_1 | A1 B1 C1 | A2=0 | Y rise, speedup: A1 -909.84, B1 -316.49, C1 -308.71 | Y fall, slowdown: A1 +11.33, B1 +14.33, C1 +20.71 | holds |
 | sky130_fd_sc_hd__o211ai_1 | A1 A2 | B1=1 C1=1 | Y rise, slowdown: A1 +3.01, A2 +13.65 | Y fall, speedup: A1 -95.03, A2 -84.24 | mirrored |
 | sky130_fd_sc_hd__o211ai_1 | B1 C1 | A1=1 A2=1 | Y rise, speedup: B1 -267.38, C1 -260.05 | Y fall, slowdown: B1 +5.33, C1 +9.99 | holds |
-| sky130_fd_sc_hd__o211ai_1 | A1 A2 B1 | C1=1 | Y rise, mixed: A1 -762.68, A2 -752.03, B1 -168.42 | Y fall, mixed: A1 -89.57, A2 -78.79, B1 -86.58 | holds in part, rising inputs are faster at 96 of 147 points |
-| sky130_fd_sc_hd__o211ai_1 | A1 A2 C1 | B1=1 | Y rise, mixed: A1 -768.52, A2 -757.87, C1 -166.93 | Y fall, mixed: A1 -93.88, A2 -83.09, C1 -84.50 | does not hold, falling inputs are not faster at 5 of 147 points |
-| sky130_fd_sc_hd__o211ai_1 | A1 A2 B1 C1 | none | Y rise, mixed: A1 -910.37, A2 -899.73, B1 -316.11, C1 -308.78 | Y fall, mixed: A1 -84.43, A2 -73.64, B1 -81.43, C1 -75.05 | holds in part, rising inputs are faster at 81 of 196 points |
+| sky130_fd_sc_hd__o211ai_1 | A1 A2 B1 | C1=1 | Y rise, mixed: A1 -762.68, A2 -752.03, B1 -168.42 | Y fall, mixed: A1 -89.57, A2 -78.79, B1 -86.58 | holds in part, rising inputs are faster at 147 of 243 points |
+| sky130_fd_sc_hd__o211ai_1 | A1 A2 C1 | B1=1 | Y rise, mixed: A1 -768.52, A2 -757.87, C1 -166.93 | Y fall, mixed: A1 -93.88, A2 -83.09, C1 -84.50 | does not hold, falling inputs are not faster at 10 of 243 points |
+| sky130_fd_sc_hd__o211ai_1 | A1 A2 B1 C1 | none | Y rise, mixed: A1 -910.37, A2 -899.73, B1 -316.11, C1 -308.78 | Y fall, mixed: A1 -84.43, A2 -73.64, B1 -81.43, C1 -75.05 | holds in part, rising inputs are faster at 121 of 324 points |
 | sky130_fd_sc_hd__and3_4 | A B | C=1 | X fall, speedup: A -55.12, B -64.53 | X rise, slowdown: A +11.72, B +5.27 | holds |
 | sky130_fd_sc_hd__and3_4 | A C | B=1 | X fall, speedup: A -56.48, C -74.17 | X rise, slowdown: A +8.41, C -1.03 | holds |
 | sky130_fd_sc_hd__and3_4 | B C | A=1 | X fall, speedup: B -60.38, C -68.65 | X rise, slowdown: B +8.89, C +5.90 | holds |
@@ -223,18 +223,18 @@ output edge, its tag and each victim's d_MIS - d_SIS in ps at the primary-region
 
 ## Run
 
-This file was written by `ward-stack --build build report nand --set hold-signoff --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1,sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1` at commit 61171c8 on 2026-12-20.
+This file was written by `ward-stack --build build report nand --set hold-signoff --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1,sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1` at commit 3a178d6 on 2026-12-21.
 It read the sweep results of set hold-signoff below, and each was checked against the netlist, set file and
 discovery record it was made from. A deck whose text and ngspice version match a deck run before is
 answered from the cache, so a sweep's numbers can be older than its commit.
 
 | cell | sweep result | sweep commit | sweep date | ngspice |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_8 | build/sweep/hold-signoff/sky130_fd_sc_hd__nand2_8.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__a22oi_2 | build/sweep/hold-signoff/sky130_fd_sc_hd__a22oi_2.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__o211ai_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__o211ai_1.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__and3_4 | build/sweep/hold-signoff/sky130_fd_sc_hd__and3_4.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__mux2i_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__mux2i_1.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__maj3_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__maj3_1.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__inv_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__inv_1.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
-| sky130_fd_sc_hd__buf_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__buf_1.json | 61171c8 | 2026-12-20 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__nand2_8 | build/sweep/hold-signoff/sky130_fd_sc_hd__nand2_8.json | 3a178d6 | 2026-12-21 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__a22oi_2 | build/sweep/hold-signoff/sky130_fd_sc_hd__a22oi_2.json | 3a178d6 | 2026-12-21 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__o211ai_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__o211ai_1.json | 3a178d6 | 2026-12-21 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__and3_4 | build/sweep/hold-signoff/sky130_fd_sc_hd__and3_4.json | 3a178d6 | 2026-12-21 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__mux2i_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__mux2i_1.json | 3a178d6 | 2026-12-21 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__maj3_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__maj3_1.json | 3a178d6 | 2026-12-21 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__inv_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__inv_1.json | 3a178d6 | 2026-12-21 | ngspice-45 : Circuit level simulation program |
+| sky130_fd_sc_hd__buf_1 | build/sweep/hold-signoff/sky130_fd_sc_hd__buf_1.json | 3a178d6 | 2026-12-21 | ngspice-45 : Circuit level simulation program |

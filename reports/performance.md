@@ -125,6 +125,64 @@ and seven refinement decks of one arc each, on plain netlists:
 | unseen | 15 | 15 | 1420 | 48.5 | 73.0 | 0.4 | 64.3 | 1.142 |
 | skew | 76 | 76 | 8907 | 270.2 | 538.1 | 1.9 | 485.9 | 1.111 |
 
+## R's refinement and the CI budget
+
+R's refinement of the aligned grid, the skew sample, the bench cache and the faster tests came together. Before is
+the two-core CI run of c615944, and after is the one of 3a178d6. Both ran `bash .ci/run` on a clean clone under
+`taskset -c 0,1` with an empty HOME, with nothing else running. The after run took 38 min 19 s (2299 s), against
+36 min 4 s (2164 s) before, and its sweep ran 7,022,400 time steps against 6,970,600. The design's budget is 30
+minutes, so the run misses it by 8 minutes, and signoff/pending lists the miss.
+
+| phase | before s | after s |
+|---|---|---|
+| make install | not printed | 51 |
+| make check | 181 | 228 |
+| make flow | 1114 | 1244 |
+| the reports | not printed | 6 |
+| signoff run with its faults | 765 | 747 |
+| of which bench `rwc` | 261 | 406 |
+| of which bench `unseen` | 91 | 80 |
+| of which fault `least_speedup` | 431 | 42 |
+| of which fault `pmos_length_doubled` | 492 | 330 |
+| of which fault `when_tables_swapped` | 40 | 45 |
+| of which fault `series_as_parallel` | 3 | 7 |
+| make accuracy-report | not printed | 23 |
+
+The benches and faults run beside each other inside signoff, so their times overlap. Each is the span of the files
+that signoff wrote into its folder, which .ci/run prints. The sweep's parts were as follows:
+
+| part | transients before | transients after | ngspice CPU s before | ngspice CPU s after |
+|---|---|---|---|---|
+| max_load | 244 | 244 | 17.8 | 19.5 |
+| sis | 6630 | 6630 | 384.9 | 394.6 |
+| refinement | 10314 | 10314 | 735.3 | 746.4 |
+| mis_aligned | 6958 | 6958 | 363.8 | 439.5 |
+| mis_refine | 0 | 9088 | 0 | 539.4 |
+| unseen | 1420 | 1420 | 78.7 | 76.6 |
+| skew | 8907 | 78 | 530.5 | 17.6 |
+
+The three levers saved what the fourth review expected of them:
+
+- The skew sample runs the experiment on the hold path's two groups, 78 transients against 8,907, and saves 513
+  CPU-seconds. `make reff-study` runs it on every group, and reports/reff.md comes from that run.
+- The bench cache answered all 101 decks of the copy's bench `rwc` (`bench mis_aligned: 0 decks simulated in ngspice,
+  101 decks answered from the bench cache`), so that the fault `least_speedup` took 42 s against 431. The fault
+  `pmos_length_doubled` then had both cores to itself for most of its run and took 330 s against 492.
+- The SIS refinement already probed only the cells that new lines made and kept a splitting mid-point as a grid
+  point. tests/test_sis_refine.py now holds that.
+
+R's refinement cost more than the review expected, for two reasons. Every cell with groups missed at a third or
+more of its 36 probes, 76 of 180 in all, and 68 of those by Rtr alone, so every cell took its cap of two lines on
+each axis. The refinement's 9,088 transients cost 539 CPU-seconds in the sweep, and the bench `rwc` now simulates
+81 grid points a cell where it simulated 49, which took it from 261 to 406 s. `make check` grew by the tests of this
+change and by the smoke set's own refinement, which adds a grid point to the smoke pipeline's sweep and its second
+simulation. The test changes that reuse the interrupt test's smoke decks and start the import checks two at a
+time took the suite from 207 s to 151 s on cores 2 and 3 before this change's other tests were added, and those added
+back more than that.
+
+mis_aligned ran the same 6,958 transients in 439.5 CPU-seconds against 363.8 before, at a transient time of 391.5 s
+against 323.9. No run here tells why.
+
 ## Where the fixed cost goes
 
 The fixed cost of each ngspice session weighs most where a deck runs few transients. The five max-load decks of

@@ -10,10 +10,10 @@ The errors here are signed, in percent, and taken per cell and table. Against th
 
 Made by `ward-stack --build build report accuracy --set hold-signoff --cells sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__a22oi_2,sky130_fd_sc_hd__o211ai_1,sky130_fd_sc_hd__and3_4,sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__maj3_1,sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1` from the signoff run whose outputs are models/reference.tt.csv and report.json:
 
-- signoff 1.6c, configuration `ward-stack`, verdict PASS, build/signoff/ward-stack/report.json last written 2026-12-20 21:26 UTC.
+- signoff 1.6c, configuration `ward-stack`, verdict PASS, build/signoff/ward-stack/report.json last written 2026-12-21 01:49 UTC.
 - The `reference` check gave pass, with the kit median errors tt extracted 5.49%, tt plain 12.17%, and the `arcs` check gave pass.
 - The 8 libraries in build/lib/tt have the SHA-256 digests that report.json records for them, so they are the libraries that this run judged.
-- Their sweep of set hold-signoff: commit 61171c8 on 2026-12-20 with ngspice-45.
+- Their sweep of set hold-signoff: commit 3a178d6 on 2026-12-21 with ngspice-45.
 
 ## Median and worst error
 
