@@ -270,11 +270,15 @@ def skew_points(group, skews) -> list[dict]:
             for values in itertools.product(skews, repeat=len(axes))]
 
 
+def start_levels(group) -> str:
+    """The group's start vector as its levels in sorted-pin order."""
+    return "".join(str(level) for _, level in sorted(group["start"].items()))
+
+
 def group_key(cell_name: str, group) -> str:
     """The group's name in a set's [skew] groups: CELL:OUTPUT-EDGE:PIN+PIN:START, the start vector's levels in
     sorted-pin order, as the pending list's keys name a group."""
-    start = "".join(str(level) for _, level in sorted(group["start"].items()))
-    return f"{cell_name}:{group['pin']}-{group['edge']}:{'+'.join(group['pins'])}:{start}"
+    return f"{cell_name}:{group['pin']}-{group['edge']}:{'+'.join(group['pins'])}:{start_levels(group)}"
 
 
 def skew_sample(cell: Cell, groups) -> list[bool]:
@@ -291,8 +295,8 @@ def skew_sample(cell: Cell, groups) -> list[bool]:
     return [key in named for key in keys]
 
 
-def sampled_groups(cell: Cell) -> list[dict]:
-    groups = swept_groups(cell)
+def sampled_groups(cell: Cell, groups) -> list[dict]:
+    """The cell's swept groups that the skew experiment may take."""
     return list(itertools.compress(groups, skew_sample(cell, groups)))
 
 
@@ -410,8 +414,7 @@ def judged(found, cell, ratios, point, rule, refine) -> dict:
 
 def group_name(group) -> str:
     """A group as the reports print it: output, edge, pins and start levels in sorted-pin order."""
-    start = "".join(str(level) for _, level in sorted(group["start"].items()))
-    return f"{group['pin']} {group['edge']} {{{','.join(group['pins'])}}} from {start}"
+    return f"{group['pin']} {group['edge']} {{{','.join(group['pins'])}}} from {start_levels(group)}"
 
 
 def refine_grids(cells, setting, pool: Pool, max_load, axes, groups, found) -> dict:
@@ -486,10 +489,12 @@ def plan(cells: list[Cell], setting, jobs: int) -> dict:
     unseen = [(-1 - k, -1 - k) for k in range(len(unseen_cells(mis["unseen"], mis["slew_points"], mis["load_points"],
                                                                setting["file"])))]
     slew_of, skews = 1.0, skew_values(setting)
-    per_point = {cell.name: len(point_runs(swept_groups(cell), [(0, 0)])) for cell in cells}
-    work = {"mis_aligned": [(cell, point_runs(swept_groups(cell), grid)) for cell in cells],
-            "unseen": [(cell, point_runs(swept_groups(cell), unseen)) for cell in cells],
-            "skew": [(cell, skew_runs(sampled_groups(cell), slew_of, skew["loads"], skews)) for cell in cells]}
+    groups = {cell.name: swept_groups(cell) for cell in cells}
+    per_point = {cell.name: len(point_runs(groups[cell.name], [(0, 0)])) for cell in cells}
+    work = {"mis_aligned": [(cell, point_runs(groups[cell.name], grid)) for cell in cells],
+            "unseen": [(cell, point_runs(groups[cell.name], unseen)) for cell in cells],
+            "skew": [(cell, skew_runs(sampled_groups(cell, groups[cell.name]), slew_of, skew["loads"], skews))
+                     for cell in cells]}
     totals = {}
     for part, entries in work.items():
         entries = [(cell, runs) for cell, runs in entries if runs]
