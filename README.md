@@ -210,8 +210,10 @@ previous result fails before any deck runs and is left as it was. A group that i
 or whose pins move in opposite directions, fails the sweep with its name.
 
 `ward-stack report nand` writes reports/nand-finding.md from these results: for each cell and output edge, the
-measured d_MIS - d_SIS at the primary-region point and its sign over the aligned grid. Falling inputs on a NAND
-speed up the rising output and rising inputs do not (the STA Mentor Guide page).
+measured d_MIS - d_SIS at the primary-region point and its sign over the aligned grid. The STA Mentor Guide page
+finds that falling inputs on a NAND speed up the rising output and rising inputs do not. On nand2_8 the falling
+half holds at every point of the aligned grid. The rising half holds in part, because rising inputs together are
+more than 2 ps faster than one alone at 8 of 162 victim points (victim B -5.22 ps at 10 ps and 945.9 fF).
 
 ## Fit
 
